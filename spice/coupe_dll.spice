@@ -1,0 +1,62 @@
+* COUPE loop, one full lane
+.subckt coupe_dll refin band0 band1 band2 en pre_hi pre_lo rst
++ code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
++ ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl up dn
++ q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi clk_logic clk_lane dcc_hi
++ vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div
++ vdd_pi0 vdd_buf0 vdd_cmp vdd_pi1 vdd_pi2 vdd_pi3 vss
+
+* receiver and line
+xrx refin ck0 vdd_rx vss refrx
+xline ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl band0 band1 band2 vdd_line vss dline
+
+* phase detector, pump, window
+xpfd ck0 tap8 en up upb dn dnb vdd_pfd vss pfd
+xpump up upb dn dnb pre_hi pre_lo vctrl vdd_pump vss cpump
+xwin vctrl vc_lo vc_hi vdd_win vss vcwin
+
+* pattern flops on the taps, clocked by tap 0
+xff1 tap1 ck0 q1 vdd_flop vss fl_dff
+xff2 tap2 ck0 q2 vdd_flop vss fl_dff
+xff3 tap3 ck0 q3 vdd_flop vss fl_dff
+xff4 tap4 ck0 q4 vdd_flop vss fl_dff
+xff5 tap5 ck0 q5 vdd_flop vss fl_dff
+xff6 tap6 ck0 q6 vdd_flop vss fl_dff
+xff7 tap7 ck0 q7 vdd_flop vss fl_dff
+xff8 tap8 ck0 q8 vdd_flop vss fl_dff
+
+* logic clock
+xdiv ck0 rst clk_logic vdd_div vss div8
+
+* lane 0
+xpi0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 code0 code1 code2 code3 code4 code5
++ pi0_out pi0_outb vdd_pi0 vss pi
+xbuf0 pi0_out pi0_outb trim0 trim1 trim2 trim3 trim4 clk_lane vdd_buf0 vss dccbuf
+xcmp0 clk_lane dcc_hi vdd_cmp vss dutycmp
+
+* lanes 1 to 3, interpolator inputs only
+* Their codes are held at 0, so each selects the tap pair (1, 2) like a lane at reset.
+xpi1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss vss vss vss vss vss
++ pi1_out pi1_outb vdd_pi1 vss pi
+xpi2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss vss vss vss vss vss
++ pi2_out pi2_outb vdd_pi2 vss pi
+xpi3 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss vss vss vss vss vss
++ pi3_out pi3_outb vdd_pi3 vss pi
+
+* tap trunks
+* One 300 um trunk a tap past the four lanes, metal 2 at about 0.1 fF/um.
+cw_tap1 tap1 vss 30f
+cw_tap2 tap2 vss 30f
+cw_tap3 tap3 vss 30f
+cw_tap4 tap4 vss 30f
+cw_tap5 tap5 vss 30f
+cw_tap6 tap6 vss 30f
+cw_tap7 tap7 vss 30f
+cw_tap8 tap8 vss 30f
+
+* reference distribution
+* ck0 runs 150 um to the line, the detector, the flop row and the divider.
+cw_ck0 ck0 vss 15f
+* The lane outputs run 100 um to their serialiser clocks.
+cw_lane0 clk_lane vss 10f
+.ends coupe_dll
