@@ -1,0 +1,1 @@
+"""COUPE measurement and plot scripts."""

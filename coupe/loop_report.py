@@ -1,0 +1,224 @@
+"""Lock, phase error and power of the transistor loop."""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from coupe.waves import (WaveError, crossings, mean_power, read_wrdata, sample_at,
+                         segment, supplies, window_edges)
+
+CYCLES = 20
+MIN_CYCLES = 40
+DRIFT_LIMIT_MV = 2.0
+SPREAD_LIMIT_PS = 10.0
+COUNTED = ("rx", "line", "pump", "pi0", "buf0")
+FLOPS = tuple(f"v(q{k})" for k in range(1, 9))
+REQUIRED = ("time", "v(vdd)", "v(ck0)", "v(tap8)", "v(vctrl)", *FLOPS, "v(vc_lo)", "v(vc_hi)",
+            "v(en)", *(f"i(vdd_{block})" for block in COUNTED))
+
+
+@dataclass
+class Loop:
+    """Edges of a loop record, shared by every window."""
+    data: dict
+    enable: float            # time en rises
+    ck0: np.ndarray          # ck0 rising edges
+    tap8: np.ndarray         # tap8 rising edges
+    tap8_cycle: np.ndarray   # index of the ck0 edge nearest to each tap8 edge
+    first: int               # first ck0 edge after en rises
+    flags_seen: np.ndarray   # running count of samples with vc_lo or vc_hi high
+
+    @property
+    def last(self):
+        """Start edge of the last whole window."""
+        return len(self.ck0) - 1 - CYCLES
+
+
+@dataclass
+class Window:
+    """One window of CYCLES reference cycles and its lock criteria."""
+    edges: np.ndarray        # CYCLES + 1 ck0 rising edges
+    period: float
+    errors: np.ndarray       # tap8 - ck0 for each tap8 edge of the window, s
+    one_edge_each: bool      # exactly one tap8 edge a cycle
+    vctrl: np.ndarray        # vctrl once a cycle at ck0 + T/2
+    pattern_ok: bool
+    flags_low: bool
+
+    @property
+    def drift_mv(self):
+        return 1e3 * float(self.vctrl.max() - self.vctrl.min())
+
+    @property
+    def spread_ps(self):
+        return 1e12 * float(np.ptp(self.errors)) if self.errors.size else float("nan")
+
+    @property
+    def error_ps(self):
+        return 1e12 * float(self.errors.mean()) if self.errors.size else float("nan")
+
+    @property
+    def locked(self):
+        return bool(self.drift_mv < DRIFT_LIMIT_MV and self.spread_ps < SPREAD_LIMIT_PS
+                    and self.one_edge_each and self.flags_low and self.pattern_ok)
+
+
+@dataclass
+class Result:
+    loop: Loop
+    window: Window
+    lock_start: int | None   # ck0 edge from which every later window is locked
+    ripple_mv: float
+    power_mw: dict
+
+
+def prepare(data):
+    """Find the edges and check that the record is long enough to judge."""
+    t = data["time"]
+    half = data["v(vdd)"] / 2
+    enable = crossings(t, data["v(en)"], half)
+    if enable.size == 0:
+        raise WaveError("en never rises in the record")
+    ck0 = crossings(t, data["v(ck0)"], half)
+    tap8 = crossings(t, data["v(tap8)"], half)
+    first = int(np.searchsorted(ck0, enable[0]))
+    cycles = len(ck0) - 1 - first
+    if cycles < MIN_CYCLES:
+        raise WaveError(f"{max(cycles, 0)} whole ck0 cycles after en rises, "
+                        f"at least {MIN_CYCLES} are needed")
+
+    # pair each tap8 edge with the nearest ck0 edge
+    later = np.clip(np.searchsorted(ck0, tap8), 1, len(ck0) - 1)
+    nearest = np.where(tap8 - ck0[later - 1] <= ck0[later] - tap8, later - 1, later)
+
+    flagged = (data["v(vc_lo)"] >= half) | (data["v(vc_hi)"] >= half)
+    flags_seen = np.concatenate(([0], np.cumsum(flagged)))
+    return Loop(data, float(enable[0]), ck0, tap8, nearest, first, flags_seen)
+
+
+def judge(loop, start):
+    """Measure the window of CYCLES cycles that begins at ck0 edge `start`."""
+    data, t = loop.data, loop.data["time"]
+    edges = window_edges(loop.ck0, CYCLES, start)
+    period = float(np.median(np.diff(edges)))
+
+    # sample vctrl and the flops half a period after each ck0 edge
+    times = edges[:-1] + period / 2
+    vctrl = sample_at(t, data["v(vctrl)"], times)
+    half = sample_at(t, data["v(vdd)"], times) / 2
+    q = {k: sample_at(t, data[f"v(q{k})"], times) > half for k in range(1, 9)}
+    pattern_ok = bool(np.all(~q[1] & ~q[2] & q[6] & q[7]))
+
+    # tap8 error against the nearest ck0 edge
+    mine = (loop.tap8_cycle >= start) & (loop.tap8_cycle < start + CYCLES)
+    errors = loop.tap8[mine] - loop.ck0[loop.tap8_cycle[mine]]
+    counts = np.bincount(loop.tap8_cycle[mine] - start, minlength=CYCLES)
+    one_edge_each = bool(np.all(counts == 1))
+
+    # window flags at every raw sample
+    begin = np.searchsorted(t, edges[0], side="left")
+    end = np.searchsorted(t, edges[-1], side="right")
+    flags_low = bool(loop.flags_seen[end] == loop.flags_seen[begin])
+
+    return Window(edges, period, errors, one_edge_each, vctrl, pattern_ok, flags_low)
+
+
+def find_lock_start(loop):
+    """Earliest ck0 edge after en from which every later window is locked, or None."""
+    start = loop.last
+    while start >= loop.first and judge(loop, start).locked:
+        start -= 1
+    return None if start == loop.last else start + 1
+
+
+def ripple_mv(loop, window):
+    """Largest in-cycle peak-to-peak of raw vctrl over the window's cycles."""
+    t, vctrl = loop.data["time"], loop.data["v(vctrl)"]
+    spans = [np.ptp(segment(t, vctrl, t0, t1)[1])
+             for t0, t1 in zip(window.edges[:-1], window.edges[1:])]
+    return 1e3 * float(max(spans))
+
+
+def power_mw(data, t0, t1):
+    """Mean power of every i(vdd_<block>) supply over [t0, t1], mW, in header order."""
+    return {block: 1e3 * mean_power(data["time"], data["v(vdd)"], data[column], t0, t1)
+            for block, column in supplies(data).items()}
+
+
+def analyse(data):
+    loop = prepare(data)
+    window = judge(loop, loop.last)
+    return Result(loop, window, find_lock_start(loop), ripple_mv(loop, window),
+                  power_mw(data, window.edges[0], window.edges[-1]))
+
+
+def figures(result):
+    """The printed figures as (name, value) pairs, in print order."""
+    window, loop = result.window, result.loop
+    rows = []
+    if window.errors.size:
+        rows += [("phase_error_ps", abs(window.error_ps)),
+                 ("phase_error_signed_ps", window.error_ps),
+                 ("tap8_spread_ps", window.spread_ps)]
+    rows += [("vctrl_drift_mv", window.drift_mv),
+             ("vctrl_ripple_mv", result.ripple_mv),
+             ("pattern_ok", int(window.pattern_ok)),
+             ("locked", int(window.locked))]
+    if result.lock_start is not None:
+        rows.append(("lock_time_ns", 1e9 * (loop.ck0[result.lock_start] - loop.data["time"][0])))
+    rows += [(f"power_{block}_mw", value) for block, value in result.power_mw.items()]
+    rows.append(("power_mw", sum(result.power_mw[block] for block in COUNTED)))
+    return rows
+
+
+def format_figure(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    digits = 4 if name.endswith("_mw") else 3
+    return f"{name} = {value:.{digits}f}"
+
+
+def progress(message):
+    print(f"loop_report: {message}", file=sys.stderr, flush=True)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "loop.dat"
+    else:
+        progress("error: give a loop.dat path or set SIGNOFF_DIR")
+        return 2
+
+    try:
+        progress(f"reading {path}")
+        data = read_wrdata(path, REQUIRED)
+        t = data["time"]
+        progress(f"{len(t)} points, {len(data)} columns, {1e9 * (t[-1] - t[0]):.1f} ns")
+        result = analyse(data)
+    except WaveError as error:
+        progress(f"error: {error}")
+        return 1
+
+    # summarize the record
+    loop, window = result.loop, result.window
+    progress(f"en rises at {1e9 * loop.enable:.3f} ns, {loop.last + CYCLES - loop.first} "
+             f"cycles after it, T = {1e12 * window.period:.3f} ps over the last {CYCLES}, "
+             f"{window.errors.size} tap8 edges in the window, "
+             f"supplies {' '.join(result.power_mw)}")
+
+    for name, value in figures(result):
+        print(format_figure(name, value))
+    if not window.errors.size:
+        progress("error: tap8 has no rising edge in the window, phase error not measured")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,153 @@
+"""Lock transient and line tuning plots."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from coupe import loop_report  # noqa: E402
+from coupe.waves import WaveError, read_wrdata, sample_at  # noqa: E402
+
+VCTRL_POINTS = (0.35, 0.55, 0.75, 0.95, 1.15, 1.35)
+BANDS = 8
+REFERENCE_MHZ = (400, 500, 600)
+CURVE = re.compile(r"^\s*curve_b(\d+)_v(\d+)_ps\s*=\s*(\S+)", re.MULTILINE)
+SIZE = (8, 5)
+DPI = 100
+
+
+def progress(message):
+    print(f"plots: {message}", file=sys.stderr, flush=True)
+
+
+def title(what, corner, extra=""):
+    parts = [what] + ([corner] if corner else []) + ([extra] if extra else [])
+    return ", ".join(parts)
+
+
+def lock_plot(folder, out, corner=None):
+    """vctrl and the per-cycle tap8 error of a loop.dat against time."""
+    path = Path(folder) / "loop.dat"
+    progress(f"reading {path}")
+    data = read_wrdata(path, loop_report.REQUIRED)
+    result = loop_report.analyse(data)
+    loop, window = result.loop, result.window
+    t, vctrl = data["time"], data["v(vctrl)"]
+
+    # sample vctrl once a cycle, the way the lock decision does
+    times = loop.ck0 + window.period / 2
+    times = times[times <= t[-1]]
+    samples = sample_at(t, vctrl, times)
+    errors = loop.tap8 - loop.ck0[loop.tap8_cycle]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI)
+    top.plot(1e9 * t, vctrl, lw=0.4, color="0.6", label="vctrl")
+    top.plot(1e9 * times, samples, ".", ms=2.5, color="C0", label="at ck0 + T/2")
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(1e9 * loop.tap8, 1e12 * errors, ".", ms=2.5, color="C1")
+    bottom.set_ylabel("tap8 - ck0 (ps)")
+    bottom.set_xlabel("time (ns)")
+
+    # mark the judged window and the lock time
+    for axes in (top, bottom):
+        axes.axvspan(1e9 * window.edges[0], 1e9 * window.edges[-1], color="C2", alpha=0.15,
+                     label="last 20 cycles")
+        if result.lock_start is not None:
+            axes.axvline(1e9 * loop.ck0[result.lock_start], color="C3", lw=0.8,
+                         label="lock time")
+        axes.grid(alpha=0.3)
+    top.legend(fontsize=7, loc="best")
+
+    status = "locked" if window.locked else "not locked"
+    frequency = f"{1e-6 / window.period:.0f} MHz"
+    top.set_title(title("Lock transient, transistor loop", corner, frequency) + f" ({status})",
+                  fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+    progress(f"wrote {out}")
+
+
+def read_curves(log):
+    """Line delay in ps from curve_b{b}_v{k}_ps lines, as an array [band, vctrl point]."""
+    text = Path(log).read_text(errors="replace")
+    delay = np.full((BANDS, len(VCTRL_POINTS)), np.nan)
+    for band, point, value in CURVE.findall(text):
+        band, point = int(band), int(point)
+        try:
+            value = float(value)
+        except ValueError:
+            raise WaveError(f"{log}: curve_b{band}_v{point}_ps is not a number ({value!r})")
+        if band >= BANDS or point >= len(VCTRL_POINTS):
+            raise WaveError(f"{log}: curve_b{band}_v{point}_ps is outside 8 bands x 6 points")
+        if not (np.isfinite(value) and value > 0):
+            raise WaveError(f"{log}: curve_b{band}_v{point}_ps = {value} is not a delay")
+        if np.isfinite(delay[band, point]) and delay[band, point] != value:
+            raise WaveError(f"{log}: curve_b{band}_v{point}_ps is given twice, differently")
+        delay[band, point] = value
+
+    missing = [f"curve_b{b}_v{k}_ps" for b, k in zip(*np.nonzero(np.isnan(delay)))]
+    if missing:
+        raise WaveError(f"{log}: {len(missing)} of {delay.size} tuning lines missing "
+                        f"({', '.join(missing[:4])}{', ...' if len(missing) > 4 else ''})")
+    return delay
+
+
+def tuning_plot(log, out, corner=None):
+    """Line delay and 1/D against vctrl for the eight bands."""
+    progress(f"reading {log}")
+    delay = read_curves(log)
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    for band in range(BANDS):
+        left.plot(VCTRL_POINTS, delay[band] / 1e3, "o-", ms=3, label=f"band {band}")
+        right.plot(VCTRL_POINTS, 1e6 / delay[band], "o-", ms=3)
+    for mhz in REFERENCE_MHZ:
+        right.axhline(mhz, color="0.4", lw=0.8, ls="--")
+    left.set_ylabel("line delay D (ns)")
+    right.set_ylabel("1/D (MHz)")
+    for axes in (left, right):
+        axes.set_xlabel("vctrl (V)")
+        axes.grid(alpha=0.3)
+    left.legend(fontsize=7)
+
+    figure.suptitle(title("Line tuning, line as placed", corner), fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+    progress(f"wrote {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m coupe.plots")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    lock = kinds.add_parser("lock", help="lock transient from FOLDER/loop.dat")
+    lock.add_argument("folder")
+    tuning = kinds.add_parser("tuning", help="tuning curves from a sign-off run.log")
+    tuning.add_argument("log")
+    for sub in (lock, tuning):
+        sub.add_argument("out", help="PNG file to write")
+        sub.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                         help="corner name for the title (default $SIGNOFF_CORNER)")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.kind == "lock":
+            lock_plot(args.folder, args.out, args.corner)
+        else:
+            tuning_plot(args.log, args.out, args.corner)
+    except (WaveError, OSError) as error:
+        progress(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

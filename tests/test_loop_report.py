@@ -1,0 +1,288 @@
+"""Loop report tests on synthetic records."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from coupe.loop_report import analyse, figures
+from loopwave import LOCK_PATTERN, ck0_edge, clock, synth_loop, write_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+PS, MV = 1e-12, 1e-3
+BEFORE, AFTER = 5, 50
+LAST = BEFORE + AFTER - 20   # start edge of the judged window
+
+
+def report(**options):
+    return dict(figures(analyse(synth_loop(**options))))
+
+
+def run(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "coupe.loop_report", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, **(env or {})})
+
+
+def linear_drift(total, period, start_edge=LAST):
+    """Slow vctrl that moves `total` volts between the window's first and last samples."""
+    t0 = ck0_edge(start_edge, period) + period / 2
+    return lambda t: 0.9 + total * (t - t0) / (19 * period)
+
+
+# phase error
+
+@pytest.mark.parametrize("period", [2e-9, 1e-9])
+@pytest.mark.parametrize("offset", [37e-12, -37e-12])
+def test_phase_error_sign_and_size(period, offset):
+    result = report(period=period, tap8_offset=offset)
+    assert result["phase_error_signed_ps"] == pytest.approx(offset / PS, abs=0.01)
+    assert result["phase_error_ps"] == pytest.approx(37, abs=0.01)
+    assert result["tap8_spread_ps"] < 0.01
+    assert result["locked"] == 1
+
+
+def test_swapped_ck0_and_tap8_flip_the_sign():
+    data = synth_loop(tap8_offset=37e-12)
+    data["v(ck0)"], data["v(tap8)"] = data["v(tap8)"], data["v(ck0)"]
+    assert dict(figures(analyse(data)))["phase_error_signed_ps"] == pytest.approx(-37, abs=0.01)
+
+
+def test_phase_error_averages_the_window_only():
+    offsets = np.full(BEFORE + AFTER + 1, 30e-12)
+    offsets[:LAST] = 400e-12
+    offsets[LAST:LAST + 10] = 34e-12
+    result = report(tap8_offset=offsets)
+    assert result["phase_error_signed_ps"] == pytest.approx(32, abs=0.01)
+    assert result["tap8_spread_ps"] == pytest.approx(4, abs=0.01)
+
+
+@pytest.mark.parametrize("outlier", [0, 19])
+@pytest.mark.parametrize("size, locked", [(12e-12, 0), (-12e-12, 0), (8e-12, 1), (-8e-12, 1)])
+def test_tap8_spread_either_order(outlier, size, locked):
+    offsets = np.full(BEFORE + AFTER + 1, 37e-12)
+    offsets[LAST + outlier] += size
+    result = report(tap8_offset=offsets)
+    assert result["tap8_spread_ps"] == pytest.approx(abs(size) / PS, abs=0.01)
+    assert result["locked"] == locked
+
+
+def test_missing_tap8_edge_is_not_lock():
+    data = synth_loop()
+    t = data["time"]
+    quiet = (t > ck0_edge(LAST + 7, 2e-9) - 0.4e-9) & (t < ck0_edge(LAST + 7, 2e-9) + 1.2e-9)
+    data["v(tap8)"][quiet] = 0.0
+    result = dict(figures(analyse(data)))
+    assert result["phase_error_ps"] == pytest.approx(37, abs=0.01)
+    assert result["locked"] == 0
+
+
+# vctrl drift and ripple (R3)
+
+@pytest.mark.parametrize("drift, locked", [(1.0, 1), (-1.0, 1), (3.0, 0), (-3.0, 0)])
+def test_sampled_drift_with_ripple(drift, locked):
+    result = report(vctrl=linear_drift(drift * MV, 2e-9), ripple=10 * MV)
+    assert result["vctrl_drift_mv"] == pytest.approx(abs(drift), abs=0.1)
+    assert result["vctrl_ripple_mv"] == pytest.approx(10, abs=0.2)
+    assert result["locked"] == locked
+    assert result["pattern_ok"] == 1
+
+
+def test_vctrl_sampled_half_a_period_after_ck0():
+    # The ripple crosses zero at T/2 and sits at +5 mV and -5 mV around T/4 and 3T/4.
+    for period in (2e-9, 1e-9):
+        window = analyse(synth_loop(period=period, ripple=10 * MV)).window
+        assert window.vctrl == pytest.approx(0.9, abs=0.01 * MV)
+        assert window.period == pytest.approx(period, rel=1e-6)
+
+
+def test_period_from_the_window_only():
+    # Most of the record runs at 2.5 ns, the last 24 cycles at 2 ns.
+    data = synth_loop(after=60)
+    late = ck0_edge(np.arange(BEFORE + 36, BEFORE + 61), 2e-9)
+    early = late[0] - 2.5e-9 * np.arange(32, 0, -1)
+    data["v(ck0)"] = clock(data["time"], np.concatenate((early, late)), 2e-9, 1.8)
+    assert analyse(data).window.period == pytest.approx(2e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("big", [0, 19])
+def test_ripple_is_the_largest_cycle_either_order(big):
+    ripple = np.full(BEFORE + AFTER + 1, 4 * MV)
+    ripple[:LAST] = 30 * MV
+    ripple[LAST + big] = 10 * MV
+    result = report(ripple=ripple)
+    assert result["vctrl_ripple_mv"] == pytest.approx(10, abs=0.05)
+    assert result["vctrl_drift_mv"] < 0.01
+    assert result["locked"] == 1
+
+
+# flags and flop pattern
+
+@pytest.mark.parametrize("flag", ["vc_lo", "vc_hi"])
+def test_window_flag_clears_lock(flag):
+    inside = ck0_edge(LAST + 12, 2e-9)
+    assert report(**{flag: [(inside, inside + 0.3e-9)]})["locked"] == 0
+
+
+@pytest.mark.parametrize("flag", ["vc_lo", "vc_hi"])
+def test_flag_before_window_delays_lock_time(flag):
+    pulse = ck0_edge(BEFORE + 10, 2e-9) + 0.5e-9
+    result = report(**{flag: [(pulse, pulse + 0.3e-9)]})
+    assert result["locked"] == 1
+    assert result["lock_time_ns"] == pytest.approx(ck0_edge(BEFORE + 11, 2e-9) / 1e-9, abs=1e-6)
+
+
+@pytest.mark.parametrize("flop, wrong", [(1, 1), (2, 1), (6, 0), (7, 0)])
+def test_wrong_pattern_in_last_cycle(flop, wrong):
+    bits = list(LOCK_PATTERN)
+    bits[flop - 1] = wrong
+    result = report(patterns={LAST + 19: tuple(bits)})
+    assert result["pattern_ok"] == 0
+    assert result["locked"] == 0
+
+
+@pytest.mark.parametrize("flop", [3, 4, 5, 8])
+def test_other_flops_do_not_decide(flop):
+    bits = list(LOCK_PATTERN)
+    bits[flop - 1] = 1 - bits[flop - 1]
+    result = report(patterns={n: tuple(bits) for n in range(LAST, LAST + 20)})
+    assert result["pattern_ok"] == 1
+    assert result["locked"] == 1
+
+
+# lock time
+
+def test_lock_time_from_first_settled_window():
+    offsets = np.full(BEFORE + AFTER + 1, 37e-12)
+    offsets[:BEFORE + 12] = 200e-12
+    result = report(tap8_offset=offsets)
+    assert result["lock_time_ns"] == pytest.approx(ck0_edge(BEFORE + 12, 2e-9) / 1e-9, abs=1e-6)
+
+
+def test_lock_time_needs_every_later_window():
+    offsets = np.full(BEFORE + 60 + 1, 37e-12)
+    offsets[BEFORE + 25] = 60e-12
+    result = report(after=60, tap8_offset=offsets)
+    assert result["lock_time_ns"] == pytest.approx(ck0_edge(BEFORE + 26, 2e-9) / 1e-9, abs=1e-6)
+
+
+def test_lock_time_counts_from_en():
+    result = report()
+    assert result["lock_time_ns"] == pytest.approx(ck0_edge(BEFORE, 2e-9) / 1e-9, abs=1e-6)
+
+
+def test_lock_time_from_sampled_drift_despite_ripple():
+    # vctrl falls 0.5 mV a cycle until edge 30, then holds, with 10 mV ripple throughout.
+    settle, period = BEFORE + 30, 2e-9
+    start = ck0_edge(0, period)
+    slope = -0.5 * MV / period
+    result = report(ripple=10 * MV,
+                    vctrl=lambda t: 1.0 + slope * (np.minimum(t, ck0_edge(settle, period)) - start))
+    assert result["locked"] == 1
+    assert result["lock_time_ns"] == pytest.approx(ck0_edge(settle - 4, period) / 1e-9, abs=1e-6)
+
+
+def test_no_lock_time_when_unlocked():
+    result = report(vctrl=linear_drift(5 * MV, 2e-9))
+    assert result["locked"] == 0
+    assert "lock_time_ns" not in result
+
+
+# power
+
+def test_power_from_known_currents():
+    result = report(vdd=1.71, currents={"rx": -1e-3, "line": -2e-3, "pump": 0.0, "pi0": 0.0,
+                                        "buf0": 0.0, "pfd": -0.5e-3})
+    assert result["power_rx_mw"] == pytest.approx(1.71, rel=1e-9)
+    assert result["power_line_mw"] == pytest.approx(3.42, rel=1e-9)
+    assert result["power_pfd_mw"] == pytest.approx(0.855, rel=1e-9)
+    assert result["power_mw"] == pytest.approx(5.13, rel=1e-9)
+
+
+# command line
+
+def test_output_format(tmp_path):
+    path = write_wrdata(tmp_path / "loop.dat", synth_loop())
+    done = run(path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert all(re.fullmatch(r"[a-z0-9_]+ = -?\d+(\.\d+)?", line) for line in lines), lines
+    assert [line.split(" = ")[0] for line in lines] == [
+        "phase_error_ps", "phase_error_signed_ps", "tap8_spread_ps", "vctrl_drift_mv",
+        "vctrl_ripple_mv", "pattern_ok", "locked", "lock_time_ns", "power_rx_mw",
+        "power_line_mw", "power_pump_mw", "power_pi0_mw", "power_buf0_mw", "power_pfd_mw",
+        "power_mw"]
+    assert "phase_error_ps = 37.000" in lines
+    assert "power_mw = 7.3800" in lines
+    assert "reading" in done.stderr
+
+
+def test_reads_signoff_dir(tmp_path):
+    write_wrdata(tmp_path / "loop.dat", synth_loop(tap8_offset=-20e-12))
+    done = run(env={"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert "phase_error_signed_ps = -20.000" in done.stdout.splitlines()
+
+
+def drop(data, name):
+    return {key: value for key, value in data.items() if key != name}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "cannot read"),
+    ("no ck0", r"missing column\(s\) v\(ck0\)"),
+    ("no pi0 supply", r"missing column\(s\) i\(vdd_pi0\)"),
+    ("non-numeric", "line 7 is not numeric"),
+    ("nan", "NaN"),
+    ("39 cycles", "39 whole ck0 cycles"),
+    ("no en rise", "en never rises"),
+    ("en high from start", "en never rises"),
+])
+def test_garbled_input_fails(tmp_path, case, message):
+    path = tmp_path / "loop.dat"
+    data = synth_loop()
+    if case == "no ck0":
+        write_wrdata(path, drop(data, "v(ck0)"))
+    elif case == "no pi0 supply":
+        write_wrdata(path, drop(data, "i(vdd_pi0)"))
+    elif case in ("non-numeric", "nan"):
+        lines = write_wrdata(path, data).read_text().splitlines()
+        fields = lines[6].split()
+        fields[2] = "nan" if case == "nan" else "0.9V"
+        lines[6] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+    elif case == "39 cycles":
+        write_wrdata(path, synth_loop(after=39))
+    elif case == "no en rise":
+        write_wrdata(path, {**data, "v(en)": 0 * data["v(en)"]})
+    elif case == "en high from start":
+        write_wrdata(path, {**data, "v(en)": 0 * data["v(en)"] + 1.8})
+    done = run(path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert re.search(message, done.stderr), done.stderr
+
+
+def test_forty_cycles_are_enough(tmp_path):
+    done = run(write_wrdata(tmp_path / "loop.dat", synth_loop(after=40)))
+    assert done.returncode == 0, done.stderr
+
+
+def test_no_input_named_fails():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, "-m", "coupe.loop_report"], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_dead_tap8_fails_without_phase_error(tmp_path):
+    data = synth_loop()
+    done = run(write_wrdata(tmp_path / "loop.dat", {**data, "v(tap8)": 0 * data["v(tap8)"]}))
+    assert done.returncode != 0
+    assert "locked = 0" in done.stdout.splitlines()
+    assert "phase_error" not in done.stdout
