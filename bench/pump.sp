@@ -1,0 +1,124 @@
+Charge pump currents, presets and leakage
+.param s={vdd/1.8}
+
+* supplies
+vpump vddp 0 {vdd}
+vdrive vddd 0 {vdd}
+
+* switch drivers
+.subckt drvinv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about the pfd output stage
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the nfet
+.ends
+
+* up on from 200 to 260 ns and down on from 300 to 360 ns of every 400 ns level
+* The pulses wait 200 ns after each step of vctrl because the replica servo takes about 250 ns
+* to settle to 1% at ss. A one-sided pulse this long drives the dump node to a rail, which
+* the 20 ns averaging window leaves behind.
+vupa upa 0 pulse(0 {vdd} 200n 50p 50p 60n 400n 11)
+vupn upn 0 pulse({vdd} 0 200n 50p 50p 60n 400n 11)
+vdna dna 0 pulse(0 {vdd} 300n 50p 50p 60n 400n 11)
+vdnn dnn 0 pulse({vdd} 0 300n 50p 50p 60n 400n 11)
+xdup upn up vddd 0 drvinv
+xdupb upa upb vddd 0 drvinv
+xddn dnn dn vddd 0 drvinv
+xddnb dna dnb vddd 0 drvinv
+
+* presets: low, high, low again
+vphi phin 0 pwl(0 {vdd} 6500n {vdd} 6500.05n 0 6900n 0 6900.05n {vdd})
+vplo plon 0 pwl(0 {vdd} 6100n {vdd} 6100.05n 0 6500n 0 6500.05n {vdd} 6900n {vdd} 6900.05n 0)
+xdhi phin pre_hi vddd 0 drvinv
+xdlo plon pre_lo vddd 0 drvinv
+
+* vctrl held level by level, then at mid range, then released at 4.5 us
+vhold hold 0 pwl(0 {(0.35+0*0.1)*s} 399.9n {(0.35+0*0.1)*s} 400n {(0.35+1*0.1)*s} 
++ 799.9n {(0.35+1*0.1)*s} 800n {(0.35+2*0.1)*s} 1199.9n {(0.35+2*0.1)*s} 1200n {(0.35+3*0.1)*s} 
++ 1599.9n {(0.35+3*0.1)*s} 1600n {(0.35+4*0.1)*s} 1999.9n {(0.35+4*0.1)*s} 2000n {(0.35+5*0.1)*s} 
++ 2399.9n {(0.35+5*0.1)*s} 2400n {(0.35+6*0.1)*s} 2799.9n {(0.35+6*0.1)*s} 2800n {(0.35+7*0.1)*s} 
++ 3199.9n {(0.35+7*0.1)*s} 3200n {(0.35+8*0.1)*s} 3599.9n {(0.35+8*0.1)*s} 3600n {(0.35+9*0.1)*s} 
++ 3999.9n {(0.35+9*0.1)*s} 4000n {(0.35+10*0.1)*s} 4399.9n {(0.35+10*0.1)*s} 4400n {0.85*s})
+vammeter hold held 0
+vrelease release 0 pwl(0 1 4500n 1 4500.1n 0)
+shold held vctrl release 0 holdswitch
+.model holdswitch sw(vt=0.5 vh=0 ron=1 roff=1e14)
+
+xdut up upb dn dnb pre_hi pre_lo vctrl vddp 0 cpump
+
+.options method=trap
+.control
+set num_threads=1
+tran 20p 7300n 0 100p
+
+* currents at each level
+echo "measuring pump currents over 11 levels"
+let k = 0
+let iupmin = 1e9
+let iupmax = 0
+let idnmin = 1e9
+let idnmax = 0
+let worst = 0
+while k < 11
+  let t0 = k*400e-9
+  let ua = t0 + 240e-9
+  let ub = t0 + 260e-9
+  let da = t0 + 340e-9
+  let db = t0 + 360e-9
+  meas tran iupk avg i(vammeter) from=$&ua to=$&ub
+  meas tran idnk avg i(vammeter) from=$&da to=$&db
+  let iu = -iupk*1e6
+  let id = idnk*1e6
+  let mis = 200*abs(iu-id)/(iu+id)
+  if iu < iupmin
+    let iupmin = iu
+  end
+  if iu > iupmax
+    let iupmax = iu
+  end
+  if id < idnmin
+    let idnmin = id
+  end
+  if id > idnmax
+    let idnmax = id
+  end
+  if mis > worst
+    let worst = mis
+  end
+  let k = k + 1
+end
+
+* leakage around mid range
+meas tran vleak0 find v(vctrl) at=5000n
+meas tran vleak1 find v(vctrl) at=6000n
+let leak = abs(vleak1-vleak0)*1e3
+
+* presets
+meas tran vhi find v(vctrl) at=6890n
+meas tran vlo find v(vctrl) at=7290n
+let vhi5 = vhi - 5e-3
+let vlo5 = vlo + 5e-3
+meas tran thi when v(vctrl)=$&vhi5 rise=last from=6500n to=6890n
+meas tran tlo when v(vctrl)=$&vlo5 fall=last from=6900n to=7290n
+let settle_hi = (thi - 6500e-9)*1e9
+let settle_lo = (tlo - 6900e-9)*1e9
+let settle = settle_hi
+if settle_lo > settle
+  let settle = settle_lo
+end
+
+* supply power over the current levels
+meas tran ipump avg i(vpump) from=0 to=4400n
+let vsup = @vpump[dc]
+let power = -ipump*vsup*1e3
+
+echo "iup_ua_min = $&iupmin"
+echo "iup_ua_max = $&iupmax"
+echo "idn_ua_min = $&idnmin"
+echo "idn_ua_max = $&idnmax"
+echo "mismatch_pct = $&worst"
+echo "pre_hi_v = $&vhi"
+echo "pre_lo_v = $&vlo"
+echo "preset_settle_ns = $&settle"
+echo "power_mw = $&power"
+echo "leak_mv_per_us = $&leak"
+.endc
+.end

@@ -1,0 +1,86 @@
+* Replica-biased charge pump
+.subckt cpump up upb dn dnb pre_hi pre_lo vctrl vdd vss
+
+* reference current
+xrref vdd vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=55 $ 173k sets 6.25 uA into the diode
+xnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, 3.1 uA each
+
+* servo and buffer tail bias
+xntb vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one sink unit
+xptb vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide for a low saturation voltage
+xptail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 6.25 uA servo tail
+
+* replica servo
+* The pair compares the replica node with vctrl and trims a quarter of the source bias, so the
+* replica's up and down currents match with the replica node at vctrl. Its only high-impedance
+* node is vrep, which xcrep makes the one dominant pole.
+xpin1 d1 vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ weak inversion keeps vsg low for vctrl up to vdd-0.45
+xpin2 d2 vrep tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xpin1
+xnd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ low vgs leaves the pair room at vctrl 0.35
+xnd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xnd1
+xnmir vbp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 copy of the pair current
+xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ three sink units, 75% of the source bias
+xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four source units
+
+* replica branch, 1/8 of the main path with one unit of each switch always on
+xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1/8 of the main source
+xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
+xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
+xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/8 of the main sink
+xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, dominant pole of the servo
+
+* dump buffer
+* The off source dumps into vdump, held at vctrl so that sp and sn do not jump when a switch
+* turns on. The buffer only supplies the up/down difference, which is small in lock.
+xbtail btail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 6.25 uA buffer tail
+xbin1 bd1 vctrl btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ same pair as the servo
+xbin2 vdump vdump btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xbin1
+xbd1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror diode
+xbd2 vdump bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror output
+xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump node through unequal pulses
+
+* main sources
+xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=32 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 32 source units, 100 uA
+xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 32 sink units, 100 uA
+
+* steering switches
+xsup vctrl upb sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ eight switch units
+xsupd vdump up sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
+xsdn vctrl dn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ eight switch units
+xsdnd vdump dnb sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
+
+* loop capacitor
+xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF
+
+* preset ladder, 72k, levels at 13/18 and 4/18 of vdd
+xrl1 vdd lad1 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit 4k, five units above the high level
+xrl2 lad1 lad2 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl3 lad2 lad3 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl4 lad3 lad4 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl5 lad4 vhi vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl6 vhi lad6 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit, nine units between the levels
+xrl7 lad6 lad7 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl8 lad7 lad8 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl9 lad8 lad9 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl10 lad9 lad10 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl11 lad10 lad11 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl12 lad11 lad12 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl13 lad12 lad13 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl14 lad13 vlo vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl15 vlo lad15 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit, four units below the low level
+xrl16 lad15 lad16 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl17 lad16 lad17 vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+xrl18 lad17 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.1 $ unit
+
+* preset enables
+xihn phb pre_hi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xihp phb pre_hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the nfet
+xiln plb pre_lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xilp plb pre_lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the nfet
+
+* preset switches
+xthn vctrl pre_hi vhi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 2k with the pfet, small beside the ladder
+xthp vctrl phb vhi vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ carries the high level
+xtln vctrl pre_lo vlo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ carries the low level
+xtlp vctrl plb vlo vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xthp
+.ends
