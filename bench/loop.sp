@@ -5,7 +5,7 @@ COUPE transistor loop at 500 MHz
 .param tref={1/fref}
 .param tstart=150n
 .param tstop=500n
-.param band=3
+.param band=2
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
 .param bit2={floor(band/4)}
@@ -48,7 +48,9 @@ vrst rst 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 vstart start 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 xen start clk_logic en vdd 0 fl_dff
 * pre_hi is the complement of en, so both change on the same clk_logic edge.
-xpreh pre_hi en vdd 0 sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The register starts cleared, as the controller's reset leaves it.
+.ic v(en)=0
+xpreh pre_hi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpren pre_hi en 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 xdll refin band0 band1 band2 en pre_hi pre_lo rst
@@ -62,7 +64,7 @@ xdll refin band0 band1 band2 en pre_hi pre_lo rst
 .tran 2p {tstop} 0 10p
 
 .control
-alterparam band=3
+alterparam band=2
 reset
 run
 set wr_singlescale
