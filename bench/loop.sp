@@ -61,6 +61,10 @@ xdll refin band0 band1 band2 en pre_hi pre_lo rst
 + vdd_pi0 vdd_buf0 vdd_cmp vdd_pi1 vdd_pi2 vdd_pi3 0 coupe_dll
 
 .options method=trap
+* Keep only what the report reads, since saving every node of the loop costs memory and time.
+.save v(vdd) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
++ v(vc_lo) v(vc_hi) v(en) v(up) v(dn) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0)
++ i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
 .tran 2p {tstop} 0 10p
 
 .control

@@ -1,4 +1,4 @@
-Charge pump currents, presets and leakage
+Charge pump currents, presets, leakage and servo settling
 .param s={vdd/1.8}
 
 * supplies
@@ -12,13 +12,18 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.5
 .ends
 
 * up on from 200 to 260 ns and down on from 300 to 360 ns of every 400 ns level
-* The pulses wait 200 ns after each step of vctrl because the replica servo takes about 250 ns
-* to settle to 1% at ss. A one-sided pulse this long drives the dump node to a rail, which
-* the 20 ns averaging window leaves behind.
-vupa upa 0 pulse(0 {vdd} 200n 50p 50p 60n 400n 11)
-vupn upn 0 pulse({vdd} 0 200n 50p 50p 60n 400n 11)
-vdna dna 0 pulse(0 {vdd} 300n 50p 50p 60n 400n 11)
-vdnn dnn 0 pulse({vdd} 0 300n 50p 50p 60n 400n 11)
+* A one-sided pulse this long drives the dump node to a rail, so each current is averaged over
+* the last 20 ns of its pulse only.
+vupa upa1 0 pulse(0 {vdd} 200n 50p 50p 60n 400n 11)
+vupn upn1 0 pulse({vdd} 0 200n 50p 50p 60n 400n 11)
+vdna dna1 0 pulse(0 {vdd} 300n 50p 50p 60n 400n 11)
+vdnn dnn1 0 pulse({vdd} 0 300n 50p 50p 60n 400n 11)
+
+* up and down both on from 7.3 us, so the ammeter reads their difference through the steps
+vupa2 upa upa1 pwl(0 0 7300n 0 7300.05n {vdd})
+vupn2 upn upn1 pwl(0 0 7300n 0 7300.05n {-vdd})
+vdna2 dna dna1 pwl(0 0 7300n 0 7300.05n {vdd})
+vdnn2 dnn dnn1 pwl(0 0 7300n 0 7300.05n {-vdd})
 xdup upn up vddd 0 drvinv
 xdupb upa upb vddd 0 drvinv
 xddn dnn dn vddd 0 drvinv
@@ -26,19 +31,22 @@ xddnb dna dnb vddd 0 drvinv
 
 * presets: low, high, low again
 vphi phin 0 pwl(0 {vdd} 6500n {vdd} 6500.05n 0 6900n 0 6900.05n {vdd})
-vplo plon 0 pwl(0 {vdd} 6100n {vdd} 6100.05n 0 6500n 0 6500.05n {vdd} 6900n {vdd} 6900.05n 0)
+vplo plon 0 pwl(0 {vdd} 6100n {vdd} 6100.05n 0 6500n 0 6500.05n {vdd} 6900n {vdd} 6900.05n 0
++ 7300n 0 7300.05n {vdd})
 xdhi phin pre_hi vddd 0 drvinv
 xdlo plon pre_lo vddd 0 drvinv
 
-* vctrl held level by level, then at mid range, then released at 4.5 us
+* vctrl held level by level, then at mid range, released from 4.5 to 7.3 us, then stepped
+* by 0.7 V from the fast-preset end down to 0.6 V and back
 vhold hold 0 pwl(0 {(0.35+0*0.1)*s} 399.9n {(0.35+0*0.1)*s} 400n {(0.35+1*0.1)*s} 
 + 799.9n {(0.35+1*0.1)*s} 800n {(0.35+2*0.1)*s} 1199.9n {(0.35+2*0.1)*s} 1200n {(0.35+3*0.1)*s} 
 + 1599.9n {(0.35+3*0.1)*s} 1600n {(0.35+4*0.1)*s} 1999.9n {(0.35+4*0.1)*s} 2000n {(0.35+5*0.1)*s} 
 + 2399.9n {(0.35+5*0.1)*s} 2400n {(0.35+6*0.1)*s} 2799.9n {(0.35+6*0.1)*s} 2800n {(0.35+7*0.1)*s} 
 + 3199.9n {(0.35+7*0.1)*s} 3200n {(0.35+8*0.1)*s} 3599.9n {(0.35+8*0.1)*s} 3600n {(0.35+9*0.1)*s} 
-+ 3999.9n {(0.35+9*0.1)*s} 4000n {(0.35+10*0.1)*s} 4399.9n {(0.35+10*0.1)*s} 4400n {0.85*s})
++ 3999.9n {(0.35+9*0.1)*s} 4000n {(0.35+10*0.1)*s} 4399.9n {(0.35+10*0.1)*s} 4400n {0.85*s}
++ 7200n {0.85*s} 7201n {1.3*s} 7600n {1.3*s} 7601n {0.6*s} 8000n {0.6*s} 8001n {1.3*s})
 vammeter hold held 0
-vrelease release 0 pwl(0 1 4500n 1 4500.1n 0)
+vrelease release 0 pwl(0 1 4500n 1 4500.1n 0 7300n 0 7300.1n 1)
 shold held vctrl release 0 holdswitch
 .model holdswitch sw(vt=0.5 vh=0 ron=1 roff=1e14)
 
@@ -47,7 +55,7 @@ xdut up upb dn dnb pre_hi pre_lo vctrl vddp 0 cpump
 .options method=trap
 .control
 set num_threads=1
-tran 20p 7300n 0 100p
+tran 20p 8400n 0 100p
 
 * currents at each level
 echo "measuring pump currents over 11 levels"
@@ -105,6 +113,24 @@ if settle_lo > settle
   let settle = settle_lo
 end
 
+* servo settling after each 0.7 V step, to 1% of the mean pump current
+echo "measuring servo settling after 0.7 V steps of vctrl"
+let inom = (iupmin+iupmax+idnmin+idnmax)/4
+let tol = 0.01*inom
+let inet = -i(vammeter)*1e6
+meas tran infall avg inet from=7980n to=8000n
+meas tran inrise avg inet from=8380n to=8400n
+let errfall = abs(inet - infall) - tol
+let errrise = abs(inet - inrise) - tol
+meas tran tfall when errfall=0 cross=last from=7600n to=8000n
+meas tran trise when errrise=0 cross=last from=8000n to=8400n
+let settle_fall = (tfall - 7600e-9)*1e9
+let settle_rise = (trise - 8000e-9)*1e9
+let servo = settle_fall
+if settle_rise > servo
+  let servo = settle_rise
+end
+
 * supply power over the current levels
 meas tran ipump avg i(vpump) from=0 to=4400n
 let vsup = @vpump[dc]
@@ -120,5 +146,6 @@ echo "pre_lo_v = $&vlo"
 echo "preset_settle_ns = $&settle"
 echo "power_mw = $&power"
 echo "leak_mv_per_us = $&leak"
+echo "servo_settle_ns = $&servo"
 .endc
 .end

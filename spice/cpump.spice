@@ -6,20 +6,26 @@ xrref vdd vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=55 $ 173k sets 6.25 uA int
 xnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, 3.1 uA each
 
 * servo and buffer tail bias
+* The buffer tail has its own diode, so the kick from its drain when the dump node swings does
+* not reach the servo tail.
 xntb vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one sink unit
 xptb vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide for a low saturation voltage
-xptail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 6.25 uA servo tail
+xntbd vbtd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one sink unit
+xptbd vbtd vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xptb
+xptail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12.5 uA servo tail, sets the servo gain
 
 * replica servo
-* The pair compares the replica node with vctrl and trims a quarter of the source bias, so the
+* The pair compares the replica node with vctrl and sets half of the source bias, so the
 * replica's up and down currents match with the replica node at vctrl. Its only high-impedance
-* node is vrep, which xcrep makes the one dominant pole.
-xpin1 d1 vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ weak inversion keeps vsg low for vctrl up to vdd-0.45
-xpin2 d2 vrep tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xpin1
+* node is vrep, which xcrep makes the one dominant pole. xcrep returns to vctrl rather than
+* ground, so vrep follows a step of vctrl at once and the servo only has to correct the change
+* of the sources' output current instead of slewing vrep across the range.
+xpin1 d1 vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ weak inversion keeps vsg low for vctrl up to vdd-0.45
+xpin2 d2 vrep tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xpin1
 xnd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ low vgs leaves the pair room at vctrl 0.35
 xnd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xnd1
-xnmir vbp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 copy of the pair current
-xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ three sink units, 75% of the source bias
+xnmir vbp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 copy of the pair current, trim of 0 to 12.5 uA
+xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, half of the source bias
 xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four source units
 
 * replica branch, 1/8 of the main path with one unit of each switch always on
@@ -27,12 +33,12 @@ xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 p
 xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
 xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
 xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/8 of the main sink
-xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, dominant pole of the servo
+xcrep vrep vctrl sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF, servo crossover about 14 MHz at tt
 
 * dump buffer
 * The off source dumps into vdump, held at vctrl so that sp and sn do not jump when a switch
 * turns on. The buffer only supplies the up/down difference, which is small in lock.
-xbtail btail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 6.25 uA buffer tail
+xbtail btail vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 37.5 uA buffer tail, above the worst up and down imbalance of acquisition
 xbin1 bd1 vctrl btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ same pair as the servo
 xbin2 vdump vdump btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xbin1
 xbd1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror diode
@@ -43,11 +49,24 @@ xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump no
 xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=32 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 32 source units, 100 uA
 xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 32 sink units, 100 uA
 
+* switch drivers
+* Each switch gate has its own inverter, so all four see equal fast edges. Driven straight from
+* the detector, the up switch turned off early on the slow rising edge of upb, and each cycle
+* gave about 50 ps less up charge than down charge.
+xgupn gup up vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet, light load on the detector
+xgupp gup up vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
+xgupdn gupd upb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet, light load on the detector
+xgupdp gupd upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
+xgdnn gdn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet, light load on the detector
+xgdnp gdn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
+xgdndn gdnd dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet, light load on the detector
+xgdndp gdnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
+
 * steering switches
-xsup vctrl upb sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ eight switch units
-xsupd vdump up sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
-xsdn vctrl dn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ eight switch units
-xsdnd vdump dnb sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
+xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ eight switch units
+xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
+xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ eight switch units
+xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
 
 * loop capacitor
 xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF
