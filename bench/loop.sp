@@ -4,7 +4,7 @@ COUPE transistor loop at 500 MHz
 .param fref=500e6
 .param tref={1/fref}
 .param tstart=150n
-.param tstop=500n
+.param tstop=600n
 .param band=2
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}

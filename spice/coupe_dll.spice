@@ -35,13 +35,9 @@ xbuf0 pi0_out pi0_outb trim0 trim1 trim2 trim3 trim4 clk_lane vdd_buf0 vss dccbu
 xcmp0 clk_lane dcc_hi vdd_cmp vss dutycmp
 
 * lanes 1 to 3, interpolator inputs only
-* Their codes are held at 0, so each selects the tap pair (1, 2) like a lane at reset.
-xpi1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss vss vss vss vss vss
-+ pi1_out pi1_outb vdd_pi1 vss pi
-xpi2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss vss vss vss vss vss
-+ pi2_out pi2_outb vdd_pi2 vss pi
-xpi3 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss vss vss vss vss vss
-+ pi3_out pi3_outb vdd_pi3 vss pi
+xin1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi1 vss pi_input
+xin2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi2 vss pi_input
+xin3 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi3 vss pi_input
 
 * tap trunks
 * One 300 um trunk a tap past the four lanes, metal 2 at about 0.1 fF/um.
@@ -60,3 +56,28 @@ cw_ck0 ck0 vss 15f
 * The lane outputs run 100 um to their serialiser clocks.
 cw_lane0 clk_lane vss 10f
 .ends coupe_dll
+
+* Input stage of a lane interpolator
+* The tap buffers of pi, each loaded by the gates of the two tri-state mux stages
+* it drives. A tap sees exactly the load of a full pi, while the loop deck avoids
+* three copies of the mixer. Keep the sizes equal to those in pi.spice.
+.subckt pi_input tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss
+xbuf1 tap1 tapb1 vdd vss pi_input_tap
+xbuf2 tap2 tapb2 vdd vss pi_input_tap
+xbuf3 tap3 tapb3 vdd vss pi_input_tap
+xbuf4 tap4 tapb4 vdd vss pi_input_tap
+xbuf5 tap5 tapb5 vdd vss pi_input_tap
+xbuf6 tap6 tapb6 vdd vss pi_input_tap
+xbuf7 tap7 tapb7 vdd vss pi_input_tap
+xbuf8 tap8 tapb8 vdd vss pi_input_tap
+.ends pi_input
+
+.subckt pi_input_tap tap tapb vdd vss
+xp tapb tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn tapb tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* gates of the two mux stages
+xgp1 vdd tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xgn1 vss tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp2 vdd tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xgn2 vss tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends pi_input_tap
