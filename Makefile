@@ -18,6 +18,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "signoff: open items in signoff/pending"
+	@cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff: $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS); \

@@ -68,7 +68,23 @@ xdll refin band0 band1 band2 en pre_hi pre_lo rst
 .tran 2p {tstop} 0 10p
 
 .control
-alterparam band=2
+* Choose the band the search should settle on at this corner: the one that holds 500 MHz
+* nearest its middle in the tuning bench (band 0 at ss, 2 at tt, 4 at ff). The corner is
+* read from the supply, which differs at each locked corner.
+op
+let supply = v(vdd)
+if supply < 1.75
+  alterparam band=0
+  echo "band = 0"
+else
+  if supply > 1.85
+    alterparam band=4
+    echo "band = 4"
+  else
+    alterparam band=2
+    echo "band = 2"
+  end
+end
 reset
 run
 set wr_singlescale
