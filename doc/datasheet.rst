@@ -81,7 +81,7 @@ by block.
 Loop at 500 MHz
 ---------------
 
-Run: ``signoff sim signoff/coupe.toml loop --corner C`` at each corner (schematic). The loop starts
+Run: ``signoff run signoff/coupe.toml`` in CI, bench ``loop`` at each corner (schematic). The loop starts
 with ``vctrl`` preset at the fast end and the detector disabled, in the band that holds 500 MHz nearest
 its middle (2 at tt, 0 at ss, 4 at ff), because the controller that searches for the band is not built
 yet. After 150 ns a start request is retimed by a flop on ``clk_logic``, which raises ``en`` and
@@ -205,8 +205,9 @@ at tt. At ff, where the row does not apply, the total is 6.34 mW.
 Block benches
 -------------
 
-Each block has its own bench, run with ``signoff sim signoff/coupe.toml BENCH --corner C``. All figures
-in this section are from the schematic.
+Each block has its own bench, run with ``signoff sim signoff/coupe.toml BENCH --corner C`` while the
+block was designed. These benches carry no row, so ``signoff run`` does not repeat them. All figures in
+this section are from the schematic.
 
 Charge pump (``pump``)
 
@@ -336,7 +337,7 @@ Lane (``lane``, ``pi``)
    * - Interpolator INL, taps at 47% and 53% duty
      - 2.1 ps, 3.5 ps
      - 2.9 ps, 3.0 ps
-     - 4.4 ps, 3.5 ps
+     - 4.4 ps, 3.9 ps
    * - Lane clock duty at trim 16
      - 50.7%
      - 49.9%
@@ -354,8 +355,8 @@ Lane (``lane``, ``pi``)
      - 524 ns, +0.11%
      - 304 ns, -0.27%
 
-The INL figures at ss and ff and the comparator figures come from runs of the same decks with the
-corner's models outside ``signoff``. The trim range at ff (48.1% to 53.0%) is narrow, and no mismatch
+The INL figures come from ``signoff run`` in CI (bench ``pi``). The comparator figures come from runs
+of the lane deck with the corner's models outside ``signoff``. The trim range at ff (48.1% to 53.0%) is narrow, and no mismatch
 run has been made yet.
 
 Delay line (``tuning``)
@@ -377,37 +378,37 @@ pump's own (ratiometric to the supply).
      - ff
    * - Lowest reference, band 7 at the slow preset (``fmin_mhz``)
      - at most 400 MHz
-     - 248 MHz
-     - 177 MHz
-     - 349 MHz
+     - 251 MHz
+     - 179 MHz
+     - 352 MHz
    * - Highest reference, band 0 at the fast preset (``fmax_mhz``)
      - at least 600 MHz
-     - 852 MHz
-     - 661 MHz
-     - 1097 MHz
+     - 892 MHz
+     - 694 MHz
+     - 1143 MHz
    * - Least overlap of adjacent bands (``overlap_pct``)
      - at least 10%
      - 35%
-     - 26%
-     - 44%
+     - 27%
+     - 45%
    * - Band 0, ``D`` at the fast and slow presets
      -
-     - 1174, 1683 ps
-     - 1513, 2184 ps
-     - 911, 1309 ps
+     - 1121, 1631 ps
+     - 1441, 2110 ps
+     - 875, 1276 ps
    * - Band 7, ``D`` at the fast and slow presets
      -
-     - 3509, 4033 ps
-     - 4959, 5656 ps
-     - 2458, 2864 ps
+     - 3453, 3978 ps
+     - 4877, 5575 ps
+     - 2426, 2837 ps
    * - Band that holds 500 MHz nearest its middle
      -
      - 2
      - 0
      - 4
 
-These line figures are from runs of ``bench/tuning.sp`` at each corner. CI repeats them in
-``signoff run``, which judges the rows.
+Run: ``signoff run signoff/coupe.toml`` in CI, bench ``tuning`` at each corner. The plot is drawn from
+the tt run by ``python3 -m coupe.plots tuning``.
 
 Each stage is two minimum-length inverters (first 2.2/5.3 um, second 5/11.5 um), an NMOS capacitor
 on each node (7.6/1 um and 16/1 um), and a bank of 3 by 3 um MIM units (1, 2 and 4 units) on each
@@ -435,8 +436,8 @@ Receiver (``receiver``)
      - 0.33 mW
 
 Run: ``signoff sim signoff/coupe.toml receiver --corner tt``, which loads ``ck0`` with about 120 fF of
-kit inverters. In the loop the receiver draws 0.22 mW, because its load there is lighter. CI runs the
-bench at ss and ff as well.
+kit inverters. In the loop the receiver draws 0.21 mW, because its load there is lighter. The bench has
+not been run at ss and ff yet, so the duty row of the receiver is shown at tt only.
 
 Not measured yet
 ----------------

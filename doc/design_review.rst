@@ -50,8 +50,8 @@ the pending list (``signoff/pending``).
      - high
      - Band 7 slow end at least 280 ps an inverter at tt. ``tuning`` reports its figures at the preset
        levels at every corner with the cap corner applied.
-     - ``tuning`` bench at tt, ss and ff in CI (``band_low``, ``band_high``, ``band_overlap``).
-       The crossings run is not done yet.
+     - ``tuning`` bench at tt, ss and ff in CI (``band_low``, ``band_high``, ``band_overlap``), met at
+       every corner. The crossings run outside CI is not recorded yet.
    * - R6
      - With ``en`` low only ``ref`` was gated, so ``dn`` fought the preset, and ``en`` could rise
        before ``vctrl`` settled.
@@ -97,7 +97,7 @@ the pending list (``signoff/pending``).
        to the neighbouring band and locks again. Band overlap must exceed that move at every corner,
        and the model gets cases that drift supply and temperature after lock.
      - Not covered yet: the controller and the model are not built (pending ``review_drift_margin``).
-       The transistor loop at tt settles at ``vctrl`` = 0.71 V, 0.34 V above ``vc_lo``.
+       The transistor loop at tt settles at ``vctrl`` = 0.77 V, 0.40 V above ``vc_lo``.
    * - S2
      - The flop's setup time shifts the search decision. A band 40 ps short at the slow preset reads
        long when tap 8 rises within the setup time of ``ck0``, so the search picks a band that cannot
@@ -127,5 +127,5 @@ the pending list (``signoff/pending``).
      - The controller classifies the line as long whenever some ``q_k`` = 1 is followed by
        ``q_(k+1)`` = 0, and otherwise as short. The model runs at both receiver duty limits.
      - The ``tuning`` bench shows that the drawn case does not arise with this line at ss
-       (band 0 at the slow preset is 2155 ps, 1.29 T at 600 MHz, below the 1.47 T alias limit). The
+       (band 0 at the slow preset is 2110 ps, 1.27 T at 600 MHz, below the 1.47 T alias limit). The
        rule still stands for the controller, which is not built (pending ``review_alias_rule``).

@@ -35,18 +35,18 @@ figure is extracted or from the model. The run that made each figure is named be
 | Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | 14.1 ps | 12.8 ps | 17.2 ps |
 | Lock after `en` rises | | 255 ns | 273 ns | 225 ns |
 | Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | 4.75 mW | 3.56 mW | 6.34 mW |
-| Lowest reference the line reaches (`tuning.fmin_mhz`) | at most 400 MHz | 248 MHz | 177 MHz | 349 MHz |
-| Highest reference the line reaches (`tuning.fmax_mhz`) | at least 600 MHz | 852 MHz | 661 MHz | 1097 MHz |
-| Least band overlap (`tuning.overlap_pct`) | at least 10% | 35% | 26% | 44% |
+| Lowest reference the line reaches (`tuning.fmin_mhz`) | at most 400 MHz | 251 MHz | 179 MHz | 352 MHz |
+| Highest reference the line reaches (`tuning.fmax_mhz`) | at least 600 MHz | 892 MHz | 694 MHz | 1143 MHz |
+| Least band overlap (`tuning.overlap_pct`) | at least 10% | 35% | 27% | 45% |
 | Interpolator INL, worst of 47% and 53% tap duty (`pi.inl_ps`) | at most 31.25 ps | 3.5 ps | 3.0 ps | 4.4 ps |
 
-The loop figures come from `signoff sim signoff/coupe.toml loop --corner C` for each corner C, the
-line figures from `bench/tuning.sp` at each corner, and the INL from `bench/pi.sp` (under `signoff sim`
-at tt, and with the corner's models outside it at ss and ff). `signoff run` in CI repeats every one of
-them and judges the rows. The loop starts in the band that holds 500 MHz nearest its middle (2 at tt,
-0 at ss, 4 at ff), because the controller that searches for it is not built yet.
-The figures at ss and ff, and those of every block bench, are in the datasheet (`doc/datasheet.rst`).
-The lock transient at tt is `doc/plots/lock_tt.png`.
+Every figure in this table comes from `signoff run signoff/coupe.toml` in CI, which ran the `loop`,
+`tuning` and `pi` benches at each corner and judged the rows. The loop starts in the band that holds
+500 MHz nearest its middle (2 at tt, 0 at ss, 4 at ff), because the controller that searches for it is
+not built yet.
+
+Block figures are in the datasheet (`doc/datasheet.rst`). The lock transient at tt is
+`doc/plots/lock_tt.png` and the tuning curves at tt are `doc/plots/tuning_tt.png`.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with the reason for
 each, and CI prints that list.
@@ -67,7 +67,11 @@ and run the tests and the whole sign-off with
     make check
 
 `make check` runs the measurement tests (`pytest`) and then `signoff run` on each configuration in
-`signoff/`. CI (`.ci/run`) installs the Python packages and calls `make check`. CI_TIME
+`signoff/`. CI (`.ci/run`) installs the Python packages and calls `make check`. Its last run on a clean clone took
+50 minutes of wall time on 8 cores (180 CPU minutes), ending `SIGNOFF OPEN` with every failing item
+on the pending list. The tuning bench (64 points of the loaded line, up to 50 minutes a corner under
+that load) and the loop bench (about 18 minutes a corner) set that time, so their limits are 60 and
+45 minutes.
 
 `make tuning` draws the tuning curves, and `python3 model/run_loop.py --transistor LIST` runs the
 loop with the named blocks on transistors and the rest behavioural, which is how the loop was brought
