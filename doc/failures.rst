@@ -49,8 +49,8 @@ Loop bench started in one band at every corner
 The first runs at ss and ff used band 2, the band of tt. At ss the line was 370 ps too long even at
 the fast preset and at ff 93 ps too short at the slow preset, so neither could lock. Until the
 controller searches for the band, the bench picks the band that holds 500 MHz nearest its middle at
-each corner (2 at tt, 0 at ss, 4 at ff). Note that the plan's search, which takes the first band that
-reads long at the slow preset, would choose band 1 at tt, whose slow end is only 7 ps past one period.
+each corner (2 at tt, 0 at ss, 4 at ff). Band 1's slow end at tt is 1953 ps in the tuning bench, only
+47 ps short of one period, which is within the flop offset that the plan review's case S2 describes.
 
 Start register up high
 ----------------------
