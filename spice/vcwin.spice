@@ -51,4 +51,10 @@ xhsel0 hrefsel vc_hi hi0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=
 xhsel1 hrefsel vc_hib hi1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ inner tap while vc_hi is high
 xlsel0 lrefsel vc_lob lo0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ outer tap while vc_lo is low
 xlsel1 lrefsel vc_lo lo1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ inner tap while vc_lo is high
+
+* reference hold
+* Without these the input pair's kick moved the selected reference by up to 40 mV at ss and
+* -40 C, and each flag chattered for a few nanoseconds at its trip point.
+xcrefl lrefsel vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, about 20 ns with the ladder
+xcrefh hrefsel vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, matches xcrefl
 .ends

@@ -1,0 +1,87 @@
+"""Controller against the stand-in line in Icarus."""
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from logic.reset_test import ROOT
+
+BUILD = ROOT / "build" / "test_rtl_line"
+AFTER = re.compile(r"after (\d+) cycles \(([\d.]+) us\): lock (\d) band (\d)")
+
+
+@pytest.fixture(scope="module")
+def image():
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    target = BUILD / "line_tb.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-o", str(target), "-s", "line_tb",
+               str(ROOT / "rtl" / "sim" / "line_tb.sv")] + sources
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return target
+
+
+def simulate(image, **plusargs):
+    command = ["vvp", "-n", str(image)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "line_tb: failures = 0" in result.stdout
+    cycles, microseconds, locked, band = AFTER.search(result.stdout).groups()
+    return int(cycles), float(microseconds), int(locked), int(band)
+
+
+@pytest.mark.parametrize("fref_mhz, scale, band", [(400, 0.5, 7), (500, 1.0, 2), (600, 1.3, 0)])
+def test_lock_from_reset_within_budget(image, fref_mhz, scale, band):
+    cycles, microseconds, locked, chosen = simulate(image, fref_mhz=fref_mhz, scale=scale)
+    assert locked == 1 and chosen == band
+    assert microseconds < 4.0
+
+
+def test_worst_band_takes_the_counted_cycles(image):
+    # Reset 2, range 19, first band 19, seven more bands 49, close 19, settle and check 35, count 16
+    cycles, _, _, _ = simulate(image, fref_mhz=400, scale=0.5)
+    assert 159 <= cycles <= 162
+
+
+def test_flop_setup_choice_moves_to_the_next_band(image):
+    # Band 2 reads long at the slow preset only through the 90 ps setup time
+    _, microseconds, locked, band = simulate(image, fref_mhz=500, scale=0.9366)
+    assert locked == 1 and band == 3 and microseconds < 4.0
+
+
+@pytest.mark.parametrize("fref_mhz, tau_ns, band", [(450, 300, 2), (600, 600, 0)])
+def test_slow_preset_still_locks(image, fref_mhz, tau_ns, band):
+    # At 600 MHz and 20 times the preset time constant the search passes over band 0, and the
+    # close step comes back to it
+    _, microseconds, locked, chosen = simulate(image, fref_mhz=fref_mhz, scale=1.3, preset_tau_ns=tau_ns)
+    assert locked == 1 and chosen == band and microseconds < 4.0
+
+
+@pytest.mark.parametrize("scenario, fref_mhz", [("range_low", 150), ("range_high", 1200)])
+def test_reference_outside_every_band(image, scenario, fref_mhz):
+    _, _, locked, _ = simulate(image, scenario=scenario, fref_mhz=fref_mhz)
+    assert locked == 0
+
+
+@pytest.mark.parametrize("scenario", ["drift_slow", "drift_fast"])
+def test_drift_moves_one_band_and_relocks(image, scenario):
+    simulate(image, scenario=scenario)
+
+
+def test_duty_trim_within_one_step(image):
+    simulate(image, scenario="trim")
+
+
+def test_three_false_locks_set_lock_fail(image):
+    _, _, locked, _ = simulate(image, scenario="false_lock")
+    assert locked == 0
+
+
+def test_wrong_patterns_set_lol_and_relock(image):
+    simulate(image, scenario="pattern_loss")

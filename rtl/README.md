@@ -1,0 +1,229 @@
+# COUPE controller
+
+`coupe_ctrl` is the SystemVerilog controller of the delay-locked loop. It runs on `clk_logic`, the
+reference divided by eight (50 to 75 MHz), and holds the start-up sequencer, the ascending band
+search, the false-lock counter, lock and loss-of-lock detection, the lane duty trim and a register
+block. Every wait is counted in `clk_logic` cycles. One cycle is eight reference periods at any
+reference, so a wait that follows the loop's time constant (fixed in reference periods) needs no
+change with frequency. Only the preset settle follows an RC time constant in seconds, and it is sized
+at 600 MHz, where its cycles are shortest.
+
+`rst_n` asserts asynchronously and is released through a two-flop reset synchroniser. The pattern
+flops `q[8:1]`, the window flags `vc_lo` and `vc_hi` and the lane comparators `dcc_hi[3:0]` are
+asynchronous to `clk_logic` and each passes a two-flop synchroniser. The bits are synchronised one by
+one, so a pattern that changes near a clock edge can mix two reference periods. Every decision on
+the pattern is therefore a majority of three consecutive samples, and the window flags are filtered
+as described below.
+
+| File | Contents |
+|---|---|
+| `coupe_ctrl.sv` | top level, parameters and wiring |
+| `coupe_reset_sync.sv` | reset synchroniser |
+| `coupe_sync.sv` | two-flop synchroniser |
+| `coupe_hold.sv` | window flag filter |
+| `coupe_seq.sv` | sequencer, band search, false-lock, lock and loss of lock |
+| `coupe_trim.sv` | duty trim search |
+| `coupe_regs.sv` | register block |
+| `sim/line_tb.sv` | directed check against a stand-in line (not part of the design) |
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| `clk_logic` | in | 1 | reference / 8 |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `q` | in | 8 (`[8:1]`) | pattern flops, `q[k]` samples tap k on the tap 0 rising edge |
+| `vc_lo`, `vc_hi` | in | 1 each | `vctrl` near the slow end (needs a slower band) or the fast end |
+| `dcc_hi` | in | 4 | lane duty above 50% |
+| `reg_addr`, `reg_wdata`, `reg_we` | in | 4, 8, 1 | register write port, sampled on the rising edge of `clk_logic` |
+| `band` | out | 3 | capacitor bank band, 0 fastest, 7 slowest |
+| `pfd_en` | out | 1 | detector enable, low holds both detector flops reset |
+| `pre_hi`, `pre_lo` | out | 1 each | preset `vctrl` to the fast end or the slow end, never both high |
+| `code0` to `code3` | out | 6 each | interpolator codes |
+| `trim0` to `trim3` | out | 5 each | lane duty trims |
+| `lock`, `lol`, `range_low`, `range_high`, `lock_fail` | out | 1 each | status |
+| `reg_rdata` | out | 8 | read data of the register at `reg_addr`, combinational |
+
+Every output except `reg_rdata` comes straight from a flip-flop.
+
+## Registers
+
+A write takes effect on the rising edge of `clk_logic` where `reg_we` is high. Reads are
+combinational from `reg_addr`. Addresses 0x3 and 0xC to 0xF read 0 and ignore writes.
+
+| Address | Name | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 `enable` | RW | 1 | runs the sequence, 0 holds the loop in reset state |
+| | | 1 `restart` | W, reads 0 | 0 | restarts the sequence from the range check and clears the status flags |
+| | | 2 `relock` | RW | 1 | on loss of lock, move band or search again |
+| | | 3 `trim_start` | W, reads 0 | 0 | starts the duty trim of lanes 0 to 3 |
+| | | 4 `trim_busy` | R | 0 | duty trim running |
+| | | 5 `trim_done` | R | 0 | duty trim finished since the last start |
+| 0x1 | STATUS | 0 `lock` | R | 0 | locked |
+| | | 1 `lol` | R, write 1 clears | 0 | lock was lost since the last clear or start |
+| | | 2 `range_low` | R | 0 | band 7 reads short: reference below every band |
+| | | 3 `range_high` | R | 0 | band 0 reads long at the fast preset: reference above every band |
+| | | 4 `lock_fail` | R | 0 | three failed lock attempts |
+| | | 7:5 `band` | R | 0 | current band |
+| 0x2 | SEQUENCE | 3:0 `state` | R | 0 | sequencer state (table below) |
+| | | 5:4 `fails` | R | 0 | failed lock attempts since the last lock |
+| | | 6 `vc_lo_held` | R | 0 | filtered slow-end flag |
+| | | 7 `vc_hi_held` | R | 0 | filtered fast-end flag |
+| 0x4 to 0x7 | CODE0 to CODE3 | 5:0 | RW | 0 | interpolator code of lane 0 to 3 |
+| 0x8 to 0xB | TRIM0 to TRIM3 | 4:0 | RW | 16 | duty trim of lane 0 to 3, written by the trim search while it runs |
+
+Note that `enable` and `relock` share the control register. Write 0x05 to run with relock, and
+0x07 to restart with relock. A write of 0x01 clears `relock`.
+
+| State | Code | `pfd_en` | Preset |
+|---|---|---|---|
+| IDLE | 0 | 0 | `pre_hi` |
+| RANGE_SETTLE, RANGE_READ | 1, 2 | 0 | `pre_hi` |
+| SEARCH_SETTLE, SEARCH_READ | 3, 4 | 0 | `pre_lo` |
+| CLOSE_SETTLE, CLOSE_READ | 5, 6 | 0 | `pre_hi` |
+| SETTLE, HARMONIC_READ | 7, 8 | 1 | none |
+| LOCK_WAIT, LOCKED, LOST | 9, 10, 11 | 1 | none |
+| STOPPED | 12 | 0 | `pre_hi` |
+| OPEN (band change) | 13 | 0 | `pre_hi` |
+
+## Pattern classes
+
+Flop `q_k` reads the reference as it was k·D/8 before the reference edge, where D is the line delay.
+
+| Class | Rule | Used by |
+|---|---|---|
+| long | some `q_k` = 1 is followed by `q_(k+1)` = 0, for k = 1 to 7 | range check, search, close |
+| short | not long (this includes `q8` = 1 and all zeros) | range check, search, close |
+| correct | `q1` = `q2` = 0 and `q6` = `q7` = 1 | lock and loss of lock |
+| harmonic | `q3` = 1 or `q5` = 0 | false-lock check |
+
+The long rule covers a band 0 line shorter than half a period, which reads all zeros, and a slow line
+that aliases at 53% receiver duty (the plan review, cases R1 and S4).
+
+## Sequence
+
+After reset the outputs are `pfd_en` low, band 0, `pre_hi` high and `pre_lo` low. Because `enable`
+resets to 1, the sequence starts two cycles after `rst_n` rises.
+
+1. Range check. Band 0 is held at `pre_hi` for `PRESET_SETTLE` cycles and read by majority. A long
+   line sets `range_high` and stops.
+2. Search. `pre_lo` is applied, and after `PRESET_SETTLE` cycles band 0 is read. Each short band is
+   followed by the next one after `BAND_SETTLE` cycles. The first band that reads long is chosen.
+   When band 7 reads short, `range_low` is set and the sequence stops.
+3. Close. `pre_hi` is applied to the chosen band for `PRESET_SETTLE` cycles and the line must read
+   short. On the same clock edge `pfd_en` rises and `pre_hi` falls. A line that still reads long
+   gets another settle wait, up to `CLOSE_TRIES` reads in all, because a slow preset may not have
+   arrived yet.
+4. Settle and false-lock check. After `LOOP_SETTLE` cycles the pattern is read by majority. A
+   harmonic pattern counts a failed attempt.
+5. Lock. `lock` rises after `LOCK_COUNT` consecutive correct patterns with both filtered window
+   flags low.
+
+Moving between `pre_hi` and `pre_lo` always passes through one cycle with both low, which falls
+inside the settle wait. The band register can only change in a cycle where `pfd_en` is already low,
+because switching a bank unit disturbs its node by up to a volt.
+
+### Failed attempts
+
+An attempt fails when the line reads long at every read of step 3, when the check in step 4 finds
+a harmonic pattern, or when band 7 times out in step 5. A failed attempt increments the fail count
+and restarts at step 1, except that a band above 0 which fails step 3 is left for the next faster
+band through step 3. That happens when the preset is slower than designed and the search passes
+over the band that holds one period. The third failure sets `lock_fail` and stops with
+`pfd_en` low. The count clears when lock is reached.
+
+A band below 7 that does not lock within `LOCK_TIMEOUT` cycles, or whose slow-end flag is held while
+lock is awaited, is left for the next slower band through step 3. This is the case of a band that read
+long at `pre_lo` only through the flops' setup time (58 ps at tt, 90 ps at ss and 42 ps at ff in the
+flop bench). Its line stays short of one period at the slow end, and `vctrl` pins there.
+
+### Loss of lock and drift
+
+`vc_lo` and `vc_hi` are filtered by `coupe_hold`, which raises its output only after `WINDOW_HOLD`
+consecutive high samples and drops it on the first low one. The in-cycle ripple on `vctrl` (22 mV at
+tt and 37 mV at ss) is larger than the window comparator's 5 mV of hysteresis, so a flag near its
+threshold chatters and must not count.
+
+While locked, the controller applies these rules:
+
+| Event | Action with `relock` = 1 | Action with `relock` = 0 |
+|---|---|---|
+| `vc_lo` held, band below 7 | `lol` set, `pfd_en` low, band + 1, lock again from step 3 | `lol` set, loop left running in LOST |
+| `vc_hi` held, band above 0 | `lol` set, `pfd_en` low, band - 1, lock again from step 3 | as above |
+| flag held with no neighbouring band | `lol` set, restart at step 1 | as above |
+| `LOSS_COUNT` consecutive wrong patterns | `lol` set, restart at step 1 | as above |
+
+A drifting supply or temperature therefore moves the loop one band toward the side where `vctrl` has
+room, rather than searching again from band 0. The move happens only when the filtered flag is held,
+that is when `vctrl` is within 2% of the end of its range. Band overlap must exceed that final 2% of
+span plus the lock transient at every corner, or the loop can step back and forth between two bands.
+
+`lol` is sticky. It is cleared by a write of 1 to STATUS bit 1, by `restart` and by a new start
+after `enable` was low.
+
+## Duty trim
+
+A write of `trim_start` runs a 5-bit successive approximation on each lane in turn, lane 0 first.
+Each trial starts at the current result with the next bit set, the first one at 16. After
+`TRIM_SETTLE` cycles `dcc_hi` of that lane is read by majority of three samples. A lane above 50%
+clears the trial bit, because a higher trim raises duty. The search leaves the highest code at
+which the lane reads below 50%, which is within one step of 50%. Trim codes change while the search
+runs, so you should start it only after lock. A full trim of four lanes takes about 4100 cycles
+(55 µs at 75 MHz).
+
+## Parameters
+
+| Parameter | Value | Reason |
+|---|---|---|
+| `PRESET_SETTLE` | 16 | `vctrl` carries about 1.9 pF through about 16 kohm of preset ladder, so τ is about 30 ns and 5τ is 150 ns, 11.3 cycles at 75 MHz. 16 cycles (213 ns) include the break-before-make cycle. |
+| `BAND_SETTLE` | 4 | The preset holds `vctrl` during a band change. Two synchroniser cycles, one for the flops and one for the bank transient. |
+| `VOTES` | 3 | majority of three consecutive samples |
+| `CLOSE_TRIES` | 4 | reads of step 3 before the band is given up, enough for a preset about five times slower than designed |
+| `LOOP_SETTLE` | 32 | five loop time constants at g = 0.02, 250 reference periods or 31.25 cycles |
+| `LOCK_COUNT` | 16 | correct patterns in a row for lock |
+| `LOCK_TIMEOUT` | 64 | about ten more time constants at g = 0.02 before the next band is tried |
+| `LOSS_COUNT` | 4 | wrong patterns in a row for loss of lock |
+| `WINDOW_HOLD` | 8 | window flag samples in a row (64 reference periods) |
+| `FAIL_LIMIT` | 3 | failed attempts before `lock_fail` |
+| `TRIM_SETTLE` | 200 | at least 197 cycles, five duty filter time constants at ss (524 ns) at 75 MHz |
+
+## Lock time
+
+The specification allows 4 µs from reset at 400, 500 and 600 MHz. At 400 MHz one cycle is 20 ns, so
+the budget is 200 cycles. The longest ordinary path ends in band 7:
+
+| Step | Cycles |
+|---|---|
+| Reset synchroniser | 2 |
+| Range check (settle 16, majority 3) | 19 |
+| Band 0 at `pre_lo` (settle 16, majority 3) | 19 |
+| Bands 1 to 7 (7 × (settle 4, majority 3)) | 49 |
+| Close (settle 16, majority 3) | 19 |
+| Loop settle and false-lock check (32 + 3) | 35 |
+| Lock count | 16 |
+| Total | 159 (3.18 µs at 400 MHz) |
+
+The stand-in check measures 161 cycles (3.21 µs) for this path, two more for the input and output
+registers. A band given up for the flop setup time added 49 cycles in the stand-in check at
+500 MHz. A band given up by timeout adds up to 119 (timeout 64, band change 1, close 19, settle and
+check 35), so that path is outside the 4 µs budget.
+
+## Checks
+
+| Check | Command |
+|---|---|
+| Reset test | `python3 -m logic.reset_test` |
+| Stand-in line check | `python3 -m pytest -q tests/test_rtl_line.py` |
+| Lint | `verilator --lint-only -Wall rtl/*.sv --top-module coupe_ctrl` |
+| Synthesis | `yosys -p "read_slang rtl/*.sv --top coupe_ctrl; synth -top coupe_ctrl; stat"` |
+
+The reset test compiles the RTL in Icarus with a plain testbench that holds `rst_n` low with every
+input driven, releases it and steps `reg_addr` through all 16 addresses. It prints
+`unknown_outputs = N`, the number of output bits that were x or z at any sample. It raises an
+error when Icarus is missing or the RTL does not compile.
+
+The stand-in check runs the controller against a crude line in Icarus: eight bands of 1.45:1
+between the presets, a preset RC of 30 ns, a first-order loop of gain g, window flags at 2% of the
+range, flops with 90 ps of setup time and four lanes with a 524 ns duty filter. It covers lock at 400,
+500 and 600 MHz, both range ends, the setup-time band, a preset ten times slower than designed,
+drift in both directions, false lock, loss of lock and the duty trim. The closed-loop bench against the corner model is the logic bench.
