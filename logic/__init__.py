@@ -1,0 +1,1 @@
+# COUPE controller bench

@@ -1,0 +1,350 @@
+# Closed-loop cases of the controller around the model
+
+import os
+from pathlib import Path
+
+import cocotb
+
+from logic import facts
+from logic.catalogue import CASES
+from logic.harness import (
+    ADDRESS_CONTROL,
+    CONTROL_RUN,
+    TRIM_DONE,
+    TRIM_START,
+    Bench,
+    HarnessError,
+    record_verdict,
+)
+from logic.pattern import is_correct, is_harmonic, is_long
+from model.dll import Params
+
+LOCK_ROW_US = 4.0
+LOCK_LIMIT_US = 10.0
+HOLD_EDGES = 256
+RANGE_LIMIT_EDGES = 4000
+REACT_EDGES = 800
+DRIFT_RAMP_US = 10.0
+DRIFT_HOLD_US = 3.0
+CHATTER_EDGES = 2400
+TRIM_LIMIT_EDGES = 48000
+DUTY_LOW_PCT = 48.0
+DUTY_HIGH_PCT = 52.0
+
+
+def load_params(corner):
+    return Params.load(str(Path(os.environ["COUPE_PARAMS_DIR"]) / f"params_{corner}.json"))
+
+
+def flags(bench):
+    return ", ".join(f"{name} {value}" for name, value in bench.status.items())
+
+
+def stopped(bench):
+    return bench.status["range_low"] or bench.status["range_high"] or bench.status["lock_fail"]
+
+
+async def lock_from_reset(bench, limit_us=LOCK_LIMIT_US):
+    """Run from reset until lock or a stop flag; return the lock time after release in us."""
+    await bench.start()
+    bench.write_register(ADDRESS_CONTROL, CONTROL_RUN)
+    edges = int(limit_us * 1e-6 * bench.fref_hz)
+    await bench.run(edges, until=lambda b: b.status["lock"] or stopped(b))
+    lock_ps = bench.first("lock")
+    if not bench.status["lock"] or lock_ps is None:
+        return None
+    return bench.since_release_us(lock_ps)
+
+
+def lock_problems(bench, lock_us, limit_us=LOCK_LIMIT_US):
+    problems = []
+    if lock_us is None:
+        problems.append(f"no lock within {LOCK_LIMIT_US:g} us ({flags(bench)})")
+    elif lock_us > limit_us:
+        problems.append(f"lock at {lock_us:.3f} us, over {limit_us:g} us")
+    band = bench.controls[0]
+    if lock_us is not None and not facts.band_holds(bench.params, band, bench.fref_hz, bench.loop.delay_scale):
+        problems.append(f"band {band} cannot hold T inside the window")
+    for name in ("range_low", "range_high", "lock_fail"):
+        if bench.status[name]:
+            problems.append(f"{name} set")
+    return problems
+
+
+def verdict(bench, problems, summary):
+    problems = problems + bench.faults[:2]
+    if problems:
+        return False, "; ".join(problems)
+    return True, summary
+
+
+# Lock from reset at one corner and frequency
+async def case_lock(dut, name, corner, mhz):
+    bench = Bench(dut, load_params(corner), mhz * 1e6, name=name)
+    lock_us = await lock_from_reset(bench)
+    problems = lock_problems(bench, lock_us, limit_us=LOCK_ROW_US)
+    if lock_us is not None:
+        await bench.run(HOLD_EDGES)
+        if not bench.status["lock"]:
+            problems.append(f"lock lost within {HOLD_EDGES} reference cycles ({flags(bench)})")
+    summary = f"lock at {lock_us:.3f} us in band {bench.controls[0]}" if lock_us is not None else ""
+    return verdict(bench, problems, summary)
+
+
+# Reference outside every band
+async def case_range(dut, name, corner, side):
+    params = load_params(corner)
+    shortest, longest = facts.table_span_s(params)
+    fast_end = facts.preset_delays_s(params, 0)[0]
+
+    # Below: even the longest line on the table is 30% short of T. Above: the
+    # line at band 0 and the fast preset is 1.25 T, where the pattern still
+    # reads long (it aliases to short past 1.5 T).
+    fref = 0.7 / longest if side == "low" else 1.25 / fast_end
+    bench = Bench(dut, params, fref, name=name)
+    bench.say(f"reference {fref * 1e-6:.1f} MHz, line {shortest * 1e9:.3f} to {longest * 1e9:.3f} ns")
+    problems = []
+    if side == "high" and shortest * fref < 1.0:
+        problems.append(f"the line reaches {shortest * 1e9:.3f} ns above the fast preset, so no reference is above every band")
+
+    await bench.start()
+    bench.write_register(ADDRESS_CONTROL, CONTROL_RUN)
+    await bench.run(RANGE_LIMIT_EDGES, until=stopped)
+
+    wanted, other = ("range_low", "range_high") if side == "low" else ("range_high", "range_low")
+    if not bench.status[wanted]:
+        problems.append(f"{wanted} not set within {RANGE_LIMIT_EDGES} reference cycles ({flags(bench)})")
+    if bench.status[other]:
+        problems.append(f"{other} set")
+    if bench.first("lock") is not None:
+        problems.append("lock was set")
+    if bench.enable_rises:
+        problems.append("pfd_en rose")
+    time_ps = bench.first(wanted)
+    summary = f"{wanted} at {bench.since_release_us(time_ps):.3f} us, {fref * 1e-6:.0f} MHz" if time_ps else ""
+    return verdict(bench, problems, summary)
+
+
+# Preset several times slower than designed
+async def case_slow_preset(dut, name, corner, mhz, tau_factor):
+    params = load_params(corner)
+    bench = Bench(dut, params, mhz * 1e6, name=name)
+    bench.loop.preset_tau_s = tau_factor * facts.preset_tau_s(params)
+    bench.say(f"preset tau {bench.loop.preset_tau_s * 1e9:.0f} ns")
+    lock_us = await lock_from_reset(bench)
+    problems = lock_problems(bench, lock_us)
+
+    for time_ps, band, pattern, pre_hi in bench.enable_rises:
+        when = f"{bench.since_release_us(time_ps):.3f} us"
+        if pattern is None or is_long(pattern):
+            problems.append(f"pfd_en rose at {when} while the pattern read long")
+        if not pre_hi:
+            problems.append(f"pfd_en rose at {when} without pre_hi")
+    rises = len(bench.enable_rises)
+    summary = f"lock at {lock_us:.3f} us after {rises} loop closure(s)" if lock_us is not None else ""
+    return verdict(bench, problems, summary)
+
+
+# vctrl forced to a rail after lock
+async def case_rail(dut, name, corner, mhz, rail):
+    params = load_params(corner)
+    bench = Bench(dut, params, mhz * 1e6, name=name)
+    lock_us = await lock_from_reset(bench)
+    problems = lock_problems(bench, lock_us)
+    if lock_us is None:
+        return verdict(bench, problems, "")
+
+    volts = 0.0 if rail == "low" else facts.supply_v(params)
+    bench.say(f"vctrl forced to {volts:.2f} V")
+    forced_ps = bench.now_ps()
+    bench.loop.force_vctrl = volts
+    await bench.run(REACT_EDGES)
+
+    lol_ps = bench.first("lol", after_ps=forced_ps)
+    if bench.status["lock"]:
+        problems.append(f"lock still set {REACT_EDGES} reference cycles after the force")
+    if not bench.status["lol"]:
+        problems.append("lol not set")
+    summary = ""
+    if lol_ps is not None:
+        summary = f"lol {(lol_ps - forced_ps) * 1e-3:.0f} ns after the force"
+    return verdict(bench, problems, summary)
+
+
+# Supply and temperature drift after lock
+async def case_drift(dut, name, corner, change, place):
+    params = load_params(corner)
+
+    # Set T at a share of one band's slow end, near 500 MHz. Just under the
+    # slow end the lock point sits next to the slow preset, so a faster line
+    # pushes vctrl into the window; just over it the next band locks at the
+    # lowest point the search allows.
+    choices = []
+    for band in range(8):
+        period = place * facts.preset_delays_s(params, band)[1]
+        choices.append((abs(period - 2e-9), band, 1.0 / period))
+    _, _, fref = min(choices)
+    bench = Bench(dut, params, fref, name=name)
+    lock_us = await lock_from_reset(bench)
+    problems = lock_problems(bench, lock_us)
+    if lock_us is None:
+        return verdict(bench, problems, "")
+
+    ramp_edges = int(DRIFT_RAMP_US * 1e-6 * bench.fref_hz)
+    start_band = bench.controls[0]
+    start_vctrl = bench.out.vctrl
+    start = bench.edges
+    start_ps = bench.now_ps()
+    bench.say(f"delay x{1 + change:.2f} over {DRIFT_RAMP_US:g} us from {start_vctrl:.3f} V")
+
+    def ramp(b):
+        share = min(1.0, (b.edges - start) / ramp_edges)
+        b.loop.delay_scale = 1.0 + change * share
+
+    bench.edge_hooks.append(ramp)
+    await bench.run(ramp_edges + int(DRIFT_HOLD_US * 1e-6 * bench.fref_hz))
+
+    losses = sum(1 for time_ps, event, level in bench.events
+                 if event == "lock" and level == 0 and time_ps >= start_ps)
+    for flag in ("lock_fail", "range_low", "range_high"):
+        if bench.first(flag) is not None:
+            problems.append(f"{flag} set during the drift")
+    if not bench.status["lock"]:
+        problems.append(f"not locked {DRIFT_HOLD_US:g} us after the drift ({flags(bench)})")
+    summary = (f"{fref * 1e-6:.0f} MHz, delay x{1 + change:.2f}: band {start_band} to {bench.controls[0]}, "
+               f"vctrl {start_vctrl:.3f} to {bench.out.vctrl:.3f} V, {losses} loss(es) of lock")
+    return verdict(bench, problems, summary)
+
+
+# Receiver duty at its limits
+async def case_receiver_duty(dut, name, corner, mhz, duty):
+    params = load_params(corner)
+    # Set the source so that the receiver output, which the flops see, has this duty
+    source_duty = duty - facts.receiver_duty_error(params)
+    bench = Bench(dut, params, mhz * 1e6, duty=source_duty, name=name)
+    lock_us = await lock_from_reset(bench)
+    problems = lock_problems(bench, lock_us)
+    if lock_us is None:
+        return verdict(bench, problems, "")
+
+    await bench.run(HOLD_EDGES)
+    band = bench.controls[0]
+    pattern = bench.out.q
+    ratio = facts.line_delay_s(bench.loop, band, bench.out.vctrl) / (bench.period_ps * 1e-12)
+    if not is_correct(pattern) or is_harmonic(pattern):
+        problems.append(f"pattern {pattern} is not the lock pattern")
+    if abs(ratio - 1.0) > 0.05:
+        problems.append(f"line delay is {ratio:.2f} T in band {band}")
+    summary = f"lock at {lock_us:.3f} us in band {band}, line delay {ratio:.3f} T"
+    return verdict(bench, problems, summary)
+
+
+# Larger flop offset at ss
+async def case_flop_offset(dut, name, corner, offset_ps):
+    params = load_params(corner)
+    offset = max(facts.flop_offset_s(params), offset_ps * 1e-12)
+    facts.set_flop_offset(params, offset)
+
+    # Put the slow end of one band half an offset short of T. The offset makes
+    # that band read long at the slow preset, though the loop cannot reach T
+    # in it, so only a lock timeout and the next band can lock.
+    choices = []
+    for band in range(7):
+        slow_end = facts.preset_delays_s(params, band)[1]
+        choices.append((abs(slow_end + 0.5 * offset - 2e-9), band, 1.0 / (slow_end + 0.5 * offset)))
+    _, trap_band, fref = min(choices)
+    bench = Bench(dut, params, fref, name=name)
+    bench.say(f"flop offset {offset * 1e12:.0f} ps, {fref * 1e-6:.1f} MHz just past band {trap_band}")
+
+    lock_us = await lock_from_reset(bench)
+    problems = lock_problems(bench, lock_us)
+    summary = ""
+    if lock_us is not None:
+        summary = f"lock at {lock_us:.3f} us in band {bench.controls[0]} ({fref * 1e-6:.0f} MHz, {offset * 1e12:.0f} ps)"
+    return verdict(bench, problems, summary)
+
+
+# Duty trim with the filter at its ss time constant
+async def case_duty_trim(dut, name, corner, mhz, offsets):
+    params = load_params(corner)
+    bench = Bench(dut, params, mhz * 1e6, lane_offsets=offsets, name=name)
+    lock_us = await lock_from_reset(bench)
+    problems = lock_problems(bench, lock_us)
+    if lock_us is None:
+        return verdict(bench, problems, "")
+
+    bench.say(f"trim started, filter tau {facts.duty_tau_s(params) * 1e9:.0f} ns")
+    started_ps = bench.now_ps()
+    bench.write_register(ADDRESS_CONTROL, CONTROL_RUN | TRIM_START)
+    await bench.run(TRIM_LIMIT_EDGES, until=lambda b: b.control & TRIM_DONE and b.now_ps() > started_ps + 1e5)
+
+    duties = [facts.lane_duty_pct(lane, trim) for lane, trim in zip(bench.lanes, bench.trims)]
+    if not bench.control & TRIM_DONE:
+        problems.append(f"trim not done within {TRIM_LIMIT_EDGES} reference cycles")
+    for lane, duty in enumerate(duties):
+        if not DUTY_LOW_PCT <= duty <= DUTY_HIGH_PCT:
+            problems.append(f"lane {lane} ends at {duty:.2f}% (trim {bench.trims[lane]})")
+    took_us = (bench.now_ps() - started_ps) * 1e-6
+    summary = f"trims {bench.trims}, duty {', '.join(f'{d:.2f}' for d in duties)} %, {took_us:.1f} us"
+    return verdict(bench, problems, summary)
+
+
+# Window flag chattering on the ripple
+async def case_chatter(dut, name, corner, mhz, high, low):
+    params = load_params(corner)
+    bench = Bench(dut, params, mhz * 1e6, name=name)
+    lock_us = await lock_from_reset(bench)
+    problems = lock_problems(bench, lock_us)
+    if lock_us is None:
+        return verdict(bench, problems, "")
+
+    start = bench.edges
+    start_ps = bench.now_ps()
+    period = high + low
+
+    def chatter(b, vc_lo, vc_hi):
+        return vc_lo, vc_hi | int((b.edges - start) % period < high)
+
+    bench.flag_override = chatter
+    await bench.run(CHATTER_EDGES)
+
+    if bench.first("lock", value=0, after_ps=start_ps) is not None:
+        problems.append("lock dropped while vc_hi chattered")
+    if bench.first("lol", after_ps=start_ps) is not None:
+        problems.append("lol set while vc_hi chattered")
+    summary = f"vc_hi {high} cycles high, {low} low for {CHATTER_EDGES} cycles, lock held"
+    return verdict(bench, problems, summary)
+
+
+BODIES = {
+    "lock": case_lock,
+    "range": case_range,
+    "slow_preset": case_slow_preset,
+    "rail": case_rail,
+    "drift": case_drift,
+    "receiver_duty": case_receiver_duty,
+    "flop_offset": case_flop_offset,
+    "duty_trim": case_duty_trim,
+    "chatter": case_chatter,
+}
+
+
+def make_test(name, kind, settings):
+    body = BODIES[kind]
+
+    async def test(dut):
+        print(f"{name}: running", flush=True)
+        try:
+            passed, detail = await body(dut, name, **settings)
+        except HarnessError as error:
+            passed, detail = False, str(error)
+        record_verdict(name, passed, detail)
+        print(f"{name}: {'pass' if passed else 'FAIL'}, {detail}", flush=True)
+        assert passed, detail
+
+    test.__name__ = test.__qualname__ = name
+    return cocotb.test(name=name)(test)
+
+
+for _name, _kind, _settings in CASES:
+    globals()[_name] = make_test(_name, _kind, _settings)

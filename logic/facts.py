@@ -1,0 +1,50 @@
+# Figures the cases take from the model parameters
+
+def supply_v(params):
+    return params.vdd
+
+
+def preset_tau_s(params):
+    return params.preset_tau_s
+
+
+def preset_delays_s(params, band):
+    """Line delay of a band at the fast and at the slow preset."""
+    return params.delay(band, params.pre_hi_v), params.delay(band, params.pre_lo_v)
+
+
+def band_holds(params, band, fref_hz, scale=1.0):
+    """The band reaches T with vctrl inside the window comparator's levels."""
+    fast = params.delay(band, params.hi_on_v)
+    slow = params.delay(band, params.lo_on_v)
+    return scale * fast <= 1.0 / fref_hz <= scale * slow
+
+
+def table_span_s(params):
+    """Shortest and longest line over the whole vctrl table."""
+    return float(params.delay_s[0].min()), float(params.delay_s[7].max())
+
+
+def line_delay_s(loop, band, vctrl):
+    return loop.delay(band, vctrl)
+
+
+def flop_offset_s(params):
+    return params.flop_offset_s
+
+
+def set_flop_offset(params, seconds):
+    params.flop_offset_s = seconds
+    return params
+
+
+def receiver_duty_error(params):
+    return params.ref_duty - 0.5
+
+
+def duty_tau_s(params):
+    return params.duty_tau_s
+
+
+def lane_duty_pct(lane, trim):
+    return lane.duty_pct(trim)

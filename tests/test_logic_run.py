@@ -1,0 +1,94 @@
+# Logic bench quick runs
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from logic import run as logic_run
+from logic.results import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMS = ROOT / "tests" / "cases" / "params_tt.json"
+
+
+def bench(*args, work=None):
+    environment = None
+    if work is not None:
+        environment = dict(os.environ, SIGNOFF_DIR=str(work))
+    return subprocess.run([sys.executable, "-m", "logic.run", *args], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+# Run one case through the whole bench
+def test_one_case_locks(tmp_path):
+    result = bench("bench", "--case", "lock_500_tt", work=tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^  lock_500_tt\s+pass", result.stdout, re.M)
+    assert re.search(r"^unknown_outputs = 0$", result.stdout, re.M)
+    assert re.search(r"^failures = 0$", result.stdout, re.M)
+
+
+# Lock and search runs for the model bench
+def test_lock_prints_time_and_band(tmp_path):
+    result = bench("lock", "--params", str(PARAMS), "--fref", "500e6", work=tmp_path)
+    assert result.returncode == 0, result.stderr
+    lock_us = float(re.search(r"^lock_us = (\S+)$", result.stdout, re.M).group(1))
+    band = int(re.search(r"^band = (\d)$", result.stdout, re.M).group(1))
+    assert 0.1 < lock_us < 4.0
+    assert 0 <= band <= 7
+
+
+def test_search_band_matches_lock_band(tmp_path):
+    # The search gets a parameter set without detector and duty figures
+    search_only = json.loads(PARAMS.read_text())
+    del search_only["detector"], search_only["duty"]
+    search_params = tmp_path / "search_only.json"
+    search_params.write_text(json.dumps(search_only))
+    locked = bench("lock", "--params", str(PARAMS), "--fref", "400e6", work=tmp_path)
+    searched = bench("search", "--params", str(search_params), "--fref", "400e6", work=tmp_path)
+    assert searched.returncode == 0, searched.stderr
+    assert "lock_us" not in searched.stdout
+    band = re.search(r"^band = (\d)$", searched.stdout, re.M).group(1)
+    assert f"band = {band}" in locked.stdout
+
+
+def test_reference_outside_every_band_gives_no_lock(tmp_path):
+    result = bench("lock", "--params", str(PARAMS), "--fref", "40e6", work=tmp_path)
+    assert result.returncode == 1
+    assert "lock_us" not in result.stdout
+
+
+# Refuse to run without inputs
+def test_missing_params_fail(tmp_path):
+    result = bench("lock", "--params", str(tmp_path / "absent.json"), "--fref", "500e6", work=tmp_path)
+    assert result.returncode == 2
+    assert "missing" in result.stderr
+
+
+def test_garbled_params_fail(tmp_path):
+    garbled = tmp_path / "params_tt.json"
+    garbled.write_text('{"vdd": 1.8, "delay_s": [')
+    result = bench("lock", "--params", str(garbled), "--fref", "500e6", work=tmp_path)
+    assert result.returncode == 2
+    assert "does not load" in result.stderr
+
+
+def test_missing_params_dir_fails(tmp_path):
+    result = bench("bench", "--params-dir", str(tmp_path), "--case", "lock_500_tt", work=tmp_path)
+    assert result.returncode == 2
+    assert "failures =" not in result.stdout
+
+
+def test_rtl_that_does_not_compile_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "coupe_ctrl.sv"
+    text = (ROOT / "rtl" / "coupe_ctrl.sv").read_text()
+    broken.write_text(text.replace("endmodule", "endmodul", 1))
+    monkeypatch.setattr(logic_run, "rtl_sources", lambda: [broken])
+    with pytest.raises(BenchError, match="does not compile"):
+        logic_run.build(tmp_path)
