@@ -15,10 +15,10 @@ import numpy as np  # noqa: E402
 from coupe import loop_report  # noqa: E402
 from coupe.waves import WaveError, read_wrdata, sample_at  # noqa: E402
 
-VCTRL_POINTS = (0.35, 0.55, 0.75, 0.95, 1.15, 1.35)
 BANDS = 8
 REFERENCE_MHZ = (400, 500, 600)
 CURVE = re.compile(r"^\s*curve_b(\d+)_v(\d+)_ps\s*=\s*(\S+)", re.MULTILINE)
+LEVEL = re.compile(r"^\s*curve_v(\d+)_v\s*=\s*(\S+)", re.MULTILINE)
 SIZE = (8, 5)
 DPI = 100
 
@@ -75,18 +75,40 @@ def lock_plot(folder, out, corner=None):
     progress(f"wrote {out}")
 
 
+def read_levels(text, log):
+    """vctrl of each curve point in V, from curve_v{k}_v lines."""
+    found = {}
+    for point, value in LEVEL.findall(text):
+        point = int(point)
+        try:
+            value = float(value)
+        except ValueError:
+            raise WaveError(f"{log}: curve_v{point}_v is not a number ({value!r})")
+        if not (np.isfinite(value) and 0 < value < 2):
+            raise WaveError(f"{log}: curve_v{point}_v = {value} is not a control voltage")
+        if point in found and found[point] != value:
+            raise WaveError(f"{log}: curve_v{point}_v is given twice, differently")
+        found[point] = value
+    if len(found) < 2 or sorted(found) != list(range(len(found))):
+        raise WaveError(f"{log}: the curve levels curve_v0_v, curve_v1_v, ... are missing or "
+                        f"have gaps (found {sorted(found)})")
+    return np.array([found[k] for k in range(len(found))])
+
+
 def read_curves(log):
-    """Line delay in ps from curve_b{b}_v{k}_ps lines, as an array [band, vctrl point]."""
+    """vctrl levels in V and the rising-edge line delay in ps as an array [band, level]."""
     text = Path(log).read_text(errors="replace")
-    delay = np.full((BANDS, len(VCTRL_POINTS)), np.nan)
+    levels = read_levels(text, log)
+    delay = np.full((BANDS, len(levels)), np.nan)
     for band, point, value in CURVE.findall(text):
         band, point = int(band), int(point)
         try:
             value = float(value)
         except ValueError:
             raise WaveError(f"{log}: curve_b{band}_v{point}_ps is not a number ({value!r})")
-        if band >= BANDS or point >= len(VCTRL_POINTS):
-            raise WaveError(f"{log}: curve_b{band}_v{point}_ps is outside 8 bands x 6 points")
+        if band >= BANDS or point >= len(levels):
+            raise WaveError(f"{log}: curve_b{band}_v{point}_ps is outside {BANDS} bands x "
+                            f"{len(levels)} levels")
         if not (np.isfinite(value) and value > 0):
             raise WaveError(f"{log}: curve_b{band}_v{point}_ps = {value} is not a delay")
         if np.isfinite(delay[band, point]) and delay[band, point] != value:
@@ -97,28 +119,28 @@ def read_curves(log):
     if missing:
         raise WaveError(f"{log}: {len(missing)} of {delay.size} tuning lines missing "
                         f"({', '.join(missing[:4])}{', ...' if len(missing) > 4 else ''})")
-    return delay
+    return levels, delay
 
 
 def tuning_plot(log, out, corner=None):
-    """Line delay and 1/D against vctrl for the eight bands."""
+    """Rising-edge line delay and 1/D against vctrl for the eight bands."""
     progress(f"reading {log}")
-    delay = read_curves(log)
+    levels, delay = read_curves(log)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for band in range(BANDS):
-        left.plot(VCTRL_POINTS, delay[band] / 1e3, "o-", ms=3, label=f"band {band}")
-        right.plot(VCTRL_POINTS, 1e6 / delay[band], "o-", ms=3)
+        left.plot(levels, delay[band] / 1e3, "o-", ms=3, label=f"band {band}")
+        right.plot(levels, 1e6 / delay[band], "o-", ms=3)
     for mhz in REFERENCE_MHZ:
         right.axhline(mhz, color="0.4", lw=0.8, ls="--")
-    left.set_ylabel("line delay D (ns)")
+    left.set_ylabel("rising-edge line delay D (ns)")
     right.set_ylabel("1/D (MHz)")
     for axes in (left, right):
         axes.set_xlabel("vctrl (V)")
         axes.grid(alpha=0.3)
     left.legend(fontsize=7)
 
-    figure.suptitle(title("Line tuning, line as placed", corner), fontsize=10)
+    figure.suptitle(title("Line tuning between the presets, line as placed", corner), fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
     plt.close(figure)

@@ -39,20 +39,10 @@ xin1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi1 vss pi_input
 xin2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi2 vss pi_input
 xin3 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi3 vss pi_input
 
-* tap trunks
-* One 300 um trunk a tap past the four lanes, metal 2 at about 0.1 fF/um.
-cw_tap1 tap1 vss 30f
-cw_tap2 tap2 vss 30f
-cw_tap3 tap3 vss 30f
-cw_tap4 tap4 vss 30f
-cw_tap5 tap5 vss 30f
-cw_tap6 tap6 vss 30f
-cw_tap7 tap7 vss 30f
-cw_tap8 tap8 vss 30f
+* tap trunks and reference wire
+xtrunks tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss tap_trunks
+xck0 ck0 vss ck0_wire
 
-* reference distribution
-* ck0 runs 150 um to the line, the detector, the flop row and the divider.
-cw_ck0 ck0 vss 15f
 * The lane outputs run 100 um to their serialiser clocks.
 cw_lane0 clk_lane vss 10f
 .ends coupe_dll
@@ -81,3 +71,63 @@ xgn1 vss tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 
 xgp2 vdd tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 xgn2 vss tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends pi_input_tap
+
+* Tap trunks
+* Each tap runs 300 um past the four lanes on metal 2, 0.3 um wide at 3 um space, in tap order
+* between two vss shields, so every tap has two neighbours and the same load. The figures were
+* extracted by magic with the PDK's tech file from a drawn 10-wire bus of that shape
+* (spice/trunk_bus.tcl). Its fringe shielding gives 13.3 fF to ground, where the plain area and fringe rules (17.5 aF/um2, 37.76
+* aF/um an edge) give 24.2 fF. At minimum width and space the same bus extracts 1.5 fF to ground
+* and 34.1 fF to each neighbour, 70 fF a tap in all. The trunk's 125 ohm adds about 3 ps at the
+* far lane, equal on every tap, and is left out.
+.subckt tap_trunks tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss
+
+* to ground
+* 13.3 fF of trunk and 60 um of metal 1 drops to the lanes and the flop (0.14 um wide, 84.7
+* aF/um, 5.1 fF)
+cg1 tap1 vss 18.4f
+cg2 tap2 vss 18.4f
+cg3 tap3 vss 18.4f
+cg4 tap4 vss 18.4f
+cg5 tap5 vss 18.4f
+cg6 tap6 vss 18.4f
+cg7 tap7 vss 18.4f
+cg8 tap8 vss 18.4f
+
+* to neighbours, sidewall 50 aF/um / (3 um + 0.3 um) over 300 um
+cc12 tap1 tap2 4.55f
+cc23 tap2 tap3 4.55f
+cc34 tap3 tap4 4.55f
+cc45 tap4 tap5 4.55f
+cc56 tap5 tap6 4.55f
+cc67 tap6 tap7 4.55f
+cc78 tap7 tap8 4.55f
+cs1 tap1 vss 4.55f $ shield
+cs8 tap8 vss 4.55f $ shield
+.ends tap_trunks
+
+* Reference wire
+* ck0 runs 200 um along the flop row from the receiver to the line, the detector and the divider,
+* on the trunks' metal 2 between shields at 3 um: 200 um x (44.3 + 2 x 15.2) aF/um = 14.9 fF from
+* the same extraction, with ten 5 um metal 1 drops (4.2 fF).
+.subckt ck0_wire ck0 vss
+cw ck0 vss 19.1f
+.ends ck0_wire
+
+* Reference pad
+* Pad, ESD diodes and package at the receiver input, in series with the 50 ohm source.
+.subckt ref_pad pad vss
+cpad pad vss 0.4p
+.ends ref_pad
+
+* Placed line loads without a working lane
+* The trunks, the reference wire and four interpolator input stages. Benches add the flops,
+* the detector and the divider, whose outputs they use or hold.
+.subckt line_loads ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss
+xtrunks tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss tap_trunks
+xck0 ck0 vss ck0_wire
+xin0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input
+xin1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input
+xin2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input
+xin3 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input
+.ends line_loads

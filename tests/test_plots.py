@@ -20,12 +20,16 @@ def plot(*args):
                           capture_output=True, text=True)
 
 
-def tuning_log(skip=None):
+LEVELS = (1.3, 1.0, 0.7, 0.4)
+
+
+def tuning_log(skip=None, levels=LEVELS):
     lines = ["Circuit: tuning", "Doing analysis at TEMP = 27.000000"]
+    lines += [f"curve_v{point}_v = {volts}" for point, volts in enumerate(levels)]
     for band in range(8):
-        for point in range(6):
+        for point in range(len(levels)):
             if (band, point) != skip:
-                lines.append(f"curve_b{band}_v{point}_ps = {1100 + 300 * band - 100 * point}")
+                lines.append(f"curve_b{band}_v{point}_ps = {1100 + 300 * band + 100 * point}")
     return "\n".join(lines) + "\n"
 
 
@@ -48,10 +52,13 @@ def test_lock_plot_needs_a_record(tmp_path):
 def test_read_curves(tmp_path):
     log = tmp_path / "run.log"
     log.write_text(tuning_log())
-    delay = read_curves(log)
-    assert delay.shape == (8, 6)
-    assert delay[3, 2] == 1100 + 900 - 200
+    levels, delay = read_curves(log)
+    assert list(levels) == list(LEVELS)
+    assert delay.shape == (8, 4)
+    assert delay[3, 2] == 1100 + 900 + 200
+    assert delay[2, 3] == 1100 + 600 + 300
     assert np.all(np.diff(delay, axis=0) > 0)
+    assert np.all(np.diff(delay, axis=1) > 0)
 
 
 def test_tuning_plot(tmp_path):
@@ -72,9 +79,27 @@ def test_tuning_plot_missing_line_fails(tmp_path):
 
 
 @pytest.mark.parametrize("bad", ["curve_b2_v1_ps = -5", "curve_b2_v1_ps = 7e3x",
-                                 "curve_b9_v1_ps = 900", "curve_b2_v1_ps = 901"])
+                                 "curve_b9_v1_ps = 900", "curve_b2_v1_ps = 901",
+                                 "curve_b2_v4_ps = 900", "curve_v1_v = 0.9",
+                                 "curve_v1_v = 1.0x", "curve_v1_v = -0.2"])
 def test_read_curves_refuses_bad_values(tmp_path, bad):
     log = tmp_path / "run.log"
     log.write_text(tuning_log() + bad + "\n")
+    with pytest.raises(WaveError):
+        read_curves(log)
+
+
+def without_levels(text):
+    return "\n".join(line for line in text.splitlines() if not line.startswith("curve_v"))
+
+
+@pytest.mark.parametrize("text", [
+    without_levels(tuning_log()),
+    tuning_log(levels=(1.3,)),
+    tuning_log().replace("curve_v2_v = 0.7", "curve_v5_v = 0.7"),
+], ids=["no levels", "one level", "gap"])
+def test_read_curves_needs_every_level(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
     with pytest.raises(WaveError):
         read_curves(log)
