@@ -1,4 +1,5 @@
 Interpolator INL over 64 codes at 500 MHz
+.include spice/coupe_dll.spice
 
 .param period=2n edge=60p duty=0.47
 .csparam period={period} vsup={vdd}
@@ -20,64 +21,57 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15 AS=0.16 AD=0.16 PS=1.68 
 xn out in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.12 AD=0.12 PS=1.42 PD=1.42
 .ends tapinput
 
-* Each tap carries its 300 um trunk (30 fF), three more interpolators and a flop.
+* Each tap carries its trunk, three more interpolators and a flop.
 * The taps are high for duty*T, the receiver's limits being 47% and 53%.
 vsrc1 src1 0 pulse({vdd} 0 {0*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv1 src1 tap1 vdd 0 tapdrv
-cw_tap1 tap1 0 30f
 xload1_1 tap1 vdd 0 tapinput
 xload1_2 tap1 vdd 0 tapinput
 xload1_3 tap1 vdd 0 tapinput
 xload1_4 tap1 vdd 0 tapinput
 vsrc2 src2 0 pulse({vdd} 0 {1*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv2 src2 tap2 vdd 0 tapdrv
-cw_tap2 tap2 0 30f
 xload2_1 tap2 vdd 0 tapinput
 xload2_2 tap2 vdd 0 tapinput
 xload2_3 tap2 vdd 0 tapinput
 xload2_4 tap2 vdd 0 tapinput
 vsrc3 src3 0 pulse({vdd} 0 {2*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv3 src3 tap3 vdd 0 tapdrv
-cw_tap3 tap3 0 30f
 xload3_1 tap3 vdd 0 tapinput
 xload3_2 tap3 vdd 0 tapinput
 xload3_3 tap3 vdd 0 tapinput
 xload3_4 tap3 vdd 0 tapinput
 vsrc4 src4 0 pulse({vdd} 0 {3*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv4 src4 tap4 vdd 0 tapdrv
-cw_tap4 tap4 0 30f
 xload4_1 tap4 vdd 0 tapinput
 xload4_2 tap4 vdd 0 tapinput
 xload4_3 tap4 vdd 0 tapinput
 xload4_4 tap4 vdd 0 tapinput
 vsrc5 src5 0 pulse({vdd} 0 {4*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv5 src5 tap5 vdd 0 tapdrv
-cw_tap5 tap5 0 30f
 xload5_1 tap5 vdd 0 tapinput
 xload5_2 tap5 vdd 0 tapinput
 xload5_3 tap5 vdd 0 tapinput
 xload5_4 tap5 vdd 0 tapinput
 vsrc6 src6 0 pulse({vdd} 0 {5*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv6 src6 tap6 vdd 0 tapdrv
-cw_tap6 tap6 0 30f
 xload6_1 tap6 vdd 0 tapinput
 xload6_2 tap6 vdd 0 tapinput
 xload6_3 tap6 vdd 0 tapinput
 xload6_4 tap6 vdd 0 tapinput
 vsrc7 src7 0 pulse({vdd} 0 {6*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv7 src7 tap7 vdd 0 tapdrv
-cw_tap7 tap7 0 30f
 xload7_1 tap7 vdd 0 tapinput
 xload7_2 tap7 vdd 0 tapinput
 xload7_3 tap7 vdd 0 tapinput
 xload7_4 tap7 vdd 0 tapinput
 vsrc8 src8 0 pulse({vdd} 0 {7*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv8 src8 tap8 vdd 0 tapdrv
-cw_tap8 tap8 0 30f
 xload8_1 tap8 vdd 0 tapinput
 xload8_2 tap8 vdd 0 tapinput
 xload8_3 tap8 vdd 0 tapinput
 xload8_4 tap8 vdd 0 tapinput
+xtrunks tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 0 tap_trunks
 
 * Count the code up by one each window. Codes on an octant boundary get 8 ns,
 * because several code bits change there and the mux enables settle more slowly.

@@ -1,4 +1,5 @@
 Reference receiver at 500 MHz from a 50 ohm source
+.include spice/coupe_dll.spice
 
 * supplies
 vsupply_rx vdd_rx 0 {vdd}
@@ -7,12 +8,12 @@ vsupply_load vdd_load 0 {vdd}
 * 50 ohm source with the pad and package
 vsource source 0 pulse(0 {vdd} 0.5n 80p 80p 920p 2n)
 rsource source in 50
-cpad in 0 0.5p
+xpad in 0 ref_pad
 
 xrx in ck0 vdd_rx 0 refrx
 
 * ck0 load, about 120 fF
-cw_ck0 ck0 0 30f $ 300 um trunk at 0.1 fF/um
+xck0 ck0 0 ck0_wire
 * Six kit inverters of 15 fF gate load each stand for the line input, the
 * PFD, eight flop clocks and the divider.
 xload_n1 load1 ck0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
