@@ -1,0 +1,247 @@
+"""Edge-by-edge loop model"""
+
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model.dll import DutyLoop, Loop, Params, ParamsError, bandwidth_hz, lock_vctrl, loop_gain
+
+PERIOD = 2e-9
+KD = 1e-9          # s/V, so 1 ps/mV
+CURRENT = 100e-6
+CAP = 2e-12
+
+
+def synthetic(current=CURRENT):
+    """A linear line, flat pump and capacitance, equal reset pulses."""
+    grid = np.linspace(0.3, 1.4, 12)
+    delay = [[2.2e-9 + 0.3e-9 * (band - 2) - KD * (v - 0.85) for v in grid] for band in range(8)]
+    pump_grid = np.linspace(0.2, 1.5, 5)
+    return {
+        "generator": "tests/test_model_dll.py",
+        "corner": "test",
+        "vdd": 1.8,
+        "vctrl_v": list(grid),
+        "delay_s": delay,
+        "cap_f": [[CAP] * len(grid) for _ in range(8)],
+        "pump": {"vctrl_v": list(pump_grid), "i_up_a": [current] * 5, "i_dn_a": [current] * 5,
+                 "leak_a": [0.0] * 5},
+        "preset": {"hi_v": 1.3, "hi_ohm": 10e3, "lo_v": 0.4, "lo_ohm": 10e3},
+        "window": {"lo_on_v": 0.37, "lo_off_v": 0.375, "hi_off_v": 1.325, "hi_on_v": 1.33},
+        "flop": {"setup_rise_s": 0.0, "setup_fall_s": 0.0},
+        "receiver": {"delay_s": 90e-12, "duty": 0.5},
+        "detector": {"reset_up_s": 250e-12, "reset_dn_s": 250e-12, "first_skip_below_s": 0.0,
+                     "first_dn_lead_s": [0.0, 500e-12], "first_dn_width_s": [250e-12, 750e-12],
+                     "period_s": PERIOD},
+        "duty": {"trim_codes": [16, 0, 31], "duty_pct": [50.0, 46.0, 53.875], "step_pct": 0.25,
+                 "tau_s": 400e-9},
+    }
+
+
+def locked_loop(params, band=2):
+    loop = Loop(params, 1 / PERIOD)
+    loop.force_vctrl = lock_vctrl(params, band, 1 / PERIOD)
+    for _ in range(3):
+        loop.edge(band, 1, 0, 0)
+    loop.force_vctrl = None
+    return loop
+
+
+def step_response(params, cycles=30):
+    loop = locked_loop(params)
+    loop.fref_hz = 1 / (PERIOD + 40e-12)
+    return np.array([loop.edge(2, 1, 0, 0).error_s for _ in range(cycles)])
+
+
+def test_error_decays_by_the_loop_gain():
+    params = Params(synthetic())
+    gain = loop_gain(params, 2, 1 / PERIOD)
+    print(f"g = {gain:.4f}")
+    assert gain == pytest.approx(KD * CURRENT / CAP, rel=1e-6)
+    errors = step_response(params)
+    assert errors[0] == pytest.approx(-40e-12, rel=1e-6)
+    expected = errors[0] * (1 - gain) ** np.arange(len(errors))
+    assert np.allclose(errors, expected, rtol=1e-6, atol=1e-16)
+
+
+def test_doubled_current_doubles_the_gain():
+    single = Params(synthetic())
+    double = Params(synthetic(current=2 * CURRENT))
+    ratio = loop_gain(double, 2, 1 / PERIOD) / loop_gain(single, 2, 1 / PERIOD)
+    assert ratio == pytest.approx(2.0, rel=1e-6)
+    errors = step_response(double)
+    decay = errors[1:] / errors[:-1]
+    assert np.allclose(decay, 1 - 2 * KD * CURRENT / CAP, rtol=1e-6)
+
+
+def test_bandwidth_follows_the_gain():
+    params = Params(synthetic())
+    expected = KD * CURRENT / CAP / PERIOD / (2 * math.pi)
+    assert bandwidth_hz(params, 2, 1 / PERIOD) == pytest.approx(expected, rel=1e-6)
+
+
+def test_long_line_raises_vctrl_and_short_line_lowers_it():
+    params = Params(synthetic())
+    lock = lock_vctrl(params, 2, 1 / PERIOD)
+    for start, sign in ((lock - 0.2, 1), (lock + 0.2, -1)):
+        loop = locked_loop(params)
+        loop.vctrl = start
+        out = loop.edge(2, 1, 0, 0)
+        assert math.copysign(1, out.error_s) == sign
+        assert math.copysign(1, loop.vctrl - start) == sign
+
+
+def test_first_pulse_after_en_is_down():
+    data = synthetic()
+    params = Params(data)
+    loop = Loop(params, 1 / PERIOD)
+    loop.vctrl = lock_vctrl(params, 2, 1 / PERIOD) + 0.1
+    loop.edge(2, 0, 0, 0)
+    out = loop.edge(2, 1, 0, 0)
+    assert out.dn_s == pytest.approx(-out.error_s + 250e-12)
+
+    # a skipped ref edge adds a period and swallows the next comparison
+    data["detector"]["first_skip_below_s"] = 1e-9
+    data["detector"]["first_dn_width_s"] = [PERIOD + 250e-12, PERIOD + 750e-12]
+    loop = Loop(Params(data), 1 / PERIOD)
+    loop.vctrl = lock_vctrl(params, 2, 1 / PERIOD) + 0.1
+    loop.edge(2, 0, 0, 0)
+    out = loop.edge(2, 1, 0, 0)
+    assert out.dn_s == pytest.approx(-out.error_s + PERIOD + 250e-12)
+    follow = loop.edge(2, 1, 0, 0)
+    assert follow.up_s == 0 and follow.dn_s == 0
+
+
+def pattern_at(params, delay):
+    loop = Loop(params, 1 / PERIOD)
+    return loop.pattern(delay)
+
+
+# Tap 8 switches exactly on the sampling edge at T and 1.5 T, so those cases sit 20 ps off it.
+@pytest.mark.parametrize("delay, expected", [
+    (0.5 * PERIOD, (0, 0, 0, 0, 0, 0, 0, 0)),
+    (PERIOD - 20e-12, (0, 0, 0, 0, 1, 1, 1, 1)),
+    (PERIOD + 20e-12, (0, 0, 0, 1, 1, 1, 1, 0)),
+    (1.5 * PERIOD - 20e-12, (0, 0, 1, 1, 1, 0, 0, 0)),
+])
+def test_flop_pattern(delay, expected):
+    assert pattern_at(Params(synthetic()), delay) == expected
+
+
+def test_flop_offset_moves_the_sample_earlier():
+    data = synthetic()
+    data["flop"] = {"setup_rise_s": 50e-12, "setup_fall_s": 50e-12}
+    q = pattern_at(Params(data), PERIOD)
+    assert q[7] == 0 and q[3] == 1
+    data["flop"] = {"setup_rise_s": -50e-12, "setup_fall_s": -50e-12}
+    q = pattern_at(Params(data), PERIOD)
+    assert q[7] == 1 and q[3] == 0
+
+
+def test_window_hysteresis():
+    loop = Loop(Params(synthetic()), 1 / PERIOD)
+    assert loop.window(0.372) == (0, 0)
+    assert loop.window(0.36) == (1, 0)
+    assert loop.window(0.372) == (1, 0)
+    assert loop.window(0.38) == (0, 0)
+    assert loop.window(1.328) == (0, 0)
+    assert loop.window(1.34) == (0, 1)
+    assert loop.window(1.328) == (0, 1)
+
+
+def test_preset_settles_with_its_time_constant():
+    params = Params(synthetic())
+    loop = Loop(params, 1 / PERIOD)
+    loop.vctrl = 0.4
+    cycles = int(round(10e3 * CAP / PERIOD))
+    for _ in range(cycles):
+        loop.edge(0, 0, 1, 0)
+    assert loop.vctrl == pytest.approx(1.3 - 0.9 * math.exp(-1), abs=2e-3)
+    loop.preset_tau_s = 4 * 10e3 * CAP
+    loop.vctrl = 0.4
+    for _ in range(cycles):
+        loop.edge(0, 0, 1, 0)
+    assert loop.vctrl == pytest.approx(1.3 - 0.9 * math.exp(-0.25), abs=2e-3)
+
+
+def test_delay_scale_and_forced_vctrl():
+    params = Params(synthetic())
+    loop = Loop(params, 1 / PERIOD)
+    loop.force_vctrl = 0.85
+    out = loop.edge(2, 1, 0, 0)
+    assert out.vctrl == 0.85 and out.error_s == pytest.approx(0.2e-9)
+    loop.delay_scale = 1.1
+    assert loop.edge(2, 1, 0, 0).error_s == pytest.approx(2.2e-9 * 1.1 - PERIOD)
+    assert loop.time_s == pytest.approx(2 * PERIOD)
+
+
+def test_duty_loop():
+    params = Params(synthetic())
+    duty = DutyLoop(params)
+    assert duty.advance(31, 5 * 400e-9) == 1
+    assert duty.advance(0, 5 * 400e-9) == 0
+    # one time constant from +3.875% toward -4% leaves the filter above zero
+    duty = DutyLoop(params)
+    duty.advance(31, 20 * 400e-9)
+    assert duty.advance(0, 0.3 * 400e-9) == 1
+    assert DutyLoop(params, offset_pct=-1.0).advance(18, 1e-5) == 0
+    assert DutyLoop(params, offset_pct=1.0).advance(14, 1e-5) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParamsError):
+        Params.load(tmp_path / "absent.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"vdd": 1.8, "delay_s": [')
+    with pytest.raises(ParamsError):
+        Params.load(path)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda d: d.pop("delay_s"),
+    lambda d: d["delay_s"].pop(),
+    lambda d: d["cap_f"][3].__setitem__(0, -1e-12),
+    lambda d: d["pump"].__setitem__("i_up_a", "fast"),
+    lambda d: d["window"].__setitem__("lo_on_v", 1.5),
+    lambda d: d.pop("flop"),
+    lambda d: d.__setitem__("vctrl_v", d["vctrl_v"][::-1]),
+    lambda d: d["detector"].pop("first_dn_width_s"),
+])
+def test_damaged_parameters_fail(tmp_path, damage):
+    data = copy.deepcopy(synthetic())
+    damage(data)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError):
+        Params.load(path)
+
+
+def test_committed_sets_load():
+    from pathlib import Path
+    folder = Path(__file__).parent / "cases"
+    sets = sorted(folder.glob("params_*.json"))
+    for path in sets:
+        params = Params.load(path)
+        assert "generator" in params.data
+        print(f"{path.name}: band 0 {params.delay(0, params.pre_hi_v) * 1e12:.0f} ps at the fast preset")
+
+
+def test_delay_passes_the_levels_with_a_continuous_slope():
+    data = synthetic()
+    grid = np.array(data["vctrl_v"])
+    data["delay_s"] = [list(2e-9 + 1e-9 * (1.4 - grid) ** 2) for _ in range(8)]
+    params = Params(data)
+    for v, d in zip(grid, data["delay_s"][0]):
+        assert params.delay(0, v) == pytest.approx(d, rel=1e-12)
+    knot = grid[5]
+    below, above = params.delay_slope(0, knot - 1e-6), params.delay_slope(0, knot + 1e-6)
+    assert below == pytest.approx(above, rel=1e-3)
+    assert below == pytest.approx(-2e-9 * (1.4 - knot), rel=0.05)
+    fine = np.linspace(grid[0], grid[-1], 200)
+    assert np.all(np.diff([params.delay(0, v) for v in fine]) <= 0)

@@ -1,0 +1,62 @@
+# Loop model
+
+The model advances the loop one reference period at a time. Each call of `Loop.edge(band, en, pre_hi, pre_lo)` ends on a rising edge of `ck0` and works through these steps:
+
+1. The line delay D is read from the table d(band, vctrl) and multiplied by `delay_scale`.
+2. Flop k takes tap k, which is `ck0` delayed by k·D/8, at the flop's setup offset before the edge, with the reference duty seen at `ck0`.
+3. The window flags compare `vctrl` with their thresholds, each with its own hysteresis.
+4. The detector compares the tap 8 edge launched one period earlier with this edge. The error is e = D - T, and the pulses are t_up = e + t_reset,up for a late tap 8 and t_dn = t_reset,dn - e for an early one.
+5. The pump charge I_up(vctrl)·t_up - I_dn(vctrl)·t_dn plus leakage over the period moves `vctrl` by the charge over C(vctrl, band).
+6. While a preset is asserted, `vctrl` also relaxes toward its level with the time constant R·C.
+
+The q bits, flags and error returned by an edge belong to that edge. The charge of the same edge moves `vctrl` for the next one. The first comparison after `en` rises is a feedback edge (start latch), and its down pulse is taken from the detector run. When that pulse runs past a reference edge, it lasts a period more and the next comparison is swallowed.
+
+Near lock the loop is first order with gain g = -K_D·I/C a reference cycle, where K_D = dD/dvctrl at the lock point and I is the mean of the two pump currents. `loop_gain(params, band, fref)` returns g, and `bandwidth_hz` returns g·f_ref/2π.
+
+`DutyLoop` models one lane. Its duty is linear in the trim code, and `advance(trim, seconds)` passes the duty error through a first-order filter with the comparator's time constant and returns `dcc_hi`.
+
+## Parameters
+
+`python3 -m model.characterise` runs short ngspice decks at the corner and writes `params.json` into `$SIGNOFF_DIR`. It needs `$SIGNOFF_DIR`, `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_VDD`, so you run it through signoff, for example:
+
+    signoff sim signoff/coupe.toml model --corner tt --out build/model/tt
+
+A deck that fails stops the run with a non-zero exit. Each deck, its log and its data stay in `characterise/` under the run folder.
+
+| Key | Meaning | Run |
+|---|---|---|
+| `vctrl_v`, `delay_s` | rising-edge delay from `ck0` to tap 8, 8 bands by 8 levels of `vctrl` | line as placed (`line_loads`, flops, detector), one transient a band with `vctrl` stepped once a period, the period sized to the band |
+| `cap_f` | capacitance on `vctrl` with the line running, on the same grid | a slow `vctrl` ramp at 500 MHz that follows the steps in bands 0, 2, 4 and 7 (charge over whole cycles), interpolated for the other bands, plus the pump's and window's own capacitance from an AC run at 1 MHz |
+| `pump` | I_up, I_dn, leakage against `vctrl` | DC sweeps of the pump with `vctrl` held |
+| `preset` | preset levels and the resistance seen from `vctrl` | DC sweeps with `pre_hi` or `pre_lo` asserted |
+| `window` | `vc_lo` and `vc_hi` thresholds, asserting and releasing | slow triangle on `vctrl` |
+| `flop` | setup offset for rising and falling data | data from a line stage stepped past `ck0` from the receiver, coarse then fine |
+| `detector` | reset pulse widths, first down pulse after `en` against the lead | four detectors at leads of 0 to 500 ps, loaded by the pump's switch drivers |
+| `receiver` | `refin` to `ck0` delay and `ck0` duty | the settle cycles of the band 0 line run |
+| `duty` | lane duty at trims 16, 0 and 31, step a code, filter time constant | interpolator, buffer and comparator at 500 MHz, then a step into the comparator |
+
+`Params.load` rejects a missing file, a file that is not JSON, and a table that is missing, ragged, out of range or not rising where it must rise.
+
+The parameter sets in `tests/cases/params_{tt,ss,ff}.json` serve the logic bench, which has no corners. Each is a copy of a corner run's `params.json`, made with
+
+    python3 -m model.characterise --save-case build/model/tt/spec/model/tt/params.json
+
+and its `generator` key names the run.
+
+## Benches
+
+`python3 -m model.bench model|agree|loop` is the command of three benches in `signoff/coupe.toml`. Each characterises the corner first.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `model` | `logic.run lock` at 400, 500 and 600 MHz, then `model.jitter.estimate` | `lock_us` (slowest), `band` and `vctrl` of the 500 MHz lock, `loop_gain`, `bandwidth_mhz`, `rj_ps` |
+| `agree` | `model.agree.run` | `step_error_pct` |
+| `loop` | `logic.run search` at 500 MHz, then `bench/loop.sp` in that band and `coupe.loop_report` | `band`, `vctrl` and the loop report's figures |
+
+A reference that never locks leaves `lock_us` out, so its row fails, and the bench prints `lock_missed` with the frequencies in its log. `rj_ps` is an estimate from `.noise` and delay sensitivities.
+
+`python3 -m model.summary tests/cases/params_tt.json tests/cases/params_ss.json tests/cases/params_ff.json` prints the parameters of the three corners side by side.
+
+## Limits of the model
+
+The delay is a monotone cubic through the eight levels, so K_D is continuous but rests on eight points a band. The capacitance and pump currents are interpolated linearly and held flat beyond the table. The pump currents come from DC, so switch charge injection is not in them, and the capacitance of bands 1, 3, 5 and 6 is interpolated between its neighbours. The divider is left out of the line runs because it loads only `ck0`, from which the delay is taken.
