@@ -71,9 +71,11 @@ module coupe_seq #(
     state_t state, state_n;
     logic [2:0] band_n, band_target, band_target_n;
     logic resume_range, resume_range_n;
+    logic range_trial, range_trial_n;
     logic [TIMER_WIDTH-1:0] timer, timer_n;
     logic [COUNT_WIDTH-1:0] count, count_n;
     logic [VOTE_WIDTH-1:0] votes, votes_n, vote_total;
+    logic [VOTE_WIDTH-1:0] far_votes, far_votes_n, far_total;
     logic [VOTE_WIDTH-1:0] samples, samples_n;
     logic [1:0] fail_count_n;
     logic [1:0] close_tries, close_tries_n;
@@ -82,12 +84,16 @@ module coupe_seq #(
     logic failed, moving;
 
     // Classify one pattern sample
-    logic pattern_long, pattern_correct, pattern_harmonic, pattern_good;
-    logic vote_in, vote_done, majority;
+    logic pattern_long, pattern_near, pattern_correct, pattern_harmonic, pattern_good;
+    logic vote_in, far_in, vote_done, majority, far_majority;
 
     assign pattern_long = |(q[7:1] & ~q[8:2]);
+
+    // A line up to one flop offset short of T reads long too, but only between taps 7 and 8
+    assign pattern_near = q[7] && !q[8] && !(|(q[6:1] & ~q[7:2]));
     assign pattern_correct = !q[1] && !q[2] && q[6] && q[7];
     assign pattern_harmonic = q[3] || !q[5];
+    assign far_in = (state == RANGE_READ) && pattern_long && !pattern_near;
     assign pattern_good = pattern_correct && !vc_lo_held && !vc_hi_held;
 
     // Collect a majority vote in the read states
@@ -100,8 +106,10 @@ module coupe_seq #(
     end
 
     assign vote_total = votes + VOTE_WIDTH'(vote_in);
+    assign far_total = far_votes + VOTE_WIDTH'(far_in);
     assign vote_done = (samples == VOTE_LAST);
     assign majority = (2 * int'(vote_total) > VOTES);
+    assign far_majority = (2 * int'(far_total) > VOTES);
 
     // Choose the next state
     always_comb begin
@@ -109,9 +117,11 @@ module coupe_seq #(
         band_n = band;
         band_target_n = band_target;
         resume_range_n = resume_range;
+        range_trial_n = range_trial;
         timer_n = timer;
         count_n = count;
         votes_n = '0;
+        far_votes_n = '0;
         samples_n = '0;
         fail_count_n = fail_count;
         close_tries_n = close_tries;
@@ -126,6 +136,7 @@ module coupe_seq #(
         if (state == RANGE_READ || state == SEARCH_READ || state == CLOSE_READ
                 || state == HARMONIC_READ) begin
             votes_n = vote_done ? '0 : vote_total;
+            far_votes_n = vote_done ? '0 : far_total;
             samples_n = vote_done ? '0 : samples + 1'b1;
         end
 
@@ -181,9 +192,15 @@ module coupe_seq #(
 
                 RANGE_READ: begin
                     if (vote_done) begin
-                        if (majority) begin
+                        // Close band 0 on a line that reads long by less than one tap. Its
+                        // trial in LOCK_WAIT decides between lock and range_high.
+                        range_trial_n = majority && !far_majority;
+                        if (far_majority) begin
                             range_high_n = 1'b1;
                             state_n = STOPPED;
+                        end else if (majority) begin
+                            timer_n = LOOP_WAIT;
+                            state_n = SETTLE;
                         end else begin
                             timer_n = PRESET_WAIT;
                             state_n = SEARCH_SETTLE;
@@ -225,6 +242,7 @@ module coupe_seq #(
                                 moving = 1'b1;
                             end
                         end else begin
+                            range_trial_n = 1'b0;
                             timer_n = LOOP_WAIT;
                             state_n = SETTLE;
                         end
@@ -258,6 +276,9 @@ module coupe_seq #(
                         fail_count_n = '0;
                         count_n = '0;
                         state_n = LOCKED;
+                    end else if (range_trial && (timer == '0 || vc_hi_held)) begin
+                        range_high_n = 1'b1;
+                        state_n = STOPPED;
                     end else if (timer == '0 || vc_lo_held) begin
                         // A band that read long at the slow preset only through the flop setup
                         // time pins vctrl at the slow end. Leave it as soon as the flag is held
@@ -349,9 +370,11 @@ module coupe_seq #(
             band <= 3'd0;
             band_target <= 3'd0;
             resume_range <= 1'b1;
+            range_trial <= 1'b0;
             timer <= '0;
             count <= '0;
             votes <= '0;
+            far_votes <= '0;
             samples <= '0;
             fail_count <= '0;
             close_tries <= '0;
@@ -367,9 +390,11 @@ module coupe_seq #(
             state <= state_n;
             band_target <= band_target_n;
             resume_range <= resume_range_n;
+            range_trial <= range_trial_n;
             timer <= timer_n;
             count <= count_n;
             votes <= votes_n;
+            far_votes <= far_votes_n;
             samples <= samples_n;
             fail_count <= fail_count_n;
             close_tries <= close_tries_n;

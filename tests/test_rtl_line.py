@@ -10,6 +10,7 @@ from logic.reset_test import ROOT
 
 BUILD = ROOT / "build" / "test_rtl_line"
 AFTER = re.compile(r"after (\d+) cycles \(([\d.]+) us\): lock (\d) band (\d)")
+RISES = re.compile(r"pfd_en rose (\d+) times, lock rose (\d+) times")
 
 
 @pytest.fixture(scope="module")
@@ -26,14 +27,23 @@ def image():
     return target
 
 
-def simulate(image, **plusargs):
+def run_line(image, **plusargs):
     command = ["vvp", "-n", str(image)] + [f"+{key}={value}" for key, value in plusargs.items()]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert "line_tb: failures = 0" in result.stdout
-    cycles, microseconds, locked, band = AFTER.search(result.stdout).groups()
+    return result.stdout
+
+
+def simulate(image, **plusargs):
+    cycles, microseconds, locked, band = AFTER.search(run_line(image, **plusargs)).groups()
     return int(cycles), float(microseconds), int(locked), int(band)
+
+
+def closures(image, **plusargs):
+    enable_rises, lock_rises = RISES.search(run_line(image, **plusargs)).groups()
+    return int(enable_rises), int(lock_rises)
 
 
 @pytest.mark.parametrize("fref_mhz, scale, band", [(400, 0.5, 7), (500, 1.0, 2), (600, 1.3, 0)])
@@ -63,10 +73,37 @@ def test_slow_preset_still_locks(image, fref_mhz, tau_ns, band):
     assert locked == 1 and chosen == band and microseconds < 4.0
 
 
+def test_range_check_within_setup_time_closes_band_0(image):
+    # Band 0 at the fast preset is 1619 ps against 1667 ps, so tap 8 misses ck0 by the 90 ps
+    # setup time and the range check reads long between taps 7 and 8
+    cycles, microseconds, locked, band = simulate(image, fref_mhz=600, scale=1.6157)
+    assert locked == 1 and band == 0
+    # Reset 2, range 19, settle and check 35, count 16
+    assert 71 <= cycles <= 75 and microseconds < 4.0
+
+
 @pytest.mark.parametrize("scenario, fref_mhz", [("range_low", 150), ("range_high", 1200)])
 def test_reference_outside_every_band(image, scenario, fref_mhz):
     _, _, locked, _ = simulate(image, scenario=scenario, fref_mhz=fref_mhz)
     assert locked == 0
+    assert closures(image, scenario=scenario, fref_mhz=fref_mhz) == (0, 0)
+
+
+def test_range_high_after_band_0_pins_at_the_fast_end(image):
+    # At 1025 MHz the fast preset line (1002 ps) reads long only between taps 7 and 8, and the
+    # fastest line (980 ps) is still longer than T
+    cycles, _, locked, _ = simulate(image, scenario="range_high", fref_mhz=1025)
+    assert locked == 0 and 50 <= cycles <= 70
+    assert closures(image, scenario="range_high", fref_mhz=1025) == (1, 0)
+
+
+def test_range_high_after_band_0_times_out(image):
+    # The closed loop reads a pattern that is neither correct nor harmonic until the timeout
+    settings = {"scenario": "stuck_pattern", "fref_mhz": 600, "scale": 1.6157}
+    cycles, _, locked, _ = simulate(image, **settings)
+    # Reset 2, range 19, settle and check 35, timeout 64
+    assert locked == 0 and 118 <= cycles <= 124
+    assert closures(image, **settings) == (1, 0)
 
 
 @pytest.mark.parametrize("scenario", ["drift_slow", "drift_fast"])

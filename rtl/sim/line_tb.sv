@@ -21,6 +21,8 @@ module line_tb;
     real duty_filtered [4];
     string scenario = "lock";
     int failures = 0;
+    int enable_rises = 0;
+    int lock_rises = 0;
     logic force_short = 1'b0;
 
     logic ref_clk = 1'b0;
@@ -89,6 +91,9 @@ module line_tb;
         if (scenario == "false_lock" && pfd_en) begin
             q = 8'b0001_0100;
         end
+        if (scenario == "stuck_pattern" && pfd_en) begin
+            q = 8'b0001_0000;
+        end
         if (force_short) begin
             q = 8'b0000_0000;
         end
@@ -116,6 +121,10 @@ module line_tb;
             end
         end
     end
+
+    // Count loop closures and locks
+    always @(posedge pfd_en) enable_rises++;
+    always @(posedge lock) lock_rises++;
 
     // Lane duty filters, one step a clk_logic period
     always @(negedge clk_logic) begin
@@ -169,6 +178,7 @@ module line_tb;
         $display("line_tb: after %0d cycles (%0.3f us): lock %b band %0d range_low %b range_high %b lock_fail %b level %0.3f",
             cycles, ($realtime - release_ns) / 1000.0, lock, band, range_low, range_high,
             lock_fail, level);
+        $display("line_tb: pfd_en rose %0d times, lock rose %0d times", enable_rises, lock_rises);
 
         if (scenario == "lock") begin
             expect_bit("lock", lock, 1'b1);
@@ -182,9 +192,11 @@ module line_tb;
         end else if (scenario == "range_low") begin
             expect_bit("range_low", range_low, 1'b1);
             expect_bit("pfd_en", pfd_en, 1'b0);
-        end else if (scenario == "range_high") begin
+            expect_bit("lock ever", lock_rises != 0, 1'b0);
+        end else if (scenario == "range_high" || scenario == "stuck_pattern") begin
             expect_bit("range_high", range_high, 1'b1);
             expect_bit("pfd_en", pfd_en, 1'b0);
+            expect_bit("lock ever", lock_rises != 0, 1'b0);
         end else if (scenario == "drift_slow" || scenario == "drift_fast") begin
             // Ramp the line delay until vctrl reaches a window edge
             expect_bit("lock", lock, 1'b1);

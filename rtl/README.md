@@ -62,7 +62,7 @@ combinational from `reg_addr`. Addresses 0x3 and 0xC to 0xF read 0 and ignore wr
 | 0x1 | STATUS | 0 `lock` | R | 0 | locked |
 | | | 1 `lol` | R, write 1 clears | 0 | lock was lost since the last clear or start |
 | | | 2 `range_low` | R | 0 | band 7 reads short: reference below every band |
-| | | 3 `range_high` | R | 0 | band 0 reads long at the fast preset: reference above every band |
+| | | 3 `range_high` | R | 0 | reference above every band (band 0 too long at the fast preset) |
 | | | 4 `lock_fail` | R | 0 | three failed lock attempts |
 | | | 7:5 `band` | R | 0 | current band |
 | 0x2 | SEQUENCE | 3:0 `state` | R | 0 | sequencer state (table below) |
@@ -93,6 +93,7 @@ Flop `q_k` reads the reference as it was k·D/8 before the reference edge, where
 | Class | Rule | Used by |
 |---|---|---|
 | long | some `q_k` = 1 is followed by `q_(k+1)` = 0, for k = 1 to 7 | range check, search, close |
+| near | long, with `q7` = 1 and `q8` = 0 as the only such pair | range check |
 | short | not long (this includes `q8` = 1 and all zeros) | range check, search, close |
 | correct | `q1` = `q2` = 0 and `q6` = `q7` = 1 | lock and loss of lock |
 | harmonic | `q3` = 1 or `q5` = 0 | false-lock check |
@@ -100,13 +101,22 @@ Flop `q_k` reads the reference as it was k·D/8 before the reference edge, where
 The long rule covers a band 0 line shorter than half a period, which reads all zeros, and a slow line
 that aliases at 53% receiver duty (the plan review, cases R1 and S4).
 
+A near pattern comes from a line between T − s and 8/7 (T − s), where s is the flop offset. Because
+the flops sample each tap one setup time early, a line up to one flop offset short of T reads
+exactly like one slightly longer than T. At ss and 600 MHz band 0 at the fast preset is 1619 ps
+against a 1667 ps period, so tap 8 rises 48 ps before ck0, well inside the 88 ps setup time for
+rising data (the plan review, case S2). The pattern alone cannot tell whether such a line holds T,
+so the range check closes the loop to find out.
+
 ## Sequence
 
 After reset the outputs are `pfd_en` low, band 0, `pre_hi` high and `pre_lo` low. Because `enable`
 resets to 1, the sequence starts two cycles after `rst_n` rises.
 
-1. Range check. Band 0 is held at `pre_hi` for `PRESET_SETTLE` cycles and read by majority. A long
-   line sets `range_high` and stops.
+1. Range check. Band 0 is held at `pre_hi` for `PRESET_SETTLE` cycles and read by majority. A line
+   that reads long but not near sets `range_high` and stops with `pfd_en` low. A near line goes
+   straight to step 4 in band 0 as a range trial, with `pfd_en` rising on the same edge as `pre_hi`
+   falls.
 2. Search. `pre_lo` is applied, and after `PRESET_SETTLE` cycles band 0 is read. Each short band is
    followed by the next one after `BAND_SETTLE` cycles. The first band that reads long is chosen.
    When band 7 reads short, `range_low` is set and the sequence stops.
@@ -132,10 +142,22 @@ band through step 3. That happens when the preset is slower than designed and th
 over the band that holds one period. The third failure sets `lock_fail` and stops with
 `pfd_en` low. The count clears when lock is reached.
 
-A band below 7 that does not lock within `LOCK_TIMEOUT` cycles, or whose slow-end flag is held while
-lock is awaited, is left for the next slower band through step 3. This is the case of a band that read
-long at `pre_lo` only through the flops' setup time (58 ps at tt, 90 ps at ss and 42 ps at ff in the
-flop bench). Its line stays short of one period at the slow end, and `vctrl` pins there.
+Outside a range trial, a band below 7 that does not lock within `LOCK_TIMEOUT` cycles, or whose
+slow-end flag is held while lock is awaited, is left for the next slower band through step 3. This
+is the case of a band that read long at `pre_lo` only through the flops' setup time (58 ps at tt, 90
+ps at ss and 42 ps at ff in the flop bench). Its line stays short of one period at the slow end, and
+`vctrl` pins there.
+
+### Range trial
+
+A range trial locks like any other attempt when band 0 can reach T. When the reference is above
+every band, the loop drives `vctrl` to the fast end and the fast-end flag is held before the lock
+count can complete, because a correct pattern counts only while both filtered flags are low. The
+trial then sets `range_high` and stops with `pfd_en` low. It does the same when band 0 does not
+lock within `LOCK_TIMEOUT` cycles. Band 1 is not tried, because its fast end is 1.22 times that of
+band 0 and therefore longer than T. A harmonic pattern or a held slow-end flag in a trial is handled
+as in any other attempt. A trial that ends in `range_high` raises `pfd_en` once and never sets
+`lock`.
 
 ### Loss of lock and drift
 
@@ -208,6 +230,21 @@ registers. A band given up for the flop setup time added 49 cycles in the stand-
 500 MHz. A band given up by timeout adds up to 119 (timeout 64, band change 1, close 19, settle and
 check 35), so that path is outside the 4 µs budget.
 
+A range trial that locks is the shortest path, and it can only occur near 600 MHz, where one cycle
+is 13.3 ns:
+
+| Step | Cycles |
+|---|---|
+| Reset synchroniser | 2 |
+| Range check (settle 16, majority 3) | 19 |
+| Loop settle and false-lock check (32 + 3) | 35 |
+| Lock count | 16 |
+| Total | 72 (0.96 µs at 600 MHz) |
+
+The stand-in check measures 74 cycles (0.99 µs). A trial that ends in `range_high` takes 57 cycles
+when the fast-end flag is already held as the lock wait starts, and 120 when it times out (the
+stand-in check measures 59 and 122).
+
 ## Checks
 
 | Check | Command |
@@ -222,8 +259,9 @@ input driven, releases it and steps `reg_addr` through all 16 addresses. It prin
 `unknown_outputs = N`, the number of output bits that were x or z at any sample. It raises an
 error when Icarus is missing or the RTL does not compile.
 
-The stand-in check runs the controller against a crude line in Icarus: eight bands of 1.45:1
-between the presets, a preset RC of 30 ns, a first-order loop of gain g, window flags at 2% of the
-range, flops with 90 ps of setup time and four lanes with a 524 ns duty filter. It covers lock at 400,
-500 and 600 MHz, both range ends, the setup-time band, a preset ten times slower than designed,
-drift in both directions, false lock, loss of lock and the duty trim. The closed-loop bench against the corner model is the logic bench.
+The stand-in check runs the controller against a crude line in Icarus: eight bands of 1.45:1 between
+the presets, a preset RC of 30 ns, a first-order loop of gain g, window flags at 2% of the range,
+flops with 90 ps of setup time and four lanes with a 524 ns duty filter. It covers lock at 400, 500
+and 600 MHz, both range ends, the setup-time band, the range trial (lock, fast-end flag and
+timeout), a preset ten and twenty times slower than designed, drift in both directions, false lock,
+loss of lock and the duty trim. The closed-loop bench against the corner model is the logic bench.
