@@ -5,14 +5,20 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+RTL := $(wildcard rtl/*.sv)
+CROSSING_CORNERS := ss_cold ff_hot ss_rclow ff_rchigh
+CROSSING_BENCHES := receiver detector pump window flop divider lane tuning
 
-.PHONY: all check build test signoff loop tuning plots clean
+.PHONY: all check build test signoff loop tuning jitter plots logic crossings params clean
 
 all: check
 
-# Nothing is compiled yet: the blocks are SPICE and the benches plain decks.
+# Synthesise the controller, which reads and maps every RTL file
 build:
-	@echo "build: nothing to compile"
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top coupe_ctrl; synth -top coupe_ctrl; stat"
+	@grep -Eq "^ +[0-9]+ cells$$" build/rtl/synth.log || { echo "build: no cell count in build/rtl/synth.log" >&2; exit 1; }
+	@echo "build: coupe_ctrl synthesised, log in build/rtl/synth.log"
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +33,7 @@ signoff: build
 
 check: build test signoff
 
-# Typical-corner loop with its lock transient
+# Transistor loop in the band the controller's search chose, with its lock transient
 loop:
 	$(SIGNOFF) sim signoff/coupe.toml loop --corner $(CORNER) --out build/loop-$(CORNER)
 	$(PYTHON) -m coupe.plots lock build/loop-$(CORNER)/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png --corner $(CORNER)
@@ -36,7 +42,30 @@ tuning:
 	$(SIGNOFF) sim signoff/coupe.toml tuning --corner $(CORNER) --out build/tuning-$(CORNER)
 	$(PYTHON) -m coupe.plots tuning build/tuning-$(CORNER)/spec/tuning/$(CORNER)/run.log doc/plots/tuning_$(CORNER).png --corner $(CORNER)
 
-plots: loop tuning
+# Phase noise by source at tap 8, from the model bench's jitter estimate
+jitter:
+	$(SIGNOFF) sim signoff/coupe.toml model --corner $(CORNER) --out build/model-$(CORNER)
+	$(PYTHON) -m model.jitter plot build/model-$(CORNER)/spec/model/$(CORNER)/jitter/jitter.json doc/plots/phase_noise_$(CORNER).png
+
+plots: loop tuning jitter
+
+# Refresh the logic bench's parameter sets from the model bench at each corner
+params:
+	@set -e; for corner in tt ss ff; do \
+	    $(SIGNOFF) sim signoff/coupe.toml model --corner $$corner --out build/params-$$corner; \
+	    $(PYTHON) -m model.characterise --save-case build/params-$$corner/spec/model/$$corner/params.json; \
+	done
+
+logic:
+	$(PYTHON) -m logic.run
+
+# Each block's shortest bench at the crossing corners, and the loop at 400 and 600 MHz
+crossings:
+	@set -e; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner; \
+	done; done
+	$(SIGNOFF) sim bench/crossings.toml loop400 --corner tt --out build/crossings/loop400-tt
+	$(SIGNOFF) sim bench/crossings.toml loop600 --corner tt --out build/crossings/loop600-tt
 
 clean:
 	rm -rf build

@@ -175,23 +175,23 @@ def loop_deck(env, band, fref, source=None):
             f".include {env['header']}\n.include {env['netlist']}\n{body}\n")
 
 
-def bench_loop(env):
+def bench_loop(env, fref=LOOP_FREF):
     path, params = characterised(env, search_only=True)
-    figures = logic_run("search", "--params", str(path), "--fref", f"{LOOP_FREF:.6g}")
+    figures = logic_run("search", "--params", str(path), "--fref", f"{fref:.6g}")
     if "band" not in figures:
         raise BenchError("logic.run search printed no band")
     band = int(figures["band"])
     figure("band", band)
-    vctrl = lock_vctrl(params, band, LOOP_FREF)
+    vctrl = lock_vctrl(params, band, fref)
     if vctrl is not None:
         figure("vctrl", vctrl)
 
     # transistor loop in that band
     folder = env["folder"]
     deck = folder / "loop_search.sp"
-    deck.write_text(loop_deck(env, band, LOOP_FREF))
+    deck.write_text(loop_deck(env, band, fref))
     (folder / ".spiceinit").write_text(characterise.SPICEINIT)
-    progress(f"transistor loop at band {band}, {LOOP_FREF / 1e6:.0f} MHz")
+    progress(f"transistor loop at band {band}, {fref / 1e6:.0f} MHz")
     started = time.time()
     with open(folder / "loop.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -215,11 +215,16 @@ BENCHES = {"model": bench_model, "agree": bench_agree, "loop": bench_loop}
 def main(argv=None):
     parser = argparse.ArgumentParser(description="benches of the loop model")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--fref", type=float, default=LOOP_FREF,
+                        help="reference of the loop bench, Hz (default 500e6)")
     args = parser.parse_args(argv)
     started = time.time()
     try:
         env = characterise.environment()
-        BENCHES[args.bench](env)
+        if args.bench == "loop":
+            bench_loop(env, args.fref)
+        else:
+            BENCHES[args.bench](env)
     except (BenchError, characterise.CharacterisationError, ParamsError) as error:
         print(f"model.bench: error: {error}", file=sys.stderr, flush=True)
         progress(f"{args.bench} failed after {cpu_seconds() / 60:.1f} CPU minutes")
