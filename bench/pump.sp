@@ -11,13 +11,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.5
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the nfet
 .ends
 
-* up on from 200 to 260 ns and down on from 300 to 360 ns of every 400 ns level
-* A one-sided pulse this long drives the dump node to a rail, so each current is averaged over
-* the last 20 ns of its pulse only.
-vupa upa1 0 pulse(0 {vdd} 200n 50p 50p 60n 400n 11)
-vupn upn1 0 pulse({vdd} 0 200n 50p 50p 60n 400n 11)
-vdna dna1 0 pulse(0 {vdd} 300n 50p 50p 60n 400n 11)
-vdnn dnn1 0 pulse({vdd} 0 300n 50p 50p 60n 400n 11)
+* up on from 40 to 190 ns and down on from 230 to 380 ns of every 400 ns level
+* A one-sided pulse this long drives the dump node to a rail, and the sink or source entering
+* triode there kicks the shared bias for about 100 ns. Each current is averaged over the last 20 ns
+* of its pulse only.
+vupa upa1 0 pulse(0 {vdd} 40n 50p 50p 150n 400n 11)
+vupn upn1 0 pulse({vdd} 0 40n 50p 50p 150n 400n 11)
+vdna dna1 0 pulse(0 {vdd} 230n 50p 50p 150n 400n 11)
+vdnn dnn1 0 pulse({vdd} 0 230n 50p 50p 150n 400n 11)
 
 * up and down both on from 7.3 us, so the ammeter reads their difference through the steps
 vupa2 upa upa1 pwl(0 0 7300n 0 7300.05n {vdd})
@@ -67,10 +68,10 @@ let idnmax = 0
 let worst = 0
 while k < 11
   let t0 = k*400e-9
-  let ua = t0 + 240e-9
-  let ub = t0 + 260e-9
-  let da = t0 + 340e-9
-  let db = t0 + 360e-9
+  let ua = t0 + 170e-9
+  let ub = t0 + 190e-9
+  let da = t0 + 360e-9
+  let db = t0 + 380e-9
   meas tran iupk avg i(vammeter) from=$&ua to=$&ub
   meas tran idnk avg i(vammeter) from=$&da to=$&db
   let iu = -iupk*1e6

@@ -14,6 +14,8 @@ CYCLES = 20
 MIN_CYCLES = 40
 DRIFT_LIMIT_MV = 2.0
 SPREAD_LIMIT_PS = 10.0
+GAIN_FIT_PS = (3.0, 60.0)   # error span, from the final error, over which the decay is fitted
+GAIN_FIT_CYCLES = 8
 COUNTED = ("rx", "line", "pump", "pi0", "buf0")
 FLOPS = tuple(f"v(q{k})" for k in range(1, 9))
 REQUIRED = ("time", "v(vdd)", "v(ck0)", "v(tap8)", "v(vctrl)", *FLOPS, "v(vc_lo)", "v(vc_hi)",
@@ -73,6 +75,7 @@ class Result:
     lock_start: int | None   # ck0 edge from which every later window is locked
     ripple_mv: float
     power_mw: dict
+    gain: float | None       # loop gain per reference cycle, from the settling tail
 
 
 def prepare(data):
@@ -142,6 +145,35 @@ def ripple_mv(loop, window):
     return 1e3 * float(max(spans))
 
 
+def loop_gain(loop, window):
+    """Gain per cycle from the decay of the tap8 error toward its final value, or None.
+
+    The fit takes the cycles after en whose distance from the final error lies inside
+    GAIN_FIT_PS, from the first such cycle to the first that falls below the span, and needs
+    the same sign throughout, as a first-order loop gives.
+    """
+    if not window.errors.size:
+        return None
+    after = loop.tap8_cycle >= loop.first
+    cycles = loop.tap8_cycle[after]
+    distance = loop.tap8[after] - loop.ck0[cycles] - window.errors.mean()
+    low, high = (1e-12 * limit for limit in GAIN_FIT_PS)
+
+    # span from the first cycle inside the band to the first below it
+    inside = np.flatnonzero(np.abs(distance) <= high)
+    if not inside.size:
+        return None
+    begin = inside[0]
+    below = np.flatnonzero(np.abs(distance[begin:]) < low)
+    end = begin + (below[0] if below.size else distance.size - begin)
+    span = distance[begin:end]
+    if span.size < GAIN_FIT_CYCLES or not (np.all(span > 0) or np.all(span < 0)):
+        return None
+
+    slope = np.polyfit(cycles[begin:end], np.log(np.abs(span)), 1)[0]
+    return float(1 - np.exp(slope))
+
+
 def power_mw(data, t0, t1):
     """Mean power of every i(vdd_<block>) supply over [t0, t1], mW, in header order."""
     return {block: 1e3 * mean_power(data["time"], data["v(vdd)"], data[column], t0, t1)
@@ -152,7 +184,7 @@ def analyse(data):
     loop = prepare(data)
     window = judge(loop, loop.last)
     return Result(loop, window, find_lock_start(loop), ripple_mv(loop, window),
-                  power_mw(data, window.edges[0], window.edges[-1]))
+                  power_mw(data, window.edges[0], window.edges[-1]), loop_gain(loop, window))
 
 
 def figures(result):
@@ -168,7 +200,9 @@ def figures(result):
              ("pattern_ok", int(window.pattern_ok)),
              ("locked", int(window.locked))]
     if result.lock_start is not None:
-        rows.append(("lock_time_ns", 1e9 * (loop.ck0[result.lock_start] - loop.data["time"][0])))
+        rows.append(("lock_time_ns", 1e9 * (loop.ck0[result.lock_start] - loop.enable)))
+    if result.gain is not None:
+        rows.append(("loop_gain", result.gain))
     rows += [(f"power_{block}_mw", value) for block, value in result.power_mw.items()]
     rows.append(("power_mw", sum(result.power_mw[block] for block in COUNTED)))
     return rows
@@ -177,7 +211,7 @@ def figures(result):
 def format_figure(name, value):
     if isinstance(value, int):
         return f"{name} = {value}"
-    digits = 4 if name.endswith("_mw") else 3
+    digits = 4 if name.endswith("_mw") or name == "loop_gain" else 3
     return f"{name} = {value:.{digits}f}"
 
 
@@ -211,6 +245,9 @@ def main(argv=None):
              f"cycles after it, T = {1e12 * window.period:.3f} ps over the last {CYCLES}, "
              f"{window.errors.size} tap8 edges in the window, "
              f"supplies {' '.join(result.power_mw)}")
+    if result.gain is None:
+        progress("loop gain not fitted: the error never settles through "
+                 f"{GAIN_FIT_PS[1]:g} to {GAIN_FIT_PS[0]:g} ps from its final value in one direction")
 
     for name, value in figures(result):
         print(format_figure(name, value))

@@ -91,3 +91,237 @@ Behavioural flops with default delays
 The behavioural detector skipped every other cycle, because the XSPICE ``d_dff`` adds rise and fall
 delays of 1 ns by default on top of the clock delay. Every XSPICE delay in the behavioural blocks is
 now set explicitly.
+
+Tuning bench time-out
+---------------------
+
+A CI run from a clean clone ended with ``tuning`` at its 60-minute time-out at every corner. The
+bench loaded the line with four whole interpolators and ran 64 points (8 bands by 8 control levels)
+of averaged rise and fall delay. The lane loads are now the interpolator input stages, which load
+each tap exactly as a whole interpolator does, and each band runs four control levels from the fast
+to the slow preset, followed by four points around the 500 MHz lock point. A run takes about 2 CPU
+minutes a corner, and its time-out is 10 minutes.
+
+Rise and fall split of the line
+-------------------------------
+
+The detector locks on rising edges, so ``tuning`` now takes its figures from the rising-edge delay
+of ck0 to tap 8 and prints the rise-minus-fall split beside them. With the first-inverter NMOS at
+2.2 um the split reached +229 ps at ss in band 7 (tap 8 duty 45.9%), because the NMOS is weakest
+there and the bank loads mostly the first inverter. Widening that NMOS 3.6% (2.28 um, stage 1 at
+1.64 um) moved the ss split to +9 to +93 ps and the tt split to -55 to +8 ps, and 9% overshot (tt
+-167 ps). With the final stage the NMOS is 2.49 um (p/n 2.34), which keeps the tap 8 duty between
+47.8% (ss) and 52.5% (ff). At 2.53 um the ff duty reached 53.5%.
+
+Band 0 short of 600 MHz at ss
+-----------------------------
+
+Once each tap carried a trunk computed from the PDK's plain area and fringe rules (52 fF a tap at
+1.5 um space) and each stage carried wire estimates, band 0 at the fast preset reached only 558 MHz
+at ss. The inner wires cost more than the trunks,
+because the bank's bottom plates and switch wiring load the weak first inverter even with the
+switches off. The attempts at ss, all on the schematic, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Band 0 at ss
+     - Outcome
+   * - first-inverter NMOS 2.28 um (the balance above)
+     - 569 MHz
+     - kept
+   * - first inverter, its NMOS capacitor and its bank 1.3 times larger
+     - 601 MHz
+     - too little margin
+   * - second inverter 1.3 times larger
+     - 602 MHz
+     - too little margin
+   * - whole stage 1.3 times larger
+     - 618 MHz
+     - not taken
+   * - untuned two-inverter tap buffers
+     - 631 MHz
+     - not taken, see below
+   * - whole stage 1.4 times larger, trunks at 3 um space (38 fF a tap by the plain rules)
+     - 632 MHz
+     - line power 4.82 mW at the tt lock point, against 3.40 mW
+   * - trunks extracted with fringe shielding, first size
+     - 614 MHz
+     - 2.3% margin
+   * - trunks extracted with fringe shielding, whole stage 1.1 times larger
+     - 628 MHz
+     - taken, 9% more line power (3.67 mW against 3.37 mW at the tt lock point)
+
+The tap buffers isolate the trunks from the tuned nodes, but their delay then sits in the interval
+from tap 8 to the next tap 1 (stage 1 read 174 to 183 ps long at ss). They would need a matched
+buffer and load on the detector's reference input, which changes the ports of the line. Power at the
+500 MHz lock point grows with the stage size, because the same delay then needs more switched
+capacitance. The first trunk estimate (plain area and fringe rules, 38 fF a tap at 3 um space) was
+replaced by an extraction of a drawn 10-wire bus with the PDK's magic tech file, whose fringe
+shielding gives 27.5 fF a tap with the metal 1 drops.
+
+Tap spacing at the wrap interval
+--------------------------------
+
+The ``taps`` bench measures the spacing of taps 1 to 8 around the circle, so the interval from tap 8
+to the next tap 1 carries 7/8 of the static phase error. That interval is the worst one at every
+corner. Without mismatch (schematic, ``signoff sim signoff/coupe.toml taps --samples 0``) the figures
+were 15.3 ps at tt (tap 8 early by 10.1 ps), 8.7 ps at ss (3.8 ps) and 17.7 ps at ff (14.7 ps), while
+every inner interval stayed within 3.7 ps. Stage 1 (ck0 to tap 1) runs 5 to 6.5 ps slower than the
+mean stage at every corner, and this adds at the same interval. With mismatch (3 samples at tt) tap 8 moved between 36 ps early
+and 37 ps late, and the figure ranged from 21 to 41 ps. The detector and pump paths set this error,
+so the row stays unmet until their static error and its mismatch are cut.
+
+Taps bench settling
+-------------------
+
+The loop gain away from lock is 0.03 to 0.1 a cycle, so a run started at a one-period line delay
+needed over 100 cycles (about 3 CPU minutes) to come within 0.3 ps of the loop's own lock point. The
+attempts were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outcome
+   * - Fit the change of ``vctrl`` per cycle against ``vctrl`` and restart at its zero
+     - The first pump pulses move the line by about 15 ps, and the fit missed the lock point by up to
+       3 ps.
+   * - Fit the tap 8 error instead, and shift the restart by the distance from cycle 3 to the lock
+       point
+     - Lands near lock, but the pump's dump node takes about 20 cycles to follow ``vctrl`` and moved
+       the lock point by 2 ps after the 14 fitted cycles.
+   * - Also start the dump node where the previous run left it, shifted to the lock point, and run
+       22 cycles
+     - Within 0.3 ps at tt and ff. At ss a slow swing of about 1 ps with a period of some 20 cycles
+       remains, so the bench accepts 0.5 ps and prints ``settle_ps`` and ``drift_ps``.
+
+With ``en`` raised in cycle 2, the first down pulse at ss lasted a whole period, because tap 8 missed
+its first edge and the first compared fb edge came with a ref edge that the start latch rejected.
+``en`` now rises in cycle 3.
+
+Bench run time over the plan
+----------------------------
+
+The plan gives ``taps`` and ``duty`` 0.5 CPU minutes a sample. ``taps`` takes 1.3 to 2 CPU minutes a
+sample, because it needs about 40 ns of open-loop search
+and two or three closed-loop runs of 29 to 45 ns. Saving only the measured signals, 50 steps a cycle
+in the search and a mid-range second search point were tried. ``duty`` takes about 1.1 CPU minutes,
+with ten runs of 4 to 12 ns for the five decisions and two final runs of 14 ns. The lane needs five
+cycles from the operating point to settle within 0.05%, and the comparator's filter average needs
+100 steps a cycle (at 50 it read 8 mV high, 0.45% of duty).
+
+Duty decisions read as a voltage
+--------------------------------
+
+In the first ``duty`` run the decision ``let decision = dcc_mean > half`` held the comparator
+voltage, because ngspice takes ``>`` in a ``let`` as output redirection. The comparison is now
+written ``gt``. Comparisons in ``if`` and ``while`` are not affected.
+
+Duty trim range with mismatch
+-----------------------------
+
+With mismatch (3 samples at tt, schematic) one sample had a lane duty of 57.1% at trim 16, and trim 0
+brought it only to 53.4%. The trim step is about 0.24% of duty, so the 5-bit range covers about
+3.8% either side of code 16, less than the spread of the interpolator and buffer. The comparator
+also reads the duty about 0.3 to 0.6% low, because it compares the means of its true and complement
+inputs, whose edges differ. The search therefore settles at 49.2 to 49.7% where it can reach 50%.
+
+Range check at ss and 600 MHz
+-----------------------------
+
+The logic bench's case ``lock_600_ss`` ended with ``range_high`` and no lock, and so did the model's
+lock time at ss (``signoff sim signoff/coupe.toml model --corner ss``). Band 0 at the fast preset is
+1619 ps in the ss model parameters against a 1667 ps period, so tap 8 rises 48 ps before ck0. The
+flop needs 88 ps of setup for rising data at ss, reads ``q1`` to ``q8`` = 00011110, and the range
+check took that long line as a reference above every band, although band 0 can hold 600 MHz.
+
+A line up to one flop offset short of T and a line slightly longer than T read the same pattern, with
+``q7`` = 1 and ``q8`` = 0 as the only falling pair. The range check now sets ``range_high`` at once
+only for a line that reads long elsewhere (the logic bench's ``range_high`` case at 1.25 T still
+stops in 0.173 us without raising ``pfd_en``). A line that reads long only between taps 7 and 8
+closes the loop in band 0, with ``pfd_en`` rising on the same edge as ``pre_hi`` falls, and
+``range_high`` is set only when that attempt holds the fast-end flag or reaches the lock timeout.
+``lock_600_ss`` now locks in band 0 at 0.967 us (logic bench, model parameters at ss).
+
+First down pulse a period long
+------------------------------
+
+In the first loop the first ``dn`` after ``en`` lasted 2474 ps for a 233 ps lead of tap 8, and
+``vctrl`` fell 125 mV in that cycle. The start latch opened the ref gate through a flop on ``fb``, an
+inverter and a NOR latch, about seven gates after the ``fb`` edge, so a ref edge that came less than
+about 300 ps after ``fb`` was skipped and the pulse ran on to the next one.
+
+The first replacement armed the ref latch from the gated ``fb`` through a NOR of ``fbgb`` and a
+delayed ``ref``. With ``ref`` and ``fb`` in phase, or ``fb`` up to 100 ps late, ``fb`` is never high
+while the delayed ``ref`` is low, so the latch never set and ``dn`` stayed high in the detector
+bench. The second kept the ``fb`` edge in a NAND latch (``seen``) and set the ref latch once
+``seen`` was high and the delayed ``ref`` low, but five minimum inverters of ref delay were shorter
+than the arming path, so a lead of 0 still gave a 2257 ps pulse. The arming delay now has three
+long-channel inverters, which accept a ref edge up to about 100 ps (tt) ahead of the arming and
+reject one that is further into its high phase.
+
+The detector bench prints the first ``dn`` width for leads of 0 to 500 ps. From 200 ps up it is
+the lead plus the reset pulse within 10 ps at tt, ss and ff. Below that the ref latch opens about
+190 ps (tt) after ``fb``, so the first pulse is 453 ps at tt, 605 ps at ss and 357 ps at ff.
+
+Loop gain half the target
+-------------------------
+
+The first loop's ``vctrl`` carried 1.8 to 1.9 pF, the 0.8 pF MIM capacitor and about 1 pF of NMOS
+capacitor channels, so g was about 0.03 per cycle (2.3 MHz at 500 MHz). The pump current was
+raised, and the MIM capacitor kept, because the in-cycle ripple comes mostly from the line's
+kickback every T/8 and grows as the capacitance falls. The loop report now fits g from the last
+60 ps to 3 ps of the settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump current
+     - Line
+     - Run (schematic)
+     - g
+   * - 200 uA
+     - first loop's stages
+     - ``loop`` at tt, band 2
+     - 0.056
+   * - 200 uA
+     - stages 1.4 times larger
+     - ``loop`` at tt, band 1
+     - 0.041
+   * - 200 uA
+     - stages 1.4 times larger
+     - ``loop`` at ss, band 0, and ff, band 4
+     - 0.071, 0.069
+   * - 250 uA
+     - final line
+     - ``loop`` at tt, band 1
+     - 0.070
+   * - 212 uA
+     - final line
+     - ``loop`` at tt, band 1
+     - 0.055
+
+The pump is now 68 source and sink units and 17 switch units (212 uA at tt), with the replica at
+1/17. That leaves g at tt 13% under 0.063, and 250 uA left it 10% over. The dump capacitor is
+1 pF, so the first long ``dn`` pulses of acquisition move the dump node no further than before,
+and the buffer tail stays at 37.5 uA. A 75 uA tail was tried first and was not needed.
+
+Pump bench reading a bias kick as mismatch
+------------------------------------------
+
+With twice the sources, the pump bench read 4.7% mismatch at tt where the design gave about 2%. Each
+current was averaged 40 to 60 ns into a one-sided pulse, which drives the dump node to a rail. The
+idle sink or source then enters triode, pulls charge from its shared gate bias, and the servo takes
+about 100 ns to recover. The bench now holds each pulse for 150 ns and averages the last 20 ns.
+
+Loop over its CPU budget
+------------------------
+
+The loop took about 18 CPU minutes a corner against 8. The record now ends 140 cycles after the
+start request, which holds lock at the lowest gain and the 20 judged cycles, and the start
+request comes 10 ns after the divider reset. A maximum step of T/50 cut the run to 7 minutes but
+moved the phase error by 3.2 ps against T/200 (15.0 ps against 18.2 ps at tt, 250 uA) and stalled
+the settling for 50 cycles. The step is T/100, which reads 15.6 ps there, 2.6 ps under T/200, in
+about 8.5 CPU minutes at tt where T/200 took 14.8.

@@ -28,45 +28,45 @@ xnmir vbp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58
 xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, half of the source bias
 xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four source units
 
-* replica branch, 1/8 of the main path with one unit of each switch always on
-xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1/8 of the main source
+* replica branch, 1/17 of the main path with one unit of each switch always on
+xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1/17 of the main source
 xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
 xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
-xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/8 of the main sink
+xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/17 of the main sink
 xcrep vrep vctrl sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF, servo crossover about 14 MHz at tt
 
 * dump buffer
 * The off source dumps into vdump, held at vctrl so that sp and sn do not jump when a switch
 * turns on. The buffer only supplies the up/down difference, which is small in lock.
-xbtail btail vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 37.5 uA buffer tail, above the worst up and down imbalance of acquisition
+xbtail btail vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 37.5 uA buffer tail, above the mean up and down imbalance of acquisition
 xbin1 bd1 vctrl btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ same pair as the servo
 xbin2 vdump vdump btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xbin1
 xbd1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror diode
 xbd2 vdump bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror output
-xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF holds the dump node through unequal pulses
+xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds the dump node through the first long down pulses
 
 * main sources
-xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=32 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 32 source units, 100 uA
-xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=32 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 32 sink units, 100 uA
+xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=68 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 68 source units, 212 uA
+xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=68 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 68 sink units, 212 uA
 
 * switch drivers
 * Each switch gate has its own inverter, so all four see equal fast edges. Driven straight from
 * the detector, the up switch turned off early on the slow rising edge of upb, and each cycle
 * gave about 50 ps less up charge than down charge.
-xgupn gup up vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet, light load on the detector
-xgupp gup up vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
-xgupdn gupd upb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet, light load on the detector
-xgupdp gupd upb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
-xgdnn gdn dnb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet, light load on the detector
-xgdnp gdn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
-xgdndn gdnd dn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet, light load on the detector
-xgdndp gdnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
+xgupn gup up vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the wider switch
+xgupp gup up vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+xgupdn gupd upb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the wider switch
+xgupdp gupd upb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+xgdnn gdn dnb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the wider switch
+xgdnp gdn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+xgdndn gdnd dn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the wider switch
+xgdndp gdnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
 
 * steering switches
-xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ eight switch units
-xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
-xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ eight switch units
-xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
+xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units
+xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
+xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units
+xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
 
 * loop capacitor
 xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF

@@ -6,6 +6,12 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet for equal edges
 .ends
 
+* slow inverter for the arming delays
+.subckt pfd_slowinv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel sets the delay
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the nfet
+.ends
+
 * two-input nand
 .subckt pfd_nand2 a b y vdd vss
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ doubled for the series stack
@@ -53,30 +59,46 @@ xtp outb vss qn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps
 
 .subckt pfd ref fb en up upb dn dnb vdd vss
 
-xenb en enb vdd vss pfd_inv
+* arming delays
+* The ref delay lets the ref latch accept a ref edge that arrives up to about 100 ps before the
+* arming, so a lead near zero gives a short first dn instead of a whole period.
+xrd1 ref refd1 vdd vss pfd_inv
+xrd2 refd1 refd2 vdd vss pfd_slowinv
+xrd3 refd2 refd3 vdd vss pfd_slowinv
+xrd4 refd3 refd4 vdd vss pfd_slowinv
+xrd5 refd4 refdb vdd vss pfd_inv
+xfd1 fb fbd1 vdd vss pfd_inv
+xfd2 fbd1 fbd2 vdd vss pfd_slowinv
+xfd3 fbd2 fbd3 vdd vss pfd_slowinv
+xfd4 fbd3 fbd4 vdd vss pfd_slowinv
+xfd5 fbd4 fbdb vdd vss pfd_inv
 
-* start flop on fb, and a copy on ref that only matches the load
-xstartf fb enb startf vdd vss pfd_dff1
-xstartr ref enb startr vdd vss pfd_dff1
-xstartfb startf startfb vdd vss pfd_inv
-xstartrb startr startrb vdd vss pfd_inv
-
-* input latches, which open only while their own input is low
-* The ref latch waits for the first fb edge after en rises, so the first pulse is always dn.
-* The fb latch is the same circuit armed by en alone, so both inputs see equal loads and
-* both paths have equal delay.
-xarmr ref startfb armr vdd vss pfd_nor2
-xlatchr enb openrb openr vdd vss pfd_nor2
-xlatchrb armr openr openrb vdd vss pfd_nor2
-xarmf fb enb armf vdd vss pfd_nor2
-xlatchf enb openfb openf vdd vss pfd_nor2
-xlatchfb armf openf openfb vdd vss pfd_nor2
+* fb latch, set by en while fb is low
+xarmf en fbdb armfb vdd vss pfd_nand2
+xlatchf armfb openfb openf vdd vss pfd_nand2
+xlatchfb en openf openfb vdd vss pfd_nand2
 
 * gated inputs
 xgater ref openr refgb vdd vss pfd_nand2
 xgatef fb openf fbgb vdd vss pfd_nand2
 xrefg refgb refg vdd vss pfd_inv
 xfbg fbgb fbg vdd vss pfd_inv
+
+* first gated fb edge
+xseen fbgb seenb seen vdd vss pfd_nand2
+xseenb en seen seenb vdd vss pfd_nand2
+
+* ref latch, set once fb has been seen and ref is low
+* A ref pulse already high when fb arrives is passed only from its next rising edge, so no
+* shortened up pulse is made from it.
+xarmr seen refdb armrb vdd vss pfd_nand2
+xlatchr armrb openrb openr vdd vss pfd_nand2
+xlatchrb en openr openrb vdd vss pfd_nand2
+
+* dummy of the seen latch
+* It gives refgb the load that the seen latch puts on fbgb.
+xdseen refgb dseenb dseen vdd vss pfd_nand2
+xdseenb en dseen dseenb vdd vss pfd_nand2
 
 * detector flops
 xflopup refg rst qup vdd vss pfd_dff1

@@ -37,14 +37,19 @@ def ck0_edge(n, period):
     return period * (1 + n)
 
 
+def en_edge(before, period):
+    """Default rise of en: a quarter period ahead of ck0 edge `before`."""
+    return ck0_edge(before, period) - period / 4
+
+
 def synth_loop(period=2e-9, before=5, after=50, tap8_offset=37e-12, vdd=1.8,
                vctrl=None, ripple=0.0, patterns=None, vc_lo=(), vc_hi=(),
-               currents=None, seed=1):
+               currents=None, enable=None, seed=1):
     """A loop record with `after` whole ck0 cycles after en and `before` ck0 edges ahead of it.
 
     tap8_offset and ripple (in-cycle peak-to-peak of vctrl, V) are scalars or one value a ck0
     edge. vctrl(t) is the slow part of vctrl. patterns maps a cycle to its eight flop bits.
-    vc_lo and vc_hi are lists of (start, stop) pulses.
+    vc_lo and vc_hi are lists of (start, stop) pulses. enable is the time en rises.
     """
     count = before + after + 1
     edges = ck0_edge(np.arange(count), period)
@@ -74,7 +79,8 @@ def synth_loop(period=2e-9, before=5, after=50, tap8_offset=37e-12, vdd=1.8,
     for name, pulses in (("v(vc_lo)", vc_lo), ("v(vc_hi)", vc_hi)):
         changes = [time for pulse in pulses for time in pulse]
         data[name] = levels(t, changes, [vdd, 0.0] * len(pulses), 0.0)
-    data["v(en)"] = levels(t, [edges[before] - period / 4], [vdd], 0.0)
+    rise = en_edge(before, period) if enable is None else enable
+    data["v(en)"] = levels(t, [rise], [vdd], 0.0)
 
     for block, amps in (CURRENTS if currents is None else currents).items():
         data[f"i(vdd_{block})"] = np.full_like(t, amps)

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from coupe.loop_report import analyse, figures
-from loopwave import LOCK_PATTERN, ck0_edge, clock, synth_loop, write_wrdata
+from loopwave import LOCK_PATTERN, ck0_edge, clock, en_edge, synth_loop, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 PS, MV = 1e-12, 1e-3
@@ -133,7 +133,7 @@ def test_flag_before_window_delays_lock_time(flag):
     pulse = ck0_edge(BEFORE + 10, 2e-9) + 0.5e-9
     result = report(**{flag: [(pulse, pulse + 0.3e-9)]})
     assert result["locked"] == 1
-    assert result["lock_time_ns"] == pytest.approx(ck0_edge(BEFORE + 11, 2e-9) / 1e-9, abs=1e-6)
+    assert result["lock_time_ns"] == pytest.approx(after_en(BEFORE + 11), abs=1e-6)
 
 
 @pytest.mark.parametrize("flop, wrong", [(1, 1), (2, 1), (6, 0), (7, 0)])
@@ -156,23 +156,40 @@ def test_other_flops_do_not_decide(flop):
 
 # lock time
 
+def after_en(edge, period=2e-9, enable=None):
+    """Time from the rise of en to ck0 edge `edge`, ns."""
+    rise = en_edge(BEFORE, period) if enable is None else enable
+    return (ck0_edge(edge, period) - rise) / 1e-9
+
+
 def test_lock_time_from_first_settled_window():
     offsets = np.full(BEFORE + AFTER + 1, 37e-12)
     offsets[:BEFORE + 12] = 200e-12
     result = report(tap8_offset=offsets)
-    assert result["lock_time_ns"] == pytest.approx(ck0_edge(BEFORE + 12, 2e-9) / 1e-9, abs=1e-6)
+    assert result["lock_time_ns"] == pytest.approx(after_en(BEFORE + 12), abs=1e-6)
 
 
 def test_lock_time_needs_every_later_window():
     offsets = np.full(BEFORE + 60 + 1, 37e-12)
     offsets[BEFORE + 25] = 60e-12
     result = report(after=60, tap8_offset=offsets)
-    assert result["lock_time_ns"] == pytest.approx(ck0_edge(BEFORE + 26, 2e-9) / 1e-9, abs=1e-6)
+    assert result["lock_time_ns"] == pytest.approx(after_en(BEFORE + 26), abs=1e-6)
 
 
-def test_lock_time_counts_from_en():
-    result = report()
-    assert result["lock_time_ns"] == pytest.approx(ck0_edge(BEFORE, 2e-9) / 1e-9, abs=1e-6)
+@pytest.mark.parametrize("period", [2e-9, 1e-9])
+def test_lock_time_counts_from_en(period):
+    # Locked from the first edge after en, which rises a quarter period ahead of it.
+    result = report(period=period)
+    assert result["lock_time_ns"] == pytest.approx(period / 4 / 1e-9, abs=1e-6)
+
+
+@pytest.mark.parametrize("lead", [0.3e-9, 1.7e-9])
+def test_lock_time_moves_with_en(lead):
+    enable = ck0_edge(BEFORE, 2e-9) - lead
+    offsets = np.full(BEFORE + AFTER + 1, 37e-12)
+    offsets[:BEFORE + 12] = 200e-12
+    result = report(tap8_offset=offsets, enable=enable)
+    assert result["lock_time_ns"] == pytest.approx(24 + lead / 1e-9, abs=1e-6)
 
 
 def test_lock_time_from_sampled_drift_despite_ripple():
@@ -183,13 +200,45 @@ def test_lock_time_from_sampled_drift_despite_ripple():
     result = report(ripple=10 * MV,
                     vctrl=lambda t: 1.0 + slope * (np.minimum(t, ck0_edge(settle, period)) - start))
     assert result["locked"] == 1
-    assert result["lock_time_ns"] == pytest.approx(ck0_edge(settle - 4, period) / 1e-9, abs=1e-6)
+    assert result["lock_time_ns"] == pytest.approx(after_en(settle - 4, period), abs=1e-6)
 
 
 def test_no_lock_time_when_unlocked():
     result = report(vctrl=linear_drift(5 * MV, 2e-9))
     assert result["locked"] == 0
     assert "lock_time_ns" not in result
+
+
+# loop gain from the settling tail
+
+def decay(gain, start=200e-12, final=30e-12, sign=1.0, after=AFTER):
+    """tap8 offsets that fall from final + start toward final by (1 - gain) a cycle after en."""
+    count = BEFORE + after + 1
+    steps = np.clip(np.arange(count) - BEFORE, 0, None)
+    return final + sign * start * (1 - gain) ** steps
+
+
+@pytest.mark.parametrize("gain", [0.063, 0.126, 0.03])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_loop_gain_of_a_known_decay(gain, sign):
+    result = report(after=260, tap8_offset=decay(gain, sign=sign, after=260))
+    assert result["loop_gain"] == pytest.approx(gain, rel=0.02)
+
+
+def test_loop_gain_ignores_the_start():
+    offsets = decay(0.063, after=120)
+    offsets[BEFORE:BEFORE + 5] = -400e-12
+    assert report(after=120, tap8_offset=offsets)["loop_gain"] == pytest.approx(0.063, rel=0.02)
+
+
+def test_no_loop_gain_with_overshoot():
+    steps = np.clip(np.arange(BEFORE + 121) - BEFORE, 0, None)
+    offsets = 30e-12 + 200e-12 * 0.95 ** steps * np.cos(0.15 * steps)
+    assert "loop_gain" not in report(after=120, tap8_offset=offsets)
+
+
+def test_no_loop_gain_without_settling():
+    assert "loop_gain" not in report()
 
 
 # power
