@@ -29,8 +29,10 @@ START_SHORT_PS = 20
 SETTLE_CYCLES = 20
 FIT_FROM = 3
 FIT_CYCLES = 10
-MIN_CYCLES = 80
-TIME_CONSTANTS = 5
+# Compare four time constants after the step, where the responses differ most, to keep the
+# transistor run near its CPU budget.
+MIN_CYCLES = 50
+TIME_CONSTANTS = 4
 # Limit the step to 10 ps. Against a 5 ps limit the tap-8 error then moves by at most 0.8 ps
 # a cycle, and at 20 ps by 2.9 ps.
 MAX_STEP_PS = 10
@@ -299,7 +301,9 @@ def write_deck(path, header, netlist, band, vctrl, vdd, cycles, max_step_ps=MAX_
         "+ vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div",
         "+ vdd_pi0 vdd_buf0 vdd_cmp vdd_pi1 vdd_pi2 vdd_pi3 0 coupe_dll",
         "",
-        ".options method=trap",
+        "* Lower gmin from its default of 1e-12 S. With the default and vctrl preset by .ic, the",
+        "* transient stopped at its first time point (timestep too small) at tt.",
+        ".options method=trap gmin=1e-15",
         ".save " + " ".join(SIGNALS),
         f".tran 10p {stop_ps}p 0 {max_step_ps}p",
         "",
