@@ -81,104 +81,220 @@ xbuf mix mixb trim0 trim1 trim2 trim3 trim4 clk_lane vdd_buf 0 dccbuf
 cw_lane clk_lane 0 10f
 xcmp clk_lane dcc_hi vdd_cmp 0 dutycmp
 
-* Each decision presets the comparator's filter to the mean of its input over one cycle,
-* measured directly, in place of the five time constants (2.6 us at ss) that the controller
-* waits. The wait itself is covered by the logic bench with the model's filter.
+* The comparator's threshold is found with its filter nodes held by .ic at the operating point.
+* After the five time constants (2.6 us at ss) that the controller waits, the filter sits at the
+* mean of its input with about 2 mV of ripple, so the decision is a DC one. The wait itself is
+* covered by the logic bench with the model's filter.
 .ic v(xcmp.avg_t)={avg_t} v(xcmp.avg_b)={avg_b}
 
-.options method=trap noinit
+* Go straight to gmin stepping for each operating point. With the filter nodes held by .ic, the
+* first Newton pass overflowed in the kit's resistor model for 2 of 10 mismatch samples at tt,
+* and ngspice reports that as an error, which voids the run.
+.options method=trap noinit noopiter
 
 .control
 save v(vdd) v(clk_lane) v(dcc_hi) v(xcmp.clkt) v(xcmp.clkb)
 
 * declare results before the first run, so they outlive each run's plot
 let half = vsup/2
-let measure_ns = 12
-let decide_ns = 4
-let final_ns = 14
+* pause this long after an expected lane edge, which a trim change moves by tens of ps
+let guard = 0.25e-9
+let low = -0.032
+let high = 0.032
+let middle = 0
+let preset_t = 0
+let preset_b = 0
+let dcc_level = 0
+let step = 0
+let threshold = 0
+let threshold_mv = 0
+let ok = 1
 let code = 16
 let bit = 4
 let weight = 16
+let level = 0
+let index = 0
 let decision = 0
-let lane_duty = 0
-let mean_t = 0
-let mean_b = 0
+let decisions = 0
+let windows = 0
+let window_duty = vector(8)
+let window_diff = vector(8)
+let window_code = vector(8)
+let last_rise = 0
 let rise1 = 0
 let fall1 = 0
 let rise2 = 0
-let dcc_mean = 0
 let from_time = 0
+let lane_duty = 0
+let mean_t = 0
+let mean_b = 0
+let pause = 0
+let count = 0
+let sum_x = 0
+let sum_y = 0
+let sum_z = 0
+let sum_xx = 0
+let sum_xy = 0
+let sum_zz = 0
+let sum_zx = 0
+let slope = 0
+let offset = 0
+let flip_pct = 0
+let cmp_error = 0
+let trim_step = 0
+let untrimmed = 0
 let simulated_ns = 0
-let stop = 0
-let decisions = 0
 
-* The search runs at the receiver's low duty limit (47%). Each decision takes two runs: one at
-* the trial code that measures the lane duty and the mean of the comparator's true and
-* complement inputs over a whole cycle that starts 4.2 ns before its end, and one started with
-* the filter preset to those means, at whose end dcc_hi is read. The lane needs about five
-* cycles from the operating point before its duty is within 0.05% of its final value.
-alterparam duty = 0.47
-while bit > -1
-  alterparam trim = $&code
-  alterparam avg_t = $&half
-  alterparam avg_b = $&half
+* find the comparator's threshold
+* Bisection on avg_t - avg_b about mid-supply, to 2 mV (0.06% of duty). The range is about ten
+* times the threshold's sigma, and a threshold at either end of it fails the sample.
+while step < 5
+  let middle = (low + high)/2
+  let preset_t = half + middle/2
+  let preset_b = half - middle/2
+  alterparam avg_t = $&preset_t
+  alterparam avg_b = $&preset_b
   reset
-  let stop = measure_ns*1e-9
-  tran 5p $&stop 0 20p
-  let simulated_ns = simulated_ns + measure_ns
-  let from_time = stop - 4.2e-9
+  tran 1p 2p
+  meas tran dcc_level find v(dcc_hi) at=1p
+  destroy all
+  if dcc_level > half
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let threshold = (low + high)/2
+let threshold_mv = 1000*threshold
+echo comparator threshold $&threshold_mv mV
+if high > 0.031
+  echo error: comparator threshold above the bisection range
+  let ok = 0
+end
+if low < -0.031
+  echo error: comparator threshold below the bisection range
+  let ok = 0
+end
+
+* run the lane from the operating point at 47% and code 16
+* The lane needs about five cycles from the operating point before its duty is within 0.05% of
+* its final value. Later code changes settle within one cycle, so each decision then takes two
+* cycles: the code changes just after a rising edge, and the whole cycle that follows the next
+* rising edge is measured.
+alterparam duty = 0.47
+alterparam trim = 16
+alterparam avg_t = $&half
+alterparam avg_b = $&half
+reset
+stop when time = 10n
+tran 5p 60n 0 20p
+meas tran last_rise when v(clk_lane)=$&half rise=last
+let pause = last_rise + 2*period + guard
+stop when time = $&pause
+resume
+
+* search the trim as the controller does
+while windows < 6
+  meas tran rise2 when v(clk_lane)=$&half rise=last
+  if rise2 < pause - period/2
+    echo error: lane clock edge missing before $&pause s
+    let ok = 0
+  end
+  let from_time = rise2 - 1.5*period
   meas tran rise1 when v(clk_lane)=$&half rise=1 from=$&from_time
   meas tran fall1 when v(clk_lane)=$&half fall=1 from=$&rise1
-  meas tran rise2 when v(clk_lane)=$&half rise=1 from=$&fall1
-  let lane_duty = 100*(fall1 - rise1)/(rise2 - rise1)
   meas tran mean_t avg v(xcmp.clkt) from=$&rise1 to=$&rise2
   meas tran mean_b avg v(xcmp.clkb) from=$&rise1 to=$&rise2
-  destroy all
+  let lane_duty = 100*(fall1 - rise1)/(rise2 - rise1)
+  let window_duty[windows] = lane_duty
+  let window_diff[windows] = mean_t - mean_b
+  let window_code[windows] = code
+  let windows = windows + 1
 
-  alterparam avg_t = $&mean_t
-  alterparam avg_b = $&mean_b
-  reset
-  let stop = decide_ns*1e-9
-  tran 5p $&stop 0 20p
-  let simulated_ns = simulated_ns + decide_ns
-  let decisions = decisions + 1
-  let from_time = stop - period
-  meas tran dcc_mean avg v(dcc_hi) from=$&from_time to=$&stop
-  destroy all
-  let decision = dcc_mean gt half
-  echo trim $&code: lane duty $&lane_duty%, filter preset $&mean_t V and $&mean_b V, dcc_hi $&decision
+  * decide as the comparator would with its filter at these means
+  let decision = (mean_t - mean_b) gt threshold
 
-  * clear the trial bit when the duty is above 50%, then try the next bit
-  if decision = 1
-    let code = code - weight
-  end
-  let bit = bit - 1
+  * clear the trial bit when the duty reads above 50%, then try the next bit
   if bit > -1
-    let weight = weight/2
-    let code = code + weight
+    echo trim $&code: lane duty $&lane_duty%, filter inputs $&mean_t V and $&mean_b V, dcc_hi $&decision
+    let decisions = decisions + 1
+    if decision = 1
+      let code = code - weight
+    end
+    let bit = bit - 1
+    if bit > -1
+      let weight = weight/2
+      let code = code + weight
+    end
+    let index = 0
+    while index < 5
+      let level = vsup*(floor(code/2^index) - 2*floor(code/2^(index + 1)))
+      alter vtrim$&index dc = $&level
+      let index = index + 1
+    end
+    let pause = rise2 + 2*period + guard
+    if bit < 0
+      let pause = rise2 + 3*period + guard
+    end
+    stop when time = $&pause
+    resume
+  else
+    echo trim $&code: lane duty $&lane_duty% at 47% in
   end
 end
 echo trim = $&code
+let simulated_ns = 1e9*pause
 
-* Measure the lane at the final code at both duty limits. The code found at 47% is kept at 53%,
-* because the receiver's duty must not reach the lane clock.
+* keep the last two cycles at 47%
 set wr_singlescale
 set wr_vecnames
-alterparam trim = $&code
-let stop = final_ns*1e-9
-alterparam duty = 0.47
-reset
-tran 5p $&stop 0 20p
-wrdata duty_d47.dat v(vdd) v(clk_lane)
+if ok = 1
+  wrdata duty_d47.dat v(vdd) v(clk_lane)
+end
+
+* run the lane again from the operating point at 53%
+* The interpolator takes about five cycles to follow a change of the tap duty, as it does from
+* the operating point, so a fresh run costs no more than moving the taps in the run above. The
+* code found at 47% is kept, because the receiver's duty must not reach the lane clock.
+delete all
 destroy all
 alterparam duty = 0.53
+alterparam trim = $&code
 reset
-tran 5p $&stop 0 20p
-wrdata duty_d53.dat v(vdd) v(clk_lane)
+tran 5p 14n 0 20p
+let simulated_ns = simulated_ns + 14
+if ok = 1
+  wrdata duty_d53.dat v(vdd) v(clk_lane)
+end
 destroy all
-let simulated_ns = simulated_ns + 2*final_ns
+
+* fit the comparator's flip point and the trim step over the windows
+let count = windows
+let index = 0
+while index < count
+  let sum_x = sum_x + window_duty[index]
+  let sum_y = sum_y + window_diff[index]
+  let sum_z = sum_z + window_code[index]
+  let sum_xx = sum_xx + window_duty[index]^2
+  let sum_xy = sum_xy + window_duty[index]*window_diff[index]
+  let sum_zz = sum_zz + window_code[index]^2
+  let sum_zx = sum_zx + window_code[index]*window_duty[index]
+  let index = index + 1
+end
+let slope = (count*sum_xy - sum_x*sum_y)/(count*sum_xx - sum_x^2)
+let offset = (sum_y - slope*sum_x)/count
+let flip_pct = (threshold - offset)/slope
+let cmp_error = flip_pct - 50
+let trim_step = (count*sum_zx - sum_z*sum_x)/(count*sum_zz - sum_z^2)
+let untrimmed = window_duty[0]
+echo duty_untrimmed_pct = $&untrimmed
+echo trim_step_pct = $&trim_step
+echo cmp_threshold_mv = $&threshold_mv
+echo cmp_error_pct = $&cmp_error
 echo decisions = $&decisions
 echo simulated_ns = $&simulated_ns
+echo search_ok = $&ok
 .endc
 
 .end

@@ -325,3 +325,176 @@ request comes 10 ns after the divider reset. A maximum step of T/50 cut the run 
 moved the phase error by 3.2 ps against T/200 (15.0 ps against 18.2 ps at tt, 250 uA) and stalled
 the settling for 50 cycles. The step is T/100, which reads 15.6 ps there, 2.6 ps under T/200, in
 about 8.5 CPU minutes at tt where T/200 took 14.8.
+
+Duty bench run time
+-------------------
+
+The first ``duty`` bench took about 1.1 CPU minutes a sample, because each of the five decisions
+restarted the lane from the operating point twice. The lane now runs once at 47% through the whole
+search. The run pauses just after a rising edge of the lane clock, the trim sources are changed, and
+the whole cycle after the next rising edge is measured, so each decision after the first costs two
+cycles. Trim changes settle within one cycle, while the interpolator needs about five cycles to
+follow a change of tap duty, so the run at 53% still starts from the operating point. The decisions
+come from the comparator's own threshold, found first by bisection of ``avg_t - avg_b`` with both
+filter nodes held at the operating point. The bench simulates 50 ns in place of 108 ns and takes
+0.6 to 0.7 CPU minutes a sample (schematic, 10 samples at each corner).
+
+For 2 of 10 mismatch samples at tt the first Newton pass of an operating point overflowed in the
+PDK's resistor model between ``clkb`` and the held filter node. ngspice reports that as an error and
+the run is void, although gmin stepping then converged. The bench now goes straight to gmin
+stepping (``noopiter``).
+
+Duty trim range and comparator error
+------------------------------------
+
+With mismatch at tt the untrimmed lane duty ranged from 49.6% to 57.1%. Both the interpolator and
+the buffer contribute: over seven samples the interpolator's own output crossed at 47.2% to 51.9%,
+and the buffer added -0.2% to +5.2%. The trim step was 0.25% (tt), so code 0 left the 57.1% sample
+at 53.4%. Each trim unit is now 0.76 um wide (about 0.55 uA), which gives the steps and range below
+(schematic, lane bench and ``duty`` bench, no mismatch). The buffer draws 0.38 mW at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim step
+     - Duty at code 0
+     - Duty at code 16
+     - Duty at code 31
+   * - tt
+     - 0.44%
+     - 43.1%
+     - 50.6%
+     - 57.3%
+   * - ss
+     - 0.78%
+     - 36.4%
+     - 49.9%
+     - 62.0%
+   * - ff
+     - 0.26%
+     - 45.9%
+     - 50.6%
+     - 54.6%
+
+The step exceeds the 0.5% of the plan at ss, because the step and the mismatch spread both scale
+with the edge time of the interpolator's output, which is about three times longer at ss than at
+ff. A step of 0.5% at ss would leave about 4.4% of range at tt, less than the spread above. The
+successive approximation ends up to one step below the comparator's flip point, so at ss the duty
+after trim can sit 0.8% below it.
+
+The comparator flipped at 49.4% duty (tt), because ``clkb`` comes from one inverter and ``clkt``
+from two, and the pull-up of p/n 2 inverters is the slower edge. The skew of the first inverter
+enters the difference of the two means twice. The first inverter now has p/n 3, both inverters are
+twice as wide, the input pair is 8/2 um and the mirror 2/4 um. Without mismatch the comparator now
+flips at 50.0% (tt), 50.5% (ss) and 50.0% (ff). Over 10 mismatch samples at tt its flip point lay
+between -0.11% and +0.29% from 50% (sigma 0.14%), and its input threshold had a sigma of 3 mV.
+At ss it lay between +0.25% and +0.81%, and at ff between -0.20% and +0.35%.
+
+With 10 mismatch samples at each corner (schematic, ``signoff sim signoff/coupe.toml duty
+--samples 10``) the duty after trim is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed
+     - After trim, 47% and 53% in
+     - Samples at code 0
+   * - tt
+     - 49.6% to 57.1%
+     - 49.38% to 50.26%
+     - 1
+   * - ss
+     - 47.9% to 60.9%
+     - 49.66% to 50.75%
+     - 0
+   * - ff
+     - 50.0% to 54.8%
+     - 49.49% to 50.68%
+     - 2
+
+A sample at code 0 has no range left, so the trim covers about +7% at tt and +4.2% at ff and no
+more.
+
+Taps bench time step
+--------------------
+
+The lock point of the transistor loop depends on the maximum time step, while tighter tolerances
+at a fixed step move it the other way. The tap 8 error 15 cycles after the start (schematic, tt,
+no mismatch, same start) was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Tolerances
+     - Tap 8 error
+   * - 20 ps
+     - default
+     - -8.2 ps
+   * - 20 ps
+     - ``reltol=1e-4``
+     - -7.6 ps
+   * - 20 ps
+     - ``trtol=1``
+     - -7.9 ps
+   * - 10 ps
+     - default
+     - -10.5 ps
+   * - 5 ps
+     - default
+     - -11.0 ps
+
+A 40 ps step moved the settled error by 6 ps. Resampling the 5 ps record at 20 ps moved the measured
+phase by only 0.2 ps, so the error lies in the simulated charge balance and not in reading the
+edges. The closed-loop runs of ``taps`` now take at most 10 ps, which leaves about 0.5 ps of bias
+(tap 8 reads late). The KLU solver gave no speed-up.
+
+Taps bench run time and creep of the lock point
+-----------------------------------------------
+
+Raising ``en`` pulls ``vctrl`` down by about 25 mV and pushes the pump's dump node up by about
+33 mV, at tt and at ss alike. The lock point then creeps as the dump node recovers, with a time
+constant of about 15 cycles at tt and 25 cycles at ss. Starting the dump node 20 mV lower changed it
+by 0.2 mV after nine cycles, so the bench no longer sets it. The creep is smallest when ``vctrl``
+starts at about the open-loop level for a delay of one period plus the lock error, so a 12-cycle run
+estimates that error and a 28-cycle run from there is judged on its last six cycles. A sample fails
+when the fitted end of the creep lies more than 0.5 ps from the last cycle or the last six cycles
+moved by more than 0.5 ps.
+
+The open-loop runs now take 25 steps a cycle and stop within 20 ps of one period. Reading the delay
+on the second ck0 edge saved 2 ns a run but put the start 260 mV off at ss, because the NMOS
+capacitors still move ``vctrl`` in the first two cycles. Replacing the eight flops and the divider
+with their input stages halved the run time but moved the lock point by 1.2 ps, so the placed
+loads stay.
+
+The runs below are on the schematic (``signoff sim signoff/coupe.toml taps``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Spacing error
+     - Tap 8 error
+     - CPU minutes a sample
+   * - tt, no mismatch
+     - 18.0 ps
+     - -13.8 ps
+     - 1.8
+   * - ff, no mismatch
+     - 21.0 ps
+     - -18.9 ps
+     - 2.0
+   * - ss, no mismatch
+     - not settled, still creeping 0.25 ps a cycle toward about +2 ps
+     - about -5 ps
+     - 1.7
+   * - tt, samples 1 to 3
+     - not settled
+     - +37, +34 and -43 ps, still creeping by 0.3 to 0.8 ps over the last six cycles
+     - 2.0
+
+The bench stays at about 2 CPU minutes a sample against the 0.5 of the plan, and with mismatch the
+loop does not reach its lock point within 40 cycles. The creep after ``en`` and the 10 ps step set
+both, and neither is in the bench. With static errors of 34 to 43 ps the row would fail in any case.

@@ -27,48 +27,48 @@ XR4 pre_cm pre_m vss sky130_fd_pr__res_high_po W=1 L=18 $ 6.2 kohm load
 * otherwise. The fixed unit on pre_p balances code 16. A higher code raises the duty.
 * trim the duty
 XM12 pre_p vdd trim_fix vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ always on, matches the switches
-XM13 trim_fix vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM14 pre_m trim0 trim_unit0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 5 uA
+XM13 trim_fix vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM14 pre_m trim0 trim_unit0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 9 uA
 XM15 pre_p trimb0 trim_unit0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch
-XM16 trim_unit0 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM17 pre_m trim1 trim_unit1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 5 uA
+XM16 trim_unit0 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM17 pre_m trim1 trim_unit1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 9 uA
 XM18 pre_p trimb1 trim_unit1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch
-XM19 trim_unit1 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM20 trim_unit1 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM21 pre_m trim2 trim_unit2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 5 uA
+XM19 trim_unit1 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM20 trim_unit1 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM21 pre_m trim2 trim_unit2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 9 uA
 XM22 pre_p trimb2 trim_unit2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch
-XM23 trim_unit2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM24 trim_unit2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM25 trim_unit2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM26 trim_unit2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM27 pre_m trim3 trim_unit3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 5 uA
+XM23 trim_unit2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM24 trim_unit2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM25 trim_unit2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM26 trim_unit2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM27 pre_m trim3 trim_unit3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 9 uA
 XM28 pre_p trimb3 trim_unit3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch
-XM29 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM30 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM31 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM32 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM33 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM34 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM35 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM36 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM37 pre_m trim4 trim_unit4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 5 uA
+XM29 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM30 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM31 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM32 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM33 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM34 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM35 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM36 trim_unit3 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM37 pre_m trim4 trim_unit4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch, carries at most 9 uA
 XM38 pre_p trimb4 trim_unit4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ switch
-XM39 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM40 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM41 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM42 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM43 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM44 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM45 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM46 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM47 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM48 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM49 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM50 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM51 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM52 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM53 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
-XM54 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.5 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ unit, about 0.3 uA
+XM39 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM40 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM41 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM42 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM43 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM44 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM45 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM46 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM47 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM48 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM49 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM50 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM51 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM52 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM53 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
+XM54 trim_unit4 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.76 L=5.5 AS=0.2204 AD=0.2204 PS=2.1 PD=2.1 $ unit, about 0.55 uA
 XM55 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15 AS=0.1595 AD=0.1595 PS=1.68 PD=1.68 $ static, minimum
 XM56 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42 $ static, minimum
 XM57 trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15 AS=0.1595 AD=0.1595 PS=1.68 PD=1.68 $ static, minimum

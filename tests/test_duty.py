@@ -38,6 +38,16 @@ def test_known_duty(high):
     assert from_record(clock_record(high)) == pytest.approx(high, abs=1e-6)
 
 
+def test_search_cycles_before_the_last_two_are_ignored():
+    # the bench writes the whole search run, so earlier codes sit in front of the final one
+    early = clock_record(0.45, cycles=6)
+    late = clock_record(0.493, cycles=3)
+    late["time"] = late["time"] + early["time"][-1] + 2e-12
+    data = {name: np.concatenate([early[name], late[name]]) for name in early}
+    assert np.all(np.diff(data["time"]) > 0)
+    assert from_record(data) == pytest.approx(0.493, abs=1e-6)
+
+
 def test_period_does_not_matter():
     assert from_record(clock_record(0.487, period=1e-9)) == pytest.approx(0.487, abs=1e-6)
 
