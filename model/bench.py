@@ -152,7 +152,10 @@ def bench_agree(env):
     except ImportError as error:
         raise BenchError(f"model.agree does not import: {error}") from None
     progress("model against the transistor loop on a 100 ps period step")
-    result = agree.run(params, str(env["folder"] / "agree"), str(env["header"]), str(env["netlist"]))
+    try:
+        result = agree.run(params, str(env["folder"] / "agree"), str(env["header"]), str(env["netlist"]))
+    except agree.AgreeError as error:
+        raise BenchError(f"agreement run failed: {error}") from None
     if "step_error_pct" not in result:
         raise BenchError("model.agree.run returned no step_error_pct")
     figure("step_error_pct", result["step_error_pct"])
