@@ -21,15 +21,16 @@ the pending list (``signoff/pending``).
        fast preset (about 0.98 ns at tt) set ``range_high`` for a legal reference.
      - high
      - Classify from the whole flop pattern (short when ``q8`` = 1 or all of ``q[8:1]`` are 0).
-     - Not covered yet: the controller, the model and their cocotb cases at 400, 500 and 600 MHz are
-       not built (pending ``coupe_ctrl``, ``coupe:spec:lock_time``).
+     - The controller's ``long`` class (``rtl/coupe_seq.sv``), logic bench cases ``lock_400_*``,
+       ``lock_500_*`` and ``lock_600_*`` with tt, ss and ff parameters, and ``model.lock_us`` at every
+       corner. The planted fault ``tests/faults/logic_long_from_q8.patch`` must fail the logic bench.
    * - R2
      - A reference phase step passes through the line, so a model with two to four times the loop gain
        still agreed within 20%.
      - high
      - Compare responses to a 100 ps step of the reference period (500 to 476 MHz).
-     - Not covered yet: the ``agree`` bench and its doubled-gain test are not built
-       (pending ``coupe:spec:model_agreement``).
+     - ``agree`` at tt, ss and ff, and ``tests/test_agree.py``, in which a model with twice the
+       loop gain must fail the 20% row.
    * - R3
      - Judging the raw ``vctrl`` max minus min against 2 mV read a healthy lock as unlocked, because the
        in-cycle ripple is 3 to 15 mV.
@@ -59,8 +60,8 @@ the pending list (``signoff/pending``).
      - ``en`` low holds both detector flops reset. ``en`` rises and the preset is released on one
        ``clk_logic`` edge after a settle time.
      - ``detector`` bench (no pulse while ``en`` is low, first pulse a ``dn``) and the ``loop`` bench,
-       which starts from the fast preset and releases it through a flop on ``clk_logic``. The cocotb
-       case with a slow preset is not built.
+       which starts from the fast preset and releases it through a flop on ``clk_logic``. Logic bench
+       case ``slow_preset`` (preset time constant five times the measured one).
    * - R7
      - The static phase error budget held at tt but each term is a gate delay, so at ss it reached
        about 64 ps against 50 ps.
@@ -73,14 +74,14 @@ the pending list (``signoff/pending``).
      - medium
      - ``refrx`` duty 50 +- 3% at every corner. Lock uses ``q1``, ``q2``, ``q6``, ``q7``. Each mixer
        input is the pair (tap k, tap k+4).
-     - ``receiver`` bench at tt, ss and ff (``duty_pct``). The ``pi`` and ``duty`` benches at 47% and
-       53% are not built (pending ``coupe:spec:pi_inl``, ``coupe:spec:duty``).
+     - ``receiver`` bench at tt, ss and ff (``duty_pct``), ``pi`` at 47% and 53% tap duty, ``duty``
+       with the input at 47% and 53%, and logic bench cases ``duty_47`` and ``duty_53``.
    * - R9
      - With the lock point near a band end, drift pins ``vctrl`` while the pattern still reads lock.
      - medium
      - ``vcwin`` flags ``vctrl`` within 2% of either end, and ``locked`` requires both flags low.
-     - ``window`` bench (trip points) and the ``loop`` report. The cocotb case with ``vctrl`` at a rail
-       is not built.
+     - ``window`` bench (trip points), the ``loop`` report, and logic bench cases ``rail_low`` and
+       ``rail_high``.
    * - R10
      - The CI estimate left out the fault reruns and the line's analog configuration.
      - low
@@ -96,8 +97,10 @@ the pending list (``signoff/pending``).
        ``vctrl`` lies within the ``vctrl`` move of a 3% delay change of either window edge, it moves
        to the neighbouring band and locks again. Band overlap must exceed that move at every corner,
        and the model gets cases that drift supply and temperature after lock.
-     - Not covered yet: the controller and the model are not built (pending ``review_drift_margin``).
-       The transistor loop at tt settles at ``vctrl`` = 0.77 V, 0.40 V above ``vc_lo``.
+     - Logic bench cases ``drift_up`` and ``drift_down`` (line delay moved 3% after lock). The
+       controller acts on the filtered window flag and moves one band (``rtl/README.md``). At tt the
+       search now settles in band 1 at ``vctrl`` = 0.45 V, about 80 mV above ``vc_lo``, so the move
+       to the next band is the normal response to a slow drift there.
    * - S2
      - The flop's setup time shifts the search decision. A band 40 ps short at the slow preset reads
        long when tap 8 rises within the setup time of ``ck0``, so the search picks a band that cannot
@@ -106,9 +109,10 @@ the pending list (``signoff/pending``).
      - The search decides at a level inside the usable range by the worst flop offset plus margin,
        the model carries the flop offset, and a lock timeout tries the next band before
        ``lock_fail``.
-     - The ``flop`` bench measures the offset: setup 58 ps at tt, 90 ps at ss, 42 ps at ff, which is
-       larger than the case assumed. Not covered yet: the controller and the model are not built
-       (pending ``review_flop_offset``).
+     - The ``flop`` bench measures the offset (setup 58 ps at tt, 90 ps at ss, 42 ps at ff), the
+       model carries it, and logic bench case ``flop_offset_ss`` and ``lock_600_ss`` cover both ends.
+       At the fast end the range check closes the loop in band 0 when the line reads long only
+       between taps 7 and 8.
    * - S3
      - A trim wait shorter than the duty filter leaves the filter holding part of the last step, so
        the search ends on a code outside 48 to 52%. The duty bench presets the filter at each
@@ -118,14 +122,105 @@ the pending list (``signoff/pending``).
        406 ns at tt and 524 ns at ss). The controller must wait at least five time constants at the
        slow corner (2.6 us, 197 cycles of ``clk_logic`` at 75 MHz) per decision, and the duty bench
        and the logic bench must use that wait without presetting the filter.
-     - Not covered yet: the controller and the ``duty`` bench are not built
-       (pending ``review_trim_wait``).
+     - The controller waits 200 ``clk_logic`` cycles per decision, and logic bench case
+       ``duty_trim_ss`` runs the search against the model's filter at its ss time constant. The
+       ``duty`` bench presets the filter from a direct duty measurement at each decision, so it does
+       not cover the wait.
    * - S4
      - A slow band 0 can alias as short at 600 MHz with 53% receiver duty, so the search skips the
        band that holds the lock point and locks the line to two periods.
      - medium
      - The controller classifies the line as long whenever some ``q_k`` = 1 is followed by
        ``q_(k+1)`` = 0, and otherwise as short. The model runs at both receiver duty limits.
-     - The ``tuning`` bench shows that the drawn case does not arise with this line at ss
-       (band 0 at the slow preset is 2110 ps, 1.27 T at 600 MHz, below the 1.47 T alias limit). The
-       rule still stands for the controller, which is not built (pending ``review_alias_rule``).
+     - The controller's ``long`` class follows the rule, and logic bench cases ``duty_47`` and
+       ``duty_53`` lock in the correct band. The ``tuning`` bench shows that the drawn case does not
+       arise with this line at ss.
+
+Review of the first loop
+------------------------
+
+The landed first loop was read again as a design review reads it: every block netlist, the loop and
+block benches, the loop report and the loop records of a CI run. Cases V1 to V10 came out of that
+reading. Where the covering test or run misses its row, the row stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The lanes use taps 1 to 8 in a circle, so the interval from tap 8 to the next tap 1 carries
+       7/8 of the static phase error. A bench that measured from tap 0 to tap 8 would not see it.
+     - high
+     - The ``taps`` bench measures around the circle (t9 = t1 + T) at the loop's own lock point,
+       with the detector and pump closing the loop on the real ``vctrl``.
+     - ``taps`` (``tap_spacing``, 20 samples at tt, ss and ff). The row is not met yet (pending
+       ``coupe:spec:tap_spacing``), see ``doc/failures.rst``.
+   * - V2
+     - ``vctrl`` carries about 1.9 pF, not 0.8 pF, so the loop ran at about half its design
+       bandwidth and every wait sized on 0.8 pF was short.
+     - high
+     - The model measures C(``vctrl``, band) with the line running. The pump is 68 units (212 uA at
+       tt). The controller's preset settle is sized on the measured capacitance.
+     - ``model`` prints ``cap_pf``, ``loop_gain`` and ``bandwidth_mhz`` at every corner, and the
+       ``loop`` report fits ``loop_gain`` from the transistor loop. ``agree`` compares the two.
+   * - V3
+     - The start latch skipped the first reference edge, so the first ``dn`` after ``en`` lasted a
+       period more than the tap 8 lead.
+     - high
+     - The reference path is armed three gates after the first gated feedback edge, and a reference
+       pulse already in progress is still rejected.
+     - ``detector`` prints the first ``dn`` width for leads from 0 to 500 ps. The model takes the
+       first pulse from the detector run.
+   * - V4
+     - The tap trunk estimate of 0.1 fF/um was low, and the benches loaded the taps differently.
+     - high
+     - The trunks are metal 2 at 3 um space between shields, extracted from a drawn bus with the
+       PDK's magic tech file (``spice/trunk_bus.tcl``). ``tap_trunks``, ``ck0_wire``, ``ref_pad`` and
+       ``line_loads`` in ``coupe_dll.spice`` serve every bench.
+     - ``tuning`` and ``taps`` at ss (``band_high`` 628 MHz at ss), ``pi``, ``lane``, ``receiver``.
+   * - V5
+     - The loop bench read the supply to choose its band, so a crossing corner or a reference of 400
+       or 600 MHz started in the wrong band.
+     - medium
+     - The loop bench runs the controller's search against the model at its corner and reference
+       (``python3 -m model.bench loop``) and starts the transistor loop in that band.
+     - ``loop`` at tt, ss and ff, and ``loop400`` and ``loop600`` in ``bench/crossings.toml``.
+   * - V6
+     - ``tuning`` averaged rise and fall delay, while the detector locks on rising edges, and the
+       line's split moved the band figures and the tap duty.
+     - medium
+     - ``tuning`` uses the rising-edge delay and prints the split. The first-inverter NMOS is 2.49 um
+       to balance the line.
+     - ``tuning`` (split and tap 8 duty at every corner), ``taps`` (each tap's duty), ``pi`` at 47%
+       and 53% tap duty.
+   * - V7
+     - The in-cycle ripple on ``vctrl`` is larger than the window comparator's hysteresis, so a flag
+       near its threshold chatters, and a loss of lock restarts all lanes.
+     - medium
+     - The controller counts a window flag only after 8 consecutive high samples. Benches that judge
+       the taps drive ``vctrl`` through the pump.
+     - Logic bench case ``flag_chatter``, and ``taps``.
+   * - V8
+     - The loop's lock time was counted from the start of the record, while the README gave it after
+       ``en``.
+     - low
+     - The loop report prints ``lock_time_ns`` from the rising edge of ``en``.
+     - ``tests/test_loop_report.py`` and the ``loop`` bench.
+   * - V9
+     - The line's inner nodes carried no wire estimate, so the drawn line will run slower than the
+       schematic.
+     - low
+     - Estimates from a floorplan of the stage stand beside the elements in ``spice/dline.spice``
+       until the line is drawn.
+     - ``tuning``. The extracted line is not drawn yet (pending ``dline_layout``).
+   * - V10
+     - ``tuning`` took up to 50 minutes a corner and CI ended in its time-out.
+     - high
+     - ``tuning`` loads the taps with interpolator input stages and runs only the points its figures
+       need.
+     - The README records each bench's CPU minutes and the wall time of the last CI run.

@@ -26,65 +26,9 @@ as described below.
 | `coupe_regs.sv` | register block |
 | `sim/line_tb.sv` | directed check against a stand-in line (not part of the design) |
 
-## Ports
+## Ports and registers
 
-| Port | Direction | Width | Description |
-|---|---|---|---|
-| `clk_logic` | in | 1 | reference / 8 |
-| `rst_n` | in | 1 | asynchronous reset, active low |
-| `q` | in | 8 (`[8:1]`) | pattern flops, `q[k]` samples tap k on the tap 0 rising edge |
-| `vc_lo`, `vc_hi` | in | 1 each | `vctrl` near the slow end (needs a slower band) or the fast end |
-| `dcc_hi` | in | 4 | lane duty above 50% |
-| `reg_addr`, `reg_wdata`, `reg_we` | in | 4, 8, 1 | register write port, sampled on the rising edge of `clk_logic` |
-| `band` | out | 3 | capacitor bank band, 0 fastest, 7 slowest |
-| `pfd_en` | out | 1 | detector enable, low holds both detector flops reset |
-| `pre_hi`, `pre_lo` | out | 1 each | preset `vctrl` to the fast end or the slow end, never both high |
-| `code0` to `code3` | out | 6 each | interpolator codes |
-| `trim0` to `trim3` | out | 5 each | lane duty trims |
-| `lock`, `lol`, `range_low`, `range_high`, `lock_fail` | out | 1 each | status |
-| `reg_rdata` | out | 8 | read data of the register at `reg_addr`, combinational |
-
-Every output except `reg_rdata` comes straight from a flip-flop.
-
-## Registers
-
-A write takes effect on the rising edge of `clk_logic` where `reg_we` is high. Reads are
-combinational from `reg_addr`. Addresses 0x3 and 0xC to 0xF read 0 and ignore writes.
-
-| Address | Name | Bits | Access | Reset | Description |
-|---|---|---|---|---|---|
-| 0x0 | CONTROL | 0 `enable` | RW | 1 | runs the sequence, 0 holds the loop in reset state |
-| | | 1 `restart` | W, reads 0 | 0 | restarts the sequence from the range check and clears the status flags |
-| | | 2 `relock` | RW | 1 | on loss of lock, move band or search again |
-| | | 3 `trim_start` | W, reads 0 | 0 | starts the duty trim of lanes 0 to 3 |
-| | | 4 `trim_busy` | R | 0 | duty trim running |
-| | | 5 `trim_done` | R | 0 | duty trim finished since the last start |
-| 0x1 | STATUS | 0 `lock` | R | 0 | locked |
-| | | 1 `lol` | R, write 1 clears | 0 | lock was lost since the last clear or start |
-| | | 2 `range_low` | R | 0 | band 7 reads short: reference below every band |
-| | | 3 `range_high` | R | 0 | reference above every band (band 0 too long at the fast preset) |
-| | | 4 `lock_fail` | R | 0 | three failed lock attempts |
-| | | 7:5 `band` | R | 0 | current band |
-| 0x2 | SEQUENCE | 3:0 `state` | R | 0 | sequencer state (table below) |
-| | | 5:4 `fails` | R | 0 | failed lock attempts since the last lock |
-| | | 6 `vc_lo_held` | R | 0 | filtered slow-end flag |
-| | | 7 `vc_hi_held` | R | 0 | filtered fast-end flag |
-| 0x4 to 0x7 | CODE0 to CODE3 | 5:0 | RW | 0 | interpolator code of lane 0 to 3 |
-| 0x8 to 0xB | TRIM0 to TRIM3 | 4:0 | RW | 16 | duty trim of lane 0 to 3, written by the trim search while it runs |
-
-Note that `enable` and `relock` share the control register. Write 0x05 to run with relock, and
-0x07 to restart with relock. A write of 0x01 clears `relock`.
-
-| State | Code | `pfd_en` | Preset |
-|---|---|---|---|
-| IDLE | 0 | 0 | `pre_hi` |
-| RANGE_SETTLE, RANGE_READ | 1, 2 | 0 | `pre_hi` |
-| SEARCH_SETTLE, SEARCH_READ | 3, 4 | 0 | `pre_lo` |
-| CLOSE_SETTLE, CLOSE_READ | 5, 6 | 0 | `pre_hi` |
-| SETTLE, HARMONIC_READ | 7, 8 | 1 | none |
-| LOCK_WAIT, LOCKED, LOST | 9, 10, 11 | 1 | none |
-| STOPPED | 12 | 0 | `pre_hi` |
-| OPEN (band change) | 13 | 0 | `pre_hi` |
+The ports and the register map are given in the datasheet, section Controller.
 
 ## Pattern classes
 
