@@ -498,3 +498,125 @@ The runs below are on the schematic (``signoff sim signoff/coupe.toml taps``).
 The bench stays at about 2 CPU minutes a sample against the 0.5 of the plan, and with mismatch the
 loop does not reach its lock point within 40 cycles. The creep after ``en`` and the 10 ps step set
 both, and neither is in the bench. With static errors of 34 to 43 ps the row would fail in any case.
+
+Taps bench run time, third attempt
+----------------------------------
+
+Three changes were tried against the committed ``taps`` bench, each on the schematic at tt without
+mismatch (``signoff sim signoff/coupe.toml taps --corner tt --samples 0``). None of them gave a
+faster bench that still settles at every corner, so the committed bench stays.
+
+Raising ``en`` 20 ps after the start, before the first ck0 edge, removes the kick at cycle 3 but the
+detector then pairs the first edges wrongly. With ``vctrl`` started at 0.807 V, a long down pulse in
+cycle 3 pulled ``vctrl`` from 0.821 V to 0.722 V and left the dump node 281 mV above it, and tap 8
+was still 23 ps late after 16 cycles. You must keep raising ``en`` while fb is high in cycle 3.
+Note that in lock the dump node sits about 25 mV below ``vctrl``, against 7 mV below at the
+operating point.
+
+Each flop was replaced by its front end (clock buffers, input inverter, master latch and the slave
+pass gate as their load) and the divider by its first toggle stage. Together with a shorter second
+closed-loop run this saved only about 7% of the run time, and the lock point moved by 0.9 ps, so the
+placed flops and divider stay.
+
+A second closed-loop run of 20 cycles instead of 28, fitted over its last 12, matches the committed
+figures at tt within 0.15 ps. At ff it does not settle: the run starts 2 ps past the lock point and
+the last six cycles still move by 0.95 ps, where the 28-cycle run settles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Spacing error
+     - Tap 8 error
+     - CPU minutes
+   * - committed
+     - tt
+     - 17.96 ps
+     - -13.78 ps
+     - 1.86
+   * - flop front ends, 20-cycle second run
+     - tt
+     - 18.77 ps
+     - -14.67 ps
+     - 1.73
+   * - 20-cycle second run
+     - tt
+     - 17.84 ps
+     - -13.63 ps
+     - 2.20
+   * - 20-cycle second run
+     - ss
+     - not settled
+     - -7.5 ps at the end, fitted lock point +0.3 ps
+     - 1.69
+   * - 20-cycle second run
+     - ff
+     - not settled
+     - -20.0 ps at the end, last six cycles moved 0.95 ps
+     - 2.24
+
+The CPU minutes vary by about 30% with the load that other runs put on the machine, so compare the
+simulated time instead (114.7 ns a sample for the committed bench, 98.7 ns for the 20-cycle second
+run). The ngspice analysis times of one tt sample show where the time goes: 3.5 to 6 s for each of
+the five open-loop runs and about 30 s for the 12-cycle closed-loop run, so the open-loop aiming is
+about a fifth of a sample. The closed-loop cycles at a 10 ps step remain the larger part.
+
+Static phase error and its mismatch
+-----------------------------------
+
+The wrap interval of the ``taps`` bench carries 7/8 of the static phase error, so the detector and
+pump must balance with tap 8 close to ck0 in every mismatch sample. To find the sources, a small
+deck drove one detector and pump from two equal inverters at 500 MHz with ``vctrl`` held at 0.8 V,
+and read the fb delay at which the pump's net charge a cycle is zero (the balance point, from runs
+with fb in phase and 20 ps late). Mismatch runs use the same six seeds at tt, and a group of
+devices is left out of a run by giving it a very large ``mult``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (schematic, tt)
+     - Balance point
+     - Cause found, fix
+   * - Starting design
+     - +6.1 ps nominal, -62 to +5 ps over six samples (sigma 25 ps)
+     - The PDK's mismatch model divides by ``mult``, not by ``m``, so each multiplied device drew
+       the mismatch of one unit. Every multiplied kit device in the pump now sets ``mult`` to its
+       unit count.
+   * - ``mult`` on the pump devices
+     - -27 to +15 ps (sigma 15 ps)
+     - Left out in turn, the replica and main sources gave about 12 ps (sigma), the rest of the
+       pump about 5 ps and the detector about 10 ps, mostly from the minimum nfets of its
+       inverters and output pairs (up and down pulses at zero lead differed by up to 19 ps). The
+       replica now has eight source and sink units (1/8.5 of the main path, 1 pF servo capacitor),
+       the detector's inverters, nor nfets and output pairs are twice as wide, and the two reset
+       delay inverters are gone (reset pulse 266 ps to 226 ps at tt).
+   * - Wider detector and replica
+     - +1.0 ps nominal, -16 to +16 ps (sigma 12 ps), up and down pulses within 5 ps
+     - In ``taps`` at tt with 20 samples, 7 settled with phase errors of -4.9 to -22.6 ps and
+       spacing of 14.1 to 25.6 ps. The placed loop locks about 16 ps earlier than the balance
+       point, so tap 8 sat about 15 ps early. A 2 x 1.2 um MIM capacitor on ``refg`` now delays
+       the ref path by about 21 ps.
+   * - Ref path offset
+     - +22.7 ps nominal, +10 to +37 ps over six samples (sigma 10 ps)
+     - In ``taps`` tap 8 settled near 0 ps at tt (last cycle -1.6 ps), about +15 ps at ss and
+       -7 ps at ff without mismatch, but no corner met the bench's 0.5 ps settling test. With
+       five samples at tt the lock points were -19.4 to +8.7 ps. Sample 2 settled at -18.9 ps
+       with 21.2 ps spacing and sample 5 at -5.8 ps with 14.9 ps; the other three did not settle.
+
+Only the first fix is in the design: the pump's multiplied devices carry ``mult``, which changes
+no nominal figure (2.66% pump mismatch at tt, as before). The wider detector, the larger replica and
+the ref path offset were not taken, because the ``taps`` bench did not settle with them at any corner
+and they had not been run in the transistor loop at ss and ff. Measured on that trial design, the
+changes cost 22 uW in the pump (0.476 mW against 0.454 mW in the pump bench at tt) and raised
+the detector's power from 0.47 mW to 0.78 mW. The servo settles in 47 ns after a 0.7 V step
+(31 ns before), because the 12.5 uA servo tail slews the larger replica capacitor. The pump
+currents and their 2.7% mismatch over the range are unchanged, and the detector's first pulse
+after ``en`` stays the lead plus the reset pulse from 200 ps up.
+
+The row stays unmet. The spread of the lock point at tt (about 10 ps sigma in the loop) is still
+twice what 20 samples allow, and the wrap interval also carries the excess delay of stage 1. The
+remaining spread comes from the replica and main sources and the detector gates, so the next steps
+are longer source units with a faster bias node, and a shorter reset pulse that still clears the
+pump's dead zone at ss. The 0.5 ps settling test of the ``taps`` bench must also be reviewed,
+because the loop's creep near lock (0.04 to 0.1 a cycle) leaves 1 to 4 ps after 28 cycles.

@@ -1,9 +1,12 @@
 * Replica-biased charge pump
+
+* Every multiplied kit device also sets mult, the unit count that the PDK's mismatch model
+* divides by. With m alone a device of 68 units drew the mismatch of a single unit.
 .subckt cpump up upb dn dnb pre_hi pre_lo vctrl vdd vss
 
 * reference current
 xrref vdd vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=55 $ 173k sets 6.25 uA into the diode
-xnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, 3.1 uA each
+xnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, 3.1 uA each
 
 * servo and buffer tail bias
 * The buffer tail has its own diode, so the kick from its drain when the dump node swings does
@@ -12,7 +15,7 @@ xntb vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=
 xptb vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide for a low saturation voltage
 xntbd vbtd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one sink unit
 xptbd vbtd vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xptb
-xptail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12.5 uA servo tail, sets the servo gain
+xptail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12.5 uA servo tail, sets the servo gain
 
 * replica servo
 * The pair compares the replica node with vctrl and sets half of the source bias, so the
@@ -20,34 +23,34 @@ xptail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 as=1.16 ad=1.16 
 * node is vrep, which xcrep makes the one dominant pole. xcrep returns to vctrl rather than
 * ground, so vrep follows a step of vctrl at once and the servo only has to correct the change
 * of the sources' output current instead of slewing vrep across the range.
-xpin1 d1 vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ weak inversion keeps vsg low for vctrl up to vdd-0.45
-xpin2 d2 vrep tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xpin1
+xpin1 d1 vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ weak inversion keeps vsg low for vctrl up to vdd-0.45
+xpin2 d2 vrep tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 mult=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xpin1
 xnd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ low vgs leaves the pair room at vctrl 0.35
 xnd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xnd1
 xnmir vbp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 copy of the pair current, trim of 0 to 12.5 uA
-xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, half of the source bias
-xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four source units
+xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, half of the source bias
+xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four source units
 
 * replica branch, 1/17 of the main path with one unit of each switch always on
-xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1/17 of the main source
+xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1/17 of the main source
 xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
 xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
-xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/17 of the main sink
+xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/17 of the main sink
 xcrep vrep vctrl sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF, servo crossover about 14 MHz at tt
 
 * dump buffer
 * The off source dumps into vdump, held at vctrl so that sp and sn do not jump when a switch
 * turns on. The buffer only supplies the up/down difference, which is small in lock.
-xbtail btail vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 37.5 uA buffer tail, above the mean up and down imbalance of acquisition
-xbin1 bd1 vctrl btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ same pair as the servo
-xbin2 vdump vdump btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xbin1
+xbtail btail vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 37.5 uA buffer tail, above the mean up and down imbalance of acquisition
+xbin1 bd1 vctrl btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ same pair as the servo
+xbin2 vdump vdump btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xbin1
 xbd1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror diode
 xbd2 vdump bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror output
 xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds the dump node through the first long down pulses
 
 * main sources
-xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=68 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 68 source units, 212 uA
-xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=68 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 68 sink units, 212 uA
+xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=68 mult=68 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 68 source units, 212 uA
+xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=68 mult=68 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 68 sink units, 212 uA
 
 * switch drivers
 * Each switch gate has its own inverter, so all four see equal fast edges. Driven straight from
@@ -63,10 +66,10 @@ xgdndn gdnd dn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps
 xgdndp gdnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
 
 * steering switches
-xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units
-xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
-xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units
-xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
+xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units
+xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
+xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units
+xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
 
 * loop capacitor
 xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF
