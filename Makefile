@@ -45,7 +45,7 @@ tuning:
 # Phase noise by source at tap 8, from the model bench's jitter estimate
 jitter:
 	$(SIGNOFF) sim signoff/coupe.toml model --corner $(CORNER) --out build/model-$(CORNER)
-	$(PYTHON) -m model.jitter plot build/model-$(CORNER)/spec/model/$(CORNER)/jitter/jitter.json doc/plots/phase_noise_$(CORNER).png
+	$(PYTHON) -m model.jitter plot build/model-$(CORNER)/spec/model/$(CORNER)/jitter/jitter/jitter.json doc/plots/phase_noise_$(CORNER).png
 
 plots: loop tuning jitter
 

@@ -1,13 +1,11 @@
 """Lock, phase error and power of the transistor loop."""
 
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from coupe.waves import (WaveError, crossings, mean_power, read_wrdata, sample_at,
+from coupe.waves import (WaveError, crossings, mean_power, read_wrdata, record_path, sample_at,
                          segment, supplies, window_edges)
 
 CYCLES = 20
@@ -221,11 +219,8 @@ def progress(message):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "loop.dat"
-    else:
+    path = record_path(argv, "loop.dat")
+    if path is None:
         progress("error: give a loop.dat path or set SIGNOFF_DIR")
         return 2
 

@@ -1,13 +1,11 @@
 """Tap spacing, tap duty and edge split of the line in lock."""
 
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from coupe.waves import WaveError, crossings, read_wrdata
+from coupe.waves import WaveError, crossings, read_wrdata, record_path
 
 TAPS = 8
 CYCLES = 6
@@ -157,11 +155,8 @@ def progress(message):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "taps.dat"
-    else:
+    path = record_path(argv, "taps.dat")
+    if path is None:
         progress("error: give a taps.dat path or set SIGNOFF_DIR")
         return 2
 

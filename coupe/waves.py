@@ -1,5 +1,6 @@
 """Waveform file and edge helpers."""
 
+import os
 import re
 import warnings
 from pathlib import Path
@@ -137,3 +138,12 @@ def window_edges(edges, cycles, start=None):
         raise WaveError(f"window of {cycles} cycles from edge {start} "
                         f"does not fit in {len(edges)} edges")
     return edges[start:start + cycles + 1]
+
+
+def record_path(argv, name):
+    """The record named on the command line, else NAME in $SIGNOFF_DIR, else None."""
+    if argv:
+        return Path(argv[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    return None

@@ -60,6 +60,30 @@ Blocks
      - 113 ps
      - 136 ps
      - 93 ps
+   * - ``detector``
+     - reset pulse
+     - 324 ps
+     - 268 ps
+     - 359 ps
+     - 206 ps
+   * - ``detector``
+     - first ``dn`` for a lead of 0 and 500 ps
+     - 569 ps, 818 ps
+     - 449 ps, 758 ps
+     - 605 ps, 854 ps
+     - 357 ps, 699 ps
+   * - ``pump``
+     - worst up and down mismatch over the ``vctrl`` range
+     - 6.5%
+     - 3.0%
+     - 6.5%
+     - 1.3%
+   * - ``pump``
+     - preset and servo settling
+     - 142 ns, 67 ns
+     - 80 ns, 50 ns
+     - 71 ns, 52 ns
+     - 100 ns, 33 ns
    * - ``window``
      - ``vc_lo`` and ``vc_hi`` trip points
      - 0.349 V, 1.265 V
@@ -86,19 +110,59 @@ Blocks
      - 50.1%, 484 ps
    * - ``lane``
      - interpolator step, least and most
-     - 28.6 ps, 34.9 ps
-     - 29.0 ps, 34.4 ps
-     - 28.8 ps, 36.5 ps
-     - 29.6 ps, 34.1 ps
+     - 28.7 ps, 34.5 ps
+     - 29.2 ps, 34.3 ps
+     - 28.8 ps, 36.3 ps
+     - 29.3 ps, 33.8 ps
    * - ``lane``
      - buffer duty at trims 0, 16 and 31
-     - 48.8%, 52.5%, 55.8%
-     - 43.5%, 49.3%, 54.6%
-     - 44.7%, 50.2%, 55.2%
-     - 47.1%, 50.5%, 53.7%
+     - 44.5%, 52.3%, 59.1%
+     - 38.9%, 49.1%, 58.2%
+     - 39.7%, 50.1%, 59.6%
+     - 44.2%, 50.4%, 55.8%
+   * - ``tuning``
+     - lowest and highest reference (rows: at most 400, at least 600 MHz)
+     - 206 MHz, 644 MHz
+     - 263 MHz, 826 MHz
+     - 220 MHz, 631 MHz
+     - 292 MHz, 1032 MHz
+   * - ``tuning``
+     - least band overlap (row: at least 10%)
+     - 24.4%
+     - 44.6%
+     - 48.7%
+     - 22.3%
+   * - ``tuning``
+     - tap 8 duty over the bands and levels
+     - 51.3 to 56.6%
+     - 48.6 to 50.0%
+     - 47.8 to 49.2%
+     - 49.8 to 52.7%
+
+The detector's first ``dn`` after ``en`` lasts the lead plus the reset pulse at every crossing, so
+the start latch arms on time there too. The pump's up and down currents part by 6.5% at the fast end
+of the ``vctrl`` range (1.26 V) at ``ss_cold`` and ``ss_rclow``, where its PMOS source runs out of
+headroom, against the 5% that the plan's budget of static phase error assumes. The 500 MHz lock points
+at ss sit near 0.63 V, where the currents match within 0.1%, and a 6.5% mismatch through the 324 ps
+reset pulse would add about 21 ps to the static phase error, within its 50 ps row.
 
 The window comparator failed the first ``ss_cold`` run. Its hysteresis read 0.01 mV because the low
 flag chattered for about a nanosecond at its trip point, with the selected reference kicked between
 0.32 and 0.36 V by the input pair. A 0.2 pF capacitor now holds each selected reference, and the
 table gives the figures after that change (``doc/failures.rst`` has the note). At every crossing the
-lane's trim range still holds 50%, so the trim search can reach the duty row.
+lane's trim range still holds 50%, so the trim search can reach the duty row, and the line meets its
+band rows.
+
+At ``ss_cold`` the line's rise-minus-fall split reaches -113 ps in band 2 and -285 ps in band 7, so
+tap 8 runs at up to 54% duty at 400 MHz and 56.6% in band 7 below the reference range, outside the
+47 to 53% that the ``pi`` bench covers. Each mixer input is the pair (tap k, tap k+4), so this duty
+does not reach the lane clock to first order, but the interpolator's INL at 54% tap duty has not been
+run.
+
+Loop at the ends of the reference range
+---------------------------------------
+
+The loop was run at tt at 400 and 600 MHz (``loop400`` and ``loop600`` in the same configuration,
+schematic, each starting in the band that the controller's search chose against the model). At
+400 MHz it locked in band 3 with 15.0 ps of static phase error, 272 ns after ``en`` rose. At 600 MHz
+it locked in band 0 with 9.6 ps, 152 ns after ``en``.

@@ -2,10 +2,17 @@ COUPE datasheet
 ===============
 
 COUPE is an 8-phase delay-locked receive clock for a four-lane, 2 Gb/s quarter-rate serial receiver on
-SKY130. This sheet gives the figures measured so far. Each figure names the run that made it and its
-source: the schematic (hand-written SPICE with junction areas and estimated wire loads), the model, or
-the extracted layout. No layout is drawn yet and no model is built yet, so every figure below is from
-the schematic.
+SKY130. A CMOS receiver takes the 400 to 600 MHz reference from a 50 ohm source, and one delay line of
+eight non-inverting stages locks to one reference period, so its taps are spaced T/8 (250 ps at
+500 MHz). The line is tuned by switched biasing: every device swings rail to rail and delay is set
+only by NMOS capacitors on ``vctrl`` and a 3-bit MIM bank that selects one of eight bands. A
+SystemVerilog controller searches the band, closes the loop, checks for false lock, detects lock and
+trims the lane duty.
+
+Each figure in this sheet names its source and the run that made it. The schematic is hand-written
+SPICE with junction areas and estimated wire loads, simulated by ngspice under ``signoff``. The model
+is the edge-by-edge Python model in ``model/``, whose parameters come from block simulations at the
+same corner. No layout is drawn yet, so no figure is from an extracted layout.
 
 Operating conditions
 --------------------
@@ -21,9 +28,390 @@ Operating conditions
      - -40 to 125 C
    * - Reference
      - 400 to 600 MHz, from a 50 ohm source
-   * - Corners simulated
+   * - Controller clock ``clk_logic``
+     - reference divided by 8, 50 to 75 MHz
+   * - Corners signed off
      - tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high),
        ff (1.89 V, -40 C, resistors and capacitors low)
+   * - Crossing corners run once
+     - see ``doc/crossings.rst``
+
+Results
+-------
+
+Every figure in this table comes from the clean-clone CI run of ``signoff run signoff/coupe.toml``
+whose time is given in the README, on the schematic or on the model as its source column says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - Source
+     - tt
+     - ss
+     - ff
+   * - Lowest reference, band 7 at the slow preset (``tuning.fmin_mhz``)
+     - at most 400 MHz
+     - schematic
+     - 255 MHz
+     - 180 MHz
+     - 357 MHz
+   * - Highest reference, band 0 at the fast preset (``tuning.fmax_mhz``)
+     - at least 600 MHz
+     - schematic
+     - 810 MHz
+     - 628 MHz
+     - 1037 MHz
+   * - Least band overlap (``tuning.overlap_pct``)
+     - at least 10%
+     - schematic
+     - 37.0%
+     - 27.5%
+     - 45.3%
+   * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
+     - at most 15 ps
+     - schematic
+     - not met, see below
+     - not met
+     - not met
+   * - Interpolator INL (``pi.inl_ps``)
+     - at most 31.25 ps
+     - schematic
+     - 4.1 ps
+     - 3.5 ps
+     - 4.9 ps
+   * - Lane duty after trim, 10 mismatch samples (``duty.duty_pct``)
+     - 48 to 52%
+     - schematic
+     - 49.38 to 50.26%
+     - 49.66 to 50.75%
+     - 49.49 to 50.68%
+   * - Loop reaches and holds lock at 500 MHz (``loop.locked``)
+     - 1
+     - schematic
+     - 1
+     - 1
+     - 1
+   * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
+     - at most 50 ps
+     - schematic
+     - 15.6 ps
+     - 2.0 ps
+     - 22.9 ps
+   * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
+     - at most 6 mW at tt
+     - schematic
+     - 5.33 mW
+     - (4.01 mW)
+     - (7.11 mW)
+   * - Lock from reset at 400, 500 and 600 MHz, worst (``model.lock_us``)
+     - at most 4 us
+     - model
+     - 2.63 us
+     - 2.35 us
+     - 3.05 us
+   * - Random jitter at tap 8, 1 kHz to 250 MHz, estimate (``model.rj_ps``)
+     - at most 2 ps
+     - model
+     - 0.39 ps
+     - 0.57 ps
+     - 0.27 ps
+   * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
+     - at most 20%
+     - model and schematic
+     - 9.2%
+     - 13.3%
+     - 7.5%
+   * - Logic bench failures (``logic.failures``)
+     - 0
+     - model and RTL
+     - 0
+     - 
+     - 
+   * - Outputs unknown after reset (``logic.unknown_outputs``)
+     - 0
+     - RTL
+     - 0
+     - 
+     - 
+   * - Four-lane INL (``lanes.inl_ps``)
+     - at most 31.25 ps
+     - 
+     - not built
+     - 
+     - 
+   * - Controller flow slack and violations (``flow``)
+     - 
+     - 
+     - not built
+     - 
+     - 
+
+Tap spacing is not met: see Tap spacing and lane duty below. The four-lane bench and the controller's
+stock flow are not built yet. These rows stand in ``signoff/pending``.
+
+Start-up
+--------
+
+After ``rst_n`` is released the controller holds the detector off with ``pfd_en`` low, selects band 0
+and presets ``vctrl`` to the fast end. It then runs these steps, all counted in ``clk_logic`` cycles:
+
+1. Range check. Band 0 at the fast preset must read short. A line that reads long only between taps 7
+   and 8 may be within one flop setup time of the period, so band 0 is tried in a closed loop before
+   ``range_high`` is set.
+2. Band search. With ``vctrl`` at the slow preset, bands are read in ascending order, and the first
+   band that reads long is chosen. Band 7 reading short sets ``range_low``.
+3. Close. The chosen band is preset to the fast end, and ``pfd_en`` rises on the same edge as the
+   preset is released.
+4. False-lock check. A harmonic pattern after the loop settle time counts a failed attempt, and three
+   failed attempts set ``lock_fail``.
+5. Lock. ``lock`` rises after 16 consecutive correct patterns with both filtered window flags low.
+
+A line is read long when some ``q_k`` = 1 is followed by ``q_(k+1)`` = 0, and short otherwise. The
+rules for loss of lock, drift and duty trim and the lock-time arithmetic are in the controller's
+guide, ``rtl/README.md``. The worst lock from reset over 400, 500 and 600 MHz is 2.63 us at tt, 2.35 us at
+ss and 3.05 us at ff (model with the RTL in cocotb, ``model`` bench of the CI run).
+
+Controller
+----------
+
+``rtl/coupe_ctrl.sv`` is synthesisable SystemVerilog (902 cells in a generic Yosys synthesis). Every
+output except ``reg_rdata`` comes straight from a flip-flop. ``q[8:1]``, ``vc_lo``, ``vc_hi`` and
+``dcc_hi[3:0]`` pass two-flop synchronisers, and ``rst_n`` asserts asynchronously and is released
+through a reset synchroniser.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - ``clk_logic``
+     - in
+     - 1
+     - reference / 8
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``q``
+     - in
+     - 8 (``[8:1]``)
+     - pattern flops, ``q[k]`` samples tap k on the tap 0 rising edge
+   * - ``vc_lo``, ``vc_hi``
+     - in
+     - 1 each
+     - ``vctrl`` near the slow end (needs a slower band) or the fast end
+   * - ``dcc_hi``
+     - in
+     - 4
+     - lane duty above 50%
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - in
+     - 4, 8, 1
+     - register write port, sampled on the rising edge of ``clk_logic``
+   * - ``band``
+     - out
+     - 3
+     - capacitor bank band, 0 fastest, 7 slowest
+   * - ``pfd_en``
+     - out
+     - 1
+     - detector enable, low holds both detector flops reset
+   * - ``pre_hi``, ``pre_lo``
+     - out
+     - 1 each
+     - preset ``vctrl`` to the fast end or the slow end, never both high
+   * - ``code0`` to ``code3``
+     - out
+     - 6 each
+     - interpolator codes
+   * - ``trim0`` to ``trim3``
+     - out
+     - 5 each
+     - lane duty trims
+   * - ``lock``, ``lol``, ``range_low``, ``range_high``, ``lock_fail``
+     - out
+     - 1 each
+     - status
+   * - ``reg_rdata``
+     - out
+     - 8
+     - read data of the register at ``reg_addr``, combinational
+
+Every output except ``reg_rdata`` comes straight from a flip-flop.
+
+Registers
+~~~~~~~~~
+
+A write takes effect on the rising edge of ``clk_logic`` where ``reg_we`` is high. Reads are
+combinational from ``reg_addr``. Addresses 0x3 and 0xC to 0xF read 0 and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+     - Description
+   * - 0x0
+     - CONTROL
+     - 0 ``enable``
+     - RW
+     - 1
+     - runs the sequence, 0 holds the loop in reset state
+   * - 
+     - 
+     - 1 ``restart``
+     - W, reads 0
+     - 0
+     - restarts the sequence from the range check and clears the status flags
+   * - 
+     - 
+     - 2 ``relock``
+     - RW
+     - 1
+     - on loss of lock, move band or search again
+   * - 
+     - 
+     - 3 ``trim_start``
+     - W, reads 0
+     - 0
+     - starts the duty trim of lanes 0 to 3
+   * - 
+     - 
+     - 4 ``trim_busy``
+     - R
+     - 0
+     - duty trim running
+   * - 
+     - 
+     - 5 ``trim_done``
+     - R
+     - 0
+     - duty trim finished since the last start
+   * - 0x1
+     - STATUS
+     - 0 ``lock``
+     - R
+     - 0
+     - locked
+   * - 
+     - 
+     - 1 ``lol``
+     - R, write 1 clears
+     - 0
+     - lock was lost since the last clear or start
+   * - 
+     - 
+     - 2 ``range_low``
+     - R
+     - 0
+     - band 7 reads short: reference below every band
+   * - 
+     - 
+     - 3 ``range_high``
+     - R
+     - 0
+     - reference above every band (band 0 too long at the fast preset)
+   * - 
+     - 
+     - 4 ``lock_fail``
+     - R
+     - 0
+     - three failed lock attempts
+   * - 
+     - 
+     - 7:5 ``band``
+     - R
+     - 0
+     - current band
+   * - 0x2
+     - SEQUENCE
+     - 3:0 ``state``
+     - R
+     - 0
+     - sequencer state (table below)
+   * - 
+     - 
+     - 5:4 ``fails``
+     - R
+     - 0
+     - failed lock attempts since the last lock
+   * - 
+     - 
+     - 6 ``vc_lo_held``
+     - R
+     - 0
+     - filtered slow-end flag
+   * - 
+     - 
+     - 7 ``vc_hi_held``
+     - R
+     - 0
+     - filtered fast-end flag
+   * - 0x4 to 0x7
+     - CODE0 to CODE3
+     - 5:0
+     - RW
+     - 0
+     - interpolator code of lane 0 to 3
+   * - 0x8 to 0xB
+     - TRIM0 to TRIM3
+     - 4:0
+     - RW
+     - 16
+     - duty trim of lane 0 to 3, written by the trim search while it runs
+
+Note that ``enable`` and ``relock`` share the control register. Write 0x05 to run with relock, and
+0x07 to restart with relock. A write of 0x01 clears ``relock``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - ``pfd_en``
+     - Preset
+   * - IDLE
+     - 0
+     - 0
+     - ``pre_hi``
+   * - RANGE_SETTLE, RANGE_READ
+     - 1, 2
+     - 0
+     - ``pre_hi``
+   * - SEARCH_SETTLE, SEARCH_READ
+     - 3, 4
+     - 0
+     - ``pre_lo``
+   * - CLOSE_SETTLE, CLOSE_READ
+     - 5, 6
+     - 0
+     - ``pre_hi``
+   * - SETTLE, HARMONIC_READ
+     - 7, 8
+     - 1
+     - none
+   * - LOCK_WAIT, LOCKED, LOST
+     - 9, 10, 11
+     - 1
+     - none
+   * - STOPPED
+     - 12
+     - 0
+     - ``pre_hi``
+   * - OPEN (band change)
+     - 13
+     - 0
+     - ``pre_hi``
 
 Loop ports
 ----------
@@ -77,16 +465,210 @@ by block.
      - out
      - Lane 0 clock and duty comparator output
 
+Model
+-----
+
+The edge-by-edge model (``model/dll.py``, described in ``model/README.md``) advances the loop one
+reference period at a time. Its parameters come from short block simulations that the ``model``,
+``agree`` and ``loop`` benches make at their own corner through ``python3 -m model.characterise``.
+The table gives them for the 500 MHz band that the controller's search chooses. Run:
+the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.json`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Band 0 D at the fast and slow presets
+     - 1259, 1748 ps
+     - 1619, 2272 ps
+     - 980, 1368 ps
+   * - Band 1 D at the fast and slow presets
+     - 1536, 2042 ps
+     - 2032, 2702 ps
+     - 1165, 1557 ps
+   * - Band 2 D at the fast and slow presets
+     - 1850, 2355 ps
+     - 2495, 3169 ps
+     - 1373, 1765 ps
+   * - Band 3 D at the fast and slow presets
+     - 2156, 2661 ps
+     - 2948, 3628 ps
+     - 1575, 1968 ps
+   * - Band 4 D at the fast and slow presets
+     - 2483, 2986 ps
+     - 3456, 4133 ps
+     - 1806, 2195 ps
+   * - Band 5 D at the fast and slow presets
+     - 2795, 3301 ps
+     - 3923, 4600 ps
+     - 2006, 2398 ps
+   * - Band 6 D at the fast and slow presets
+     - 3112, 3620 ps
+     - 4403, 5085 ps
+     - 2213, 2607 ps
+   * - Band 7 D at the fast and slow presets
+     - 3425, 3932 ps
+     - 4866, 5558 ps
+     - 2414, 2808 ps
+   * - 500 MHz point nearest the middle of a band (``agree``)
+     - band 2, vctrl 0.846 V
+     - band 0, vctrl 0.630 V
+     - band 4, vctrl 0.727 V
+   * - Delay gain there
+     - 0.695 ps/mV
+     - 1.012 ps/mV
+     - 0.522 ps/mV
+   * - C on ``vctrl`` there
+     - 1.71 pF
+     - 1.93 pF
+     - 1.73 pF
+   * - I_up, I_dn there
+     - 206.1, 205.9 uA
+     - 167.7, 167.2 uA
+     - 255.8, 255.1 uA
+   * - Loop gain g, bandwidth there
+     - 0.0837, 6.66 MHz
+     - 0.0879, 7.00 MHz
+     - 0.0771, 6.14 MHz
+   * - Preset levels
+     - 0.400, 1.300 V
+     - 0.380, 1.235 V
+     - 0.420, 1.365 V
+   * - Preset tau (slowest band)
+     - 29.1 ns
+     - 35.1 ns
+     - 22.0 ns
+   * - ``vc_lo`` on, off
+     - 0.368, 0.376 V
+     - 0.349, 0.357 V
+     - 0.386, 0.395 V
+   * - ``vc_hi`` on, off
+     - 1.332, 1.323 V
+     - 1.266, 1.257 V
+     - 1.398, 1.390 V
+   * - Flop setup, rise and fall
+     - 53.1, 46.0 ps
+     - 88.0, 56.3 ps
+     - 39.8, 39.2 ps
+   * - Receiver delay, ck0 duty
+     - 90 ps, 50.3%
+     - 112 ps, 50.2%
+     - 73 ps, 50.2%
+   * - Detector reset, up and dn
+     - 256, 258 ps
+     - 346, 349 ps
+     - 197, 199 ps
+   * - First ``dn`` skips a reference edge below
+     - 0 ps lead
+     - 0 ps lead
+     - 0 ps lead
+   * - Duty at trim 16, step a code
+     - 50.39%, 0.457%
+     - 49.62%, 0.826%
+     - 50.49%, 0.280%
+   * - Duty filter tau
+     - 498 ns
+     - 628 ns
+     - 384 ns
+
+Random jitter (estimate)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter
+at tap 8 is an estimate (``model/jitter.py``). One transient at 200 steps a cycle applies 46 charge
+kicks of 2 fC to the receiver, ``ck0`` and one stage's two nodes and gives the impulse sensitivity of
+the tap 8 edge. ``.noise`` at each kick's bias point gives the white drain-current noise, and flicker
+is taken at steady bias. Line noise reaches tap 8 through the loop's high-pass 1 - H(f), the pump's
+through H(f), and the receiver's directly, with a noiseless reference. The phase noise is integrated
+from 1 kHz to 250 MHz. The estimate leaves out the gate noise of the tap loads, any further reduction
+from switched biasing, the falling edge, and the difference of stage 1 from the other stages.
+
+.. image:: plots/phase_noise_tt.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, rms at tap 8
+     - Budget
+     - tt
+     - ss
+     - ff
+   * - Line, thermal
+     - 0.4 ps
+     - 0.125 ps
+     - 0.162 ps
+     - 0.109 ps
+   * - Line, flicker at steady bias
+     - 0.5 ps
+     - 0.068 ps
+     - 0.074 ps
+     - 0.055 ps
+   * - Receiver
+     - 0.4 ps
+     - 0.024 ps
+     - 0.039 ps
+     - 0.017 ps
+   * - Pump and bias
+     - 0.2 ps
+     - 0.368 ps
+     - 0.543 ps
+     - 0.242 ps
+   * - Total (``model.rj_ps``)
+     - 2 ps (row), 1.2 ps (stretch)
+     - 0.39 ps
+     - 0.57 ps
+     - 0.27 ps
+
+Run: the ``model`` bench of the CI run (model, from schematic kick and ``.noise`` runs). The pump
+exceeds its budget, mainly through the flicker of the replica's sink units, which the servo copies
+into the up current. The plot is drawn by ``make jitter`` at tt.
+
+Model agreement
+~~~~~~~~~~~~~~~
+
+``agree`` starts the corner's whole transistor loop in lock at 500 MHz and steps the reference period
+from 2000 to 2100 ps at a clean edge. The model runs the same step from the same ``vctrl``. The figure
+is the largest difference of the two tap 8 error traces over the 50 or more cycles after the step, as
+a share of the 100 ps step, after the static error and the start transient of each trace are fitted
+and removed. A model with twice the loop gain reads 25% in ``tests/test_agree.py`` and fails the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, starting ``vctrl``
+     - 2, 0.876 V
+     - 0, 0.650 V
+     - 4, 0.766 V
+   * - Time constant after the step, transistors and model
+     - 14.5, 11.5 cycles
+     - 14.9, 10.9 cycles
+     - 14.2, 11.8 cycles
+   * - ``agree.step_error_pct`` (limit 20%)
+     - 9.2%
+     - 13.3%
+     - 7.5%
+
+Run: the ``agree`` bench of the CI run (transistor loop on the schematic against the model). The
+model settles faster than the transistors at every corner, most at ss, where its loop gain is about
+40% above the fitted one.
 
 Loop at 500 MHz
 ---------------
 
-Run: ``signoff run signoff/coupe.toml`` in CI, bench ``loop`` at each corner (schematic). The loop starts
-with ``vctrl`` preset at the fast end and the detector disabled, in the band that holds 500 MHz nearest
-its middle (2 at tt, 0 at ss, 4 at ff), because the controller that searches for the band is not built
-yet. After 150 ns a start request is retimed by a flop on ``clk_logic``, which raises ``en`` and
-releases the preset on the same edge. The line then lengthens toward one period without overshoot, as
-the lock transient shows.
+Run: the ``loop`` bench of the CI run (schematic), ``python3 -m model.bench loop`` at each corner. The
+bench characterises the blocks at its corner, runs the controller's RTL around the model to choose the
+band, and starts the transistor loop in that band with ``vctrl`` preset at the fast end and the
+detector off. A start request retimed on ``clk_logic`` then raises ``en`` and releases the preset on
+one edge. ``locked`` requires ``vctrl``, sampled once a cycle at ``ck0`` + T/2, to move less than 2 mV
+over 20 cycles, a tap 8 error spread under 10 ps, both window flags low and the correct flop
+pattern.
 
 .. image:: plots/lock_tt.png
 
@@ -97,34 +679,40 @@ the lock transient shows.
      - tt
      - ss
      - ff
+   * - Band from the search
+     - 1
+     - 0
+     - 3
    * - ``locked``
      - 1
      - 1
      - 1
-   * - Static phase error (mean of the last 20 cycles, tap 8 early)
-     - 14.1 ps
-     - 12.8 ps
-     - 17.2 ps
-   * - Tap 8 error spread over the last 20 cycles
-     - 0.08 ps
-     - 0.15 ps
-     - 0.02 ps
-   * - ``vctrl`` drift, sampled once a cycle at ``ck0`` + T/2
-     - 0.15 mV
-     - 0.22 mV
-     - 0.04 mV
+   * - Static phase error (tap 8 early, mean of the last 20 cycles)
+     - 15.6 ps
+     - 2.0 ps
+     - 22.9 ps
+   * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
+     - 0.06 ps, 0.13 mV
+     - 0.10 ps, 0.26 mV
+     - 0.00 ps, 0.03 mV
    * - ``vctrl`` ripple within a cycle
-     - 21.7 mV
-     - 36.7 mV
-     - 30.1 mV
+     - 33.6 mV
+     - 30.4 mV
+     - 32.5 mV
    * - Lock after ``en`` rises
-     - 255 ns
-     - 273 ns
-     - 225 ns
-   * - ``vctrl`` in lock
-     - 0.77 V
-     - 0.51 V
-     - 0.70 V
+     - 181 ns
+     - 161 ns
+     - 119 ns
+   * - Loop gain fitted to the settling
+     - 0.055
+     - 0.077
+     - 0.101
+
+In this run the bench started in the band where the search first raised ``pfd_en``. It now starts in
+the band in which the controller locks against the model, which changes only ff: there it is band 4,
+and the loop locks with 15.3 ps of static phase error 165 ns after ``en`` (``signoff sim
+signoff/coupe.toml loop --corner ff``). The plan sets a loop bandwidth of 5 MHz at tt, between the
+transistor loop's fitted 4.4 MHz and the model's 7.2 MHz.
 
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
 power row is judged at tt only.
@@ -144,14 +732,14 @@ power row is judged at tt only.
      - 0.23 mW
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
-     - 3.30 mW
-     - 2.38 mW
-     - 4.52 mW
+     - 3.64 mW
+     - 2.62 mW
+     - 4.99 mW
    * - ``cpump``
      - 0.4 mW
-     - 0.40 mW
-     - 0.32 mW
-     - 0.52 mW
+     - 0.62 mW
+     - 0.50 mW
+     - 0.80 mW
    * - ``pi`` (lane 0)
      - 1.0 mW
      - 0.49 mW
@@ -159,55 +747,102 @@ power row is judged at tt only.
      - 0.61 mW
    * - ``dccbuf`` (lane 0)
      - 0.5 mW
-     - 0.35 mW
-     - 0.28 mW
-     - 0.46 mW
+     - 0.37 mW
+     - 0.29 mW
+     - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 4.75 mW
-     - 3.56 mW
-     - 6.34 mW
-   * - ``pfd``
+     - 5.33 mW
+     - 4.01 mW
+     - 7.11 mW
+   * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
      -
-     - 0.45 mW
-     - 0.43 mW
-     - 0.48 mW
-   * - ``fl_dff`` (eight)
-     -
-     - 0.19 mW
-     - 0.18 mW
-     - 0.20 mW
-   * - ``div8``
-     -
-     - 0.05 mW
-     - 0.05 mW
-     - 0.05 mW
-   * - ``vcwin``
-     -
-     - 0.02 mW
-     - 0.02 mW
-     - 0.03 mW
-   * - ``dutycmp``
-     -
-     - 0.03 mW
-     - 0.03 mW
-     - 0.04 mW
+     - 0.47, 0.19, 0.05, 0.02, 0.04 mW
+     - 0.44, 0.18, 0.05, 0.02, 0.04 mW
+     - 0.50, 0.20, 0.05, 0.03, 0.05 mW
    * - Input stages of lanes 1 to 3, each
      -
      - 0.04 mW
      - 0.04 mW
      - 0.04 mW
 
-The line is 0.7 mW over its budget at tt. Its inverters use minimum length (see the line below), and
-the tap loads of the placed line are larger than the budget assumed. The total stays within the row
-at tt. At ff, where the row does not apply, the total is 6.34 mW.
+The line is over its budget at tt, because its stages were made 1.1 times larger to keep band 0 above
+600 MHz at ss with the extracted trunks, and the pump because its current was doubled for the loop
+bandwidth. The total stays within the row at tt.
+
+Tap spacing and lane duty
+-------------------------
+
+Run: the ``taps`` and ``duty`` benches of the CI run (schematic), with the kit's mismatch at fixed
+seeds.
+
+``taps`` runs the line as placed, with the detector and pump closing the loop on the real ``vctrl``,
+and judges the spacing of taps 1 to 8 around the circle (t9 = t1 + T) at the loop's own lock point. A
+sample gives a figure only when its tap 8 error has settled within 0.5 ps. Of 60 samples, 18 settled,
+with spacing errors from 11.5 to 53.2 ps and tap 8 settled 5 to 52 ps early, so the row is not met.
+The worst interval is always the one from tap 8 to the next tap 1, which carries 7/8 of the static
+phase error. Without mismatch, tap 8 settles 13.8 ps early at tt and the spacing error is 18.0 ps,
+and every inner interval is within 3.7 ps (``signoff sim signoff/coupe.toml taps --samples 0`` while
+the bench was designed).
+
+``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 47% and then
+53% duty, and runs the controller's 5-bit trim search. Each decision presets the comparator's filter
+from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by the
+logic bench instead. After trim the lane duty is 49.38 to 50.26% at tt, 49.66 to 50.75% at ss and
+49.49 to 50.68% at ff over the 10 samples of each corner (limit 48 to 52%).
+
+Delay line (``tuning``)
+-----------------------
+
+Run: the ``tuning`` bench of the CI run (schematic). The line is measured as it is placed: driven
+through ``refrx`` from the 50 ohm source and its pad, with every tap's extracted trunk, four
+interpolator input stages, its flop, and the detector and dummy stage on tap 8. D is the rising-edge
+delay from ``ck0`` to tap 8, so the reference that a band holds is 1/D. The preset levels are the
+pump's own, ratiometric to the supply.
+
+.. image:: plots/tuning_tt.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Lowest reference, band 7 at the slow preset (``fmin_mhz``)
+     - at most 400 MHz
+     - 255 MHz
+     - 180 MHz
+     - 357 MHz
+   * - Highest reference, band 0 at the fast preset (``fmax_mhz``)
+     - at least 600 MHz
+     - 810 MHz
+     - 628 MHz
+     - 1037 MHz
+   * - Least overlap of adjacent bands (``overlap_pct``)
+     - at least 10%
+     - 37.0%
+     - 27.5%
+     - 45.3%
+   * - Tap 8 duty over the bands and levels
+     - 47 to 53% (plan)
+     - 49.7 to 51.4%
+     - 47.8 to 49.2%
+     - 49.8 to 52.5%
+
+Each stage is two minimum-length inverters and an NMOS capacitor (gate on the node, source and drain
+on ``vctrl``) and a bank of 3 by 3 um MIM units (1, 2 and 4 units) on each node, switched to ground.
+Stages are 1.1 times the first size, with the first inverter's NMOS widened to 2.49 um to balance the
+rise and fall delay. Wire estimates from a floorplan of the stage stand beside the elements until the
+line is drawn.
 
 Block benches
 -------------
 
 Each block has its own bench, run with ``signoff sim signoff/coupe.toml BENCH --corner C`` while the
-block was designed. These benches carry no row, so ``signoff run`` does not repeat them. All figures in
-this section are from the schematic.
+block was designed. These benches carry no row, so ``signoff run`` does not repeat them. Every figure
+in this section is from the schematic.
 
 Charge pump (``pump``)
 
@@ -218,34 +853,26 @@ Charge pump (``pump``)
      - tt
      - ss
      - ff
-   * - Up current over the ``vctrl`` range
-     - 92.8 to 98.7 uA
-     - 76.8 to 80.6 uA
-     - 115.0 to 122.7 uA
-   * - Down current over the ``vctrl`` range
-     - 91.4 to 97.5 uA
-     - 75.0 to 79.8 uA
-     - 114.2 to 122.8 uA
-   * - Worst up and down mismatch
-     - 2.0%
-     - 3.9%
-     - 2.2%
-   * - Preset levels, high and low
-     - 1.300 V, 0.400 V
-     - 1.235 V, 0.380 V
-     - 1.365 V, 0.420 V
+   * - Up and down current over the ``vctrl`` range
+     - 194 to 207 uA
+     - about 160 to 170 uA
+     - about 245 to 261 uA
+   * - Worst up and down mismatch over 0.35 V to vdd - 0.45 V
+     - 2.66%
+     - 2.76%
+     - 2.50%
    * - Preset settling from the far level to 5 mV
      - 85 ns
-     - 111 ns
-     - 63 ns
+     - 110 ns
+     - 64 ns
    * - Servo settling after a 0.7 V ``vctrl`` step, to 1%
      - 31 ns
-     - 44 ns
-     - 22 ns
-   * - Power
-     - 0.35 mW
-     - 0.28 mW
-     - 0.46 mW
+     - 43 ns
+     - 33 ns
+
+The pump has 68 source and sink units (212 uA at tt) and a replica at 1/17 of the main path. The
+loop capacitor is 0.8 pF of MIM, and the NMOS capacitors' channels add about 1 pF more on ``vctrl``
+(the model measures 1.4 to 2.3 pF over the bands).
 
 Phase detector (``detector``)
 
@@ -256,18 +883,21 @@ Phase detector (``detector``)
      - tt
      - ss
      - ff
-   * - Minimum up and down width (reset pulse)
-     - 267 ps
+   * - Reset pulse (least up and down width)
+     - 266 ps
      - 359 ps
-     - 207 ps
-   * - First pulse after ``en`` is a down pulse, none while ``en`` is low
+     - 206 ps
+   * - First ``dn`` after ``en`` for a tap 8 lead of 0, 200 and 500 ps
+     - 453, 464, 757 ps
+     - 605, 607, 854 ps
+     - 357, 400, 699 ps
+   * - No pulse while ``en`` is low, first pulse a ``dn``
      - yes
      - yes
      - yes
-   * - Power at 500 MHz
-     - 0.45 mW
-     - 0.43 mW
-     - 0.48 mW
+
+From a 200 ps lead up, the first ``dn`` lasts the lead plus the reset pulse within 10 ps, so the
+start latch no longer skips a reference edge.
 
 Window comparator (``window``)
 
@@ -278,18 +908,14 @@ Window comparator (``window``)
      - tt
      - ss
      - ff
-   * - ``vc_lo`` trip
-     - 0.367 V
-     - 0.348 V
-     - 0.386 V
-   * - ``vc_hi`` trip
-     - 1.332 V
-     - 1.266 V
-     - 1.398 V
+   * - ``vc_lo`` and ``vc_hi`` trip points
+     - 0.367 V, 1.332 V
+     - 0.348 V, 1.266 V
+     - 0.386 V, 1.398 V
    * - Hysteresis
-     - 8.4 mV
-     - 8.5 mV
-     - 8.2 mV
+     - 8.1 mV
+     - 8.3 mV
+     - 7.8 mV
 
 Pattern flop and divider (``flop``, ``divider``)
 
@@ -308,20 +934,12 @@ Pattern flop and divider (``flop``, ``divider``)
      - 58 ps, -18 ps
      - 90 ps, -20 ps
      - 42 ps, -14 ps
-   * - Flop input capacitance on a tap
-     - 1.6 fF
-     - 1.6 fF
-     - 1.6 fF
    * - Divider ratio and duty
      - 8, 50.2%
      - 8, 50.4%
      - 8, 50.1%
-   * - Highest divided input frequency
-     - 2250 MHz
-     - 1750 MHz
-     - 3250 MHz
 
-Lane (``lane``, ``pi``)
+Lane (``lane``)
 
 .. list-table::
    :header-rows: 1
@@ -330,119 +948,34 @@ Lane (``lane``, ``pi``)
      - tt
      - ss
      - ff
-   * - Interpolator step over the codes run
-     - 28.4 to 34.1 ps
-     - 29.6 to 34.7 ps
-     - 29.4 to 32.8 ps
-   * - Interpolator INL, taps at 47% and 53% duty
-     - 2.1 ps, 3.5 ps
-     - 2.9 ps, 3.0 ps
-     - 4.4 ps, 3.9 ps
-   * - Lane clock duty at trim 16
-     - 50.7%
-     - 49.9%
-     - 50.7%
-   * - Duty at trim 0 and trim 31
-     - 46.7%, 54.4%
-     - 42.8%, 56.4%
-     - 48.1%, 53.0%
-   * - Interpolator power, buffer power
-     - 0.49 mW, 0.36 mW
-     - 0.40 mW, 0.29 mW
-     - 0.61 mW, 0.47 mW
-   * - Duty comparator time constant, systematic offset
-     - 406 ns, -0.18%
-     - 524 ns, +0.11%
-     - 304 ns, -0.27%
+   * - Lane duty at trims 0, 16 and 31
+     - 43.1%, 50.6%, 57.3%
+     - 36.4%, 49.9%, 62.0%
+     - 45.9%, 50.6%, 54.6%
+   * - Trim step
+     - 0.44%
+     - 0.78%
+     - 0.26%
+   * - Buffer power
+     - 0.38 mW
+     - 0.31 mW
+     - 0.49 mW
 
-The INL figures come from ``signoff run`` in CI (bench ``pi``). The comparator figures come from runs
-of the lane deck with the corner's models outside ``signoff``. The trim range at ff (48.1% to 53.0%) is narrow, and no mismatch
-run has been made yet.
-
-Delay line (``tuning``)
-
-The line is measured as it is placed: driven through ``refrx`` from the 50 ohm source, with every
-tap's 300 um trunk, four interpolators, its flop, and the detector on tap 8. ``D`` is the delay from
-``ck0`` to tap 8, so the reference frequency that a band holds is 1/``D``. The preset levels are the
-pump's own (ratiometric to the supply).
-
-.. image:: plots/tuning_tt.png
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - Lowest reference, band 7 at the slow preset (``fmin_mhz``)
-     - at most 400 MHz
-     - 251 MHz
-     - 179 MHz
-     - 352 MHz
-   * - Highest reference, band 0 at the fast preset (``fmax_mhz``)
-     - at least 600 MHz
-     - 892 MHz
-     - 694 MHz
-     - 1143 MHz
-   * - Least overlap of adjacent bands (``overlap_pct``)
-     - at least 10%
-     - 35%
-     - 27%
-     - 45%
-   * - Band 0, ``D`` at the fast and slow presets
-     -
-     - 1121, 1631 ps
-     - 1441, 2110 ps
-     - 875, 1276 ps
-   * - Band 7, ``D`` at the fast and slow presets
-     -
-     - 3453, 3978 ps
-     - 4877, 5575 ps
-     - 2426, 2837 ps
-   * - Band that holds 500 MHz nearest its middle
-     -
-     - 2
-     - 0
-     - 4
-
-Run: ``signoff run signoff/coupe.toml`` in CI, bench ``tuning`` at each corner. The plot is drawn from
-the tt run by ``python3 -m coupe.plots tuning``.
-
-Each stage is two minimum-length inverters (first 2.2/5.3 um, second 5/11.5 um), an NMOS capacitor
-on each node (7.6/1 um and 16/1 um), and a bank of 3 by 3 um MIM units (1, 2 and 4 units) on each
-node switched to ground. The first inverter of stage 1 is smaller, because ``ck0`` arrives with
-sharper edges than a tap does. Inverters of twice the minimum length were tried first, as the
-flicker noise of a line favours them, but at L = 0.3 um an inverter at fanout one already takes
-73 ps at tt, above the fast-end budget of 60 ps an inverter with the tap loads in place.
+The trim step at ss is larger than the 0.5% of the plan, because the step and the mismatch spread both
+scale with the interpolator's edge time. The duty row is still met at ss.
 
 Receiver (``receiver``)
 
-.. list-table::
-   :header-rows: 1
+At tt the receiver's output duty is 50.6% (limit 50 +- 3%) and its delay from the pad to ``ck0`` is
+109 ps. The crossing corners are in ``doc/crossings.rst``.
 
-   * - Figure
-     - Limit
-     - tt
-   * - Output duty, worst of six cycles
-     - 50 +- 3%
-     - 50.6%
-   * - Delay, input to ``ck0``
-     -
-     - 114 ps
-   * - Power at 500 MHz
-     - 0.6 mW (budget)
-     - 0.33 mW
-
-Run: ``signoff sim signoff/coupe.toml receiver --corner tt``, which loads ``ck0`` with about 120 fF of
-kit inverters. In the loop the receiver draws 0.21 mW, because its load there is lighter. The bench has
-not been run at ss and ff yet, so the duty row of the receiver is shown at tt only.
-
-Not measured yet
+Crossing corners
 ----------------
 
-The following are not built or not run yet, and stand in ``signoff/pending``: tap spacing with
-mismatch (``taps``), duty after trim (``duty``), the four-lane INL (``lanes``), the model's lock time,
-jitter estimate and agreement, the controller and its flow, the layout of the line, and the planted
-faults. The loop at ss and ff is run by CI, and its figures are listed there.
+Each block's shortest bench was also run once at four crossings of the specification's ranges (ss at
+-40 C and 1.71 V, ff at 125 C and 1.71 V, and ss and ff with the passives at the opposite corner),
+and the loop at 400 and 600 MHz at tt. Every block works there and the line meets its band rows. The
+window comparator needed a capacitor on each selected reference to stop its flags chattering at ss
+and -40 C. The pump's currents part by 6.5% at the fast end of the ``vctrl`` range at the slow
+crossings, and the tap duty reaches 54% at 400 MHz at ss and -40 C. The figures are in
+``doc/crossings.rst``.

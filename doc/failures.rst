@@ -620,3 +620,16 @@ remaining spread comes from the replica and main sources and the detector gates,
 are longer source units with a faster bias node, and a shorter reset pulse that still clears the
 pump's dead zone at ss. The 0.5 ps settling test of the ``taps`` bench must also be reviewed,
 because the loop's creep near lock (0.04 to 0.1 a cycle) leaves 1 to 4 ps after 28 cycles.
+
+Loop bench band at ff
+---------------------
+
+The first version of the ``loop`` command started the transistor loop in the band where the
+controller's search first raised ``pfd_en`` against the model. At ff and 500 MHz that is band 3,
+which reads long at the slow preset only through the flop's setup time. Its 500 MHz point lies at
+0.373 V in the model, below the ``vc_lo`` threshold of 0.386 V, so the controller leaves it for
+band 4 on its timeout or slow-end flag. The transistor loop still locked in band 3 in the CI run
+(22.9 ps), because the transistor line differs slightly from the model's table. The bench now takes
+the band in which the controller locks against the model, band 4 at ff, where the loop locks with
+15.3 ps of static phase error 165 ns after ``en`` (``signoff sim signoff/coupe.toml loop --corner
+ff``, schematic).

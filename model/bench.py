@@ -179,10 +179,15 @@ def loop_deck(env, band, fref, source=None):
 
 
 def bench_loop(env, fref=LOOP_FREF):
-    path, params = characterised(env, search_only=True)
-    figures = logic_run("search", "--params", str(path), "--fref", f"{fref:.6g}")
+    # Take the band in which the controller locks against the model, not its first choice: a band
+    # chosen through the flop offset is left on its lock timeout or slow-end flag (ff at 500 MHz).
+    path, params = characterised(env)
+    try:
+        figures = logic_run("lock", "--params", str(path), "--fref", f"{fref:.6g}")
+    except LockMissed as error:
+        raise BenchError(f"the controller does not lock against the model: {error}") from None
     if "band" not in figures:
-        raise BenchError("logic.run search printed no band")
+        raise BenchError("logic.run lock printed no band")
     band = int(figures["band"])
     figure("band", band)
     vctrl = lock_vctrl(params, band, fref)
