@@ -74,8 +74,9 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 
 CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, with a few crossing runs
 sharing the machine) took 48 minutes (2868 s) of wall time and ended `SIGNOFF OPEN`. The CPU minutes of
-`signoff run signoff/coupe.toml` by bench, from the same run (one thread a run, so a run's wall time
-is its CPU time):
+`signoff run signoff/coupe.toml` by bench come from the same run. The `loop`, `agree` and `model`
+commands print their own CPU minutes, and the deck benches' figures are the wall times of their
+single-thread runs:
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
