@@ -34,8 +34,8 @@ def cpu_seconds():
     return usage.user + usage.system + usage.children_user + usage.children_system
 
 
-def characterised(env, search_only=False):
-    params = characterise.characterise(env, only_search=search_only)
+def characterised(env):
+    params = characterise.characterise(env)
     path = env["folder"] / "params.json"
     path.write_text(characterise.json.dumps(params, indent=1) + "\n")
     progress(f"wrote {path}")
@@ -162,7 +162,7 @@ def bench_agree(env):
 
 
 def loop_deck(env, band, fref, source=None):
-    """The loop bench's body with the band and reference set by the search."""
+    """The loop bench's body with the band and reference set by the controller's run."""
     if source is None:
         source = (ROOT / "bench" / "loop.sp").read_text()
     lines = source.splitlines()
@@ -174,7 +174,7 @@ def loop_deck(env, band, fref, source=None):
             raise BenchError(f"bench/loop.sp has no '.param {name}' to set")
         body = pattern.sub(f".param {name}={value:.6g}", body)
     body = body.replace(".include spice/coupe_dll.spice", f".include {ROOT / 'spice' / 'coupe_dll.spice'}")
-    return (f"{lines[0]}, band {band} from the search\n"
+    return (f"{lines[0]}, band {band} where the controller locks against the model\n"
             f".include {env['header']}\n.include {env['netlist']}\n{body}\n")
 
 
@@ -196,7 +196,7 @@ def bench_loop(env, fref=LOOP_FREF):
 
     # transistor loop in that band
     folder = env["folder"]
-    deck = folder / "loop_search.sp"
+    deck = folder / "loop_band.sp"
     deck.write_text(loop_deck(env, band, fref))
     (folder / ".spiceinit").write_text(characterise.SPICEINIT)
     progress(f"transistor loop at band {band}, {fref / 1e6:.0f} MHz")
