@@ -61,7 +61,9 @@ xplag uplag upblag dnlag dnblag 0 0 vclag vddr 0 cpump
 .options method=trap
 .control
 set num_threads=1
-tran 5p 40n 0 5p
+* A step limit of 10 ps moves the pulse widths by at most 0.7 ps against 5 ps at tt and takes
+* 103 s against 179 s.
+tran 5p 40n 0 10p
 let vsup = @vdet[dc]
 let half = vsup/2
 

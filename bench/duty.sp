@@ -48,9 +48,7 @@ xdrv8 src8 tap8 vdd 0 tapdrv
 
 * placed tap loads: trunks, three more lanes and the flops
 xtrunks tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 0 tap_trunks
-xin1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd 0 pi_input
-xin2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd 0 pi_input
-xin3 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd 0 pi_input
+xin1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd 0 pi_input lanes=3
 xflop1 tap1 vdd 0 flopinput
 xflop2 tap2 vdd 0 flopinput
 xflop3 tap3 vdd 0 flopinput

@@ -1,7 +1,7 @@
 Tap spacing of the placed line at the loop's own lock point, 500 MHz
 .include spice/coupe_dll.spice
 
-.param period=2n band=0 vinit=0.8 enable=1u
+.param period=2n band=0 vinit=0.8 enable=1u rh=1e12
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2) - 2*floor(band/4)} bit2={floor(band/4)}
 .csparam vsup={vdd} period={period}
 
@@ -44,13 +44,17 @@ venable enable_b 0 pwl(0 {vdd} {enable} {vdd} {enable+50p} 0)
 xenable_p en enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xenable_n en enable_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* vctrl starts from each run's estimate, then floats on the pump
+* vctrl starts from each run's estimate. The open-loop runs leave it floating (rh = 1 Tohm). The
+* closed run holds it through 1 ohm while the pump's own bias settles, then lets it float on the
+* pump (see the closed run below).
 .ic v(vctrl)={vinit}
+vhold hold 0 dc {vinit}
+rhold hold vctrl {rh}
 
 .options method=trap noinit
 
 .control
-save v(vdd) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(vctrl)
+save v(vdd) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(vctrl) i(vhold)
 
 * declare results before the first run, so they outlive each run's plot
 let half = vsup/2
@@ -77,9 +81,6 @@ let settled = 0
 let closing = 0
 let v_start = 0
 let line_gain = -700
-let cycles = 12
-let first_fit = 5
-let samples_e = vector(28)
 let drift_ps = 0
 let n = 0
 let count = 0
@@ -92,7 +93,6 @@ let slope = 0
 let offset = 0
 let gain = 0
 let settle_ps = 0
-let closed_runs = 0
 let open_runs = 0
 let simulated_ns = 0
 let stop = 0
@@ -233,124 +233,223 @@ if d_short > 0
 end
 echo open-loop line gain $&line_gain ps/V
 
-* Close the loop and settle on its own lock point. en rises while fb is high in cycle 3, so the
-* first compared pair is ck0 edge 4 and its fb edge. Raised a cycle earlier, en let the first
-* down pulse last a whole period at ss. Raising en pulls vctrl down by about 25 mV and pushes the
-* pump's dump node up by about 33 mV, whatever the dump node's initial level, and the lock point
-* then creeps as the dump node recovers, with a time constant of some 15 cycles at tt and 25 at
-* ss. The creep is smallest when vctrl starts at about the open-loop level for a delay of one
-* period plus the lock error. A short first run (12 cycles) estimates that error, and the second
-* run starts from that level, lasts 28 cycles and is judged on its last 6.
-* The change of the tap 8 error per cycle is fitted against the error over its last 16 cycles,
-* and the zero of that line is where the creep ends. The sample fails when that end lies more
-* than 0.5 ps from the last cycle, or when the last 6 cycles moved by more than 0.5 ps.
-* The closed loop needs a maximum step of 10 ps: at 20 ps the lock point moved by 2.4 ps and at
-* 40 ps by 6 ps, against 0.5 ps between 10 ps and 5 ps.
-let v_aim = v_start
+* Close the loop on its own lock point, in one run of two phases.
+* 1. Held: vctrl is held through 1 ohm from the open-loop estimate, and en rises while fb is high
+*    in cycle 3, so that the first compared pair is ck0 edge 4 and its fb edge. The source takes
+*    the first pulses after en, which pull a floating vctrl down by about 25 mV, and the pump's
+*    own bias (dump buffer and replica servo) settles in some 8 cycles meanwhile. The pump's net
+*    charge over a whole cycle, read from the source, steers a Newton step of the held level
+*    every other cycle, so that no measured cycle has a step in it. The first slope is the
+*    open-loop line gain times 0.21 fC/ps, about the pump current at tt. Later slopes are the
+*    secant of the last two steps, from half to three times the first, and a step is at most
+*    25 mV. The steps go on until the net charge is under 0.15 fC a cycle, after at least 6 of
+*    them, because the pump's bias still moves the charge over the first 8 cycles, and after at
+*    most 9. Without mismatch four steps bring the charge within about 0.1 fC; with it, lock
+*    points lie up to 45 ps from the open-loop aim, and four steps of at most 25 mV left the loop
+*    too far out to settle in 24 free cycles (7 of 20 samples at tt).
+* 2. Free: the hold opens after the last step's cycle, the line's kickback rides on vctrl, and
+*    the loop runs on the pump alone. The tap 8 error moves by a few ps over the first cycles,
+*    because the ripple changes the delay at the same mean level (-1.3 ps at tt, +5.5 ps at ss,
+*    -2.4 ps at ff, without mismatch). The change of the tap 8 error per cycle is fitted against
+*    the error over the free cycles from the fourth, after the release has passed, and the zero
+*    of that line is the lock point, where the creep ends. The run ends when the lock point lies
+*    within 2 ps of the mean error of the last 6 cycles, the ones coupe.taps judges (or, where
+*    the fit finds no creep of at least 0.02 a cycle, when the last 6 cycles moved by less than
+*    0.5 ps), from 8 to 32 free cycles. coupe.taps moves the measured taps to the lock
+*    point: a residual d of the tap 8 error stretches every stage alike, so each inner interval
+*    gains d/8 and the wrap interval loses 7d/8. At ss the loop creeps at about 0.08 a cycle, and
+*    a 0.5 ps end took 30 free cycles and more.
+* Every pause comes 1.0625 ns after a ck0 rise, between two line edges, away from the detector's
+* pulses. The closed loop needs a maximum step of 10 ps: at 20 ps the lock point moved by 2.4 ps
+* and at 40 ps by 6 ps, against 0.5 ps between 10 ps and 5 ps.
+let held_min = 6
+let held_max = 9
+let q_done_fc = 0.15
+let free_min = 8
+let free_max = 32
+let fit_from = 3
+let judged = 6
+let judged_ps = 0
+let offset_pause = 1.0625n
+let pump_fc_per_ps = 0.21
+let slope_fc = pump_fc_per_ps*line_gain
+let slope_min = slope_fc/2
+let slope_max = 3*slope_fc
+let q_fc = 0
+let q_last = 0
+let v_last = 0
+let v_step = 0
+let v_hold = v_start
+let e_held = 0
+let e_now = 0
+let samples_e = vector(40)
+let free_n = 0
+let held_n = 0
+let pause = 0
+let window_start = 0
+let step_at = 0
+let tc = 0
+let t8 = 0
+let slope_new = 0
 let closing = ok
-while closing = 1
-  let stop = 0.25e-9 + cycles*period + 0.6e-9
+if closing = 1
   alterparam band = $&chosen
   alterparam vinit = $&v_start
+  alterparam rh = 1
   alterparam enable = 5.1n
   reset
-  tran 1p $&stop 0 10p
-  let simulated_ns = simulated_ns + stop*1e9
-  let closed_runs = closed_runs + 1
+  delete all
+  stop when time > 7n
+  tran 1p 200n 0 10p
+  meas tran tc when v(ck0)=$&half rise=last
+  let window_start = tc + offset_pause
+  if window_start < 7.01n
+    let window_start = window_start + period
+  end
+end
 
-  * read the tap 8 error on every cycle
-  let n = 0
-  while n < cycles
-    let edge = n + 1
-    let ck_edge = -1
-    meas tran ck_edge when v(ck0)=$&half rise=$&edge
-    let tap_edge = ck_edge
-    let stage = 1
-    while stage < 9
-      let from_edge = tap_edge
-      meas tran tap_edge when v(tap$&stage)=$&half rise=1 from=$&from_edge
-      if tap_edge = from_edge
-        let tap_edge = -1
-        let stage = 9
+* 1. held
+while closing = 1
+  let pause = window_start + period
+  delete all
+  stop when time > $&pause
+  resume
+  meas tran q integ i(vhold) from=$&window_start to=$&pause
+  meas tran tc when v(ck0)=$&half rise=1 from=$&window_start
+  let from_edge = tc - period/2
+  meas tran t8 when v(tap8)=$&half rise=1 from=$&from_edge
+  let q_fc = 1e15*q
+  let e_now = 1e12*(t8 - tc)
+  if step_at > 0
+    if abs(v_hold - v_last) > 0.003
+      let slope_new = (q_fc - q_last)/(v_hold - v_last)
+      let slope_fc = slope_new
+      if slope_new > slope_min
+        let slope_fc = slope_min
       end
-      let stage = stage + 1
+      if slope_new < slope_max
+        let slope_fc = slope_max
+      end
     end
-    let samples_e[n] = 1e12*(tap_edge - ck_edge) - target_ps
-    if tap_edge < 0
-      let ok = 0
+  end
+  echo held $&held_n at $&v_hold V: pump charge $&q_fc fC a cycle, tap8 error $&e_now ps, slope $&slope_fc fC/V
+  let e_held = e_now
+  let held_n = held_n + 1
+  let q_last = q_fc
+  let v_last = v_hold
+  let v_step = -q_fc/slope_fc
+  if abs(v_step) > 0.025
+    let v_step = 0.025*v_step/abs(v_step)
+  end
+  let v_hold = v_hold + v_step
+  alter vhold dc = $&v_hold
+  let step_at = pause
+  let window_start = pause + period
+  if held_n > held_min - 1
+    if abs(q_fc) < q_done_fc
+      let closing = 0
     end
-    let value = samples_e[n]
-    echo cycle $&n tap8 error $&value ps
-    let n = n + 1
   end
+  if held_n = held_max
+    let closing = 0
+  end
+end
 
-  * fit the creep toward the lock point
-  let count = 0
-  let sum_x = 0
-  let sum_y = 0
-  let sum_xx = 0
-  let sum_xy = 0
-  let n = first_fit
-  while n < cycles - 1
-    let count = count + 1
-    let sum_x = sum_x + samples_e[n]
-    let sum_y = sum_y + samples_e[n+1] - samples_e[n]
-    let sum_xx = sum_xx + samples_e[n]*samples_e[n]
-    let sum_xy = sum_xy + samples_e[n]*(samples_e[n+1] - samples_e[n])
-    let n = n + 1
+* 2. free, from the end of the last step's cycle
+let closing = ok
+if closing = 1
+  let pause = step_at + period
+  delete all
+  stop when time > $&pause
+  resume
+  alter rhold = 1e12
+end
+while closing = 1
+  let pause = pause + period
+  delete all
+  stop when time > $&pause
+  resume
+  let from_edge = pause - period
+  meas tran tc when v(ck0)=$&half rise=1 from=$&from_edge
+  let from_edge = tc - period/2
+  meas tran t8 when v(tap8)=$&half rise=1 from=$&from_edge
+  let e_now = 1e12*(t8 - tc)
+  let samples_e[free_n] = e_now
+  echo free $&free_n tap8 error $&e_now ps
+  let free_n = free_n + 1
+  if free_n = 3
+    echo release moved the tap8 error from $&e_held ps to $&e_now ps
   end
-  let slope = (count*sum_xy - sum_x*sum_y)/(count*sum_xx - sum_x*sum_x)
-  let offset = (sum_y - slope*sum_x)/count
-  let gain = -slope
-  let lock_error = -offset/slope
-  let value = samples_e[cycles - 1]
-  let settle_ps = lock_error - value
-  if gain < 0.01
-    let lock_error = value
-    let settle_ps = 0
-  end
-  let value = cycles - 7
-  let drift_ps = samples_e[cycles - 1] - samples_e[value]
-  let value = samples_e[cycles - 1]
-  echo closed loop $&closed_runs from $&v_start V: tap8 error $&value ps, lock point $&lock_error ps, creep $&gain a cycle
-
-  * judge the run, or aim the next one
-  if closed_runs > 1
-    if abs(settle_ps) < 0.5
+  if free_n > free_min - 1
+    * fit over the free cycles, leaving out the first
+    let count = 0
+    let sum_x = 0
+    let sum_y = 0
+    let sum_xx = 0
+    let sum_xy = 0
+    let n = fit_from
+    while n < free_n - 1
+      let count = count + 1
+      let sum_x = sum_x + samples_e[n]
+      let sum_y = sum_y + samples_e[n+1] - samples_e[n]
+      let sum_xx = sum_xx + samples_e[n]*samples_e[n]
+      let sum_xy = sum_xy + samples_e[n]*(samples_e[n+1] - samples_e[n])
+      let n = n + 1
+    end
+    let slope = (count*sum_xy - sum_x*sum_y)/(count*sum_xx - sum_x*sum_x)
+    let offset = (sum_y - slope*sum_x)/count
+    let gain = -slope
+    let lock_error = -offset/slope
+    * coupe.taps judges the last 6 cycles, so their mean is what must lie near the lock point
+    let judged_ps = 0
+    let n = free_n - judged
+    while n < free_n
+      let judged_ps = judged_ps + samples_e[n]/judged
+      let n = n + 1
+    end
+    let settle_ps = lock_error - judged_ps
+    let value = free_n - 7
+    let drift_ps = samples_e[free_n - 1] - samples_e[value]
+    if gain < 0.02
+      let lock_error = samples_e[free_n - 1]
+      let settle_ps = 0
       if abs(drift_ps) < 0.5
         let settled = 1
+        let closing = 0
+      end
+    else
+      if abs(settle_ps) < 2
+        let settled = 1
+        let closing = 0
       end
     end
+    if free_n = free_max
+      let closing = 0
+    end
   end
-  if closed_runs = 2
-    let closing = 0
-  end
+end
+let simulated_ns = simulated_ns + 1e9*pause
+if ok = 1
+  let value = samples_e[free_n - 1]
+  echo closed loop: tap8 error $&value ps after $&free_n free cycles, lock point $&lock_error ps, creep $&gain a cycle
   if settled = 1
-    let closing = 0
     set wr_singlescale
     set wr_vecnames
-    if ok = 1
-      wrdata taps.dat v(vdd) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(vctrl)
-    end
+    wrdata taps.dat v(vdd) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(vctrl)
   else
-    let v_start = v_aim + lock_error/line_gain
-    let cycles = 28
-    let first_fit = 12
-  end
-  destroy all
-end
-if ok = 1
-  if settled = 0
-    echo error: the loop did not settle within 0.5 ps
+    echo error: the loop did not come within 2 ps of its lock point
   end
 end
 
 echo creep_per_cycle = $&gain
 echo vctrl_start_v = $&v_start
+echo vctrl_held_v = $&v_hold
+echo lock_point_ps = $&lock_error
 echo settle_ps = $&settle_ps
 echo drift_ps = $&drift_ps
+echo held_cycles = $&held_n
+echo free_cycles = $&free_n
 echo open_runs = $&open_runs
-echo closed_runs = $&closed_runs
 echo settled = $&settled
 echo simulated_ns = $&simulated_ns
 echo search_ok = $&ok

@@ -9,6 +9,9 @@ from coupe.waves import WaveError, crossings, read_wrdata, record_path
 
 TAPS = 8
 CYCLES = 6
+# The deck stops when the mean tap 8 error of its last six cycles, the judged ones, lies within
+# 2 ps of the fitted lock point; more than 3 ps here means the record and the log disagree.
+MAX_RESIDUAL = 3e-12
 TAP_NAMES = tuple(f"v(tap{k})" for k in range(1, TAPS + 1))
 REQUIRED = ("time", "v(vdd)", "v(ck0)", *TAP_NAMES)
 
@@ -49,6 +52,15 @@ class Taps:
     @property
     def duty(self):
         return (self.fall - self.rise).mean(axis=0) / self.period
+
+    def stretched(self, residual):
+        """The taps once the tap 8 error has moved by `residual`, every stage alike.
+
+        Tap k moves by residual k/8, so each inner interval gains residual/8 and the wrap
+        interval (t_1 + T - t_8) loses 7 residual/8. Edge widths, and so each tap's duty, stay.
+        """
+        shift = residual * np.arange(1, TAPS + 1) / TAPS
+        return Taps(self.period, self.ck0_rise, self.ck0_fall, self.rise + shift, self.fall + shift)
 
     @property
     def split(self):
@@ -143,6 +155,22 @@ def figures(taps):
     return rows
 
 
+def lock_point(log_path):
+    """The deck's fitted lock point of the tap 8 error, in seconds, from its 'lock_point_ps = x'."""
+    try:
+        text = log_path.read_text(errors="replace")
+    except OSError as error:
+        raise WaveError(f"cannot read {log_path}: {error}") from None
+    values = [line.split("=", 1)[1] for line in text.splitlines()
+              if line.strip().startswith("lock_point_ps =")]
+    if not values:
+        raise WaveError(f"{log_path} has no 'lock_point_ps = ' line")
+    try:
+        return float(values[-1]) * 1e-12
+    except ValueError:
+        raise WaveError(f"{log_path}: lock_point_ps is not a number: {values[-1].strip()}") from None
+
+
 def format_figure(name, value):
     if isinstance(value, int):
         return f"{name} = {value}"
@@ -165,15 +193,25 @@ def main(argv=None):
         data = read_wrdata(path, REQUIRED)
         t = data["time"]
         progress(f"{len(t)} points, {1e9 * (t[-1] - t[0]):.1f} ns")
-        taps = from_record(data)
+        measured = from_record(data)
+        lock = lock_point(path.parent / "run.log")
     except WaveError as error:
         progress(f"error: {error}")
         return 1
-
-    progress(f"{len(taps.ck0_rise)} cycles from {1e9 * taps.ck0_rise[0]:.3f} ns, "
-             f"T = {1e12 * taps.period:.3f} ps")
+    progress(f"{len(measured.ck0_rise)} cycles from {1e9 * measured.ck0_rise[0]:.3f} ns, "
+             f"T = {1e12 * measured.period:.3f} ps")
+    residual = lock - measured.phase_error
+    if abs(residual) > MAX_RESIDUAL:
+        progress(f"error: the judged cycles lie {1e12 * residual:.2f} ps from the fitted lock point, "
+                 f"more than {1e12 * MAX_RESIDUAL:.1f} ps")
+        return 1
+    progress(f"taps moved {1e12 * residual:.3f} ps (tap 8) to the fitted lock point "
+             f"{1e12 * lock:.3f} ps")
+    taps = measured.stretched(residual)
     for name, value in figures(taps):
         print(format_figure(name, value))
+    print(format_figure("spacing_error_measured_ps", 1e12 * measured.spacing_error))
+    print(format_figure("lock_residual_ps", 1e12 * residual))
     return 0
 
 

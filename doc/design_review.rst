@@ -157,7 +157,9 @@ reading. Where the covering test or run misses its row, the row stands on the pe
        7/8 of the static phase error. A bench that measured from tap 0 to tap 8 would not see it.
      - high
      - The ``taps`` bench measures around the circle (t9 = t1 + T) at the loop's own lock point,
-       with the detector and pump closing the loop on the real ``vctrl``.
+       with the detector and pump closing the loop on the real ``vctrl``: from a start held at zero
+       net pump charge, then free, with the taps moved to the lock point fitted from the free
+       cycles.
      - ``taps`` (``tap_spacing``, 20 samples at tt, ss and ff). The row is not met yet (pending
        ``coupe:spec:tap_spacing``), see ``doc/failures.rst``.
    * - V2

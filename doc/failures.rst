@@ -562,6 +562,59 @@ run). The ngspice analysis times of one tt sample show where the time goes: 3.5 
 the five open-loop runs and about 30 s for the 12-cycle closed-loop run, so the open-loop aiming is
 about a fifth of a sample. The closed-loop cycles at a 10 ps step remain the larger part.
 
+Taps bench run time, fourth attempt: held start and one free run
+----------------------------------------------------------------
+
+The committed bench of the third attempt took 136 CPU minutes for its 60 samples in CI, and 42 of
+them did not settle within 0.5 ps in its 40 closed-loop cycles. The closed loop now runs once, from
+a held start, and the lanes' input stages on the taps are one set of devices with ``m = 4`` and
+``mult = 4`` (``pi_input lanes=4``), exact without mismatch and with the spread of four independent
+stages with it. The runs, all on the schematic with ``signoff sim signoff/coupe.toml taps``:
+
+- Held throughout (``vctrl`` through 1 ohm from a source, tt, no mismatch, 32 cycles): the pump's
+  net charge a cycle fell from 4.6 fC to 3.2 fC over the first 8 cycles after ``en`` and then held,
+  so the pump's own bias settles in about 8 cycles. The tap 8 error still crept by 1.3 ps over the
+  32 cycles at the fixed level, so the line itself has a slow part too.
+- Held with a Newton step on the source level every other cycle, from the net charge over a whole
+  cycle: the charge came within 0.1 fC in three steps at tt and ss. At ff the first versions
+  overshot (a 50 mV step limit and a secant slope that flattened to a third), and the slope is now
+  never flatter than the first estimate and a step is at most 25 mV.
+- Releasing the hold moves the tap 8 error within a cycle or two, because the line's kickback now
+  rides on ``vctrl``: -1.3 ps at tt, +5.5 ps at ss and -2.4 ps at ff without mismatch. A charge kick
+  after the release, sized by the node capacitance read off the hold's current spike (1.97 pF at
+  tt, 1.96 pF in the model's characterisation), overshot at ss and ff, where the release transient
+  was still moving when it was read, and it was taken out.
+- With a 0.5 ps end test, two of three ss samples had not settled after 30 free cycles: the loop
+  creeps at about 0.08 a cycle there. The fitted lock point after 8 to 12 free cycles lay within
+  about 2 ps of the fit after 30 (17.5 ps against 19.6 ps in the worst of three ss samples).
+
+- With four held steps and a fit over the free cycles from the second, 7 of 20 mismatch samples
+  at tt did not come within 2 ps of their fitted lock point in 24 free cycles (``signoff sim
+  signoff/coupe.toml taps --corner tt``, 17.6 CPU minutes). Their lock points lay 25 to 47 ps
+  from the open-loop aim, and four steps of at most 25 mV stopped short with up to 1 fC a cycle
+  left. In one sample the charge stayed near -0.27 fC over three steps while the tap 8 error
+  moved by 2 ps, because the pump's bias was still settling, and the secant was refused. The
+  fit over the first free cycles also took in the release, so that it read a creep of 0.036 a
+  cycle where the last ten cycles gave 0.077.
+- The held steps now go on until the net charge is under 0.15 fC a cycle, after at least 6 and at
+  most 9 steps, with the secant taken from half to three times the first slope, and the fit
+  starts at the fourth free cycle. All 16 samples at tt then ended within 8 to 11 free cycles,
+  at lock points within 1.5 ps of the earlier fits after 24 cycles, for 52 CPU seconds a sample.
+- At ss the loop comes in from one side, so each run ended with its last cycle 1.9 ps from the
+  lock point and the six judged cycles, which end there, 3.2 ps away, beyond ``coupe.taps``'s
+  3 ps check (6 of 8 samples). The end test now takes the mean error of the six judged cycles,
+  and all 8 ss and 8 ff samples ended, after 8 to 21 free cycles, with ``coupe.taps`` moving the
+  taps by at most 2.4 ps, at about 58 CPU seconds a sample.
+
+The bench therefore ends when the fitted lock point lies within 2 ps of the mean of the judged
+cycles (8 to 32 free cycles), and ``coupe.taps`` moves the judged taps to that lock point, tap k by
+k/8 of the residual. The figure then carries the fit's error, up to about 2 ps on the wrap
+interval, which the README states. Without mismatch (``signoff sim signoff/coupe.toml taps
+--samples 0``) the final bench reads 18.24 ps at tt with tap 8 14.08 ps early (17.96 ps and
+13.78 ps with the third attempt's bench), 6.44 ps at ss (tap 8 0.86 ps early) and 19.96 ps at ff
+(17.64 ps early), after 8, 14 and 8 free cycles and 80.3, 92.3 and 88.3 ns of simulated time, 2.9
+CPU minutes for the three corners.
+
 Static phase error and its mismatch
 -----------------------------------
 

@@ -34,10 +34,9 @@ xpi0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 code0 code1 code2 code3 code4 code5
 xbuf0 pi0_out pi0_outb trim0 trim1 trim2 trim3 trim4 clk_lane vdd_buf0 vss dccbuf
 xcmp0 clk_lane dcc_hi vdd_cmp vss dutycmp
 
-* lanes 1 to 3, interpolator inputs only
-xin1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi1 vss pi_input
-xin2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi2 vss pi_input
-xin3 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi3 vss pi_input
+* lanes 1 to 3, interpolator inputs only, as one set of stages three times wide on vdd_pi1
+* (vdd_pi2 and vdd_pi3 stay ports for the four-lane level)
+xin1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_pi1 vss pi_input lanes=3
 
 * tap trunks and reference wire
 xtrunks tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss tap_trunks
@@ -51,25 +50,29 @@ cw_lane0 clk_lane vss 10f
 * The tap buffers of pi, each loaded by the gates of the two tri-state mux stages
 * it drives. A tap sees exactly the load of a full pi, while the loop deck avoids
 * three copies of the mixer. Keep the sizes equal to those in pi.spice.
-.subckt pi_input tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss
-xbuf1 tap1 tapb1 vdd vss pi_input_tap
-xbuf2 tap2 tapb2 vdd vss pi_input_tap
-xbuf3 tap3 tapb3 vdd vss pi_input_tap
-xbuf4 tap4 tapb4 vdd vss pi_input_tap
-xbuf5 tap5 tapb5 vdd vss pi_input_tap
-xbuf6 tap6 tapb6 vdd vss pi_input_tap
-xbuf7 tap7 tapb7 vdd vss pi_input_tap
-xbuf8 tap8 tapb8 vdd vss pi_input_tap
+* lanes = N stands for N lanes' stages on the same taps: each device has m = N, which gives N
+* times the load and current, and mult = N, with which the kit's mismatch model gives the spread
+* of the sum of N independent stages (sigma over sqrt(N)). The benches then simulate one set of
+* stages in place of four, about a fifth of the devices of the line's loaded deck.
+.subckt pi_input tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss lanes=1
+xbuf1 tap1 tapb1 vdd vss pi_input_tap lanes={lanes}
+xbuf2 tap2 tapb2 vdd vss pi_input_tap lanes={lanes}
+xbuf3 tap3 tapb3 vdd vss pi_input_tap lanes={lanes}
+xbuf4 tap4 tapb4 vdd vss pi_input_tap lanes={lanes}
+xbuf5 tap5 tapb5 vdd vss pi_input_tap lanes={lanes}
+xbuf6 tap6 tapb6 vdd vss pi_input_tap lanes={lanes}
+xbuf7 tap7 tapb7 vdd vss pi_input_tap lanes={lanes}
+xbuf8 tap8 tapb8 vdd vss pi_input_tap lanes={lanes}
 .ends pi_input
 
-.subckt pi_input_tap tap tapb vdd vss
-xp tapb tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xn tapb tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.subckt pi_input_tap tap tapb vdd vss lanes=1
+xp tapb tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m={lanes} mult={lanes} as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn tapb tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={lanes} mult={lanes} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * gates of the two mux stages
-xgp1 vdd tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xgn1 vss tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xgp2 vdd tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xgn2 vss tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp1 vdd tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m={lanes} mult={lanes} as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xgn1 vss tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={lanes} mult={lanes} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xgp2 vdd tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 m={lanes} mult={lanes} as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xgn2 vss tapb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={lanes} mult={lanes} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends pi_input_tap
 
 * Tap trunks
@@ -126,8 +129,5 @@ cpad pad vss 0.4p
 .subckt line_loads ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss
 xtrunks tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vss tap_trunks
 xck0 ck0 vss ck0_wire
-xin0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input
-xin1 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input
-xin2 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input
-xin3 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input
+xin tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vss pi_input lanes=4
 .ends line_loads

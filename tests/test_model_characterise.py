@@ -147,3 +147,63 @@ def test_reference_edges_rise_once_a_start():
     assert np.all(np.diff(t) > 0)
     rises = characterise.crossings(t, v, 0.9)
     assert rises == pytest.approx([1.04e-9, 3.04e-9, 6.04e-9])
+
+
+def shared_env(tmp_path, netlist_text="x1 a b pump\n"):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n.temp 27\n")
+    netlist.write_text(netlist_text)
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    return {"folder": folder, "header": header, "netlist": netlist, "vdd": 1.8,
+            "corner": "tt", "temp": "27"}
+
+
+def test_characterisation_is_shared_between_benches(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SHARED_PARAMS", tmp_path / "shared")
+    calls = []
+    monkeypatch.setattr(characterise, "characterise", lambda env: calls.append(env) or {"corner": "tt"})
+    monkeypatch.setattr(bench.Params, "load", staticmethod(lambda path: path.read_text()))
+    env = shared_env(tmp_path)
+    first = bench.characterised(env)
+    second = bench.characterised(env)
+    assert len(calls) == 1
+    assert first[0].read_text() == second[0].read_text()
+    assert not list((tmp_path / "shared").glob("*.part"))
+
+
+def test_a_changed_netlist_or_corner_is_characterised_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SHARED_PARAMS", tmp_path / "shared")
+    calls = []
+    monkeypatch.setattr(characterise, "characterise", lambda env: calls.append(env) or {"corner": env["corner"]})
+    monkeypatch.setattr(bench.Params, "load", staticmethod(lambda path: path.read_text()))
+    env = shared_env(tmp_path)
+    key = bench.characterisation_key(env)
+    bench.characterised(env)
+    changed = shared_env(tmp_path, "x1 a b pump m=2\n")
+    assert bench.characterisation_key(changed) != key
+    bench.characterised(changed)
+    other = dict(changed, corner="ss")
+    assert bench.characterisation_key(other) != bench.characterisation_key(changed)
+    bench.characterised(other)
+    assert len(calls) == 3
+
+
+def test_a_failed_characterisation_leaves_nothing_to_share(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "SHARED_PARAMS", tmp_path / "shared")
+
+    def failing(env):
+        raise CharacterisationError("pump deck failed")
+
+    monkeypatch.setattr(characterise, "characterise", failing)
+    with pytest.raises(CharacterisationError):
+        bench.characterised(shared_env(tmp_path))
+    assert not list((tmp_path / "shared").glob("*.json"))
+
+
+def test_the_bench_named_in_a_netlist_comment_does_not_change_the_key(tmp_path):
+    first = shared_env(tmp_path, "* The cells of bench model\nx1 a b cell\n")
+    key = bench.characterisation_key(first)
+    second = shared_env(tmp_path, "* The cells of bench loop\nx1 a b cell\n")
+    assert bench.characterisation_key(second) == key

@@ -123,11 +123,52 @@ def test_record_gives_the_known_answer():
     assert rows["tap_duty_1_pct"] == pytest.approx(50, abs=0.01)
 
 
-def test_command_prints_figures(tmp_path):
+def run_early_taps(tmp_path, log):
+    """Taps each 2 ps earlier than the last (tap 8 16 ps early), with the deck's log beside them."""
     path = write_wrdata(tmp_path / "taps.dat", record(offsets=-2 * PS * np.arange(1, 9)))
-    result = run(path)
+    (tmp_path / "run.log").write_text(log)
+    return run(path)
+
+
+def test_command_prints_figures(tmp_path):
+    result = run_early_taps(tmp_path, "held 0\nlock_point_ps = -16\nsettled = 1\n")
     assert result.returncode == 0, result.stderr
     assert "spacing_error_ps = 14.000" in result.stdout
+    assert "lock_residual_ps = 0.000" in result.stdout.replace("-0.000", "0.000")
+
+
+def test_taps_move_to_the_fitted_lock_point(tmp_path):
+    # tap 8 reads 16 ps early; the deck's fit puts the lock point 2 ps further, at -18 ps
+    result = run_early_taps(tmp_path, "lock_point_ps = -18\n")
+    assert result.returncode == 0, result.stderr
+    assert "lock_residual_ps = -2.000" in result.stdout
+    assert "spacing_error_measured_ps = 14.000" in result.stdout
+    # wrap interval 14 + 7/8 2 ps, inner intervals -2 - 2/8 ps
+    assert "spacing_error_ps = 15.750" in result.stdout
+    assert "interval_error_2_ps = -2.250" in result.stdout
+    assert "phase_error_ps = -18.000" in result.stdout
+
+
+def test_stretch_keeps_duty_and_moves_tap_k_by_k_eighths():
+    taps = measure(*edges())
+    moved = taps.stretched(8 * PS)
+    assert np.allclose(moved.rise - taps.rise, PS * np.arange(1, 9))
+    assert np.allclose(moved.duty, taps.duty)
+    assert moved.phase_error == pytest.approx(taps.phase_error + 8 * PS, abs=1e-15)
+
+
+def test_lock_point_far_from_the_judged_cycles_fails(tmp_path):
+    result = run_early_taps(tmp_path, "lock_point_ps = -20\n")
+    assert result.returncode == 1
+    assert "from the fitted lock point" in result.stderr
+
+
+def test_missing_lock_point_fails(tmp_path):
+    path = write_wrdata(tmp_path / "taps.dat", record())
+    (tmp_path / "run.log").write_text("settled = 1\n")
+    result = run(path)
+    assert result.returncode == 1
+    assert "no 'lock_point_ps = ' line" in result.stderr
 
 
 # bad input
