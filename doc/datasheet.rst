@@ -72,9 +72,9 @@ whose time is given in the README, on the schematic or on the model as its sourc
    * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
      - at most 15 ps
      - schematic
-     - not met, see below
-     - not met
-     - not met
+     - 4.4 to 48.7 ps, 13 over
+     - 4.1 to 49.4 ps, 12 over
+     - 3.7 to 44.1 ps, 14 over
    * - Interpolator INL (``pi.inl_ps``)
      - at most 31.25 ps
      - schematic
@@ -84,9 +84,9 @@ whose time is given in the README, on the schematic or on the model as its sourc
    * - Lane duty after trim, 10 mismatch samples (``duty.duty_pct``)
      - 48 to 52%
      - schematic
-     - 49.38 to 50.26%
-     - 49.66 to 50.75%
-     - 49.49 to 50.68%
+     - 49.45 to 50.23%
+     - 49.72 to 50.93%
+     - 49.40 to 50.71%
    * - Loop reaches and holds lock at 500 MHz (``loop.locked``)
      - 1
      - schematic
@@ -98,13 +98,13 @@ whose time is given in the README, on the schematic or on the model as its sourc
      - schematic
      - 15.6 ps
      - 2.0 ps
-     - 22.9 ps
+     - 15.3 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
      - schematic
      - 5.33 mW
      - (4.01 mW)
-     - (7.11 mW)
+     - (7.13 mW)
    * - Lock from reset at 400, 500 and 600 MHz, worst (``model.lock_us``)
      - at most 4 us
      - model
@@ -120,7 +120,7 @@ whose time is given in the README, on the schematic or on the model as its sourc
    * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
      - at most 20%
      - model and schematic
-     - 9.2%
+     - 8.6%
      - 13.3%
      - 7.5%
    * - Logic bench failures (``logic.failures``)
@@ -647,11 +647,11 @@ and removed. A model with twice the loop gain reads 25% in ``tests/test_agree.py
      - 0, 0.650 V
      - 4, 0.766 V
    * - Time constant after the step, transistors and model
-     - 14.5, 11.5 cycles
+     - 14.5, 11.7 cycles
      - 14.9, 10.9 cycles
      - 14.2, 11.8 cycles
    * - ``agree.step_error_pct`` (limit 20%)
-     - 9.2%
+     - 8.6%
      - 13.3%
      - 7.5%
 
@@ -679,10 +679,10 @@ pattern.
      - tt
      - ss
      - ff
-   * - Band from the search
+   * - Band in which the controller locks against the model
      - 1
      - 0
-     - 3
+     - 4
    * - ``locked``
      - 1
      - 1
@@ -690,28 +690,27 @@ pattern.
    * - Static phase error (tap 8 early, mean of the last 20 cycles)
      - 15.6 ps
      - 2.0 ps
-     - 22.9 ps
+     - 15.3 ps
    * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
      - 0.06 ps, 0.13 mV
      - 0.10 ps, 0.26 mV
-     - 0.00 ps, 0.03 mV
+     - 0.05 ps, 0.11 mV
    * - ``vctrl`` ripple within a cycle
      - 33.6 mV
      - 30.4 mV
-     - 32.5 mV
+     - 30.5 mV
    * - Lock after ``en`` rises
      - 181 ns
      - 161 ns
-     - 119 ns
+     - 165 ns
    * - Loop gain fitted to the settling
      - 0.055
      - 0.077
-     - 0.101
+     - 0.064
 
-In this run the bench started in the band where the search first raised ``pfd_en``. It now starts in
-the band in which the controller locks against the model, which changes only ff: there it is band 4,
-and the loop locks with 15.3 ps of static phase error 165 ns after ``en`` (``signoff sim
-signoff/coupe.toml loop --corner ff``). The plan sets a loop bandwidth of 5 MHz at tt, between the
+The bench starts in the band in which the controller locks against the model, not the one where the
+search first raised ``pfd_en``: at ff, 500 MHz, the search first raised it in band 3, left that band
+and locked in band 4. The plan sets a loop bandwidth of 5 MHz at tt, between the
 transistor loop's fitted 4.4 MHz and the model's 7.2 MHz.
 
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
@@ -734,12 +733,12 @@ power row is judged at tt only.
      - 2.6 mW
      - 3.64 mW
      - 2.62 mW
-     - 4.99 mW
+     - 5.00 mW
    * - ``cpump``
      - 0.4 mW
      - 0.62 mW
      - 0.50 mW
-     - 0.80 mW
+     - 0.81 mW
    * - ``pi`` (lane 0)
      - 1.0 mW
      - 0.49 mW
@@ -754,13 +753,13 @@ power row is judged at tt only.
      - 6 mW (limit at tt)
      - 5.33 mW
      - 4.01 mW
-     - 7.11 mW
+     - 7.13 mW
    * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
      -
      - 0.47, 0.19, 0.05, 0.02, 0.04 mW
      - 0.44, 0.18, 0.05, 0.02, 0.04 mW
      - 0.50, 0.20, 0.05, 0.03, 0.05 mW
-   * - Input stages of lanes 1 to 3, each
+   * - Input stages of lanes 1 to 3 (one supply, one multiplied set), each
      -
      - 0.04 mW
      - 0.04 mW
@@ -777,19 +776,24 @@ Run: the ``taps`` and ``duty`` benches of the CI run (schematic), with the kit's
 seeds.
 
 ``taps`` runs the line as placed, with the detector and pump closing the loop on the real ``vctrl``,
-and judges the spacing of taps 1 to 8 around the circle (t9 = t1 + T) at the loop's own lock point. A
-sample gives a figure only when its tap 8 error has settled within 0.5 ps. Of 60 samples, 18 settled,
-with spacing errors from 11.5 to 53.2 ps and tap 8 settled 5 to 52 ps early, so the row is not met.
-The worst interval is always the one from tap 8 to the next tap 1, which carries 7/8 of the static
-phase error. Without mismatch, tap 8 settles 13.8 ps early at tt and the spacing error is 18.0 ps,
-and every inner interval is within 3.7 ps (``signoff sim signoff/coupe.toml taps --samples 0`` while
-the bench was designed).
+and judges the spacing of taps 1 to 8 around the circle (t9 = t1 + T) at the loop's own lock point.
+The loop starts with ``vctrl`` held at the level of zero net pump charge a cycle, found by Newton
+steps on the charge, and then runs free until the lock point fitted from the free cycles lies within
+2 ps of the six judged cycles. The taps are moved to that lock point, tap k by k/8 of the residual,
+so a figure carries the fit's error, up to about 2 ps on the wrap interval. All 60 samples gave a
+figure after 8 to 29 free cycles, with the taps moved by at most 2.4 ps. The spacing error is 4.4 to
+48.7 ps at tt, 4.1 to 49.4 ps at ss and 3.7 to 44.1 ps at ff, 39 of the 60 samples over the 15 ps
+limit, so the row is not met. The worst interval is the one from tap 8 to the next tap 1 in 55
+samples, because it carries 7/8 of the static phase error, and tap 8 lies from 45.9 ps early to
+44.5 ps late. The worst inner interval is 12.3 ps, each tap's duty lies from 48.2 to 52.5%, and the
+line's rise-minus-fall split from -41.5 to 45.4 ps. Without mismatch, tap 8 settles 14.1 ps early at
+tt and the spacing error is 18.2 ps (``signoff sim signoff/coupe.toml taps --samples 0``).
 
 ``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 47% and then
 53% duty, and runs the controller's 5-bit trim search. Each decision presets the comparator's filter
 from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by the
-logic bench instead. After trim the lane duty is 49.38 to 50.26% at tt, 49.66 to 50.75% at ss and
-49.49 to 50.68% at ff over the 10 samples of each corner (limit 48 to 52%).
+logic bench instead. After trim the lane duty is 49.45 to 50.23% at tt, 49.72 to 50.93% at ss and
+49.40 to 50.71% at ff over the 10 samples of each corner (limit 48 to 52%).
 
 Delay line (``tuning``)
 -----------------------

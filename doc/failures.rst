@@ -613,7 +613,9 @@ interval, which the README states. Without mismatch (``signoff sim signoff/coupe
 --samples 0``) the final bench reads 18.24 ps at tt with tap 8 14.08 ps early (17.96 ps and
 13.78 ps with the third attempt's bench), 6.44 ps at ss (tap 8 0.86 ps early) and 19.96 ps at ff
 (17.64 ps early), after 8, 14 and 8 free cycles and 80.3, 92.3 and 88.3 ns of simulated time, 2.9
-CPU minutes for the three corners.
+CPU minutes for the three corners. In the CI run that the README describes, all 60 mismatch samples
+ended after 8 to 29 free cycles and 76 to 122 ns of simulated time, with the taps moved by at most
+2.4 ps, in 60 CPU minutes; the row itself stays missed (3.7 to 49.4 ps).
 
 Static phase error and its mismatch
 -----------------------------------

@@ -36,35 +36,34 @@ or on the model, as its source column says. No layout is drawn yet, so no figure
 | Lowest reference, band 7 at the slow preset (`tuning.fmin_mhz`) | at most 400 MHz | schematic | 255 MHz | 180 MHz | 357 MHz |
 | Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | schematic | 810 MHz | 628 MHz | 1037 MHz |
 | Least band overlap (`tuning.overlap_pct`) | at least 10% | schematic | 37.0% | 27.5% | 45.3% |
-| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | schematic | not met, see below | not met | not met |
+| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | schematic | 4.4 to 48.7 ps, 13 over | 4.1 to 49.4 ps, 12 over | 3.7 to 44.1 ps, 14 over |
 | Interpolator INL (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.1 ps | 3.5 ps | 4.9 ps |
-| Lane duty after trim, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.26% | 49.66 to 50.75% | 49.49 to 50.68% |
+| Lane duty after trim, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.45 to 50.23% | 49.72 to 50.93% | 49.40 to 50.71% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | schematic | 1 | 1 | 1 |
-| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | schematic | 15.6 ps | 2.0 ps | 22.9 ps |
-| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | schematic | 5.33 mW | (4.01 mW) | (7.11 mW) |
+| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | schematic | 15.6 ps | 2.0 ps | 15.3 ps |
+| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | schematic | 5.33 mW | (4.01 mW) | (7.13 mW) |
 | Lock from reset at 400, 500 and 600 MHz, worst (`model.lock_us`) | at most 4 us | model | 2.63 us | 2.35 us | 3.05 us |
 | Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.39 ps | 0.57 ps | 0.27 ps |
-| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and schematic | 9.2% | 13.3% | 7.5% |
+| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and schematic | 8.6% | 13.3% | 7.5% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
 | Outputs unknown after reset (`logic.unknown_outputs`) | 0 | RTL | 0 | | |
 | Four-lane INL (`lanes.inl_ps`) | at most 31.25 ps | | not built | | |
 | Controller flow slack and violations (`flow`) | | | not built | | |
 
-In that run the loop started in the band where the controller's search first raised `pfd_en` against
-the model (1 at tt, 0 at ss, 3 at ff), locked 181, 161 and 119 ns after `en` rose, and its fitted
-loop gain was 0.055, 0.077 and 0.101 a reference cycle. The bench now starts in the band in which the
-controller locks against the model. That changes only ff, where it is band 4 and the loop locks with
-15.3 ps of static phase error 165 ns after `en` (`signoff sim signoff/coupe.toml loop --corner ff`).
-The model's loop gain at its 500 MHz lock point is 0.091, 0.088 and 0.077 (bandwidth 7.2, 7.0 and
-6.1 MHz). The plan sets 5 MHz at tt, which lies between the transistor loop's fitted 4.4 MHz and the
-model's 7.2 MHz. Power is judged at tt only, and the ss and ff figures
-are given in parentheses.
+The loop starts in the band in which the controller locks against the model at its corner (1 at
+tt, 0 at ss, 4 at ff), locks 181, 161 and 165 ns after `en` rises, and its fitted loop gain is
+0.055, 0.077 and 0.064 a reference cycle. The model's loop gain at its 500 MHz lock point is 0.090,
+0.088 and 0.077 (bandwidth 7.2, 7.0 and 6.1 MHz). The plan sets 5 MHz at tt, which lies between the
+transistor loop's fitted 4.4 MHz and the model's 7.2 MHz. Power is judged at tt only, and the ss and
+ff figures are given in parentheses.
 
-Tap spacing is not met. Of the 60 mismatch samples, 18 settled within the bench's 0.5 ps test, with
-spacing errors from 11.5 to 53.2 ps, and tap 8 settled 5 to 52 ps early. The worst interval is always
-the one from tap 8 to the next tap 1, which carries 7/8 of the static phase error, so the detector and
-pump mismatch sets this row. The other 42 samples did not settle in the bench's cycles and give no
-figure. The attempts are in `doc/failures.rst`, and the row stands in `signoff/pending`.
+Tap spacing is not met. The `taps` bench closes the loop from a start held at zero net pump charge,
+lets it run free, and moves the judged taps to the lock point fitted from the free cycles, so each
+figure carries the fit's error, up to about 2 ps on the wrap interval. All 60 mismatch samples gave
+a figure; 39 lie over the 15 ps limit. The worst interval is the one from tap 8 to the next tap 1 in
+55 of them, because it carries 7/8 of the static phase error, and the detector and pump mismatch
+spread tap 8 from 45.9 ps early to 44.5 ps late. The attempts are in `doc/failures.rst`, and the row
+stands in `signoff/pending`.
 
 The datasheet (`doc/datasheet.rst`) gives the block figures, the model's parameters by corner, the
 controller's ports and registers, and the plots. The crossing corners are in `doc/crossings.rst`, and
@@ -72,28 +71,34 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, with a few crossing runs
-sharing the machine) took 48 minutes (2868 s) of wall time and ended `SIGNOFF OPEN`. The CPU minutes of
-`signoff run signoff/coupe.toml` by bench come from the same run. The `loop`, `agree` and `model`
-commands print their own CPU minutes, and the deck benches' figures are the wall times of their
-single-thread runs:
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else running) took
+26.5 minutes (1587 s) of wall time and 148 CPU minutes (user time of the whole `.ci/run`, with its
+installs and tests), and ended `SIGNOFF OPEN`. The CPU minutes of `signoff run signoff/coupe.toml` by
+bench come from the same run. The `loop`, `agree` and `model` commands print their own CPU minutes;
+the deck benches' figures are the summed wall times of their single-thread ngspice runs.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `taps` | 60 (20 mismatch samples at 3 corners) | 136 | 30 |
-| `loop` | 3 | 32 | 24 |
-| `agree` | 3 | 28 | 24 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 18 | 15 |
-| `model` | 3 | 14 | 12 |
-| `pi` | 3 | 12 | 9 |
-| `tuning` | 3 | 9 | 6 |
-| `logic` | 1 | 0.2 | 6 with the flow |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 29 | 30 with the line's configuration |
-| Total | | about 278 | 180 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 60 | 30 |
+| `loop` | 3 | 24 (with the block characterisation that `model` and `agree` share) | 24 |
+| `agree` | 3 | 15 | 24 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 13 | 15 |
+| `pi` | 3 | 11 | 9 |
+| `tuning` | 3 | 4 | 6 |
+| `model` | 3 | 3 | 12 |
+| `logic` | 1 | 0.1 | 6 with the flow |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 20 | 30 with the line's configuration |
+| Total | | about 150 | 180 |
 
-The run is over its 180 CPU minutes, mainly because each `taps` sample needs about 2.3 CPU minutes to
-settle the closed loop at a 10 ps time step. On a 2-core machine it would take about 2.3 hours,
-over CI's 120 minutes. This stands in `signoff/pending` as `ci_cpu_minutes`.
+Three changes brought the run from about 278 CPU minutes (in the CI run before, with crossing runs
+sharing the machine) to 150. `taps` closes its loop once from a held start and stops at its fitted
+lock point, about 1 CPU minute a sample against 2.3. The taps carry the lanes' input stages as one
+set of devices with `m` and `mult` of 4, exact without mismatch, which cut the line's part of the
+characterisation at tt from about 2.3 to 1.4 CPU minutes. The block parameters are measured once a
+corner and shared, under a lock, by `loop`, `model` and `agree`, keyed by a hash of the netlist, the
+scripts and the corner (in `build/params`). On a 2-core machine the run would take about 75
+minutes. The block benches (`receiver` to `lane`) print figures that no row judges, so `signoff run`
+does not run them; `signoff sim` runs them while designing.
 
 ## Running it
 
