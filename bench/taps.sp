@@ -76,7 +76,6 @@ let v_short = 0
 let d_short = -2
 let aim = 0
 let aims = 0
-let v_aim = 0
 let settled = 0
 let closing = 0
 let v_start = 0
@@ -95,7 +94,6 @@ let gain = 0
 let settle_ps = 0
 let open_runs = 0
 let simulated_ns = 0
-let stop = 0
 let edge = 0
 let value = 0
 let ok = 1
@@ -381,7 +379,7 @@ while closing = 1
     echo release moved the tap8 error from $&e_held ps to $&e_now ps
   end
   if free_n > free_min - 1
-    * fit over the free cycles, leaving out the first
+    * fit over the free cycles from fit_from, after the release
     let count = 0
     let sum_x = 0
     let sum_y = 0
