@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 CROSSING_CORNERS := ss_cold ff_hot ss_rclow ff_rchigh
 CROSSING_BENCHES := receiver detector pump window flop divider lane tuning
 
-.PHONY: all check build test signoff loop tuning jitter plots logic crossings params clean
+.PHONY: all check build layout layout-plot test signoff loop tuning jitter plots logic crossings params clean
 
 all: check
 
@@ -20,10 +20,20 @@ build:
 	@grep -Eq "^ +[0-9]+ cells$$" build/rtl/synth.log || { echo "build: no cell count in build/rtl/synth.log" >&2; exit 1; }
 	@echo "build: coupe_ctrl synthesised, log in build/rtl/synth.log"
 
+# Draw the delay line
+layout: build/gds/dline.gds
+
+build/gds/dline.gds: layout/dline.py
+	@mkdir -p build/gds
+	$(PYTHON) layout/dline.py $@
+
+layout-plot: build/gds/dline.gds
+	klayout -zz -r layout/view.py -rd gds=build/gds/dline.gds -rd png=doc/plots/dline_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \

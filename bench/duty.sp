@@ -88,7 +88,7 @@ xcmp clk_lane dcc_hi vdd_cmp 0 dutycmp
 * Go straight to gmin stepping for each operating point. With the filter nodes held by .ic, the
 * first Newton pass overflowed in the kit's resistor model for 2 of 10 mismatch samples at tt,
 * and ngspice reports that as an error, which voids the run.
-.options method=trap noinit noopiter
+.options method=trap noinit noopiter klu
 
 .control
 save v(vdd) v(clk_lane) v(dcc_hi) v(xcmp.clkt) v(xcmp.clkb)

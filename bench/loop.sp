@@ -55,8 +55,9 @@ vrst rst 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 vstart start 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
 xen start clk_logic en vdd 0 fl_dff
 * pre_hi is the complement of en, so both change on the same clk_logic edge.
-* The register starts cleared, as the controller's reset leaves it.
-.ic v(en)=0
+* The register starts cleared, as the controller's reset leaves it, with its slave latch, which
+* alone holds the state once the initial condition is released.
+.ic v(en)=0 v(xen.slave)=0
 xpreh pre_hi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpren pre_hi en 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
@@ -67,7 +68,7 @@ xdll refin band0 band1 band2 en pre_hi pre_lo rst
 + vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div
 + vdd_pi0 vdd_buf0 vdd_cmp vdd_pi1 vdd_pi2 vdd_pi3 0 coupe_dll
 
-.options method=trap
+.options method=trap klu
 * Keep only what the report reads, since saving every node of the loop costs memory and time.
 .save v(vdd) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(vc_lo) v(vc_hi) v(en) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0)

@@ -95,7 +95,7 @@ xbuf mix mixb trim0 trim1 trim2 trim3 trim4 clk_lane vdd_buf 0 dccbuf
 cw_clk clk_lane 0 20f
 xcmp clk_lane vdd 0 tapinput
 
-.options method=trap
+.options method=trap klu
 
 .control
 let lsb = period/64

@@ -51,7 +51,7 @@ xenable_n en enable_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145
 vhold hold 0 dc {vinit}
 rhold hold vctrl {rh}
 
-.options method=trap noinit
+.options method=trap noinit klu
 
 .control
 save v(vdd) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(vctrl) i(vhold)

@@ -37,7 +37,7 @@ xflop8 tap8 ck0 q8 vdd_loads 0 fl_dff
 xpfd ck0 tap8 0 up upb dn dnb vdd_loads 0 pfd
 xdiv ck0 vdd_loads clk_logic vdd_loads 0 div8
 
-.options method=trap noinit
+.options method=trap noinit klu
 
 .control
 set num_threads=1

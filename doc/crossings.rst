@@ -4,8 +4,10 @@ Crossing corners
 The locked corners pair slow transistors with a hot, low supply and fast transistors with a cold,
 high supply. The ranges of the specification also allow the crossings below, so each block's
 shortest bench was run once at each of them, outside CI. The configuration is
-``bench/crossings.toml``, and ``make crossings`` runs it again. Every figure here is from the
-schematic, run with ``signoff sim bench/crossings.toml BENCH --corner CORNER``.
+``bench/crossings.toml``, and ``make crossings`` runs it again, with ``signoff sim
+bench/crossings.toml BENCH --corner CORNER``. The ``tuning`` rows and the loop runs are from the
+extracted line. Every other figure is from the schematic, and the benches behind them do not hold
+the line.
 
 .. list-table::
    :header-rows: 1
@@ -122,22 +124,22 @@ Blocks
      - 44.2%, 50.4%, 55.8%
    * - ``tuning``
      - lowest and highest reference (rows: at most 400, at least 600 MHz)
-     - 206 MHz, 644 MHz
-     - 263 MHz, 826 MHz
-     - 220 MHz, 631 MHz
-     - 292 MHz, 1032 MHz
+     - 212 MHz, 619 MHz
+     - 279 MHz, 816 MHz
+     - 228 MHz, 616 MHz
+     - 310 MHz, 1016 MHz
    * - ``tuning``
      - least band overlap (row: at least 10%)
-     - 24.4%
-     - 44.6%
-     - 48.7%
-     - 22.3%
+     - 23.1%
+     - 43.8%
+     - 49.2%
+     - 23.9%
    * - ``tuning``
      - tap 8 duty over the bands and levels
-     - 51.3 to 56.6%
-     - 48.6 to 50.0%
-     - 47.8 to 49.2%
-     - 49.8 to 52.7%
+     - 48.9 to 53.3%
+     - 49.9 to 51.2%
+     - 47.0 to 48.6%
+     - 51.8 to 54.4%
 
 The detector's first ``dn`` after ``en`` lasts the lead plus the reset pulse at every crossing, so
 the start latch arms on time there too. The pump's up and down currents part by 6.5% at the fast end
@@ -153,16 +155,16 @@ table gives the figures after that change (``doc/failures.rst`` has the note). A
 lane's trim range still holds 50%, so the trim search can reach the duty row, and the line meets its
 band rows.
 
-At ``ss_cold`` the line's rise-minus-fall split reaches -113 ps in band 2 and -285 ps in band 7, so
-tap 8 runs at up to 54% duty at 400 MHz and 56.6% in band 7 below the reference range, outside the
-47 to 53% that the ``pi`` bench covers. Each mixer input is the pair (tap k, tap k+4), so this duty
-does not reach the lane clock to first order, but the interpolator's INL at 54% tap duty has not been
-run.
+On the schematic line with its wire estimates, tap 8 ran at up to 56.6% duty at ``ss_cold``. On the
+extracted line it runs from 47.0% (``ss_rclow``) to 54.4% (``ff_rchigh``), and up to 54.6% at the
+locked ff corner (case L3 of the design review), against the 47 to 53% that the ``pi`` bench covers.
+Each mixer input is the pair (tap k, tap k+4), so this duty does not reach the lane clock to first
+order, and ``pi`` at ff with the taps at 46% and 55% duty gave 4.1 and 2.7 ps of INL.
 
 Loop at the ends of the reference range
 ---------------------------------------
 
 The loop was run at tt at 400 and 600 MHz (``loop400`` and ``loop600`` in the same configuration,
-schematic, each starting in the band that the controller's search chose against the model). At
-400 MHz it locked in band 3 with 15.0 ps of static phase error, 272 ns after ``en`` rose. At 600 MHz
-it locked in band 0 with 9.6 ps, 152 ns after ``en``.
+extracted line, each starting in the band that the controller's search chose against the model). At
+400 MHz it locked in band 3 with 22.5 ps of static phase error, 229 ns after ``en`` rose. At 600 MHz
+it locked in band 0 with 15.3 ps, 167 ns after ``en``.

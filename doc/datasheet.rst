@@ -9,10 +9,12 @@ only by NMOS capacitors on ``vctrl`` and a 3-bit MIM bank that selects one of ei
 SystemVerilog controller searches the band, closes the loop, checks for false lock, detects lock and
 trims the lane duty.
 
-Each figure in this sheet names its source and the run that made it. The schematic is hand-written
-SPICE with junction areas and estimated wire loads, simulated by ngspice under ``signoff``. The model
-is the edge-by-edge Python model in ``model/``, whose parameters come from block simulations at the
-same corner. No layout is drawn yet, so no figure is from an extracted layout.
+Each figure in this sheet names its source and the run that made it. The delay line is drawn, and
+every bench that holds it simulates its extracted layout (capacitance only). Such figures are marked
+*extracted line*: the line is extracted and the other blocks are hand-written SPICE with junction
+areas and estimated wire loads. Figures marked *schematic* come from benches without the line. The
+model is the edge-by-edge Python model in ``model/``, whose parameters come from block simulations at
+the same corner, on the extracted line.
 
 Operating conditions
 --------------------
@@ -39,8 +41,9 @@ Operating conditions
 Results
 -------
 
-Every figure in this table comes from the clean-clone CI run of ``signoff run signoff/coupe.toml``
-whose time is given in the README, on the schematic or on the model as its source column says.
+Every figure in this table comes from the clean-clone CI run whose time is given in the README:
+``signoff run signoff/coupe.toml``, and ``signoff run signoff/dline.toml`` for the drawn line alone.
+The source column says whether a figure is from the extracted line, the schematic or the model.
 
 .. list-table::
    :header-rows: 1
@@ -53,28 +56,34 @@ whose time is given in the README, on the schematic or on the model as its sourc
      - ff
    * - Lowest reference, band 7 at the slow preset (``tuning.fmin_mhz``)
      - at most 400 MHz
-     - schematic
-     - 255 MHz
-     - 180 MHz
-     - 357 MHz
+     - extracted line
+     - 267 MHz
+     - 188 MHz
+     - 376 MHz
    * - Highest reference, band 0 at the fast preset (``tuning.fmax_mhz``)
      - at least 600 MHz
-     - schematic
-     - 810 MHz
-     - 628 MHz
-     - 1037 MHz
+     - extracted line
+     - 793 MHz
+     - 613 MHz
+     - 1019 MHz
    * - Least band overlap (``tuning.overlap_pct``)
      - at least 10%
-     - schematic
-     - 37.0%
-     - 27.5%
-     - 45.3%
+     - extracted line
+     - 36.7%
+     - 29.5%
+     - 45.9%
+   * - Tap spacing of the drawn line alone at its lock point (``line.spacing_error_ps``)
+     - at most 15 ps
+     - extracted line
+     - 1.5 ps
+     - 1.6 ps
+     - 5.1 ps
    * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
      - at most 15 ps
-     - schematic
-     - 4.4 to 48.7 ps, 13 over
-     - 4.1 to 49.4 ps, 12 over
-     - 3.7 to 44.1 ps, 14 over
+     - extracted line
+     - 3.5 to 62.9 ps, 12 over
+     - 7.6 to 62.9 ps, 13 over
+     - 3.7 to 57.4 ps, 13 over
    * - Interpolator INL (``pi.inl_ps``)
      - at most 31.25 ps
      - schematic
@@ -89,22 +98,22 @@ whose time is given in the README, on the schematic or on the model as its sourc
      - 49.40 to 50.71%
    * - Loop reaches and holds lock at 500 MHz (``loop.locked``)
      - 1
-     - schematic
+     - extracted line
      - 1
      - 1
      - 1
    * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
      - at most 50 ps
-     - schematic
-     - 15.6 ps
-     - 2.0 ps
-     - 15.3 ps
+     - extracted line
+     - 25.7 ps
+     - 5.1 ps
+     - 17.8 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
-     - schematic
-     - 5.33 mW
-     - (4.01 mW)
-     - (7.13 mW)
+     - extracted line
+     - 5.59 mW
+     - (4.19 mW)
+     - (7.56 mW)
    * - Lock from reset at 400, 500 and 600 MHz, worst (``model.lock_us``)
      - at most 4 us
      - model
@@ -114,15 +123,15 @@ whose time is given in the README, on the schematic or on the model as its sourc
    * - Random jitter at tap 8, 1 kHz to 250 MHz, estimate (``model.rj_ps``)
      - at most 2 ps
      - model
-     - 0.39 ps
-     - 0.57 ps
-     - 0.27 ps
+     - 0.36 ps
+     - 0.52 ps
+     - 0.26 ps
    * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
      - at most 20%
-     - model and schematic
-     - 8.6%
-     - 13.3%
-     - 7.5%
+     - model and extracted line
+     - 8.5%
+     - 9.1%
+     - 10.6%
    * - Logic bench failures (``logic.failures``)
      - 0
      - model and RTL
@@ -472,7 +481,8 @@ The edge-by-edge model (``model/dll.py``, described in ``model/README.md``) adva
 reference period at a time. Its parameters come from short block simulations that the ``model``,
 ``agree`` and ``loop`` benches make at their own corner through ``python3 -m model.characterise``.
 The table gives them for the 500 MHz band that the controller's search chooses. Run:
-the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.json`` at each corner.
+the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.json`` at each corner
+(model, measured on the extracted line and the schematic blocks).
 
 .. list-table::
    :header-rows: 1
@@ -482,65 +492,65 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - ss
      - ff
    * - Band 0 D at the fast and slow presets
-     - 1259, 1748 ps
-     - 1619, 2272 ps
-     - 980, 1368 ps
+     - 1289, 1732 ps
+     - 1674, 2265 ps
+     - 1003, 1346 ps
    * - Band 1 D at the fast and slow presets
-     - 1536, 2042 ps
-     - 2032, 2702 ps
-     - 1165, 1557 ps
+     - 1545, 2008 ps
+     - 2046, 2673 ps
+     - 1167, 1528 ps
    * - Band 2 D at the fast and slow presets
-     - 1850, 2355 ps
-     - 2495, 3169 ps
-     - 1373, 1765 ps
+     - 1845, 2306 ps
+     - 2491, 3121 ps
+     - 1368, 1726 ps
    * - Band 3 D at the fast and slow presets
-     - 2156, 2661 ps
-     - 2948, 3628 ps
-     - 1575, 1968 ps
+     - 2129, 2596 ps
+     - 2922, 3553 ps
+     - 1555, 1909 ps
    * - Band 4 D at the fast and slow presets
-     - 2483, 2986 ps
-     - 3456, 4133 ps
-     - 1806, 2195 ps
+     - 2420, 2885 ps
+     - 3370, 4002 ps
+     - 1751, 2104 ps
    * - Band 5 D at the fast and slow presets
-     - 2795, 3301 ps
-     - 3923, 4600 ps
-     - 2006, 2398 ps
+     - 2708, 3184 ps
+     - 3808, 4438 ps
+     - 1937, 2300 ps
    * - Band 6 D at the fast and slow presets
-     - 3112, 3620 ps
-     - 4403, 5085 ps
-     - 2213, 2607 ps
+     - 3008, 3476 ps
+     - 4253, 4888 ps
+     - 2134, 2489 ps
    * - Band 7 D at the fast and slow presets
-     - 3425, 3932 ps
-     - 4866, 5558 ps
-     - 2414, 2808 ps
+     - 3303, 3770 ps
+     - 4693, 5328 ps
+     - 2318, 2679 ps
    * - 500 MHz point nearest the middle of a band (``agree``)
-     - band 2, vctrl 0.846 V
-     - band 0, vctrl 0.630 V
-     - band 4, vctrl 0.727 V
+     - band 2, vctrl 0.819 V
+     - band 0, vctrl 0.648 V
+     - band 5, vctrl 0.996 V
    * - Delay gain there
-     - 0.695 ps/mV
-     - 1.012 ps/mV
-     - 0.522 ps/mV
+     - 0.640 ps/mV
+     - 0.851 ps/mV
+     - 0.323 ps/mV
    * - C on ``vctrl`` there
-     - 1.71 pF
-     - 1.93 pF
-     - 1.73 pF
+     - 1.88 pF
+     - 2.05 pF
+     - 1.66 pF
    * - I_up, I_dn there
-     - 206.1, 205.9 uA
-     - 167.7, 167.2 uA
-     - 255.8, 255.1 uA
+     - 205.8, 205.5 uA
+     - 167.9, 167.4 uA
+     - 259.9, 259.6 uA
    * - Loop gain g, bandwidth there
-     - 0.0837, 6.66 MHz
-     - 0.0879, 7.00 MHz
-     - 0.0771, 6.14 MHz
+     - 0.0702, 5.59 MHz
+     - 0.0695, 5.53 MHz
+     - 0.0505, 4.02 MHz
    * - Preset levels
      - 0.400, 1.300 V
      - 0.380, 1.235 V
      - 0.420, 1.365 V
    * - Preset tau (slowest band)
-     - 29.1 ns
-     - 35.1 ns
-     - 22.0 ns
+     - 28.8 ns
+     - 38.4 ns
+     - 22.5 ns
    * - ``vc_lo`` on, off
      - 0.368, 0.376 V
      - 0.349, 0.357 V
@@ -550,13 +560,13 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - 1.266, 1.257 V
      - 1.398, 1.390 V
    * - Flop setup, rise and fall
-     - 53.1, 46.0 ps
-     - 88.0, 56.3 ps
-     - 39.8, 39.2 ps
+     - 60.9, 53.2 ps
+     - 92.4, 57.9 ps
+     - 39.8, 39.0 ps
    * - Receiver delay, ck0 duty
-     - 90 ps, 50.3%
-     - 112 ps, 50.2%
-     - 73 ps, 50.2%
+     - 92 ps, 50.3%
+     - 113 ps, 50.1%
+     - 74 ps, 50.2%
    * - Detector reset, up and dn
      - 256, 258 ps
      - 346, 349 ps
@@ -598,14 +608,14 @@ from switched biasing, the falling edge, and the difference of stage 1 from the 
      - ff
    * - Line, thermal
      - 0.4 ps
-     - 0.125 ps
-     - 0.162 ps
-     - 0.109 ps
+     - 0.118 ps
+     - 0.152 ps
+     - 0.103 ps
    * - Line, flicker at steady bias
      - 0.5 ps
-     - 0.068 ps
-     - 0.074 ps
-     - 0.055 ps
+     - 0.062 ps
+     - 0.069 ps
+     - 0.050 ps
    * - Receiver
      - 0.4 ps
      - 0.024 ps
@@ -613,16 +623,17 @@ from switched biasing, the falling edge, and the difference of stage 1 from the 
      - 0.017 ps
    * - Pump and bias
      - 0.2 ps
-     - 0.368 ps
-     - 0.543 ps
-     - 0.242 ps
+     - 0.338 ps
+     - 0.486 ps
+     - 0.235 ps
    * - Total (``model.rj_ps``)
      - 2 ps (row), 1.2 ps (stretch)
-     - 0.39 ps
-     - 0.57 ps
-     - 0.27 ps
+     - 0.36 ps
+     - 0.52 ps
+     - 0.26 ps
 
-Run: the ``model`` bench of the CI run (model, from schematic kick and ``.noise`` runs). The pump
+Run: the ``model`` bench of the CI run (model, from kick and ``.noise`` runs on the extracted line and
+the schematic blocks). The pump
 exceeds its budget, mainly through the flicker of the replica's sink units, which the servo copies
 into the up current. The plot is drawn by ``make jitter`` at tt.
 
@@ -643,26 +654,25 @@ and removed. A model with twice the loop gain reads 25% in ``tests/test_agree.py
      - ss
      - ff
    * - Band, starting ``vctrl``
-     - 2, 0.876 V
-     - 0, 0.650 V
-     - 4, 0.766 V
+     - 2, 0.850 V
+     - 0, 0.672 V
+     - 5, 1.064 V
    * - Time constant after the step, transistors and model
-     - 14.5, 11.7 cycles
-     - 14.9, 10.9 cycles
-     - 14.2, 11.8 cycles
+     - 17.2, 13.9 cycles
+     - 16.6, 13.6 cycles
+     - 18.1, 14.7 cycles
    * - ``agree.step_error_pct`` (limit 20%)
-     - 8.6%
-     - 13.3%
-     - 7.5%
+     - 8.5%
+     - 9.1%
+     - 10.6%
 
-Run: the ``agree`` bench of the CI run (transistor loop on the schematic against the model). The
-model settles faster than the transistors at every corner, most at ss, where its loop gain is about
-40% above the fitted one.
+Run: the ``agree`` bench of the CI run (transistor loop on the extracted line against the model). The
+model settles faster than the transistors at every corner.
 
 Loop at 500 MHz
 ---------------
 
-Run: the ``loop`` bench of the CI run (schematic), ``python3 -m model.bench loop`` at each corner. The
+Run: the ``loop`` bench of the CI run (extracted line), ``python3 -m model.bench loop`` at each corner. The
 bench characterises the blocks at its corner, runs the controller's RTL around the model to choose the
 band, and starts the transistor loop in that band with ``vctrl`` preset at the fast end and the
 detector off. A start request retimed on ``clk_logic`` then raises ``en`` and releases the preset on
@@ -687,31 +697,37 @@ pattern.
      - 1
      - 1
      - 1
+   * - Locked ``vctrl``
+     - 0.410 V
+     - 0.648 V
+     - 0.597 V
    * - Static phase error (tap 8 early, mean of the last 20 cycles)
-     - 15.6 ps
-     - 2.0 ps
-     - 15.3 ps
+     - 25.7 ps
+     - 5.1 ps
+     - 17.8 ps
    * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
-     - 0.06 ps, 0.13 mV
-     - 0.10 ps, 0.26 mV
-     - 0.05 ps, 0.11 mV
+     - 1.16 ps, 1.50 mV
+     - 0.27 ps, 0.45 mV
+     - 0.00 ps, 0.02 mV
    * - ``vctrl`` ripple within a cycle
-     - 33.6 mV
-     - 30.4 mV
-     - 30.5 mV
+     - 26.6 mV
+     - 24.4 mV
+     - 29.0 mV
    * - Lock after ``en`` rises
+     - 203 ns
      - 181 ns
-     - 161 ns
-     - 165 ns
+     - 183 ns
    * - Loop gain fitted to the settling
-     - 0.055
-     - 0.077
-     - 0.064
+     - 0.061
+     - 0.066
+     - 0.059
 
 The bench starts in the band in which the controller locks against the model, not the one where the
 search first raised ``pfd_en``: at ff, 500 MHz, the search first raised it in band 3, left that band
-and locked in band 4. The plan sets a loop bandwidth of 5 MHz at tt, between the
-transistor loop's fitted 4.4 MHz and the model's 7.2 MHz.
+and locked in band 4. At tt the search takes band 1, whose delay at the slow preset (2008 ps) is
+only just over a period, so the loop locks 42 mV above the ``vc_lo`` trip point. The plan sets a loop
+bandwidth of 5 MHz at tt, which lies between the transistor loop's fitted 4.9 MHz and the model's
+6.0 MHz in band 1.
 
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
 power row is judged at tt only.
@@ -726,14 +742,14 @@ power row is judged at tt only.
      - ff
    * - ``refrx``
      - 0.6 mW
-     - 0.21 mW
+     - 0.22 mW
      - 0.20 mW
-     - 0.23 mW
+     - 0.24 mW
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
-     - 3.64 mW
-     - 2.62 mW
-     - 5.00 mW
+     - 3.90 mW
+     - 2.80 mW
+     - 5.43 mW
    * - ``cpump``
      - 0.4 mW
      - 0.62 mW
@@ -743,7 +759,7 @@ power row is judged at tt only.
      - 1.0 mW
      - 0.49 mW
      - 0.39 mW
-     - 0.61 mW
+     - 0.60 mW
    * - ``dccbuf`` (lane 0)
      - 0.5 mW
      - 0.37 mW
@@ -751,9 +767,9 @@ power row is judged at tt only.
      - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 5.33 mW
-     - 4.01 mW
-     - 7.13 mW
+     - 5.59 mW
+     - 4.19 mW
+     - 7.56 mW
    * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
      -
      - 0.47, 0.19, 0.05, 0.02, 0.04 mW
@@ -765,29 +781,31 @@ power row is judged at tt only.
      - 0.04 mW
      - 0.04 mW
 
-The line is over its budget at tt, because its stages were made 1.1 times larger to keep band 0 above
-600 MHz at ss with the extracted trunks, and the pump because its current was doubled for the loop
-bandwidth. The total stays within the row at tt.
+The line is over its budget at tt. Its stages were made 1.1 times larger to keep band 0 above 600 MHz
+at ss with the extracted trunks, and its first inverters 1.2 times larger again for the drawn line's
+wiring. The pump is over because its current was doubled for the loop bandwidth. The total stays
+within the row at tt.
 
 Tap spacing and lane duty
 -------------------------
 
-Run: the ``taps`` and ``duty`` benches of the CI run (schematic), with the kit's mismatch at fixed
-seeds.
+Run: the ``taps`` bench (extracted line) and the ``duty`` bench (schematic, without the line) of the
+CI run, with the kit's mismatch at fixed seeds.
 
 ``taps`` runs the line as placed, with the detector and pump closing the loop on the real ``vctrl``,
 and judges the spacing of taps 1 to 8 around the circle (t9 = t1 + T) at the loop's own lock point.
 The loop starts with ``vctrl`` held at the level of zero net pump charge a cycle, found by Newton
 steps on the charge, and then runs free until the lock point fitted from the free cycles lies within
 2 ps of the six judged cycles. The taps are moved to that lock point, tap k by k/8 of the residual,
-so a figure carries the fit's error, up to about 2 ps on the wrap interval. All 60 samples gave a
-figure after 8 to 29 free cycles, with the taps moved by at most 2.4 ps. The spacing error is 4.4 to
-48.7 ps at tt, 4.1 to 49.4 ps at ss and 3.7 to 44.1 ps at ff, 39 of the 60 samples over the 15 ps
-limit, so the row is not met. The worst interval is the one from tap 8 to the next tap 1 in 55
-samples, because it carries 7/8 of the static phase error, and tap 8 lies from 45.9 ps early to
-44.5 ps late. The worst inner interval is 12.3 ps, each tap's duty lies from 48.2 to 52.5%, and the
-line's rise-minus-fall split from -41.5 to 45.4 ps. Without mismatch, tap 8 settles 14.1 ps early at
-tt and the spacing error is 18.2 ps (``signoff sim signoff/coupe.toml taps --samples 0``).
+so a figure carries the fit's error, up to about 2.4 ps on the wrap interval. All 60 samples gave a
+figure after 8 to 31 free cycles. The spacing error is 3.5 to 62.9 ps at tt, 7.6 to 62.9 ps at ss and
+3.7 to 57.4 ps at ff, 38 of the 60 samples over the 15 ps limit, so the row is not met. The worst
+interval is the one from tap 8 to the next tap 1 in 53 samples, because it carries 7/8 of the static
+phase error, and tap 8 lies from 64.5 ps early to 25.3 ps late. The worst inner interval is 15.9 ps.
+Each tap's duty lies from 48.2 to 54.6%, which leaves the 47 to 53% that ``pi`` and ``duty`` cover at
+ff (case L3 of the design review), and the line's rise-minus-fall split lies from -83.2 to 39.7 ps.
+The drawn line alone, at its lock point without the loop and without mismatch, meets the spacing
+row with 1.5, 1.6 and 5.1 ps (``line`` below).
 
 ``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 47% and then
 53% duty, and runs the controller's 5-bit trim search. Each decision presets the comparator's filter
@@ -798,7 +816,7 @@ logic bench instead. After trim the lane duty is 49.45 to 50.23% at tt, 49.72 to
 Delay line (``tuning``)
 -----------------------
 
-Run: the ``tuning`` bench of the CI run (schematic). The line is measured as it is placed: driven
+Run: the ``tuning`` bench of the CI run (extracted line). The line is measured as it is placed: driven
 through ``refrx`` from the 50 ohm source and its pad, with every tap's extracted trunk, four
 interpolator input stages, its flop, and the detector and dummy stage on tap 8. D is the rising-edge
 delay from ``ck0`` to tap 8, so the reference that a band holds is 1/D. The preset levels are the
@@ -816,30 +834,94 @@ pump's own, ratiometric to the supply.
      - ff
    * - Lowest reference, band 7 at the slow preset (``fmin_mhz``)
      - at most 400 MHz
-     - 255 MHz
-     - 180 MHz
-     - 357 MHz
+     - 267 MHz
+     - 188 MHz
+     - 376 MHz
    * - Highest reference, band 0 at the fast preset (``fmax_mhz``)
      - at least 600 MHz
-     - 810 MHz
-     - 628 MHz
-     - 1037 MHz
+     - 793 MHz
+     - 613 MHz
+     - 1019 MHz
    * - Least overlap of adjacent bands (``overlap_pct``)
      - at least 10%
-     - 37.0%
-     - 27.5%
-     - 45.3%
+     - 36.7%
+     - 29.5%
+     - 45.9%
    * - Tap 8 duty over the bands and levels
      - 47 to 53% (plan)
-     - 49.7 to 51.4%
-     - 47.8 to 49.2%
-     - 49.8 to 52.5%
+     - 49.4 to 50.7%
+     - 47.0 to 48.6%
+     - 51.8 to 54.1%
+   * - Line power at the 500 MHz lock point
+     -
+     - 3.94 mW
+     - 2.82 mW
+     - 5.47 mW
 
 Each stage is two minimum-length inverters and an NMOS capacitor (gate on the node, source and drain
-on ``vctrl``) and a bank of 3 by 3 um MIM units (1, 2 and 4 units) on each node, switched to ground.
-Stages are 1.1 times the first size, with the first inverter's NMOS widened to 2.49 um to balance the
-rise and fall delay. Wire estimates from a floorplan of the stage stand beside the elements until the
-line is drawn.
+on ``vctrl``) and a bank of 3.15 by 3.15 um MIM units (1, 2 and 4 units) on each node, switched to
+ground. The first inverter is 2.99 and 7.0 um in two fingers (2.15 and 5.6 um in stage 1, whose input
+edge from the receiver is sharper), and the second 5.5 and 12.65 um. The dummy on tap 8 is a third of
+a first inverter with its NMOS capacitor.
+
+Layout
+~~~~~~
+
+``layout/dline.py`` draws the line with KLayout's Python module as the kit's layers (``make layout``
+writes ``build/gds/dline.gds``). One stage cell is placed eight times, with stage 1 drawn by the same
+code and only its first inverter narrower, and the dummy closes the row. From the bottom, a stage
+holds the vss rail and substrate taps, the NMOS row, the gate track that carries each node to the next
+inverter on metal 1, the PMOS row in its n-well with the vdd rail, the ``vctrl`` and band rails, the
+NMOS capacitors and bank switches under a second vss rail, and the two MIM banks. The first node's
+loads lie on the left half and the tap's on the right, with a vss strap on metal 2 between them. Each
+tap leaves its stage on metal 2 at the same place, 12.585 um from the stage's left edge, at the bottom
+edge. Every port is labelled on metal in the top cell.
+
+.. image:: plots/dline_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Stage, line with dummy
+     - 20.0 x 36.24 um, 162.5 x 36.24 um
+   * - Area (``dline.area_um2``)
+     - 5889 um2
+   * - Wiring capacitance, whole line with its rails (``dline.wiring_fF``)
+     - 623 fF
+   * - Extracted wiring on a stage's first node, tap and bank nets (stage 2)
+     - 11.9 fF, 16.8 fF, 2.7 to 7.2 fF
+   * - DRC (KLayout deck and Magic full rules), LVS
+     - no errors, match
+
+The ``line`` bench of ``signoff/dline.toml`` runs the extracted line alone, with the loads of its
+placement (trunks, four interpolator input stages, a flop on each tap, the detector on tap 8), finds
+the band that the controller's search takes and the ``vctrl`` at which the line delays exactly one
+500 MHz period, and reads the spacing of taps 1 to 8 around the circle from the third reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Band, ``vctrl`` at the lock point
+     -
+     - 2, 0.787 V
+     - 0, 0.621 V
+     - 4, 0.565 V
+   * - ``line.spacing_error_ps`` (worst interval)
+     - at most 15 ps
+     - 1.5 ps (tap 1 to 2)
+     - 1.6 ps (tap 7 to 8)
+     - 5.1 ps (tap 8 to 1)
+
+Run: ``signoff run signoff/dline.toml`` in the CI run (extracted line). The interval from tap 8 to the
+next tap 1 is stage 1's delay from ``ck0``. At ff it is 5.1 ps short of T/8 while the other stages
+run up to 0.9 ps long, because the narrower first inverter of stage 1 was sized on the schematic.
 
 Block benches
 -------------
@@ -978,8 +1060,9 @@ Crossing corners
 
 Each block's shortest bench was also run once at four crossings of the specification's ranges (ss at
 -40 C and 1.71 V, ff at 125 C and 1.71 V, and ss and ff with the passives at the opposite corner),
-and the loop at 400 and 600 MHz at tt. Every block works there and the line meets its band rows. The
+and the loop at 400 and 600 MHz at tt, with the line extracted. Every block works there and the line
+meets its band rows. The
 window comparator needed a capacitor on each selected reference to stop its flags chattering at ss
 and -40 C. The pump's currents part by 6.5% at the fast end of the ``vctrl`` range at the slow
-crossings, and the tap duty reaches 54% at 400 MHz at ss and -40 C. The figures are in
-``doc/crossings.rst``.
+crossings, and on the extracted line tap 8's duty reaches 54.4% with the fast transistors and slow
+passives. The figures are in ``doc/crossings.rst``.

@@ -217,12 +217,62 @@ reading. Where the covering test or run misses its row, the row stands on the pe
      - The line's inner nodes carried no wire estimate, so the drawn line will run slower than the
        schematic.
      - low
-     - Estimates from a floorplan of the stage stand beside the elements in ``spice/dline.spice``
-       until the line is drawn.
-     - ``tuning``. The extracted line is not drawn yet (pending ``dline_layout``).
+     - The line is drawn (``layout/dline.py``) and every bench that holds it simulates the
+       extraction. The estimates were taken out of ``spice/dline.spice``.
+     - ``tuning``, ``taps``, ``loop``, ``model`` and ``agree`` on the extracted line, and ``line``
+       in ``signoff/dline.toml``. See L1 below.
    * - V10
      - ``tuning`` took up to 50 minutes a corner and CI ended in its time-out.
      - high
      - ``tuning`` loads the taps with interpolator input stages and runs only the points its figures
        need.
      - The README records each bench's CPU minutes and the wall time of the last CI run.
+
+Drawn line
+----------
+
+Drawing the line and extracting it added three cases. All came from runs on the extracted line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The extraction carries 12.1 fF on a stage's first node against its 2.75 fF estimate, and
+       16.4 fF on a tap against 4.3 fF, so band 0 at ss fell from 628 to 573 MHz, under the
+       600 MHz of ``band_high``.
+     - high
+     - The first inverter is 1.2 times wider, in two fingers. The metal 4 over each MIM unit is cut
+       to a small pad, which halved its coupling to the bottom plate.
+     - ``tuning`` at ss on the extracted line (``band_high``), and ``power`` at tt in ``loop``.
+   * - L2
+     - The plates of the bank units that are off float. The first fall of a stage node pushes them
+       below ground, where the switch junctions clamp them, so the first rising edge through each
+       stage is late. At ss in band 0 the first reference pulse died out before tap 7, and a bench
+       that read the second edge measured 74.8 ps of spacing error.
+     - medium
+     - Benches read the line from the third reference edge, when every stage has passed an edge.
+       After a band change the controller waits at least 4 ``clk_logic`` cycles (32 reference
+       cycles) before it reads the flops, against the two cycles that the effect lasts.
+     - ``line`` at ss (``signoff/dline.toml``). No run yet takes the controller's band search
+       through the transistor line, because the logic bench runs it around the model.
+   * - L3
+     - The extraction moved the line's rise-minus-fall split apart at the corners. At the 500 MHz
+       lock point, with mismatch, the taps' duty is 48.2 to 50.3% at ss and 51.1 to 54.6% at ff
+       (48.2 to 52.5% over all corners before), against the 47 to 53% that ``pi`` and ``duty``
+       cover (V6).
+     - medium
+     - Open. A width ratio moves both corners the same way: a second-inverter NMOS or a
+       first-inverter PMOS 15% wider put tap 8 at 41 to 49% at ss and ff in trials on the
+       extracted netlist, so a ratio alone cannot fit a 6.4% spread into 6%. Each mixer input is
+       the pair (tap k, tap k+4), so tap duty does not reach the lane clock to first order.
+     - ``taps`` prints each tap's duty. ``pi`` at ff with the taps at 46% and 55% duty, run once
+       outside CI with only those two duties changed, gave 4.1 and 2.7 ps of INL. The lane duty
+       trim at 55% tap duty has not been run. The four-lane bench will step the lanes on the
+       line's own taps.
+

@@ -688,3 +688,55 @@ band 4 on its timeout or slow-end flag. The transistor loop still locked in band
 the band in which the controller locks against the model, band 4 at ff, where the loop locks with
 15.3 ps of static phase error 165 ns after ``en`` (``signoff sim signoff/coupe.toml loop --corner
 ff``, schematic).
+
+Extracted line short of 600 MHz at ss
+-------------------------------------
+
+The first drawing of the line (stages of 20 by 36.24 um, 162.5 um with the dummy) passed DRC and
+LVS, but its extraction carried far more wire than the estimates that the schematic had held: 12.1 fF
+on a stage's first node against 2.75 fF, 16.4 fF on a tap against 4.3 fF, and 2.7 to 7.2 fF on the
+bank nets against 1.4 to 3.6 fF. The estimates counted only the metal 1 and metal 2 runs. The
+extraction also counts the gate poly beside the contacts, the wiring over the n-well, the NMOS
+capacitors' gate bars, the tap's exit, the gate track that carries the node to the next stage, the
+bank plates' area and fringe, and metal 4 over the bottom plates. A full via 3 array on each MIM unit
+put 8.8 fF of metal 4 over the first node's plates; a 2 x 2 cluster with a small pad halved it.
+Band 0 at ss then reached 573 MHz (``signoff sim signoff/coupe.toml tuning --corner ss``, extracted).
+Two sizes were tried on the extracted netlist with only the device widths changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Band 0 at ss
+     - Outcome
+   * - second inverter 1.15 times wider
+     - 591 MHz
+     - not taken
+   * - first inverter 1.2 times wider
+     - 626 MHz
+     - taken, 12% more line power at ss
+
+The first inverter is now 2.99 and 7.0 um in two fingers (2.15 and 5.6 um in stage 1), and the
+dummy is a third of it. Drawn, band 0 at ss gives 613 MHz. The drawn figure is below the width
+trial because the wider inverter brings its own wiring. Loop power at tt is 5.59 mW against 5.33 mW
+on the schematic with estimates.
+
+First edge through the line
+---------------------------
+
+The first ``line`` run at ss read a spacing error of 74.8 ps, with tap 7 to tap 8 325 ps apart. The
+bench read the delay from the second reference edge. In band 0 the plates of the off bank units
+float, and the first fall of a stage node pushes them below ground, where the switch junctions clamp
+them, so the first rising edge through each stage is about 110 ps late. The first reference pulse
+narrowed at each stage and died out before tap 7, so the second edge was still the first one there.
+The bench now reads the third edge, and measures 1.56 ps at ss.
+
+Start register in the agreement run
+-----------------------------------
+
+In the first ``agree`` run on the extracted line at ff, ``en`` rose 0.09 ns into the record, before
+the first reference edge, and the run failed because that edge had no tap 8 edge to pair with. The
+initial condition cleared only the register's output, and the slave latch, which had settled high
+at the operating point, set it again at once. The ``agree`` and ``loop`` decks now clear the slave
+latch as well, so ``en`` rises on the first ``clk_logic`` edge after the start request.
+

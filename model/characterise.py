@@ -170,7 +170,7 @@ xpfd ck0 tap8 0 up upb dn dnb vdd 0 pfd
 
 vvctrl vctrl 0 pwl({pwl(vctrl_points)})
 
-.options method=trap
+.options method=trap klu
 .control
 tran 10p {stop:.6g} 0 100p
 set wr_singlescale
@@ -408,7 +408,7 @@ def flop_deck(env, offsets):
         points += [(t_clock - 1.2e-9, before), (t_clock + offset, before),
                    (t_clock + offset + edge, after), (t_clock + back, after), (t_clock + back + edge, before)]
     stop = clock_start + count * period + 1e-9
-    # tap-like data through a line stage, ck0-like clock through the receiver
+    # tap-like data from tap 2 of a line, ck0-like clock through the receiver
     return f"""
 vsupply vdd 0 {vdd}
 vclock source 0 pulse(0 {vdd} {clock_start - 0.25e-9:.6g} 80p 80p {period / 2 - 80e-12:.6g} {period:.6g})
@@ -417,8 +417,7 @@ cpad refin 0 0.4p
 xrx refin ck0 vdd 0 refrx
 cw_ck0 ck0 0 15f
 vdata data_in 0 pwl({pwl(points)})
-xdrive data_in data_mid data_a vctrl 0 0 0 vdd 0 dline_stage
-xstage data_a stage_mid tap vctrl 0 0 0 vdd 0 dline_stage
+xline data_in data_1 tap data_3 data_4 data_5 data_6 data_7 data_8 vctrl 0 0 0 vdd 0 dline
 vvctrl vctrl 0 {0.9 * vdd / 1.8}
 cw_tap tap 0 30f
 xdut tap ck0 q vdd 0 fl_dff

@@ -5,74 +5,59 @@
 * already takes 73 ps at tt (218 ps at fanout four), more than the fast-end
 * budget of 60 ps an inverter, and L = 0.18 um still gives 96 ps at fanout
 * four. Flicker is lowered by the rail-to-rail switching alone.
-* The stage is 1.1 times its first size, which lifts band 0 at ss from 614 to
-* 628 MHz with the tap trunks and inner wires, for 9% more line power. size
-* scales every device and wire of the stage, for the dummy.
-.subckt dline_stage in mid out vctrl band0 band1 band2 vdd vss size=1 an=2.49 ap=5.83
+* The stage is 1.1 times its first size, which lifted band 0 at ss from 614 to
+* 628 MHz with the tap trunks and estimated inner wires, for 9% more line
+* power. The drawn line carries more wire than the estimates, most of it on
+* mid (12 fF extracted against 2.75 fF), and band 0 at ss fell to 573 MHz. The
+* first inverter is therefore 1.2 times wider again, in two fingers, which gives
+* 626 MHz on the extracted line for 12% more line power.
+.subckt dline_stage in mid out vctrl band0 band1 band2 vdd vss an=2.99 ap=7
 
 * first inverter
 * The NMOS sets the rise-minus-fall split of the line, which is largest at ss
 * where the NMOS is weakest. At p/n 2.34 the tap duty stays within 47.8 and
 * 52.5% at ss, tt and ff.
-xan mid in vss vss sky130_fd_pr__nfet_01v8 w={size*an} l=0.15 as={0.29*size*an} ad={0.29*size*an} ps={2*size*an+0.58} pd={2*size*an+0.58}
-xap mid in vdd vdd sky130_fd_pr__pfet_01v8 w={size*ap} l=0.15 as={0.29*size*ap} ad={0.29*size*ap} ps={2*size*ap+0.58} pd={2*size*ap+0.58}
+xan mid in vss vss sky130_fd_pr__nfet_01v8 w={an} l=0.15 nf=2 as={0.29*an} ad={0.145*an} ps={2*an+1.16} pd={an+0.58}
+xap mid in vdd vdd sky130_fd_pr__pfet_01v8 w={ap} l=0.15 nf=2 as={0.29*ap} ad={0.145*ap} ps={2*ap+1.16} pd={ap+0.58}
 
 * second inverter, drives the tap
-xbn out mid vss vss sky130_fd_pr__nfet_01v8 w={size*5.5} l=0.15 nf=2 as={0.29*size*5.5} ad={0.145*size*5.5} ps={2*size*5.5+1.16} pd={size*5.5+0.58}
-xbp out mid vdd vdd sky130_fd_pr__pfet_01v8 w={size*12.65} l=0.15 nf=2 as={0.29*size*12.65} ad={0.145*size*12.65} ps={2*size*12.65+1.16} pd={size*12.65+0.58}
+xbn out mid vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 as={0.29*5.5} ad={0.145*5.5} ps={2*5.5+1.16} pd={5.5+0.58}
+xbp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=12.65 l=0.15 nf=2 as={0.29*12.65} ad={0.145*12.65} ps={2*12.65+1.16} pd={12.65+0.58}
 
 * NMOS-capacitor tuning
 * Each capacitor slows only the falling edge of its node. Sizing both in
 * proportion to their drivers slows both edges of the line alike.
-xcm vctrl mid vctrl vss sky130_fd_pr__nfet_01v8 w={size*8.36} l=1 nf=2 as={0.29*size*8.36} ad={0.145*size*8.36} ps={2*size*8.36+1.16} pd={size*8.36+0.58} $ band span, scaled to the first inverter
-xco vctrl out vctrl vss sky130_fd_pr__nfet_01v8 w={size*17.6} l=1 nf=4 as={0.2175*size*17.6} ad={0.145*size*17.6} ps={1.5*size*17.6+1.74} pd={size*17.6+1.16} $ band span, scaled to the second inverter
+xcm vctrl mid vctrl vss sky130_fd_pr__nfet_01v8 w=8.36 l=1 nf=2 as={0.29*8.36} ad={0.145*8.36} ps={2*8.36+1.16} pd={8.36+0.58} $ band span, scaled to the first inverter
+xco vctrl out vctrl vss sky130_fd_pr__nfet_01v8 w=17.6 l=1 nf=4 as={0.2175*17.6} ad={0.145*17.6} ps={1.5*17.6+1.74} pd={17.6+1.16} $ band span, scaled to the second inverter
 
 * capacitor bank on the first inverter output
 * The top plate is on the stage node and the bottom plate on the switch, so the
 * bottom-plate parasitic only adds in series while the switch is off.
-xcm00 mid mid_b0 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)} $ unit, band step of 70% of the band span
-xcm10 mid mid_b1 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xcm11 mid mid_b1 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xcm20 mid mid_b2 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xcm21 mid mid_b2 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xcm22 mid mid_b2 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xcm23 mid mid_b2 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xsm0 mid_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42, size*1.1)} l=0.15 as={0.29*max(0.42, size*1.1)} ad={0.29*max(0.42, size*1.1)} ps={2*max(0.42, size*1.1)+0.58} pd={2*max(0.42, size*1.1)+0.58} $ 17 ps with its unit, small junction when off
-xsm1 mid_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42, size*2.2)} l=0.15 as={0.29*max(0.42, size*2.2)} ad={0.29*max(0.42, size*2.2)} ps={2*max(0.42, size*2.2)+0.58} pd={2*max(0.42, size*2.2)+0.58}
-xsm2 mid_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42, size*4.4)} l=0.15 as={0.29*max(0.42, size*4.4)} ad={0.29*max(0.42, size*4.4)} ps={2*max(0.42, size*4.4)+0.58} pd={2*max(0.42, size*4.4)+0.58}
+xcm00 mid mid_b0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15 $ unit, band step of 70% of the band span
+xcm10 mid mid_b1 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xcm11 mid mid_b1 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xcm20 mid mid_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xcm21 mid mid_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xcm22 mid mid_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xcm23 mid mid_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xsm0 mid_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 as={0.29*1.1} ad={0.29*1.1} ps={2*1.1+0.58} pd={2*1.1+0.58} $ 17 ps with its unit, small junction when off
+xsm1 mid_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 as={0.29*2.2} ad={0.29*2.2} ps={2*2.2+0.58} pd={2*2.2+0.58}
+xsm2 mid_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 as={0.29*4.4} ad={0.29*4.4} ps={2*4.4+0.58} pd={2*4.4+0.58}
 
 * capacitor bank on the tap
 * Equal units on both nodes put most of the band delay on the weaker first
 * inverter, which costs less power than scaling the units to the drivers.
-xco00 out out_b0 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xco10 out out_b1 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xco11 out out_b1 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xco20 out out_b2 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xco21 out out_b2 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xco22 out out_b2 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xco23 out out_b2 sky130_fd_pr__cap_mim_m3_1 w={3.147*sqrt(size)} l={3.147*sqrt(size)}
-xso0 out_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42, size*1.1)} l=0.15 as={0.29*max(0.42, size*1.1)} ad={0.29*max(0.42, size*1.1)} ps={2*max(0.42, size*1.1)+0.58} pd={2*max(0.42, size*1.1)+0.58}
-xso1 out_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42, size*2.2)} l=0.15 as={0.29*max(0.42, size*2.2)} ad={0.29*max(0.42, size*2.2)} ps={2*max(0.42, size*2.2)+0.58} pd={2*max(0.42, size*2.2)+0.58}
-xso2 out_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42, size*4.4)} l=0.15 as={0.29*max(0.42, size*4.4)} ad={0.29*max(0.42, size*4.4)} ps={2*max(0.42, size*4.4)+0.58} pd={2*max(0.42, size*4.4)+0.58}
+xco00 out out_b0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xco10 out out_b1 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xco11 out out_b1 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xco20 out out_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xco21 out out_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xco22 out out_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xco23 out out_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xso0 out_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 as={0.29*1.1} ad={0.29*1.1} ps={2*1.1+0.58} pd={2*1.1+0.58}
+xso1 out_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 as={0.29*2.2} ad={0.29*2.2} ps={2*2.2+0.58} pd={2*2.2+0.58}
+xso2 out_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 as={0.29*4.4} ad={0.29*4.4} ps={2*4.4+0.58} pd={2*4.4+0.58}
 
-* wire estimates from the stage floorplan
-* The stage is 21 um along the line and about 42 um high: the NMOS row with the
-* bank switches, the PMOS row, the NMOS capacitors, then the mid bank and the
-* out bank of 4 + 3 units each. mid and out rise on opposite sides with a vss
-* strap between them, because the two nodes switch in opposite directions and
-* coupling between them would count twice.
-cw_mid mid vss {size*2.75e-15} $ 15 um metal 1 at 84.7 aF/um, 18 um metal 2 riser to the bank at 80.8 aF/um
-cw_out out vss {size*4.3e-15} $ 25 um metal 1 to the next stage and the trunk, 27 um metal 2 riser
-
-* Each bank net has 8 um of metal 2 from its switch (0.65 fF) and the metal 3
-* bottom plates of its units, which the MIM model leaves out: 0.74 fF a unit for
-* a 3.55 um plate at 12.37 aF/um2 and 40.99 aF/um of fringe.
-cw_mid_b0 mid_b0 vss {size*1.39e-15}
-cw_mid_b1 mid_b1 vss {size*2.13e-15}
-cw_mid_b2 mid_b2 vss {size*3.61e-15}
-cw_out_b0 out_b0 vss {size*1.39e-15}
-cw_out_b1 out_b1 vss {size*2.13e-15}
-cw_out_b2 out_b2 vss {size*3.61e-15}
 .ends dline_stage
 
 .subckt dline in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl band0 band1 band2 vdd vss
@@ -83,7 +68,7 @@ cw_out_b2 out_b2 vss {size*3.61e-15}
 * lock. The shortfall scales with the tuning and so does the extra delay of
 * the smaller inverter, which keeps stage 1 within 7 ps of the others at the
 * 500 MHz lock points of tt, ss and ff.
-x1 in n1a tap1 vctrl band0 band1 band2 vdd vss dline_stage an=1.79 ap=4.67
+x1 in n1a tap1 vctrl band0 band1 band2 vdd vss dline_stage an=2.15 ap=5.6
 x2 tap1 n2a tap2 vctrl band0 band1 band2 vdd vss dline_stage
 x3 tap2 n3a tap3 vctrl band0 band1 band2 vdd vss dline_stage
 x4 tap3 n4a tap4 vctrl band0 band1 band2 vdd vss dline_stage
@@ -94,7 +79,11 @@ x8 tap7 n8a tap8 vctrl band0 band1 band2 vdd vss dline_stage
 
 * dummy stage
 * Tap 8 also drives the 8 fF PFD input, so the dummy supplies only the rest of
-* a first inverter gate (9.9 fF). Every device and wire shrinks with it, so
-* that its first output still switches in step with the line.
-x9 tap8 n9a tap9 vctrl band0 band1 band2 vdd vss dline_stage size=0.19
+* a first inverter gate (11.9 fF), at a third of its size. Its NMOS capacitor
+* keeps the gate's Miller share moving with vctrl as in the line. The second
+* inverter and the banks are left out, because they move tap 8's load by under
+* 1 fF.
+xdn n9a tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=0.15 as=0.2871 ad=0.2871 ps=2.56 pd=2.56
+xdp n9a tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.31 l=0.15 as=0.6699 ad=0.6699 ps=5.2 pd=5.2
+xdc vctrl n9a vctrl vss sky130_fd_pr__nfet_01v8 w=2.77 l=1 as=0.8033 ad=0.8033 ps=7.12 pd=7.12
 .ends dline

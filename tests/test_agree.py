@@ -262,7 +262,7 @@ def test_run_end_to_end(tmp_path, monkeypatch):
 
     def simulate(deck, workdir):
         text = deck.read_text()
-        assert ".ic v(en)=0 v(vctrl)=0.790000" in text
+        assert ".ic v(en)=0 v(xen.slave)=0 v(vctrl)=0.790000" in text
         assert "vband1 band1 0 1.8" in text and "vband0 band0 0 0" in text
         ours = first_order(GAIN, cycles=CYCLES + 2, offset=-14 * PS, start=-20 * PS)
         write_wrdata(workdir / agree.RECORD, synth_record(ours, vctrl=0.79))
