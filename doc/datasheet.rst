@@ -497,7 +497,7 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - 1003, 1346 ps
    * - Band 1 D at the fast and slow presets
      - 1545, 2008 ps
-     - 2046, 2673 ps
+     - 2045, 2673 ps
      - 1167, 1528 ps
    * - Band 2 D at the fast and slow presets
      - 1845, 2306 ps
@@ -513,7 +513,7 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - 1751, 2104 ps
    * - Band 5 D at the fast and slow presets
      - 2708, 3184 ps
-     - 3808, 4438 ps
+     - 3807, 4438 ps
      - 1937, 2300 ps
    * - Band 6 D at the fast and slow presets
      - 3008, 3476 ps
@@ -548,9 +548,9 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - 0.380, 1.235 V
      - 0.420, 1.365 V
    * - Preset tau (slowest band)
-     - 28.8 ns
+     - 28.9 ns
      - 38.4 ns
-     - 22.5 ns
+     - 22.4 ns
    * - ``vc_lo`` on, off
      - 0.368, 0.376 V
      - 0.349, 0.357 V
@@ -716,7 +716,7 @@ pattern.
    * - Lock after ``en`` rises
      - 203 ns
      - 181 ns
-     - 183 ns
+     - 161 ns
    * - Loop gain fitted to the settling
      - 0.061
      - 0.066

@@ -56,7 +56,7 @@ without the line, and *model* for the edge-by-edge model.
 
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
 on the schematic. The loop starts in the band in which the controller locks against the model at its
-corner (1 at tt, 0 at ss, 4 at ff), locks 203, 181 and 183 ns after `en` rises, and its fitted loop
+corner (1 at tt, 0 at ss, 4 at ff), locks 203, 181 and 161 ns after `en` rises, and its fitted loop
 gain is 0.061, 0.066 and 0.059 a reference cycle. At tt band 1 reaches one period only just below the
 slow preset, so the loop locks at 0.41 V, 42 mV above the `vc_lo` trip point. Power is judged at tt
 only, and the ss and ff figures are given in parentheses.
@@ -85,33 +85,38 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 ## CI time
 
 CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else running) took
-26.5 minutes (1587 s) of wall time and 148 CPU minutes (user time of the whole `.ci/run`, with its
-installs and tests), and ended `SIGNOFF OPEN`. The CPU minutes of `signoff run signoff/coupe.toml` by
-bench come from the same run. The `loop`, `agree` and `model` commands print their own CPU minutes;
-the deck benches' figures are the summed wall times of their single-thread ngspice runs.
+30.0 minutes (1802 s) of wall time and 160 CPU minutes (user and system time of the whole `.ci/run`,
+with its installs and tests). `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` and `signoff run
+signoff/dline.toml` ended `SIGNOFF PASS`. The CPU minutes by bench come from the same run. The
+`loop`, `agree` and `model` commands print their own CPU minutes; the deck benches' figures are the
+summed wall times of their single-thread ngspice runs.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `taps` | 60 (20 mismatch samples at 3 corners) | 60 | 30 |
-| `loop` | 3 | 24 (with the block characterisation that `model` and `agree` share) | 24 |
-| `agree` | 3 | 15 | 24 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 13 | 15 |
-| `pi` | 3 | 11 | 9 |
-| `tuning` | 3 | 4 | 6 |
-| `model` | 3 | 3 | 12 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 66.5 | 30 |
+| `loop` | 3 | 22.9 (with the block characterisation that `model` and `agree` share) | 24 |
+| `agree` | 3 | 14.7 | 24 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 11.7 | 15 |
+| `pi` | 3 | 9.1 | 9 |
+| `tuning` | 3 | 6.3 | 6 |
+| `model` | 3 | 3.6 | 12 |
 | `logic` | 1 | 0.1 | 6 with the flow |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 20 | 30 with the line's configuration |
-| Total | | about 150 | 180 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 21.6 | 30 with the line's configuration |
+| `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | 2.5 | |
+| Total | | about 159 | 180 |
 
-Three changes brought the run from about 278 CPU minutes (in the CI run before, with crossing runs
-sharing the machine) to 150. `taps` closes its loop once from a held start and stops at its fitted
-lock point, about 1 CPU minute a sample against 2.3. The taps carry the lanes' input stages as one
-set of devices with `m` and `mult` of 4, exact without mismatch, which cut the line's part of the
-characterisation at tt from about 2.3 to 1.4 CPU minutes. The block parameters are measured once a
-corner and shared, under a lock, by `loop`, `model` and `agree`, keyed by a hash of the netlist, the
-scripts and the corner (in `build/params`). On a 2-core machine the run would take about 75
-minutes. The block benches (`receiver` to `lane`) print figures that no row judges, so `signoff run`
-does not run them; `signoff sim` runs them while designing.
+The extracted line made every bench that holds it slower. In a whole run on the extracted line
+before the change below, with other runs sharing the machine, `taps` took about 88 CPU minutes
+against 60 on the schematic. The transient decks now use ngspice's KLU solver, which gave the same
+figures to the printed digit (`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for
+one `taps` run at tt. The `.noise` runs of the jitter estimate keep the default solver. Earlier, three
+changes had brought the run from about 278 CPU minutes to 150: `taps` closes its loop once from a
+held start and stops at its fitted lock point, the taps carry the lanes' input stages as one set of
+devices with `m` and `mult` of 4, and the block parameters are measured once a corner and shared,
+under a lock, by `loop`, `model` and `agree`, keyed by a hash of the netlist, the scripts and the
+corner (in `build/params`). On a 2-core machine the run would take about 80 minutes. The block
+benches (`receiver` to `lane`) print figures that no row judges, so `signoff run` does not run them;
+`signoff sim` runs them while designing.
 
 ## Running it
 
