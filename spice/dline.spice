@@ -10,13 +10,14 @@
 * power. The drawn line carries more wire than the estimates, most of it on
 * mid (12 fF extracted against 2.75 fF), and band 0 at ss fell to 573 MHz. The
 * first inverter is therefore 1.2 times wider again, in two fingers, which gives
-* 626 MHz on the extracted line for 12% more line power.
+* 613 MHz on the drawn line for 9% more line power at ss.
 .subckt dline_stage in mid out vctrl band0 band1 band2 vdd vss an=2.99 ap=7
 
 * first inverter
 * The NMOS sets the rise-minus-fall split of the line, which is largest at ss
-* where the NMOS is weakest. At p/n 2.34 the tap duty stays within 47.8 and
-* 52.5% at ss, tt and ff.
+* where the NMOS is weakest. At p/n 2.34 tap 8's duty on the drawn line lies
+* within 47.0 and 54.1% over the bands at ss, tt and ff, past the 53% that
+* the interpolator bench covers at ff.
 xan mid in vss vss sky130_fd_pr__nfet_01v8 w={an} l=0.15 nf=2 as={0.29*an} ad={0.145*an} ps={2*an+1.16} pd={an+0.58}
 xap mid in vdd vdd sky130_fd_pr__pfet_01v8 w={ap} l=0.15 nf=2 as={0.29*ap} ad={0.145*ap} ps={2*ap+1.16} pd={ap+0.58}
 
