@@ -196,8 +196,9 @@ reading. Where the covering test or run misses its row, the row stands on the pe
      - ``tuning`` averaged rise and fall delay, while the detector locks on rising edges, and the
        line's split moved the band figures and the tap duty.
      - medium
-     - ``tuning`` uses the rising-edge delay and prints the split. The first-inverter NMOS is 2.49 um
-       to balance the line.
+     - ``tuning`` uses the rising-edge delay and prints the split. The first inverter keeps a p/n
+       ratio of 2.34 to balance the line. On the extracted line the taps' duty leaves 47 to 53% at
+       ff (L3).
      - ``tuning`` (split and tap 8 duty at every corner), ``taps`` (each tap's duty), ``pi`` at 47%
        and 53% tap duty.
    * - V7

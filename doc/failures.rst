@@ -110,8 +110,9 @@ of ck0 to tap 8 and prints the rise-minus-fall split beside them. With the first
 2.2 um the split reached +229 ps at ss in band 7 (tap 8 duty 45.9%), because the NMOS is weakest
 there and the bank loads mostly the first inverter. Widening that NMOS 3.6% (2.28 um, stage 1 at
 1.64 um) moved the ss split to +9 to +93 ps and the tt split to -55 to +8 ps, and 9% overshot (tt
--167 ps). With the final stage the NMOS is 2.49 um (p/n 2.34), which keeps the tap 8 duty between
-47.8% (ss) and 52.5% (ff). At 2.53 um the ff duty reached 53.5%.
+-167 ps). With the schematic's final stage the NMOS was 2.49 um (p/n 2.34), which kept the tap 8
+duty between 47.8% (ss) and 52.5% (ff), and at 2.53 um the ff duty reached 53.5%. The drawn line's
+first inverter keeps the ratio at 2.99 um, and its tap 8 duty lies between 47.0% and 54.1%.
 
 Band 0 short of 600 MHz at ss
 -----------------------------
