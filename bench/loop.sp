@@ -1,21 +1,25 @@
-COUPE transistor loop from the fast preset
+COUPE transistor loop under the controller's RTL
 .include spice/coupe_dll.spice
 
 * reference and band
-* The controller's search against the model sets both from outside. Band 1 is its choice at tt.
+* The loop bench sets the reference and the band in which the controller locks against the model.
+* The band reaches the RTL as the parameter BAND of the controller image (loop_ctrl.vvp), compiled
+* in the run folder, which fixes it through the BAND register.
 .param fref=500e6
 .param band=1
 .param tref={1/fref}
-.param bit0={band - 2*floor(band/2)}
-.param bit1={floor(band/2) - 2*floor(band/4)}
-.param bit2={floor(band/4)}
 
 * record
-* The start request follows the divider reset by 10 ns, and 140 cycles after it hold the lock
-* at the slowest loop gain and the 20 judged cycles.
-.param tstart=20n
-.param cycles=140
-.param tstop={tstart + cycles*tref}
+* The run stops 24 cycles after the RTL's lock bit rises, so the last 20 whole cycles are judged
+* with it high. The cap holds the RTL's register writes, close, settle, false-lock check and lock
+* count (the lock bit rose after 630 reference cycles at tt) with about 45 clk_logic cycles to spare.
+.param judged=24
+.param cap_cycles=1000
+.param tcap={cap_cycles*tref}
+.csparam tref={tref}
+.csparam judged={judged}
+.csparam tcap={tcap}
+.csparam half={vdd/2}
 
 * block supplies
 vdd_rx vdd_rx 0 {vdd}
@@ -39,48 +43,103 @@ rsrc src refin 50
 * Pad and package estimate at the receiver input.
 cpad refin 0 0.4p
 
-* band and lane codes
-vband0 band0 0 {bit0*vdd}
-vband1 band1 0 {bit1*vdd}
-vband2 band2 0 {bit2*vdd}
-vcode code0 0 0
-vtrim trimlo 0 0
-vtrimhi trim4 0 {vdd}
-vprelo pre_lo 0 0
-
-* divider reset
+* divider and controller resets
+* The controller's reset is held over the first two clk_logic edges, because Icarus can miss an
+* asynchronous reset that is already asserted at time 0.
 vrst rst 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+vrstctl rst_ctl 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 
-* start request, retimed by the controller's output register on clk_logic
-vstart start 0 pwl(0 0 {tstart} 0 {tstart+100p} {vdd})
-xen start clk_logic en vdd 0 fl_dff
-* pre_hi is the complement of en, so both change on the same clk_logic edge.
-* The register starts cleared, as the controller's reset leaves it, with its slave latch, which
-* alone holds the state once the initial condition is released.
-.ic v(en)=0 v(xen.slave)=0
-xpreh pre_hi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpren pre_hi en 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* controller inputs
+* The bridges switch at half the supply. An input edge reaches the RTL 1 ps after the time step in
+* which it crosses, which adds at most the 20 ps step limit, against 2 ns periods.
+actlin [clk_logic rst_ctl q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi dcc_hi]
++ [d_clk d_rst d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_vc_lo d_vc_hi d_dcc_hi] ctl_in
+.model ctl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* controller RTL in Icarus
+* The outputs change 250 ps after clk_logic rises, the clock to output of a library flop at tt
+* less the output buffer's own delay.
+actl [d_clk d_rst d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_vc_lo d_vc_hi d_dcc_hi]
++ [d_band0 d_band1 d_band2 d_en d_pre_hi d_pre_lo d_code0 d_code1 d_code2 d_code3 d_code4 d_code5
++ d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_lock d_state0 d_state1 d_state2 d_state3] ctl
+.model ctl d_cosim(simulation="ivlng" sim_args=["loop_ctrl.vvp"] delay=250p)
+
+* controller outputs
+* Each bridge ramps in 100 ps into a two-inverter output stage of kit devices, whose own edge
+* drives the loop.
+aout [d_band0 d_band1 d_band2 d_en d_pre_hi d_pre_lo d_code0 d_code1 d_code2 d_code3 d_code4
++ d_code5 d_trim0 d_trim1 d_trim2 d_trim3 d_trim4]
++ [r_band0 r_band1 r_band2 r_en r_pre_hi r_pre_lo r_code0 r_code1 r_code2 r_code3 r_code4
++ r_code5 r_trim0 r_trim1 r_trim2 r_trim3 r_trim4] ctl_out
+.model ctl_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+xoband0 r_band0 band0 vdd 0 ctl_buffer
+xoband1 r_band1 band1 vdd 0 ctl_buffer
+xoband2 r_band2 band2 vdd 0 ctl_buffer
+xoen r_en en vdd 0 ctl_buffer
+xoprehi r_pre_hi pre_hi vdd 0 ctl_buffer
+xoprelo r_pre_lo pre_lo vdd 0 ctl_buffer
+xocode0 r_code0 code0 vdd 0 ctl_buffer
+xocode1 r_code1 code1 vdd 0 ctl_buffer
+xocode2 r_code2 code2 vdd 0 ctl_buffer
+xocode3 r_code3 code3 vdd 0 ctl_buffer
+xocode4 r_code4 code4 vdd 0 ctl_buffer
+xocode5 r_code5 code5 vdd 0 ctl_buffer
+xotrim0 r_trim0 trim0 vdd 0 ctl_buffer
+xotrim1 r_trim1 trim1 vdd 0 ctl_buffer
+xotrim2 r_trim2 trim2 vdd 0 ctl_buffer
+xotrim3 r_trim3 trim3 vdd 0 ctl_buffer
+xotrim4 r_trim4 trim4 vdd 0 ctl_buffer
+
+* recorded controller bits
+arec [d_lock d_state0 d_state1 d_state2 d_state3] [lock state0 state1 state2 state3] ctl_out
 
 xdll refin band0 band1 band2 en pre_hi pre_lo rst
-+ code0 code0 code0 code0 code0 code0 trimlo trimlo trimlo trimlo trim4
++ code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
 + ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl up dn
 + q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi clk_logic clk_lane dcc_hi
 + vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div
 + vdd_pi0 vdd_buf0 vdd_cmp vdd_pi1 vdd_pi2 vdd_pi3 0 coupe_dll
 
+* Output stage of a library buffer
+.subckt ctl_buffer in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+.ends ctl_buffer
+
 .options method=trap klu
 * Keep only what the report reads, since saving every node of the loop costs memory and time.
 .save v(vdd) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
-+ v(vc_lo) v(vc_hi) v(en) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0)
++ v(vc_lo) v(vc_hi) v(en) v(lock) v(state0) v(state1) v(state2) v(state3)
++ i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0)
 + i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
 * A step limit of T/100 reads the phase error 2.6 ps lower than T/200 at tt and takes about half
 * the time. T/50 stalls the settling near lock.
-.tran 2p {tstop} 0 {tref/100}
+.tran 2p {tcap} 0 {tref/100}
 
 .control
+* Keep trtol at 7, as in every loop run without the controller, in place of the 1 that XSPICE sets
+* for its bridges. The 1 made a 120 ns trial at tt 1.7 times longer, and the T/100 step limit already
+* bounds the bridges' timing.
+set xtrtol=7
+
+* Run to the lock bit, then on for the judged cycles. A run that ends at the cap is not resumed,
+* because a finished d_cosim run cannot restart its Icarus image.
+stop when v(lock) > $&half
 run
+let reached = time[length(time) - 1]
+if reached < tcap - tref
+  echo "loop: lock bit rose at $&reached s"
+  delete all
+  let until = reached + judged * tref
+  stop when time > $&until
+  resume
+else
+  echo "loop: lock bit did not rise within the cap"
+end
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(vdd) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi) v(en) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
+wrdata loop.dat v(vdd) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi) v(en) v(lock) v(state0) v(state1) v(state2) v(state3) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
 .endc
 .end

@@ -17,7 +17,10 @@ GAIN_FIT_CYCLES = 8
 COUNTED = ("rx", "line", "pump", "pi0", "buf0")
 FLOPS = tuple(f"v(q{k})" for k in range(1, 9))
 REQUIRED = ("time", "v(vdd)", "v(ck0)", "v(tap8)", "v(vctrl)", *FLOPS, "v(vc_lo)", "v(vc_hi)",
-            "v(en)", *(f"i(vdd_{block})" for block in COUNTED))
+            "v(en)", "v(lock)", *(f"i(vdd_{block})" for block in COUNTED))
+STATE_BITS = tuple(f"v(state{k})" for k in range(4))
+STATES = ("IDLE", "RANGE_SETTLE", "RANGE_READ", "SEARCH_SETTLE", "SEARCH_READ", "CLOSE_SETTLE",
+          "CLOSE_READ", "SETTLE", "HARMONIC_READ", "LOCK_WAIT", "LOCKED", "LOST", "STOPPED", "OPEN")
 
 
 @dataclass
@@ -67,9 +70,31 @@ class Window:
 
 
 @dataclass
+class LockBit:
+    """The controller's own lock bit over the record."""
+    rises: np.ndarray
+    falls: np.ndarray
+    held: bool               # risen before the judged window and never fallen
+
+    @property
+    def rise(self):
+        return float(self.rises[0]) if self.rises.size else None
+
+    def reason(self, window_start):
+        if not self.rises.size:
+            return "the controller's lock bit never rises"
+        if self.falls.size:
+            return f"the controller's lock bit falls at {1e9 * self.falls[0]:.3f} ns"
+        if self.rise > window_start:
+            return "the controller's lock bit rises inside the judged window"
+        return None
+
+
+@dataclass
 class Result:
     loop: Loop
     window: Window
+    lock_bit: LockBit
     lock_start: int | None   # ck0 edge from which every later window is locked
     ripple_mv: float
     power_mw: dict
@@ -178,11 +203,33 @@ def power_mw(data, t0, t1):
             for block, column in supplies(data).items()}
 
 
+def lock_bit(data, window):
+    """Rises and falls of the controller's lock bit, and whether it holds over the window."""
+    t, bit = data["time"], data["v(lock)"]
+    half = data["v(vdd)"] / 2
+    if bit[0] >= half[0]:
+        raise WaveError("the lock bit is high at the start of the record")
+    rises = crossings(t, bit, half)
+    falls = crossings(t, bit, half, rising=False)
+    held = bool(rises.size and not falls.size and rises[0] <= window.edges[0])
+    return LockBit(rises, falls, held)
+
+
+def final_state(data):
+    """The sequencer state at the end of the record, if it was recorded."""
+    if not all(name in data for name in STATE_BITS):
+        return None
+    half = data["v(vdd)"][-1] / 2
+    code = sum(int(data[name][-1] >= half) << k for k, name in enumerate(STATE_BITS))
+    return STATES[code] if code < len(STATES) else str(code)
+
+
 def analyse(data):
     loop = prepare(data)
     window = judge(loop, loop.last)
-    return Result(loop, window, find_lock_start(loop), ripple_mv(loop, window),
-                  power_mw(data, window.edges[0], window.edges[-1]), loop_gain(loop, window))
+    return Result(loop, window, lock_bit(data, window), find_lock_start(loop),
+                  ripple_mv(loop, window), power_mw(data, window.edges[0], window.edges[-1]),
+                  loop_gain(loop, window))
 
 
 def figures(result):
@@ -196,9 +243,12 @@ def figures(result):
     rows += [("vctrl_drift_mv", window.drift_mv),
              ("vctrl_ripple_mv", result.ripple_mv),
              ("pattern_ok", int(window.pattern_ok)),
-             ("locked", int(window.locked))]
+             ("rtl_lock", int(result.lock_bit.held)),
+             ("locked", int(window.locked and result.lock_bit.held))]
     if result.lock_start is not None:
         rows.append(("lock_time_ns", 1e9 * (loop.ck0[result.lock_start] - loop.enable)))
+    if result.lock_bit.rise is not None:
+        rows.append(("rtl_lock_time_ns", 1e9 * (result.lock_bit.rise - loop.enable)))
     if result.gain is not None:
         rows.append(("loop_gain", result.gain))
     rows += [(f"power_{block}_mw", value) for block, value in result.power_mw.items()]
@@ -240,6 +290,10 @@ def main(argv=None):
              f"cycles after it, T = {1e12 * window.period:.3f} ps over the last {CYCLES}, "
              f"{window.errors.size} tap8 edges in the window, "
              f"supplies {' '.join(result.power_mw)}")
+    reason = result.lock_bit.reason(window.edges[0])
+    if reason:
+        state = final_state(result.loop.data)
+        progress(f"not locked: {reason}" + (f", and the sequencer ends in {state}" if state else ""))
     if result.gain is None:
         progress("loop gain not fitted: the error never settles through "
                  f"{GAIN_FIT_PS[1]:g} to {GAIN_FIT_PS[0]:g} ps from its final value in one direction")

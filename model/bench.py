@@ -5,6 +5,7 @@ import fcntl
 import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -216,6 +217,22 @@ def loop_deck(env, band, fref, source=None):
             f".include {env['header']}\n.include {env['netlist']}\n{body}\n")
 
 
+CONTROLLER_IMAGE = "loop_ctrl.vvp"
+
+
+def compile_controller(folder, band):
+    """Compile the RTL and its loop wrapper for d_cosim, with the band fixed at BAND."""
+    if not shutil.which("iverilog"):
+        raise BenchError("iverilog is not on the PATH, so the controller cannot run in the loop")
+    sources = [ROOT / "bench" / "loop_ctrl.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    command = ["iverilog", "-g2012", "-s", "loop_ctrl", f"-Ploop_ctrl.BAND={band}",
+               "-o", CONTROLLER_IMAGE, *map(str, sources)]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not (folder / CONTROLLER_IMAGE).is_file():
+        raise BenchError(f"iverilog failed on the controller:\n{result.stderr.strip()}")
+    progress(f"controller compiled into {folder / CONTROLLER_IMAGE}, band {band} fixed")
+
+
 def bench_loop(env, fref=LOOP_FREF):
     # Take the band in which the controller locks against the model, not its first choice: a band
     # chosen through the flop offset is left on its lock timeout or slow-end flag (ff at 500 MHz).
@@ -232,19 +249,25 @@ def bench_loop(env, fref=LOOP_FREF):
     if vctrl is not None:
         figure("vctrl", vctrl)
 
-    # transistor loop in that band
+    # transistor loop under the RTL in that band
     folder = env["folder"]
+    compile_controller(folder, band)
     deck = folder / "loop_band.sp"
     deck.write_text(loop_deck(env, band, fref))
     (folder / ".spiceinit").write_text(characterise.SPICEINIT)
     progress(f"transistor loop at band {band}, {fref / 1e6:.0f} MHz")
     started = time.time()
+    spice_cpu = cpu_seconds()
     with open(folder / "loop.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log_text = (folder / "loop.log").read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^error", log_text, re.M | re.I):
         raise BenchError(f"ngspice failed on {deck}; see {folder / 'loop.log'}")
-    progress(f"loop run: {time.time() - started:.0f} s")
+    for line in log_text.splitlines():
+        if line.startswith("loop: "):
+            progress(line[len("loop: "):])
+    progress(f"loop run: {time.time() - started:.0f} s, "
+             f"{(cpu_seconds() - spice_cpu) / 60:.1f} CPU minutes")
     if not (folder / "loop.dat").is_file():
         raise BenchError(f"the loop run wrote no {folder / 'loop.dat'}")
     report = subprocess.run([sys.executable, "-m", "coupe.loop_report", str(folder / "loop.dat")],

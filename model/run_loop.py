@@ -133,6 +133,14 @@ def bench_body(bench):
     return body
 
 
+def set_band(line, band):
+    """The bench's band parameter set to the band the controller is compiled for."""
+    words = line.split()
+    if len(words) == 2 and words[0].lower() == ".param" and words[1].lower().startswith("band="):
+        return f".param band={band}"
+    return line
+
+
 def write_deck(args, folder, behavioural):
     header = corner_header(args, folder)
     files = cell_files(behavioural)
@@ -150,7 +158,7 @@ def write_deck(args, folder, behavioural):
               f".include {ROOT / 'spice' / 'coupe_dll.spice'}",
               "",
               f"* bench body from {args.bench}"]
-    lines += bench_body(bench)
+    lines += [set_band(line, args.band) for line in bench_body(bench)]
     deck = folder / "loop.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -180,6 +188,8 @@ def main(argv=None):
                         help="corner model header ({corner} is replaced); default "
                              "COUPE_CORNER_HEADER, else built from PDK_ROOT")
     parser.add_argument("--bench", default="bench/loop.sp", help="loop bench, from the root")
+    parser.add_argument("--band", type=int, choices=range(8), default=1,
+                        help="band that the controller fixes before it closes the loop")
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
 
@@ -190,8 +200,16 @@ def main(argv=None):
     folder = Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # build the deck
+    # build the deck and the controller image
     deck = write_deck(args, folder, behavioural)
+    # The script runs from model/, so the package needs the root on the path
+    sys.path.insert(0, str(ROOT))
+    try:
+        from model.bench import BenchError, compile_controller
+        compile_controller(folder, args.band)
+    except BenchError as error:
+        progress(f"error: {error}")
+        return 1
     progress(f"deck {deck}")
     progress("behavioural: " + (", ".join(c for c in CELLS if c in behavioural) or "none"))
     progress("transistors: " + (", ".join(c for c in CELLS if c not in behavioural) or "none"))

@@ -48,6 +48,8 @@ module coupe_ctrl #(
     logic vc_lo_sync, vc_hi_sync, vc_lo_held, vc_hi_held;
     logic [3:0] dcc_hi_sync;
     logic enable, relock, restart, trim_start, lol_clear;
+    logic band_fixed;
+    logic [2:0] band_set;
     logic trim_busy, trim_done, trim_write;
     logic [1:0] trim_lane;
     logic [4:0] trim_value;
@@ -100,6 +102,8 @@ module coupe_ctrl #(
         .restart(restart),
         .relock(relock),
         .lol_clear(lol_clear),
+        .band_fixed(band_fixed),
+        .band_set(band_set),
         .q(q_sync),
         .vc_lo_held(vc_lo_held),
         .vc_hi_held(vc_hi_held),
@@ -143,6 +147,8 @@ module coupe_ctrl #(
         .restart(restart),
         .trim_start(trim_start),
         .lol_clear(lol_clear),
+        .band_fixed(band_fixed),
+        .band_set(band_set),
         .lock(lock),
         .lol(lol),
         .range_low(range_low),

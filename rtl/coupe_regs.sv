@@ -14,6 +14,8 @@ module coupe_regs (
     output logic       restart,
     output logic       trim_start,
     output logic       lol_clear,
+    output logic       band_fixed,
+    output logic [2:0] band_set,
 
     input  logic       lock,
     input  logic       lol,
@@ -44,6 +46,7 @@ module coupe_regs (
     localparam logic [3:0] ADDR_CONTROL  = 4'h0;
     localparam logic [3:0] ADDR_STATUS   = 4'h1;
     localparam logic [3:0] ADDR_SEQUENCE = 4'h2;
+    localparam logic [3:0] ADDR_BAND     = 4'h3;
     localparam logic [3:0] ADDR_CODE0    = 4'h4;
     localparam logic [3:0] ADDR_CODE1    = 4'h5;
     localparam logic [3:0] ADDR_CODE2    = 4'h6;
@@ -70,6 +73,8 @@ module coupe_regs (
             restart <= 1'b0;
             trim_start <= 1'b0;
             lol_clear <= 1'b0;
+            band_fixed <= 1'b0;
+            band_set <= 3'd0;
             code0 <= 6'd0;
             code1 <= 6'd0;
             code2 <= 6'd0;
@@ -90,6 +95,10 @@ module coupe_regs (
 
             if (reg_we) begin
                 case (reg_addr)
+                    ADDR_BAND: begin
+                        band_fixed <= reg_wdata[3];
+                        band_set <= reg_wdata[2:0];
+                    end
                     ADDR_CODE0: code0 <= reg_wdata[5:0];
                     ADDR_CODE1: code1 <= reg_wdata[5:0];
                     ADDR_CODE2: code2 <= reg_wdata[5:0];
@@ -120,6 +129,7 @@ module coupe_regs (
             ADDR_CONTROL:  reg_rdata = {2'b00, trim_done, trim_busy, 1'b0, relock, 1'b0, enable};
             ADDR_STATUS:   reg_rdata = {band, lock_fail, range_high, range_low, lol, lock};
             ADDR_SEQUENCE: reg_rdata = {vc_hi_held, vc_lo_held, fail_count, state_code};
+            ADDR_BAND:     reg_rdata = {4'b0000, band_fixed, band_set};
             ADDR_CODE0:    reg_rdata = {2'b00, code0};
             ADDR_CODE1:    reg_rdata = {2'b00, code1};
             ADDR_CODE2:    reg_rdata = {2'b00, code2};

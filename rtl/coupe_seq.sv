@@ -18,6 +18,8 @@ module coupe_seq #(
     input  logic       restart,
     input  logic       relock,
     input  logic       lol_clear,
+    input  logic       band_fixed,
+    input  logic [2:0] band_set,
     input  logic [8:1] q,
     input  logic       vc_lo_held,
     input  logic       vc_hi_held,
@@ -164,7 +166,11 @@ module coupe_seq #(
                     lock_fail_n = 1'b0;
                     fail_count_n = '0;
                     timer_n = PRESET_WAIT;
-                    state_n = RANGE_SETTLE;
+                    if (band_fixed) begin
+                        state_n = OPEN;
+                    end else begin
+                        state_n = RANGE_SETTLE;
+                    end
                 end
 
                 OPEN: begin
@@ -333,6 +339,12 @@ module coupe_seq #(
                 end
             endcase
 
+            // Count every band move or new search as a failed attempt while the band is fixed,
+            // since the close is retried in the same band and would otherwise repeat forever.
+            if (band_fixed && state != IDLE && (moving || state_n == OPEN)) begin
+                failed = 1'b1;
+            end
+
             // Count a failed attempt and leave for another band or a new search
             if (failed) begin
                 fail_count_n = fail_count + 1'b1;
@@ -348,6 +360,12 @@ module coupe_seq #(
                 resume_range_n = 1'b1;
                 state_n = OPEN;
             end
+        end
+
+        // Close in the fixed band instead of a range check, search or band move
+        if (band_fixed && state_n == OPEN) begin
+            band_target_n = band_set;
+            resume_range_n = 1'b0;
         end
     end
 

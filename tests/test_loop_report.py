@@ -241,6 +241,51 @@ def test_no_loop_gain_without_settling():
     assert "loop_gain" not in report()
 
 
+# the controller's lock bit
+
+def test_lock_bit_held_over_the_window():
+    result = report()
+    assert result["rtl_lock"] == 1 and result["locked"] == 1
+    assert result["rtl_lock_time_ns"] == pytest.approx(after_en(BEFORE + 10) + 0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("rise_edge, time_ns", [(BEFORE + 3, 6.8), (BEFORE + 25, 50.8)])
+def test_lock_bit_time_from_en(rise_edge, time_ns):
+    result = report(lock=[(ck0_edge(rise_edge, 2e-9) + 0.3e-9, 1.0)])
+    assert result["rtl_lock_time_ns"] == pytest.approx(time_ns, abs=1e-3)
+    assert result["locked"] == 1
+
+
+def test_lock_bit_that_never_rises_is_not_lock(tmp_path):
+    result = report(lock=[])
+    assert result["rtl_lock"] == 0 and result["locked"] == 0
+    assert "rtl_lock_time_ns" not in result
+    assert result["pattern_ok"] == 1
+    done = run(write_wrdata(tmp_path / "loop.dat", synth_loop(lock=[])))
+    assert "locked = 0" in done.stdout.splitlines()
+    assert "lock bit never rises" in done.stderr
+
+
+@pytest.mark.parametrize("fall_edge", [BEFORE + 20, LAST + 10, BEFORE + AFTER])
+def test_lock_bit_that_falls_is_not_lock(tmp_path, fall_edge):
+    # A fall before the window, inside it, or after it but still in the record
+    pulse = [(ck0_edge(BEFORE + 10, 2e-9) + 0.3e-9, ck0_edge(fall_edge, 2e-9) + 0.3e-9)]
+    result = report(lock=pulse)
+    assert result["rtl_lock"] == 0 and result["locked"] == 0
+    done = run(write_wrdata(tmp_path / "loop.dat", synth_loop(lock=pulse)))
+    assert "lock bit falls" in done.stderr
+
+
+def test_lock_bit_rising_inside_the_window_is_not_lock():
+    result = report(lock=[(ck0_edge(LAST + 5, 2e-9) + 0.3e-9, 1.0)])
+    assert result["rtl_lock"] == 0 and result["locked"] == 0
+
+
+def test_lock_bit_does_not_rescue_an_unlocked_loop():
+    result = report(vctrl=linear_drift(5 * MV, 2e-9))
+    assert result["rtl_lock"] == 1 and result["locked"] == 0
+
+
 # power
 
 def test_power_from_known_currents():
@@ -262,7 +307,8 @@ def test_output_format(tmp_path):
     assert all(re.fullmatch(r"[a-z0-9_]+ = -?\d+(\.\d+)?", line) for line in lines), lines
     assert [line.split(" = ")[0] for line in lines] == [
         "phase_error_ps", "phase_error_signed_ps", "tap8_spread_ps", "vctrl_drift_mv",
-        "vctrl_ripple_mv", "pattern_ok", "locked", "lock_time_ns", "power_rx_mw",
+        "vctrl_ripple_mv", "pattern_ok", "rtl_lock", "locked", "lock_time_ns",
+        "rtl_lock_time_ns", "power_rx_mw",
         "power_line_mw", "power_pump_mw", "power_pi0_mw", "power_buf0_mw", "power_pfd_mw",
         "power_mw"]
     assert "phase_error_ps = 37.000" in lines
@@ -285,6 +331,8 @@ def drop(data, name):
     ("missing", "cannot read"),
     ("no ck0", r"missing column\(s\) v\(ck0\)"),
     ("no pi0 supply", r"missing column\(s\) i\(vdd_pi0\)"),
+    ("no lock bit", r"missing column\(s\) v\(lock\)"),
+    ("lock bit high from start", "lock bit is high at the start"),
     ("non-numeric", "line 7 is not numeric"),
     ("nan", "NaN"),
     ("39 cycles", "39 whole ck0 cycles"),
@@ -298,6 +346,10 @@ def test_garbled_input_fails(tmp_path, case, message):
         write_wrdata(path, drop(data, "v(ck0)"))
     elif case == "no pi0 supply":
         write_wrdata(path, drop(data, "i(vdd_pi0)"))
+    elif case == "no lock bit":
+        write_wrdata(path, drop(data, "v(lock)"))
+    elif case == "lock bit high from start":
+        write_wrdata(path, {**data, "v(lock)": 0 * data["v(lock)"] + 1.8})
     elif case in ("non-numeric", "nan"):
         lines = write_wrdata(path, data).read_text().splitlines()
         fields = lines[6].split()
@@ -335,3 +387,13 @@ def test_dead_tap8_fails_without_phase_error(tmp_path):
     assert done.returncode != 0
     assert "locked = 0" in done.stdout.splitlines()
     assert "phase_error" not in done.stdout
+
+
+@pytest.mark.parametrize("code, name", [(1, "RANGE_SETTLE"), (8, "HARMONIC_READ")])
+def test_unlocked_run_names_the_final_state(tmp_path, code, name):
+    data = synth_loop(lock=[])
+    for bit in range(4):
+        data[f"v(state{bit})"] = np.full_like(data["time"], 1.8 * ((code >> bit) & 1))
+    done = run(write_wrdata(tmp_path / "loop.dat", data))
+    assert "locked = 0" in done.stdout.splitlines()
+    assert f"the sequencer ends in {name}" in done.stderr, done.stderr

@@ -42,7 +42,7 @@ def simulate(image, **plusargs):
 
 
 def closures(image, **plusargs):
-    enable_rises, lock_rises = RISES.search(run_line(image, **plusargs)).groups()
+    enable_rises, lock_rises = RISES.findall(run_line(image, **plusargs))[-1]
     return int(enable_rises), int(lock_rises)
 
 
@@ -122,3 +122,37 @@ def test_three_false_locks_set_lock_fail(image):
 
 def test_wrong_patterns_set_lol_and_relock(image):
     simulate(image, scenario="pattern_loss")
+
+
+def test_fixed_band_locks_without_search(image):
+    # Band 3 holds 500 MHz but is not the search's choice (band 2). From reset: synchroniser 2,
+    # writes and restart 5, close 19, settle and check 35, count 16, 77 cycles of 16 ns.
+    _, microseconds, locked, band = simulate(image, scenario="fixed", fixed_band=3)
+    assert locked == 1 and band == 3
+    assert 75 * 0.016 <= microseconds <= 80 * 0.016
+
+
+def test_fixed_band_move_restarts_in_the_same_band(image):
+    _, _, locked, band = simulate(image, scenario="fixed_drift", fixed_band=3)
+    assert locked == 1 and band == 3
+    assert closures(image, scenario="fixed_drift", fixed_band=3) == (2, 2)
+
+
+def test_fixed_band_that_cannot_lock_sets_lock_fail(image):
+    _, _, locked, band = simulate(image, scenario="fixed_fail", fixed_band=7)
+    assert locked == 0 and band == 7
+    assert closures(image, scenario="fixed_fail", fixed_band=7) == (0, 0)
+
+
+def test_loop_wrapper_compiles_with_its_band(tmp_path):
+    from model import bench
+    bench.compile_controller(tmp_path, 5)
+    image = (tmp_path / bench.CONTROLLER_IMAGE).read_text(errors="replace")
+    assert "loop_ctrl" in image and "BAND" in image
+
+
+def test_loop_wrapper_without_iverilog_fails(tmp_path, monkeypatch):
+    from model import bench
+    monkeypatch.setattr(bench.shutil, "which", lambda name: None)
+    with pytest.raises(bench.BenchError, match="iverilog"):
+        bench.compile_controller(tmp_path, 5)

@@ -20,6 +20,7 @@ module line_tb;
     real duty_offset [4];
     real duty_filtered [4];
     string scenario = "lock";
+    int fixed_band = 3;
     int failures = 0;
     int enable_rises = 0;
     int lock_rises = 0;
@@ -108,6 +109,7 @@ module line_tb;
         void'($value$plusargs("scenario=%s", scenario));
         void'($value$plusargs("scale=%f", delay_scale));
         void'($value$plusargs("preset_tau_ns=%f", preset_tau_ns));
+        void'($value$plusargs("fixed_band=%d", fixed_band));
         period_ns = 1000.0 / fref_mhz;
         forever begin
             for (int k = 0; k < 8; k++) begin
@@ -173,6 +175,13 @@ module line_tb;
         rst_n = 1'b1;
         release_ns = $realtime;
         $display("line_tb: %s at %0.1f MHz, loop gain %0.3f", scenario, fref_mhz, gain);
+
+        // Fix the band and restart once the reset synchroniser has let go, as bring-up firmware does
+        if (scenario.substr(0, 4) == "fixed") begin
+            repeat (2) @(posedge clk_logic);
+            write_register(4'h3, {4'b0000, 1'b1, 3'(fixed_band)});
+            write_register(4'h0, 8'h07);
+        end
 
         wait_lock(2000, cycles);
         $display("line_tb: after %0d cycles (%0.3f us): lock %b band %0d range_low %b range_high %b lock_fail %b level %0.3f",
@@ -258,6 +267,45 @@ module line_tb;
             @(posedge clk_logic);
             #1;
             expect_bit("lol cleared", lol, 1'b0);
+        end else if (scenario == "fixed") begin
+            expect_bit("lock", lock, 1'b1);
+            expect_bit("fixed band", band == 3'(fixed_band), 1'b1);
+            reg_addr = 4'h3;
+            #1;
+            if (reg_rdata !== {4'b0000, 1'b1, 3'(fixed_band)}) begin
+                $display("FAIL BAND reads %b", reg_rdata);
+                failures++;
+            end
+            repeat (200) @(posedge clk_logic);
+            expect_bit("lock held", lock, 1'b1);
+        end else if (scenario == "fixed_drift") begin
+            // Drift to the slow end, then return, and relock in the same band
+            expect_bit("lock", lock, 1'b1);
+            start_band = band;
+            for (int step = 0; step < 400 && !lol; step++) begin
+                repeat (4) @(posedge clk_logic);
+                delay_scale *= 0.999;
+            end
+            expect_bit("lol", lol, 1'b1);
+            delay_scale = 1.0;
+            wait_lock(2000, cycles);
+            $display("line_tb: band %0d to %0d, relocked after %0d cycles, level %0.3f",
+                start_band, band, cycles, level);
+            expect_bit("relock", lock, 1'b1);
+            expect_bit("same band", band == 3'(start_band), 1'b1);
+            $display("line_tb: pfd_en rose %0d times, lock rose %0d times", enable_rises, lock_rises);
+        end else if (scenario == "fixed_fail") begin
+            // A fixed band that cannot hold the reference counts its attempts to lock_fail
+            expect_bit("lock_fail", lock_fail, 1'b1);
+            expect_bit("pfd_en", pfd_en, 1'b0);
+            expect_bit("fixed band", band == 3'(fixed_band), 1'b1);
+            expect_bit("lock ever", lock_rises != 0, 1'b0);
+            reg_addr = 4'h2;
+            #1;
+            if (reg_rdata[5:4] !== 2'd3) begin
+                $display("FAIL fail count reads %0d", reg_rdata[5:4]);
+                failures++;
+            end
         end else begin
             $display("FAIL no scenario %s", scenario);
             failures++;

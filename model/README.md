@@ -51,7 +51,7 @@ and its `generator` key names the run.
 |---|---|---|
 | `model` | `logic.run lock` at 400, 500 and 600 MHz, then `model.jitter.estimate` | `lock_us` (slowest), `band` and `vctrl` of the 500 MHz lock, `loop_gain`, `bandwidth_mhz`, `rj_ps` |
 | `agree` | `model.agree.run` | `step_error_pct` |
-| `loop` | `logic.run search` at 500 MHz, then `bench/loop.sp` in that band and `coupe.loop_report` | `band`, `vctrl` and the loop report's figures |
+| `loop` | `logic.run lock` at 500 MHz, then `bench/loop.sp` with the controller's RTL in Icarus through `d_cosim`, its band fixed to the one found, and `coupe.loop_report` | `band`, `vctrl` and the loop report's figures |
 
 A reference that never locks leaves `lock_us` out, so its row fails, and the bench prints `lock_missed` with the frequencies in its log. `rj_ps` is an estimate from `.noise` and delay sensitivities.
 

@@ -127,6 +127,34 @@ span plus the lock transient at every corner, or the loop can step back and fort
 `lol` is sticky. It is cleared by a write of 1 to STATUS bit 1, by `restart` and by a new start
 after `enable` was low.
 
+## Band override
+
+For bring-up and test you can fix the band and skip the range check and the search. The override
+lives in the BAND register.
+
+| Address | Bits | Name | Reset | Function |
+|---|---|---|---|---|
+| 3 | 2:0 | `band_set` | 0 | band that a fixed start closes in |
+| 3 | 3 | `band_fixed` | 0 | 1 fixes the band at `band_set` |
+| 3 | 7:4 | | 0 | read as 0 |
+
+Both fields read back as written. While `band_fixed` is 1, a start (`enable` rising, `restart`, or
+the start after reset) goes straight to step 3 in `band_set`: `pre_hi` for `PRESET_SETTLE` cycles,
+a majority read that must find the line short, then `pfd_en`. Steps 4 and 5 follow as usual. Every
+event that would move the band or search again (a lock timeout, a held window flag while lock is
+awaited or while locked with `relock` set, loss of lock with `relock` set, or a close that reads
+long) instead restarts step 3 in the same band. Each such restart counts a failed attempt, so a band
+that cannot hold the reference ends in `lock_fail` after `FAIL_LIMIT` attempts instead of retrying
+forever. Lock clears the count as usual.
+
+Because the register resets to 0, the start after reset always runs the range check and search.
+To close in a fixed band from reset, write BAND with `band_fixed` set and then CONTROL with
+`enable` and `restart` set. A write of BAND alone changes nothing until the next start or band
+move. From the release of `rst_n`, a fixed start that locks takes about 77 cycles: synchroniser 2,
+the two writes and the restart 5, close 19, settle and false-lock check 35, lock count 16.
+
+With `band_fixed` at 0 the sequence is exactly as described above.
+
 ## Duty trim
 
 A write of `trim_start` runs a 5-bit successive approximation on each lane in turn, lane 0 first.
@@ -208,4 +236,6 @@ the presets, a preset RC of 30 ns, a first-order loop of gain g, window flags at
 flops with 90 ps of setup time and four lanes with a 524 ns duty filter. It covers lock at 400, 500
 and 600 MHz, both range ends, the setup-time band, the range trial (lock, fast-end flag and
 timeout), a preset ten and twenty times slower than designed, drift in both directions, false lock,
-loss of lock and the duty trim. The closed-loop bench against the corner model is the logic bench.
+loss of lock and the duty trim. With the band fixed it covers lock in a band that the search would
+not choose, a slow-end flag answered by a restart in the same band, and a band that cannot hold the
+reference ending in `lock_fail`. The closed-loop bench against the corner model is the logic bench.
