@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 CROSSING_CORNERS := ss_cold ff_hot ss_rclow ff_rchigh
 CROSSING_BENCHES := receiver detector pump window flop divider lane tuning
 
-.PHONY: all check build layout layout-plot test signoff loop tuning jitter plots logic crossings params clean
+.PHONY: all check build layout layout-plot test signoff loop tuning jitter plots logic flow flow-plot crossings params clean
 
 all: check
 
@@ -68,6 +68,13 @@ params:
 
 logic:
 	$(PYTHON) -m logic.run
+
+# Controller through the stock flow under build/flow, and its routed layout
+flow:
+	$(PYTHON) -m flow.run
+
+flow-plot: flow
+	$${PYTHON_EXE:-python3} flow/plot.py build/flow/results/sky130hd/coupe_ctrl/base/6_final.gds doc/plots/controller_layout.png
 
 # Each block's shortest bench at the crossing corners, and the loop at 400 and 600 MHz
 crossings:

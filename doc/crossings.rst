@@ -165,6 +165,10 @@ Loop at the ends of the reference range
 ---------------------------------------
 
 The loop was run at tt at 400 and 600 MHz (``loop400`` and ``loop600`` in the same configuration,
-extracted line, each starting in the band that the controller's search chose against the model). At
-400 MHz it locked in band 3 with 22.5 ps of static phase error, 229 ns after ``en`` rose. At 600 MHz
-it locked in band 0 with 15.3 ps, 167 ns after ``en``.
+extracted line, each starting in the band that the controller's search chose against the model).
+These runs hold the controller's RTL in the loop through ``d_cosim``, as the ``loop`` bench does, and
+``locked`` includes the RTL's own lock bit. At 400 MHz the loop locked in band 3 with 20.4 ps of
+static phase error, 229 ns after ``en`` rose, and the RTL's lock bit rose 1020 ns after ``en``. At
+600 MHz it locked in band 0 with 14.2 ps, 166 ns after ``en``, and the lock bit rose after 680 ns.
+Before the RTL was in the loop, with ``en`` raised by a start source, the same runs gave 22.5 ps and
+229 ns at 400 MHz and 15.3 ps and 167 ns at 600 MHz.

@@ -259,7 +259,7 @@ Registers
 ~~~~~~~~~
 
 A write takes effect on the rising edge of ``clk_logic`` where ``reg_we`` is high. Reads are
-combinational from ``reg_addr``. Addresses 0x3 and 0xC to 0xF read 0 and ignore writes.
+combinational from ``reg_addr``. Addresses 0xC to 0xF read 0 and ignore writes.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +366,18 @@ combinational from ``reg_addr``. Addresses 0x3 and 0xC to 0xF read 0 and ignore 
      - R
      - 0
      - filtered fast-end flag
+   * - 0x3
+     - BAND
+     - 2:0 ``band_set``
+     - RW
+     - 0
+     - band in which a fixed start closes the loop
+   * - 
+     - 
+     - 3 ``band_fixed``
+     - RW
+     - 0
+     - 1 skips the range check and the search at every start, for bring-up and test
    * - 0x4 to 0x7
      - CODE0 to CODE3
      - 5:0
@@ -381,6 +393,15 @@ combinational from ``reg_addr``. Addresses 0x3 and 0xC to 0xF read 0 and ignore 
 
 Note that ``enable`` and ``relock`` share the control register. Write 0x05 to run with relock, and
 0x07 to restart with relock. A write of 0x01 clears ``relock``.
+
+While ``band_fixed`` is 1, every start (``enable`` rising, ``restart``, or the start after reset) goes
+straight to the close step in ``band_set``. Every event that would move the band or search again (a
+lock timeout, a held window flag, loss of lock with ``relock`` set, or a close that reads long)
+restarts the close in the same band and counts a failed attempt, so a band that cannot hold the
+reference ends in ``lock_fail``. The register resets to 0, so to close in a fixed band you write BAND
+(for example 0x09 for band 1) and then 0x07 to CONTROL. A fixed start that locks takes about 77
+``clk_logic`` cycles from the release of ``rst_n``. The transistor loop bench starts the controller
+this way.
 
 .. list-table::
    :header-rows: 1
@@ -674,11 +695,24 @@ Loop at 500 MHz
 
 Run: the ``loop`` bench of the CI run (extracted line), ``python3 -m model.bench loop`` at each corner. The
 bench characterises the blocks at its corner, runs the controller's RTL around the model to choose the
-band, and starts the transistor loop in that band with ``vctrl`` preset at the fast end and the
-detector off. A start request retimed on ``clk_logic`` then raises ``en`` and releases the preset on
-one edge. ``locked`` requires ``vctrl``, sampled once a cycle at ``ck0`` + T/2, to move less than 2 mV
-over 20 cycles, a tap 8 error spread under 10 ps, both window flags low and the correct flop
-pattern.
+band, and then runs the transistor loop with the controller's RTL inside the ngspice run. The RTL
+(``rtl/*.sv``, compiled by Icarus) runs through ngspice's ``d_cosim`` on the transistor divider's
+``clk_logic``. It reads the pattern flops, the window flags and lane 0's duty comparator through
+bridges, and its band, ``pfd_en``, presets, code and trim outputs drive the loop through bridges and a
+two-inverter buffer of kit devices each. A small bench wrapper (``bench/loop_ctrl.sv``) writes the BAND
+register with the chosen band and ``band_fixed`` set and restarts the sequence, so the fast preset,
+the release of ``en``, the false-lock check, the window flags and the lock detection are the RTL's.
+The run stops 24 cycles after the RTL's ``lock`` bit rises, with a cap of 1000 reference cycles.
+``locked`` requires that bit to be high before the judged window and never to fall, and also
+``vctrl``, sampled once a cycle at ``ck0`` + T/2, to move less than 2 mV over the last 20 cycles, a
+tap 8 error spread under 10 ps, both window flags low and the correct flop pattern.
+
+The ``d_cosim`` instance and the bridges have deliberate delays. The controller's outputs change
+250 ps after ``clk_logic`` rises (a library flop's clock-to-output less its output stage), and each
+output bridge ramps in 100 ps into its kit-device buffer. The input bridges switch at half the supply
+1 ps after the time step in which the input crosses, which adds at most one time step (T/100, 20 ps)
+of timing error to the sampled inputs. Every input that the RTL reads passes its own two-flop synchroniser, so this error changes no
+decision that is not already asynchronous.
 
 .. image:: plots/lock_tt.png
 
@@ -823,6 +857,13 @@ delay from ``ck0`` to tap 8, so the reference that a band holds is 1/D. The pres
 pump's own, ratiometric to the supply.
 
 .. image:: plots/tuning_tt.png
+
+.. image:: plots/tuning_ss.png
+
+.. image:: plots/tuning_ff.png
+
+The plots at tt, ss and ff come from ``make tuning`` with ``CORNER`` set to each corner, which runs the
+same ``tuning`` bench on the extracted line as CI does.
 
 .. list-table::
    :header-rows: 1
