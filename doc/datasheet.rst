@@ -105,13 +105,13 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
      - at most 50 ps
      - extracted line
-     - 25.7 ps
-     - 5.1 ps
+     - 22.8 ps
+     - 4.9 ps
      - 17.8 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
      - extracted line
-     - 5.59 mW
+     - 5.60 mW
      - (4.19 mW)
      - (7.56 mW)
    * - Lock from reset at 400, 500 and 600 MHz, worst (``model.lock_us``)
@@ -144,21 +144,33 @@ The source column says whether a figure is from the extracted line, the schemati
      - 0
      - 
      - 
-   * - Four-lane INL (``lanes.inl_ps``)
+   * - Four-lane INL, worst lane (``lanes.inl_ps``)
      - at most 31.25 ps
+     - extracted line
+     - 7.0 ps
+     - 20.5 ps
+     - 20.7 ps
+   * - Controller setup slack, slow and fast corners with 5% derate (``flow.setup_slack_ns``)
+     - at least 0
+     - routed controller
+     - 1.20 ns
      - 
-     - not built
+     - 
+   * - Controller hold slack, slow and fast corners with 5% derate (``flow.hold_slack_ns``)
+     - at least 0
+     - routed controller
+     - 0.116 ns
      - 
      - 
-   * - Controller flow slack and violations (``flow``)
-     - 
-     - 
-     - not built
+   * - Controller routing and DRC violations (``flow.drc_violations``)
+     - 0
+     - routed controller
+     - 0
      - 
      - 
 
-Tap spacing is not met: see Tap spacing and lane duty below. The four-lane bench and the controller's
-stock flow are not built yet. These rows stand in ``signoff/pending``.
+Tap spacing is not met: see Tap spacing and lane duty below. That row stands in ``signoff/pending``.
+The flow rows have no transistor corner, so they stand in the tt column.
 
 Start-up
 --------
@@ -177,7 +189,9 @@ and presets ``vctrl`` to the fast end. It then runs these steps, all counted in 
    failed attempts set ``lock_fail``.
 5. Lock. ``lock`` rises after 16 consecutive correct patterns with both filtered window flags low.
 
-A line is read long when some ``q_k`` = 1 is followed by ``q_(k+1)`` = 0, and short otherwise. The
+For bring-up and test, the BAND register can fix the band, and every start then goes straight to
+step 3 in that band (see Registers). A line is read long when some ``q_k`` = 1 is followed by
+``q_(k+1)`` = 0, and short otherwise. The
 rules for loss of lock, drift and duty trim and the lock-time arithmetic are in the controller's
 guide, ``rtl/README.md``. The worst lock from reset over 400, 500 and 600 MHz is 2.63 us at tt, 2.35 us at
 ss and 3.05 us at ff (model with the RTL in cocotb, ``model`` bench of the CI run).
@@ -185,7 +199,7 @@ ss and 3.05 us at ff (model with the RTL in cocotb, ``model`` bench of the CI ru
 Controller
 ----------
 
-``rtl/coupe_ctrl.sv`` is synthesisable SystemVerilog (902 cells in a generic Yosys synthesis). Every
+``rtl/coupe_ctrl.sv`` is synthesisable SystemVerilog (947 cells in a generic Yosys synthesis). Every
 output except ``reg_rdata`` comes straight from a flip-flop. ``q[8:1]``, ``vc_lo``, ``vc_hi`` and
 ``dcc_hi[3:0]`` pass two-flop synchronisers, and ``rst_n`` asserts asynchronously and is released
 through a reset synchroniser.
@@ -442,6 +456,45 @@ this way.
      - 13
      - 0
      - ``pre_hi``
+
+Routed controller
+~~~~~~~~~~~~~~~~~
+
+Run: the ``flow`` bench of the CI run (routed layout). ``flow/run.py`` runs the kit's stock OpenROAD
+flow for sky130hd on ``rtl/*.sv`` through Yosys's ``read_slang``, with ``flow/config.mk`` and
+``flow/coupe_ctrl.sdc``, in a work folder under the run's own folder. The flow repairs at its slow
+and fast corners (``CORNERS = slow fast``), and a short OpenROAD script then times the routed design
+with both Liberty views, the SDC's 5% derate and the flow's extracted parasitics. ``make flow-plot``
+draws the plot.
+
+.. image:: plots/controller_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Clock
+     - ``clk_logic`` at 75 MHz (13.33 ns), 0.25 ns setup and 0.05 ns hold uncertainty
+   * - Input and output budgets
+     - 30% of the period for the register port's inputs and for every output; the pattern flops,
+       window flags, duty comparators and ``rst_n`` are false paths into their synchronisers
+   * - Die, core
+     - 166.1 x 166.1 um, 24,462 um2
+   * - Cells
+     - 1,339 (158 flip-flops, 125 repair buffers, 32 clock buffers, 324 tap cells), 43.7% utilisation
+   * - Setup slack, slow and fast (``setup_slack_ns`` is the worse)
+     - 1.203 ns, 3.789 ns
+   * - Hold slack, slow and fast (``hold_slack_ns`` is the worse)
+     - 0.264 ns, 0.116 ns
+   * - Detailed routing, antenna and KLayout DRC violations (``drc_violations``)
+     - 0
+
+The slow view is ss at 100 C and 1.60 V, and the fast view ff at -40 C and 1.95 V. The kit's Liberty
+stops at 100 C and has no 1.71 V view, so 100 to 125 C is not timed, while the slow view's supply is
+below the 1.71 V lower limit. The worst setup path is the register read multiplexer from
+``reg_addr`` to ``reg_rdata``, and the worst hold check is the removal of the synchronised reset at a
+window flag filter. The flow's own LVS is not run, because it fails as installed.
 
 Loop ports
 ----------
@@ -736,32 +789,38 @@ decision that is not already asynchronous.
      - 0.648 V
      - 0.597 V
    * - Static phase error (tap 8 early, mean of the last 20 cycles)
-     - 25.7 ps
-     - 5.1 ps
+     - 22.8 ps
+     - 4.9 ps
      - 17.8 ps
    * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
-     - 1.16 ps, 1.50 mV
-     - 0.27 ps, 0.45 mV
+     - 0.00 ps, 0.01 mV
      - 0.00 ps, 0.02 mV
+     - 0.33 ps, 0.22 mV
    * - ``vctrl`` ripple within a cycle
-     - 26.6 mV
-     - 24.4 mV
-     - 29.0 mV
+     - 26.0 mV
+     - 24.7 mV
+     - 29.3 mV
    * - Lock after ``en`` rises
-     - 203 ns
-     - 181 ns
-     - 161 ns
+     - 201 ns
+     - 177 ns
+     - 159 ns
+   * - The RTL's ``lock`` bit after ``en`` rises
+     - 816 ns
+     - 816 ns
+     - 816 ns
    * - Loop gain fitted to the settling
-     - 0.061
+     - 0.036
      - 0.066
-     - 0.059
+     - 0.060
 
 The bench starts in the band in which the controller locks against the model, not the one where the
 search first raised ``pfd_en``: at ff, 500 MHz, the search first raised it in band 3, left that band
 and locked in band 4. At tt the search takes band 1, whose delay at the slow preset (2008 ps) is
 only just over a period, so the loop locks 42 mV above the ``vc_lo`` trip point. The plan sets a loop
-bandwidth of 5 MHz at tt, which lies between the transistor loop's fitted 4.9 MHz and the model's
-6.0 MHz in band 1.
+bandwidth of 5 MHz at tt. Before the RTL was in the loop, the same bench fitted a loop gain of 0.061
+at tt (4.9 MHz, against the model's 6.0 MHz in band 1). With the RTL it fits 0.036 on a settling tail
+that reaches the same lock point (0.410 V) and the same lock time after ``en`` (201 against 203 ns).
+The cause of the lower fit at tt has not been examined; at ss and ff the fits are unchanged.
 
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
 power row is judged at tt only.
@@ -781,8 +840,8 @@ power row is judged at tt only.
      - 0.24 mW
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
-     - 3.90 mW
-     - 2.80 mW
+     - 3.91 mW
+     - 2.81 mW
      - 5.43 mW
    * - ``cpump``
      - 0.4 mW
@@ -801,7 +860,7 @@ power row is judged at tt only.
      - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 5.59 mW
+     - 5.60 mW
      - 4.19 mW
      - 7.56 mW
    * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
@@ -846,6 +905,53 @@ row with 1.5, 1.6 and 5.1 ps (``line`` below).
 from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by the
 logic bench instead. After trim the lane duty is 49.45 to 50.23% at tt, 49.72 to 50.93% at ss and
 49.40 to 50.71% at ff over the 10 samples of each corner (limit 48 to 52%).
+
+Four lanes (``lanes``)
+----------------------
+
+Run: the ``lanes`` bench of the CI run (extracted line, the four lanes on the schematic).
+``spice/coupe_lanes.spice`` is the loop with four full lanes (``pi``, ``dccbuf`` and ``dutycmp`` each)
+on the shared taps, trunks and reference wire, with a supply pin for every block. The bench finds the
+band in open-loop runs with ``vctrl`` held, choosing the band whose lock point lies nearer the middle
+of the window, locks the transistor loop from the fast preset (``en`` raised by a start request
+retimed on ``clk_logic``), and then steps lane j through code k + 16 j in window k, so every lane
+passes all 64 codes and no two lanes switch the same tap pair at once. The codes reach the
+interpolators through kit inverters. Each code holds 3 cycles and the windows in which the lanes
+cross an octant hold 6. ``coupe.lanes`` measures each lane's last edge in a window against ``ck0``
+and gives the INL against k T/64 after removing the mean, as ``pi`` does. It fails a run whose edge
+still moved more than 2 ps over a window's last cycle, or whose loop leaves lock while the lanes
+step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Band
+     -
+     - 2
+     - 0
+     - 5
+   * - INL, worst lane (``inl_ps``)
+     - at most 31.25 ps
+     - 7.0 ps
+     - 20.5 ps
+     - 20.7 ps
+   * - DNL, worst lane
+     -
+     - 3.8 ps
+     - 7.5 ps
+     - 7.2 ps
+
+The INL at ss and ff is far larger than the ``pi`` bench's 3.5 and 4.9 ps, and the four lanes agree
+within 1 ps at every corner (6.89 to 7.00 ps at tt, 19.47 to 20.46 ps at ss, 20.69 to 20.74 ps at ff),
+so it follows the line's taps and not the lanes. In a development run at ss the deviation climbed
+about 25 ps over codes 24 to 31, between taps 4 and 5. ``pi`` drives its taps from ideal sources at 47% and 53% duty
+and cannot see a long tap interval or a rise and fall split of the taps; which of the two causes this
+has not been measured.
 
 Delay line (``tuning``)
 -----------------------

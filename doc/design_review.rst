@@ -274,6 +274,7 @@ Drawing the line and extracting it added three cases. All came from runs on the 
        the pair (tap k, tap k+4), so tap duty does not reach the lane clock to first order.
      - ``taps`` prints each tap's duty. ``pi`` at ff with the taps at 46% and 55% duty, run once
        outside CI with only those two duties changed, gave 4.1 and 2.7 ps of INL. The lane duty
-       trim at 55% tap duty has not been run. The four-lane bench will step the lanes on the
-       line's own taps.
+       trim at 55% tap duty has not been run. ``lanes`` steps the four lanes on the line's own taps
+       in the locked loop and gives 7.0 ps, 20.5 ps and 20.7 ps of INL at tt, ss and ff (CI
+       run, extracted line).
 

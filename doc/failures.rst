@@ -741,3 +741,66 @@ initial condition cleared only the register's output, and the slave latch, which
 at the operating point, set it again at once. The ``agree`` and ``loop`` decks now clear the slave
 latch as well, so ``en`` rises on the first ``clk_logic`` edge after the start request.
 
+
+Controller read path in the flow
+--------------------------------
+
+The first routed controller missed setup by 0.085 ns at the slow corner (ss, 100 C, 1.60 V, 5%
+derate) from ``reg_addr[3]`` to ``reg_rdata[0]``. The SDC gave the register port's inputs and the
+outputs 40% of the 13.33 ns ``clk_logic`` period each, which left 20% for the read multiplexer, and the
+multiplexer alone takes 1.2 ns there. The budgets are now 30% each, and the routed block has 1.20 ns
+of setup slack. A 0.25 ns clock uncertainty on hold had also added 229 hold buffers; hold now has its
+own 0.05 ns, and the flow inserts 125.
+
+Flow run time
+-------------
+
+The first flow runs took 5.7 CPU minutes on two threads. Pin access runs once in global and once in
+detailed routing (about 55 s each), and the platform's 20% layer adjustment packed the routes into
+metal 1 and 2, which left 460 violations for the detailed router to clean up after its first pass.
+``flow/fastroute.tcl`` now derates metal 1 by 50% and the upper layers by 30%, and the flow runs on
+one thread, which gives 4.0 CPU minutes.
+
+Controller writes lost in the loop
+----------------------------------
+
+In the first transistor loop with the RTL in ``d_cosim``, the bench wrapper made no register writes,
+so the controller ran its own search from band 0. Icarus did not see the reset that was already
+asserted at time 0, so the wrapper's write counter stayed unknown. The controller's reset is now a
+bench source of its own, held over the first two ``clk_logic`` edges and released at 40 ns. A run that
+reached its cap also hung at the end, because ``resume`` after a finished run restarts the analysis
+and Icarus cannot be restarted. The deck now resumes only when the lock bit rose before the cap.
+
+Loop run time with the controller
+---------------------------------
+
+With the RTL in the loop, ``locked`` needs the controller's own lock bit, which rises after the close
+step (19 ``clk_logic`` cycles), the settle and false-lock check (35) and the lock count (16). The run
+covers about 1.3 us at 500 MHz instead of 0.3 us. XSPICE also sets the transient's truncation error
+factor ``trtol`` to 1 when bridges are present, and a 120 ns trial at tt took 1.7 times longer than
+with the 7 that every loop run without the controller uses. The deck sets it back to 7, because the
+T/100 step limit already bounds the bridges' timing. A corner now takes 18 to 25 CPU minutes (about 67
+for the three) against 8 in the plan. The controller's waits are sized for the slowest loop gain and
+were not shortened for the bench, so the whole ``signoff run`` is over its 180 CPU minutes
+(``ci_cpu_minutes`` in ``signoff/pending``).
+
+Unsettled lane codes at the octant boundaries
+---------------------------------------------
+
+The first ``lanes`` runs held each code for 3 cycles, and ``coupe.lanes`` failed them because a
+lane's edge still moved in the last cycle of a window: by 3.2 ps at code 16 at tt and by 5.3 ps at
+code 0 at ss. At an octant boundary the interpolator's tap-pair mux changes its enables, which settle
+more slowly than the mixer's current steps. The windows in which the lanes cross an octant now hold
+6 cycles, as in the ``pi`` bench, and the last-cycle movement is within 0.8 ps at tt and ss. A 40 ps
+step limit, tried to shorten the run, moved the lane edges by 5 to 9 ps, and ``bypass=1`` added 2 ps
+of cycle-to-cycle noise, so the deck keeps T/100.
+
+Lanes run time
+--------------
+
+The four-lane deck holds about 2,200 transistors and runs at 2.6 to 3 CPU seconds a simulated
+nanosecond. A corner takes about 30 CPU minutes: 1.5 for the band search, 10 to lock from the fast
+preset and 17 to step 64 codes. The plan allowed 8, so ``lanes`` alone adds about 90 CPU minutes to
+the whole run (``ci_cpu_minutes`` in ``signoff/pending``). Starting the closed loop near its lock
+point instead of at the fast preset, and 2 cycles a code off the octant boundaries, would save about
+a third; neither was run.

@@ -44,22 +44,44 @@ without the line, and *model* for the edge-by-edge model.
 | Interpolator INL (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.1 ps | 3.5 ps | 4.9 ps |
 | Lane duty after trim, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.45 to 50.23% | 49.72 to 50.93% | 49.40 to 50.71% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
-| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 25.7 ps | 5.1 ps | 17.8 ps |
-| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.59 mW | (4.19 mW) | (7.56 mW) |
+| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 22.8 ps | 4.9 ps | 17.8 ps |
+| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.60 mW | (4.19 mW) | (7.56 mW) |
 | Lock from reset at 400, 500 and 600 MHz, worst (`model.lock_us`) | at most 4 us | model | 2.63 us | 2.35 us | 3.05 us |
 | Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.36 ps | 0.52 ps | 0.26 ps |
 | Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 8.5% | 9.1% | 10.6% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
 | Outputs unknown after reset (`logic.unknown_outputs`) | 0 | RTL | 0 | | |
-| Four-lane INL (`lanes.inl_ps`) | at most 31.25 ps | | not built | | |
-| Controller flow slack and violations (`flow`) | | | not built | | |
+| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 7.0 ps | 20.5 ps | 20.7 ps |
+| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.20 ns | | |
+| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.116 ns | | |
+| Controller routing and DRC violations (`flow.drc_violations`) | 0 | routed controller | 0 | | |
 
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
-on the schematic. The loop starts in the band in which the controller locks against the model at its
-corner (1 at tt, 0 at ss, 4 at ff), locks 203, 181 and 161 ns after `en` rises, and its fitted loop
-gain is 0.061, 0.066 and 0.059 a reference cycle. At tt band 1 reaches one period only just below the
-slow preset, so the loop locks at 0.41 V, 42 mV above the `vc_lo` trip point. Power is judged at tt
-only, and the ss and ff figures are given in parentheses.
+on the schematic. The transistor loop runs the controller's RTL inside ngspice through `d_cosim`
+(Icarus), so the fast preset, the release of `en`, the window flags and the lock detection are the
+RTL's, and `loop.locked` also requires the RTL's own lock bit. A bench wrapper fixes the band through
+the controller's BAND register to the band in which the controller locks against the model at the
+corner (1 at tt, 0 at ss, 4 at ff), as firmware can for bring-up. The loop locks 201, 177 and 159 ns after `en`
+rises, its fitted loop gain is 0.036, 0.066 and 0.060 a reference cycle, and the RTL's lock bit rises 816 ns after
+`en` at every corner. At tt band 1 reaches one period only just below the slow preset, so the loop
+locks at 0.41 V, 42 mV above the `vc_lo` trip point. Power is judged at tt only, and the ss and ff
+figures are given in parentheses.
+
+The `lanes` bench runs `spice/coupe_lanes.spice`, the loop with four full lanes on the shared line.
+It finds its band in open-loop runs, locks the transistor loop from the fast preset, and then steps
+lane j through code k + 16 j in window k, so every lane passes all 64 codes. Each code holds 3 cycles
+and the octant crossings 6. The INL at ss and ff (20.5 and 20.7 ps) is much larger than the `pi`
+bench's 3.5 and 4.9 ps, and the four lanes agree within 1 ps at every corner, so it follows the
+line's taps, which the `pi` bench drives from ideal sources. In a development run at ss the deviation
+climbed about 25 ps over codes 24 to 31 (taps 4 to 5). Which of a long tap interval or a rise and
+fall split of the taps causes it has not been measured.
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd (`flow/run.py`), placed and
+routed at 75 MHz, and is timed at the Liberty's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) corners with a 5% derate. The kit's Liberty stops at 100 C and has no 1.71 V view, so 100 to
+125 C is not timed, while the 1.60 V slow view is below the supply's lower limit. The block is
+166 by 166 um with 1,339 cells at 43.7% utilisation. Its worst setup path is the register read
+multiplexer (`reg_addr` to `reg_rdata`).
 
 The drawn line is 162.5 by 36.24 um (5889 um2) and carries 623 fF of extracted wiring. Its extraction
 holds much more wire than the schematic's estimates (about 12 fF against 2.75 fF on a stage's first
@@ -84,44 +106,57 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else running) took
-30.0 minutes (1802 s) of wall time and 160 CPU minutes (user and system time of the whole `.ci/run`,
-with its installs and tests). `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` and `signoff run
-signoff/dline.toml` ended `SIGNOFF PASS`. The CPU minutes by bench come from the same run. The
-`loop`, `agree` and `model` commands print their own CPU minutes; the deck benches' figures are the
-summed wall times of their single-thread ngspice runs.
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores) took 58.3 minutes (3495 s)
+of wall time and 314 CPU minutes (user and system time of the whole `.ci/run`, with its installs and
+tests). For its first 40 minutes a single-thread `lanes` run at ff shared the machine with it, so its
+wall times are somewhat long. `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` (only
+`tap_spacing` open, 3 of 3 faults caught) and `signoff run signoff/dline.toml` ended `SIGNOFF PASS`.
+The CPU minutes by bench come from the same run. The `loop`, `agree`, `model` and `flow` commands
+print their own CPU minutes; the deck benches' figures are the summed wall times of their
+single-thread ngspice runs, which the shared machine inflates by a few percent (they add up to about
+330 against the 314 measured).
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `taps` | 60 (20 mismatch samples at 3 corners) | 66.5 | 30 |
-| `loop` | 3 | 22.9 (with the block characterisation that `model` and `agree` share) | 24 |
-| `agree` | 3 | 14.7 | 24 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 11.7 | 15 |
-| `pi` | 3 | 9.1 | 9 |
-| `tuning` | 3 | 6.3 | 6 |
-| `model` | 3 | 3.6 | 12 |
-| `logic` | 1 | 0.1 | 6 with the flow |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 21.6 | 30 with the line's configuration |
-| `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | 2.5 | |
-| Total | | about 159 | 180 |
+| `lanes` | 3 | 112.7 | 24 |
+| `loop` | 3 | 76.6 (with the block characterisation that `model` and `agree` share) | 24 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 63.6 | 30 |
+| `agree` | 3 | 17.8 | 24 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 13.1 | 15 |
+| `pi` | 3 | 11.9 | 9 |
+| `flow` | 1 | 4.7 | 6 with `logic` |
+| `tuning` | 3 | 4.2 | 6 |
+| `model` | 3 | 3.7 | 12 |
+| `logic` | 1 | 0.1 | |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 18.2 | 30 with the line's configuration |
+| `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | about 2.5 | |
+| Total | | 314 measured | 180 |
 
-The extracted line made every bench that holds it slower. In a whole run on the extracted line
-before the change below, with other runs sharing the machine, `taps` took about 88 CPU minutes
-against 60 on the schematic. The transient decks now use ngspice's KLU solver, which gave the same
-figures to the printed digit (`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for
-one `taps` run at tt. The `.noise` runs of the jitter estimate keep the default solver. Earlier, three
-changes had brought the run from about 278 CPU minutes to 150: `taps` closes its loop once from a
-held start and stops at its fitted lock point, the taps carry the lanes' input stages as one set of
-devices with `m` and `mult` of 4, and the block parameters are measured once a corner and shared,
-under a lock, by `loop`, `model` and `agree`, keyed by a hash of the netlist, the scripts and the
-corner (in `build/params`). On a 2-core machine the run would take about 80 minutes. The block
-benches (`receiver` to `lane`) print figures that no row judges, so `signoff run` does not run them;
-`signoff sim` runs them while designing.
+The run is over its 180 CPU minutes, and on a 2-core machine it would take about 160 minutes, over
+CI's 120. Two benches of this release cause it. `loop` now runs the controller's RTL and must run
+until the RTL's own lock bit rises, which its close step, settle, false-lock check and lock count put
+about 76 `clk_logic` cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us.
+`lanes` holds about 2,200 transistors, runs at 2.6 to 3 CPU seconds a simulated nanosecond, and spends
+about 10 minutes a corner locking from the fast preset and 17 stepping the codes. `taps` is also twice
+its plan. The overrun stands in `signoff/pending` as `ci_cpu_minutes`. The steps not yet taken are a
+`lanes` start near the lock point with 2 cycles a code away from the octant crossings (about a third
+of its time), a cheaper `taps` once the detector balances, and no shared characterisation among
+`loop`, `model` and `agree`, which will itself add about 14 CPU minutes.
+
+The transient decks use ngspice's KLU solver, which gave the same figures to the printed digit
+(`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for one `taps` run at tt. The
+`.noise` runs of the jitter estimate keep the default solver. `taps` closes its loop once from a held
+start and stops at its fitted lock point, the taps carry the lanes' input stages as one set of devices
+with `m` and `mult` of 4, and the block parameters are measured once a corner and shared, under a
+lock, by `loop`, `model` and `agree`, keyed by a hash of the netlist, the scripts and the corner (in
+`build/params`). The block benches (`receiver` to `lane`) print figures that no row judges, so
+`signoff run` does not run them; `signoff sim` runs them while designing.
 
 ## Running it
 
-You need the chip machine image (ngspice 45, Icarus Verilog 13, Yosys with `read_slang`, Magic and
-Netgen, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, KLayout's
+You need the chip machine image (ngspice 45 with its `d_cosim` Icarus library, Icarus Verilog 13,
+Yosys with `read_slang`, Magic and Netgen, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME`,
+the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, KLayout's
 among them) and the sign-off command `signoff`, a tool that this project needs
 and does not write. It judges every figure against the locked limits in `signoff/coupe.limits.toml`
 and, for the drawn line, `signoff/dline.limits.toml`, and it runs DRC, LVS and extraction on the
@@ -140,10 +175,12 @@ layout`, into `build/gds/dline.gds`) and then `signoff run` on each configuratio
 |---|---|
 | `make layout` | draws the delay line into `build/gds/dline.gds` |
 | `make layout-plot` | draws the line's layout plot with KLayout |
-| `make loop` | transistor loop at tt in the band that the controller's search chose, and its lock plot |
+| `make loop` | transistor loop at tt with the controller's RTL, in the band that the controller's search chose, and its lock plot |
 | `make tuning` | tuning bench at tt and the tuning plot |
 | `make jitter` | model bench at tt and the phase noise plot |
 | `make logic` | the cocotb logic bench and the reset test |
+| `make flow` | the controller through the stock OpenROAD flow, under `build/flow` |
+| `make flow-plot` | the flow, then the routed controller's plot |
 | `make params` | the model bench at tt, ss and ff, and the logic bench's parameter sets from them |
 | `make crossings` | each block's shortest bench at the crossing corners, and the loop at 400 and 600 MHz |
 
@@ -156,9 +193,10 @@ up one block at a time.
 | Folder | Contents |
 |---|---|
 | `layout/` | the delay line's layout script and its plot view |
-| `spice/` | one hand-written subcircuit a block, and `coupe_dll.spice`, the loop with one full lane, the input loads of three more and the shared tap, wire and pad loads |
-| `bench/` | ngspice testbenches, one a block, and the crossing configuration |
+| `spice/` | one hand-written subcircuit a block, `coupe_dll.spice`, the loop with one full lane, the input loads of three more and the shared tap, wire and pad loads, and `coupe_lanes.spice`, the loop with four full lanes |
+| `bench/` | ngspice testbenches, one a block, the loop bench's controller wrapper, and the crossing configuration |
 | `rtl/` | the controller in SystemVerilog and its guide |
+| `flow/` | the controller's flow configuration, SDC and run script, and the routed plot view |
 | `model/` | the edge-by-edge model, its characterisation, the jitter estimate, the agreement run and the model, agree and loop commands |
 | `logic/` | the cocotb logic bench around the model and the reset test |
 | `coupe/` | measurement of the loop, taps and duty records, and the plots |
