@@ -799,8 +799,60 @@ Lanes run time
 --------------
 
 The four-lane deck holds about 2,200 transistors and runs at 2.6 to 3 CPU seconds a simulated
-nanosecond. A corner takes about 30 CPU minutes: 1.5 for the band search, 10 to lock from the fast
-preset and 17 to step 64 codes. The plan allowed 8, so ``lanes`` alone adds about 90 CPU minutes to
-the whole run (``ci_cpu_minutes`` in ``signoff/pending``). Starting the closed loop near its lock
-point instead of at the fast preset, and 2 cycles a code off the octant boundaries, would save about
-a third; neither was run.
+nanosecond. A corner takes about 37 CPU minutes in CI: 1.5 for the band search, 10 to lock from the
+fast preset and 17 to step 64 codes, with all four lanes changing code together half a period after
+a ``ck0`` rise, 3 cycles a code and 6 at the octant crossings. The plan allowed 8.
+
+A lane whose edge comes less than 0.75 ns after its code changes moves by up to 55 ps, which is why a
+code needs its third edge. Read from CI's records, an edge that came 1.75 ns or more after the
+change lay within 1.7 ps (tt), 0.7 ps (ss) and 1.0 ps (ff) of the next one. So each lane was
+stepped on its own edges in a trial: its code changed 40 to 60 ps after one of its rising edges and
+held 2 edges, 4 where it crossed an octant. The stepping took 292 ns instead of 432, and a corner
+26 (tt) and 28 (ss) minutes of wall time on one thread (``signoff sim signoff/coupe.toml lanes``),
+about 30 CPU minutes less over three corners. INL and DNL moved by less than a picosecond (tt 7.6 and
+4.5 ps, ss 20.8 and 8.4 ps, ff 20.6 and 8.8 ps, against 7.0/3.8, 20.5/7.5 and 20.7/7.2 ps), but the
+last-edge movement reached 1.62 ps at tt, 1.86 ps at ss and 2.11 ps at ff (lane 2, code 12), over
+the 2 ps at which ``coupe.lanes`` takes a code as unsettled, and the ff run failed. Two causes show in
+the records. Codes that carry into the weight-4 bit (code 4 of each octant) moved 0.8 to 0.9 ps on
+average, twice the other codes. And with every lane on its own 2-edge cadence, another lane's code
+change always falls between some lane's last two edges, in whatever order the lanes step. The
+movement was 0.50 to 0.57 ps rms on lane 0, which changes first and sees no other change between its
+two edges, and 0.65 to 0.74 ps rms on lanes 2 and 3, which see two and three; lane 3 moved 1.86 ps at
+code 0 at ss even in a 4-edge window. So a lane's code change appears to move the other lanes' edges
+by up to about 2 ps; whether through the shared taps' loading or the supply was not measured. Keeping
+every change out of every lane's last two edges needs the common change time and 3 edges, as before,
+and the trial was not kept.
+Its first ff run also stopped before stepping: lane 0's edge lay 1.8 ps after the start of a
+one-period search, and ``meas`` misses a crossing within the first time step after ``from``.
+
+Starting the closed loop near its lock point instead of at the fast preset would save about 80 ns a
+corner, but the bench's purpose is a lock from the preset, so it was not run.
+
+Whole run over its CPU minutes
+------------------------------
+
+CI's run took 314 CPU minutes against 180 for ``signoff run`` (``ci_cpu_minutes`` in
+``signoff/pending``). The cost is device evaluation: a Newton iteration takes 8 ms in ``lanes`` and
+3.7 ms in ``loop``, at about 59 time points a nanosecond (the 20 ps step limit binding) and 4.6
+iterations a point. Three attempts were made on it, each run at tt unless named:
+
+1. Simulator settings. ``bypass=1`` saved 13 to 15% (a 40 ns ``lanes`` trial 123 to 106 s, ``loop``
+   39.6 to 34.6 s), but moved the ``taps`` lock point of sample 1 from -10.8 to +19.1 ps, with 32 free
+   cycles instead of 8. ``reltol=2e-3`` saved 8 to 10%, ``abstol=1e-10`` with ``vntol=1e-5`` 6%. Gear
+   integration was slower. None was kept: the two tolerances save too little to move the lock point
+   and INL figures that the rows judge.
+2. Coarser time steps. ``loop`` at a T/50 step limit took 837 s (14 CPU minutes against 23), locked
+   with the same RTL lock time, but its static phase error read 28.6 ps against 22.8 at T/100 and its
+   fitted gain 0.081 a cycle. ``lanes`` with ``trtol=15`` and a 50 ps limit never locked within 501 ns
+   (drift 4 to 7 mV, tap 8 spread 10 to 13 ps). ``pi`` with ``trtol=15`` saved 9% with INL 4.13 to
+   4.45 ps, and with an 80 ps limit read 11.1 ps. None was kept.
+3. Less simulated time. ``lanes`` stepped each lane on its own edges at tt, ss and ff (above); it
+   would save about 30 CPU minutes but failed the bench's settling check at ff. The controller's waits
+   that set the length of ``loop`` (the preset's 16 cycles, 5 time constants of the 30 ns preset, the
+   32-cycle settle and the 16-cycle lock count) follow the plan's start-up sequence and were not
+   shortened for the bench. Running ``loop`` at ss and ff without lane 0's interpolator would save
+   about 16 CPU minutes and was not done, since the loop bench holds every analog block as
+   transistors.
+
+After the third attempt the run stays over its 180 CPU minutes. The figures by bench are in the
+README, and the row stays on ``signoff/pending`` with its best figure.

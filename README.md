@@ -138,10 +138,13 @@ until the RTL's own lock bit rises, which its close step, settle, false-lock che
 about 76 `clk_logic` cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us.
 `lanes` holds about 2,200 transistors, runs at 2.6 to 3 CPU seconds a simulated nanosecond, and spends
 about 10 minutes a corner locking from the fast preset and 17 stepping the codes. `taps` is also twice
-its plan. The overrun stands in `signoff/pending` as `ci_cpu_minutes`. The steps not yet taken are a
-`lanes` start near the lock point with 2 cycles a code away from the octant crossings (about a third
-of its time), a cheaper `taps` once the detector balances, and no shared characterisation among
-`loop`, `model` and `agree`, which will itself add about 14 CPU minutes.
+its plan. The overrun stands in `signoff/pending` as `ci_cpu_minutes`, with three recorded attempts
+in `doc/failures.rst` ("Whole run over its CPU minutes"): looser simulator settings, coarser time
+steps, and stepping each lane on its own edges with 2 cycles a code. Each either moved a judged
+figure (the `taps` lock point by 30 ps with `bypass=1`, the loop's phase error by 5.8 ps at T/50) or
+failed a check (the lanes' settling at ff), or saved under 10%, and none was kept. Still open are a
+cheaper `taps` once the detector balances, and no shared characterisation among `loop`, `model` and
+`agree`, which will itself add about 14 CPU minutes.
 
 The transient decks use ngspice's KLU solver, which gave the same figures to the printed digit
 (`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for one `taps` run at tt. The
