@@ -278,3 +278,80 @@ Drawing the line and extracting it added three cases. All came from runs on the 
        in the locked loop and gives 7.0 ps, 20.5 ps and 20.7 ps of INL at tt, ss and ff (CI
        run, extracted line).
 
+
+Review of the controller, model, corners and drawn line
+--------------------------------------------------------
+
+The landed controller, model, corners and drawn line were read again with a CI run from a clean clone
+and seven transistor loop runs outside CI. The nine cases below are not repaired yet, and no test or
+run covers them as the review asks; each stands on the pending list (``review_W1`` to
+``review_W9``) until its repair lands with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The search takes the first band that reads long at the slow preset: at tt and 500 MHz band 1,
+       locked at 0.410 V, 42 mV above the ``vc_lo`` trip. The logic case ``drift_down`` (delay
+       x0.97 over 10 us) loses lock and relocks in band 2, and passes, because it counts losses of
+       lock without failing on them.
+     - high
+     - Choose, among the bands that hold the reference, the one whose lock point lies nearest the
+       middle of the window; print ``model.drift_margin_pct``; fail a drift case on any loss of lock.
+     - None yet. The drift cases at 2.5% both ways and ``model.drift_margin_pct`` are not built.
+   * - W2
+     - The model's band 0 at the fast preset at ss is 1674 ps against 1631 ps in ``tuning``, so it
+       places the 600 MHz lock past the ``vc_hi`` trip. The lock probe of ``model.lock_us`` has no
+       hold.
+     - high
+     - Characterise the line as it runs in lock on a fine ``vctrl`` grid; hold lock 256 cycles.
+     - None yet. No test compares the model's band ends with ``tuning``'s.
+   * - W3
+     - At ss and 600 MHz and at ss cold and 570 MHz the loop had not settled at the end of its run;
+       at ff with passives high a slow tail of about 100 cycles showed near lock.
+     - high
+     - Run until settled with a cap from the model's loop gain; find the slow tail's source.
+     - Partly. ``loop`` now runs until the controller's own lock bit rises, within a fixed cap. The
+       crossings configuration runs the loop at 400 and 600 MHz at tt only, and the slow tail's
+       source has not been looked for.
+   * - W4
+     - The logic bench's parameter sets come from the schematic line before extraction.
+     - medium
+     - Record the digest of what made each set; fail the logic bench on a mismatch.
+     - None yet.
+   * - W5
+     - ``agree`` runs in the band nearest mid-range, not the controller's.
+     - medium
+     - Run ``agree`` in the controller's band at its lock point.
+     - None yet.
+   * - W6
+     - ``loop``, ``model`` and ``agree`` share block parameters through a cache in ``build/params``.
+     - high
+     - Each bench characterises at its own corner, at a lower cost.
+     - None yet. The cache is still in use.
+   * - W7
+     - Tap spacing misses its row; tap 8 is early by 25.7 ps at tt before mismatch, and the detector
+       and pump mismatch spread it by about 10 ps sigma.
+     - high
+     - Balanced detector inputs, eight identical stages, a matched detector and pump, a balance
+       bench.
+     - ``taps`` (20 samples at tt, ss and ff) judges the row, which stays missed
+       (``coupe:spec:tap_spacing``). The repairs and the balance bench are not built.
+   * - W8
+     - The taps' duty reaches 54.6% at ff with mismatch, while ``pi`` and ``duty`` are fed at 47% and
+       53% (L3).
+     - medium
+     - Feed ``pi`` and ``duty`` at the taps' measured duty extremes.
+     - None yet in CI; the one run outside CI is under L3.
+   * - W9
+     - At ss with passives low the loop bench's characterisation of ``vcwin`` converged to a false
+       operating point, with both flags high.
+     - high
+     - A DC path for each selected reference, or a complementary selection.
+     - None yet.
