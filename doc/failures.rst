@@ -836,7 +836,7 @@ CI's run took 314 CPU minutes against 180 for ``signoff run`` (``ci_cpu_minutes`
 3.7 ms in ``loop``, at about 59 time points a nanosecond (the 20 ps step limit binding) and 4.6
 iterations a point. Three attempts were made on it, each run at tt unless named:
 
-1. Simulator settings. ``bypass=1`` saved 13 to 15% (a 40 ns ``lanes`` trial 123 to 106 s, ``loop``
+1. Simulator settings. ``bypass=1`` saved about 13% (a 40 ns ``lanes`` trial 123 to 106 s, ``loop``
    39.6 to 34.6 s), but moved the ``taps`` lock point of sample 1 from -10.8 to +19.1 ps, with 32 free
    cycles instead of 8. ``reltol=2e-3`` saved 8 to 10%, ``abstol=1e-10`` with ``vntol=1e-5`` 6%. Gear
    integration was slower. None was kept: the two tolerances save too little to move the lock point

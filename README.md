@@ -106,31 +106,29 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores) took 58.3 minutes (3495 s)
-of wall time and 314 CPU minutes (user and system time of the whole `.ci/run`, with its installs and
-tests). For its first 40 minutes a single-thread `lanes` run at ff shared the machine with it, so its
-wall times are somewhat long. `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` (only
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else running) took
+58.3 minutes (3500 s) of wall time and 314 CPU minutes (18,831 s of user and system time of the whole
+`.ci/run`, with its installs and tests). `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` (only
 `tap_spacing` open, 3 of 3 faults caught) and `signoff run signoff/dline.toml` ended `SIGNOFF PASS`.
-The CPU minutes by bench come from the same run. The `loop`, `agree`, `model` and `flow` commands
-print their own CPU minutes; the deck benches' figures are the summed wall times of their
-single-thread ngspice runs, which the shared machine inflates by a few percent (they add up to about
-330 against the 314 measured).
+The CPU minutes by bench come from the same run. The `loop`, `agree`, `model`, `logic` and `flow`
+commands print their own CPU minutes; the deck benches' figures are the wall times of their
+single-thread ngspice runs (from each run folder's deck to its log), summed.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `lanes` | 3 | 112.7 | 24 |
-| `loop` | 3 | 76.6 (with the block characterisation that `model` and `agree` share) | 24 |
-| `taps` | 60 (20 mismatch samples at 3 corners) | 63.6 | 30 |
-| `agree` | 3 | 17.8 | 24 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 13.1 | 15 |
-| `pi` | 3 | 11.9 | 9 |
-| `flow` | 1 | 4.7 | 6 with `logic` |
-| `tuning` | 3 | 4.2 | 6 |
-| `model` | 3 | 3.7 | 12 |
-| `logic` | 1 | 0.1 | |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 18.2 | 30 with the line's configuration |
-| `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | about 2.5 | |
-| Total | | 314 measured | 180 |
+| `lanes` | 3 | 106.7 | 24 |
+| `loop` | 3 | 73.6 (with the block characterisation that `model` and `agree` share) | 24 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 60.0 | 30 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 22.8 | 30 with the line's configuration |
+| `agree` | 3 | 14.9 | 24 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 10.7 | 15 |
+| `pi` | 3 | 8.4 | 9 |
+| `tuning` | 3 | 5.6 | 6 |
+| `flow` | 1 | 4.2 | 6 with `logic` |
+| `model` | 3 | 3.1 | 12 |
+| `logic` | 1 | 0.2 | |
+| `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | about 2.1 | |
+| Total | | 314 measured (312 by bench) | 180 |
 
 The run is over its 180 CPU minutes, and on a 2-core machine it would take about 160 minutes, over
 CI's 120. Two benches of this release cause it. `loop` now runs the controller's RTL and must run
