@@ -283,9 +283,9 @@ Review of the controller, model, corners and drawn line
 --------------------------------------------------------
 
 The landed controller, model, corners and drawn line were read again with a CI run from a clean clone
-and seven transistor loop runs outside CI. The nine cases below are not repaired yet, and no test or
-run covers them as the review asks; each stands on the pending list (``review_W1`` to
-``review_W9``) until its repair lands with its test.
+and seven transistor loop runs outside CI. The nine cases below are not repaired yet (W3 only in
+part), and no test or run covers them as the review asks; each stands on the pending list
+(``review_W1`` to ``review_W9``) until its repair lands with its test.
 
 .. list-table::
    :header-rows: 1
