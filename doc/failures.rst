@@ -799,7 +799,7 @@ Lanes run time
 --------------
 
 The four-lane deck holds about 2,200 transistors and runs at 2.6 to 3 CPU seconds a simulated
-nanosecond. A corner takes about 37 CPU minutes in CI: 1.5 for the band search, 10 to lock from the
+nanosecond. A corner takes 35 to 37 CPU minutes in CI: 1.5 for the band search, 10 to lock from the
 fast preset and 17 to step 64 codes, with all four lanes changing code together half a period after
 a ``ck0`` rise, 3 cycles a code and 6 at the octant crossings. The plan allowed 8.
 
@@ -839,8 +839,8 @@ iterations a point. Three attempts were made on it, each run at tt unless named:
 1. Simulator settings. ``bypass=1`` saved about 13% (a 40 ns ``lanes`` trial 123 to 106 s, ``loop``
    39.6 to 34.6 s), but moved the ``taps`` lock point of sample 1 from -10.8 to +19.1 ps, with 32 free
    cycles instead of 8. ``reltol=2e-3`` saved 8 to 10%, ``abstol=1e-10`` with ``vntol=1e-5`` 6%. Gear
-   integration was slower. None was kept: the two tolerances save too little to move the lock point
-   and INL figures that the rows judge.
+   integration was slower. None was kept: the tolerances save under 10%, and their effect on the
+   lock point and INL figures that the rows judge was not run.
 2. Coarser time steps. ``loop`` at a T/50 step limit took 837 s (14 CPU minutes against 23), locked
    with the same RTL lock time, but its static phase error read 28.6 ps against 22.8 at T/100 and its
    fitted gain 0.081 a cycle. ``lanes`` with ``trtol=15`` and a 50 ps limit never locked within 501 ns
