@@ -1,8 +1,6 @@
 """Model, agreement and loop benches"""
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
 import shutil
@@ -16,10 +14,6 @@ from model import characterise
 from model.dll import Params, ParamsError, bandwidth_hz, lock_vctrl, loop_gain
 
 ROOT = Path(__file__).resolve().parent.parent
-# The model, agree and loop benches characterise the same blocks at the same corner. The first
-# to start measures them and the others wait for its file, keyed by everything that the
-# measurement reads, so a changed block, corner, supply or script measures afresh.
-SHARED_PARAMS = ROOT / "build" / "params"
 LOCK_FREQUENCIES = (400e6, 500e6, 600e6)
 LOOP_FREF = 500e6
 
@@ -41,42 +35,11 @@ def cpu_seconds():
     return usage.user + usage.system + usage.children_user + usage.children_system
 
 
-def characterisation_key(env):
-    """A digest of the header, the netlist, the scripts and the corner's settings."""
-    digest = hashlib.sha256()
-    for path in (env["header"], env["netlist"]):
-        # Comment lines are left out: the netlist's first line names the bench that asked for it.
-        text = Path(path).read_text(errors="replace")
-        digest.update("\n".join(line for line in text.splitlines()
-                                if not line.lstrip().startswith("*")).encode())
-    for path in (*sorted((ROOT / "model").glob("*.py")), *sorted((ROOT / "coupe").glob("*.py"))):
-        digest.update(str(path.name).encode())
-        digest.update(Path(path).read_bytes())
-    for name in ("vdd", "corner", "temp"):
-        digest.update(f"{name}={env[name]}".encode())
-    digest.update(characterise.SPICEINIT.encode())
-    return digest.hexdigest()[:24]
-
-
 def characterised(env):
-    """Block parameters at the corner, measured here or by a bench that ran the same netlist."""
+    """Block parameters at the corner, measured by this bench from its own simulations."""
     path = env["folder"] / "params.json"
-    SHARED_PARAMS.mkdir(parents=True, exist_ok=True)
-    key = characterisation_key(env)
-    shared = SHARED_PARAMS / f"{key}.json"
-    with open(SHARED_PARAMS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if shared.is_file():
-            progress(f"block parameters from {shared}, measured by an earlier bench on the same "
-                     f"header, netlist and scripts")
-            text = shared.read_text()
-        else:
-            params = characterise.characterise(env)
-            text = characterise.json.dumps(params, indent=1) + "\n"
-            partial = shared.with_suffix(".part")
-            partial.write_text(text)
-            partial.replace(shared)
-    path.write_text(text)
+    params = characterise.characterise(env)
+    path.write_text(characterise.json.dumps(params, indent=1) + "\n")
     progress(f"wrote {path}")
     return path, Params.load(path)
 

@@ -149,61 +149,35 @@ def test_reference_edges_rise_once_a_start():
     assert rises == pytest.approx([1.04e-9, 3.04e-9, 6.04e-9])
 
 
-def shared_env(tmp_path, netlist_text="x1 a b pump\n"):
+def bench_env(tmp_path, name="run"):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* tt\n.temp 27\n")
-    netlist.write_text(netlist_text)
-    folder = tmp_path / "run"
+    netlist.write_text("x1 a b pump\n")
+    folder = tmp_path / name
     folder.mkdir(exist_ok=True)
     return {"folder": folder, "header": header, "netlist": netlist, "vdd": 1.8,
             "corner": "tt", "temp": "27"}
 
 
-def test_characterisation_is_shared_between_benches(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "SHARED_PARAMS", tmp_path / "shared")
+def test_each_bench_characterises_from_its_own_simulations(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(characterise, "characterise", lambda env: calls.append(env) or {"corner": "tt"})
     monkeypatch.setattr(bench.Params, "load", staticmethod(lambda path: path.read_text()))
-    env = shared_env(tmp_path)
-    first = bench.characterised(env)
-    second = bench.characterised(env)
-    assert len(calls) == 1
-    assert first[0].read_text() == second[0].read_text()
-    assert not list((tmp_path / "shared").glob("*.part"))
+    first = bench.characterised(bench_env(tmp_path, "model"))
+    second = bench.characterised(bench_env(tmp_path, "loop"))
+    assert len(calls) == 2
+    assert first[0].parent.name == "model" and second[0].parent.name == "loop"
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == ["cells.spice", "header.spice", "loop/params.json", "model/params.json"]
 
 
-def test_a_changed_netlist_or_corner_is_characterised_again(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "SHARED_PARAMS", tmp_path / "shared")
-    calls = []
-    monkeypatch.setattr(characterise, "characterise", lambda env: calls.append(env) or {"corner": env["corner"]})
-    monkeypatch.setattr(bench.Params, "load", staticmethod(lambda path: path.read_text()))
-    env = shared_env(tmp_path)
-    key = bench.characterisation_key(env)
-    bench.characterised(env)
-    changed = shared_env(tmp_path, "x1 a b pump m=2\n")
-    assert bench.characterisation_key(changed) != key
-    bench.characterised(changed)
-    other = dict(changed, corner="ss")
-    assert bench.characterisation_key(other) != bench.characterisation_key(changed)
-    bench.characterised(other)
-    assert len(calls) == 3
-
-
-def test_a_failed_characterisation_leaves_nothing_to_share(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "SHARED_PARAMS", tmp_path / "shared")
-
+def test_a_failed_characterisation_writes_no_parameters(tmp_path, monkeypatch):
     def failing(env):
         raise CharacterisationError("pump deck failed")
 
     monkeypatch.setattr(characterise, "characterise", failing)
+    env = bench_env(tmp_path)
     with pytest.raises(CharacterisationError):
-        bench.characterised(shared_env(tmp_path))
-    assert not list((tmp_path / "shared").glob("*.json"))
-
-
-def test_the_bench_named_in_a_netlist_comment_does_not_change_the_key(tmp_path):
-    first = shared_env(tmp_path, "* The cells of bench model\nx1 a b cell\n")
-    key = bench.characterisation_key(first)
-    second = shared_env(tmp_path, "* The cells of bench loop\nx1 a b cell\n")
-    assert bench.characterisation_key(second) == key
+        bench.characterised(env)
+    assert not (env["folder"] / "params.json").exists()
