@@ -9,9 +9,13 @@ RTL := $(wildcard rtl/*.sv)
 CROSSING_CORNERS := ss_cold ff_hot ss_rclow ff_rchigh
 CROSSING_BENCHES := receiver detector pump window flop divider lane tuning
 
-.PHONY: all check build layout layout-plot test signoff loop tuning jitter plots logic flow flow-plot crossings params clean
+.PHONY: all deps check build layout layout-plot test signoff loop tuning jitter plots logic flow flow-plot crossings params clean
 
 all: check
+
+# Install the Python packages that the scripts import
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Synthesise the controller, which reads and maps every RTL file
 build:
@@ -23,14 +27,14 @@ build:
 # Draw the delay line
 layout: build/gds/dline.gds
 
-build/gds/dline.gds: layout/dline.py
+build/gds/dline.gds: layout/dline.py | deps
 	@mkdir -p build/gds
 	$(PYTHON) layout/dline.py $@
 
 layout-plot: build/gds/dline.gds
 	klayout -zz -r layout/view.py -rd gds=build/gds/dline.gds -rd png=doc/plots/dline_layout.png
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: build layout
@@ -41,32 +45,32 @@ signoff: build layout
 	    $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
-check: build test signoff
+check: deps build test signoff
 
 # Transistor loop in the band the controller's search chose, with its lock transient
-loop:
+loop: deps layout
 	$(SIGNOFF) sim signoff/coupe.toml loop --corner $(CORNER) --out build/loop-$(CORNER)
 	$(PYTHON) -m coupe.plots lock build/loop-$(CORNER)/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png --corner $(CORNER)
 
-tuning:
+tuning: deps layout
 	$(SIGNOFF) sim signoff/coupe.toml tuning --corner $(CORNER) --out build/tuning-$(CORNER)
 	$(PYTHON) -m coupe.plots tuning build/tuning-$(CORNER)/spec/tuning/$(CORNER)/run.log doc/plots/tuning_$(CORNER).png --corner $(CORNER)
 
 # Phase noise by source at tap 8, from the model bench's jitter estimate
-jitter:
+jitter: deps layout
 	$(SIGNOFF) sim signoff/coupe.toml model --corner $(CORNER) --out build/model-$(CORNER)
 	$(PYTHON) -m model.jitter plot build/model-$(CORNER)/spec/model/$(CORNER)/jitter/jitter/jitter.json doc/plots/phase_noise_$(CORNER).png
 
 plots: loop tuning jitter
 
 # Refresh the logic bench's parameter sets from the model bench at each corner
-params:
+params: deps layout
 	@set -e; for corner in tt ss ff; do \
 	    $(SIGNOFF) sim signoff/coupe.toml model --corner $$corner --out build/params-$$corner; \
 	    $(PYTHON) -m model.characterise --save-case build/params-$$corner/spec/model/$$corner/params.json; \
 	done
 
-logic:
+logic: deps
 	$(PYTHON) -m logic.run
 
 # Controller through the stock flow under build/flow, and its routed layout

@@ -223,22 +223,6 @@ def lock_point(params, band, period_s):
     return 0.5 * (low + high)
 
 
-def choose_band(params, period_s):
-    """The band whose lock point lies nearest the middle of its vctrl range."""
-    best = None
-    for band in range(8):
-        vctrl = lock_point(params, band, period_s)
-        if vctrl is None:
-            continue
-        low, high = params.vctrl_range(band)
-        offset = abs(vctrl - 0.5 * (low + high)) / (high - low)
-        if best is None or offset < best[0]:
-            best = (offset, band, vctrl)
-    if best is None:
-        raise AgreeError(f"no band of the model holds {1e-6 / period_s:.0f} MHz")
-    return best[1], best[2]
-
-
 # Deck
 
 def reference_edges(count, step_edge):
@@ -356,7 +340,7 @@ def write_traces(path, transistor, model, agreement):
 
 # Run
 
-def run(params, workdir, header, netlist, *, loop_class=None, cycles=None,
+def run(params, workdir, header, netlist, band, *, loop_class=None, cycles=None,
         max_step_ps=MAX_STEP_PS):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -364,9 +348,11 @@ def run(params, workdir, header, netlist, *, loop_class=None, cycles=None,
         from model.dll import Loop as loop_class
     period_s = PERIOD_PS * PS
 
-    # choose the band
-    band, lock = choose_band(params, period_s)
-    progress(f"band {band} from the model's delay table, lock point {lock:.4f} V nearest mid-range")
+    # Run in the band where the controller locks, at its lock point
+    lock = lock_point(params, band, period_s)
+    if lock is None:
+        raise AgreeError(f"band {band} does not hold 500 MHz in the model")
+    progress(f"band {band}, where the controller locks against the model, lock point {lock:.4f} V")
 
     # Start where the model's line is a little short. The detector's start latch takes the
     # first edge after en as a feedback edge, so a line that starts long is pumped down for

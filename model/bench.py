@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 
 from logic.probe import LOCK_LIMIT_EDGES
-from model import characterise
+from model import characterise, provenance
 from model.dll import Params, ParamsError, bandwidth_hz, lock_vctrl, loop_gain
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,6 +39,7 @@ def characterised(env):
     """Block parameters at the corner, measured by this bench from its own simulations."""
     path = env["folder"] / "params.json"
     params = characterise.characterise(env)
+    params["source"] = provenance.record()
     path.write_text(characterise.json.dumps(params, indent=1) + "\n")
     progress(f"wrote {path}")
     return path, Params.load(path)
@@ -147,15 +148,28 @@ def bench_model(env):
     figure("rj_ps", result["rj_ps"])
 
 
+def controller_band(path, fref):
+    """The band in which the RTL locks against the model at fref."""
+    try:
+        figures = logic_run("lock", "--params", str(path), "--fref", f"{fref:.6g}")
+    except LockMissed as error:
+        raise BenchError(f"the controller does not lock against the model: {error}") from None
+    if "band" not in figures:
+        raise BenchError("logic.run lock printed no band")
+    figure("band", figures["band"])
+    return int(figures["band"])
+
+
 def bench_agree(env):
     path, params = characterised(env)
     try:
         from model import agree
     except ImportError as error:
         raise BenchError(f"model.agree does not import: {error}") from None
+    band = controller_band(path, agree.FREF_HZ)
     progress("model against the transistor loop on a 100 ps period step")
     try:
-        result = agree.run(params, str(env["folder"] / "agree"), str(env["header"]), str(env["netlist"]))
+        result = agree.run(params, str(env["folder"] / "agree"), str(env["header"]), str(env["netlist"]), band)
     except agree.AgreeError as error:
         raise BenchError(f"agreement run failed: {error}") from None
     if "step_error_pct" not in result:

@@ -222,22 +222,11 @@ def test_model_steps_at_the_settle_edge():
     assert model.errors / PS == pytest.approx(expected / PS, abs=1e-6)
 
 
-@pytest.mark.parametrize("locks, band", [
-    ({0: 1.25, 1: 0.9, 2: 0.5}, 1),
-    ({0: 0.5, 1: 0.8, 2: 1.25}, 1),
-    ({3: 0.84, 4: 0.86}, 4),
-    ({3: 0.86, 4: 0.84}, 3),
-])
-def test_band_nearest_mid_range(locks, band):
-    params = FirstOrderParams({b: locks.get(b, 2.0) for b in range(8)})
-    chosen, vctrl = agree.choose_band(params, PERIOD)
-    assert chosen == band
-    assert vctrl == pytest.approx(locks[band], abs=1e-9)
-
-
-def test_no_band_holds_the_reference():
-    with pytest.raises(AgreeError, match="no band"):
-        agree.choose_band(FirstOrderParams({b: 2.0 for b in range(8)}), PERIOD)
+def test_a_band_that_does_not_hold_the_reference_fails(tmp_path):
+    params = FirstOrderParams({b: 2.0 for b in range(8)} | {2: 0.77})
+    with pytest.raises(AgreeError, match="band 3 does not hold"):
+        agree.run(params, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 3,
+                  loop_class=FirstOrderLoop, cycles=CYCLES)
 
 
 def test_reference_steps_once_by_exactly_the_step():
@@ -269,7 +258,7 @@ def test_run_end_to_end(tmp_path, monkeypatch):
         return 60.0
 
     monkeypatch.setattr(agree, "simulate", simulate)
-    result = agree.run(params, tmp_path, header, tmp_path / "cells.spice",
+    result = agree.run(params, tmp_path, header, tmp_path / "cells.spice", 2,
                        loop_class=FirstOrderLoop, cycles=CYCLES)
     assert result["band"] == 2
     assert result["settle_cycles"] == SETTLE
