@@ -16,13 +16,14 @@ xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 p
 
 * reference ladder, 2 uA, taps at 2% of the range in from each end
 * The inner taps sit 5 mV further in and are selected while a flag is asserted, for hysteresis.
-* The two short segments are high_po because a short xhigh_po has a spurious operating point
-* (its voltage coefficient turns negative at a few volts), which ngspice found at ss.
-xra vss lo0 vss sky130_fd_pr__res_xhigh_po w=0.69 l=58.65 $ 185k, lo0 = 0.37 V at 1.8 V
+* Every segment is high_po. The kit's xhigh_po turns to negative resistance past a few hundred
+* volts, and a ladder of it had a second solution with the taps near +2e9 V and -230 V, which
+* ngspice found at ss with the passives low. high_po is linear, so the ladder has one solution.
+xra vss lo0 vss sky130_fd_pr__res_high_po w=0.35 l=185.0 $ 185k, lo0 = 0.37 V at 1.8 V
 xrb lo0 lo1 vss sky130_fd_pr__res_high_po w=0.69 l=4.18 $ 2.5k, lo1 = 0.375 V
-xrc lo1 hi1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=150.57 $ 475k, hi1 = 1.325 V
+xrc lo1 hi1 vss sky130_fd_pr__res_high_po w=0.35 l=476.4 $ 475k, hi1 = 1.325 V
 xrd hi1 hi0 vss sky130_fd_pr__res_high_po w=0.69 l=4.18 $ 2.5k, hi0 = 1.33 V
-xre hi0 vdd vss sky130_fd_pr__res_xhigh_po w=0.69 l=74.5 $ 235k
+xre hi0 vdd vss sky130_fd_pr__res_high_po w=0.35 l=235.2 $ 235k
 
 * high comparator, nfet input
 xhtail htail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink unit
@@ -51,6 +52,13 @@ xhsel0 hrefsel vc_hi hi0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=
 xhsel1 hrefsel vc_hib hi1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ inner tap while vc_hi is high
 xlsel0 lrefsel vc_lob lo0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ outer tap while vc_lo is low
 xlsel1 lrefsel vc_lo lo1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ inner tap while vc_lo is high
+
+* reference keepers
+* Each selected reference is tied to its outer tap through a long channel that is always on, so it
+* has a DC path whatever the switches do. Each keeper is at least 50 times its switch's resistance,
+* so it takes about 0.1 mV from the 5 mV hysteresis step.
+xlkeep lrefsel vdd lo0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about 200k against 3k for xlsel1
+xhkeep hrefsel vss hi0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about 800k against 15k for xhsel1
 
 * reference hold
 * Without these the input pair's kick moved the selected reference by up to 40 mV at ss and
