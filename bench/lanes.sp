@@ -141,7 +141,7 @@ let half = vsup/2
 let target_ps = period*1e12
 let pre_lo_v = vsup*4/18
 let pre_hi_v = vsup*13/18
-let mid_v = (pre_lo_v + pre_hi_v)/2
+let search_v = vsup*5.5/18
 let ok = 1
 let lo = 0
 let hi = 8
@@ -164,17 +164,16 @@ let lock_v_short = 0
 let search_runs = 0
 let level = 0
 
-* Search the bands as the controller does, for the one whose lock point lies nearest the middle
-* of the window. Bisection at mid-window finds the first band that is long there. That band
-* holds the reference if it is short at the fast preset, and the band below if it is long at the
-* slow preset. Each lock point is interpolated from its two runs, and the nearer one to
-* mid-window wins. A run reads the delay from ck0 edge 3 to tap 8, following the edge tap by
-* tap. A delay that runs past the end of the run reads as unknown (-1) but long.
+* Search the bands as the controller does. Bisection at the search level finds the first band
+* that is long there, and that band is taken if it is short at the fast preset, else the band
+* below. Each lock point is interpolated from its two runs. A run reads the delay from ck0 edge 3
+* to tap 8, following the edge tap by tap. A delay that runs past the end of the run reads as
+* unknown (-1) but long.
 let phase = 0
 while phase < 3
   if phase = 0
     let try_band = floor((lo + hi)/2)
-    let try_v = mid_v
+    let try_v = search_v
   end
   if phase = 1
     let try_band = long_band
@@ -221,7 +220,7 @@ while phase < 3
     echo open loop band $&try_band at $&try_v V: delay $&delay_ps ps
   end
 
-  * bisect at mid-window
+  * bisect at the search level
   if phase = 0
     let mid_delays[try_band] = delay_ps
     if delay_ps > target_ps
@@ -248,7 +247,7 @@ while phase < 3
             let long_holds = 1
             let lock_v_long = pre_hi_v
             if d_mid > 0
-              let lock_v_long = mid_v + (d_mid - target_ps)/(d_mid - delay_ps)*(pre_hi_v - mid_v)
+              let lock_v_long = search_v + (d_mid - target_ps)/(d_mid - delay_ps)*(pre_hi_v - search_v)
             end
           end
         end
@@ -265,7 +264,7 @@ while phase < 3
           if delay_ps < target_ps
             let short_holds = 0
           else
-            let lock_v_short = mid_v - (target_ps - d_mid)/(delay_ps - d_mid)*(mid_v - pre_lo_v)
+            let lock_v_short = search_v - (target_ps - d_mid)/(delay_ps - d_mid)*(search_v - pre_lo_v)
           end
         end
       end
@@ -274,20 +273,14 @@ while phase < 3
   end
 end
 
-* take the holding band whose lock point lies nearer mid-window
+* take the long band if it holds, else the band below, as the controller's close does
 if long_holds = 1
   let chosen = long_band
   let lock_v = lock_v_long
-end
-if short_holds = 1
-  if long_holds = 0
+else
+  if short_holds = 1
     let chosen = long_band - 1
     let lock_v = lock_v_short
-  else
-    if mid_v - lock_v_short < lock_v_long - mid_v
-      let chosen = long_band - 1
-      let lock_v = lock_v_short
-    end
   end
 end
 if chosen < 0

@@ -20,20 +20,21 @@ vupn upn1 0 pulse({vdd} 0 40n 50p 50p 150n 400n 11)
 vdna dna1 0 pulse(0 {vdd} 230n 50p 50p 150n 400n 11)
 vdnn dnn1 0 pulse({vdd} 0 230n 50p 50p 150n 400n 11)
 
-* up and down both on from 7.3 us, so the ammeter reads their difference through the steps
-vupa2 upa upa1 pwl(0 0 7300n 0 7300.05n {vdd})
-vupn2 upn upn1 pwl(0 0 7300n 0 7300.05n {-vdd})
-vdna2 dna dna1 pwl(0 0 7300n 0 7300.05n {vdd})
-vdnn2 dnn dnn1 pwl(0 0 7300n 0 7300.05n {-vdd})
+* up and down both on from 7.3 us, so the ammeter reads their difference through the steps, and
+* off again from 8.4 us for the search level
+vupa2 upa upa1 pwl(0 0 7300n 0 7300.05n {vdd} 8400n {vdd} 8400.05n 0)
+vupn2 upn upn1 pwl(0 0 7300n 0 7300.05n {-vdd} 8400n {-vdd} 8400.05n 0)
+vdna2 dna dna1 pwl(0 0 7300n 0 7300.05n {vdd} 8400n {vdd} 8400.05n 0)
+vdnn2 dnn dnn1 pwl(0 0 7300n 0 7300.05n {-vdd} 8400n {-vdd} 8400.05n 0)
 xdup upn up vddd 0 drvinv
 xdupb upa upb vddd 0 drvinv
 xddn dnn dn vddd 0 drvinv
 xddnb dna dnb vddd 0 drvinv
 
-* presets: low, high, low again
-vphi phin 0 pwl(0 {vdd} 6500n {vdd} 6500.05n 0 6900n 0 6900.05n {vdd})
+* presets: low, high, low again, then both enables for the search level from the fast end
+vphi phin 0 pwl(0 {vdd} 6500n {vdd} 6500.05n 0 6900n 0 6900.05n {vdd} 8400n {vdd} 8400.05n 0)
 vplo plon 0 pwl(0 {vdd} 6100n {vdd} 6100.05n 0 6500n 0 6500.05n {vdd} 6900n {vdd} 6900.05n 0
-+ 7300n 0 7300.05n {vdd})
++ 7300n 0 7300.05n {vdd} 8400n {vdd} 8400.05n 0)
 xdhi phin pre_hi vddd 0 drvinv
 xdlo plon pre_lo vddd 0 drvinv
 
@@ -47,7 +48,7 @@ vhold hold 0 pwl(0 {(0.35+0*0.1)*s} 399.9n {(0.35+0*0.1)*s} 400n {(0.35+1*0.1)*s
 + 3999.9n {(0.35+9*0.1)*s} 4000n {(0.35+10*0.1)*s} 4399.9n {(0.35+10*0.1)*s} 4400n {0.85*s}
 + 7200n {0.85*s} 7201n {1.3*s} 7600n {1.3*s} 7601n {0.6*s} 8000n {0.6*s} 8001n {1.3*s})
 vammeter hold held 0
-vrelease release 0 pwl(0 1 4500n 1 4500.1n 0 7300n 0 7300.1n 1)
+vrelease release 0 pwl(0 1 4500n 1 4500.1n 0 7300n 0 7300.1n 1 8400n 1 8400.1n 0)
 shold held vctrl release 0 holdswitch
 .model holdswitch sw(vt=0.5 vh=0 ron=1 roff=1e14)
 
@@ -56,7 +57,7 @@ xdut up upb dn dnb pre_hi pre_lo vctrl vddp 0 cpump
 .options method=trap
 .control
 set num_threads=1
-tran 20p 8400n 0 100p
+tran 20p 8800n 0 100p
 
 * currents at each level
 echo "measuring pump currents over 11 levels"
@@ -113,6 +114,10 @@ let settle = settle_hi
 if settle_lo > settle
   let settle = settle_lo
 end
+meas tran vsearch find v(vctrl) at=8790n
+let vsearch5 = vsearch + 5e-3
+meas tran tsearch when v(vctrl)=$&vsearch5 fall=last from=8400n to=8790n
+let settle_search = (tsearch - 8400e-9)*1e9
 
 * servo settling after each 0.7 V step, to 1% of the mean pump current
 echo "measuring servo settling after 0.7 V steps of vctrl"
@@ -145,6 +150,8 @@ echo "mismatch_pct = $&worst"
 echo "pre_hi_v = $&vhi"
 echo "pre_lo_v = $&vlo"
 echo "preset_settle_ns = $&settle"
+echo "pre_search_v = $&vsearch"
+echo "search_settle_ns = $&settle_search"
 echo "power_mw = $&power"
 echo "leak_mv_per_us = $&leak"
 echo "servo_settle_ns = $&servo"

@@ -8,11 +8,14 @@ import cocotb
 from logic import facts
 from logic.catalogue import CASES
 from logic.harness import (
+    ADDRESS_BAND,
     ADDRESS_CONTROL,
+    BAND_FIXED,
     CONTROL_RUN,
     TRIM_DONE,
     TRIM_START,
     Bench,
+    RESTART,
     HarnessError,
     record_verdict,
 )
@@ -84,10 +87,30 @@ async def case_lock(dut, name, corner, mhz):
     lock_us = await lock_from_reset(bench)
     problems = lock_problems(bench, lock_us, limit_us=LOCK_ROW_US)
     if lock_us is not None:
+        band = bench.controls[0]
         await bench.run(HOLD_EDGES)
         if not bench.status["lock"]:
             problems.append(f"lock lost within {HOLD_EDGES} reference cycles ({flags(bench)})")
+        if bench.controls[0] != band:
+            problems.append(f"band moved from {band} to {bench.controls[0]} within {HOLD_EDGES} reference cycles")
     summary = f"lock at {lock_us:.3f} us in band {bench.controls[0]}" if lock_us is not None else ""
+    return verdict(bench, problems, summary)
+
+
+# Band fixed through the BAND register, as for bring-up
+async def case_fixed_band(dut, name, corner, mhz, band):
+    bench = Bench(dut, load_params(corner), mhz * 1e6, name=name)
+    await bench.start()
+    bench.write_register(ADDRESS_BAND, BAND_FIXED | band)
+    bench.write_register(ADDRESS_CONTROL, CONTROL_RUN | RESTART)
+    edges = int(LOCK_LIMIT_US * 1e-6 * bench.fref_hz)
+    await bench.run(edges, until=lambda b: b.status["lock"] or stopped(b))
+    lock_ps = bench.first("lock")
+    lock_us = bench.since_release_us(lock_ps) if bench.status["lock"] and lock_ps is not None else None
+    problems = lock_problems(bench, lock_us, limit_us=LOCK_ROW_US)
+    if lock_us is not None and bench.controls[0] != band:
+        problems.append(f"locked in band {bench.controls[0]}, not the fixed band {band}")
+    summary = f"lock at {lock_us:.3f} us in fixed band {band}" if lock_us is not None else ""
     return verdict(bench, problems, summary)
 
 
@@ -172,22 +195,18 @@ async def case_rail(dut, name, corner, mhz, rail):
 
 
 # Supply and temperature drift after lock
-async def case_drift(dut, name, corner, change, place):
-    params = load_params(corner)
-
-    # Set T at a share of one band's slow end, near 500 MHz. Just under the
-    # slow end the lock point sits next to the slow preset, so a faster line
-    # pushes vctrl into the window; just over it the next band locks at the
-    # lowest point the search allows.
-    choices = []
-    for band in range(8):
-        period = place * facts.preset_delays_s(params, band)[1]
-        choices.append((abs(period - 2e-9), band, 1.0 / period))
-    _, _, fref = min(choices)
-    bench = Bench(dut, params, fref, name=name)
+async def case_drift(dut, name, corner, mhz, change):
+    bench = Bench(dut, load_params(corner), mhz * 1e6, name=name)
     lock_us = await lock_from_reset(bench)
     problems = lock_problems(bench, lock_us)
     if lock_us is None:
+        return verdict(bench, problems, "")
+
+    # Hold the first lock before the ramp, so that a lock that was about to fail is not taken
+    # for one that the drift broke
+    await bench.run(HOLD_EDGES)
+    if not bench.status["lock"]:
+        problems.append(f"lock lost within {HOLD_EDGES} reference cycles, before the drift ({flags(bench)})")
         return verdict(bench, problems, "")
 
     ramp_edges = int(DRIFT_RAMP_US * 1e-6 * bench.fref_hz)
@@ -195,24 +214,38 @@ async def case_drift(dut, name, corner, change, place):
     start_vctrl = bench.out.vctrl
     start = bench.edges
     start_ps = bench.now_ps()
-    bench.say(f"delay x{1 + change:.2f} over {DRIFT_RAMP_US:g} us from {start_vctrl:.3f} V")
+    bench.say(f"delay x{1 + change:.3f} over {DRIFT_RAMP_US:g} us from {start_vctrl:.3f} V in band {start_band}")
+
+    seen = {"flags": [], "bands": set()}
 
     def ramp(b):
         share = min(1.0, (b.edges - start) / ramp_edges)
         b.loop.delay_scale = 1.0 + change * share
+        if b.controls[0] != start_band:
+            seen["bands"].add(b.controls[0])
+        if b.out is not None and (b.out.vc_lo or b.out.vc_hi) and not seen["flags"]:
+            seen["flags"].append((b.now_ps(), "vc_lo" if b.out.vc_lo else "vc_hi", b.out.vctrl))
 
     bench.edge_hooks.append(ramp)
     await bench.run(ramp_edges + int(DRIFT_HOLD_US * 1e-6 * bench.fref_hz))
+    if bench.out.vc_lo or bench.out.vc_hi:
+        seen["flags"].append((bench.now_ps(), "vc_lo" if bench.out.vc_lo else "vc_hi", bench.out.vctrl))
 
     losses = sum(1 for time_ps, event, level in bench.events
                  if event == "lock" and level == 0 and time_ps >= start_ps)
-    for flag in ("lock_fail", "range_low", "range_high"):
-        if bench.first(flag) is not None:
+    if losses:
+        first = bench.first("lock", value=0, after_ps=start_ps)
+        problems.append(f"{losses} loss(es) of lock, the first {bench.since_release_us(first):.3f} us after release")
+    if seen["bands"]:
+        problems.append(f"band moved from {start_band} to {sorted(seen['bands'])}")
+    if seen["flags"]:
+        time_ps, flag, vctrl = seen["flags"][0]
+        problems.append(f"{flag} at {vctrl:.3f} V, {(time_ps - start_ps) * 1e-6:.3f} us into the drift")
+    for flag in ("lol", "lock_fail", "range_low", "range_high"):
+        if bench.first(flag, after_ps=start_ps) is not None:
             problems.append(f"{flag} set during the drift")
-    if not bench.status["lock"]:
-        problems.append(f"not locked {DRIFT_HOLD_US:g} us after the drift ({flags(bench)})")
-    summary = (f"{fref * 1e-6:.0f} MHz, delay x{1 + change:.2f}: band {start_band} to {bench.controls[0]}, "
-               f"vctrl {start_vctrl:.3f} to {bench.out.vctrl:.3f} V, {losses} loss(es) of lock")
+    summary = (f"delay x{1 + change:.3f}: band {start_band}, "
+               f"vctrl {start_vctrl:.3f} to {bench.out.vctrl:.3f} V, lock held")
     return verdict(bench, problems, summary)
 
 
@@ -245,16 +278,17 @@ async def case_flop_offset(dut, name, corner, offset_ps):
     offset = max(facts.flop_offset_s(params), offset_ps * 1e-12)
     facts.set_flop_offset(params, offset)
 
-    # Put the slow end of one band half an offset short of T. The offset makes
-    # that band read long at the slow preset, though the loop cannot reach T
-    # in it, so only a lock timeout and the next band can lock.
+    # Put one band's delay at the search level half an offset short of T. The
+    # offset makes that band read long there, so the search closes it and the
+    # loop must find T below the search level, still inside the window.
     choices = []
     for band in range(7):
-        slow_end = facts.preset_delays_s(params, band)[1]
-        choices.append((abs(slow_end + 0.5 * offset - 2e-9), band, 1.0 / (slow_end + 0.5 * offset)))
+        searched = facts.search_delay_s(params, band)
+        choices.append((abs(searched + 0.5 * offset - 2e-9), band, 1.0 / (searched + 0.5 * offset)))
     _, trap_band, fref = min(choices)
     bench = Bench(dut, params, fref, name=name)
-    bench.say(f"flop offset {offset * 1e12:.0f} ps, {fref * 1e-6:.1f} MHz just past band {trap_band}")
+    bench.say(f"flop offset {offset * 1e12:.0f} ps, {fref * 1e-6:.1f} MHz just past band {trap_band} "
+              f"at the search level")
 
     lock_us = await lock_from_reset(bench)
     problems = lock_problems(bench, lock_us)
@@ -318,6 +352,7 @@ async def case_chatter(dut, name, corner, mhz, high, low):
 
 BODIES = {
     "lock": case_lock,
+    "fixed_band": case_fixed_band,
     "range": case_range,
     "slow_preset": case_slow_preset,
     "rail": case_rail,

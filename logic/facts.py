@@ -13,6 +13,11 @@ def preset_delays_s(params, band):
     return params.delay(band, params.pre_hi_v), params.delay(band, params.pre_lo_v)
 
 
+def search_delay_s(params, band):
+    """Line delay of a band at the search level."""
+    return params.delay(band, params.search_v)
+
+
 def band_holds(params, band, fref_hz, scale=1.0):
     """The band reaches T with vctrl inside the window comparator's levels."""
     fast = params.delay(band, params.hi_on_v)

@@ -20,7 +20,10 @@ STATUS = ("lock", "lol", "range_low", "range_high", "lock_fail")
 
 # Register map of the controller
 ADDRESS_CONTROL = 0x0
+ADDRESS_BAND = 0x3
+BAND_FIXED = 0x08
 ENABLE = 0x01
+RESTART = 0x02
 RELOCK = 0x04
 TRIM_START = 0x08
 TRIM_DONE = 0x20
@@ -124,8 +127,7 @@ class Bench:
         enable = self.read("pfd_en")
         pre_hi = self.read("pre_hi")
         pre_lo = self.read("pre_lo")
-        if pre_hi and pre_lo:
-            self.faults.append(f"pre_hi and pre_lo both high at {self.now_ps() * 1e-6:.3f} us")
+        self._check_presets(enable, pre_hi, pre_lo)
 
         # Note each rise of pfd_en with the pattern and preset just before it
         if enable and not self.controls[1]:
@@ -168,6 +170,15 @@ class Bench:
             self._falling_edge(k)
 
         self.edges += 1
+
+    def _check_presets(self, enable, pre_hi, pre_lo):
+        # pre_hi and pre_lo together select the search level, so a direct swap of the fast and
+        # slow presets would pass through it, and a preset on a running pump fights the loop.
+        when = f"{self.now_ps() * 1e-6:.3f} us"
+        if enable and (pre_hi or pre_lo):
+            self.faults.append(f"pfd_en high with a preset selected at {when}")
+        if pre_hi != self.controls[2] and pre_lo != self.controls[3] and pre_hi != pre_lo:
+            self.faults.append(f"pre_hi and pre_lo swapped in one step at {when}")
 
     def _falling_edge(self, k):
         dut = self.dut

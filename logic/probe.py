@@ -9,12 +9,34 @@ from logic.harness import ADDRESS_CONTROL, CONTROL_RUN, Bench, HarnessError
 from model.dll import Params
 
 LOCK_LIMIT_EDGES = 8000
+HOLD_EDGES = 256
 SEARCH_LIMIT_EDGES = 4000
 STOP_FLAGS = ("range_low", "range_high", "lock_fail")
 
 
 def stopped(bench):
     return [name for name in STOP_FLAGS if bench.status[name]]
+
+
+async def held_lock(bench, limit=LOCK_LIMIT_EDGES, hold=HOLD_EDGES):
+    """Time in ps at which the first lock rose that then held hold reference cycles in one band."""
+    held = None
+    for _ in range(limit):
+        await bench.step()
+        if stopped(bench):
+            return None
+        if not bench.status["lock"]:
+            held = None
+            continue
+        band = bench.controls[0]
+        if held is None:
+            rises = [time_ps for time_ps, name, level in bench.events if name == "lock" and level == 1]
+            held = (rises[-1], band, bench.edges)
+        elif held[1] != band:
+            held = (bench.now_ps(), band, bench.edges)
+        if bench.edges - held[2] >= hold:
+            return held[0]
+    return None
 
 
 @cocotb.test()
@@ -29,15 +51,16 @@ async def probe(dut):
         await bench.start()
         bench.write_register(ADDRESS_CONTROL, CONTROL_RUN)
 
-        # Run to lock, or to the first rise of pfd_en
+        # Run to a held lock, or to the first rise of pfd_en
         if kind == "lock":
-            await bench.run(LOCK_LIMIT_EDGES, until=lambda b: b.status["lock"] or stopped(b))
-            lock_ps = bench.first("lock")
-            if bench.status["lock"] and lock_ps is not None:
+            lock_ps = await held_lock(bench)
+            if lock_ps is not None:
                 result.update(ok=True, lock_us=bench.since_release_us(lock_ps), band=bench.controls[0])
-                result["summary"] = f"locked in band {bench.controls[0]} after {result['lock_us']:.3f} us"
+                result["summary"] = (f"locked in band {bench.controls[0]} after {result['lock_us']:.3f} us, "
+                                     f"held {HOLD_EDGES} reference cycles")
             else:
-                result["summary"] = f"no lock within {LOCK_LIMIT_EDGES} reference cycles {stopped(bench)}"
+                result["summary"] = (f"no lock within {LOCK_LIMIT_EDGES} reference cycles that held "
+                                     f"{HOLD_EDGES} cycles in one band {stopped(bench)}")
         else:
             bench.stop_at_enable = True
             await bench.run(SEARCH_LIMIT_EDGES, until=lambda b: b.enable_rises or stopped(b))

@@ -44,7 +44,7 @@ def check_model():
         raise BenchError(f"model/dll.py does not import: {error}") from None
 
 
-def check_params(path):
+def check_params(path, root=ROOT):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"parameter file {path} is missing")
@@ -53,6 +53,16 @@ def check_params(path):
         Params.load(str(path))
     except Exception as error:
         raise BenchError(f"parameter file {path} does not load: {error}") from None
+
+    # Refuse a set made from other netlists or scripts than these
+    from model import provenance
+    try:
+        changed = provenance.differences(json.loads(path.read_text()).get("source"), root)
+    except provenance.ProvenanceError as error:
+        raise BenchError(f"parameter file {path}: {error}; make it again with 'make params'") from None
+    if changed:
+        raise BenchError(f"parameter file {path} was made from other sources than the project's "
+                         f"({', '.join(changed)}); make it again with 'make params'")
     return path.resolve()
 
 
@@ -215,9 +225,11 @@ def main(argv=None):
         sub = commands.add_parser(kind)
         sub.add_argument("--params", required=True)
         sub.add_argument("--fref", required=True, type=float)
+    # Take the whole bench when no command is named, also in front of its options
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] not in ("bench", "lock", "search", "-h", "--help"):
+        argv = ["bench"] + argv
     args = parser.parse_args(argv)
-    if args.command is None:
-        args = parser.parse_args(["bench"] + list(argv or sys.argv[1:]))
 
     try:
         if args.command == "bench":

@@ -123,6 +123,10 @@ class Params:
         self.pre_lo_v = _number(preset, "lo_v", 0, self.vdd)
         self.pre_hi_ohm = _number(preset, "hi_ohm", 1, 1e8)
         self.pre_lo_ohm = _number(preset, "lo_ohm", 1, 1e8)
+        self.search_v = _number(preset, "search_v", 0, self.vdd)
+        self.search_ohm = _number(preset, "search_ohm", 1, 1e8)
+        if not self.pre_lo_v < self.search_v < self.pre_hi_v:
+            raise ParamsError("the search level must lie between the slow and fast presets")
         window = _section(data, "window")
         self.lo_on_v, self.lo_off_v, self.hi_off_v, self.hi_on_v = (
             _number(window, key, 0, self.vdd) for key in ("lo_on_v", "lo_off_v", "hi_off_v", "hi_on_v"))
@@ -204,7 +208,16 @@ class Params:
     def preset_tau_s(self):
         """Slowest preset time constant over the bands."""
         return max(max(self.pre_hi_ohm * self.cap(band, self.pre_hi_v),
-                       self.pre_lo_ohm * self.cap(band, self.pre_lo_v)) for band in range(8))
+                       self.pre_lo_ohm * self.cap(band, self.pre_lo_v),
+                       self.search_ohm * self.cap(band, self.search_v)) for band in range(8))
+
+    def preset_level(self, pre_hi, pre_lo):
+        """Level and source resistance of the preset that the two enables select."""
+        if pre_hi and pre_lo:
+            return self.search_v, self.search_ohm
+        if pre_hi:
+            return self.pre_hi_v, self.pre_hi_ohm
+        return self.pre_lo_v, self.pre_lo_ohm
 
     def first_dn_s(self, lead, period):
         """The first down pulse after en, which skips a ref edge when the lead is short."""
@@ -317,8 +330,7 @@ class Loop:
 
         # preset toward its level
         if pre_hi or pre_lo:
-            level = params.pre_hi_v if pre_hi else params.pre_lo_v
-            resistance = params.pre_hi_ohm if pre_hi else params.pre_lo_ohm
+            level, resistance = params.preset_level(pre_hi, pre_lo)
             tau = self.preset_tau_s if self.preset_tau_s is not None else resistance * cap
             moved = level + (moved - level) * math.exp(-period / tau)
 
@@ -375,3 +387,41 @@ def loop_gain(params, band, fref_hz):
 
 def bandwidth_hz(params, band, fref_hz):
     return loop_gain(params, band, fref_hz) * fref_hz / (2 * math.pi)
+
+
+def reads_long(q):
+    return any(q[k] and not q[k + 1] for k in range(7))
+
+
+def search_band(params, fref_hz, duty=0.5):
+    """The band that the controller's search closes, read from the model's own flop pattern.
+
+    Returns None where it stops on range_low or range_high."""
+    loop = Loop(params, fref_hz, duty=duty)
+
+    def long_at(band, vctrl):
+        return reads_long(loop.pattern(params.delay(band, vctrl)))
+
+    # range check, then each band at the search level, then band 7 at the slow preset
+    if long_at(0, params.pre_hi_v):
+        return 0 if lock_vctrl(params, 0, fref_hz) is not None else None
+    chosen = next((band for band in range(8) if long_at(band, params.search_v)), None)
+    if chosen is None:
+        return 7 if long_at(7, params.pre_lo_v) else None
+
+    # the close falls back to the band below when the fast preset still reads long
+    if long_at(chosen, params.pre_hi_v) and chosen > 0:
+        chosen -= 1
+    return chosen
+
+
+def drift_margin(params, band, fref_hz):
+    """Delay change, as a share, that the loop locked in band absorbs before a window flag.
+
+    Returns (slower, faster): a slower line pulls vctrl up to vc_hi, a faster one down to vc_lo."""
+    period = 1.0 / fref_hz
+    if lock_vctrl(params, band, fref_hz) is None:
+        raise ValueError(f"band {band} does not hold {fref_hz / 1e6:.0f} MHz")
+    slower = period / params.delay(band, params.hi_on_v) - 1.0
+    faster = 1.0 - period / params.delay(band, params.lo_on_v)
+    return slower, faster

@@ -316,32 +316,36 @@ def preset_levels(vdd, params):
     return low + 0.05 * (high - low), high - 0.05 * (high - low)
 
 
-def table_lock(params, period, vdd):
-    """Band, vctrl and line gain at lock from the model's tuning table. The band is the
-    first that reads long at the slow preset, as the ascending search picks it."""
+def table_lock(params, period, vdd, band=None):
+    """Band, vctrl and line gain at lock from the model's tuning table. Without a band, the
+    first band that reads long at the slow preset is taken."""
     grid = lookup(params, "vctrl_v")
     delay = lookup(params, "delay_s")
     if grid is None or delay is None:
         return None
     grid = np.asarray(grid, float)
     pre_lo, _ = preset_levels(vdd, params)
-    for band, row in enumerate(delay):
+    for index, row in enumerate(delay):
+        if band is not None and index != band:
+            continue
         row = np.asarray(row, float)
         if np.interp(pre_lo, grid, row) >= period >= row.min():
             order = np.argsort(row)
             vctrl = float(np.interp(period, row[order], grid[order]))
             slope = float(np.interp(vctrl, grid, np.gradient(row, grid)))
-            return band, vctrl, abs(slope)
+            return index, vctrl, abs(slope)
     return None
 
 
-def find_lock(folder, header, netlist, params, period, vdd):
+def find_lock(folder, header, netlist, params, period, vdd, band=None):
     """Lock point from the parameters, or from a search on the kick deck itself."""
     known = [lookup(params, name) for name in ("lock_band", "lock_vctrl_v", "line_gain_s_per_v")]
     if None not in known:
         progress(f"lock from the parameters: band {known[0]}, vctrl {known[1]:.4f} V")
         return int(known[0]), float(known[1]), float(known[2])
-    table = table_lock(params, period, vdd)
+    table = table_lock(params, period, vdd, band)
+    if band is not None and table is None:
+        raise JitterError(f"band {band} does not hold the reference in the model's tuning table")
     if table is not None:
         progress(f"lock from the tuning table: band {table[0]}, vctrl {table[1]:.4f} V")
         return table
@@ -800,7 +804,7 @@ def header_vdd(header):
     raise JitterError(f"no vdd in {header}")
 
 
-def estimate(params, workdir, header, netlist, fref_hz=500e6, plot=None):
+def estimate(params, workdir, header, netlist, fref_hz=500e6, plot=None, band=None):
     """Random jitter at tap 8 from kick sensitivities and device noise. An estimate, not a
     noise transient: ngspice devices are silent in transient."""
     started = time.time()
@@ -815,7 +819,7 @@ def estimate(params, workdir, header, netlist, fref_hz=500e6, plot=None):
     vdd = header_vdd(header)
     period = 1 / fref_hz
 
-    band, vctrl, line_gain = find_lock(workdir / "lock", header, netlist, params, period, vdd)
+    band, vctrl, line_gain = find_lock(workdir / "lock", header, netlist, params, period, vdd, band)
     isf, kick_run = sensitivities(workdir, header, netlist, band, vctrl, period, vdd)
     frequency, sources = node_sources(workdir, header, netlist, band, vctrl, isf)
     progress(f"noise at {sum(len(s) for s in sources.values())} bias points")

@@ -50,7 +50,9 @@ module coupe_seq #(
         LOCKED        = 4'd10,
         LOST          = 4'd11,
         STOPPED       = 4'd12,
-        OPEN          = 4'd13
+        OPEN          = 4'd13,
+        SLOW_SETTLE   = 4'd14,
+        SLOW_READ     = 4'd15
     } state_t;
 
     localparam int LONGEST_WAIT = (LOCK_TIMEOUT > LOOP_SETTLE)
@@ -82,7 +84,7 @@ module coupe_seq #(
     logic [1:0] fail_count_n;
     logic [1:0] close_tries, close_tries_n;
     logic lock_n, lol_n, range_low_n, range_high_n, lock_fail_n;
-    logic pfd_en_n, pre_hi_n, pre_lo_n;
+    logic pfd_en_n, pre_hi_n, pre_lo_n, hi_wanted, lo_wanted;
     logic failed, moving;
 
     // Classify one pattern sample
@@ -95,13 +97,13 @@ module coupe_seq #(
     assign pattern_near = q[7] && !q[8] && !(|(q[6:1] & ~q[7:2]));
     assign pattern_correct = !q[1] && !q[2] && q[6] && q[7];
     assign pattern_harmonic = q[3] || !q[5];
-    assign far_in = (state == RANGE_READ) && pattern_long && !pattern_near;
+    assign far_in = (state == RANGE_READ || state == CLOSE_READ) && pattern_long && !pattern_near;
     assign pattern_good = pattern_correct && !vc_lo_held && !vc_hi_held;
 
     // Collect a majority vote in the read states
     always_comb begin
         case (state)
-            RANGE_READ, SEARCH_READ, CLOSE_READ: vote_in = pattern_long;
+            RANGE_READ, SEARCH_READ, SLOW_READ, CLOSE_READ: vote_in = pattern_long;
             HARMONIC_READ: vote_in = pattern_harmonic;
             default: vote_in = 1'b0;
         endcase
@@ -135,8 +137,8 @@ module coupe_seq #(
         failed = 1'b0;
         moving = 1'b0;
 
-        if (state == RANGE_READ || state == SEARCH_READ || state == CLOSE_READ
-                || state == HARMONIC_READ) begin
+        if (state == RANGE_READ || state == SEARCH_READ || state == SLOW_READ
+                || state == CLOSE_READ || state == HARMONIC_READ) begin
             votes_n = vote_done ? '0 : vote_total;
             far_votes_n = vote_done ? '0 : far_total;
             samples_n = vote_done ? '0 : samples + 1'b1;
@@ -184,13 +186,15 @@ module coupe_seq #(
                     end
                 end
 
-                RANGE_SETTLE, SEARCH_SETTLE, CLOSE_SETTLE: begin
+                RANGE_SETTLE, SEARCH_SETTLE, SLOW_SETTLE, CLOSE_SETTLE: begin
                     if (timer != '0) begin
                         timer_n = timer - 1'b1;
                     end else if (state == RANGE_SETTLE) begin
                         state_n = RANGE_READ;
                     end else if (state == SEARCH_SETTLE) begin
                         state_n = SEARCH_READ;
+                    end else if (state == SLOW_SETTLE) begin
+                        state_n = SLOW_READ;
                     end else begin
                         state_n = CLOSE_READ;
                     end
@@ -214,6 +218,9 @@ module coupe_seq #(
                     end
                 end
 
+                // Read each band at the search level and close the first that reads long there.
+                // Its lock then lies above that level by at most one band step, near the middle
+                // of the window, where the slow preset would leave it next to vc_lo.
                 SEARCH_READ: begin
                     if (vote_done) begin
                         if (majority) begin
@@ -221,12 +228,26 @@ module coupe_seq #(
                             close_tries_n = '0;
                             state_n = CLOSE_SETTLE;
                         end else if (band == 3'd7) begin
-                            range_low_n = 1'b1;
-                            state_n = STOPPED;
+                            timer_n = PRESET_WAIT;
+                            state_n = SLOW_SETTLE;
                         end else begin
                             band_n = band + 3'd1;
                             timer_n = BAND_WAIT;
                             state_n = SEARCH_SETTLE;
+                        end
+                    end
+                end
+
+                // Band 7 short at the search level can still hold the reference below it
+                SLOW_READ: begin
+                    if (vote_done) begin
+                        if (majority) begin
+                            timer_n = PRESET_WAIT;
+                            close_tries_n = '0;
+                            state_n = CLOSE_SETTLE;
+                        end else begin
+                            range_low_n = 1'b1;
+                            state_n = STOPPED;
                         end
                     end
                 end
@@ -236,8 +257,14 @@ module coupe_seq #(
                         // A preset slower than designed reads long here until vctrl arrives, so
                         // the settle is repeated before the attempt fails. Such a preset can also
                         // let the search pass over the band that holds one period, so a band that
-                        // still reads long is left for the next faster one.
-                        if (majority && close_tries != CLOSE_LAST) begin
+                        // still reads long is left for the next faster one. A fixed band 0 that
+                        // reads long only between taps 7 and 8 is closed as a range trial, as the
+                        // range check would close it.
+                        if (majority && band_fixed && band == 3'd0 && !far_majority) begin
+                            range_trial_n = 1'b1;
+                            timer_n = LOOP_WAIT;
+                            state_n = SETTLE;
+                        end else if (majority && close_tries != CLOSE_LAST) begin
                             close_tries_n = close_tries + 1'b1;
                             timer_n = PRESET_WAIT;
                             state_n = CLOSE_SETTLE;
@@ -286,8 +313,8 @@ module coupe_seq #(
                         range_high_n = 1'b1;
                         state_n = STOPPED;
                     end else if (timer == '0 || vc_lo_held) begin
-                        // A band that read long at the slow preset only through the flop setup
-                        // time pins vctrl at the slow end. Leave it as soon as the flag is held
+                        // A band chosen only through the flop setup time (band 7 at the slow
+                        // preset) pins vctrl at the slow end. Leave it as soon as the flag is held
                         // rather than wait for the timeout.
                         if (band == 3'd7) begin
                             failed = 1'b1;
@@ -333,10 +360,6 @@ module coupe_seq #(
 
                 LOST, STOPPED: begin
                 end
-
-                default: begin
-                    state_n = IDLE;
-                end
             endcase
 
             // Count every band move or new search as a failed attempt while the band is fixed,
@@ -370,15 +393,24 @@ module coupe_seq #(
     end
 
     // Drive the loop from the next state
+    // pre_hi and pre_lo together select the search level. Change one enable at a time, so a move
+    // between the fast and slow presets drops both for one cycle instead of passing through it.
     always_comb begin
         pfd_en_n = 1'b0;
-        pre_hi_n = 1'b0;
-        pre_lo_n = 1'b0;
+        hi_wanted = 1'b0;
+        lo_wanted = 1'b0;
         case (state_n)
             SETTLE, HARMONIC_READ, LOCK_WAIT, LOCKED, LOST: pfd_en_n = 1'b1;
-            SEARCH_SETTLE, SEARCH_READ: pre_lo_n = !pre_hi;
-            default: pre_hi_n = !pre_lo;
+            SEARCH_SETTLE, SEARCH_READ: {hi_wanted, lo_wanted} = 2'b11;
+            SLOW_SETTLE, SLOW_READ: lo_wanted = 1'b1;
+            default: hi_wanted = 1'b1;
         endcase
+        pre_hi_n = hi_wanted;
+        pre_lo_n = lo_wanted;
+        if (hi_wanted != pre_hi && lo_wanted != pre_lo) begin
+            pre_hi_n = hi_wanted && !pre_lo;
+            pre_lo_n = lo_wanted && !pre_hi;
+        end
     end
 
     // Register the sequencer

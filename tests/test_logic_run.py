@@ -92,3 +92,56 @@ def test_rtl_that_does_not_compile_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_run, "rtl_sources", lambda: [broken])
     with pytest.raises(BenchError, match="does not compile"):
         logic_run.build(tmp_path)
+
+
+# Drift cases and the held lock of the probe
+def test_drift_cases_cover_both_ways_and_the_corner_sides():
+    from logic.catalogue import CASES
+    drifts = {(s["corner"], s["mhz"], s["change"]) for _, kind, s in CASES if kind == "drift"}
+    for mhz in (400, 500, 600):
+        assert {("tt", mhz, 0.025), ("tt", mhz, -0.025), ("ff", mhz, 0.025), ("ss", mhz, -0.025)} <= drifts
+
+
+class FakeBench:
+    """Replays lock and band, one entry a reference cycle."""
+
+    def __init__(self, trace):
+        self.trace = trace
+        self.edges = 0
+        self.events = []
+        self.status = {"lock": 0, "range_low": 0, "range_high": 0, "lock_fail": 0}
+        self.controls = (0, 0, 0, 0)
+
+    async def step(self):
+        lock, band = self.trace[min(self.edges, len(self.trace) - 1)]
+        if lock != self.status["lock"]:
+            self.events.append((1000.0 * self.edges, "lock", lock))
+        self.status["lock"] = lock
+        self.controls = (band, 0, 0, 0)
+        self.edges += 1
+
+    def now_ps(self):
+        return 1000.0 * self.edges
+
+
+def held(trace, limit=2000):
+    import asyncio
+    from logic.probe import held_lock
+    return asyncio.run(held_lock(FakeBench(trace), limit=limit, hold=256))
+
+
+def test_probe_counts_a_lock_only_once_held():
+    # lock rises at cycle 100, drops at 300, rises again at 400 and holds
+    trace = [(0, 1)] * 100 + [(1, 1)] * 200 + [(0, 1)] * 100 + [(1, 2)] * 400
+    assert held(trace) == 400 * 1000.0
+
+
+def test_probe_restarts_the_hold_on_a_band_change():
+    # lock rises at cycle 100 in band 1 and stays while the band moves to 2 at cycle 300
+    trace = [(0, 1)] * 100 + [(1, 1)] * 200 + [(1, 2)] * 400
+    assert held(trace) == 301 * 1000.0
+    assert held(trace, limit=500) is None
+
+
+def test_probe_without_a_held_lock_gives_none():
+    assert held([(0, 1)] * 50 + [(1, 1)] * 255 + [(0, 1)] * 10, limit=315) is None

@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from model.dll import DutyLoop, Loop, Params, ParamsError, bandwidth_hz, lock_vctrl, loop_gain
+from model.dll import (DutyLoop, Loop, Params, ParamsError, bandwidth_hz, drift_margin, lock_vctrl, loop_gain,
+                       search_band)
 
 PERIOD = 2e-9
 KD = 1e-9          # s/V, so 1 ps/mV
@@ -29,7 +30,7 @@ def synthetic(current=CURRENT):
         "cap_f": [[CAP] * len(grid) for _ in range(8)],
         "pump": {"vctrl_v": list(pump_grid), "i_up_a": [current] * 5, "i_dn_a": [current] * 5,
                  "leak_a": [0.0] * 5},
-        "preset": {"hi_v": 1.3, "hi_ohm": 10e3, "lo_v": 0.4, "lo_ohm": 10e3},
+        "preset": {"hi_v": 1.3, "hi_ohm": 10e3, "lo_v": 0.4, "lo_ohm": 10e3, "search_v": 0.7, "search_ohm": 20e3},
         "window": {"lo_on_v": 0.37, "lo_off_v": 0.375, "hi_off_v": 1.325, "hi_on_v": 1.33},
         "flop": {"setup_rise_s": 0.0, "setup_fall_s": 0.0},
         "receiver": {"delay_s": 90e-12, "duty": 0.5},
@@ -167,6 +168,91 @@ def test_preset_settles_with_its_time_constant():
     assert loop.vctrl == pytest.approx(1.3 - 0.9 * math.exp(-0.25), abs=2e-3)
 
 
+def test_both_enables_select_the_search_level():
+    params = Params(synthetic())
+    loop = Loop(params, 1 / PERIOD)
+    loop.vctrl = 1.3
+    cycles = int(round(20e3 * CAP / PERIOD))
+    for _ in range(cycles):
+        loop.edge(0, 0, 1, 1)
+    assert loop.vctrl == pytest.approx(0.7 + 0.6 * math.exp(-1), abs=2e-3)
+    assert params.preset_level(1, 0) == (1.3, 10e3)
+    assert params.preset_level(0, 1) == (0.4, 10e3)
+    assert params.preset_tau_s == pytest.approx(20e3 * CAP)
+
+
+# The synthetic line is D = 2.2 ns + 0.3 ns (band - 2) - 1 ps/mV (vctrl - 0.85 V)
+def test_search_closes_the_first_band_long_at_the_search_level():
+    params = Params(synthetic())
+    # at 2 ns band 1 reads 2.05 ns at 0.7 V and locks 50 mV above it
+    assert search_band(params, 1 / PERIOD) == 1
+    assert lock_vctrl(params, 1, 1 / PERIOD) == pytest.approx(0.75, abs=1e-6)
+    # at 3.55 ns band 7 reads 3.85 ns at 0.7 V, band 6 only 3.55 ns less 1 ps
+    assert search_band(params, 1 / 3.55e-9) == 7
+
+
+def test_search_reads_band_7_at_the_slow_preset():
+    params = Params(synthetic())
+    # band 7 is 3.85 ns at the search level and 4.15 ns at the slow preset
+    assert search_band(params, 1 / 4.0e-9) == 7
+    assert search_band(params, 1 / 4.3e-9) is None
+
+
+def test_search_falls_back_when_the_fast_preset_reads_long():
+    data = synthetic()
+    data["preset"]["search_v"] = 1.2
+    params = Params(data)
+    # band 2 is 1.85 ns at 1.2 V and 1.75 ns at 1.3 V, so at 1.7 ns it reads long at both
+    assert search_band(params, 1 / 1.7e-9) == 1
+
+
+def test_range_check_stops_above_every_band():
+    params = Params(synthetic())
+    # band 0 at the fast preset is 1.15 ns and at the window's fast end 1.12 ns
+    assert search_band(params, 1 / 1.0e-9) is None
+
+
+def test_drift_margin_both_ways():
+    params = Params(synthetic())
+    # band 2 at 2 ns: 1.72 ns at vc_hi (1.33 V) and 2.68 ns at vc_lo (0.37 V)
+    slower, faster = drift_margin(params, 2, 1 / PERIOD)
+    assert slower == pytest.approx(2.0 / 1.72 - 1, rel=1e-3)
+    assert faster == pytest.approx(1 - 2.0 / 2.68, rel=1e-3)
+    # band 1 at 2 ns locks 0.3 V lower: 1.42 ns at vc_hi and 2.38 ns at vc_lo
+    slower, faster = drift_margin(params, 1, 1 / PERIOD)
+    assert slower == pytest.approx(2.0 / 1.42 - 1, rel=1e-3)
+    assert faster == pytest.approx(1 - 2.0 / 2.38, rel=1e-3)
+    with pytest.raises(ValueError):
+        drift_margin(params, 7, 1 / PERIOD)
+
+
+@pytest.mark.parametrize("order", [(400e6, 500e6), (500e6, 400e6)])
+def test_bench_prints_the_worst_drift_margin(capsys, order):
+    from model import bench
+    params = Params(synthetic())
+    # band 2 at 500 MHz leaves 16.3% slower, band 4 at 400 MHz locks at 1.15 V with 7.8%
+    bands = {fref: (2 if fref == 500e6 else 4) for fref in order}
+    bench.print_drift_margins(params, bands)
+    out = capsys.readouterr().out
+    worst = min(min(drift_margin(params, band, fref)) for fref, band in bands.items())
+    assert f"drift_margin_pct = {100 * worst:.6g}" in out
+    assert "drift_margin_up_pct_400mhz" in out and "drift_margin_down_pct_500mhz" in out
+    assert worst == pytest.approx(min(drift_margin(params, 4, 400e6)), rel=1e-9)
+
+
+def test_bench_drift_margin_without_a_lock_prints_no_figure(capsys):
+    from model import bench
+    bench.print_drift_margins(Params(synthetic()), {})
+    out = capsys.readouterr().out
+    assert "drift_margin_pct =" not in out and "is not known" in out
+
+
+def test_bench_drift_margin_where_the_model_holds_no_lock_fails():
+    from model import bench
+    with pytest.raises(bench.BenchError):
+        bench.print_drift_margins(Params(synthetic()), {500e6: 7})
+
+
 def test_delay_scale_and_forced_vctrl():
     params = Params(synthetic())
     loop = Loop(params, 1 / PERIOD)
@@ -212,6 +298,8 @@ def test_garbled_file_fails(tmp_path):
     lambda d: d.pop("flop"),
     lambda d: d.__setitem__("vctrl_v", d["vctrl_v"][::-1]),
     lambda d: d["detector"].pop("first_dn_width_s"),
+    lambda d: d["preset"].pop("search_v"),
+    lambda d: d["preset"].__setitem__("search_v", 1.35),
 ])
 def test_damaged_parameters_fail(tmp_path, damage):
     data = copy.deepcopy(synthetic())
@@ -245,3 +333,24 @@ def test_delay_passes_the_levels_with_a_continuous_slope():
     assert below == pytest.approx(-2e-9 * (1.4 - knot), rel=0.05)
     fine = np.linspace(grid[0], grid[-1], 200)
     assert np.all(np.diff([params.delay(0, v) for v in fine]) <= 0)
+
+
+def test_bench_prints_the_gain_range_over_the_search_choices(capsys):
+    from model import bench
+    data = synthetic()
+    # pump current rising with vctrl, so the gain differs between lock points
+    data["pump"]["i_up_a"] = data["pump"]["i_dn_a"] = [50e-6, 75e-6, 100e-6, 125e-6, 150e-6]
+    params = Params(data)
+    gains = [loop_gain(params, search_band(params, fref), fref) for fref in bench.GAIN_FREQUENCIES]
+    bench.print_gain_range(params)
+    out = capsys.readouterr().out
+    assert f"loop_gain_min = {min(gains):.6g}" in out
+    assert f"loop_gain_max = {max(gains):.6g}" in out
+    assert max(gains) > 1.2 * min(gains)
+    assert "outside" not in out
+
+
+def test_bench_names_a_gain_outside_the_plan(capsys):
+    from model import bench
+    bench.print_gain_range(Params(synthetic(current=10e-6)))
+    assert "loop gain outside 0.02 to 0.2" in capsys.readouterr().out

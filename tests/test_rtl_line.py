@@ -10,6 +10,7 @@ from logic.reset_test import ROOT
 
 BUILD = ROOT / "build" / "test_rtl_line"
 AFTER = re.compile(r"after (\d+) cycles \(([\d.]+) us\): lock (\d) band (\d)")
+LEVEL = re.compile(r"after \d+ cycles .* level ([\d.]+)")
 RISES = re.compile(r"pfd_en rose (\d+) times, lock rose (\d+) times")
 
 
@@ -60,9 +61,28 @@ def test_worst_band_takes_the_counted_cycles(image):
 
 
 def test_flop_setup_choice_moves_to_the_next_band(image):
-    # Band 2 reads long at the slow preset only through the 90 ps setup time
+    # Band 2 reads short at the search level even with the 90 ps setup time, band 3 long
     _, microseconds, locked, band = simulate(image, fref_mhz=500, scale=0.9366)
     assert locked == 1 and band == 3 and microseconds < 4.0
+
+
+def test_setup_time_choice_locks_below_the_search_level(image):
+    # Band 2 reads long at the search level (0.20) only through the 90 ps setup time, so it locks
+    # a little below that level and still inside the window
+    text = run_line(image, fref_mhz=500, scale=1.0)
+    _, _, locked, band = AFTER.search(text).groups()
+    level = float(LEVEL.search(text).group(1))
+    assert int(locked) == 1 and int(band) == 2
+    assert 0.1 < level < 0.2
+
+
+def test_band_7_short_at_the_search_level_locks_from_the_slow_preset(image):
+    # With the setup time band 7 is 2.48 ns at the search level and 2.59 ns at the slow preset
+    text = run_line(image, fref_mhz=400, scale=0.447)
+    _, _, locked, band = AFTER.search(text).groups()
+    level = float(LEVEL.search(text).group(1))
+    assert int(locked) == 1 and int(band) == 7
+    assert 0.02 < level < 0.2
 
 
 @pytest.mark.parametrize("fref_mhz, tau_ns, band", [(450, 300, 2), (600, 600, 0)])

@@ -8,6 +8,10 @@ module line_tb;
     localparam real BAND_STEP = 1.22;
     localparam real BAND_SPAN = 1.45;
     localparam real SETUP_NS = 0.09;
+    // Presets as shares of the span from the slow end, the search level 1/6 of the way up
+    localparam real FAST_LEVEL = 0.95;
+    localparam real SLOW_LEVEL = 0.05;
+    localparam real SEARCH_LEVEL = 0.20;
     localparam real FILTER_TAU_NS = 524.0;
 
     real fref_mhz = 500.0;
@@ -25,6 +29,8 @@ module line_tb;
     int enable_rises = 0;
     int lock_rises = 0;
     logic force_short = 1'b0;
+    logic last_hi = 1'b1;
+    logic last_lo = 1'b0;
 
     logic ref_clk = 1'b0;
     logic clk_logic = 1'b0;
@@ -73,12 +79,18 @@ module line_tb;
         span = fast * (BAND_SPAN - 1.0);
         delay_ns = fast + span * (1.0 - level);
 
-        if (pre_hi && pre_lo) begin
-            $display("FAIL pre_hi and pre_lo both high at %0t", $time);
+        if (pfd_en && (pre_hi || pre_lo)) begin
+            $display("FAIL pfd_en high with a preset selected at %0t", $time);
             failures++;
         end
+        if (pre_hi != last_hi && pre_lo != last_lo && pre_hi != pre_lo) begin
+            $display("FAIL pre_hi and pre_lo swapped in one step at %0t", $time);
+            failures++;
+        end
+        last_hi = pre_hi;
+        last_lo = pre_lo;
         if (pre_hi || pre_lo) begin
-            target = pre_hi ? 0.95 : 0.05;
+            target = (pre_hi && pre_lo) ? SEARCH_LEVEL : (pre_hi ? FAST_LEVEL : SLOW_LEVEL);
             level = level + (target - level) * (1.0 - $exp(-period_ns / preset_tau_ns));
         end else if (pfd_en) begin
             level = level + gain * (delay_ns - period_ns) / span;

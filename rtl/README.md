@@ -61,9 +61,12 @@ resets to 1, the sequence starts two cycles after `rst_n` rises.
    that reads long but not near sets `range_high` and stops with `pfd_en` low. A near line goes
    straight to step 4 in band 0 as a range trial, with `pfd_en` rising on the same edge as `pre_hi`
    falls.
-2. Search. `pre_lo` is applied, and after `PRESET_SETTLE` cycles band 0 is read. Each short band is
-   followed by the next one after `BAND_SETTLE` cycles. The first band that reads long is chosen.
-   When band 7 reads short, `range_low` is set and the sequence stops.
+2. Search. `pre_hi` and `pre_lo` are applied together, which selects the pump's search level (5.5/18
+   of vdd, 0.550 V at tt), and after `PRESET_SETTLE` cycles band 0 is read. Each short band is
+   followed by the next one after `BAND_SETTLE` cycles. The first band that reads long at the search
+   level is chosen, so its lock lies above that level by at most one band step. When band 7 reads
+   short there, `pre_hi` is released and band 7 is read at `pre_lo` after `PRESET_SETTLE` cycles. A
+   long read chooses band 7, and a short one sets `range_low` and stops.
 3. Close. `pre_hi` is applied to the chosen band for `PRESET_SETTLE` cycles and the line must read
    short. On the same clock edge `pfd_en` rises and `pre_hi` falls. A line that still reads long
    gets another settle wait, up to `CLOSE_TRIES` reads in all, because a slow preset may not have
@@ -73,7 +76,8 @@ resets to 1, the sequence starts two cycles after `rst_n` rises.
 5. Lock. `lock` rises after `LOCK_COUNT` consecutive correct patterns with both filtered window
    flags low.
 
-Moving between `pre_hi` and `pre_lo` always passes through one cycle with both low, which falls
+The two enables change one at a time. A move between `pre_hi` alone and `pre_lo` alone passes
+through one cycle with both low, so it never passes through the search level, and that cycle falls
 inside the settle wait. The band register can only change in a cycle where `pfd_en` is already low,
 because switching a bank unit disturbs its node by up to a volt.
 
@@ -88,9 +92,10 @@ over the band that holds one period. The third failure sets `lock_fail` and stop
 
 Outside a range trial, a band below 7 that does not lock within `LOCK_TIMEOUT` cycles, or whose
 slow-end flag is held while lock is awaited, is left for the next slower band through step 3. This
-is the case of a band that read long at `pre_lo` only through the flops' setup time (58 ps at tt, 90
-ps at ss and 42 ps at ff in the flop bench). Its line stays short of one period at the slow end, and
-`vctrl` pins there.
+is the case of band 7 when it read long at `pre_lo` only through the flops' setup time (58 ps at tt,
+90 ps at ss and 42 ps at ff in the flop bench). Its line stays short of one period at the slow end,
+and `vctrl` pins there. A band below 7 that reads long at the search level only through the setup
+time locks a little below the search level, still inside the window.
 
 ### Range trial
 
@@ -190,15 +195,16 @@ the budget is 200 cycles. The longest ordinary path ends in band 7:
 |---|---|
 | Reset synchroniser | 2 |
 | Range check (settle 16, majority 3) | 19 |
-| Band 0 at `pre_lo` (settle 16, majority 3) | 19 |
+| Band 0 at the search level (settle 16, majority 3) | 19 |
 | Bands 1 to 7 (7 × (settle 4, majority 3)) | 49 |
+| Band 7 at `pre_lo` (settle 16, majority 3) | 19 |
 | Close (settle 16, majority 3) | 19 |
 | Loop settle and false-lock check (32 + 3) | 35 |
 | Lock count | 16 |
-| Total | 159 (3.18 µs at 400 MHz) |
+| Total | 178 (3.56 µs at 400 MHz) |
 
-The stand-in check measures 161 cycles (3.21 µs) for this path, two more for the input and output
-registers. A band given up for the flop setup time added 49 cycles in the stand-in check at
+The stand-in check (`rtl/sim/line_tb.sv` at 400 MHz) measures 180 cycles (3.59 µs) for this path, two
+more for the input and output registers. A band given up for the flop setup time added 49 cycles in the stand-in check at
 500 MHz. A band given up by timeout adds up to 119 (timeout 64, band change 1, close 19, settle and
 check 35), so that path is outside the 4 µs budget.
 
