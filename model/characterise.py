@@ -14,13 +14,30 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "python3 -m model.characterise"
 
 # line run
-LINE_PERIOD = 2e-9
+# vctrl runs from LINE_SLOW_END x vdd/1.8 up to LINE_FAST_END x vdd/1.8 below vdd in LINE_RAMP_CYCLES cycles.
+LINE_SLOW_END = 0.26
+LINE_FAST_END = 0.36
+LINE_RAMP_CYCLES = 10
 LINE_FIRST_EDGE = 0.5e-9
-LINE_SETTLE_CYCLES = 2
-LINE_LEVELS = 8
-LINE_RAMP_CYCLES = 8
-# Bands whose line run also ramps vctrl for its capacitance, the others interpolated
-RAMP_BANDS = (0, 2, 4, 7)
+LINE_LEAD = 1.6
+LINE_TAIL = 0.3
+# Limit the time step to D/80, 20 ps in band 0 at ss. A 100 ps limit read band 0 2.7% slow.
+LINE_STEPS = 80
+# A level's delay must lie within these shares of its period for the run to count as in lock.
+LINE_LOCK_RATIOS = (0.87, 1.15)
+# First guess of band 0 at 1.8 V and 27 C against vctrl / (vdd/1.8), the shape of the drawn line at ss
+LINE_GUESS = ((0.26, 0.319, 0.437, 0.555, 0.673, 0.791, 0.909, 1.027, 1.145, 1.263, 1.381, 1.44),
+              tuple(1.304e-9 * ratio for ratio in (1.475, 1.439, 1.367, 1.297, 1.230, 1.169, 1.115, 1.069,
+                                                   1.036, 1.015, 1.004, 1.0)))
+LINE_GUESS_TEMPCO = 0.0012
+# Band 1 is band 0 plus this share of band 0's fast end, the bands above are extrapolated from those below.
+LINE_BAND1_STEP = 0.21
+# The ratio of delay to period may change by at most this much from one ramp cycle to the next.
+# A change of 0.0068 read the line's vctrl capacitance 12% high, because the edges in flight
+# no longer matched at the two ends of a cycle.
+LINE_TRACKING = 0.002
+# Receiver figures come from cycles at the loop's references, 350 to 650 MHz.
+REFERENCE_PERIODS = (1 / 650e6, 1 / 350e6)
 
 # detector run
 DETECTOR_PERIOD = 2e-9
@@ -147,7 +164,7 @@ def reference_edges(starts, periods, vdd):
     return points
 
 
-def line_deck(band, env, reference, vctrl_points, stop):
+def line_deck(band, env, reference, vctrl_points, stop, max_step):
     vdd = env["vdd"]
     return f"""
 vsupply vdd 0 {vdd}
@@ -172,7 +189,7 @@ vvctrl vctrl 0 pwl({pwl(vctrl_points)})
 
 .options method=trap klu
 .control
-tran 10p {stop:.6g} 0 100p
+tran 10p {stop:.6g} 0 {max_step:.3g}
 set wr_singlescale
 set wr_vecnames
 wrdata line.dat v(refin) v(ck0) v(tap8) v(vctrl) i(vvctrl)
@@ -180,100 +197,145 @@ wrdata line.dat v(refin) v(ck0) v(tap8) v(vctrl) i(vvctrl)
 """
 
 
-def line_plan(levels, bound, ramp, vdd, with_ramp=True):
-    """Stepped levels at a period sized to the band, then a slow ramp at LINE_PERIOD.
-
-    vctrl steps 0.15 ns before each source edge of the stepped part, so the edge
-    launched there runs the whole line at the new level."""
-    stepped = bound + 0.5e-9
-    count = LINE_SETTLE_CYCLES + len(levels)
-    starts = [LINE_FIRST_EDGE + n * stepped for n in range(count)]
-    periods = [stepped] * count
-    vctrl = [(0, levels[0])]
-    for n, level in enumerate(levels[1:], start=LINE_SETTLE_CYCLES):
-        vctrl += [(starts[n] - 0.15e-9, vctrl[-1][1]), (starts[n] - 0.13e-9, level)]
-
-    ramp_start = starts[-1] + stepped
-    if not with_ramp:
-        return starts, periods, vctrl, None, ramp_start + 0.1e-9
-
-    # ramp from the slow end back to the fast end after two settle cycles
-    ramp_cycles = LINE_SETTLE_CYCLES + LINE_RAMP_CYCLES
-    starts += [ramp_start + n * LINE_PERIOD for n in range(ramp_cycles + 1)]
-    periods += [LINE_PERIOD] * (ramp_cycles + 1)
-    begin = ramp_start + LINE_SETTLE_CYCLES * LINE_PERIOD
-    end = ramp_start + ramp_cycles * LINE_PERIOD
-    vctrl += [(ramp_start - 0.15e-9, levels[-1]), (ramp_start - 0.13e-9, ramp[0]), (begin, ramp[0]), (end, ramp[1]),
-              (end + LINE_PERIOD, ramp[1])]
-    return starts, periods, vctrl, (begin, end), end + 0.5e-9
+def line_levels(vdd):
+    """Launch levels of the ramp and the table levels: the slow end and the middle of each ramp cycle."""
+    s = vdd / 1.8
+    launches = np.linspace(LINE_SLOW_END * s, vdd - LINE_FAST_END * s, LINE_RAMP_CYCLES + 1)
+    middles = (launches[1:] + launches[:-1]) / 2
+    return launches, np.concatenate(([launches[0]], middles))
 
 
-def measure_line(band, env, levels, bound, ramp, middles):
-    """Delay at each level and capacitance on the ramp, with one retry on an overrun level."""
+def band0_guess(env):
+    """A first guess of band 0 against vctrl, scaled by supply and temperature."""
+    s = env["vdd"] / 1.8
+    try:
+        temp = float(env["temp"])
+    except (TypeError, ValueError):
+        temp = 27.0
+    scale = s ** -2 * (1 + LINE_GUESS_TEMPCO * (temp - 27))
+    levels, delays = LINE_GUESS
+    return lambda v: scale * float(np.interp(v / s, levels, delays))
+
+
+def band_prediction(band, table, levels, env):
+    """Delay that each level of a band is expected to lock to, from the bands already measured."""
+    if band == 0:
+        return band0_guess(env)
+    below = np.array(table[band - 1])
+    if band == 1:
+        row = below + LINE_BAND1_STEP * below[-1]
+    elif band == 2:
+        # The step from band 1 to band 2 is 10 to 15% larger than the one below it, as band 1 is to band 0.
+        row = below ** 2 / np.array(table[0])
+    else:
+        row = 2 * below - np.array(table[band - 2])
+    return lambda v: float(np.interp(v, levels, row))
+
+
+def line_plan(launches, predict):
+    """Reference edges at the period each level locks to, and vctrl ramped from the slow end to the fast end.
+
+    A long first period lets the first edge, which band 0 slows by about half while its
+    floating bank plates settle, pass before the falling edge catches it; its delay is not used.
+    One edge at the slow end follows, then one ramp cycle a level step. A last ck0 edge closes
+    the last ramp cycle, and the run stops before it reaches tap 8."""
+    lead = LINE_LEAD * predict(launches[0])
+    starts, periods = [LINE_FIRST_EDGE], [lead]
+    starts.append(starts[-1] + lead)
+    periods.append(predict(launches[0]))
+    vctrl = [(0, launches[0])]
+    t = starts[-1] + periods[-1]
+    for low, high in zip(launches[:-1], launches[1:]):
+        vctrl.append((t, low))
+        starts.append(t)
+        periods.append(predict((low + high) / 2))
+        t += periods[-1]
+    vctrl.append((t, launches[-1]))
+    starts.append(t)
+    periods.append(predict(launches[-1]))
+    stop = t + LINE_TAIL * periods[-1]
+    vctrl.append((stop, launches[-1]))
+    return starts, periods, vctrl, stop
+
+
+def measure_line(band, env, launches, levels, predict):
+    """Delay and capacitance at each table level, from one run of the band in lock."""
     vdd, half = env["vdd"], env["vdd"] / 2
-    with_ramp = band in RAMP_BANDS
     for attempt in range(2):
-        starts, periods, vctrl_points, window, stop = line_plan(levels, bound, ramp, vdd, with_ramp)
-        body = line_deck(band, env, reference_edges(starts, periods, vdd), vctrl_points, stop)
-        folder = run_deck(f"line_b{band}", f"Line as placed, band {band}, vctrl stepped then ramped", body, env)
+        starts, periods, vctrl_points, stop = line_plan(launches, predict)
+        max_step = min(periods[1:]) / LINE_STEPS
+        body = line_deck(band, env, reference_edges(starts, periods, vdd), vctrl_points, stop, max_step)
+        folder = run_deck(f"line_b{band}", f"Line as placed, band {band}, in lock with vctrl ramped", body, env)
         data = read_table(folder / "line.dat")
-        t = data["time"]
+        t, vctrl = data["time"], data["v(vctrl)"]
         ck_rise = crossings(t, data["v(ck0)"], half)
         tap_rise = crossings(t, data["v(tap8)"], half)
         if len(ck_rise) != len(starts):
             raise CharacterisationError(f"band {band}: ck0 has {len(ck_rise)} rising edges, not {len(starts)}")
-        delays = []
-        for j in range(len(levels)):
-            n = LINE_SETTLE_CYCLES + j - 1
-            if n >= len(tap_rise) or tap_rise[n] > ck_rise[n + 1] - 0.3e-9:
-                break
-            delays.append(tap_rise[n] - ck_rise[n])
-        if len(delays) == len(levels):
-            caps = ramp_cap(t, data, ck_rise, window, middles, band) if with_ramp else None
-            return np.array(delays), caps, receiver_figures(t, data, ck_rise, half, periods[0])
-        progress(f"band {band}: an edge overran its {periods[0] * 1e9:.2f} ns level, running again")
-        bound = 2 * bound
-    raise CharacterisationError(f"band {band}: edges still overrun their levels")
+        count = len(tap_rise)
+        if count < 3 or count >= len(starts) or np.any(tap_rise <= ck_rise[:count]):
+            raise CharacterisationError(f"band {band}: {count} tap 8 edges for {len(starts)} ck0 edges")
+
+        # the first edge only settles the line
+        # A ramp edge still in flight at the stop counts as a level out of lock.
+        delays = (tap_rise - ck_rise[:count])[1:]
+        at = np.interp(ck_rise[1:count] + delays / 2, t, vctrl)
+        ratios = delays / np.array(periods[1:count])
+        in_lock = LINE_LOCK_RATIOS[0] <= ratios.min() and ratios.max() <= LINE_LOCK_RATIOS[1]
+        tracking = float(np.abs(np.diff(ratios[1:])).max())
+        if count == len(starts) - 1 and in_lock and tracking <= LINE_TRACKING:
+            caps = ramp_cap(t, data, ck_rise[2:], levels, band)
+            return np.interp(levels, at, delays), caps, receiver_cycles(t, data, ck_rise, half)
+        progress(f"band {band}: delay {ratios.min():.3f} to {ratios.max():.3f} of its period, "
+                 f"changing by up to {tracking:.4f} a cycle, running again at the measured periods")
+        predict = lambda v, at=at, delays=delays: float(np.interp(v, at, delays))
+    raise CharacterisationError(f"band {band}: the delay still strays from its period "
+                                f"({ratios.min():.3f} to {ratios.max():.3f}, up to {tracking:.4f} a cycle)")
 
 
-def receiver_figures(t, data, ck_rise, half, period):
+def receiver_cycles(t, data, ck_rise, half):
+    """Receiver delay, duty and period of each cycle after the first."""
     ref_rise = crossings(t, data["v(refin)"], half)
     ck_fall = crossings(t, data["v(ck0)"], half, rising=False)
-    settled = ck_rise[1:LINE_SETTLE_CYCLES]
-    delay = float(np.mean([edge - ref_rise[ref_rise < edge][-1] for edge in settled]))
-    duty = float(np.mean([ck_fall[ck_fall > edge][0] - edge for edge in settled]) / period)
-    return delay, duty
+    cycles = []
+    for edge, following in zip(ck_rise[1:-1], ck_rise[2:]):
+        earlier = ref_rise[ref_rise < edge]
+        later = ck_fall[ck_fall > edge]
+        if not len(earlier) or not len(later):
+            raise CharacterisationError("ck0 has an edge without its reference edge or falling edge")
+        period = following - edge
+        cycles.append((period, edge - earlier[-1], (later[0] - edge) / period))
+    return cycles
 
 
-def ramp_cap(t, data, ck_rise, window, middles, band):
-    """Charge taken from the vctrl source over whole cycles of the ramp, per volt.
+def receiver_figures(cycles):
+    """Mean receiver delay and duty over the cycles at the references that the loop locks to."""
+    chosen = [(delay, duty) for period, delay, duty in cycles
+              if REFERENCE_PERIODS[0] <= period <= REFERENCE_PERIODS[1]]
+    if not chosen:
+        raise CharacterisationError("no line cycle ran at a reference period of the loop")
+    delay, duty = np.mean(chosen, axis=0)
+    return {"delay_s": float(delay), "duty": float(duty)}
 
-    Whole cycles start and end with the same edges in flight, so the charge that the
-    switching nodes move cancels and only the ramp's own charge is left."""
+
+def ramp_cap(t, data, launches, levels, band):
+    """Charge taken from the vctrl source over each ramp cycle, per volt, on the table levels.
+
+    Each cycle runs from one ck0 edge to the next, in lock, so it starts and ends with the
+    same edges in flight, and the charge that the switching nodes move cancels."""
     vctrl, current = data["v(vctrl)"], data["i(vvctrl)"]
-    begin, end = window
-    levels, caps = [], []
-    for t0, t1 in zip(ck_rise[:-1], ck_rise[1:]):
-        if t0 < begin or t1 > end + 0.2e-9:
-            continue
+    middles, caps = [], []
+    for t0, t1 in zip(launches[:-1], launches[1:]):
         inside = (t >= t0) & (t <= t1)
         charge = -np.trapezoid(current[inside], t[inside])
         v0, v1 = np.interp([t0, t1], t, vctrl)
-        levels.append((v0 + v1) / 2)
+        if v1 - v0 < 0.25 * (levels[2] - levels[1]):
+            raise CharacterisationError(f"band {band}: vctrl moved only {(v1 - v0) * 1e3:.1f} mV in a ramp cycle")
+        middles.append((v0 + v1) / 2)
         caps.append(charge / (v1 - v0))
-    if len(caps) < LINE_RAMP_CYCLES - 1:
-        raise CharacterisationError(f"band {band}: only {len(caps)} whole cycles in the ramp")
-    levels, caps = np.array(levels), np.array(caps)
-
-    # average the cycles around each middle, since each cycle carries some ripple
-    spacing = abs(middles[1] - middles[0])
-    smoothed = []
-    for middle in middles:
-        near = np.abs(levels - middle) <= spacing
-        if near.sum() < 2:
-            raise CharacterisationError(f"band {band}: too few cycles near vctrl = {middle:.3f} V")
-        smoothed.append(float(np.mean(caps[near])))
-    return np.array(smoothed)
+    if len(caps) != LINE_RAMP_CYCLES:
+        raise CharacterisationError(f"band {band}: {len(caps)} ramp cycles, not {LINE_RAMP_CYCLES}")
+    return np.interp(levels, middles, caps)
 
 
 # pump, presets and leakage
@@ -287,6 +349,7 @@ def pump_deck(env, grid):
         ("dn", 0, vdd, vdd, 0, 0, 0),
         ("prehi", 0, vdd, 0, vdd, vdd, 0),
         ("prelo", 0, vdd, 0, vdd, 0, vdd),
+        ("presearch", 0, vdd, 0, vdd, vdd, vdd),
     ]
     control = []
     for name, up, upb, dn, dnb, pre_hi, pre_lo in runs:
@@ -324,7 +387,7 @@ set wr_vecnames
 def measure_pump(env, grid):
     folder = run_deck("pump", "Pump currents, leakage and presets against vctrl", pump_deck(env, grid), env)
     tables = {}
-    for name in ("leak", "up", "dn", "prehi", "prelo"):
+    for name in ("leak", "up", "dn", "prehi", "prelo", "presearch"):
         data = read_table(folder / f"{name}.dat")
         sweep = [key for key in data if key != "i(vvctrl)"][0]
         tables[name] = (data[sweep], data["i(vvctrl)"])
@@ -337,7 +400,7 @@ def measure_pump(env, grid):
         raise CharacterisationError(f"pump capacitance found at {len(caps)} of {len(grid)} levels")
     tables["cap"] = (np.array(grid), np.array([caps[k] for k in range(len(grid))]))
     presets = {}
-    for name in ("prehi", "prelo"):
+    for name in ("prehi", "prelo", "presearch"):
         v, i = tables[name]
         if not (i.max() > 0 > i.min()):
             raise CharacterisationError(f"{name}: the preset current never changes sign")
@@ -367,7 +430,7 @@ xhi_n vc_hi_in vc_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.12
 tran 2n 27.5u 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata window.dat v(vctrl) v(vc_lo) v(vc_hi)
+wrdata window.dat v(vctrl) v(vc_lo) v(vc_hi) v(xwin.lo0) v(xwin.lrefsel) v(xwin.hi0) v(xwin.hrefsel)
 .endc
 """
 
@@ -377,6 +440,16 @@ def measure_window(env):
     data = read_table(folder / "window.dat")
     t, v = data["time"], data["v(vctrl)"]
     half = env["vdd"] / 2
+
+    # stop on a false operating point: at mid-window both flags are low and each outer tap is selected
+    first = {name: float(values[0]) for name, values in data.items() if name != "time"}
+    lo0, hi0 = first["v(xwin.lo0)"], first["v(xwin.hi0)"]
+    sound = (first["v(vc_lo)"] < half and first["v(vc_hi)"] < half and 0 < lo0 < hi0 < env["vdd"]
+             and abs(first["v(xwin.lrefsel)"] - lo0) < 1e-3 and abs(first["v(xwin.hrefsel)"] - hi0) < 1e-3)
+    if not sound:
+        shown = ", ".join(f"{name} {value:.4g} V" for name, value in first.items())
+        raise CharacterisationError(f"vcwin starts from a false operating point at mid-window: {shown}")
+
     levels = {}
     for name, flag in (("lo", "v(vc_lo)"), ("hi", "v(vc_hi)")):
         on = crossings(t, data[flag], half, rising=True)
@@ -469,7 +542,7 @@ def flip_point(samples, name):
 
 def measure_flop(env):
     # coarse pass
-    coarse = list(np.arange(-960e-12, 361e-12, 60e-12))
+    coarse = list(np.arange(-900e-12, 1e-12, 60e-12))
     folder = run_deck("flop_coarse", "Flop capture against data offset, coarse",
                       flop_deck(env, coarse + coarse), env)
     results = flop_results(folder, env, 2 * len(coarse))
@@ -523,7 +596,7 @@ def detector_deck(env):
             f"xpfd{index} ref{index} fb{index} en up{index} upb{index} dn{index} dnb{index} vdd 0 pfd",
             f"xload{index} up{index} upb{index} dn{index} dnb{index} vdd 0 pump_inputs"]
     signals = " ".join(f"v(ref{k}) v(fb{k}) v(up{k}) v(dn{k})" for k in range(len(DETECTOR_LEADS)))
-    lines += [".options method=trap", ".control", f"tran 5p {stop:.6g} 0 10p",
+    lines += [".options method=trap", ".control", f"tran 5p {stop:.6g} 0 20p",
               "set wr_singlescale", "set wr_vecnames", f"wrdata detector.dat v(en) {signals}", ".endc"]
     return "\n".join(lines), en_at
 
@@ -681,35 +754,23 @@ def characterise(env, only_search=False):
     started = time.process_time() + child_cpu()
     progress(f"corner {env['corner']}, {vdd} V, {env['temp']} C, in {env['folder']}")
 
-    # vctrl levels from just above the fast preset to just below the slow one
-    lo, hi = 0.26 * s, vdd - 0.36 * s
-    levels = np.linspace(hi, lo, LINE_LEVELS)
-    middles = (levels[1:] + levels[:-1]) / 2
+    # table levels from the slow end of vctrl to the fast end, with the pump on the same span
+    launches, levels = line_levels(vdd)
+    lo, hi = levels[0], levels[-1]
     tables, presets = measure_pump(env, np.linspace(lo - 0.06 * s, hi + 0.06 * s, 15))
-    pump_cap = np.interp(middles, *tables["cap"])
+    pump_cap = np.interp(levels, *tables["cap"])
 
-    # delay in every band, vctrl capacitance in the end bands
-    # Each band is at most about 17% slower than the one below it at every corner.
-    ramp = (lo - 0.05 * s, hi + 0.05 * s)
-    delay, line_cap, receiver, bound = [], {}, None, 2.6e-9 * s ** -2
+    # delay and capacitance of every band in lock, each band predicted from those below it
+    delay, cap, cycles = [], [], []
     for band in range(8):
-        delays, caps, figures = measure_line(band, env, levels, bound, ramp, middles)
-        bound = 1.2 * delays.max()
-        delay.append([float(x) for x in delays[::-1]])
-        receiver = receiver or {"delay_s": figures[0], "duty": figures[1]}
-        if caps is not None:
-            line_cap[band] = caps
-        progress(f"band {band}: D {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps")
-
-    # C between levels, interpolated over the bands and placed on the level grid with the ends held flat
-    measured = sorted(line_cap)
-    cap = []
-    for band in range(8):
-        between = np.array([np.interp(band, measured, [line_cap[b][k] for b in measured])
-                            for k in range(len(middles))])
-        total = between + pump_cap
-        cap.append([float(x) for x in np.interp(levels[::-1], middles[::-1], total[::-1])])
-    progress(f"C {min(map(min, cap)) * 1e12:.2f} to {max(map(max, cap)) * 1e12:.2f} pF")
+        predict = band_prediction(band, delay, levels, env)
+        delays, caps, band_cycles = measure_line(band, env, launches, levels, predict)
+        delay.append([float(x) for x in delays])
+        cap.append([float(x) for x in caps + pump_cap])
+        cycles += band_cycles
+        progress(f"band {band}: D {delays.min() * 1e12:.0f} to {delays.max() * 1e12:.0f} ps, "
+                 f"C {min(cap[-1]) * 1e12:.2f} to {max(cap[-1]) * 1e12:.2f} pF")
+    receiver = receiver_figures(cycles)
 
     window = measure_window(env)
     flop = measure_flop(env)
@@ -718,7 +779,7 @@ def characterise(env, only_search=False):
         "corner": env["corner"],
         "vdd": vdd,
         "temp": env["temp"],
-        "vctrl_v": [float(v) for v in levels[::-1]],
+        "vctrl_v": [float(v) for v in levels],
         "delay_s": delay,
         "cap_f": cap,
         "pump": {
@@ -729,7 +790,8 @@ def characterise(env, only_search=False):
             "leak_a": [float(i) for i in tables["leak"][1]],
         },
         "preset": {"hi_v": presets["prehi"][0], "hi_ohm": presets["prehi"][1],
-                   "lo_v": presets["prelo"][0], "lo_ohm": presets["prelo"][1]},
+                   "lo_v": presets["prelo"][0], "lo_ohm": presets["prelo"][1],
+                   "search_v": presets["presearch"][0], "search_ohm": presets["presearch"][1]},
         "window": window,
         "flop": flop,
         "receiver": receiver,

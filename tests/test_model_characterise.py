@@ -120,24 +120,88 @@ def test_skip_threshold_in_both_orders():
         characterise.skip_threshold([(0.0, 0.3e-9), (100e-12, 2.4e-9)], 0.26e-9, 2e-9)
 
 
-@pytest.mark.parametrize("with_ramp", [True, False])
-def test_line_plan_steps_before_each_launch(with_ramp):
-    levels = np.linspace(1.44, 0.26, 8)
-    starts, periods, vctrl, window, stop = characterise.line_plan(levels, 3e-9, (0.2, 1.5), 1.8, with_ramp)
-    times = [t for t, _ in vctrl]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    settle = characterise.LINE_SETTLE_CYCLES
-    for j, level in enumerate(levels[1:], start=1):
-        launch = starts[settle + j - 1]
-        assert np.interp(launch, times, [v for _, v in vctrl]) == pytest.approx(level)
-        assert np.interp(launch - 0.2e-9, times, [v for _, v in vctrl]) == pytest.approx(levels[j - 1])
-    assert periods[0] == pytest.approx(3.5e-9)
-    if with_ramp:
-        begin, end = window
-        assert end - begin == pytest.approx(characterise.LINE_RAMP_CYCLES * characterise.LINE_PERIOD)
-        assert starts[-1] < stop
-    else:
-        assert window is None and starts[-1] < stop
+def test_line_levels_hold_the_slow_end_and_each_ramp_middle():
+    launches, levels = characterise.line_levels(1.8)
+    assert len(launches) == characterise.LINE_RAMP_CYCLES + 1
+    assert len(levels) == characterise.LINE_RAMP_CYCLES + 1
+    assert np.all(np.diff(levels) > 0)
+    assert levels[0] == pytest.approx(0.26) and launches[-1] == pytest.approx(1.8 - 0.36)
+    assert levels[1:] == pytest.approx((launches[1:] + launches[:-1]) / 2)
+
+
+def test_line_plan_runs_each_level_at_its_own_period():
+    launches, levels = characterise.line_levels(1.8)
+    predict = lambda v: 2e-9 - 0.5e-9 * v
+    starts, periods, vctrl, stop = characterise.line_plan(launches, predict)
+    times = np.array([t for t, _ in vctrl])
+    values = np.array([v for _, v in vctrl])
+    assert np.all(np.diff(times) > 0) and np.all(np.diff(starts) > 0)
+    assert np.allclose(np.diff(starts), periods[:-1])
+    assert periods[0] == pytest.approx(characterise.LINE_LEAD * predict(launches[0]))
+
+    # vctrl holds the slow end for the first two edges, then takes one step a cycle
+    assert np.interp(starts[1] + periods[1] * 0.99, times, values) == pytest.approx(launches[0])
+    for k, level in enumerate(launches):
+        assert np.interp(starts[2 + k], times, values) == pytest.approx(level)
+    for k in range(characterise.LINE_RAMP_CYCLES):
+        assert periods[2 + k] == pytest.approx(predict(levels[k + 1]))
+    assert periods[-1] == pytest.approx(predict(launches[-1]))
+    assert stop == pytest.approx(starts[-1] + characterise.LINE_TAIL * periods[-1])
+
+
+def test_band_prediction_from_the_bands_below():
+    env = {"vdd": 1.8, "temp": "27"}
+    levels = np.array([0.3, 0.9, 1.4])
+    guess = characterise.band_prediction(0, [], levels, env)
+    assert guess(1.44) == pytest.approx(1.304e-9)
+    assert guess(0.26) > guess(0.9) > guess(1.44)
+    table = [[2.0e-9, 1.5e-9, 1.2e-9], [2.5e-9, 1.9e-9, 1.5e-9]]
+    assert characterise.band_prediction(1, table[:1], levels, env)(0.9) == pytest.approx(1.5e-9 + characterise.LINE_BAND1_STEP * 1.2e-9)
+    assert characterise.band_prediction(2, table, levels, env)(1.4) == pytest.approx(1.5e-9 ** 2 / 1.2e-9)
+    table.append([3.0e-9, 2.3e-9, 1.9e-9])
+    assert characterise.band_prediction(3, table, levels, env)(1.4) == pytest.approx(2.3e-9)
+
+
+def test_band0_guess_scales_with_supply_and_temperature():
+    cold = characterise.band0_guess({"vdd": 1.8, "temp": "27"})
+    hot = characterise.band0_guess({"vdd": 1.71, "temp": "125"})
+    assert hot(1.2 * 0.95) / cold(1.2) == pytest.approx(0.95 ** -2 * (1 + 98 * characterise.LINE_GUESS_TEMPCO))
+
+
+def test_receiver_figures_take_the_loop_references():
+    cycles = [(1.0e-9, 100e-12, 0.52), (2.0e-9, 110e-12, 0.50), (2.5e-9, 112e-12, 0.51), (5e-9, 120e-12, 0.49)]
+    figures = characterise.receiver_figures(cycles)
+    assert figures["delay_s"] == pytest.approx(111e-12)
+    assert figures["duty"] == pytest.approx(0.505)
+    with pytest.raises(CharacterisationError):
+        characterise.receiver_figures([(1.0e-9, 100e-12, 0.5), (5e-9, 100e-12, 0.5)])
+
+
+def line_trace(levels_v, cap, period):
+    """A vctrl ramp drawing C dv from its source, one cycle a level step."""
+    t = np.linspace(0, period * (len(levels_v) - 1), 2001)
+    vctrl = np.interp(t, period * np.arange(len(levels_v)), levels_v)
+    slope = np.gradient(vctrl, t)
+    return t, {"v(vctrl)": vctrl, "i(vvctrl)": -cap(vctrl) * slope}
+
+
+def test_ramp_cap_recovers_a_known_capacitance():
+    launches, levels = characterise.line_levels(1.8)
+    period = 2e-9
+    cap = lambda v: 1e-12 + 0.5e-12 * v
+    t, data = line_trace(launches, cap, period)
+    edges = period * np.arange(len(launches))
+    caps = characterise.ramp_cap(t, data, edges, levels, 0)
+    assert caps[1:] == pytest.approx(cap(levels[1:]), rel=1e-3)
+    assert caps[0] == pytest.approx(caps[1])
+
+
+def test_ramp_cap_needs_every_cycle():
+    launches, levels = characterise.line_levels(1.8)
+    t, data = line_trace(launches, lambda v: 1e-12 + 0 * v, 2e-9)
+    edges = 2e-9 * np.arange(len(launches))
+    with pytest.raises(CharacterisationError):
+        characterise.ramp_cap(t, data, edges[:-2], levels, 0)
 
 
 def test_reference_edges_rise_once_a_start():
