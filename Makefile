@@ -8,8 +8,9 @@ CORNER ?= tt
 RTL := $(wildcard rtl/*.sv)
 CROSSING_CORNERS := ss_cold ff_hot ss_rclow ff_rchigh
 CROSSING_BENCHES := receiver detector pump window flop divider lane tuning
+CROSSING_LOOPS := loop400:tt loop600:tt loop400:ss loop600:ss loop400:ff loop600:ff loop450:ss_rclow loop550:ff_rchigh
 
-.PHONY: all deps check build layout layout-plot test signoff loop tuning jitter plots logic flow flow-plot crossings params clean
+.PHONY: all deps check band-ends build layout layout-plot test signoff loop tuning jitter plots logic flow flow-plot crossings params clean
 
 all: check
 
@@ -45,7 +46,14 @@ signoff: build layout
 	    $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
-check: deps build test signoff
+check: deps build test signoff band-ends
+
+# Model's band ends against tuning's, from the whole run at each corner
+band-ends:
+	@set -e; for corner in tt ss ff; do \
+	    $(PYTHON) -m model.band_ends build/signoff/coupe/spec/model/$$corner/params.json \
+	        build/signoff/coupe/spec/tuning/$$corner/run.log; \
+	done
 
 # Transistor loop in the band the controller's search chose, with its lock transient
 loop: deps layout
@@ -74,19 +82,20 @@ logic: deps
 	$(PYTHON) -m logic.run
 
 # Controller through the stock flow under build/flow, and its routed layout
-flow:
+flow: deps
 	$(PYTHON) -m flow.run
 
 flow-plot: flow
 	$${PYTHON_EXE:-python3} flow/plot.py build/flow/results/sky130hd/coupe_ctrl/base/6_final.gds doc/plots/controller_layout.png
 
-# Each block's shortest bench at the crossing corners, and the loop at 400 and 600 MHz
-crossings:
+# Each block's shortest bench at the crossing corners, and the loop at the ends of the reference range
+crossings: deps layout
 	@set -e; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	    $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner; \
 	done; done
-	$(SIGNOFF) sim bench/crossings.toml loop400 --corner tt --out build/crossings/loop400-tt
-	$(SIGNOFF) sim bench/crossings.toml loop600 --corner tt --out build/crossings/loop600-tt
+	@set -e; for run in $(CROSSING_LOOPS); do bench=$${run%%:*}; corner=$${run##*:}; \
+	    $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner; \
+	done
 
 clean:
 	rm -rf build

@@ -9,15 +9,22 @@ COUPE transistor loop under the controller's RTL
 .param band=1
 .param tref={1/fref}
 
-* record
-* The run stops 24 cycles after the RTL's lock bit rises, so the last 20 whole cycles are judged
-* with it high. The cap holds the RTL's register writes, close, settle, false-lock check and lock
-* count (the lock bit rose after 630 reference cycles at tt) with about 45 clk_logic cycles to spare.
-.param judged=24
-.param cap_cycles=1000
-.param tcap={cap_cycles*tref}
+* run length
+* The run ends once the RTL's lock bit is high and vctrl, sampled on each falling edge of ck0, moved
+* less than settled_mv over the last judged cycles. Half the 2 mV of the lock criterion keeps the
+* judged window clear of the limit. The cap counts cycles from the rise of en (settle_cycles, sized
+* by the bench from the model's loop gain at the lock point) after at most release_cycles for the
+* RTL to close the loop: four preset settles and reads at 8 reference cycles a clk_logic cycle
+* (about 610) and the register writes after reset.
+.param judged=20
+.param settled_mv=1
+.param release_cycles=700
+.param settle_cycles=490
+.param tcap={(release_cycles+settle_cycles)*tref}
 .csparam tref={tref}
 .csparam judged={judged}
+.csparam settled={settled_mv*1e-3}
+.csparam settle_cycles={settle_cycles}
 .csparam tcap={tcap}
 .csparam half={vdd/2}
 
@@ -124,19 +131,68 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps
 * bounds the bridges' timing.
 set xtrtol=7
 
-* Run to the lock bit, then on for the judged cycles. A run that ends at the cap is not resumed,
-* because a finished d_cosim run cannot restart its Icarus image.
-stop when v(lock) > $&half
+* close the loop
+* The cap is fixed before the run, because a finished d_cosim run cannot restart its Icarus image.
+stop when v(en) > $&half
 run
 let reached = time[length(time) - 1]
+let settled_at = -1
 if reached < tcap - tref
-  echo "loop: lock bit rose at $&reached s"
-  delete all
-  let until = reached + judged * tref
-  stop when time > $&until
-  resume
+  echo "loop: en rose at $&reached s"
+  let until = reached + settle_cycles * tref
+  if until > tcap - tref
+    let until = tcap - tref
+  end
+  let cycles = 0
+
+  * settle window by window
+  * Each window runs judged cycles and samples vctrl at the falling edges of ck0 in its last judged
+  * cycles. A time typed into meas through $& keeps six digits, about 10 ps late in a run, which
+  * on the steep part of the in-cycle ripple read 1.3 mV of motion where there was 0.3 mV. Each
+  * sample is therefore taken on a crossing, and the typed time only says where to start looking.
+  while reached < until
+    delete all
+    let next = reached + judged * tref
+    stop when time > $&next
+    resume
+    let reached = time[length(time) - 1]
+    let cycles = cycles + judged
+    meas tran last_edge when v(ck0)=$&half rise=last > /dev/null
+    let lowest = 1e9
+    let highest = -1e9
+    let sample = 0
+    while sample < judged
+      let from = last_edge - (sample + 0.75) * tref
+      meas tran level find v(vctrl) when v(ck0)=$&half fall=1 from=$&from > /dev/null
+      if level < lowest
+        let lowest = level
+      end
+      if level > highest
+        let highest = level
+      end
+      let sample = sample + 1
+    end
+    let moved = highest - lowest
+    let moved_mv = moved * 1e3
+    echo "loop: $&cycles cycles after en, vctrl moved $&moved_mv mV over the last $&judged"
+
+    * The lock bit must already be high where the report's judged window begins.
+    let start = last_edge - judged * tref
+    meas tran bit find v(lock) at=$&start > /dev/null
+    if bit > half
+      if moved < settled
+        let settled_at = cycles
+        break
+      end
+    end
+  end
+  if settled_at > 0
+    echo "loop: settled $&settled_at cycles after en, lock bit high"
+  else
+    echo "loop: not settled within the cap of $&settle_cycles cycles after en"
+  end
 else
-  echo "loop: lock bit did not rise within the cap"
+  echo "loop: en did not rise within the cap"
 end
 set wr_singlescale
 set wr_vecnames

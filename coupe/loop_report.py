@@ -14,6 +14,8 @@ DRIFT_LIMIT_MV = 2.0
 SPREAD_LIMIT_PS = 10.0
 GAIN_FIT_PS = (3.0, 60.0)   # error span, from the final error, over which the decay is fitted
 GAIN_FIT_CYCLES = 8
+TAIL_WINDOWS = 3
+TAIL_MOTION_MV = 0.5        # least motion between window means that the tail fit reads
 COUNTED = ("rx", "line", "pump", "pi0", "buf0")
 FLOPS = tuple(f"v(q{k})" for k in range(1, 9))
 REQUIRED = ("time", "v(vdd)", "v(ck0)", "v(tap8)", "v(vctrl)", *FLOPS, "v(vc_lo)", "v(vc_hi)",
@@ -99,6 +101,7 @@ class Result:
     ripple_mv: float
     power_mw: dict
     gain: float | None       # loop gain per reference cycle, from the settling tail
+    tail: float | None       # decay per cycle of vctrl over the last windows
 
 
 def prepare(data):
@@ -197,6 +200,31 @@ def loop_gain(loop, window):
     return float(1 - np.exp(slope))
 
 
+def tail_gain(loop):
+    """Decay a cycle of vctrl's approach over the last TAIL_WINDOWS windows, or None.
+
+    The means of three successive windows of a geometric approach differ by a ratio of
+    (1 - g) ** CYCLES. A first-order loop gives the fitted gain here too, so a much lower value
+    shows a slower pole near lock. The fit needs the motion in one direction, shrinking, and each
+    step of the means above TAIL_MOTION_MV.
+    """
+    first = loop.last - (TAIL_WINDOWS - 1) * CYCLES
+    if first < loop.first:
+        return None
+    t, vctrl = loop.data["time"], loop.data["v(vctrl)"]
+    means = []
+    for start in range(first, loop.last + 1, CYCLES):
+        edges = window_edges(loop.ck0, CYCLES, start)
+        means.append(float(sample_at(t, vctrl, edges[:-1] + np.diff(edges) / 2).mean()))
+    steps = np.diff(means)
+    if np.any(np.abs(steps) < 1e-3 * TAIL_MOTION_MV) or not (np.all(steps > 0) or np.all(steps < 0)):
+        return None
+    ratio = float(np.exp(np.mean(np.log(steps[1:] / steps[:-1]))))
+    if not 0 < ratio < 1:
+        return None
+    return 1 - ratio ** (1 / CYCLES)
+
+
 def power_mw(data, t0, t1):
     """Mean power of every i(vdd_<block>) supply over [t0, t1], mW, in header order."""
     return {block: 1e3 * mean_power(data["time"], data["v(vdd)"], data[column], t0, t1)
@@ -229,7 +257,7 @@ def analyse(data):
     window = judge(loop, loop.last)
     return Result(loop, window, lock_bit(data, window), find_lock_start(loop),
                   ripple_mv(loop, window), power_mw(data, window.edges[0], window.edges[-1]),
-                  loop_gain(loop, window))
+                  loop_gain(loop, window), tail_gain(loop))
 
 
 def figures(result):
@@ -251,6 +279,8 @@ def figures(result):
         rows.append(("rtl_lock_time_ns", 1e9 * (result.lock_bit.rise - loop.enable)))
     if result.gain is not None:
         rows.append(("loop_gain", result.gain))
+    if result.tail is not None:
+        rows.append(("tail_gain", result.tail))
     rows += [(f"power_{block}_mw", value) for block, value in result.power_mw.items()]
     rows.append(("power_mw", sum(result.power_mw[block] for block in COUNTED)))
     return rows
@@ -259,7 +289,7 @@ def figures(result):
 def format_figure(name, value):
     if isinstance(value, int):
         return f"{name} = {value}"
-    digits = 4 if name.endswith("_mw") or name == "loop_gain" else 3
+    digits = 4 if name.endswith("_mw") or name in ("loop_gain", "tail_gain") else 3
     return f"{name} = {value:.{digits}f}"
 
 

@@ -151,7 +151,7 @@ reset pulse would add about 21 ps to the static phase error, within its 50 ps ro
 The window comparator failed the first ``ss_cold`` run. Its hysteresis read 0.01 mV because the low
 flag chattered for about a nanosecond at its trip point, with the selected reference kicked between
 0.32 and 0.36 V by the input pair. A 0.2 pF capacitor now holds each selected reference, and the
-table gives the figures after that change (``doc/failures.rst`` has the note). At every crossing the
+table gives the figures after that change (the failure log has the note). At every crossing the
 lane's trim range still holds 50%, so the trim search can reach the duty row, and the line meets its
 band rows.
 
@@ -164,11 +164,220 @@ order, and ``pi`` at ff with the taps at 46% and 55% duty gave 4.1 and 2.7 ps of
 Loop at the ends of the reference range
 ---------------------------------------
 
-The loop was run at tt at 400 and 600 MHz (``loop400`` and ``loop600`` in the same configuration,
-extracted line, each starting in the band that the controller's search chose against the model).
-These runs hold the controller's RTL in the loop through ``d_cosim``, as the ``loop`` bench does, and
-``locked`` includes the RTL's own lock bit. At 400 MHz the loop locked in band 3 with 20.4 ps of
-static phase error, 229 ns after ``en`` rose, and the RTL's lock bit rose 1020 ns after ``en``. At
-600 MHz it locked in band 0 with 14.2 ps, 166 ns after ``en``, and the lock bit rose after 680 ns.
-Before the RTL was in the loop, with ``en`` raised by a start source, the same runs gave 22.5 ps and
-229 ns at 400 MHz and 15.3 ps and 167 ns at 600 MHz.
+The loop runs at 400 and 600 MHz at tt and at the locked ss and ff corners (``loop400`` and
+``loop600``), at 450 MHz at ``ss_rclow`` (``loop450``) and at 550 MHz at ``ff_rchigh``
+(``loop550``). These are the ``loop`` bench of the models configuration at another reference: the
+blocks are schematics, the line is extracted, and the controller's RTL runs in the loop through
+``d_cosim`` in the band that its search chooses against the model at that corner. ``make
+crossings`` runs each of them after the block benches, and you can run one alone::
+
+    signoff sim bench/crossings.toml loop600 --corner ss --out build/crossings/loop600-ss
+
+The bench runs until the loop has settled. Once ``en`` has risen it checks the loop every 20
+reference cycles, and it stops when the RTL's lock bit was already high where the last 20 cycles
+began and ``vctrl``, sampled on each falling edge of ``ck0``, moved less than 1 mV over them. That
+is half the 2 mV of the lock criterion, so the judged window sits clear of the limit. The run length
+is capped before the run starts, because a finished ``d_cosim`` run cannot restart its Icarus image.
+The cap counts from the rise of ``en`` and is three times the cycles that the model's gain g at its
+lock point takes to bring the offset from the fast preset within 1 mV, ln(offset / 1 mV) / g, and
+never less than the 408 cycles that the RTL needs to raise its lock bit, plus 80 cycles for the lock
+bit's synchronisers and one judged window. The bench prints the model's gain (``model_gain``), the
+cap (``cap_cycles``), whether the run settled within it (``settled``) and the ngspice CPU minutes
+(``loop_cpu_minutes``). ``locked`` is judged by the loop report over the last 20 cycles, as the
+Figures section of the architecture defines it. The fitted loop gain (``loop_gain``) is the decay a
+cycle of the tap-8 error from 60 ps to 3 ps of its final value.
+
+.. list-table:: Loop runs (schematic blocks, extracted line)
+   :header-rows: 1
+
+   * - Corner
+     - Reference
+     - Band
+     - Lock time after ``en``
+     - Settled
+     - Static phase error
+     - Fitted loop gain
+     - Model gain
+     - CPU minutes
+   * - ss
+     - 400 MHz
+     - 1
+     - 206 ns (lock bit 1020 ns)
+     - yes, 440 cycles
+     - -15.1 ps
+     - 0.071
+     - 0.078
+     - 27.2 (25.1)
+   * - ss
+     - 600 MHz
+     - 0
+     - none, ``en`` never rose
+     - no
+     - not measured
+     - none
+     - 0.035
+     - 47.6 (44.5)
+   * - ff
+     - 400 MHz
+     - 7
+     - not judged, stopped 220 cycles after ``en``
+     - not judged
+     - not measured
+     - none
+     - 0.072
+     - stopped
+   * - ff
+     - 600 MHz
+     - 3
+     - 166 ns (lock bit 680 ns)
+     - yes, 440 cycles
+     - -15.8 ps
+     - 0.045
+     - 0.065
+     - 32.8 (29.6)
+   * - tt
+     - 500 MHz
+     - 2
+     - 185 ns (lock bit 816 ns)
+     - yes, 440 cycles
+     - -13.3 ps
+     - 0.057
+     - 0.064
+     - 26.9 (24.5)
+   * - tt
+     - 600 MHz
+     - 1
+     - 169 ns (lock bit 680 ns)
+     - yes, 440 cycles
+     - -11.1 ps
+     - 0.049
+     - 0.062
+     - 27.1 (24.8)
+   * - ``ss_rclow``
+     - 450 MHz
+     - 1
+     - 143 ns (lock bit 906 ns)
+     - yes, 440 cycles
+     - +0.9 ps
+     - 0.077
+     - 0.101
+     - 33.4 (30.7)
+   * - ``ff_rchigh``
+     - 550 MHz
+     - 3
+     - 354 ns (lock bit 742 ns)
+     - yes, 440 cycles
+     - -19.3 ps
+     - 0.015
+     - 0.035
+     - 37.1 (33.8)
+
+Each run above was made once, with the mid-window search and the window comparator's DC paths in the
+tree, on 23 December 2026. The lock time is the first ``ck0`` edge from which every later 20-cycle
+window meets the lock criterion, and the RTL's lock bit follows in brackets. Every run that settled
+did so at the first check after the lock bit, because ``vctrl`` had settled earlier. The static
+phase error is the mean tap-8 error over the last 20 cycles (negative when tap 8 is early). The CPU
+minutes are those of the whole bench, with the ngspice run in brackets. The tt row at 500 MHz is the
+``loop`` bench of the models configuration (``signoff sim signoff/coupe.toml loop --corner tt``),
+which also gave 5.62 mW against the 6 mW power row, 0.63 mW of it in the pump. The run at ff and 400
+MHz was stopped 220 cycles after ``en``, with ``vctrl`` moving 0.51 mV over the last 20 cycles,
+before it settled, so it has no judged figures. The loop at tt and 400 MHz was not run again with
+this bench.
+
+At ss and 600 MHz the controller never closed the loop. In band 0 at the fast preset (``vctrl`` at
+1.233 V) tap 8 leads ``ck0`` by 44 ps, so the line is short, but the ``q8`` flop cannot capture so
+small a lead at ss (its setup is about 85 ps at the ss crossings). The flops read 00011110, which
+the controller takes for a long line, so each close read failed and the sequencer went from
+``CLOSE_SETTLE`` to ``CLOSE_READ`` and ``OPEN`` until the cap. Against the model the controller
+locks in band 0 there, so the model's close test misses the flop's setup.
+
+Loop gain
+~~~~~~~~~
+
+The loop budget of the architecture keeps the gain within 0.02 and 0.2 a cycle. Every fitted gain
+lies inside that range except at ``ff_rchigh`` and 550 MHz, where band 3 gives 0.015 (and band 2
+gave 0.014 in the run that held it). The transistor gains lie 9 to 56% below the model's. At
+``ff_rchigh`` the difference lies in the last 30 ps of the approach, which the next section
+explains.
+
+Slow approach near lock
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At ``ff_rchigh`` and 550 MHz the approach slows near lock, which the plan review read as a second
+pole of about 100 cycles (W3). One run held band 2 (the band that the search chose there before it
+moved toward mid-window, run before the current search and window comparator were in the tree) and
+saved the pump's inner nodes (schematic pump, extracted line). The tap-8 error fell from -318 to -30 ps in the first 100 cycles after
+``en``. Then ``vctrl`` crept down from 541 to 518 mV at 0.08 to 0.1 mV a cycle while the error went
+from -30 to -16 ps, about 10 times slower than the model's gain of 0.062 a cycle there gives, and
+the creep stopped within 20 cycles, about 290 cycles after ``en``, at 517.9 mV and -15.8 ps. Over
+the creep every node of the pump followed ``vctrl`` with a fixed offset: the replica node 36 to 37
+mV above it, the dump node 10.4 to 10.9 mV above it after its first 20 cycles, and the source and
+sink bias lines within 0.2 mV. The open bank plates of the line rose by 13 mV over the creep and by
+15 mV more after it, with ``vctrl`` flat. Neither the servo nor the dump node holds a slow state,
+and the tail is not a second pole.
+
+The source is the charge a cycle that the detector and the pump deliver near the pump's balance
+point. A deck of the detector and the pump alone (schematic, ``ff_rchigh``, 550 MHz, ``vctrl`` held
+at 0.518 V by a source, ``ref`` and ``fb`` through equal inverter pairs) gives the net current
+below, averaged over 32 cycles after 60 ns. The pump current gives 0.104 uA for each ps of error.
+
+.. list-table:: Net pump current against the error of ``fb`` on ``ref`` (schematic)
+   :header-rows: 1
+
+   * - Error
+     - -40 ps
+     - -30 ps
+     - -25 ps
+     - -20 ps
+     - -16 ps
+     - -12 ps
+     - -8 ps
+     - 0 ps
+   * - Detector and pump
+     - 4.08 uA
+     - 3.10 uA
+     - 1.79 uA
+     - 1.47 uA
+     - 1.61 uA
+     - 1.01 uA
+     - -0.02 uA
+     - -0.57 uA
+   * - Ideal dump follower
+     - 4.91 uA
+     - 3.94 uA
+     - 2.44 uA
+     - 2.09 uA
+     - 2.26 uA
+     - 1.56 uA
+     - 0.38 uA
+     - -0.24 uA
+
+Between -25 and -16 ps the charge does not fall with the error. With an ideal follower in place of
+the dump buffer the curve moves by 0.4 to 0.8 uA and keeps its step, and 10 pF on either bias line
+(``vbp`` to the supply or ``vbn`` to ground) changes it by less than 0.25 uA. Driven by ideal
+complementary pulses (40 ps edges, 206 ps reset pulse) in place of the detector, the pump is
+monotonic, within 35% of its slope, from -5 to 30 ps of pulse difference. In the same deck the
+detector's ``upb`` and ``dnb`` stay low about 53 ps longer than ``up`` and ``dn`` stay high, so the
+main and dump switches of each side overlap by an amount that moves with the error. The step
+therefore comes from the detector's output pair and the pump's switch drivers together, not from the
+servo, the replica or the dump buffer, and nothing in those three was changed. The pump draws 0.63
+mW in the ``ff_rchigh`` loop runs, as before.
+
+In band 3, where the search now closes at 550 MHz, the loop settled (table above), and from 100 to
+300 cycles after ``en`` the error decayed at 0.014 to 0.016 a cycle, against 0.030 from the model at
+the same ``vctrl`` (1.095 V). The line's delay slope read off the record (0.25 ps/mV) is within 10%
+of the model's, so the charge a cycle for each ps of error is about half of what the model takes
+from the pump currents. To carry this, the model needs the net charge a cycle of the detector and
+the pump against the tap-8 error, measured with the detector driving the pump at the lock point's
+``vctrl`` in 2 ps steps over +-40 ps about its zero, in place of the pump currents times the pulse
+widths. The other cure is to match each switch pair's gate timing in the detector's output pair or
+the pump's drivers.
+
+Window comparator at ``ss_rclow``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ``ss_rclow`` the characterisation found the window comparator's trip points at 0.349 and 1.265 V,
+and the loop locked in band 1 at 0.668 V. ``vc_lo`` fell 32 ns into the run, as the fast preset
+lifted ``vctrl``, and neither flag rose again. This is the case in which the comparator's selected
+references, with no DC path, had converged to a false operating point with both flags high (plan
+review, W9). With a DC path on each selected reference it starts from its one operating point.

@@ -1,6 +1,7 @@
 """Model, agreement and loop benches"""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -11,10 +12,12 @@ from pathlib import Path
 
 from logic.probe import LOCK_LIMIT_EDGES
 from model import characterise, provenance
-from model.dll import Params, ParamsError, bandwidth_hz, lock_vctrl, loop_gain
+from model.dll import Params, ParamsError, bandwidth_hz, drift_margin, lock_vctrl, loop_gain, search_band
 
 ROOT = Path(__file__).resolve().parent.parent
 LOCK_FREQUENCIES = (400e6, 500e6, 600e6)
+GAIN_FREQUENCIES = tuple(range(400_000_000, 600_000_001, 10_000_000))
+GAIN_RANGE = (0.02, 0.2)
 LOOP_FREF = 500e6
 
 
@@ -98,6 +101,51 @@ def print_lock_point(params, band, fref):
     figure("bandwidth_mhz", bandwidth_hz(params, band, fref) / 1e6)
 
 
+def print_drift_margins(params, bands):
+    """Delay drift that each lock absorbs before a window flag, in the band where the RTL locked."""
+    worst = None
+    for fref, band in sorted(bands.items()):
+        try:
+            slower, faster = drift_margin(params, band, fref)
+        except ValueError as error:
+            raise BenchError(f"the RTL locked where the model holds no lock point: {error}") from None
+        mhz = f"{fref / 1e6:.0f}mhz"
+        progress(f"{fref / 1e6:.0f} MHz, band {band}: {100 * slower:.2f}% slower, {100 * faster:.2f}% faster "
+                 f"before a window flag")
+        figure(f"drift_margin_up_pct_{mhz}", 100 * slower)
+        figure(f"drift_margin_down_pct_{mhz}", 100 * faster)
+        least = min(slower, faster)
+        worst = least if worst is None else min(worst, least)
+    missing = [fref for fref in LOCK_FREQUENCIES if fref not in bands]
+    if missing:
+        names = ", ".join(f"{fref / 1e6:.0f}" for fref in missing)
+        progress(f"no lock at {names} MHz, so drift_margin_pct leaves those references out")
+    # Leave the figure out rather than stop the bench, so lock_us is still judged as measured
+    if worst is None:
+        progress("no reference locked, so drift_margin_pct is not known and is not printed")
+        return
+    figure("drift_margin_pct", 100 * worst)
+
+
+def print_gain_range(params):
+    """Loop gain at the search's lock point over 400 to 600 MHz in 10 MHz steps."""
+    gains = {}
+    for fref in GAIN_FREQUENCIES:
+        band = search_band(params, fref)
+        if band is None or lock_vctrl(params, band, fref) is None:
+            raise BenchError(f"the search holds no band at {fref / 1e6:.0f} MHz in the model")
+        gains[fref] = (loop_gain(params, band, fref), band)
+    low = min(gains, key=lambda fref: gains[fref][0])
+    high = max(gains, key=lambda fref: gains[fref][0])
+    for fref in (low, high):
+        progress(f"loop gain {gains[fref][0]:.4f} a cycle at {fref / 1e6:.0f} MHz in band {gains[fref][1]}")
+    outside = [f"{fref / 1e6:.0f}" for fref, (gain, _) in gains.items() if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]]
+    if outside:
+        progress(f"loop gain outside {GAIN_RANGE[0]} to {GAIN_RANGE[1]} at {', '.join(outside)} MHz")
+    figure("loop_gain_min", gains[low][0])
+    figure("loop_gain_max", gains[high][0])
+
+
 # benches
 
 def bench_model(env):
@@ -133,15 +181,21 @@ def bench_model(env):
         print_lock_point(params, bands[500e6], 500e6)
     else:
         progress("no lock at 500 MHz, so the loop gain is not printed")
+    print_drift_margins(params, bands)
+    print_gain_range(params)
 
     # random jitter estimate
     try:
         from model import jitter
     except ImportError as error:
         raise BenchError(f"model.jitter does not import: {error}") from None
+    # Estimate in the band where the controller locks at 500 MHz
+    band = bands.get(500e6)
+    if band is None:
+        progress("no lock at 500 MHz, so the jitter estimate takes the first band long at the slow preset")
     progress("jitter estimate (from simulated sensitivities and device noise)")
     result = jitter.estimate(params, str(env["folder"] / "jitter"), str(env["header"]),
-                             str(env["netlist"]), fref_hz=500e6)
+                             str(env["netlist"]), fref_hz=500e6, band=band)
     if "rj_ps" not in result:
         raise BenchError("model.jitter.estimate returned no rj_ps")
     progress("rj_ps is an estimate from .noise and delay sensitivities, not a noise transient")
@@ -177,13 +231,15 @@ def bench_agree(env):
     figure("step_error_pct", result["step_error_pct"])
 
 
-def loop_deck(env, band, fref, source=None):
-    """The loop bench's body with the band and reference set by the controller's run."""
+def loop_deck(env, band, fref, source=None, settle_cycles=None):
+    """The loop bench's body with the band, reference and cap set by this bench."""
     if source is None:
         source = (ROOT / "bench" / "loop.sp").read_text()
     lines = source.splitlines()
     body = "\n".join(lines[1:])
     overrides = {"band": band, "fref": fref}
+    if settle_cycles is not None:
+        overrides["settle_cycles"] = settle_cycles
     for name, value in overrides.items():
         pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.M | re.I)
         if not pattern.search(body):
@@ -192,6 +248,48 @@ def loop_deck(env, band, fref, source=None):
     body = body.replace(".include spice/coupe_dll.spice", f".include {ROOT / 'spice' / 'coupe_dll.spice'}")
     return (f"{lines[0]}, band {band} where the controller locks against the model\n"
             f".include {env['header']}\n.include {env['netlist']}\n{body}\n")
+
+
+# cap on the settling run
+SETTLE_MARGIN = 3
+SETTLE_RESIDUE_V = 1e-3
+SETTLE_SPARE_CYCLES = 80
+LOGIC_DIVIDE = 8
+LOCK_WAITS = ("LOOP_SETTLE", "VOTES", "LOCK_COUNT")
+
+
+def rtl_lock_cycles(source=None):
+    """Reference cycles from the rise of pfd_en to the earliest lock bit, from the RTL's defaults."""
+    if source is None:
+        source = (ROOT / "rtl" / "coupe_ctrl.sv").read_text()
+    total = 0
+    for name in LOCK_WAITS:
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", source)
+        if not match:
+            raise BenchError(f"rtl/coupe_ctrl.sv has no default for {name}")
+        total += int(match.group(1))
+    return LOGIC_DIVIDE * total
+
+
+def settle_cap(params, band, fref, lock_cycles):
+    """Cycles after en that the loop bench may run, from the model's gain at the lock point.
+
+    The model's gain brings the offset from the fast preset within SETTLE_RESIDUE_V after
+    ln(offset / residue) / g cycles. The cap allows SETTLE_MARGIN times that, because the gain on
+    the way from the fast preset is lower than at the lock point, and never less than the RTL
+    needs to raise its lock bit. SETTLE_SPARE_CYCLES leave room for the lock bit's synchronisers
+    and for a whole judged window after it, checked once every window.
+    """
+    vctrl = lock_vctrl(params, band, fref)
+    if vctrl is None:
+        raise BenchError(f"the model has no lock point in band {band} at {fref / 1e6:.0f} MHz, "
+                         f"so the loop's cap cannot be sized")
+    gain = loop_gain(params, band, fref)
+    if not 0 < gain < 1:
+        raise BenchError(f"the model's loop gain {gain:.4g} at the lock point cannot size the cap")
+    offset = max(abs(params.pre_hi_v - vctrl), SETTLE_RESIDUE_V)
+    settle = math.ceil(SETTLE_MARGIN * math.log(offset / SETTLE_RESIDUE_V) / gain)
+    return vctrl, gain, max(settle, lock_cycles) + SETTLE_SPARE_CYCLES
 
 
 CONTROLLER_IMAGE = "loop_ctrl.vvp"
@@ -214,23 +312,21 @@ def bench_loop(env, fref=LOOP_FREF):
     # Take the band in which the controller locks against the model, not its first choice: a band
     # chosen through the flop offset is left on its lock timeout or slow-end flag (ff at 500 MHz).
     path, params = characterised(env)
-    try:
-        figures = logic_run("lock", "--params", str(path), "--fref", f"{fref:.6g}")
-    except LockMissed as error:
-        raise BenchError(f"the controller does not lock against the model: {error}") from None
-    if "band" not in figures:
-        raise BenchError("logic.run lock printed no band")
-    band = int(figures["band"])
-    figure("band", band)
-    vctrl = lock_vctrl(params, band, fref)
-    if vctrl is not None:
-        figure("vctrl", vctrl)
+    band = controller_band(path, fref)
+
+    # cap from the model's gain
+    vctrl, gain, settle_cycles = settle_cap(params, band, fref, rtl_lock_cycles())
+    figure("vctrl", vctrl)
+    figure("model_gain", gain)
+    figure("cap_cycles", settle_cycles)
+    progress(f"model lock point {vctrl:.3f} V, gain {gain:.4f} a cycle, "
+             f"cap {settle_cycles} cycles after en")
 
     # transistor loop under the RTL in that band
     folder = env["folder"]
     compile_controller(folder, band)
     deck = folder / "loop_band.sp"
-    deck.write_text(loop_deck(env, band, fref))
+    deck.write_text(loop_deck(env, band, fref, settle_cycles=settle_cycles))
     (folder / ".spiceinit").write_text(characterise.SPICEINIT)
     progress(f"transistor loop at band {band}, {fref / 1e6:.0f} MHz")
     started = time.time()
@@ -243,8 +339,15 @@ def bench_loop(env, fref=LOOP_FREF):
     for line in log_text.splitlines():
         if line.startswith("loop: "):
             progress(line[len("loop: "):])
-    progress(f"loop run: {time.time() - started:.0f} s, "
-             f"{(cpu_seconds() - spice_cpu) / 60:.1f} CPU minutes")
+    settled = re.search(r"^loop: settled (\d+) cycles after en", log_text, re.M)
+    if not settled and not re.search(r"^loop: (not settled|en did not rise)", log_text, re.M):
+        raise BenchError(f"the loop run printed no verdict on settling; see {folder / 'loop.log'}")
+    figure("settled", int(bool(settled)))
+    if settled:
+        figure("settled_cycles", int(settled.group(1)))
+    spice_minutes = (cpu_seconds() - spice_cpu) / 60
+    progress(f"loop run: {time.time() - started:.0f} s, {spice_minutes:.1f} CPU minutes")
+    figure("loop_cpu_minutes", spice_minutes)
     if not (folder / "loop.dat").is_file():
         raise BenchError(f"the loop run wrote no {folder / 'loop.dat'}")
     report = subprocess.run([sys.executable, "-m", "coupe.loop_report", str(folder / "loop.dat")],

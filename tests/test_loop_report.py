@@ -397,3 +397,121 @@ def test_unlocked_run_names_the_final_state(tmp_path, code, name):
     done = run(write_wrdata(tmp_path / "loop.dat", data))
     assert "locked = 0" in done.stdout.splitlines()
     assert f"the sequencer ends in {name}" in done.stderr, done.stderr
+
+
+# cap of the loop bench
+
+class LinearLine:
+    """Model parameters with a straight tuning line, so the gain is known: g = k I / C."""
+
+    def __init__(self, slope=400e-12, current=200e-6, cap=2e-12, pre_hi_v=1.3, period=2e-9,
+                 lock_v=1.25):
+        self.vctrl_v = np.array([0.3, 1.4])
+        self.slope, self.current, self.capacitance = slope, current, cap
+        self.pre_hi_v, self.period, self.lock_v = pre_hi_v, period, lock_v
+
+    def delay(self, band, vctrl):
+        return self.period + self.slope * (self.lock_v - vctrl)
+
+    def delay_slope(self, band, vctrl):
+        return -self.slope
+
+    def cap(self, band, vctrl):
+        return self.capacitance
+
+    def i_up(self, vctrl):
+        return self.current
+
+    def i_dn(self, vctrl):
+        return self.current
+
+
+def test_cap_from_a_known_gain():
+    from model import bench
+    line = LinearLine()
+    vctrl, gain, cap = bench.settle_cap(line, 0, 500e6, lock_cycles=100)
+    assert vctrl == pytest.approx(1.25, abs=1e-6)
+    assert gain == pytest.approx(0.04, rel=1e-6)
+    offset = 0.05
+    expected = np.ceil(bench.SETTLE_MARGIN * np.log(offset / 1e-3) / 0.04)
+    assert cap == expected + bench.SETTLE_SPARE_CYCLES
+
+
+@pytest.mark.parametrize("slopes", [(400e-12, 200e-12), (200e-12, 400e-12)])
+def test_lower_gain_gives_a_longer_cap(slopes):
+    from model import bench
+    results = [bench.settle_cap(LinearLine(slope=slope, period=1 / 600e6, lock_v=0.9), 0, 600e6,
+                                lock_cycles=0) for slope in slopes]
+    gains = [gain for _, gain, _ in results]
+    caps = [cap for _, _, cap in results]
+    spare = bench.SETTLE_SPARE_CYCLES
+    assert (caps[0] - spare) * gains[0] == pytest.approx((caps[1] - spare) * gains[1], rel=0.02)
+    assert (caps[0] > caps[1]) == (gains[0] < gains[1])
+
+
+def test_cap_never_below_the_rtl_lock_count():
+    from model import bench
+    _, _, cap = bench.settle_cap(LinearLine(current=2e-3), 0, 500e6, lock_cycles=408)
+    assert cap == 408 + bench.SETTLE_SPARE_CYCLES
+
+
+def test_no_lock_point_fails():
+    from model import bench
+    with pytest.raises(bench.BenchError, match="no lock point"):
+        bench.settle_cap(LinearLine(), 0, 300e6, lock_cycles=408)
+
+
+def test_rtl_lock_count_from_the_defaults():
+    from model import bench
+    source = ("module coupe_ctrl #(parameter int LOOP_SETTLE = 32, parameter int VOTES = 3,\n"
+              "    parameter int LOCK_COUNT = 16) ();\nendmodule\n")
+    assert bench.rtl_lock_cycles(source) == 8 * (32 + 3 + 16)
+    with pytest.raises(bench.BenchError, match="LOCK_COUNT"):
+        bench.rtl_lock_cycles(source.replace("LOCK_COUNT", "LOCKS"))
+
+
+def test_loop_deck_sets_the_cap(tmp_path):
+    from model import bench
+    env = {"header": tmp_path / "h", "netlist": tmp_path / "n"}
+    source = "Loop\n.param fref=500e6\n.param band=2\n.param settle_cycles=450\n.end\n"
+    deck = bench.loop_deck(env, 3, 600e6, source, settle_cycles=731)
+    assert ".param settle_cycles=731" in deck and "settle_cycles=450" not in deck
+    with pytest.raises(bench.BenchError, match="settle_cycles"):
+        bench.loop_deck(env, 3, 600e6, "Loop\n.param fref=500e6\n.param band=2\n.end\n",
+                        settle_cycles=731)
+
+
+def test_loop_bench_deck_holds_the_cap_and_the_stop():
+    text = (ROOT / "bench" / "loop.sp").read_text()
+    for name in ("fref", "band", "settle_cycles", "release_cycles", "judged", "settled_mv"):
+        assert re.search(rf"^\.param {name}=", text, re.M), name
+    assert "stop when v(en)" in text and "resume" in text
+
+
+# slow tail of vctrl
+
+def approach(gain, size, period=2e-9, sign=1.0):
+    """Slow vctrl that approaches 0.9 V by (1 - gain) a cycle from en on."""
+    start = en_edge(BEFORE, period)
+    return lambda t: 0.9 + sign * size * (1 - gain) ** (np.maximum(t - start, 0) / period)
+
+
+@pytest.mark.parametrize("gain, size", [(0.057, 0.2), (0.01, 0.05)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tail_gain_of_a_known_approach(gain, size, sign):
+    result = report(after=100, ripple=10 * MV, vctrl=approach(gain, size, sign=sign))
+    assert result["tail_gain"] == pytest.approx(gain, rel=0.03)
+
+
+def test_no_tail_gain_once_settled():
+    assert "tail_gain" not in report(after=100, vctrl=approach(0.057, 0.005))
+
+
+def test_no_tail_gain_while_ringing():
+    start = en_edge(BEFORE, 2e-9)
+    ringing = lambda t: 0.9 + 0.05 * np.cos(np.maximum(t - start, 0) / 2e-9 * np.pi / 20)
+    assert "tail_gain" not in report(after=100, vctrl=ringing)
+
+
+def test_no_tail_gain_without_three_windows():
+    assert "tail_gain" not in report(after=50, vctrl=approach(0.01, 0.05))
