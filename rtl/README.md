@@ -150,7 +150,9 @@ event that would move the band or search again (a lock timeout, a held window fl
 awaited or while locked with `relock` set, loss of lock with `relock` set, or a close that reads
 long) instead restarts step 3 in the same band. Each such restart counts a failed attempt, so a band
 that cannot hold the reference ends in `lock_fail` after `FAIL_LIMIT` attempts instead of retrying
-forever. Lock clears the count as usual.
+forever. Lock clears the count as usual. A fixed band 0 that reads long at the close only between
+taps 7 and 8 is closed as a range trial, as the range check closes it, because at ss and 600 MHz
+band 0 at the fast preset leads one period by less than the flops' setup time.
 
 Because the register resets to 0, the start after reset always runs the range check and search.
 To close in a fixed band from reset, write BAND with `band_fixed` set and then CONTROL with
