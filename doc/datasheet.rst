@@ -181,8 +181,10 @@ and presets ``vctrl`` to the fast end. It then runs these steps, all counted in 
 1. Range check. Band 0 at the fast preset must read short. A line that reads long only between taps 7
    and 8 may be within one flop setup time of the period, so band 0 is tried in a closed loop before
    ``range_high`` is set.
-2. Band search. With ``vctrl`` at the slow preset, bands are read in ascending order, and the first
-   band that reads long is chosen. Band 7 reading short sets ``range_low``.
+2. Band search. With ``vctrl`` at the search level (5.5/18 of vdd, selected by ``pre_hi`` and
+   ``pre_lo`` together), bands are read in ascending order, and the first band that reads long is
+   chosen, so the lock lies above that level by at most one band step. Band 7 reading short there is
+   read again at the slow preset, where a long read chooses it and a short one sets ``range_low``.
 3. Close. The chosen band is preset to the fast end, and ``pfd_en`` rises on the same edge as the
    preset is released.
 4. False-lock check. A harmonic pattern after the loop settle time counts a failed attempt, and three

@@ -283,9 +283,10 @@ Review of the controller, model, corners and drawn line
 --------------------------------------------------------
 
 The landed controller, model, corners and drawn line were read again with a CI run from a clean clone
-and seven transistor loop runs outside CI. The nine cases below are not repaired yet (W3 only in
-part), and no test or run covers them as the review asks; each stands on the pending list
-(``review_W1`` to ``review_W9``) until its repair lands with its test.
+and seven transistor loop runs outside CI. W1, W2, W4, W5, W6 and W9 are repaired, each with the
+test or run named below. W3 is repaired in its bench and runs, while the slow tail that it found is
+traced to the detector and pump and stays open with W7 and W8 (``review_W3``, ``review_W7`` and
+``review_W8`` on the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -304,14 +305,21 @@ part), and no test or run covers them as the review asks; each stands on the pen
      - high
      - Choose, among the bands that hold the reference, the one whose lock point lies nearest the
        middle of the window; print ``model.drift_margin_pct``; fail a drift case on any loss of lock.
-     - None yet. The drift cases at 2.5% both ways and ``model.drift_margin_pct`` are not built.
+     - Repaired. The search reads each band at a third preset level, 5.5/18 of vdd, chosen in the
+       model for the largest worst drift margin. The ``logic`` bench's twelve drift cases move the
+       delay 2.5% both ways at 400, 500 and 600 MHz at tt, slower at ff and faster at ss, and fail on
+       any loss of lock, band change or window flag. ``model`` prints ``drift_margin_pct`` at every
+       corner (CI run, datasheet Start-up).
    * - W2
      - The model's band 0 at the fast preset at ss is 1674 ps against 1631 ps in ``tuning``, so it
        places the 600 MHz lock past the ``vc_hi`` trip. The lock probe of ``model.lock_us`` has no
        hold.
      - high
      - Characterise the line as it runs in lock on a fine ``vctrl`` grid; hold lock 256 cycles.
-     - None yet. No test compares the model's band ends with ``tuning``'s.
+     - Repaired. The line runs in lock at a D/80 step limit on 11 levels. ``make check`` runs
+       ``python3 -m model.band_ends`` on the ``model`` and ``tuning`` runs of CI at tt, ss and ff and
+       fails on any band end more than 1% apart. The lock probe counts a lock once held 256 cycles in
+       one band. ``loop`` at ss and 600 MHz is recorded in ``doc/crossings.rst``.
    * - W3
      - At ss and 600 MHz and at ss cold and 570 MHz the loop had not settled at the end of its run;
        at ff with passives high a slow tail of about 100 cycles showed near lock.
@@ -324,17 +332,23 @@ part), and no test or run covers them as the review asks; each stands on the pen
      - The logic bench's parameter sets come from the schematic line before extraction.
      - medium
      - Record the digest of what made each set; fail the logic bench on a mismatch.
-     - None yet.
+     - Repaired. Each set records the digests of the cell netlists, ``layout/dline.py`` and
+       ``model/characterise.py``. ``tests/test_provenance.py`` runs the logic bench on a copy with
+       one pump device widened and sees it refuse the set, and checks that the committed sets match.
    * - W5
      - ``agree`` runs in the band nearest mid-range, not the controller's.
      - medium
      - Run ``agree`` in the controller's band at its lock point.
-     - None yet.
+     - Repaired. ``agree`` runs the RTL against its own model first and steps the loop in the band
+       where it locks, at every corner of the CI run.
    * - W6
      - ``loop``, ``model`` and ``agree`` share block parameters through a cache in ``build/params``.
      - high
      - Each bench characterises at its own corner, at a lower cost.
-     - None yet. The cache is still in use.
+     - Repaired. ``loop``, ``model`` and ``agree`` each characterise from their own simulations, and
+       nothing in ``build/`` passes a figure between benches (``tests/test_model_characterise.py``).
+       The characterisation costs 2.3 to 2.8 CPU minutes a corner, so the whole run's CPU time stays
+       over its budget (``ci_cpu_minutes``, README).
    * - W7
      - Tap spacing misses its row; tap 8 is early by 25.7 ps at tt before mismatch, and the detector
        and pump mismatch spread it by about 10 ps sigma.
@@ -354,4 +368,8 @@ part), and no test or run covers them as the review asks; each stands on the pen
        operating point, with both flags high.
      - high
      - A DC path for each selected reference, or a complementary selection.
-     - None yet.
+     - Repaired. The cause was the reference ladder's own second solution: the ``xhigh_po`` segments
+       turn negative at hundreds of volts. The ladder is now linear ``res_high_po`` and a keeper holds
+       each selected reference at its outer tap. The ``window`` bench starts from the false point
+       and from both states of each flag, the characterisation refuses a false start, and the loop
+       at ss with passives low is recorded in ``doc/crossings.rst``.

@@ -856,3 +856,86 @@ iterations a point. Three attempts were made on it, each run at tt unless named:
 
 After the third attempt the run stays over its 180 CPU minutes. The figures by bench are in the
 README, and the row stays on ``signoff/pending`` with its best figure.
+
+Search level between two bands' reach
+-------------------------------------
+
+The search reads each band at a third preset level and closes the first band that reads long there
+(see the controller's guide). With that level at the 7/18 tap of the ladder, ss at 400 MHz locked in
+4.03 us, over the 4 us row: band 2 read long at the search level and also long at the fast preset
+(2491 ps against T = 2500 ps, through the flop setup time), so the close retried four times before it
+fell back to band 1. The span from the search level to the fast preset was smaller than one band step
+at ss. Every ladder node from 5/18 to 12/18 of vdd was then tried in the model over tt, ss and ff and
+400 to 600 MHz in 10 MHz steps, worst of the sides that each corner can drift toward. 5/18 gave
+2.62%, 6/18 3.39% and 7/18 1.91% with 12 references needing the fall-back; 5.4/18 to 5.8/18 gave
+4.74% with none. On the line characterised in lock (below) 5.5/18 gives 4.11% and 6/18 4.52%. The
+search tap sits at 5.5/18, whose worst over both tables is the largest, in the middle of a ladder
+unit split into four.
+
+A model bench without a lock
+----------------------------
+
+The first drift-margin print stopped the ``model`` bench when no reference had locked, so with the
+planted ``pump_sink_units`` fault ``lock_time`` read "not measured" instead of 20 us. With no lock
+the bench now says that the drift margin is not known and prints no figure, and ``lock_us`` is still
+judged.
+
+Model's line slow at the fast end
+---------------------------------
+
+The model's band 0 at the fast preset at ss read 1674 ps against 1631 ps in ``tuning``, and every
+band end at ss was 0.35 to 2.7% slow. The cause was the 100 ps time-step limit of the line runs,
+whose stepped levels sat apart with quiet gaps, so the solver took long steps into each edge. Static
+runs of band 0 at 1.235 V at ss read 1646 to 1655 ps at 100 ps, 1627 to 1632 ps at 20 ps and 1624 to
+1627 ps at 5 ps. The period and duty move the delay by 0.2% or less once the step is small. Each band
+now runs in lock, each cycle at the period its level locks to, at a step of at most D/80, and every
+band end agrees with ``tuning`` within 0.4% at tt, ss and ff (``python3 -m model.band_ends`` on runs
+made while designing; the CI figures are in the datasheet).
+
+Band 0 swallowed its first pulse
+--------------------------------
+
+With all bank capacitors off, band 0's floating bottom plates make the first edge about 50% slow
+(2401 ps against 1615 ps at 1.42 V, ss). At a 1.63 ns period with a 0.82 ns high time the first pulse
+was swallowed in the line, and tap 8 edges paired with the wrong ``ck0`` edges. The line run now
+starts with one long period and does not use its first edge.
+
+Capacitance on ``vctrl`` spread over the bands
+----------------------------------------------
+
+The line's capacitance read up to 16% apart between bands, because the period drifted against the
+delay by up to 0.68% a cycle. The periods now come from a prediction of each band, and a band runs
+again at its measured periods when the delay-to-period ratio changes by more than 0.002 a cycle. The
+old fixed 2 ns ramp had read the slow end about 30% low (1.03 against 1.47 pF). A spread of up to 11%
+of the line's own share remains at ff, and a 30-cycle ramp reads the slow end up to 10% higher than
+the 10-cycle ramp; the cause is not found.
+
+Flop scan too narrow
+--------------------
+
+Narrowing the flop characterisation's coarse scan to -480 to +240 ps lost the capture change at ss
+and tt, because tap 2 of the shaping line lags the source by 0.54 ns at ss. The scan runs from -900
+to 0 ps (16 points against 23) and gives the same setup times as before. A 20 ps time step in the flop
+run moved the falling setup by 6 ps and was not kept.
+
+Window comparator's second operating point
+------------------------------------------
+
+At ss with resistors and capacitors low, the characterisation's window deck converged to a false
+point: the low taps at 2.17e9 V, the high taps at -230 V, 2.0 mA from the supply, both flags high.
+The kit's ``xhigh_po`` body resistance falls with the voltage across it and turns negative past about
+400 V on a long segment, so the ladder had a second solution. With the taps there every selection
+switch is off, and the selected references floated (117.5 kV and -28.5 V). A keeper on each selected
+reference alone still landed on the false point, since it follows its tap. Every ladder segment is
+now the linear ``res_high_po`` with the same ratios, and a long-channel keeper holds each selected
+reference at its outer tap. An nfet keeper of 20 um length stopped ngspice at ss_rclow (Pclm not
+positive in that bin), so it is 15 um.
+
+Window bench start states
+-------------------------
+
+The window bench first set each start state with a nodeset on the flag, its complement and its
+selected reference. At tt and ff_rchigh the ``vc_lo`` run that should start high still came out low,
+because a nodeset is only a first guess and near its threshold the comparator let Newton fall back to
+the other state. The bench uses an initial condition instead. In ngspice control lines ``>`` is an
+output redirection, so comparisons use ``gt`` and ``lt``.

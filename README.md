@@ -148,9 +148,8 @@ The transient decks use ngspice's KLU solver, which gave the same figures to the
 (`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for one `taps` run at tt. The
 `.noise` runs of the jitter estimate keep the default solver. `taps` closes its loop once from a held
 start and stops at its fitted lock point, the taps carry the lanes' input stages as one set of devices
-with `m` and `mult` of 4, and the block parameters are measured once a corner and shared, under a
-lock, by `loop`, `model` and `agree`, keyed by a hash of the netlist, the scripts and the corner (in
-`build/params`). The block benches (`receiver` to `lane`) print figures that no row judges, so
+with `m` and `mult` of 4, and `loop`, `model` and `agree` each measure the block parameters from
+their own simulations, since benches share no results. The block benches (`receiver` to `lane`) print figures that no row judges, so
 `signoff run` does not run them; `signoff sim` runs them while designing.
 
 ## Running it
@@ -165,12 +164,21 @@ line.
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every
 failing item on the pending list `signoff/pending`, which CI prints.
 
-The test command is
+The main command is
+
+    make loop
+
+and the test command is
 
     make check
 
-which synthesises the controller (`make build`), runs the tests (`pytest`), draws the line (`make
-layout`, into `build/gds/dline.gds`) and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs the packages it needs and calls `make check`.
+Both install the Python packages of `requirements.txt` first (`make deps`, with pip), and every target
+that simulates the line draws it first, so on a fresh clone these two commands are the whole set-up.
+`make check` synthesises the controller (`make build`), runs the tests (`pytest`), draws the line
+(`make layout`, into `build/gds/dline.gds`), runs `signoff run` on each configuration in `signoff/`,
+and then compares the model's band ends with the `tuning` bench's at tt, ss and ff from that run
+(`make band-ends`, at most 1% apart). CI (`.ci/run`) installs the system packages it needs and calls
+`make check`.
 
 | Target | What it does |
 |---|---|
@@ -182,7 +190,8 @@ layout`, into `build/gds/dline.gds`) and then `signoff run` on each configuratio
 | `make logic` | the cocotb logic bench and the reset test |
 | `make flow` | the controller through the stock OpenROAD flow, under `build/flow` |
 | `make flow-plot` | the flow, then the routed controller's plot |
-| `make params` | the model bench at tt, ss and ff, and the logic bench's parameter sets from them |
+| `make params` | the model bench at tt, ss and ff, and the logic bench's parameter sets from them, each with the digests of the netlists and scripts that made it |
+| `make band-ends` | the model's band ends against the `tuning` bench's, from the runs of `make check` |
 | `make crossings` | each block's shortest bench at the crossing corners, and the loop at 400 and 600 MHz |
 
 `CORNER=ss make loop` runs another corner. `python3 model/run_loop.py --transistor LIST` runs the loop
