@@ -89,15 +89,15 @@ Blocks
    * - ``window``
      - ``vc_lo`` and ``vc_hi`` trip points
      - 0.349 V, 1.265 V
+     - 0.348 V, 1.264 V
      - 0.348 V, 1.265 V
-     - 0.349 V, 1.265 V
      - 0.386 V, 1.398 V
    * - ``window``
-     - hysteresis
+     - hysteresis, narrowest of four starts
      - 7.2 mV
-     - 7.1 mV
-     - 7.9 mV
-     - 8.2 mV
+     - 6.4 mV
+     - 7.4 mV
+     - 7.6 mV
    * - ``flop``
      - setup, clock to ``q``
      - 88 ps, 306 ps
@@ -151,7 +151,9 @@ reset pulse would add about 21 ps to the static phase error, within its 50 ps ro
 The window comparator failed the first ``ss_cold`` run. Its hysteresis read 0.01 mV because the low
 flag chattered for about a nanosecond at its trip point, with the selected reference kicked between
 0.32 and 0.36 V by the input pair. A 0.2 pF capacitor now holds each selected reference, and the
-table gives the figures after that change (the failure log has the note). At every crossing the
+table gives the figures after that change (the failure log has the note). The ``window`` rows come
+from the bench that also starts from the false operating point and from both states of each flag,
+with the linear ladder and the keepers in place (run on 23 December 2026). At every crossing the
 lane's trim range still holds 50%, so the trim search can reach the duty row, and the line meets its
 band rows.
 
@@ -211,12 +213,12 @@ cycle of the tap-8 error from 60 ps to 3 ps of its final value.
    * - ss
      - 600 MHz
      - 0
-     - none, ``en`` never rose
-     - no
-     - not measured
-     - none
+     - 207 ns (lock bit 680 ns)
+     - yes, 440 cycles
+     - +9.1 ps
+     - 0.026
      - 0.035
-     - 47.6 (44.5)
+     - 26.2 (24.1)
    * - ff
      - 400 MHz
      - 7
@@ -284,12 +286,14 @@ MHz was stopped 220 cycles after ``en``, with ``vctrl`` moving 0.51 mV over the 
 before it settled, so it has no judged figures. The loop at tt and 400 MHz was not run again with
 this bench.
 
-At ss and 600 MHz the controller never closed the loop. In band 0 at the fast preset (``vctrl`` at
-1.233 V) tap 8 leads ``ck0`` by 44 ps, so the line is short, but the ``q8`` flop cannot capture so
-small a lead at ss (its setup is about 85 ps at the ss crossings). The flops read 00011110, which
-the controller takes for a long line, so each close read failed and the sequencer went from
-``CLOSE_SETTLE`` to ``CLOSE_READ`` and ``OPEN`` until the cap. Against the model the controller
-locks in band 0 there, so the model's close test misses the flop's setup.
+At ss and 600 MHz the first run never closed the loop (47.6 CPU minutes). In band 0 at the fast
+preset (``vctrl`` at 1.233 V) tap 8 leads ``ck0`` by 44 ps, so the line is short, but the ``q8`` flop
+cannot capture so small a lead at ss (its setup is about 85 ps at the ss crossings). The flops read
+00011110, a line long only between taps 7 and 8. From reset the range check closes such a band 0 as
+a range trial, which is how the controller locks against the model there, but the bench fixes the
+band through the BAND register, and a fixed start went straight to the close, which took the read
+for long and failed until the cap. A fixed band 0 that reads long only between taps 7 and 8 is now
+closed as a range trial too, and the run in the table is the one made after that change.
 
 Loop gain
 ~~~~~~~~~

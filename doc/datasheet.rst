@@ -105,33 +105,33 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
      - at most 50 ps
      - extracted line
-     - 22.8 ps
+     - 13.3 ps
      - 4.9 ps
      - 17.8 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
      - extracted line
-     - 5.60 mW
+     - 5.62 mW
      - (4.19 mW)
      - (7.56 mW)
-   * - Lock from reset at 400, 500 and 600 MHz, worst (``model.lock_us``)
+   * - Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (``model.lock_us``)
      - at most 4 us
      - model
      - 2.63 us
      - 2.35 us
-     - 3.05 us
+     - 3.19 us
    * - Random jitter at tap 8, 1 kHz to 250 MHz, estimate (``model.rj_ps``)
      - at most 2 ps
      - model
-     - 0.36 ps
+     - 0.34 ps
      - 0.52 ps
-     - 0.26 ps
+     - 0.27 ps
    * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
      - at most 20%
      - model and extracted line
-     - 8.5%
-     - 9.1%
-     - 10.6%
+     - 7.3%
+     - 8.8%
+     - 10.8%
    * - Logic bench failures (``logic.failures``)
      - 0
      - model and RTL
@@ -149,17 +149,17 @@ The source column says whether a figure is from the extracted line, the schemati
      - extracted line
      - 7.0 ps
      - 20.5 ps
-     - 20.7 ps
+     - 20.2 ps
    * - Controller setup slack, slow and fast corners with 5% derate (``flow.setup_slack_ns``)
      - at least 0
      - routed controller
-     - 1.20 ns
+     - 1.23 ns
      - 
      - 
    * - Controller hold slack, slow and fast corners with 5% derate (``flow.hold_slack_ns``)
      - at least 0
      - routed controller
-     - 0.116 ns
+     - 0.122 ns
      - 
      - 
    * - Controller routing and DRC violations (``flow.drc_violations``)
@@ -195,8 +195,45 @@ For bring-up and test, the BAND register can fix the band, and every start then 
 step 3 in that band (see Registers). A line is read long when some ``q_k`` = 1 is followed by
 ``q_(k+1)`` = 0, and short otherwise. The
 rules for loss of lock, drift and duty trim and the lock-time arithmetic are in the controller's
-guide, ``rtl/README.md``. The worst lock from reset over 400, 500 and 600 MHz is 2.63 us at tt, 2.35 us at
-ss and 3.05 us at ff (model with the RTL in cocotb, ``model`` bench of the CI run).
+guide, ``rtl/README.md``. The worst lock from reset over 400, 500 and 600 MHz, counted once the lock
+has held 256 cycles in one band, is 2.63 us at tt, 2.35 us at ss and 3.19 us at ff (model with the
+RTL in cocotb, ``model`` bench of the CI run).
+
+The drift margin is the least change of the line delay, as a share, that the locked loop absorbs
+before a window flag trips, in the band where the controller locks. The table gives it toward a
+slower line (``vctrl`` rises toward ``vc_hi``) and a faster one (toward ``vc_lo``). Run: the
+``model`` bench of the CI run (model). The logic bench's drift cases move the delay 2.5% both ways at
+400, 500 and 600 MHz with tt parameters, slower with ff and faster with ss parameters, and fail on
+any loss of lock, band change or window flag; all twelve pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - tt: band, slower, faster
+     - ss: band, slower, faster
+     - ff: band, slower, faster
+   * - 400 MHz
+     - 3, 18.8%, 4.1%
+     - 1, 24.2%, 6.9%
+     - 7, 8.8%, 6.9%
+   * - 500 MHz
+     - 2, 9.8%, 13.8%
+     - 0, 23.0%, 12.1%
+     - 4, 15.7%, 5.4%
+   * - 600 MHz
+     - 1, 9.4%, 17.5%
+     - 0, 2.5%, 26.8%
+     - 3, 8.6%, 13.2%
+   * - ``model.drift_margin_pct``
+     - 4.11%
+     - 2.49%
+     - 5.39%
+
+At ss and 600 MHz only band 0 holds the reference, and its lock lies 2.5% from ``vc_hi`` toward a
+slower line, which a line at the slow corner cannot become. The loop gain over the lock points that
+the search chooses from 400 to 600 MHz in 10 MHz steps is 0.061 to 0.074 at tt, 0.035 to 0.078 at ss
+and 0.065 to 0.075 at ff, inside the plan's 0.02 to 0.2 (model).
 
 Controller
 ----------
@@ -556,7 +593,7 @@ Model
 The edge-by-edge model (``model/dll.py``, described in ``model/README.md``) advances the loop one
 reference period at a time. Its parameters come from short block simulations that the ``model``,
 ``agree`` and ``loop`` benches make at their own corner through ``python3 -m model.characterise``.
-The table gives them for the 500 MHz band that the controller's search chooses. Run:
+The table gives them for the 500 MHz band that the controller's search closes. Run:
 the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.json`` at each corner
 (model, measured on the extracted line and the schematic blocks).
 
@@ -568,68 +605,68 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - ss
      - ff
    * - Band 0 D at the fast and slow presets
-     - 1289, 1732 ps
-     - 1674, 2265 ps
-     - 1003, 1346 ps
+     - 1259, 1717 ps
+     - 1631, 2243 ps
+     - 977, 1331 ps
    * - Band 1 D at the fast and slow presets
-     - 1545, 2008 ps
-     - 2045, 2673 ps
-     - 1167, 1528 ps
+     - 1526, 1994 ps
+     - 2019, 2650 ps
+     - 1156, 1515 ps
    * - Band 2 D at the fast and slow presets
-     - 1845, 2306 ps
-     - 2491, 3121 ps
-     - 1368, 1726 ps
+     - 1823, 2293 ps
+     - 2464, 3100 ps
+     - 1351, 1712 ps
    * - Band 3 D at the fast and slow presets
-     - 2129, 2596 ps
-     - 2922, 3553 ps
-     - 1555, 1909 ps
+     - 2107, 2580 ps
+     - 2893, 3533 ps
+     - 1536, 1900 ps
    * - Band 4 D at the fast and slow presets
-     - 2420, 2885 ps
-     - 3370, 4002 ps
-     - 1751, 2104 ps
+     - 2394, 2867 ps
+     - 3343, 3981 ps
+     - 1729, 2093 ps
    * - Band 5 D at the fast and slow presets
-     - 2708, 3184 ps
-     - 3807, 4438 ps
-     - 1937, 2300 ps
+     - 2684, 3159 ps
+     - 3783, 4421 ps
+     - 1919, 2283 ps
    * - Band 6 D at the fast and slow presets
-     - 3008, 3476 ps
-     - 4253, 4888 ps
-     - 2134, 2489 ps
+     - 2980, 3454 ps
+     - 4234, 4872 ps
+     - 2110, 2475 ps
    * - Band 7 D at the fast and slow presets
-     - 3303, 3770 ps
-     - 4693, 5328 ps
-     - 2318, 2679 ps
-   * - 500 MHz point nearest the middle of a band (``agree``)
-     - band 2, vctrl 0.819 V
-     - band 0, vctrl 0.648 V
-     - band 5, vctrl 0.996 V
+     - 3271, 3746 ps
+     - 4676, 5316 ps
+     - 2299, 2665 ps
+   * - 500 MHz lock point in the band that the controller's search closes
+     - band 2, vctrl 0.798 V
+     - band 0, vctrl 0.624 V
+     - band 4, vctrl 0.574 V
    * - Delay gain there
-     - 0.640 ps/mV
-     - 0.851 ps/mV
-     - 0.323 ps/mV
+     - 0.616 ps/mV
+     - 0.936 ps/mV
+     - 0.573 ps/mV
    * - C on ``vctrl`` there
-     - 1.88 pF
-     - 2.05 pF
-     - 1.66 pF
+     - 1.98 pF
+     - 2.25 pF
+     - 1.93 pF
    * - I_up, I_dn there
-     - 205.8, 205.5 uA
-     - 167.9, 167.4 uA
-     - 259.9, 259.6 uA
+     - 205.6, 205.3 uA
+     - 167.6, 167.1 uA
+     - 251.8, 250.8 uA
    * - Loop gain g, bandwidth there
-     - 0.0702, 5.59 MHz
-     - 0.0695, 5.53 MHz
-     - 0.0505, 4.02 MHz
+     - 0.0638, 5.08 MHz
+     - 0.0697, 5.55 MHz
+     - 0.0747, 5.94 MHz
    * - Preset levels
      - 0.400, 1.300 V
      - 0.380, 1.235 V
      - 0.420, 1.365 V
    * - Preset tau (slowest band)
-     - 28.9 ns
-     - 38.4 ns
-     - 22.4 ns
+     - 34.7 ns
+     - 45.8 ns
+     - 26.9 ns
    * - ``vc_lo`` on, off
-     - 0.368, 0.376 V
-     - 0.349, 0.357 V
+     - 0.367, 0.376 V
+     - 0.348, 0.357 V
      - 0.386, 0.395 V
    * - ``vc_hi`` on, off
      - 1.332, 1.323 V
@@ -640,13 +677,13 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - 92.4, 57.9 ps
      - 39.8, 39.0 ps
    * - Receiver delay, ck0 duty
-     - 92 ps, 50.3%
-     - 113 ps, 50.1%
-     - 74 ps, 50.2%
+     - 91 ps, 50.5%
+     - 112 ps, 50.3%
+     - 75 ps, 50.4%
    * - Detector reset, up and dn
-     - 256, 258 ps
-     - 346, 349 ps
-     - 197, 199 ps
+     - 256, 259 ps
+     - 347, 350 ps
+     - 201, 204 ps
    * - First ``dn`` skips a reference edge below
      - 0 ps lead
      - 0 ps lead
@@ -684,29 +721,29 @@ from switched biasing, the falling edge, and the difference of stage 1 from the 
      - ff
    * - Line, thermal
      - 0.4 ps
-     - 0.118 ps
-     - 0.152 ps
-     - 0.103 ps
+     - 0.119 ps
+     - 0.155 ps
+     - 0.106 ps
    * - Line, flicker at steady bias
      - 0.5 ps
-     - 0.062 ps
-     - 0.069 ps
-     - 0.050 ps
+     - 0.060 ps
+     - 0.071 ps
+     - 0.051 ps
    * - Receiver
      - 0.4 ps
      - 0.024 ps
-     - 0.039 ps
+     - 0.038 ps
      - 0.017 ps
    * - Pump and bias
      - 0.2 ps
-     - 0.338 ps
-     - 0.486 ps
-     - 0.235 ps
+     - 0.316 ps
+     - 0.488 ps
+     - 0.243 ps
    * - Total (``model.rj_ps``)
      - 2 ps (row), 1.2 ps (stretch)
-     - 0.36 ps
+     - 0.34 ps
      - 0.52 ps
-     - 0.26 ps
+     - 0.27 ps
 
 Run: the ``model`` bench of the CI run (model, from kick and ``.noise`` runs on the extracted line and
 the schematic blocks). The pump
@@ -716,7 +753,9 @@ into the up current. The plot is drawn by ``make jitter`` at tt.
 Model agreement
 ~~~~~~~~~~~~~~~
 
-``agree`` starts the corner's whole transistor loop in lock at 500 MHz and steps the reference period
+``agree`` first runs the controller's RTL against its own model to find the band in which the
+controller locks at 500 MHz, then starts the corner's whole transistor loop in that band, 20 ps short
+of its lock point, and steps the reference period
 from 2000 to 2100 ps at a clean edge. The model runs the same step from the same ``vctrl``. The figure
 is the largest difference of the two tap 8 error traces over the 50 or more cycles after the step, as
 a share of the 100 ps step, after the static error and the start transient of each trace are fitted
@@ -729,18 +768,18 @@ and removed. A model with twice the loop gain reads 25% in ``tests/test_agree.py
      - tt
      - ss
      - ff
-   * - Band, starting ``vctrl``
-     - 2, 0.850 V
-     - 0, 0.672 V
-     - 5, 1.064 V
+   * - Band (the controller's), starting ``vctrl``
+     - 2, 0.831 V
+     - 0, 0.646 V
+     - 4, 0.609 V
    * - Time constant after the step, transistors and model
-     - 17.2, 13.9 cycles
-     - 16.6, 13.6 cycles
-     - 18.1, 14.7 cycles
+     - 17.3, 14.6 cycles
+     - 16.9, 13.8 cycles
+     - 17.6, 12.9 cycles
    * - ``agree.step_error_pct`` (limit 20%)
-     - 8.5%
-     - 9.1%
-     - 10.6%
+     - 7.3%
+     - 8.8%
+     - 10.8%
 
 Run: the ``agree`` bench of the CI run (transistor loop on the extracted line against the model). The
 model settles faster than the transistors at every corner.
@@ -757,7 +796,11 @@ bridges, and its band, ``pfd_en``, presets, code and trim outputs drive the loop
 two-inverter buffer of kit devices each. A small bench wrapper (``bench/loop_ctrl.sv``) writes the BAND
 register with the chosen band and ``band_fixed`` set and restarts the sequence, so the fast preset,
 the release of ``en``, the false-lock check, the window flags and the lock detection are the RTL's.
-The run stops 24 cycles after the RTL's ``lock`` bit rises, with a cap of 1000 reference cycles.
+The run goes on until the loop has settled: from the rise of ``en`` it is checked every 20 cycles,
+and it stops once the RTL's ``lock`` bit was high where the last 20 cycles began and ``vctrl`` moved
+less than 1 mV over them. The cap, fixed before the run because a finished ``d_cosim`` run cannot
+restart, is three times the cycles that the model's loop gain at its lock point takes to bring the
+offset from the fast preset within 1 mV, at least the RTL's own lock wait, plus 80 cycles.
 ``locked`` requires that bit to be high before the judged window and never to fall, and also
 ``vctrl``, sampled once a cycle at ``ck0`` + T/2, to move less than 2 mV over the last 20 cycles, a
 tap 8 error spread under 10 ps, both window flags low and the correct flop pattern.
@@ -779,31 +822,31 @@ decision that is not already asynchronous.
      - ss
      - ff
    * - Band in which the controller locks against the model
-     - 1
+     - 2
      - 0
      - 4
-   * - ``locked``
-     - 1
-     - 1
-     - 1
-   * - Locked ``vctrl``
-     - 0.410 V
-     - 0.648 V
-     - 0.597 V
+   * - ``locked``, settled at the first check after the lock bit
+     - 1, 440 cycles
+     - 1, 440 cycles
+     - 1, 440 cycles
+   * - The model's lock point
+     - 0.798 V
+     - 0.624 V
+     - 0.574 V
    * - Static phase error (tap 8 early, mean of the last 20 cycles)
-     - 22.8 ps
+     - 13.3 ps
      - 4.9 ps
      - 17.8 ps
    * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
-     - 0.00 ps, 0.01 mV
-     - 0.00 ps, 0.02 mV
-     - 0.33 ps, 0.22 mV
+     - 0.07 ps, 0.02 mV
+     - 0.06 ps, 0.03 mV
+     - 0.49 ps, 0.24 mV
    * - ``vctrl`` ripple within a cycle
-     - 26.0 mV
+     - 18.0 mV
      - 24.7 mV
      - 29.3 mV
    * - Lock after ``en`` rises
-     - 201 ns
+     - 185 ns
      - 177 ns
      - 159 ns
    * - The RTL's ``lock`` bit after ``en`` rises
@@ -811,18 +854,16 @@ decision that is not already asynchronous.
      - 816 ns
      - 816 ns
    * - Loop gain fitted to the settling
-     - 0.036
+     - 0.057
      - 0.066
      - 0.060
 
 The bench starts in the band in which the controller locks against the model, not the one where the
-search first raised ``pfd_en``: at ff, 500 MHz, the search first raised it in band 3, left that band
-and locked in band 4. At tt the search takes band 1, whose delay at the slow preset (2008 ps) is
-only just over a period, so the loop locks 42 mV above the ``vc_lo`` trip point. The plan sets a loop
-bandwidth of 5 MHz at tt. Before the RTL was in the loop, the same bench fitted a loop gain of 0.061
-at tt (4.9 MHz, against the model's 6.0 MHz in band 1). With the RTL it fits 0.036 on a settling tail
-that reaches the same lock point (0.410 V) and the same lock time after ``en`` (201 against 203 ns).
-The cause of the lower fit at tt has not been examined; at ss and ff the fits are unchanged.
+search first raised ``pfd_en``, because a band can be left after its close (with the search at the
+slow preset, ff at 500 MHz first raised it in band 3 and locked in band 4). At tt the search now reads the bands at its search level and takes band 2,
+near mid-window, where the search at the slow preset took band 1 and locked 42 mV above the
+``vc_lo`` trip point with a fitted gain of 0.036. In band 2 the fitted gain is 0.057 (4.5 MHz)
+against the model's 0.064 at its lock point, and the plan sets a loop bandwidth of 5 MHz at tt.
 
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
 power row is judged at tt only.
@@ -842,12 +883,12 @@ power row is judged at tt only.
      - 0.24 mW
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
-     - 3.91 mW
+     - 3.93 mW
      - 2.81 mW
      - 5.43 mW
    * - ``cpump``
      - 0.4 mW
-     - 0.62 mW
+     - 0.63 mW
      - 0.50 mW
      - 0.81 mW
    * - ``pi`` (lane 0)
@@ -862,7 +903,7 @@ power row is judged at tt only.
      - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 5.60 mW
+     - 5.62 mW
      - 4.19 mW
      - 7.56 mW
    * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
@@ -914,8 +955,8 @@ Four lanes (``lanes``)
 Run: the ``lanes`` bench of the CI run (extracted line, the four lanes on the schematic).
 ``spice/coupe_lanes.spice`` is the loop with four full lanes (``pi``, ``dccbuf`` and ``dutycmp`` each)
 on the shared taps, trunks and reference wire, with a supply pin for every block. The bench finds the
-band in open-loop runs with ``vctrl`` held, choosing the band whose lock point lies nearer the middle
-of the window, locks the transistor loop from the fast preset (``en`` raised by a start request
+band in open-loop runs with ``vctrl`` held, as the controller's search does (the first band that
+reads long at the search level, or the band below if that one reads long at the fast preset), locks the transistor loop from the fast preset (``en`` raised by a start request
 retimed on ``clk_logic``), and then steps lane j through code k + 16 j in window k, so every lane
 passes all 64 codes and no two lanes switch the same tap pair at once. The codes reach the
 interpolators through kit inverters. Each code holds 3 cycles and the windows in which the lanes
@@ -936,17 +977,17 @@ step.
      -
      - 2
      - 0
-     - 5
+     - 4
    * - INL, worst lane (``inl_ps``)
      - at most 31.25 ps
      - 7.0 ps
      - 20.5 ps
-     - 20.7 ps
+     - 20.2 ps
    * - DNL, worst lane
      -
      - 3.8 ps
      - 7.5 ps
-     - 7.2 ps
+     - 6.9 ps
 
 The INL at ss and ff is far larger than the ``pi`` bench's 3.5 and 4.9 ps, and the four lanes agree
 within 1 ps at every corner (6.89 to 7.00 ps at tt, 19.47 to 20.46 ps at ss, 20.69 to 20.74 ps at ff),
@@ -1136,6 +1177,12 @@ start latch no longer skips a reference edge.
 
 Window comparator (``window``)
 
+The reference ladder is linear ``res_high_po``, and a long-channel keeper holds each selected
+reference at its outer tap, so the comparator has one operating point. The bench first solves the
+operating point from the false state that an ``xhigh_po`` ladder allowed at ss with passives low,
+then ramps each flag from a start in each of its states. Hysteresis is the narrowest of the four
+runs. Run: ``signoff sim signoff/coupe.toml window`` at each corner (schematic).
+
 .. list-table::
    :header-rows: 1
 
@@ -1143,14 +1190,18 @@ Window comparator (``window``)
      - tt
      - ss
      - ff
-   * - ``vc_lo`` and ``vc_hi`` trip points
-     - 0.367 V, 1.332 V
-     - 0.348 V, 1.266 V
-     - 0.386 V, 1.398 V
-   * - Hysteresis
-     - 8.1 mV
-     - 8.3 mV
-     - 7.8 mV
+   * - ``vc_lo`` trip and release
+     - 0.3672, 0.3764 V
+     - 0.3481, 0.3575 V
+     - 0.3862, 0.3950 V
+   * - ``vc_hi`` trip and release
+     - 1.3312, 1.3237 V
+     - 1.2650, 1.2572 V
+     - 1.3975, 1.3902 V
+   * - Hysteresis, narrowest of the four starts
+     - 7.55 mV
+     - 7.72 mV
+     - 7.31 mV
 
 Pattern flop and divider (``flop``, ``divider``)
 

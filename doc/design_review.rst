@@ -275,7 +275,7 @@ Drawing the line and extracting it added three cases. All came from runs on the 
      - ``taps`` prints each tap's duty. ``pi`` at ff with the taps at 46% and 55% duty, run once
        outside CI with only those two duties changed, gave 4.1 and 2.7 ps of INL. The lane duty
        trim at 55% tap duty has not been run. ``lanes`` steps the four lanes on the line's own taps
-       in the locked loop and gives 7.0 ps, 20.5 ps and 20.7 ps of INL at tt, ss and ff (CI
+       in the locked loop and gives 7.0 ps, 20.5 ps and 20.2 ps of INL at tt, ss and ff (CI
        run, extracted line).
 
 
@@ -325,9 +325,14 @@ traced to the detector and pump and stays open with W7 and W8 (``review_W3``, ``
        at ff with passives high a slow tail of about 100 cycles showed near lock.
      - high
      - Run until settled with a cap from the model's loop gain; find the slow tail's source.
-     - Partly. ``loop`` now runs until the controller's own lock bit rises, within a fixed cap. The
-       crossings configuration runs the loop at 400 and 600 MHz at tt only, and the slow tail's
-       source has not been looked for.
+     - Partly. ``loop`` runs until ``vctrl`` has settled under the RTL's lock bit, checked every 20
+       cycles, within a cap from the model's gain. The crossings configuration runs the loop at 400
+       and 600 MHz at tt, ss and ff, at ss with passives low and at ff with passives high, recorded
+       in ``doc/crossings.rst``; ff at 400 MHz and tt at 400 MHz have no record yet. The slow tail is
+       no pole: the detector's complementary outputs overlap the pump's switch pairs by an amount
+       that moves with the error, and the net charge a cycle is flat near balance. That is not
+       repaired, the model does not carry it, and the loop at ff with passives high settles with a
+       gain of 0.015 a cycle (``review_W3``, ``crossing_loop_gain_ff_rchigh``).
    * - W4
      - The logic bench's parameter sets come from the schematic line before extraction.
      - medium
@@ -347,7 +352,7 @@ traced to the detector and pump and stays open with W7 and W8 (``review_W3``, ``
      - Each bench characterises at its own corner, at a lower cost.
      - Repaired. ``loop``, ``model`` and ``agree`` each characterise from their own simulations, and
        nothing in ``build/`` passes a figure between benches (``tests/test_model_characterise.py``).
-       The characterisation costs 2.3 to 2.8 CPU minutes a corner, so the whole run's CPU time stays
+       The characterisation costs 2.3 to 2.8 CPU minutes a corner in the runs made while designing, so the whole run's CPU time stays
        over its budget (``ci_cpu_minutes``, README).
    * - W7
      - Tap spacing misses its row; tap 8 is early by 25.7 ps at tt before mismatch, and the detector

@@ -939,3 +939,47 @@ selected reference. At tt and ff_rchigh the ``vc_lo`` run that should start high
 because a nodeset is only a first guess and near its threshold the comparator let Newton fall back to
 the other state. The bench uses an initial condition instead. In ngspice control lines ``>`` is an
 output redirection, so comparisons use ``gt`` and ``lt``.
+
+Loop bench's stop test read motion that was not there
+------------------------------------------------------
+
+The loop deck first typed each ``vctrl`` sample time into ``meas ... at=`` through ``$&``, which
+keeps six digits, so near 1.2 us a sample landed up to 10 ps off, on the steep part of the 22.8 mV
+in-cycle ripple. At ``ff_rchigh`` and 550 MHz the deck read 1.3 to 1.4 mV of motion over every
+window, where the loop report read 0.08 to 0.35 mV, and ran to its cap. The deck now samples on a
+falling ``ck0`` crossing and uses the typed time only as the place to start looking.
+
+Slow approach near lock
+-----------------------
+
+At ``ff_rchigh`` and 550 MHz ``vctrl`` crept the last 23 mV to lock at 0.08 to 0.1 mV a cycle,
+about ten times slower than the model's gain there. Every node of the pump followed ``vctrl`` at a
+fixed offset over the creep, so neither the servo nor the dump node holds a slow state. The net
+charge a cycle of the detector driving the pump is flat and not monotonic between -25 and -16 ps of
+error, while the pump driven by ideal complementary pulses is monotonic. The detector's ``upb`` and
+``dnb`` stay low about 53 ps longer than ``up`` and ``dn`` stay high, so each side's main and dump
+switches overlap by an amount that moves with the error. Nothing was changed in the servo, replica
+or dump buffer. The repair belongs with the matching of the detector and pump, and until then the
+loop at that corner settles with a fitted gain of 0.015 a cycle, under the plan's 0.02
+(``doc/crossings.rst``).
+
+Crossing loop runs over the bench limit
+---------------------------------------
+
+At ss and 600 MHz the controller had not raised ``en`` 21 CPU minutes into the run, since each
+cycle at ss costs about twice its tt time, so signoff's 45-minute wall limit would have stopped the
+run with no record. The loop benches of the crossings configuration have 120 minutes, and the
+``loop`` bench of the CI run 90.
+
+Fixed band 0 at ss and 600 MHz never closed
+-------------------------------------------
+
+At ss and 600 MHz band 0 at the fast preset leads one period by 44 ps, less than the flops' 85 ps
+setup, so the flops read a line long only between taps 7 and 8. From reset the range check closes
+such a band 0 as a range trial, but the loop bench fixes the band through the BAND register, and a
+fixed start went straight to the close, which read long every time until the cap (47.6 CPU
+minutes, no lock). A fixed band 0 that reads long only between taps 7 and 8 is now closed as a
+range trial as well. The rerun locked in band 0 with 9.1 ps of static phase error and a fitted gain
+of 0.026 a cycle. The logic case ``fixed_band0_600_ss`` runs a fixed start there against the
+model; it passed before the change too, so it does not guard the change. Why the model closes
+that band 0 without the trial was not looked into.

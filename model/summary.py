@@ -3,27 +3,14 @@
 import argparse
 import sys
 
-from model.dll import Params, ParamsError, bandwidth_hz, lock_vctrl, loop_gain
-
-
-def band_at(params, fref):
-    """The band whose lock point sits nearest the middle of the preset span."""
-    best = None
-    middle = 0.5 * (params.pre_lo_v + params.pre_hi_v)
-    for band in range(8):
-        vctrl = lock_vctrl(params, band, fref)
-        if vctrl is not None and params.pre_lo_v <= vctrl <= params.pre_hi_v:
-            if best is None or abs(vctrl - middle) < abs(best[1] - middle):
-                best = (band, vctrl)
-    return best
+from model.dll import Params, ParamsError, bandwidth_hz, lock_vctrl, loop_gain, search_band
 
 
 def rows(params, fref, band=None):
     if band is None:
-        chosen = band_at(params, fref)
-        if chosen is None:
-            raise ParamsError(f"no band holds {fref / 1e6:.0f} MHz between the presets")
-        band = chosen[0]
+        band = search_band(params, fref)
+        if band is None:
+            raise ParamsError(f"the search stops on a range flag at {fref / 1e6:.0f} MHz")
     vctrl = lock_vctrl(params, band, fref)
     if vctrl is None:
         raise ParamsError(f"band {band} does not hold {fref / 1e6:.0f} MHz")
@@ -59,7 +46,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="print the model parameters of one or more corners")
     parser.add_argument("params", nargs="+")
     parser.add_argument("--fref", type=float, default=500e6)
-    parser.add_argument("--band", type=int, help="band of the lock point (default: nearest mid-span)")
+    parser.add_argument("--band", type=int, help="band of the lock point (default: the band that the search closes in the model)")
     args = parser.parse_args(argv)
     try:
         columns = [rows(Params.load(path), args.fref, args.band) for path in args.params]

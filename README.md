@@ -40,20 +40,20 @@ without the line, and *model* for the edge-by-edge model.
 | Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | extracted line | 793 MHz | 613 MHz | 1019 MHz |
 | Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 36.7% | 29.5% | 45.9% |
 | Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.5 ps | 1.6 ps | 5.1 ps |
-| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 3.5 to 62.9 ps, 12 over | 7.6 to 62.9 ps, 13 over | 3.7 to 57.4 ps, 13 over |
+| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 3.5 to 62.8 ps, 12 over | 7.5 to 62.9 ps, 13 over | 3.7 to 57.3 ps, 13 over |
 | Interpolator INL (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.1 ps | 3.5 ps | 4.9 ps |
 | Lane duty after trim, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.45 to 50.23% | 49.72 to 50.93% | 49.40 to 50.71% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
-| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 22.8 ps | 4.9 ps | 17.8 ps |
-| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.60 mW | (4.19 mW) | (7.56 mW) |
-| Lock from reset at 400, 500 and 600 MHz, worst (`model.lock_us`) | at most 4 us | model | 2.63 us | 2.35 us | 3.05 us |
-| Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.36 ps | 0.52 ps | 0.26 ps |
-| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 8.5% | 9.1% | 10.6% |
+| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 13.3 ps | 4.9 ps | 17.8 ps |
+| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.62 mW | (4.19 mW) | (7.56 mW) |
+| Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (`model.lock_us`) | at most 4 us | model | 2.63 us | 2.35 us | 3.19 us |
+| Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.34 ps | 0.52 ps | 0.27 ps |
+| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 7.3% | 8.8% | 10.8% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
 | Outputs unknown after reset (`logic.unknown_outputs`) | 0 | RTL | 0 | | |
-| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 7.0 ps | 20.5 ps | 20.7 ps |
-| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.20 ns | | |
-| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.116 ns | | |
+| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 7.0 ps | 20.5 ps | 20.2 ps |
+| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.23 ns | | |
+| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.122 ns | | |
 | Controller routing and DRC violations (`flow.drc_violations`) | 0 | routed controller | 0 | | |
 
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
@@ -61,16 +61,23 @@ on the schematic. The transistor loop runs the controller's RTL inside ngspice t
 (Icarus), so the fast preset, the release of `en`, the window flags and the lock detection are the
 RTL's, and `loop.locked` also requires the RTL's own lock bit. A bench wrapper fixes the band through
 the controller's BAND register to the band in which the controller locks against the model at the
-corner (1 at tt, 0 at ss, 4 at ff), as firmware can for bring-up. The loop locks 201, 177 and 159 ns after `en`
-rises, its fitted loop gain is 0.036, 0.066 and 0.060 a reference cycle, and the RTL's lock bit rises 816 ns after
-`en` at every corner. At tt band 1 reaches one period only just below the slow preset, so the loop
-locks at 0.41 V, 42 mV above the `vc_lo` trip point. Power is judged at tt only, and the ss and ff
-figures are given in parentheses.
+corner (2 at tt, 0 at ss, 4 at ff), as firmware can for bring-up. The run goes on until `vctrl` has
+settled under the RTL's lock bit, within a cap sized from the model's loop gain. The loop locks 185,
+177 and 159 ns after `en` rises, its fitted loop gain is 0.057, 0.066 and 0.060 a reference cycle,
+and every corner settled at its first check after the RTL's lock bit. The search reads each band at
+a third preset level, 5.5/18 of the supply, so at tt the loop now locks in band 2 near mid-window,
+where it used to lock in band 1 42 mV above the `vc_lo` trip. The model gives a drift margin
+(`model.drift_margin_pct`, the least delay change either way before a window flag, worst of 400,
+500 and 600 MHz) of 4.11% at tt, 2.49% at ss and 5.39% at ff. At ss the worst is toward a slower
+line at 600 MHz, where only band 0 holds the reference and a line at ss cannot become slower; toward
+a faster line ss keeps 6.87%. Power is judged at tt only, and the ss and ff figures are given in
+parentheses. The model's delay of every band at both presets agrees with the `tuning` bench's within
+0.16%, 0.25% and 0.39% at tt, ss and ff (`make band-ends`, CI run).
 
 The `lanes` bench runs `spice/coupe_lanes.spice`, the loop with four full lanes on the shared line.
 It finds its band in open-loop runs, locks the transistor loop from the fast preset, and then steps
 lane j through code k + 16 j in window k, so every lane passes all 64 codes. Each code holds 3 cycles
-and the octant crossings 6. The INL at ss and ff (20.5 and 20.7 ps) is much larger than the `pi`
+and the octant crossings 6. The INL at ss and ff (20.5 and 20.2 ps) is much larger than the `pi`
 bench's 3.5 and 4.9 ps, and the four lanes agree within 1 ps at every corner, so it follows the
 line's taps, which the `pi` bench drives from ideal sources. In a development run at ss the deviation
 climbed about 25 ps over codes 24 to 31 (taps 4 to 5). Which of a long tap interval or a rise and
@@ -106,43 +113,45 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else running) took
-58.3 minutes (3500 s) of wall time and 314 CPU minutes (18,831 s of user and system time of the whole
-`.ci/run`, with its installs and tests). `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` (only
-`tap_spacing` open, 3 of 3 faults caught) and `signoff run signoff/dline.toml` ended `SIGNOFF PASS`.
-The CPU minutes by bench come from the same run. The `loop`, `agree`, `model`, `logic` and `flow`
-commands print their own CPU minutes; the deck benches' figures are the wall times of their
-single-thread ngspice runs (from each run folder's deck to its log), summed.
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores) took 58.9 minutes (3530 s)
+of wall time and 343 CPU minutes (20,576 s of user and system time of the whole `.ci/run`, with its
+installs and tests). One single-thread loop run outside CI shared the machine for the first 45
+minutes. `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` (only `tap_spacing` open, 3 of 3
+faults caught), `signoff run signoff/dline.toml` ended `SIGNOFF PASS`, and `make band-ends` passed at
+every corner. The CPU minutes by bench come from the same run. The `loop`, `agree`, `model`, `logic`
+and `flow` commands print their own CPU minutes; the deck benches' figures are the wall times of
+their single-thread ngspice runs (from each run folder's deck to its log), summed, so they also
+carry the machine's contention.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `lanes` | 3 | 106.7 | 24 |
-| `loop` | 3 | 73.6 (with the block characterisation that `model` and `agree` share) | 24 |
-| `taps` | 60 (20 mismatch samples at 3 corners) | 60.0 | 30 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 22.8 | 30 with the line's configuration |
-| `agree` | 3 | 14.9 | 24 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 10.7 | 15 |
-| `pi` | 3 | 8.4 | 9 |
-| `tuning` | 3 | 5.6 | 6 |
-| `flow` | 1 | 4.2 | 6 with `logic` |
-| `model` | 3 | 3.1 | 12 |
+| `lanes` | 3 | 110.5 | 24 |
+| `loop` | 3 | 80.9 (each with its own block characterisation) | 24 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 74.3 | 30 |
+| `agree` | 3 | 23.5 (each with its own block characterisation) | 24 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 18.5 | 30 with the line's configuration |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 13.2 | 15 |
+| `pi` | 3 | 11.8 | 9 |
+| `model` | 3 | 10.7 (each with its own block characterisation) | 12 |
+| `tuning` | 3 | 5.3 | 6 |
+| `flow` | 1 | 4.7 | 6 with `logic` |
 | `logic` | 1 | 0.2 | |
 | `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | about 2.1 | |
-| Total | | 314 measured (312 by bench) | 180 |
+| Total | | 343 measured (356 by bench) | 180 |
 
-The run is over its 180 CPU minutes, and on a 2-core machine it would take about 160 minutes, over
-CI's 120. Two benches of this release cause it. `loop` now runs the controller's RTL and must run
-until the RTL's own lock bit rises, which its close step, settle, false-lock check and lock count put
-about 76 `clk_logic` cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us.
-`lanes` holds about 2,200 transistors, runs at 2.6 to 3 CPU seconds a simulated nanosecond, and spends
-about 10 minutes a corner locking from the fast preset and 17 stepping the codes. `taps` is also twice
-its plan. The overrun stands in `signoff/pending` as `ci_cpu_minutes`, with three recorded attempts
-in `doc/failures.rst` ("Whole run over its CPU minutes"): looser simulator settings, coarser time
-steps, and stepping each lane on its own edges with 2 cycles a code. Each either moved a judged
+The run is over its 180 CPU minutes, and on a 2-core machine it would take about 170 minutes, over
+CI's 120. `loop` runs the controller's RTL and must run until the loop has settled under the RTL's
+own lock bit, which its close step, settle, false-lock check and lock count put about 76 `clk_logic`
+cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us. `lanes` holds about
+2,200 transistors, runs at 2.6 to 3 CPU seconds a simulated nanosecond, and spends about 10 minutes a
+corner locking from the fast preset and 17 stepping the codes. `taps` is also twice its plan. Each
+of `loop`, `model` and `agree` now characterises the blocks from its own simulations, 2.3 to 2.8 CPU
+minutes a corner. The overrun stands in `signoff/pending` as `ci_cpu_minutes`, with three recorded
+attempts in `doc/failures.rst` ("Whole run over its CPU minutes"): looser simulator settings, coarser
+time steps, and stepping each lane on its own edges with 2 cycles a code. Each either moved a judged
 figure (the `taps` lock point by 30 ps with `bypass=1`, the loop's phase error by 5.8 ps at T/50) or
-failed a check (the lanes' settling at ff), or saved under 10%, and none was kept. Still open are a
-cheaper `taps` once the detector balances, and no shared characterisation among `loop`, `model` and
-`agree`, which will itself add about 14 CPU minutes.
+failed a check (the lanes' settling at ff), or saved under 10%, and none was kept. The
+characterisation's flop and detector runs were made cheaper, which paid for its finer line runs.
 
 The transient decks use ngspice's KLU solver, which gave the same figures to the printed digit
 (`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for one `taps` run at tt. The
