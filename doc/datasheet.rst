@@ -451,7 +451,8 @@ While ``band_fixed`` is 1, every start (``enable`` rising, ``restart``, or the s
 straight to the close step in ``band_set``. Every event that would move the band or search again (a
 lock timeout, a held window flag, loss of lock with ``relock`` set, or a close that reads long)
 restarts the close in the same band and counts a failed attempt, so a band that cannot hold the
-reference ends in ``lock_fail``. The register resets to 0, so to close in a fixed band you write BAND
+reference ends in ``lock_fail``. A fixed band 0 that reads long at the close only between taps 7
+and 8 is closed as a range trial, as the range check closes it. The register resets to 0, so to close in a fixed band you write BAND
 (for example 0x09 for band 1) and then 0x07 to CONTROL. A fixed start that locks takes about 77
 ``clk_logic`` cycles from the release of ``rst_n``. The transistor loop bench starts the controller
 this way.
