@@ -222,12 +222,12 @@ cycle of the tap-8 error from 60 ps to 3 ps of its final value.
    * - ff
      - 400 MHz
      - 7
-     - not judged, stopped 220 cycles after ``en``
-     - not judged
-     - not measured
-     - none
+     - 254 ns (lock bit 1020 ns)
+     - yes, 440 cycles
+     - -17.0 ps
+     - 0.040
      - 0.072
-     - stopped
+     - 30.0
    * - ff
      - 600 MHz
      - 3
@@ -281,9 +281,8 @@ did so at the first check after the lock bit, because ``vctrl`` had settled earl
 phase error is the mean tap-8 error over the last 20 cycles (negative when tap 8 is early). The CPU
 minutes are those of the whole bench, with the ngspice run in brackets. The tt row at 500 MHz is the
 ``loop`` bench of the models configuration (``signoff sim signoff/coupe.toml loop --corner tt``),
-which also gave 5.62 mW against the 6 mW power row, 0.63 mW of it in the pump. The run at ff and 400
-MHz was stopped 220 cycles after ``en``, with ``vctrl`` moving 0.51 mV over the last 20 cycles,
-before it settled, so it has no judged figures. The loop at tt and 400 MHz was not run again with
+which also gave 5.62 mW against the 6 mW power row, 0.63 mW of it in the pump. A first run at ff and 400
+MHz was stopped 220 cycles after ``en``, before it settled, and the row is a second run to the end. The loop at tt and 400 MHz was not run again with
 this bench.
 
 At ss and 600 MHz the first run never closed the loop (47.6 CPU minutes). In band 0 at the fast

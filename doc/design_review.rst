@@ -328,7 +328,7 @@ traced to the detector and pump and stays open with W7 and W8 (``review_W3``, ``
      - Partly. ``loop`` runs until ``vctrl`` has settled under the RTL's lock bit, checked every 20
        cycles, within a cap from the model's gain. The crossings configuration runs the loop at 400
        and 600 MHz at tt, ss and ff, at ss with passives low and at ff with passives high, recorded
-       in ``doc/crossings.rst``; ff at 400 MHz and tt at 400 MHz have no record yet. The slow tail is
+       in ``doc/crossings.rst``; tt at 400 MHz was not run again with this bench. The slow tail is
        no pole: the detector's complementary outputs overlap the pump's switch pairs by an amount
        that moves with the error, and the net charge a cycle is flat near balance. That is not
        repaired, the model does not carry it, and the loop at ff with passives high settles with a
