@@ -7,6 +7,7 @@ COUPE transistor loop under the controller's RTL
 * in the run folder, which fixes it through the BAND register.
 .param fref=500e6
 .param band=1
+.param steps=100
 .param tref={1/fref}
 
 * run length
@@ -122,8 +123,10 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps
 + i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0)
 + i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
 * A step limit of T/100 reads the phase error 2.6 ps lower than T/200 at tt and takes about half
-* the time. T/50 stalls the settling near lock.
-.tran 2p {tcap} 0 {tref/100}
+* the time. T/50 stalls the settling near lock. At T/100 the net pump charge a cycle near balance
+* still carries up to 1.4 fC of integration error, in flat steps, so the crossing runs that judge the
+* approach to lock take T/200 (steps).
+.tran 2p {tcap} 0 {tref/steps}
 
 .control
 * Keep trtol at 7, as in every loop run without the controller, in place of the 1 that XSPICE sets

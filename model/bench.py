@@ -231,13 +231,15 @@ def bench_agree(env):
     figure("step_error_pct", result["step_error_pct"])
 
 
-def loop_deck(env, band, fref, source=None, settle_cycles=None):
-    """The loop bench's body with the band, reference and cap set by this bench."""
+def loop_deck(env, band, fref, source=None, settle_cycles=None, steps=None):
+    """The loop bench's body with the band, reference, cap and step limit set by this bench."""
     if source is None:
         source = (ROOT / "bench" / "loop.sp").read_text()
     lines = source.splitlines()
     body = "\n".join(lines[1:])
     overrides = {"band": band, "fref": fref}
+    if steps is not None:
+        overrides["steps"] = steps
     if settle_cycles is not None:
         overrides["settle_cycles"] = settle_cycles
     for name, value in overrides.items():
@@ -308,7 +310,7 @@ def compile_controller(folder, band):
     progress(f"controller compiled into {folder / CONTROLLER_IMAGE}, band {band} fixed")
 
 
-def bench_loop(env, fref=LOOP_FREF):
+def bench_loop(env, fref=LOOP_FREF, steps=None):
     # Take the band in which the controller locks against the model, not its first choice: a band
     # chosen through the flop offset is left on its lock timeout or slow-end flag (ff at 500 MHz).
     path, params = characterised(env)
@@ -326,7 +328,7 @@ def bench_loop(env, fref=LOOP_FREF):
     folder = env["folder"]
     compile_controller(folder, band)
     deck = folder / "loop_band.sp"
-    deck.write_text(loop_deck(env, band, fref, settle_cycles=settle_cycles))
+    deck.write_text(loop_deck(env, band, fref, settle_cycles=settle_cycles, steps=steps))
     (folder / ".spiceinit").write_text(characterise.SPICEINIT)
     progress(f"transistor loop at band {band}, {fref / 1e6:.0f} MHz")
     started = time.time()
@@ -366,12 +368,14 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--fref", type=float, default=LOOP_FREF,
                         help="reference of the loop bench, Hz (default 500e6)")
+    parser.add_argument("--steps", type=int, default=None,
+                        help="time steps a reference period in the loop bench (default: the deck's 100)")
     args = parser.parse_args(argv)
     started = time.time()
     try:
         env = characterise.environment()
         if args.bench == "loop":
-            bench_loop(env, args.fref)
+            bench_loop(env, args.fref, args.steps)
         else:
             BENCHES[args.bench](env)
     except (BenchError, characterise.CharacterisationError, ParamsError) as error:
