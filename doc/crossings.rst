@@ -298,83 +298,160 @@ Loop gain
 ~~~~~~~~~
 
 The loop budget of the architecture keeps the gain within 0.02 and 0.2 a cycle. Every fitted gain
-lies inside that range except at ``ff_rchigh`` and 550 MHz, where band 3 gives 0.015 (and band 2
-gave 0.014 in the run that held it). The transistor gains lie 9 to 56% below the model's. At
-``ff_rchigh`` the difference lies in the last 30 ps of the approach, which the next section
-explains.
+above lies inside that range except at ``ff_rchigh`` and 550 MHz, where band 3 gives 0.015 (and band
+2 gave 0.014 in the run that held it). The transistor gains lie 9 to 56% below the model's. Part of
+the difference at ``ff_rchigh`` came from the bench's time step, as the next section shows. At T/200
+the same loop fits 0.017 over its whole approach, and its ``vctrl`` motion falls by a constant 0.6
+every 20 cycles from 140 cycles after ``en`` to lock, a gain of 0.025 a cycle near the lock point,
+against the model's 0.035 there. The fit starts 60 ps from lock, and whether a lower gain
+there accounts for the difference was not checked. That corner stays on the pending list
+(``crossing_loop_gain_ff_rchigh``), and the rest of the gap to the model is not explained.
+
+.. list-table:: Loop runs at a step limit of T/200 (schematic blocks, extracted line)
+   :header-rows: 1
+
+   * - Corner
+     - Reference
+     - Band
+     - Lock time after ``en``
+     - Settled
+     - Static phase error
+     - Fitted loop gain
+     - Model gain
+     - ngspice CPU minutes
+   * - tt
+     - 500 MHz
+     - 2
+     - 189 ns (lock bit 816 ns)
+     - yes, 440 cycles
+     - -15.4 ps
+     - 0.056
+     - 0.064
+     - 60.9
+   * - ``ff_rchigh``
+     - 550 MHz
+     - 3
+     - 315 ns (lock bit 742 ns)
+     - yes, 440 cycles
+     - -22.1 ps
+     - 0.017
+     - 0.035
+     - 61.6
+
+These are ``loop500fine`` and ``loop550fine`` of the crossings configuration, each run once on 23
+December 2026 while a whole CI run shared the machine, so their CPU minutes are high. At tt the
+static phase error moves 2.1 ps from the T/100 run of the CI bench and the fitted gain 2%.
 
 Slow approach near lock
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-At ``ff_rchigh`` and 550 MHz the approach slows near lock, which the plan review read as a second
-pole of about 100 cycles (W3). One run held band 2 (the band that the search chose there before it
-moved toward mid-window, run before the current search and window comparator were in the tree) and
-saved the pump's inner nodes (schematic pump, extracted line). The tap-8 error fell from -318 to -30 ps in the first 100 cycles after
+At ``ff_rchigh`` and 550 MHz the approach at the loop bench's step limit (T/100) slows near lock,
+which the plan review read as a second pole of about 100 cycles (W3). One run held band 2 and saved
+the pump's inner nodes. The tap-8 error fell from -318 to -30 ps in the first 100 cycles after
 ``en``. Then ``vctrl`` crept down from 541 to 518 mV at 0.08 to 0.1 mV a cycle while the error went
-from -30 to -16 ps, about 10 times slower than the model's gain of 0.062 a cycle there gives, and
-the creep stopped within 20 cycles, about 290 cycles after ``en``, at 517.9 mV and -15.8 ps. Over
-the creep every node of the pump followed ``vctrl`` with a fixed offset: the replica node 36 to 37
-mV above it, the dump node 10.4 to 10.9 mV above it after its first 20 cycles, and the source and
-sink bias lines within 0.2 mV. The open bank plates of the line rose by 13 mV over the creep and by
-15 mV more after it, with ``vctrl`` flat. Neither the servo nor the dump node holds a slow state,
-and the tail is not a second pole.
+from -30 to -16 ps, about 10 times slower than the model's gain of 0.062 a cycle there gives. Over
+the creep every node of the pump followed ``vctrl`` with a fixed offset, so neither the servo nor
+the dump node holds a slow state.
 
-The source is the charge a cycle that the detector and the pump deliver near the pump's balance
-point. A deck of the detector and the pump alone (schematic, ``ff_rchigh``, 550 MHz, ``vctrl`` held
-at 0.518 V by a source, ``ref`` and ``fb`` through equal inverter pairs) gives the net current
-below, averaged over 32 cycles after 60 ns. The pump current gives 0.104 uA for each ps of error.
+The source is the simulator's time step, not the circuit. The ``charge`` bench holds ``vctrl`` in
+5 mV steps in the placed loop (the receiver from 50 ohm, the drawn line with its loads and flops, the
+detector on ``ck0`` and ``tap8`` and the pump, band 2) and reads the net charge a cycle into the held
+``vctrl`` and the tap-8 error at each step, at T/100 and at T/200:
 
-.. list-table:: Net pump current against the error of ``fb`` on ``ref`` (schematic)
+    signoff sim bench/crossings.toml charge --corner ff_rchigh --out build/crossings/charge-ff_rchigh
+
+.. list-table:: Net charge a cycle into the held ``vctrl`` (``ff_rchigh``, 550 MHz, band 2, schematic blocks, extracted line)
    :header-rows: 1
 
-   * - Error
-     - -40 ps
-     - -30 ps
-     - -25 ps
-     - -20 ps
-     - -16 ps
-     - -12 ps
-     - -8 ps
-     - 0 ps
-   * - Detector and pump
-     - 4.08 uA
-     - 3.10 uA
-     - 1.79 uA
-     - 1.47 uA
-     - 1.61 uA
-     - 1.01 uA
-     - -0.02 uA
-     - -0.57 uA
-   * - Ideal dump follower
-     - 4.91 uA
-     - 3.94 uA
-     - 2.44 uA
-     - 2.09 uA
-     - 2.26 uA
-     - 1.56 uA
-     - 0.38 uA
-     - -0.24 uA
+   * - ``vctrl``
+     - Tap-8 error, T/100
+     - Charge, T/100
+     - Tap-8 error, T/200
+     - Charge, T/200
+   * - 505 mV
+     - -6.7 ps
+     - -2.91 fC
+     - -8.9 ps
+     - -2.49 fC
+   * - 510 mV
+     - -10.2 ps
+     - -2.23 fC
+     - -12.2 ps
+     - -1.71 fC
+   * - 515 mV
+     - -13.1 ps
+     - -1.91 fC
+     - -15.2 ps
+     - -1.56 fC
+   * - 520 mV
+     - -16.0 ps
+     - -0.39 fC
+     - -18.3 ps
+     - -0.95 fC
+   * - 525 mV
+     - -18.9 ps
+     - -0.21 fC
+     - -21.4 ps
+     - -0.12 fC
+   * - 530 mV
+     - -21.9 ps
+     - -0.19 fC
+     - -24.4 ps
+     - +0.35 fC
+   * - 535 mV
+     - -25.1 ps
+     - +0.56 fC
+     - -27.4 ps
+     - +1.24 fC
+   * - 540 mV
+     - -28.2 ps
+     - +0.30 fC
+     - -30.5 ps
+     - +1.66 fC
+   * - 545 mV
+     - -31.0 ps
+     - +1.24 fC
+     - -33.4 ps
+     - +2.06 fC
+   * - 550 mV
+     - -33.9 ps
+     - +2.45 fC
+     - -36.4 ps
+     - +2.71 fC
+   * - 555 mV
+     - -36.9 ps
+     - +3.10 fC
+     - -39.4 ps
+     - +3.49 fC
+   * - 560 mV
+     - -40.0 ps
+     - +3.15 fC
+     - -42.4 ps
+     - +3.93 fC
+   * - 565 mV
+     - -42.9 ps
+     - +3.37 fC
+     - -45.3 ps
+     - +4.60 fC
 
-Between -25 and -16 ps the charge does not fall with the error. With an ideal follower in place of
-the dump buffer the curve moves by 0.4 to 0.8 uA and keeps its step, and 10 pF on either bias line
-(``vbp`` to the supply or ``vbn`` to ground) changes it by less than 0.25 uA. Driven by ideal
-complementary pulses (40 ps edges, 206 ps reset pulse) in place of the detector, the pump is
-monotonic, within 35% of its slope, from -5 to 30 ps of pulse difference. In the same deck the
-detector's ``upb`` and ``dnb`` stay low about 53 ps longer than ``up`` and ``dn`` stay high, so the
-main and dump switches of each side overlap by an amount that moves with the error. The step
-therefore comes from the detector's output pair and the pump's switch drivers together, not from the
-servo, the replica or the dump buffer, and nothing in those three was changed. The pump draws 0.63
-mW in the ``ff_rchigh`` loop runs, as before.
+The run was made once, on 23 December 2026, while a CI run shared the machine. A positive charge is
+net down charge, which lowers ``vctrl`` and slows the line. At T/100 the charge stays within 0.2 fC
+from -16 to -22 ps of error and falls from -25 to -28 ps, while at T/200 it rises at every step. At
+T/100 the net charge is the difference of two pulses of about 40 fC, integrated over steps of 18 ps,
+and it carries up to about 1.4 fC of error (7 ps against the 5 ps run below) that changes with where
+the edges fall on the time grid. Near balance that error forms the flat steps in which the loop
+crept. At a step limit of 5 ps (a run of the same circuit made while designing) the charge rises by
+0.52 to 0.64 fC every 5 mV, 0.19 fC a ps of error, with its zero at -22.3 ps. The detector and pump
+alone, driven from equal inverters with ``vctrl`` held, fall evenly with the error at tt, ss, ff and
+``ff_rchigh`` and at three levels of ``vctrl`` each, with local slopes within 12% of each other (5
+ps step, runs made while designing). Their balance there lies at +6 to +9 ps of ``fb`` delay at tt,
++17 to +21 ps at ss and -1 to -4 ps at ff, which the matching of the detector and pump must bring
+together.
 
-In band 3, where the search now closes at 550 MHz, the loop settled (table above), and from 100 to
-300 cycles after ``en`` the error decayed at 0.014 to 0.016 a cycle, against 0.030 from the model at
-the same ``vctrl`` (1.095 V). The line's delay slope read off the record (0.25 ps/mV) is within 10%
-of the model's, so the charge a cycle for each ps of error is about half of what the model takes
-from the pump currents. To carry this, the model needs the net charge a cycle of the detector and
-the pump against the tap-8 error, measured with the detector driving the pump at the lock point's
-``vctrl`` in 2 ps steps over +-40 ps about its zero, in place of the pump currents times the pulse
-widths. The other cure is to match each switch pair's gate timing in the detector's output pair or
-the pump's drivers.
+No circuit was changed for this. The loop bench takes its step limit as a parameter (``steps``, 100
+a period), the crossing loops that judge the approach run at 200, and with it the loop at
+``ff_rchigh`` settles on one time constant (table above). CI's ``loop`` stays at T/100, which
+costs about half the CPU minutes and moves the static phase error at tt by 2.1 ps.
 
 Window comparator at ``ss_rclow``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -866,6 +866,12 @@ near mid-window, where the search at the slow preset took band 1 and locked 42 m
 ``vc_lo`` trip point with a fitted gain of 0.036. In band 2 the fitted gain is 0.057 (4.5 MHz)
 against the model's 0.064 at its lock point, and the plan sets a loop bandwidth of 5 MHz at tt.
 
+The bench's step limit is T/100, at which the net pump charge a cycle near balance carries up to
+1.4 fC of integration error. At T/200 (``loop500fine`` of the crossings configuration, run once outside
+CI) the tt loop settles with 15.4 ps of static phase error against 13.3 ps and a fitted gain of 0.056
+against 0.057. The crossing loops that judge the approach to lock run at T/200
+(``doc/crossings.rst``).
+
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
 power row is judged at tt only.
 

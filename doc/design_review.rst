@@ -284,9 +284,10 @@ Review of the controller, model, corners and drawn line
 
 The landed controller, model, corners and drawn line were read again with a CI run from a clean clone
 and seven transistor loop runs outside CI. W1, W2, W4, W5, W6 and W9 are repaired, each with the
-test or run named below. W3 is repaired in its bench and runs, while the slow tail that it found is
-traced to the detector and pump and stays open with W7 and W8 (``review_W3``, ``review_W7`` and
-``review_W8`` on the pending list).
+test or run named below. W3 is repaired too: the slow tail that it found is the loop bench's time
+step, and the crossing loops that judge the approach run at a finer one. The loop gain at ff with
+passives high and 550 MHz stays under the plan's 0.02 (``crossing_loop_gain_ff_rchigh``), and W7
+and W8 stay open (``review_W7`` and ``review_W8`` on the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -325,14 +326,16 @@ traced to the detector and pump and stays open with W7 and W8 (``review_W3``, ``
        at ff with passives high a slow tail of about 100 cycles showed near lock.
      - high
      - Run until settled with a cap from the model's loop gain; find the slow tail's source.
-     - Partly. ``loop`` runs until ``vctrl`` has settled under the RTL's lock bit, checked every 20
+     - Repaired. ``loop`` runs until ``vctrl`` has settled under the RTL's lock bit, checked every 20
        cycles, within a cap from the model's gain. The crossings configuration runs the loop at 400
        and 600 MHz at tt, ss and ff, at ss with passives low and at ff with passives high, recorded
        in ``doc/crossings.rst``; tt at 400 MHz was not run again with this bench. The slow tail is
-       no pole: the detector's complementary outputs overlap the pump's switch pairs by an amount
-       that moves with the error, and the net charge a cycle is flat near balance. That is not
-       repaired, the model does not carry it, and the loop at ff with passives high settles with a
-       gain of 0.015 a cycle (``review_W3``, ``crossing_loop_gain_ff_rchigh``).
+       no pole and no fault of the detector or pump: at the bench's step limit of T/100 the net
+       charge a cycle carries up to 1.4 fC of integration error, in flat steps near balance. The
+       ``charge`` bench of the crossings configuration shows it at T/100 and T/200, and
+       ``loop550fine`` at T/200 approaches lock on one time constant (0.025 a cycle near lock). Its
+       fit over the whole approach, 0.017, stays under the plan's 0.02
+       (``crossing_loop_gain_ff_rchigh``).
    * - W4
      - The logic bench's parameter sets come from the schematic line before extraction.
      - medium

@@ -954,14 +954,31 @@ Slow approach near lock
 
 At ``ff_rchigh`` and 550 MHz ``vctrl`` crept the last 23 mV to lock at 0.08 to 0.1 mV a cycle,
 about ten times slower than the model's gain there. Every node of the pump followed ``vctrl`` at a
-fixed offset over the creep, so neither the servo nor the dump node holds a slow state. The net
-charge a cycle of the detector driving the pump is flat and not monotonic between -25 and -16 ps of
-error, while the pump driven by ideal complementary pulses is monotonic. The detector's ``upb`` and
-``dnb`` stay low about 53 ps longer than ``up`` and ``dn`` stay high, so each side's main and dump
-switches overlap by an amount that moves with the error. Nothing was changed in the servo, replica
-or dump buffer. The repair belongs with the matching of the detector and pump, and until then the
-loop at that corner settles with a fitted gain of 0.015 a cycle, under the plan's 0.02
-(``doc/crossings.rst``).
+fixed offset over the creep, so neither the servo nor the dump node holds a slow state. A first
+reading put the cause in the detector's complementary outputs, whose ``upb`` and ``dnb`` stay low
+about 53 ps longer than ``up`` and ``dn`` stay high.
+
+That reading was wrong. With ``ref`` and ``fb`` from equal inverters and ``vctrl`` held, the
+detector and pump give a net charge a cycle that falls evenly with the error at every corner and at
+three levels of ``vctrl`` (0.19 fC a ps at ``ff_rchigh``), measured 5 to 13 cycles after ``en`` at a
+5 ps step limit. At ``ff_rchigh`` and 0.518 V a run measured 40 to 72 cycles after ``en`` (-40 to
+-13 ps of error only) fell evenly too. The flat steps appear only at the loop bench's step limit.
+The ``charge`` bench of the crossings configuration holds ``vctrl`` in 5 mV steps in the placed loop
+(receiver, drawn line with its loads and flops, detector and pump) and reads the net charge and the
+tap-8 error at each step. At T/100 (18 ps) the charge stays nearly flat over several ps of error and
+falls back in places, as in the loop, while at T/200 it rises at every step, and a 5 ps limit (a run
+made while designing) gives a straight line of 0.19 fC a ps (figures in ``doc/crossings.rst``). The
+net charge is the difference of two pulses of about 40 fC, and a step of 18 to 20 ps leaves up to
+about 1.4 fC of integration error in it, about 7 ps of error, that changes with where the edges fall
+on the time grid. ``chgtol=1e-16`` and ``trtol=1`` at a 20 ps limit still left flat or falling steps
+(design runs), and cost as much as a 10 ps limit, so neither was kept.
+
+No circuit was changed. The loop bench takes its step limit as a parameter (``steps``, 100 a
+period), and the crossing loops that judge the approach to lock run at 200 (``loop550fine`` and
+``loop500fine``). At T/200 the loop at ``ff_rchigh`` approaches lock on one time constant, with a
+gain of 0.025 a cycle near lock, and its fit over the whole approach reads 0.017, still under the
+plan's 0.02. CI's ``loop`` stays at T/100, because T/200 costs about twice its CPU minutes, and at
+tt the two step limits differ by 2.1 ps of static phase error.
 
 Crossing loop runs over the bench limit
 ---------------------------------------
@@ -983,3 +1000,11 @@ range trial as well. The rerun locked in band 0 with 9.1 ps of static phase erro
 of 0.026 a cycle. The logic case ``fixed_band0_600_ss`` runs a fixed start there against the
 model; it passed before the change too, so it does not guard the change. Why the model closes
 that band 0 without the trial was not looked into.
+
+Lanes bench stopped by its time limit
+-------------------------------------
+
+A clean-clone CI run ended ``SIGNOFF FAIL`` because ``lanes`` at ff had not finished after its 60
+minutes. Three single-thread crossing runs shared the eight cores with CI's eight workers, and the
+bench's longest corner takes about 50 minutes of one core even alone. Its limit is now 90 minutes,
+as for ``loop``, and CI runs with nothing else on the machine.

@@ -59,20 +59,24 @@ without the line, and *model* for the edge-by-edge model.
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
 on the schematic. The transistor loop runs the controller's RTL inside ngspice through `d_cosim`
 (Icarus), so the fast preset, the release of `en`, the window flags and the lock detection are the
-RTL's, and `loop.locked` also requires the RTL's own lock bit. A bench wrapper fixes the band through
-the controller's BAND register to the band in which the controller locks against the model at the
-corner (2 at tt, 0 at ss, 4 at ff), as firmware can for bring-up. The run goes on until `vctrl` has
-settled under the RTL's lock bit, within a cap sized from the model's loop gain. The loop locks 185,
-177 and 159 ns after `en` rises, its fitted loop gain is 0.057, 0.066 and 0.060 a reference cycle,
-and every corner settled at its first check after the RTL's lock bit. The search reads each band at
-a third preset level, 5.5/18 of the supply, so at tt the loop now locks in band 2 near mid-window,
-where it used to lock in band 1 42 mV above the `vc_lo` trip. The model gives a drift margin
-(`model.drift_margin_pct`, the least delay change either way before a window flag, worst of 400,
-500 and 600 MHz) of 4.11% at tt, 2.49% at ss and 5.39% at ff. At ss the worst is toward a slower
-line at 600 MHz, where only band 0 holds the reference and a line at ss cannot become slower; toward
-a faster line ss keeps 6.87%. Power is judged at tt only, and the ss and ff figures are given in
-parentheses. The model's delay of every band at both presets agrees with the `tuning` bench's within
-0.16%, 0.25% and 0.39% at tt, ss and ff (`make band-ends`, CI run).
+RTL's, and `loop.locked` also requires the RTL's own lock bit. A bench wrapper fixes the band
+through the controller's BAND register to the band in which the controller locks against the model
+at the corner (2 at tt, 0 at ss, 4 at ff), as firmware can for bring-up. The run goes on until
+`vctrl` has settled under the RTL's lock bit, within a cap sized from the model's loop gain. The
+loop locks 185, 177 and 159 ns after `en` rises, its fitted loop gain is 0.057, 0.066 and 0.060 a
+reference cycle, and every corner settled at its first check after the RTL's lock bit. The bench's
+step limit is T/100, at which the net pump charge a cycle near balance carries up to about 1.4 fC of
+integration error. That error, not the circuit, made the slow approach to lock that the crossing
+loop at ff with passives high showed, so the crossing loops that judge the approach run at T/200,
+where the tt loop reads 15.4 ps of static phase error against 13.3 ps (`doc/crossings.rst`). The
+search reads each band at a third preset level, 5.5/18 of the supply, so at tt the loop now locks in
+band 2 near mid-window, where it used to lock in band 1 42 mV above the `vc_lo` trip. The model
+gives a drift margin (`model.drift_margin_pct`, the least delay change either way before a window
+flag, worst of 400, 500 and 600 MHz) of 4.11% at tt, 2.49% at ss and 5.39% at ff. At ss the worst is
+toward a slower line at 600 MHz, where only band 0 holds the reference and a line at ss cannot
+become slower; toward a faster line ss keeps 6.87%. Power is judged at tt only, and the ss and ff
+figures are given in parentheses. The model's delay of every band at both presets agrees with the
+`tuning` bench's within 0.16%, 0.25% and 0.39% at tt, ss and ff (`make band-ends`, CI run).
 
 The `lanes` bench runs `spice/coupe_lanes.spice`, the loop with four full lanes on the shared line.
 It finds its band in open-loop runs, locks the transistor loop from the fast preset, and then steps
@@ -113,33 +117,34 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores) took 58.9 minutes (3530 s)
-of wall time and 343 CPU minutes (20,576 s of user and system time of the whole `.ci/run`, with its
-installs and tests). One single-thread loop run outside CI shared the machine for the first 45
-minutes. `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` (only `tap_spacing` open, 3 of 3
-faults caught), `signoff run signoff/dline.toml` ended `SIGNOFF PASS`, and `make band-ends` passed at
-every corner. The CPU minutes by bench come from the same run. The `loop`, `agree`, `model`, `logic`
-and `flow` commands print their own CPU minutes; the deck benches' figures are the wall times of
-their single-thread ngspice runs (from each run folder's deck to its log), summed, so they also
-carry the machine's contention.
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else on the machine)
+took 72.6 minutes (4354 s) of wall time and 450 CPU minutes (27,020 s of user and system time of the
+whole `.ci/run`, with its installs and tests). `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN`
+(only `tap_spacing` open, 3 of 3 faults caught), `signoff run signoff/dline.toml` ended `SIGNOFF
+PASS`, and `make band-ends` passed at every corner. The CPU minutes by bench come from the same run.
+The `loop`, `agree`, `model`, `logic` and `flow` commands print their own CPU minutes; the deck
+benches' figures are the wall times of their single-thread ngspice runs (from each run folder's deck
+to its log), summed. The record before this one (58.9 minutes, 343 CPU minutes) is matched neither
+by this run nor by the review's clean-clone run (72 minutes, 455 CPU minutes), and the cause was not
+looked into. The longest bench, `lanes` at ff, ran 50.3 minutes.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `lanes` | 3 | 110.5 | 24 |
-| `loop` | 3 | 80.9 (each with its own block characterisation) | 24 |
-| `taps` | 60 (20 mismatch samples at 3 corners) | 74.3 | 30 |
-| `agree` | 3 | 23.5 (each with its own block characterisation) | 24 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 18.5 | 30 with the line's configuration |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 13.2 | 15 |
-| `pi` | 3 | 11.8 | 9 |
-| `model` | 3 | 10.7 (each with its own block characterisation) | 12 |
-| `tuning` | 3 | 5.3 | 6 |
-| `flow` | 1 | 4.7 | 6 with `logic` |
-| `logic` | 1 | 0.2 | |
-| `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | about 2.1 | |
-| Total | | 343 measured (356 by bench) | 180 |
+| `lanes` | 3 | 139.1 | 24 |
+| `loop` | 3 | 114.4 (each with its own block characterisation) | 24 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 87.2 | 30 |
+| `agree` | 3 | 31.4 (each with its own block characterisation) | 24 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 24.0 | 30 with the line's configuration |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 13.4 | 15 |
+| `model` | 3 | 13.4 (each with its own block characterisation) | 12 |
+| `pi` | 3 | 10.3 | 9 |
+| `flow` | 1 | 6.6 | 6 with `logic` |
+| `tuning` | 3 | 5.9 | 6 |
+| `logic` | 1 | 0.3 | |
+| `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | about 2 | |
+| Total | | 450 measured (448 by bench) | 180 |
 
-The run is over its 180 CPU minutes, and on a 2-core machine it would take about 170 minutes, over
+The run is over its 180 CPU minutes, and on a 2-core machine it would take about 225 minutes, over
 CI's 120. `loop` runs the controller's RTL and must run until the loop has settled under the RTL's
 own lock bit, which its close step, settle, false-lock check and lock count put about 76 `clk_logic`
 cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us. `lanes` holds about
