@@ -12,22 +12,24 @@ xpad in 0 ref_pad
 
 xrx in ck0 vdd_rx 0 refrx
 
-* ck0 load, about 120 fF
-xck0 ck0 0 ck0_wire
-* Six kit inverters of 15 fF gate load each stand for the line input, the
-* PFD, eight flop clocks and the divider.
-xload_n1 load1 ck0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_p1 load1 ck0 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xload_n2 load2 ck0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_p2 load2 ck0 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xload_n3 load3 ck0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_p3 load3 ck0 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xload_n4 load4 ck0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_p4 load4 ck0 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xload_n5 load5 ck0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_p5 load5 ck0 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xload_n6 load6 ck0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xload_p6 load6 ck0 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* tap 0 loads
+* The receiver drives the line's input node with its tuning loads and stage 1, the detector's
+* input buffer, the flop clocks, the divider and the reference wire, as in the loop. vctrl sits at
+* mid-range in band 2, where the tt loop locks at 500 MHz.
+vvctrl vctrl 0 {0.85*vdd/1.8}
+xline ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl 0 vdd_load 0 vdd_load 0 dline
+xloads ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_load 0 line_loads
+xflop1 tap1 ck0 q1 vdd_load 0 fl_dff
+xflop2 tap2 ck0 q2 vdd_load 0 fl_dff
+xflop3 tap3 ck0 q3 vdd_load 0 fl_dff
+xflop4 tap4 ck0 q4 vdd_load 0 fl_dff
+xflop5 tap5 ck0 q5 vdd_load 0 fl_dff
+xflop6 tap6 ck0 q6 vdd_load 0 fl_dff
+xflop7 tap7 ck0 q7 vdd_load 0 fl_dff
+xflop8 tap8 ck0 q8 vdd_load 0 fl_dff
+xdiv ck0 rst clk_logic vdd_load 0 div8
+vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+xpfd ck0 tap8 0 up upb dn dnb vdd_load 0 pfd
 
 .options method=trap
 

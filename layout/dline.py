@@ -12,7 +12,8 @@ LAYERS = {
 
 # Stage pitch and rows, in nm
 STAGE_WIDTH = 20000
-DUMMY_WIDTH = 2500
+INPUT_WIDTH = STAGE_WIDTH // 2
+DUMMY_WIDTH = 4000
 NMOS_Y = 850
 GATE_Y = 3970
 PMOS_Y = 4300
@@ -288,12 +289,12 @@ def half_stage(cell, offset, cap_width, cap_fingers):
     return riser
 
 
-def stage(name, n_width, p_width):
-    cell = layout.create_cell(name)
+def stage():
+    cell = layout.create_cell("dline_stage")
     rails(cell, STAGE_WIDTH)
 
     # First inverter drives mid, second drives out along the gate track
-    mid = inverter(cell, 400, n_width, p_width, 2)
+    mid = inverter(cell, 400, 2990, 7000, 2)
     out = inverter(cell, 3200, 5500, 12650, 2)
     box(cell, "m1", 0, GATE_Y - 115, 690, GATE_Y + 115)
     box(cell, "m1", mid - 115, GATE_Y - 115, 3490, GATE_Y + 115)
@@ -310,13 +311,23 @@ def stage(name, n_width, p_width):
     return cell, tap
 
 
+def line_input():
+    """Tap 0 loads: a tap's NMOS capacitor and bank on the input track."""
+    cell = layout.create_cell("dline_input")
+    rails(cell, INPUT_WIDTH)
+    box(cell, "m1", 0, GATE_Y - 115, INPUT_WIDTH, GATE_Y + 115)
+    node = half_stage(cell, 0, 4400, 4)
+    box(cell, "m2", node - 70, 0, node + 70, GATE_Y)
+    return cell, node
+
+
 def dummy():
-    """Tap 8 load: a small inverter and its NMOS capacitor."""
+    """Tap 8 load: a stage's first inverter and its NMOS capacitor."""
     cell = layout.create_cell("dline_dummy")
     rails(cell, DUMMY_WIDTH)
-    drain = inverter(cell, 400, 990, 2310, 1)
+    drain = inverter(cell, 400, 2990, 7000, 2)
     box(cell, "m1", 0, GATE_Y - 115, 690, GATE_Y + 115)
-    bar = nmos_cap(cell, 400, 2770, 1)
+    bar = nmos_cap(cell, 400, 4180, 2)
     via(cell, "via", drain, GATE_Y)
     via(cell, "via", drain, bar)
     box(cell, "m2", drain - 70, GATE_Y, drain + 70, bar)
@@ -329,13 +340,14 @@ def label(cell, layer, text, x, y):
 
 def main(path):
     top = layout.create_cell("dline")
-    first, tap = stage("dline_stage_first", 2150, 5600)  # smaller first inverter, same footprint
-    other, _ = stage("dline_stage", 2990, 7000)
+    start, _ = line_input()
+    top.insert(db.CellInstArray(start.cell_index(), db.Trans(0, 0)))
+    other, tap = stage()
     for index in range(8):
-        placed = first if index == 0 else other
-        top.insert(db.CellInstArray(placed.cell_index(), db.Trans(index * STAGE_WIDTH, 0)))
-        label(top, "m2_label", f"tap{index + 1}", index * STAGE_WIDTH + tap, 300)
-    top.insert(db.CellInstArray(dummy().cell_index(), db.Trans(8 * STAGE_WIDTH, 0)))
+        x = INPUT_WIDTH + index * STAGE_WIDTH
+        top.insert(db.CellInstArray(other.cell_index(), db.Trans(x, 0)))
+        label(top, "m2_label", f"tap{index + 1}", x + tap, 300)
+    top.insert(db.CellInstArray(dummy().cell_index(), db.Trans(INPUT_WIDTH + 8 * STAGE_WIDTH, 0)))
 
     # Label the ports at the left end
     for text, y in [("in", GATE_Y), ("vss", 350), ("vdd", 11125), ("vctrl", 11850),

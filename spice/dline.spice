@@ -11,15 +11,14 @@
 * mid (12 fF extracted against 2.75 fF), and band 0 at ss fell to 573 MHz. The
 * first inverter is therefore 1.2 times wider again, in two fingers, which gives
 * 613 MHz on the drawn line for 9% more line power at ss.
-.subckt dline_stage in mid out vctrl band0 band1 band2 vdd vss an=2.99 ap=7
+.subckt dline_stage in mid out vctrl band0 band1 band2 vdd vss
 
 * first inverter
 * The NMOS sets the rise-minus-fall split of the line, which is largest at ss
 * where the NMOS is weakest. At p/n 2.34 tap 8's duty on the drawn line lies
-* within 47.0 and 54.1% over the bands at ss, tt and ff, past the 53% that
-* the interpolator bench covers at ff.
-xan mid in vss vss sky130_fd_pr__nfet_01v8 w={an} l=0.15 nf=2 as={0.29*an} ad={0.145*an} ps={2*an+1.16} pd={an+0.58}
-xap mid in vdd vdd sky130_fd_pr__pfet_01v8 w={ap} l=0.15 nf=2 as={0.29*ap} ad={0.145*ap} ps={2*ap+1.16} pd={ap+0.58}
+* within 47.0 and 54.1% over the bands at ss, tt and ff.
+xan mid in vss vss sky130_fd_pr__nfet_01v8 w=2.99 l=0.15 nf=2 as={0.29*2.99} ad={0.145*2.99} ps={2*2.99+1.16} pd={2.99+0.58}
+xap mid in vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 as={0.29*7} ad={0.145*7} ps={2*7+1.16} pd={7+0.58}
 
 * second inverter, drives the tap
 xbn out mid vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 as={0.29*5.5} ad={0.145*5.5} ps={2*5.5+1.16} pd={5.5+0.58}
@@ -61,15 +60,31 @@ xso2 out_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 as={0.29*4.4} ad=
 
 .ends dline_stage
 
+* Tuning loads of tap 0
+* The receiver's output inverter is a copy of a stage's second inverter, and the line's input node
+* carries the tuning loads of a tap, so tap 0 rises and falls like tap 8 at every vctrl and band
+* and stage 1 is the same cell as the others.
+.subckt dline_input in vctrl band0 band1 band2 vss
+xci vctrl in vctrl vss sky130_fd_pr__nfet_01v8 w=17.6 l=1 nf=4 as={0.2175*17.6} ad={0.145*17.6} ps={1.5*17.6+1.74} pd={17.6+1.16} $ as a tap's capacitor
+xci00 in in_b0 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15 $ as a tap's bank
+xci10 in in_b1 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xci11 in in_b1 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xci20 in in_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xci21 in in_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xci22 in in_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xci23 in in_b2 sky130_fd_pr__cap_mim_m3_1 w=3.15 l=3.15
+xsi0 in_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 as={0.29*1.1} ad={0.29*1.1} ps={2*1.1+0.58} pd={2*1.1+0.58}
+xsi1 in_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 as={0.29*2.2} ad={0.29*2.2} ps={2*2.2+0.58} pd={2*2.2+0.58}
+xsi2 in_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 as={0.29*4.4} ad={0.29*4.4} ps={2*4.4+0.58} pd={2*4.4+0.58}
+.ends dline_input
+
 .subckt dline in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl band0 band1 band2 vdd vss
 
+* tap 0 loads
+xin in vctrl band0 band1 band2 vss dline_input
+
 * eight stages
-* The first inverter of stage 1 is smaller because ck0 arrives with edges
-* about three times sharper than a tap's, which left stage 1 46 ps short at
-* lock. The shortfall scales with the tuning and so does the extra delay of
-* the smaller inverter, which keeps stage 1 within 7 ps of the others at the
-* 500 MHz lock points of tt, ss and ff.
-x1 in n1a tap1 vctrl band0 band1 band2 vdd vss dline_stage an=2.15 ap=5.6
+x1 in n1a tap1 vctrl band0 band1 band2 vdd vss dline_stage
 x2 tap1 n2a tap2 vctrl band0 band1 band2 vdd vss dline_stage
 x3 tap2 n3a tap3 vctrl band0 band1 band2 vdd vss dline_stage
 x4 tap3 n4a tap4 vctrl band0 band1 band2 vdd vss dline_stage
@@ -79,12 +94,9 @@ x7 tap6 n7a tap7 vctrl band0 band1 band2 vdd vss dline_stage
 x8 tap7 n8a tap8 vctrl band0 band1 band2 vdd vss dline_stage
 
 * dummy stage
-* Tap 8 also drives the 8 fF PFD input, so the dummy supplies only the rest of
-* a first inverter gate (11.9 fF), at a third of its size. Its NMOS capacitor
-* keeps the gate's Miller share moving with vctrl as in the line. The second
-* inverter and the banks are left out, because they move tap 8's load by under
-* 1 fF.
-xdn n9a tap8 vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=0.15 as=0.2871 ad=0.2871 ps=2.56 pd=2.56
-xdp n9a tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.31 l=0.15 as=0.6699 ad=0.6699 ps=5.2 pd=5.2
-xdc vctrl n9a vctrl vss sky130_fd_pr__nfet_01v8 w=2.77 l=1 as=0.8033 ad=0.8033 ps=7.12 pd=7.12
+* Tap 8 sees the first inverter and NMOS capacitor of a stage, as tap 0 sees stage 1. The bank and
+* the second inverter are left out: they only shape the dummy's own inner edge.
+xdn n9a tap8 vss vss sky130_fd_pr__nfet_01v8 w=2.99 l=0.15 nf=2 as={0.29*2.99} ad={0.145*2.99} ps={2*2.99+1.16} pd={2.99+0.58}
+xdp n9a tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 as={0.29*7} ad={0.145*7} ps={2*7+1.16} pd={7+0.58}
+xdc vctrl n9a vctrl vss sky130_fd_pr__nfet_01v8 w=8.36 l=1 nf=2 as={0.29*8.36} ad={0.145*8.36} ps={2*8.36+1.16} pd={8.36+0.58}
 .ends dline
