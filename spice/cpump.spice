@@ -5,15 +5,21 @@
 .subckt cpump up upb dn dnb pre_hi pre_lo vctrl vdd vss
 
 * reference current
-xrref vdd vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=55 $ 173k sets 6.25 uA into the diode
-xnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, 3.1 uA each
+xrref vdd vbn vss sky130_fd_pr__res_xhigh_po w=0.69 l=27 $ 12 uA into the diode
+xnref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four sink units, twice the gm of two on the heavy vbn load
+
+* The source unit (w=4 l=2) and the sink unit (w=2 l=4) keep the W/L, and so the overdrive and
+* headroom, of the w=2 l=1 and w=1 l=2 units before them, at four times the area for half the
+* Pelgrom spread. Their gate load on vbn and vbp is four times larger too, so the reference
+* diode carries 12 uA and a resistor in series with xcrep puts a zero near the vbp pole. Without
+* them the servo took about 200 ns to settle after a 0.7 V step of vctrl.
 
 * servo and buffer tail bias
 * The buffer tail has its own diode, so the kick from its drain when the dump node swings does
 * not reach the servo tail.
-xntb vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one sink unit
+xntb vbt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one sink unit
 xptb vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide for a low saturation voltage
-xntbd vbtd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ one sink unit
+xntbd vbtd vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one sink unit
 xptbd vbtd vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as xptb
 xptail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12.5 uA servo tail, sets the servo gain
 
@@ -28,48 +34,61 @@ xpin2 d2 vrep tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 mult=4 as=2.9
 xnd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ low vgs leaves the pair room at vctrl 0.35
 xnd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xnd1
 xnmir vbp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 1:1 copy of the pair current, trim of 0 to 12.5 uA
-xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two sink units, half of the source bias
-xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four source units
+xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two sink units, half of the source bias
+xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four source units
 
-* replica branch, 1/17 of the main path with one unit of each switch always on
-xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 1/17 of the main source
-xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
-xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ one switch unit, always on
-xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1/17 of the main sink
-xcrep vrep vctrl sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81 $ 0.5 pF, servo crossover about 14 MHz at tt
+* replica branch, 1/5.67 of the main path with six units of each switch always on
+* Its ratio to the main path set most of the balance spread with the smaller units. At 12 units
+* of four times the area it holds 48 of the former units against 16, for 37.5 uA instead of 50 uA.
+xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 source units, 37.5 uA, as many as the power allows
+xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 mult=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ six switch units, always on, 1/5.67 of xsup
+xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 mult=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ six switch units, always on, 1/5.67 of xsup
+xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=12 mult=12 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 12 sink units, matches xprep
+xrzero vrep vzero vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2 $ about 16k, zero near the vbp pole
+xcrep vzero vctrl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, dominant pole
 
 * dump buffer
 * The off source dumps into vdump, held at vctrl so that sp and sn do not jump when a switch
-* turns on. The buffer only supplies the up/down difference, which is small in lock.
-xbtail btail vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 37.5 uA buffer tail, above the mean up and down imbalance of acquisition
-xbin1 bd1 vctrl btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ same pair as the servo
-xbin2 vdump vdump btail btail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=2 mult=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ matches xbin1
-xbd1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror diode
-xbd2 vdump bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror output
+* turns on. The buffer only supplies the up/down difference, which is small in lock. Its offset
+* reaches vctrl as charge on sp and sn at every switch edge, so a current mismatch of the pump
+* moves the balance by about twice what it would through the pulse width alone. The input pair
+* is long, because the drain-induced offset of an l=0.5 pair held vdump below vctrl.
+xbtail btail vbtd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 37.5 uA buffer tail, the first size, to meet the power
+xbin1 bd1 vctrl btail btail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=4 mult=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ weak inversion, four times the area of the servo pair
+xbin2 vdump vdump btail btail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=4 mult=4 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ matches xbin1
+xbd1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror diode
+xbd2 vdump bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ mirror output
 xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds the dump node through the first long down pulses
 
 * main sources
-xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=68 mult=68 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 68 source units, 212 uA
-xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=68 mult=68 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 68 sink units, 212 uA
+xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=68 mult=68 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 68 source units, 206 uA
+xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=68 mult=68 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 68 sink units, 206 uA
 
 * switch drivers
-* Each switch gate has its own inverter, so all four see equal fast edges. Driven straight from
-* the detector, the up switch turned off early on the slow rising edge of upb, and each cycle
-* gave about 50 ps less up charge than down charge.
-xgupn gup up vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the wider switch
-xgupp gup up vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
-xgupdn gupd upb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the wider switch
-xgupdp gupd upb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
-xgdnn gdn dnb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the wider switch
-xgdnp gdn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
-xgdndn gdnd dn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the wider switch
-xgdndp gdnd dn vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+* Each switch pair breaks before it makes, so each pump delivers its current from the moment its
+* dump switch turns off to the moment its main switch turns off. Both moments lie on falling edges
+* of the detector's outputs: upb then up for the source, dnb then dn for the sink. The sink's
+* switches therefore take two inverters, so that both pumps time their charge from the same kind
+* of edge. With one inverter the sink timed from dn rising and dnb rising, and the pass gate's
+* slower rise gave the sink 9 ps more than the source at tt and 27 ps at ss.
+xgupn gup up vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four times a logic nfet for the doubled switch
+xgupp gup up vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
+xgupdn gupd upb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four times a logic nfet for the doubled switch
+xgupdp gupd upb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
+xbdnn dnx dn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xgupn, so dn sees the load of up
+xbdnp dnx dn vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ as xgupp
+xbdnbn dnbx dnb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xgupdn
+xbdnbp dnbx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ as xgupdp
+xgdnn gdn dnx vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four times a logic nfet for the doubled switch
+xgdnp gdn dnx vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
+xgdndn gdnd dnbx vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four times a logic nfet for the doubled switch
+xgdndp gdnd dnbx vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
 
 * steering switches
-xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units
-xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
-xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units
-xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
+xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=34 mult=34 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 34 switch units, halves the drop that sp and sn carry across an edge
+xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=34 mult=34 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
+xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=34 mult=34 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 34 switch units, as xsup
+xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=34 mult=34 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
 
 * loop capacitor
 xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF

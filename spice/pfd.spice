@@ -2,8 +2,14 @@
 
 * inverter
 .subckt pfd_inv a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic nfet
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet for equal edges
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the logic nfet, the edge path's delay mismatch
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+.ends
+
+* small inverter for the arming delays, off the edge path
+.subckt pfd_smallinv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 .ends
 
 * slow inverter for the arming delays
@@ -22,10 +28,18 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 p
 
 * two-input nor
 .subckt pfd_nor2 a b y vdd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ as the inverter nfet
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ as the inverter nfet
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ doubled for the series stack
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ doubled for the series stack
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four logic nfets, the flop's delay mismatch
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xna
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ doubled for the series stack
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ doubled for the series stack
+.ends
+
+* small nor for the master latch, which only arms between edges
+.subckt pfd_nor2s a b y vdd vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
 .ends
 
 * rising-edge flop with d tied high and asynchronous reset
@@ -33,8 +47,8 @@ xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 p
 * A reset while clk is high also disarms the master, so q stays low until the next edge.
 .subckt pfd_dff1 clk rst q vdd vss
 xclkb clk clkb vdd vss pfd_inv
-xmaster rst mb m vdd vss pfd_nor2
-xmasterb clkb m mb vdd vss pfd_nor2
+xmaster rst mb m vdd vss pfd_nor2s
+xmasterb clkb m mb vdd vss pfd_nor2s
 xload clkb mb load vdd vss pfd_nor2
 xslave rst qb q vdd vss pfd_nor2
 xslaveb load q qb vdd vss pfd_nor2
@@ -48,30 +62,47 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 p
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the logic nand
 .ends
 
+* input buffer
+* Tap 0 and tap 8 each see one inverter of 1.3 and 2.6 um, and the detector's own inputs are
+* driven alike. A minimum first inverter raised the balance sigma at tt from 8 to 10 ps.
+.subckt pfd_inbuf a y vdd vss
+xfirst a mid vdd vss pfd_inv
+xn y mid vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ drives the delay chain, the gate and the seen latch
+xp y mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+.ends
+
 * output pair with matched edges
+* The pump times its charge from the falling edges of out and outb, so the pass gate and the split
+* inverter are sized for an outb fall as steep as the fall of out. With the first 0.42 um pass gate
+* outb fell in 61 ps against 30 ps, and the pump's drivers took 4 to 7 ps off the source's pulse.
 .subckt pfd_outpair q out outb vdd vss
-xsplit q qn vdd vss pfd_inv
-xon out qn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ drives the pump switch gates
-xop out qn vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ twice the nfet
-xtn outb vdd qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ always-on pass gate, as slow as the inverter beside it
-xtp outb vss qn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ pfet half of the pass gate
+xsn qn q vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ drives out and the pass gate
+xsp qn q vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
+xon out qn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ twice the first size, for matching
+xop out qn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 as=0.928 ad=0.928 ps=7.18 pd=7.18 $ twice the nfet
+xtn outb vdd qn vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ always-on pass gate
+xtp outb vss qn vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ pfet half of the pass gate
 .ends
 
 .subckt pfd ref fb en up upb dn dnb vdd vss
 
+* identical input buffers
+xinr ref refi vdd vss pfd_inbuf
+xinf fb fbi vdd vss pfd_inbuf
+
 * arming delays
 * The ref delay lets the ref latch accept a ref edge that arrives up to about 100 ps before the
 * arming, so a lead near zero gives a short first dn instead of a whole period.
-xrd1 ref refd1 vdd vss pfd_inv
+xrd1 refi refd1 vdd vss pfd_smallinv
 xrd2 refd1 refd2 vdd vss pfd_slowinv
 xrd3 refd2 refd3 vdd vss pfd_slowinv
 xrd4 refd3 refd4 vdd vss pfd_slowinv
-xrd5 refd4 refdb vdd vss pfd_inv
-xfd1 fb fbd1 vdd vss pfd_inv
+xrd5 refd4 refdb vdd vss pfd_smallinv
+xfd1 fbi fbd1 vdd vss pfd_smallinv
 xfd2 fbd1 fbd2 vdd vss pfd_slowinv
 xfd3 fbd2 fbd3 vdd vss pfd_slowinv
 xfd4 fbd3 fbd4 vdd vss pfd_slowinv
-xfd5 fbd4 fbdb vdd vss pfd_inv
+xfd5 fbd4 fbdb vdd vss pfd_smallinv
 
 * fb latch, set by en while fb is low
 xarmf en fbdb armfb vdd vss pfd_nand2
@@ -79,8 +110,8 @@ xlatchf armfb openfb openf vdd vss pfd_nand2
 xlatchfb en openf openfb vdd vss pfd_nand2
 
 * gated inputs
-xgater ref openr refgb vdd vss pfd_nand2
-xgatef fb openf fbgb vdd vss pfd_nand2
+xgater refi openr refgb vdd vss pfd_nand2
+xgatef fbi openf fbgb vdd vss pfd_nand2
 xrefg refgb refg vdd vss pfd_inv
 xfbg fbgb fbg vdd vss pfd_inv
 

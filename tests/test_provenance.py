@@ -1,6 +1,7 @@
 """Source records of the parameter sets"""
 
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -31,8 +32,8 @@ def project_copy(tmp_path):
 
 def widen_first_device(path):
     text = path.read_text()
-    changed = text.replace(" w=1 l=1 ", " w=1.1 l=1 ", 1)
-    assert changed != text, f"{path} has no 'w=1 l=1' device to change"
+    changed = re.sub(r" w=([0-9.]+) l=", lambda match: f" w={1.1 * float(match.group(1)):.4g} l=", text, count=1)
+    assert changed != text, f"{path} has no device width to change"
     path.write_text(changed)
 
 
