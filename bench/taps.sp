@@ -246,17 +246,19 @@ echo open-loop line gain $&line_gain ps/V
 *    points lie up to 45 ps from the open-loop aim, and four steps of at most 25 mV left the loop
 *    too far out to settle in 24 free cycles (7 of 20 samples at tt).
 * 2. Free: the hold opens after the last step's cycle, the line's kickback rides on vctrl, and
-*    the loop runs on the pump alone. The tap 8 error moves by a few ps over the first cycles,
-*    because the ripple changes the delay at the same mean level (-1.3 ps at tt, +5.5 ps at ss,
-*    -2.4 ps at ff, without mismatch). The change of the tap 8 error per cycle is fitted against
-*    the error over the free cycles from the fourth, after the release has passed, and the zero
-*    of that line is the lock point, where the creep ends. The run ends when the lock point lies
-*    within 2 ps of the mean error of the last 6 cycles, the ones coupe.taps judges (or, where
-*    the fit finds no creep of at least 0.02 a cycle, when the last 6 cycles moved by less than
-*    0.5 ps), from 8 to 32 free cycles. coupe.taps moves the measured taps to the lock
-*    point: a residual d of the tap 8 error stretches every stage alike, so each inner interval
-*    gains d/8 and the wrap interval loses 7d/8. At ss the loop creeps at about 0.08 a cycle, and
-*    a 0.5 ps end took 30 free cycles and more.
+*    the loop runs on the pump alone. The tap 8 error jumps as the hold opens, because the ripple
+*    changes the delay at the same mean level. With tap 0 carrying a tap's NMOS capacitor the jump
+*    is about -12 ps at tt, and the free lock point lies about 5 ps later than the held one. The
+*    change of the tap 8 error per cycle is fitted against the error over the free cycles from
+*    the fourth, after the release has passed, and the zero of that line is the lock point, where
+*    the creep ends. The run ends when the lock point lies within 2 ps of the mean error of the
+*    last 6 cycles, the ones coupe.taps judges (or, where the fit finds no creep of at least 0.02
+*    a cycle, when the last 6 cycles moved by less than 0.5 ps), from 8 to 40 free cycles. If it
+*    has not ended after 10 free cycles, the level is held again for two cycles where its error
+*    plus the first jump lands on the fitted lock point, and the loop is released once more.
+*    coupe.taps moves the measured taps to the lock point: a residual d of the tap 8 error
+*    stretches every stage alike, so each inner interval gains d/8 and the wrap interval loses
+*    7d/8.
 * Every pause comes 1.0625 ns after a ck0 rise, between two line edges, away from the detector's
 * pulses. The closed loop needs a maximum step of 10 ps: at 20 ps the lock point moved by 2.4 ps
 * and at 40 ps by 6 ps, against 0.5 ps between 10 ps and 5 ps.
@@ -264,7 +266,9 @@ let held_min = 6
 let held_max = 9
 let q_done_fc = 0.15
 let free_min = 8
-let free_max = 32
+let free_max = 40
+let free_first = 10
+let release_max = 2
 let fit_from = 3
 let judged = 6
 let judged_ps = 0
@@ -354,75 +358,112 @@ while closing = 1
 end
 
 * 2. free, from the end of the last step's cycle
-let closing = ok
-if closing = 1
+let releasing = ok
+let releases = 0
+let jump = 0
+while releasing = 1
   let pause = step_at + period
   delete all
   stop when time > $&pause
   resume
   alter rhold = 1e12
-end
-while closing = 1
-  let pause = pause + period
-  delete all
-  stop when time > $&pause
-  resume
-  let from_edge = pause - period
-  meas tran tc when v(ck0)=$&half rise=1 from=$&from_edge
-  let from_edge = tc - period/2
-  meas tran t8 when v(tap8)=$&half rise=1 from=$&from_edge
-  let e_now = 1e12*(t8 - tc)
-  let samples_e[free_n] = e_now
-  echo free $&free_n tap8 error $&e_now ps
-  let free_n = free_n + 1
-  if free_n = 3
-    echo release moved the tap8 error from $&e_held ps to $&e_now ps
-  end
-  if free_n > free_min - 1
-    * fit over the free cycles from fit_from, after the release
-    let count = 0
-    let sum_x = 0
-    let sum_y = 0
-    let sum_xx = 0
-    let sum_xy = 0
-    let n = fit_from
-    while n < free_n - 1
-      let count = count + 1
-      let sum_x = sum_x + samples_e[n]
-      let sum_y = sum_y + samples_e[n+1] - samples_e[n]
-      let sum_xx = sum_xx + samples_e[n]*samples_e[n]
-      let sum_xy = sum_xy + samples_e[n]*(samples_e[n+1] - samples_e[n])
-      let n = n + 1
-    end
-    let slope = (count*sum_xy - sum_x*sum_y)/(count*sum_xx - sum_x*sum_x)
-    let offset = (sum_y - slope*sum_x)/count
-    let gain = -slope
-    let lock_error = -offset/slope
-    * coupe.taps judges the last 6 cycles, so their mean is what must lie near the lock point
-    let judged_ps = 0
-    let n = free_n - judged
-    while n < free_n
-      let judged_ps = judged_ps + samples_e[n]/judged
-      let n = n + 1
-    end
-    let settle_ps = lock_error - judged_ps
-    let value = free_n - 7
-    let drift_ps = samples_e[free_n - 1] - samples_e[value]
-    if gain < 0.02
-      let lock_error = samples_e[free_n - 1]
-      let settle_ps = 0
-      if abs(drift_ps) < 0.5
-        let settled = 1
-        let closing = 0
+  let releases = releases + 1
+  let free_n = 0
+  let closing = 1
+  while closing = 1
+    let pause = pause + period
+    delete all
+    stop when time > $&pause
+    resume
+    let from_edge = pause - period
+    meas tran tc when v(ck0)=$&half rise=1 from=$&from_edge
+    let from_edge = tc - period/2
+    meas tran t8 when v(tap8)=$&half rise=1 from=$&from_edge
+    let e_now = 1e12*(t8 - tc)
+    let samples_e[free_n] = e_now
+    echo free $&free_n tap8 error $&e_now ps
+    let free_n = free_n + 1
+    if free_n = 3
+      if releases = 1
+        let jump = e_now - e_held
       end
-    else
-      if abs(settle_ps) < 2
-        let settled = 1
-        let closing = 0
-      end
+      echo release $&releases moved the tap8 error from $&e_held ps to $&e_now ps
     end
-    if free_n = free_max
-      let closing = 0
+    if free_n > free_min - 1
+      * fit over the free cycles from fit_from, after the release
+      let count = 0
+      let sum_x = 0
+      let sum_y = 0
+      let sum_xx = 0
+      let sum_xy = 0
+      let n = fit_from
+      while n < free_n - 1
+        let count = count + 1
+        let sum_x = sum_x + samples_e[n]
+        let sum_y = sum_y + samples_e[n+1] - samples_e[n]
+        let sum_xx = sum_xx + samples_e[n]*samples_e[n]
+        let sum_xy = sum_xy + samples_e[n]*(samples_e[n+1] - samples_e[n])
+        let n = n + 1
+      end
+      let slope = (count*sum_xy - sum_x*sum_y)/(count*sum_xx - sum_x*sum_x)
+      let offset = (sum_y - slope*sum_x)/count
+      let gain = -slope
+      let lock_error = -offset/slope
+      * coupe.taps judges the last 6 cycles, so their mean is what must lie near the lock point
+      let judged_ps = 0
+      let n = free_n - judged
+      while n < free_n
+        let judged_ps = judged_ps + samples_e[n]/judged
+        let n = n + 1
+      end
+      let settle_ps = lock_error - judged_ps
+      let value = free_n - 7
+      let drift_ps = samples_e[free_n - 1] - samples_e[value]
+      if gain < 0.02
+        let lock_error = samples_e[free_n - 1]
+        let settle_ps = 0
+        if abs(drift_ps) < 0.5
+          let settled = 1
+          let closing = 0
+          let releasing = 0
+        end
+      else
+        if abs(settle_ps) < 2
+          let settled = 1
+          let closing = 0
+          let releasing = 0
+        end
+      end
+      if closing = 1
+        if free_n = free_first
+          if releases < release_max
+            if gain > 0.02
+              * hold again for two cycles and judge the second
+              let v_hold = v_hold + (lock_error - jump - e_held)/line_gain
+              alter rhold = 1
+              alter vhold dc = $&v_hold
+              echo hold again at $&v_hold V for a lock point of $&lock_error ps
+              let step_at = pause
+              let pause = pause + 2*period
+              delete all
+              stop when time > $&pause
+              resume
+              let from_edge = pause - period
+              meas tran tc when v(ck0)=$&half rise=1 from=$&from_edge
+              let from_edge = tc - period/2
+              meas tran t8 when v(tap8)=$&half rise=1 from=$&from_edge
+              let e_held = 1e12*(t8 - tc)
+              echo held again: tap8 error $&e_held ps
+              let step_at = pause - period
+              let closing = 0
+            end
+          end
+        end
+      end
+      if free_n = free_max
+        let closing = 0
+        let releasing = 0
+      end
     end
   end
 end
@@ -447,6 +488,7 @@ echo settle_ps = $&settle_ps
 echo drift_ps = $&drift_ps
 echo held_cycles = $&held_n
 echo free_cycles = $&free_n
+echo releases = $&releases
 echo open_runs = $&open_runs
 echo settled = $&settled
 echo simulated_ns = $&simulated_ns
