@@ -1,13 +1,15 @@
 Lane duty after the trim search, 500 MHz
 .include spice/coupe_dll.spice
 
-.param period=2n edge=60p duty=0.47 trim=16 avg_t=0.9 avg_b=0.9
+* The tap duties bracket, with margin, the 48.2 to 54.6% that the taps bench measured on the line
+.param duty_low=0.45 duty_high=0.55
+.param period=2n edge=60p duty={duty_low} trim=16 avg_t=0.9 avg_b=0.9
 .param trim_bit0={trim - 2*floor(trim/2)}
 .param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
 .param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
 .param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
 .param trim_bit4={floor(trim/16)}
-.csparam vsup={vdd} period={period}
+.csparam vsup={vdd} period={period} duty_low={duty_low} duty_high={duty_high}
 
 * feed each block from its own supply
 vdd vdd 0 {vdd}
@@ -28,7 +30,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.1218 AD=0.1218 PS=1
 .ends flopinput
 
 * The sources are inverted, so the drivers give tap k a rising edge at (k-1)*T/8 that stays
-* high for duty*T, the receiver's limits being 47% and 53%.
+* high for duty*T.
 vsrc1 src1 0 pulse({vdd} 0 {0*period/8} {edge} {edge} {duty*period-edge} {period})
 vsrc2 src2 0 pulse({vdd} 0 {1*period/8} {edge} {edge} {duty*period-edge} {period})
 vsrc3 src3 0 pulse({vdd} 0 {2*period/8} {edge} {edge} {duty*period-edge} {period})
@@ -95,6 +97,8 @@ save v(vdd) v(clk_lane) v(dcc_hi) v(xcmp.clkt) v(xcmp.clkb)
 
 * declare results before the first run, so they outlive each run's plot
 let half = vsup/2
+let pct_low = floor(100*duty_low + 0.5)
+let pct_high = floor(100*duty_high + 0.5)
 * pause this long after an expected lane edge, which a trim change moves by tens of ps
 let guard = 0.25e-9
 let low = -0.032
@@ -175,12 +179,12 @@ if low < -0.031
   let ok = 0
 end
 
-* run the lane from the operating point at 47% and code 16
+* run the lane from the operating point at the low tap duty and code 16
 * The lane needs about five cycles from the operating point before its duty is within 0.05% of
 * its final value. Later code changes settle within one cycle, so each decision then takes two
 * cycles: the code changes just after a rising edge, and the whole cycle that follows the next
 * rising edge is measured.
-alterparam duty = 0.47
+alterparam duty = $&duty_low
 alterparam trim = 16
 alterparam avg_t = $&half
 alterparam avg_b = $&half
@@ -238,32 +242,32 @@ while windows < 6
     stop when time = $&pause
     resume
   else
-    echo trim $&code: lane duty $&lane_duty% at 47% in
+    echo trim $&code: lane duty $&lane_duty% at $&pct_low% in
   end
 end
 echo trim = $&code
 let simulated_ns = 1e9*pause
 
-* keep the last two cycles at 47%
+* keep the last two cycles at the low tap duty
 set wr_singlescale
 set wr_vecnames
 if ok = 1
-  wrdata duty_d47.dat v(vdd) v(clk_lane)
+  wrdata duty_d{$&pct_low}.dat v(vdd) v(clk_lane)
 end
 
-* run the lane again from the operating point at 53%
+* run the lane again from the operating point at the high tap duty
 * The interpolator takes about five cycles to follow a change of the tap duty, as it does from
 * the operating point, so a fresh run costs no more than moving the taps in the run above. The
-* code found at 47% is kept, because the receiver's duty must not reach the lane clock.
+* code found at the low duty is kept, because the taps' duty must not reach the lane clock.
 delete all
 destroy all
-alterparam duty = 0.53
+alterparam duty = $&duty_high
 alterparam trim = $&code
 reset
 tran 5p 14n 0 20p
 let simulated_ns = simulated_ns + 14
 if ok = 1
-  wrdata duty_d53.dat v(vdd) v(clk_lane)
+  wrdata duty_d{$&pct_high}.dat v(vdd) v(clk_lane)
 end
 destroy all
 

@@ -1,8 +1,10 @@
 Interpolator INL over 64 codes at 500 MHz
 .include spice/coupe_dll.spice
 
-.param period=2n edge=60p duty=0.47
-.csparam period={period} vsup={vdd}
+* The tap duties bracket, with margin, the 48.2 to 54.6% that the taps bench measured on the line
+.param duty_low=0.45 duty_high=0.55
+.param period=2n edge=60p duty={duty_low}
+.csparam period={period} vsup={vdd} duty_low={duty_low} duty_high={duty_high}
 
 * feed each block from its own supply
 vdd vdd 0 {vdd}
@@ -21,8 +23,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 W=0.55 L=0.15 AS=0.16 AD=0.16 PS=1.68 
 xn out in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AS=0.12 AD=0.12 PS=1.42 PD=1.42
 .ends tapinput
 
-* Each tap carries its trunk, three more interpolators and a flop.
-* The taps are high for duty*T, the receiver's limits being 47% and 53%.
+* Each tap carries its trunk, three more interpolators and a flop, and is high for duty*T.
 vsrc1 src1 0 pulse({vdd} 0 {0*period/8} {edge} {edge} {duty*period-edge} {period})
 xdrv1 src1 tap1 vdd 0 tapdrv
 xload1_1 tap1 vdd 0 tapinput
@@ -103,10 +104,12 @@ let half = vsup/2
 let worst = 0
 compose wends values 18 22 26 30 34 38 42 46 54 58 62 66 70 74 78 82 90 94 98 102 106 110 114 118 126 130 134 138 142 146 150 154 162 166 170 174 178 182 186 190 198 202 206 210 214 218 222 226 234 238 242 246 250 254 258 262 270 274 278 282 286 290 294 298
 let wends = wends*1e-9
-compose duties values 47 53
+let duties = vector(2)
+let duties[0] = duty_low
+let duties[1] = duty_high
 let m = 0
 while m < 2
-  let dd = duties[m]/100
+  let dd = duties[m]
   alterparam duty = $&dd
   reset
   tran 5p 298n 0 40p
@@ -138,7 +141,7 @@ while m < 2
   let steps = (delays[1,63] - delays[0,62])*1e12
   let dnl_min = vecmin(steps)
   let dnl_max = vecmax(steps)
-  let pct = duties[m]
+  let pct = floor(100*duties[m] + 0.5)
   echo inl_ps_d$&pct = $&inl
   echo step_ps_min_d$&pct = $&dnl_min
   echo step_ps_max_d$&pct = $&dnl_max

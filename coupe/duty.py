@@ -10,6 +10,7 @@ from coupe.waves import WaveError, crossings, read_wrdata
 
 CYCLES = 2
 REQUIRED = ("time", "v(vdd)", "v(clk_lane)")
+TAP_DUTIES = ("45", "55")
 
 
 def duty(t, clock, half, cycles=CYCLES):
@@ -56,7 +57,7 @@ def main(argv=None):
     else:
         progress("error: give a folder or set SIGNOFF_DIR")
         return 2
-    expected = argv[1:] if len(argv) > 1 else ["47", "53"]
+    expected = argv[1:] if len(argv) > 1 else list(TAP_DUTIES)
 
     duties = {}
     try:

@@ -1,6 +1,7 @@
 """Lane duty measurement tests on synthetic clocks."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coupe.duty import duty, from_record, worst
+from coupe.duty import TAP_DUTIES, duty, from_record, worst
 from coupe.waves import WaveError
 from loopwave import write_wrdata
 
@@ -60,42 +61,49 @@ def test_inverted_clock_reads_the_complement():
 
 @pytest.mark.parametrize("low, high", [(0.485, 0.508), (0.492, 0.517)])
 def test_worst_in_both_orders(low, high):
-    expected = "47" if abs(low - 0.5) > abs(high - 0.5) else "53"
-    assert worst({"47": low, "53": high})[0] == expected
-    assert worst({"53": high, "47": low})[0] == expected
+    expected = "45" if abs(low - 0.5) > abs(high - 0.5) else "55"
+    assert worst({"45": low, "55": high})[0] == expected
+    assert worst({"55": high, "45": low})[0] == expected
 
 
 def test_command_prints_each_input(tmp_path):
-    write_wrdata(tmp_path / "duty_d47.dat", clock_record(0.49))
-    write_wrdata(tmp_path / "duty_d53.dat", clock_record(0.515))
+    write_wrdata(tmp_path / "duty_d45.dat", clock_record(0.49))
+    write_wrdata(tmp_path / "duty_d55.dat", clock_record(0.515))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "duty_pct_d47 = 49.000" in result.stdout
-    assert "duty_pct_d53 = 51.500" in result.stdout
+    assert "duty_pct_d45 = 49.000" in result.stdout
+    assert "duty_pct_d55 = 51.500" in result.stdout
     assert result.stdout.count("duty_pct = ") == 2
     assert "duty_worst_pct = 51.500" in result.stdout
 
 
+def test_records_named_as_the_bench_writes_them():
+    deck = (ROOT / "bench" / "duty.sp").read_text()
+    found = re.search(r"^\.param duty_low=(\S+) duty_high=(\S+)$", deck, re.MULTILINE)
+    assert found, "tap duties not found in bench/duty.sp"
+    assert tuple(str(round(100 * float(value))) for value in found.groups()) == TAP_DUTIES
+
+
 def test_missing_record_fails(tmp_path):
-    write_wrdata(tmp_path / "duty_d47.dat", clock_record(0.49))
+    write_wrdata(tmp_path / "duty_d45.dat", clock_record(0.49))
     result = run(tmp_path)
     assert result.returncode == 1
-    assert "duty_d53.dat" in result.stderr
+    assert "duty_d55.dat" in result.stderr
 
 
 def test_missing_column_fails(tmp_path):
     data = clock_record(0.49)
     del data["v(clk_lane)"]
-    write_wrdata(tmp_path / "duty_d47.dat", data)
-    write_wrdata(tmp_path / "duty_d53.dat", clock_record(0.49))
+    write_wrdata(tmp_path / "duty_d45.dat", data)
+    write_wrdata(tmp_path / "duty_d55.dat", clock_record(0.49))
     result = run(tmp_path)
     assert result.returncode == 1
     assert "v(clk_lane)" in result.stderr
 
 
 def test_garbled_record_fails(tmp_path):
-    write_wrdata(tmp_path / "duty_d47.dat", clock_record(0.49))
-    path = write_wrdata(tmp_path / "duty_d53.dat", clock_record(0.49))
+    write_wrdata(tmp_path / "duty_d45.dat", clock_record(0.49))
+    path = write_wrdata(tmp_path / "duty_d55.dat", clock_record(0.49))
     lines = path.read_text().splitlines()
     lines[30] = lines[30].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
