@@ -1057,16 +1057,18 @@ same ``tuning`` bench on the extracted line as CI does.
 
 Each stage is two minimum-length inverters and an NMOS capacitor (gate on the node, source and drain
 on ``vctrl``) and a bank of 3.15 by 3.15 um MIM units (1, 2 and 4 units) on each node, switched to
-ground. The first inverter is 2.99 and 7.0 um in two fingers (2.15 and 5.6 um in stage 1, whose input
-edge from the receiver is sharper), and the second 5.5 and 12.65 um. The dummy on tap 8 is a third of
-a first inverter with its NMOS capacitor.
+ground. The first inverter is 2.99 and 7.0 um in two fingers, and the second 5.5 and 12.65 um. The
+eight stages are the same cell. The line's input node (tap 0) carries a tap's NMOS capacitor and bank,
+and the receiver's output inverter is a copy of a stage's second inverter, so tap 0 has a tap's edge at
+every ``vctrl`` and band. The dummy on tap 8 is a stage's first inverter with its NMOS capacitor, the
+load that tap 0 sees in stage 1.
 
 Layout
 ~~~~~~
 
 ``layout/dline.py`` draws the line with KLayout's Python module as the kit's layers (``make layout``
-writes ``build/gds/dline.gds``). One stage cell is placed eight times, with stage 1 drawn by the same
-code and only its first inverter narrower, and the dummy closes the row. From the bottom, a stage
+writes ``build/gds/dline.gds``). A half-width cell with tap 0's capacitor and bank opens the row, one
+stage cell is placed eight times, and the dummy closes the row. From the bottom, a stage
 holds the vss rail and substrate taps, the NMOS row, the gate track that carries each node to the next
 inverter on metal 1, the PMOS row in its n-well with the vdd rail, the ``vctrl`` and band rails, the
 NMOS capacitors and bank switches under a second vss rail, and the two MIM banks. The first node's
@@ -1081,12 +1083,12 @@ edge. Every port is labelled on metal in the top cell.
 
    * - Figure
      - Value
-   * - Stage, line with dummy
-     - 20.0 x 36.24 um, 162.5 x 36.24 um
+   * - Stage, line with its input cell and dummy
+     - 20.0 x 36.24 um, 174.0 x 36.24 um
    * - Area (``dline.area_um2``)
-     - 5889 um2
+     - 6306 um2
    * - Wiring capacitance, whole line with its rails (``dline.wiring_fF``)
-     - 623 fF
+     - 664 fF
    * - Extracted wiring on a stage's first node, tap and bank nets (stage 2)
      - 11.9 fF, 16.8 fF, 2.7 to 7.2 fF
    * - DRC (KLayout deck and Magic full rules), LVS
@@ -1107,18 +1109,20 @@ the band that the controller's search takes and the ``vctrl`` at which the line 
      - ff
    * - Band, ``vctrl`` at the lock point
      -
-     - 2, 0.787 V
-     - 0, 0.621 V
-     - 4, 0.565 V
+     - 1, 0.402 V
+     - 0, 0.619 V
+     - 4, 0.577 V
    * - ``line.spacing_error_ps`` (worst interval)
      - at most 15 ps
-     - 1.5 ps (tap 1 to 2)
-     - 1.6 ps (tap 7 to 8)
-     - 5.1 ps (tap 8 to 1)
+     - 1.0 ps (tap 7 to 8)
+     - 1.5 ps (tap 8 to 1)
+     - 0.9 ps (tap 7 to 8)
 
-Run: ``signoff run signoff/dline.toml`` in the CI run (extracted line). The interval from tap 8 to the
-next tap 1 is stage 1's delay from ``ck0``. At ff it is 5.1 ps short of T/8 while the other stages
-run up to 0.9 ps long, because the narrower first inverter of stage 1 was sized on the schematic.
+Run: ``signoff run signoff/dline.toml`` (extracted line). The interval from tap 8 to the next tap 1 is
+stage 1's delay from ``ck0``. With eight equal stages and tap 0 driven and loaded like a tap, it lies
+within 1.5 ps of T/8, where the narrower stage 1 of the earlier line left it 5.1 ps short at ff. This
+bench takes the first band that reads long at the slow preset, so at tt it locks band 1 near the slow
+end, not band 2 as the controller does.
 
 Block benches
 -------------
@@ -1137,25 +1141,37 @@ Charge pump (``pump``)
      - ss
      - ff
    * - Up and down current over the ``vctrl`` range
-     - 194 to 207 uA
-     - about 160 to 170 uA
-     - about 245 to 261 uA
+     - 198 to 202 uA, 201 to 207 uA
+     - 150 to 154 uA, 165 to 170 uA
+     - 252 to 258 uA, 252 to 259 uA
    * - Worst up and down mismatch over 0.35 V to vdd - 0.45 V
-     - 2.66%
-     - 2.76%
-     - 2.50%
+     - 3.8%
+     - 12.5%
+     - 1.0%
    * - Preset settling from the far level to 5 mV
-     - 85 ns
-     - 110 ns
-     - 64 ns
+     - 139 ns
+     - 158 ns
+     - 109 ns
    * - Servo settling after a 0.7 V ``vctrl`` step, to 1%
-     - 31 ns
-     - 43 ns
-     - 33 ns
+     - 83 ns
+     - 95 ns
+     - 62 ns
+   * - Power
+     - 0.50 mW
+     - 0.39 mW
+     - 0.66 mW
 
-The pump has 68 source and sink units (212 uA at tt) and a replica at 1/17 of the main path. The
-loop capacitor is 0.8 pF of MIM, and the NMOS capacitors' channels add about 1 pF more on ``vctrl``
-(the model measures 1.4 to 2.3 pF over the bands).
+The pump has 68 source and sink units (about 206 uA at tt) of four times the area of the first
+design at the same W/L, a replica at 1/5.7 of the main path, and 34-unit steering switches. Each
+half breaks before it makes, so its charge runs from the fall of its dump switch's drive to the fall
+of its main switch's drive. The sink's switches therefore take two inverters from ``dn`` and ``dnb``,
+and both halves time their charge from falling edges of the detector's outputs. The bench reads each
+current at the end of a 150 ns one-sided pulse. At ss it reads 10% less up than down current, while
+the balance bench, whose pulses are a reset pulse long, balances within 3 ps at ss, which a 10%
+mismatch would move by about 34 ps. Which of a bias still recovering from the long pulse or a servo
+at the end of its range sets the reading was not separated, and the item stands in
+``signoff/pending``. The loop capacitor is 0.8 pF of MIM, and the NMOS capacitors' channels add
+about 1 pF more on ``vctrl`` (the model measures 1.4 to 2.3 pF over the bands).
 
 Phase detector (``detector``)
 
@@ -1166,21 +1182,58 @@ Phase detector (``detector``)
      - tt
      - ss
      - ff
-   * - Reset pulse (least up and down width)
-     - 266 ps
-     - 359 ps
-     - 206 ps
+   * - Reset pulse (up and down width at equal phase)
+     - 259 ps
+     - 341 ps
+     - 202 ps
    * - First ``dn`` after ``en`` for a tap 8 lead of 0, 200 and 500 ps
-     - 453, 464, 757 ps
-     - 605, 607, 854 ps
-     - 357, 400, 699 ps
+     - 455, 461, 749 ps
+     - 598, 599, 830 ps
+     - 360, 397, 696 ps
    * - No pulse while ``en`` is low, first pulse a ``dn``
      - yes
      - yes
      - yes
+   * - Power, with the pump's switch drivers as load
+     - 0.85 mW
+     - 0.81 mW
+     - 0.91 mW
 
-From a 200 ps lead up, the first ``dn`` lasts the lead plus the reset pulse within 10 ps, so the
-start latch no longer skips a reference edge.
+Both inputs pass identical two-inverter buffers, so tap 0 and tap 8 see the same load. The gates,
+flops and output pairs on the edge path are two to four times the logic size for matching, and the
+output pair's pass gate lets ``outb`` fall as steeply as ``out``. From a 200 ps lead up, the first
+``dn`` lasts the lead plus the reset pulse within 10 ps, so the start latch does not skip a
+reference edge. Run: ``signoff sim signoff/coupe.toml pump detector --corner C`` (schematic).
+
+Balance of detector and pump (``balance``)
+
+``bench/balance.sp`` drives one detector and pump from two receivers, each loaded like tap 0 (a
+tap's tuning loads, a stage and 37 fF), holds ``vctrl`` at 0.85 V in band 2, and steps the fb lag
+until the pump's net charge a cycle is zero. It is the bench that the detector and pump were sized
+against, and ``taps`` stays the judge of the row. Run: ``signoff sim bench/crossings.toml balance
+--corner C --samples 20`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Balance point (fb lag at zero net charge)
+     - tt
+     - ss
+     - ff
+   * - Without mismatch
+     - +2.3 ps
+     - +2.8 ps
+     - +0.1 ps
+   * - 20 samples: mean, sigma
+     - +2.7 ps, 8.6 ps
+     - +3.1 ps, 11.4 ps
+     - +0.6 ps, 6.6 ps
+   * - 20 samples: least, greatest
+     - -13.5 ps, +15.5 ps
+     - -19.4 ps, +20.8 ps
+     - -10.7 ps, +13.0 ps
+
+At ff with 1.71 V and 125 C (``ff_hot``) the balance point is +2.2 ps without mismatch. The plan asks for 4 ps of sigma; the attempts are in ``doc/failures.rst``.
 
 Window comparator (``window``)
 
@@ -1259,8 +1312,42 @@ scale with the interpolator's edge time. The duty row is still met at ss.
 
 Receiver (``receiver``)
 
-At tt the receiver's output duty is 50.6% (limit 50 +- 3%) and its delay from the pad to ``ck0`` is
-109 ps. The crossing corners are in ``doc/crossings.rst``.
+The receiver's output inverter is a copy of a line stage's second inverter, and the bench loads it
+as the loop does: the line's input node with its tuning loads and stage 1 (band 2, ``vctrl`` at
+0.85 V), the detector's input buffer, eight flop clocks, the divider and the reference wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plan
+     - tt
+     - ss
+     - ff
+   * - Duty of ``ck0``
+     - 50 +- 3%
+     - 50.6%
+     - 51.1%
+     - 50.4%
+   * - Delay from the pad to ``ck0``
+     -
+     - 120 ps
+     - 148 ps
+     - 98 ps
+   * - 20 to 80% rise and fall of ``ck0``
+     -
+     - 99 ps, 71 ps
+     - 122 ps, 104 ps
+     - 79 ps, 53 ps
+   * - Power
+     - 0.6 mW
+     - 0.34 mW
+     - 0.32 mW
+     - 0.36 mW
+
+Run: ``signoff sim signoff/coupe.toml receiver --corner C`` (schematic receiver, extracted line). The
+crossing corners are in ``doc/crossings.rst``, from the receiver before its output inverter was
+made a stage copy.
 
 Crossing corners
 ----------------

@@ -74,8 +74,8 @@ the pending list (``signoff/pending``).
      - medium
      - ``refrx`` duty 50 +- 3% at every corner. Lock uses ``q1``, ``q2``, ``q6``, ``q7``. Each mixer
        input is the pair (tap k, tap k+4).
-     - ``receiver`` bench at tt, ss and ff (``duty_pct``), ``pi`` at 47% and 53% tap duty, ``duty``
-       with the input at 47% and 53%, and logic bench cases ``duty_47`` and ``duty_53``.
+     - ``receiver`` bench at tt, ss and ff (``duty_pct``), ``pi`` at 45% and 55% tap duty, ``duty``
+       with the input at 45% and 55%, and logic bench cases ``duty_47`` and ``duty_53``.
    * - R9
      - With the lock point near a band end, drift pins ``vctrl`` while the pattern still reads lock.
      - medium
@@ -199,8 +199,8 @@ reading. Where the covering test or run misses its row, the row stands on the pe
      - ``tuning`` uses the rising-edge delay and prints the split. The first inverter keeps a p/n
        ratio of 2.34 to balance the line. On the extracted line the taps' duty leaves 47 to 53% at
        ff (L3).
-     - ``tuning`` (split and tap 8 duty at every corner), ``taps`` (each tap's duty), ``pi`` at 47%
-       and 53% tap duty.
+     - ``tuning`` (split and tap 8 duty at every corner), ``taps`` (each tap's duty), ``pi`` at 45%
+       and 55% tap duty.
    * - V7
      - The in-cycle ripple on ``vctrl`` is larger than the window comparator's hysteresis, so a flag
        near its threshold chatters, and a loss of lock restarts all lanes.
@@ -266,15 +266,14 @@ Drawing the line and extracting it added three cases. All came from runs on the 
      - The extraction moved the line's rise-minus-fall split apart at the corners. At the 500 MHz
        lock point, with mismatch, the taps' duty is 48.2 to 50.3% at ss and 51.1 to 54.6% at ff
        (48.2 to 52.5% over all corners before), against the 47 to 53% that ``pi`` and ``duty``
-       cover (V6).
+       then covered (V6).
      - medium
-     - Open. A width ratio moves both corners the same way: a second-inverter NMOS or a
+     - Covered by W8 rather than mended in the line. A width ratio moves both corners the same way: a second-inverter NMOS or a
        first-inverter PMOS 15% wider put tap 8 at 41 to 49% at ss and ff in trials on the
        extracted netlist, so a ratio alone cannot fit a 6.4% spread into 6%. Each mixer input is
        the pair (tap k, tap k+4), so tap duty does not reach the lane clock to first order.
-     - ``taps`` prints each tap's duty. ``pi`` at ff with the taps at 46% and 55% duty, run once
-       outside CI with only those two duties changed, gave 4.1 and 2.7 ps of INL. The lane duty
-       trim at 55% tap duty has not been run. ``lanes`` steps the four lanes on the line's own taps
+     - ``taps`` prints each tap's duty. ``pi`` and ``duty`` now feed the taps at 45% and 55% in
+       CI (W8). ``lanes`` steps the four lanes on the line's own taps
        in the locked loop and gives 7.0 ps, 20.5 ps and 20.2 ps of INL at tt, ss and ff (CI
        run, extracted line).
 
@@ -286,8 +285,10 @@ The landed controller, model, corners and drawn line were read again with a CI r
 and seven transistor loop runs outside CI. W1, W2, W4, W5, W6 and W9 are repaired, each with the
 test or run named below. W3 is repaired too: the slow tail that it found is the loop bench's time
 step, and the crossing loops that judge the approach run at a finer one. The loop gain at ff with
-passives high and 550 MHz stays under the plan's 0.02 (``crossing_loop_gain_ff_rchigh``), and W7
-and W8 stay open (``review_W7`` and ``review_W8`` on the pending list).
+passives high and 550 MHz stays under the plan's 0.02 (``crossing_loop_gain_ff_rchigh``). W8 is
+repaired. W7 is partly repaired: tap 8 now balances against tap 0 within 3 ps before mismatch, but
+the detector and pump's mismatch spread keeps tap spacing missed (``review_W7`` on the pending
+list).
 
 .. list-table::
    :header-rows: 1
@@ -363,14 +364,21 @@ and W8 stay open (``review_W7`` and ``review_W8`` on the pending list).
      - high
      - Balanced detector inputs, eight identical stages, a matched detector and pump, a balance
        bench.
-     - ``taps`` (20 samples at tt, ss and ff) judges the row, which stays missed
-       (``coupe:spec:tap_spacing``). The repairs and the balance bench are not built.
+     - Partly repaired. The receiver's output inverter is a copy of a stage's second inverter and
+       tap 0 carries a tap's tuning loads, the eight stages are one cell, both detector inputs pass
+       identical buffers, and the detector and pump are sized for balance and matching. The drawn
+       line alone meets its spacing with 0.9 to 1.5 ps (``signoff run signoff/dline.toml``), and
+       the balance bench (``signoff sim bench/crossings.toml balance --samples 20``) puts the
+       balance point within 3 ps at tt, ss and ff, but with 8.6, 11.4 and 6.6 ps sigma against
+       4 ps. ``taps`` (20 samples at tt, ss and ff in CI) judges the row, which stays missed
+       after three attempts (``coupe:spec:tap_spacing``, ``doc/failures.rst``).
    * - W8
      - The taps' duty reaches 54.6% at ff with mismatch, while ``pi`` and ``duty`` are fed at 47% and
        53% (L3).
      - medium
      - Feed ``pi`` and ``duty`` at the taps' measured duty extremes.
-     - None yet in CI; the one run outside CI is under L3.
+     - Repaired. ``pi`` and ``duty`` feed the taps at 45% and 55%, which bracket the taps' duty
+       that ``taps`` measures with mismatch in CI (README), and both rows are met at tt, ss and ff.
    * - W9
      - At ss with passives low the loop bench's characterisation of ``vcwin`` converged to a false
        operating point, with both flags high.

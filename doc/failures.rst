@@ -1008,3 +1008,55 @@ A clean-clone CI run ended ``SIGNOFF FAIL`` because ``lanes`` at ff had not fini
 minutes. Three single-thread crossing runs shared the eight cores with CI's eight workers, and the
 bench's longest corner takes about 50 minutes of one core even alone. Its limit is now 90 minutes,
 as for ``loop``, and CI runs with nothing else on the machine.
+
+Tap spacing with balanced detector inputs
+-----------------------------------------
+
+Three attempts were made to bring tap spacing within 15 ps at tt, ss and ff with 20 mismatch
+samples. The balance bench (``bench/balance.sp``) gives the fb lag at which one detector and pump,
+driven from loop-like edges, hold ``vctrl`` at 0.85 V with zero net charge a cycle. Its figures come
+from ``signoff sim bench/crossings.toml balance --corner C --samples 20`` (schematic, the same seeds
+at every attempt); the ``taps`` figures from ``signoff sim signoff/coupe.toml taps --corner C``
+(extracted line).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Balance point, nominal (tt, ss, ff), and sigma over 20 samples
+     - ``taps``
+   * - Before (detector and pump of the lock issue, with the new input buffers)
+     - +6.2, +20.6, -2.3 ps; sigma 25.1, 32.2, 20.2 ps
+     - 38 of 60 samples over 15 ps in CI, with the old line input
+   * - 1. Balanced inputs. The receiver's output inverter is a copy of a stage's second inverter,
+       tap 0 carries a tap's NMOS capacitor and bank, all eight stages are one cell, the dummy on
+       tap 8 is a stage's first inverter with its capacitor, and both detector inputs pass
+       identical buffers.
+     - detector and pump unchanged
+     - Without mismatch 7.5, 14.0 and 3.5 ps, tap 8 late by 7.8, 14.6 and 3.4 ps, inner intervals
+       within 3.9 ps; the drawn line alone 1.0, 1.5 and 0.9 ps. Tap 8 now sits at the detector
+       and pump's own balance point.
+   * - 2. Matched detector and pump. The sink's switches take two inverters, so both halves time
+       their charge from falling edges (the pass gate's slow rise gave the sink 9 ps more at tt
+       and 27 ps at ss); the output pair's pass gate falls as steeply as its inverter; wider
+       detector gates, flop nfets and output pairs; sink units at L = 2 um; replica at 1/4.25 of
+       the main path on 2 pF; dump buffer tail doubled.
+     - -0.3, 0.0, -2.1 ps; sigma 8.0, 11.0, 6.7 ps
+     - 20 samples each: tt 1.9 to 17.9 ps (1 over, 1 not settled), ss 3.0 to 23.9 ps (1 over, 8
+       not settled within 32 free cycles, each 2.2 to 2.8 ps from its fitted lock point), ff 2.7
+       to 17.5 ps (1 over). Tap 8's sigma 7.9, 10.8 and 6.3 ps. The pump took 0.602 mW against
+       0.454 mW in the pump bench at tt, which would have put the power row near its 6 mW.
+   * - 3. Larger pump units at the old power. Source and sink units of four times the area at the
+       same W/L, a replica of 12 units (1/5.7), a 12 uA reference, 16 kohm in series with the
+       servo capacitor, the dump buffer back at 37.5 uA with a larger input pair, 34-unit switches.
+     - +2.3, +2.8, +0.1 ps; sigma 8.6, 11.4, 6.6 ps
+     - see the README's CI record
+
+The systematic part is gone: tap 8 sits within 3 ps of tap 0 at every corner before mismatch. The
+spread is not. Four times the area in the sources and sinks cut the sigma at tt from 8.0 to 6.9 ps
+only while the replica and the dump buffer kept their doubled currents, and with them back at the old
+power it returned to about 8.5 ps. A sixfold change of the replica's area left it within 1 ps, so the
+replica ratio no longer sets it, and the group that does was not found. Attempt 3 is the design.
+The ``taps`` bench now releases the loop twice: the hold opens with a jump of about -12 ps at tt, because tap 0's
+NMOS capacitor adds its kick to ``vctrl`` at the compare edge, and the loop creeps to its lock point
+at about 0.05 a cycle at ss. It was given up to 40 free cycles after the second release.
