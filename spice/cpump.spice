@@ -37,12 +37,12 @@ xnmir vbp d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58
 xnfix vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two sink units, half of the source bias
 xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four source units
 
-* replica branch, 1/5.67 of the main path with six units of each switch always on
+* replica branch, 1/5.67 of the main path with three units of each switch always on
 * Its ratio to the main path set most of the balance spread with the smaller units. At 12 units
 * of four times the area it holds 48 of the former units against 16, for 37.5 uA instead of 50 uA.
 xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 source units, 37.5 uA, as many as the power allows
-xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 mult=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ six switch units, always on, 1/5.67 of xsup
-xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 mult=6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ six switch units, always on, 1/5.67 of xsup
+xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=3 mult=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ three switch units, always on, 1/5.67 of xsup
+xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 mult=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ three switch units, always on, 1/5.67 of xsup
 xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=12 mult=12 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 12 sink units, matches xprep
 xrzero vrep vzero vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2 $ about 16k, zero near the vbp pole
 xcrep vzero vctrl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, dominant pole
@@ -71,24 +71,24 @@ xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=68 mult=68 as=0.58 ad=0.
 * switches therefore take two inverters, so that both pumps time their charge from the same kind
 * of edge. With one inverter the sink timed from dn rising and dnb rising, and the pass gate's
 * slower rise gave the sink 9 ps more than the source at tt and 27 ps at ss.
-xgupn gup up vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four times a logic nfet for the doubled switch
-xgupp gup up vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
-xgupdn gupd upb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four times a logic nfet for the doubled switch
-xgupdp gupd upb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
-xbdnn dnx dn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xgupn, so dn sees the load of up
-xbdnp dnx dn vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ as xgupp
-xbdnbn dnbx dnb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xgupdn
-xbdnbp dnbx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ as xgupdp
-xgdnn gdn dnx vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four times a logic nfet for the doubled switch
-xgdnp gdn dnx vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
-xgdndn gdnd dnbx vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four times a logic nfet for the doubled switch
-xgdndp gdnd dnbx vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
+xgupn gup up vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the 17-unit switch
+xgupp gup up vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+xgupdn gupd upb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the 17-unit switch
+xgupdp gupd upb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+xbdnn dnx dn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as xgupn, so dn sees the load of up
+xbdnp dnx dn vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xgupp
+xbdnbn dnbx dnb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as xgupdn
+xbdnbp dnbx dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xgupdp
+xgdnn gdn dnx vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the 17-unit switch
+xgdnp gdn dnx vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+xgdndn gdnd dnbx vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice a logic nfet for the 17-unit switch
+xgdndp gdnd dnbx vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
 
 * steering switches
-xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=34 mult=34 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 34 switch units, halves the drop that sp and sn carry across an edge
-xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=34 mult=34 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
-xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=34 mult=34 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 34 switch units, as xsup
-xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=34 mult=34 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
+xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units; 34 units and drivers twice as wide cost 0.16 mW in the loop at tt
+xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
+xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units, as xsup
+xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
 
 * loop capacitor
 xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF
