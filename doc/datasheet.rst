@@ -41,8 +41,11 @@ Operating conditions
 Results
 -------
 
-Every figure in this table comes from the clean-clone CI run whose time is given in the README:
-``signoff run signoff/coupe.toml``, and ``signoff run signoff/dline.toml`` for the drawn line alone.
+Every figure in this table comes from the clean-clone CI run whose time is given in the README
+(``signoff run signoff/coupe.toml``), and the drawn line alone from ``signoff run
+signoff/dline.toml`` on the same line. That run held the pump with 34-unit switches and failed the
+power row. The switches then went back to 17 units, and the README gives the rows of the final tree
+that were run again.
 The source column says whether a figure is from the extracted line, the schematic or the model.
 
 .. list-table::
@@ -58,44 +61,44 @@ The source column says whether a figure is from the extracted line, the schemati
      - at most 400 MHz
      - extracted line
      - 267 MHz
-     - 188 MHz
-     - 376 MHz
+     - 189 MHz
+     - 375 MHz
    * - Highest reference, band 0 at the fast preset (``tuning.fmax_mhz``)
      - at least 600 MHz
      - extracted line
      - 793 MHz
-     - 613 MHz
-     - 1019 MHz
+     - 616 MHz
+     - 1017 MHz
    * - Least band overlap (``tuning.overlap_pct``)
      - at least 10%
      - extracted line
-     - 36.7%
-     - 29.5%
-     - 45.9%
+     - 38.5%
+     - 31.0%
+     - 47.6%
    * - Tap spacing of the drawn line alone at its lock point (``line.spacing_error_ps``)
      - at most 15 ps
      - extracted line
+     - 1.0 ps
      - 1.5 ps
-     - 1.6 ps
-     - 5.1 ps
+     - 0.9 ps
    * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
      - at most 15 ps
      - extracted line
-     - 3.5 to 62.9 ps, 12 over
-     - 7.6 to 62.9 ps, 13 over
-     - 3.7 to 57.4 ps, 13 over
-   * - Interpolator INL (``pi.inl_ps``)
+     - 4.1 to 14.6 ps, 5 with no figure
+     - 2.1 to 14.8 ps, 1 with no figure
+     - 2.6 to 10.8 ps, 5 with no figure
+   * - Interpolator INL, taps at 45% and 55% duty (``pi.inl_ps``)
      - at most 31.25 ps
      - schematic
-     - 4.1 ps
-     - 3.5 ps
-     - 4.9 ps
-   * - Lane duty after trim, 10 mismatch samples (``duty.duty_pct``)
+     - 4.7 ps
+     - 2.8 ps
+     - 3.2 ps
+   * - Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (``duty.duty_pct``)
      - 48 to 52%
      - schematic
-     - 49.45 to 50.23%
-     - 49.72 to 50.93%
-     - 49.40 to 50.71%
+     - 49.38 to 50.33%
+     - 49.60 to 51.24%
+     - 49.55 to 50.80%
    * - Loop reaches and holds lock at 500 MHz (``loop.locked``)
      - 1
      - extracted line
@@ -105,15 +108,15 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
      - at most 50 ps
      - extracted line
-     - 13.3 ps
-     - 4.9 ps
-     - 17.8 ps
+     - 6.6 ps
+     - 5.6 ps
+     - 2.6 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
      - extracted line
-     - 5.62 mW
-     - (4.19 mW)
-     - (7.56 mW)
+     - 6.006 mW, failed
+     - (4.46 mW)
+     - (8.07 mW)
    * - Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (``model.lock_us``)
      - at most 4 us
      - model
@@ -123,15 +126,15 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Random jitter at tap 8, 1 kHz to 250 MHz, estimate (``model.rj_ps``)
      - at most 2 ps
      - model
-     - 0.34 ps
-     - 0.52 ps
-     - 0.27 ps
+     - 0.22 ps
+     - 0.31 ps
+     - 0.18 ps
    * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
      - at most 20%
      - model and extracted line
-     - 7.3%
-     - 8.8%
-     - 10.8%
+     - 13.5%
+     - 12.0%
+     - 8.6%
    * - Logic bench failures (``logic.failures``)
      - 0
      - model and RTL
@@ -147,9 +150,9 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Four-lane INL, worst lane (``lanes.inl_ps``)
      - at most 31.25 ps
      - extracted line
-     - 7.0 ps
-     - 20.5 ps
-     - 20.2 ps
+     - 6.7 ps
+     - 22.0 ps
+     - 30.4 ps
    * - Controller setup slack, slow and fast corners with 5% derate (``flow.setup_slack_ns``)
      - at least 0
      - routed controller
@@ -831,49 +834,54 @@ decision that is not already asynchronous.
      - 1, 440 cycles
      - 1, 440 cycles
    * - The model's lock point
-     - 0.798 V
-     - 0.624 V
-     - 0.574 V
-   * - Static phase error (tap 8 early, mean of the last 20 cycles)
-     - 13.3 ps
-     - 4.9 ps
-     - 17.8 ps
+     - 0.803 V
+     - 0.625 V
+     - 0.588 V
+   * - Static phase error (tap 8 against tap 0, mean of the last 20 cycles, late positive)
+     - +6.6 ps
+     - -5.6 ps
+     - -2.6 ps
    * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
-     - 0.07 ps, 0.02 mV
-     - 0.06 ps, 0.03 mV
-     - 0.49 ps, 0.24 mV
+     - 0.31 ps, 0.05 mV
+     - 0.09 ps, 0.04 mV
+     - 0.01 ps, 0.01 mV
    * - ``vctrl`` ripple within a cycle
-     - 18.0 mV
-     - 24.7 mV
-     - 29.3 mV
+     - 42.9 mV
+     - 44.0 mV
+     - 66.3 mV
    * - Lock after ``en`` rises
-     - 185 ns
-     - 177 ns
-     - 159 ns
+     - 263 ns
+     - 219 ns
+     - 145 ns
    * - The RTL's ``lock`` bit after ``en`` rises
      - 816 ns
      - 816 ns
      - 816 ns
    * - Loop gain fitted to the settling
-     - 0.057
-     - 0.066
-     - 0.060
+     - 0.039
+     - 0.052
+     - 0.080
+
+The figures are from the CI run with the pump's 34-unit switches (README). The ripple is about twice
+the earlier line's, because tap 0's NMOS capacitor kicks ``vctrl`` at the compare edge together with
+tap 8's. The fitted gain at tt lies under the model's 0.063, because the pump's servo now settles in
+83 ns and its slow pole shows in the approach.
 
 The bench starts in the band in which the controller locks against the model, not the one where the
 search first raised ``pfd_en``, because a band can be left after its close (with the search at the
 slow preset, ff at 500 MHz first raised it in band 3 and locked in band 4). At tt the search now reads the bands at its search level and takes band 2,
 near mid-window, where the search at the slow preset took band 1 and locked 42 mV above the
-``vc_lo`` trip point with a fitted gain of 0.036. In band 2 the fitted gain is 0.057 (4.5 MHz)
-against the model's 0.064 at its lock point, and the plan sets a loop bandwidth of 5 MHz at tt.
+``vc_lo`` trip point with a fitted gain of 0.036. With the pump before the balance work the
+fitted gain in band 2 was 0.057 (4.5 MHz) against the model's 0.064 at its lock point, and the plan sets a loop bandwidth of 5 MHz at tt.
 
 The bench's step limit is T/100, at which the net pump charge a cycle near balance carries up to
 1.4 fC of integration error. At T/200 (``loop500fine`` of the crossings configuration, run once outside
-CI) the tt loop settles with 15.4 ps of static phase error against 13.3 ps and a fitted gain of 0.056
+CI, with the line input, detector and pump before the balance work) the tt loop settled with 15.4 ps of static phase error against 13.3 ps and a fitted gain of 0.056
 against 0.057. The crossing loops that judge the approach to lock run at T/200
 (``doc/crossings.rst``).
 
-Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
-power row is judged at tt only.
+Power by block in lock, from each block's own supply over the last 20 cycles of the same runs (the
+CI run with the pump's 34-unit switches). The power row is judged at tt only, and it failed there.
 
 .. list-table::
    :header-rows: 1
@@ -883,21 +891,21 @@ power row is judged at tt only.
      - tt
      - ss
      - ff
-   * - ``refrx``
+   * - ``refrx``, which now drives tap 0 with a tap's loads
      - 0.6 mW
-     - 0.22 mW
-     - 0.20 mW
-     - 0.24 mW
+     - 0.35 mW
+     - 0.27 mW
+     - 0.46 mW
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
-     - 3.93 mW
-     - 2.81 mW
-     - 5.43 mW
+     - 4.02 mW
+     - 2.86 mW
+     - 5.52 mW
    * - ``cpump``
      - 0.4 mW
-     - 0.63 mW
-     - 0.50 mW
-     - 0.81 mW
+     - 0.79 mW
+     - 0.64 mW
+     - 1.00 mW
    * - ``pi`` (lane 0)
      - 1.0 mW
      - 0.49 mW
@@ -910,24 +918,28 @@ power row is judged at tt only.
      - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 5.62 mW
-     - 4.19 mW
-     - 7.56 mW
+     - 6.006 mW
+     - 4.46 mW
+     - 8.07 mW
    * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
      -
-     - 0.47, 0.19, 0.05, 0.02, 0.04 mW
-     - 0.44, 0.18, 0.05, 0.02, 0.04 mW
-     - 0.50, 0.20, 0.05, 0.03, 0.05 mW
+     - 0.85, 0.18, 0.05, 0.02, 0.04 mW
+     - 0.80, 0.17, 0.05, 0.02, 0.04 mW
+     - 0.91, 0.20, 0.05, 0.03, 0.05 mW
    * - Input stages of lanes 1 to 3 (one supply, one multiplied set), each
      -
      - 0.04 mW
      - 0.04 mW
      - 0.04 mW
 
-The line is over its budget at tt. Its stages were made 1.1 times larger to keep band 0 above 600 MHz
-at ss with the extracted trunks, and its first inverters 1.2 times larger again for the drawn line's
-wiring. The pump is over because its current was doubled for the loop bandwidth. The total stays
-within the row at tt.
+The pump's 34-unit switches and doubled drivers took it from 0.63 to 0.79 mW at tt, because they
+toggle every cycle, and the row failed by 6 uW. The final tree has 17-unit switches with the first
+drivers; its loop figures at tt are in the README. The detector's input buffers and wider edge path
+raised its power from 0.47 to 0.85 mW, outside the row.
+
+The line is over its budget at tt. Its stages were made 1.1 times larger to keep band 0 above
+600 MHz at ss with the extracted trunks, and its first inverters 1.2 times larger again for the drawn
+line's wiring. The pump is over because its current was doubled for the loop bandwidth.
 
 Tap spacing and lane duty
 -------------------------
@@ -938,23 +950,27 @@ CI run, with the kit's mismatch at fixed seeds.
 ``taps`` runs the line as placed, with the detector and pump closing the loop on the real ``vctrl``,
 and judges the spacing of taps 1 to 8 around the circle (t9 = t1 + T) at the loop's own lock point.
 The loop starts with ``vctrl`` held at the level of zero net pump charge a cycle, found by Newton
-steps on the charge, and then runs free until the lock point fitted from the free cycles lies within
-2 ps of the six judged cycles. The taps are moved to that lock point, tap k by k/8 of the residual,
-so a figure carries the fit's error, up to about 2.4 ps on the wrap interval. All 60 samples gave a
-figure after 8 to 31 free cycles. The spacing error is 3.5 to 62.9 ps at tt, 7.6 to 62.9 ps at ss and
-3.7 to 57.4 ps at ff, 38 of the 60 samples over the 15 ps limit, so the row is not met. The worst
-interval is the one from tap 8 to the next tap 1 in 53 samples, because it carries 7/8 of the static
-phase error, and tap 8 lies from 64.5 ps early to 25.3 ps late. The worst inner interval is 15.9 ps.
-Each tap's duty lies from 48.2 to 54.6%, which leaves the 47 to 53% that ``pi`` and ``duty`` cover at
-ff (case L3 of the design review), and the line's rise-minus-fall split lies from -83.2 to 39.7 ps.
-The drawn line alone, at its lock point without the loop and without mismatch, meets the spacing
-row with 1.5, 1.6 and 5.1 ps (``line`` below).
+steps on the charge, and then runs free. The tap 8 error jumps as the hold opens, so after 10 free
+cycles the level is held again where the error plus that jump lands on the lock point fitted so far,
+and the loop is released once more. It runs until the fitted lock point lies within 2 ps of the six
+judged cycles, for up to 40 free cycles. The taps are moved to that lock point, tap k by k/8 of the
+residual, so a figure carries the fit's error, up to about 2.4 ps on the wrap interval. 49 of the 60
+samples gave a figure, after 8 to 40 free cycles, and all of them lie within the limit: 4.1 to
+14.6 ps at tt, 2.1 to 14.8 ps at ss and 2.6 to 10.8 ps at ff. The other 11 (5 at tt, 1 at ss, 5 at
+ff) ended 2.2 to 4.6 ps from their fitted lock point, because the loop creeps at 0.03 to 0.045 a cycle
+near lock, and those lock points reach 22.5 ps at tt, so the row is not met. Tap 8 lies from 17.5 ps
+early to 19.9 ps late, the wrap interval is the worst one in 24 of the 49, and the worst inner
+interval is 8.3 ps off T/8. Each tap's duty lies from 49.4 to 54.4%, inside the 45 to 55% that
+``pi`` and ``duty`` are fed at, and the line's rise-minus-fall split lies from -70.0 to 43.5 ps. The
+drawn line alone, at its lock point without the loop and without mismatch, meets the spacing row with
+1.0, 1.5 and 0.9 ps (``line`` below).
 
-``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 47% and then
-53% duty, and runs the controller's 5-bit trim search. Each decision presets the comparator's filter
-from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by the
-logic bench instead. After trim the lane duty is 49.45 to 50.23% at tt, 49.72 to 50.93% at ss and
-49.40 to 50.71% at ff over the 10 samples of each corner (limit 48 to 52%).
+``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 45% and then
+55% duty, and runs the controller's 5-bit trim search at 45%. Each decision presets the comparator's
+filter from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by
+the logic bench instead. After trim the lane duty is 49.38 to 50.33% at tt, 49.60 to 51.24% at ss
+and 49.55 to 50.80% at ff over the 10 samples of each corner (limit 48 to 52%). At ff one sample
+ends at trim code 0 and one at code 31, the two ends of the range.
 
 Four lanes (``lanes``)
 ----------------------
@@ -987,21 +1003,22 @@ step.
      - 4
    * - INL, worst lane (``inl_ps``)
      - at most 31.25 ps
-     - 7.0 ps
-     - 20.5 ps
-     - 20.2 ps
+     - 6.7 ps
+     - 22.0 ps
+     - 30.4 ps
    * - DNL, worst lane
      -
-     - 3.8 ps
+     - 3.9 ps
      - 7.5 ps
-     - 6.9 ps
+     - 8.9 ps
 
-The INL at ss and ff is far larger than the ``pi`` bench's 3.5 and 4.9 ps, and the four lanes agree
-within 1 ps at every corner (6.89 to 7.00 ps at tt, 19.47 to 20.46 ps at ss, 20.69 to 20.74 ps at ff),
-so it follows the line's taps and not the lanes. In a development run at ss the deviation climbed
-about 25 ps over codes 24 to 31, between taps 4 and 5. ``pi`` drives its taps from ideal sources at 47% and 53% duty
-and cannot see a long tap interval or a rise and fall split of the taps; which of the two causes this
-has not been measured.
+The INL at ss and ff is far larger than the ``pi`` bench's 2.8 and 3.2 ps. At tt and ss the four
+lanes agree within 0.1 ps (6.64 to 6.67 ps at tt, 21.87 to 21.96 ps at ss), so it follows the line's
+taps and not the lanes. At ff lanes 0, 1 and 3 give 25.5 to 25.8 ps and lane 2 gives 30.4 ps, 0.9 ps
+inside the limit; with the line input before the balance work all four gave about 20.7 ps at ff.
+``pi`` drives its taps from ideal sources at 45% and 55% duty and cannot see a long tap interval or a
+rise and fall split of the taps; which of the two causes this, and why lane 2 differs at ff, has not
+been measured.
 
 Delay line (``tuning``)
 -----------------------
@@ -1019,7 +1036,8 @@ pump's own, ratiometric to the supply.
 .. image:: plots/tuning_ff.png
 
 The plots at tt, ss and ff come from ``make tuning`` with ``CORNER`` set to each corner, which runs the
-same ``tuning`` bench on the extracted line as CI does.
+same ``tuning`` bench on the extracted line as CI does. They were drawn before the line input was
+balanced, which moved the band ends by under 0.5%, and were not drawn again.
 
 .. list-table::
    :header-rows: 1
@@ -1032,28 +1050,33 @@ same ``tuning`` bench on the extracted line as CI does.
    * - Lowest reference, band 7 at the slow preset (``fmin_mhz``)
      - at most 400 MHz
      - 267 MHz
-     - 188 MHz
-     - 376 MHz
+     - 189 MHz
+     - 375 MHz
    * - Highest reference, band 0 at the fast preset (``fmax_mhz``)
      - at least 600 MHz
      - 793 MHz
-     - 613 MHz
-     - 1019 MHz
+     - 616 MHz
+     - 1017 MHz
    * - Least overlap of adjacent bands (``overlap_pct``)
      - at least 10%
-     - 36.7%
-     - 29.5%
-     - 45.9%
+     - 38.5%
+     - 31.0%
+     - 47.6%
    * - Tap 8 duty over the bands and levels
-     - 47 to 53% (plan)
-     - 49.4 to 50.7%
-     - 47.0 to 48.6%
-     - 51.8 to 54.1%
+     - 45 to 55% (``pi`` and ``duty``)
+     - 49.5 to 50.7%
+     - 47.7 to 48.6%
+     - 51.3 to 53.6%
+   * - Stage 1 against the mean stage at the lock point
+     -
+     - +0.4 ps
+     - -0.9 ps
+     - -0.6 ps
    * - Line power at the 500 MHz lock point
      -
-     - 3.94 mW
-     - 2.82 mW
-     - 5.47 mW
+     - 4.00 mW
+     - 2.87 mW
+     - 5.53 mW
 
 Each stage is two minimum-length inverters and an NMOS capacitor (gate on the node, source and drain
 on ``vctrl``) and a bank of 3.15 by 3.15 um MIM units (1, 2 and 4 units) on each node, switched to
@@ -1141,33 +1164,33 @@ Charge pump (``pump``)
      - ss
      - ff
    * - Up and down current over the ``vctrl`` range
-     - 198 to 202 uA, 201 to 207 uA
-     - 150 to 154 uA, 165 to 170 uA
-     - 252 to 258 uA, 252 to 259 uA
+     - 196 to 201 uA, 201 to 206 uA
+     - 148 to 154 uA, 164 to 170 uA
+     - 251 to 257 uA, 251 to 258 uA
    * - Worst up and down mismatch over 0.35 V to vdd - 0.45 V
-     - 3.8%
-     - 12.5%
-     - 1.0%
+     - 4.9%
+     - 13.7%
+     - 1.8%
    * - Preset settling from the far level to 5 mV
-     - 139 ns
-     - 158 ns
+     - 140 ns
+     - 164 ns
      - 109 ns
    * - Servo settling after a 0.7 V ``vctrl`` step, to 1%
      - 83 ns
-     - 95 ns
+     - 97 ns
      - 62 ns
-   * - Power
+   * - Power, in the bench's long pulses
      - 0.50 mW
      - 0.39 mW
      - 0.66 mW
 
 The pump has 68 source and sink units (about 206 uA at tt) of four times the area of the first
-design at the same W/L, a replica at 1/5.7 of the main path, and 34-unit steering switches. Each
+design at the same W/L, a replica at 1/5.7 of the main path, and 17-unit steering switches. Each
 half breaks before it makes, so its charge runs from the fall of its dump switch's drive to the fall
 of its main switch's drive. The sink's switches therefore take two inverters from ``dn`` and ``dnb``,
 and both halves time their charge from falling edges of the detector's outputs. The bench reads each
-current at the end of a 150 ns one-sided pulse. At ss it reads 10% less up than down current, while
-the balance bench, whose pulses are a reset pulse long, balances within 3 ps at ss, which a 10%
+current at the end of a 150 ns one-sided pulse. At ss it reads 11% less up than down current, while
+the balance bench, whose pulses are a reset pulse long, balances within 4 ps at ss, which an 11%
 mismatch would move by about 34 ps. Which of a bias still recovering from the long pulse or a servo
 at the end of its range sets the reading was not separated, and the item stands in
 ``signoff/pending``. The loop capacitor is 0.8 pF of MIM, and the NMOS capacitors' channels add
@@ -1183,21 +1206,21 @@ Phase detector (``detector``)
      - ss
      - ff
    * - Reset pulse (up and down width at equal phase)
-     - 259 ps
-     - 341 ps
-     - 202 ps
+     - 261 ps
+     - 343 ps
+     - 205 ps
    * - First ``dn`` after ``en`` for a tap 8 lead of 0, 200 and 500 ps
-     - 455, 461, 749 ps
-     - 598, 599, 830 ps
-     - 360, 397, 696 ps
+     - 457, 464, 751 ps
+     - 600, 601, 832 ps
+     - 363, 399, 698 ps
    * - No pulse while ``en`` is low, first pulse a ``dn``
      - yes
      - yes
      - yes
    * - Power, with the pump's switch drivers as load
-     - 0.85 mW
-     - 0.81 mW
-     - 0.91 mW
+     - 0.82 mW
+     - 0.78 mW
+     - 0.87 mW
 
 Both inputs pass identical two-inverter buffers, so tap 0 and tap 8 see the same load. The gates,
 flops and output pairs on the edge path are two to four times the logic size for matching, and the
@@ -1221,19 +1244,20 @@ against, and ``taps`` stays the judge of the row. Run: ``signoff sim bench/cross
      - ss
      - ff
    * - Without mismatch
-     - +2.3 ps
-     - +2.8 ps
-     - +0.1 ps
+     - +3.8 ps
+     - +3.9 ps
+     - +1.2 ps
    * - 20 samples: mean, sigma
-     - +2.7 ps, 8.6 ps
-     - +3.1 ps, 11.4 ps
-     - +0.6 ps, 6.6 ps
+     - +3.5 ps, 8.8 ps
+     - +3.9 ps, 12.8 ps
+     - +2.0 ps, 6.5 ps
    * - 20 samples: least, greatest
-     - -13.5 ps, +15.5 ps
-     - -19.4 ps, +20.8 ps
-     - -10.7 ps, +13.0 ps
+     - -13.4 ps, +16.4 ps
+     - -20.3 ps, +25.0 ps
+     - -10.3 ps, +12.9 ps
 
-At ff with 1.71 V and 125 C (``ff_hot``) the balance point is +2.2 ps without mismatch. The plan asks for 4 ps of sigma; the attempts are in ``doc/failures.rst``.
+At ff with 1.71 V and 125 C (``ff_hot``) the balance point was +2.2 ps
+without mismatch with the 34-unit switches of the design before, and was not run again. The plan asks for 4 ps of sigma; the attempts are in ``doc/failures.rst``.
 
 Window comparator (``window``)
 

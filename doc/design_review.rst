@@ -286,7 +286,7 @@ and seven transistor loop runs outside CI. W1, W2, W4, W5, W6 and W9 are repaire
 test or run named below. W3 is repaired too: the slow tail that it found is the loop bench's time
 step, and the crossing loops that judge the approach run at a finer one. The loop gain at ff with
 passives high and 550 MHz stays under the plan's 0.02 (``crossing_loop_gain_ff_rchigh``). W8 is
-repaired. W7 is partly repaired: tap 8 now balances against tap 0 within 3 ps before mismatch, but
+repaired. W7 is partly repaired: tap 8 now balances against tap 0 within 4 ps before mismatch, but
 the detector and pump's mismatch spread keeps tap spacing missed (``review_W7`` on the pending
 list).
 
@@ -369,7 +369,7 @@ list).
        identical buffers, and the detector and pump are sized for balance and matching. The drawn
        line alone meets its spacing with 0.9 to 1.5 ps (``signoff run signoff/dline.toml``), and
        the balance bench (``signoff sim bench/crossings.toml balance --samples 20``) puts the
-       balance point within 3 ps at tt, ss and ff, but with 8.6, 11.4 and 6.6 ps sigma against
+       balance point within 4 ps at tt, ss and ff, but with 8.8, 12.8 and 6.5 ps sigma against
        4 ps. ``taps`` (20 samples at tt, ss and ff in CI) judges the row, which stays missed
        after three attempts (``coupe:spec:tap_spacing``, ``doc/failures.rst``).
    * - W8

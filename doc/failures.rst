@@ -614,7 +614,7 @@ interval, which the README states. Without mismatch (``signoff sim signoff/coupe
 --samples 0``) the final bench reads 18.24 ps at tt with tap 8 14.08 ps early (17.96 ps and
 13.78 ps with the third attempt's bench), 6.44 ps at ss (tap 8 0.86 ps early) and 19.96 ps at ff
 (17.64 ps early), after 8, 14 and 8 free cycles and 80.3, 92.3 and 88.3 ns of simulated time, 2.9
-CPU minutes for the three corners. In the CI run that the README describes, all 60 mismatch samples
+CPU minutes for the three corners. In the CI run of that design, all 60 mismatch samples
 ended after 8 to 29 free cycles and 76 to 122 ns of simulated time, with the taps moved by at most
 2.4 ps, in 60 CPU minutes; the row itself stays missed (3.7 to 49.4 ps).
 
@@ -1048,15 +1048,31 @@ at every attempt); the ``taps`` figures from ``signoff sim signoff/coupe.toml ta
        0.454 mW in the pump bench at tt, which would have put the power row near its 6 mW.
    * - 3. Larger pump units at the old power. Source and sink units of four times the area at the
        same W/L, a replica of 12 units (1/5.7), a 12 uA reference, 16 kohm in series with the
-       servo capacitor, the dump buffer back at 37.5 uA with a larger input pair, 34-unit switches.
+       servo capacitor, the dump buffer back at 37.5 uA with a larger input pair, 34-unit switches
+       with drivers twice as wide.
      - +2.3, +2.8, +0.1 ps; sigma 8.6, 11.4, 6.6 ps
-     - see the README's CI record
+     - Clean-clone CI run: 49 of 60 samples settled, all within the limit (4.1 to 14.6 ps at tt,
+       2.1 to 14.8 ps at ss, 2.6 to 10.8 ps at ff). 11 did not come within 2 ps of their fitted
+       lock point in 40 free cycles (5 at tt, 1 at ss, 5 at ff), because the slower servo (83 ns)
+       lets the loop creep at 0.03 to 0.045 a cycle; their fitted lock points reach 22.5 ps at tt.
+       The loop drew 6.006 mW at tt in the same run, over the 6 mW power row: the wider switches
+       and drivers toggle every cycle and took the pump from 0.63 to 0.79 mW in the loop, which
+       the pump bench's long pulses did not show.
+   * - 3, final. The switches back at 17 units with the first drivers, the replica's switches at 3
+       units.
+     - +3.8, +3.9, +1.2 ps; sigma 8.8, 12.8, 6.5 ps
+     - The loop at tt locks with 5.92 mW on the power row (pump 0.71 mW) and 5.3 ps of static
+       phase error (``signoff sim signoff/coupe.toml loop --corner tt``). This design has had no
+       full CI run.
 
-The systematic part is gone: tap 8 sits within 3 ps of tap 0 at every corner before mismatch. The
+The systematic part is gone: tap 8 sits within 4 ps of tap 0 at every corner before mismatch. The
 spread is not. Four times the area in the sources and sinks cut the sigma at tt from 8.0 to 6.9 ps
 only while the replica and the dump buffer kept their doubled currents, and with them back at the old
 power it returned to about 8.5 ps. A sixfold change of the replica's area left it within 1 ps, so the
-replica ratio no longer sets it, and the group that does was not found. Attempt 3 is the design.
+replica ratio no longer sets it, and the group that does was not found. Attempt 3 with 17-unit
+switches is the design.
 The ``taps`` bench now releases the loop twice: the hold opens with a jump of about -12 ps at tt, because tap 0's
 NMOS capacitor adds its kick to ``vctrl`` at the compare edge, and the loop creeps to its lock point
-at about 0.05 a cycle at ss. It was given up to 40 free cycles after the second release.
+at 0.03 to 0.05 a cycle. It was given up to 40 free cycles after the second release, and still
+leaves about one sample in six without a figure, so the bench is slower than before (the README's CI
+record) instead of faster.

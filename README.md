@@ -28,64 +28,75 @@ tap trunks 1..8 ─► pi x4 (code[5:0]) ─► dccbuf (trim[4:0]) ─► clk_la
 ## Results
 
 Every figure in this table comes from the clean-clone CI run described below, of `signoff run
-signoff/coupe.toml` and, for the drawn line alone, `signoff run signoff/dline.toml`. The delay line
-is drawn (`layout/dline.py`), and every bench that holds it simulates its extracted layout. The source
-column says *extracted line* for those figures (the line extracted with capacitance only, the other
-blocks hand-written SPICE with junction areas and estimated wire loads), *schematic* for benches
-without the line, and *model* for the edge-by-edge model.
+signoff/coupe.toml`, except the drawn line alone (`signoff run signoff/dline.toml`, run on the same
+tree outside CI, because CI stopped after `coupe` failed). That run held the pump with 34-unit
+switches. Its power row failed, so the switches went back to 17 units with the first drivers, and the
+final tree has had no full CI run. The rows of the final tree that were run again are given after
+the table. The delay line is drawn (`layout/dline.py`), and every bench that holds it simulates its
+extracted layout. The source column says *extracted line* for those figures (the line extracted
+with capacitance only, the other blocks hand-written SPICE with junction areas and estimated wire
+loads), *schematic* for benches without the line, and *model* for the edge-by-edge model.
 
 | Row (figure) | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lowest reference, band 7 at the slow preset (`tuning.fmin_mhz`) | at most 400 MHz | extracted line | 267 MHz | 188 MHz | 376 MHz |
-| Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | extracted line | 793 MHz | 613 MHz | 1019 MHz |
-| Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 36.7% | 29.5% | 45.9% |
-| Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.5 ps | 1.6 ps | 5.1 ps |
-| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 3.5 to 62.8 ps, 12 over | 7.5 to 62.9 ps, 13 over | 3.7 to 57.3 ps, 13 over |
-| Interpolator INL (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.1 ps | 3.5 ps | 4.9 ps |
-| Lane duty after trim, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.45 to 50.23% | 49.72 to 50.93% | 49.40 to 50.71% |
+| Lowest reference, band 7 at the slow preset (`tuning.fmin_mhz`) | at most 400 MHz | extracted line | 267 MHz | 189 MHz | 375 MHz |
+| Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | extracted line | 793 MHz | 616 MHz | 1017 MHz |
+| Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 38.5% | 31.0% | 47.6% |
+| Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.0 ps | 1.5 ps | 0.9 ps |
+| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 4.1 to 14.6 ps, 5 with no figure | 2.1 to 14.8 ps, 1 with no figure | 2.6 to 10.8 ps, 5 with no figure |
+| Interpolator INL, taps at 45% and 55% duty (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.7 ps | 2.8 ps | 3.2 ps |
+| Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.55 to 50.80% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
-| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 13.3 ps | 4.9 ps | 17.8 ps |
-| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.62 mW | (4.19 mW) | (7.56 mW) |
+| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 6.6 ps | 5.6 ps | 2.6 ps |
+| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 6.006 mW, failed | (4.46 mW) | (8.07 mW) |
 | Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (`model.lock_us`) | at most 4 us | model | 2.63 us | 2.35 us | 3.19 us |
-| Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.34 ps | 0.52 ps | 0.27 ps |
-| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 7.3% | 8.8% | 10.8% |
+| Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.22 ps | 0.31 ps | 0.18 ps |
+| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 13.5% | 12.0% | 8.6% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
 | Outputs unknown after reset (`logic.unknown_outputs`) | 0 | RTL | 0 | | |
-| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 7.0 ps | 20.5 ps | 20.2 ps |
+| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 6.7 ps | 22.0 ps | 30.4 ps |
 | Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.23 ns | | |
 | Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.122 ns | | |
 | Controller routing and DRC violations (`flow.drc_violations`) | 0 | routed controller | 0 | | |
 
+In that run the pump drew 0.79 mW in the loop at tt against 0.63 mW before: its 34-unit switches and
+doubled drivers toggle every cycle, which the pump bench's long pulses do not show. In the final tree
+(17-unit switches) `signoff sim signoff/coupe.toml loop --corner tt` locks with 5.92 mW of power
+(pump 0.71 mW, detector 0.82 mW) and 5.3 ps of static phase error (tap 8 late), inside the power row
+by 78 uW, and the balance bench gives +3.8, +3.9 and
++1.2 ps without mismatch and a sigma of 8.8, 12.8 and 6.5 ps over 20 samples at tt, ss and ff
+(`doc/datasheet.rst`). The parameter sets and the logic bench (0 failures) were made again from the
+final tree, and `make test` passes on it.
+
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
-on the schematic. The transistor loop runs the controller's RTL inside ngspice through `d_cosim`
-(Icarus), so the fast preset, the release of `en`, the window flags and the lock detection are the
-RTL's, and `loop.locked` also requires the RTL's own lock bit. A bench wrapper fixes the band
-through the controller's BAND register to the band in which the controller locks against the model
-at the corner (2 at tt, 0 at ss, 4 at ff), as firmware can for bring-up. The run goes on until
-`vctrl` has settled under the RTL's lock bit, within a cap sized from the model's loop gain. The
-loop locks 185, 177 and 159 ns after `en` rises, its fitted loop gain is 0.057, 0.066 and 0.060 a
-reference cycle, and every corner settled at its first check after the RTL's lock bit. The bench's
-step limit is T/100, at which the net pump charge a cycle near balance carries up to about 1.4 fC of
-integration error. That error, not the circuit, made the slow approach to lock that the crossing
-loop at ff with passives high showed, so the crossing loops that judge the approach run at T/200,
-where the tt loop reads 15.4 ps of static phase error against 13.3 ps (`doc/crossings.rst`). The
-search reads each band at a third preset level, 5.5/18 of the supply, so at tt the loop now locks in
-band 2 near mid-window, where it used to lock in band 1 42 mV above the `vc_lo` trip. The model
-gives a drift margin (`model.drift_margin_pct`, the least delay change either way before a window
-flag, worst of 400, 500 and 600 MHz) of 4.11% at tt, 2.49% at ss and 5.39% at ff. At ss the worst is
-toward a slower line at 600 MHz, where only band 0 holds the reference and a line at ss cannot
-become slower; toward a faster line ss keeps 6.87%. Power is judged at tt only, and the ss and ff
-figures are given in parentheses. The model's delay of every band at both presets agrees with the
-`tuning` bench's within 0.16%, 0.25% and 0.39% at tt, ss and ff (`make band-ends`, CI run).
+on the schematic. The taps' own duty lies from 49.4 to 54.4% over the three corners and 60 samples
+of `taps`, inside the 45 to 55% that `pi` and `duty` are fed at. The transistor loop runs the
+controller's RTL inside ngspice through `d_cosim` (Icarus), so the fast preset, the release of `en`,
+the window flags and the lock detection are the RTL's, and `loop.locked` also requires the RTL's own
+lock bit. A bench wrapper fixes the band through the controller's BAND register to the band in which
+the controller locks against the model at the corner (2 at tt, 0 at ss, 4 at ff), as firmware can
+for bring-up. The run goes on until `vctrl` has settled under the RTL's lock bit, within a cap sized
+from the model's loop gain. The loop locks 263, 219 and 145 ns after `en` rises, and its fitted loop
+gain is 0.039, 0.052 and 0.080 a reference cycle against the model's 0.063, 0.067 and 0.071: the
+pump's servo now settles in 83 ns at tt, and its slow pole shows in the approach. The bench's step
+limit is T/100, at which the net pump charge a cycle near balance carries up to about 1.4 fC of
+integration error, so the crossing loops that judge the approach run at T/200 (`doc/crossings.rst`,
+whose runs predate the balanced line input). The search reads each band at a third preset level,
+5.5/18 of the supply, so at tt the loop locks in band 2 near mid-window. The model gives a drift
+margin (`model.drift_margin_pct`, the least delay change either way before a window flag, worst of
+400, 500 and 600 MHz) of 4.49% at tt, 2.95% at ss and 5.84% at ff. At ss the worst is toward a
+slower line at 600 MHz, where only band 0 holds the reference and a line at ss cannot become slower.
+Power is judged at tt only, and the ss and ff figures are given in parentheses. The band-end comparison of the
+model against `tuning` (`make band-ends`) did not run in this CI run, because `make check` stopped
+after `coupe` failed.
 
 The `lanes` bench runs `spice/coupe_lanes.spice`, the loop with four full lanes on the shared line.
 It finds its band in open-loop runs, locks the transistor loop from the fast preset, and then steps
 lane j through code k + 16 j in window k, so every lane passes all 64 codes. Each code holds 3 cycles
-and the octant crossings 6. The INL at ss and ff (20.5 and 20.2 ps) is much larger than the `pi`
-bench's 3.5 and 4.9 ps, and the four lanes agree within 1 ps at every corner, so it follows the
-line's taps, which the `pi` bench drives from ideal sources. In a development run at ss the deviation
-climbed about 25 ps over codes 24 to 31 (taps 4 to 5). Which of a long tap interval or a rise and
-fall split of the taps causes it has not been measured.
+and the octant crossings 6. The INL at ss and ff (22.0 and 30.4 ps) is much larger than the `pi`
+bench's 2.8 and 3.2 ps, so it follows the line's taps, which the `pi` bench drives from ideal
+sources. With the balanced line input it rose at ff from 20.2 ps to 30.4 ps, 0.9 ps inside its limit.
+Which of a long tap interval or a rise and fall split of the taps causes it has not been measured.
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd (`flow/run.py`), placed and
 routed at 75 MHz, and is timed at the Liberty's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
@@ -94,22 +105,26 @@ routed at 75 MHz, and is timed at the Liberty's slow (ss, 100 C, 1.60 V) and fas
 166 by 166 um with 1,339 cells at 43.7% utilisation. Its worst setup path is the register read
 multiplexer (`reg_addr` to `reg_rdata`).
 
-The drawn line is 162.5 by 36.24 um (5889 um2) and carries 623 fF of extracted wiring. Its extraction
+The drawn line is 174.0 by 36.24 um (6306 um2) and carries 664 fF of extracted wiring. Its extraction
 holds much more wire than the schematic's estimates (about 12 fF against 2.75 fF on a stage's first
-node), which cost band 0 at ss 55 MHz, so the first inverter was made 1.2 times wider. DRC (the kit's
-KLayout deck and Magic's full rules) and LVS are clean, and a planted layout fault (a bank unit's top
-plate left off its strap) fails LVS. The extraction also moved the taps' duty apart at the corners:
-at the ff lock point it reaches 54.6% with mismatch, outside the 47 to 53% that the interpolator and
-duty benches cover (case L3 in `doc/design_review.rst`).
+node), which cost band 0 at ss 55 MHz, so the first inverter was made 1.2 times wider. The eight
+stages are one cell. The receiver's output inverter is a copy of a stage's second inverter and the
+line's input node carries a tap's tuning loads, so tap 0 has a tap's edge, and a half-width cell
+with those loads opens the row. DRC (the kit's KLayout deck and Magic's full rules) and LVS are
+clean, and a planted layout fault (a bank unit's top plate left off its strap) fails LVS. The taps'
+duty moves apart at the corners, so `pi` and `duty` feed the taps at 45% and 55%, which bracket the
+duty that `taps` measures with mismatch.
 
-Tap spacing is not met. The `taps` bench closes the loop from a start held at zero net pump charge,
-lets it run free, and moves the judged taps to the lock point fitted from the free cycles, so each
-figure carries the fit's error, up to about 2.4 ps on the wrap interval. All 60 mismatch samples gave
-a figure, and 38 lie over the 15 ps limit. The worst interval is the one from tap 8 to the next tap 1
-in 53 of them, because it carries 7/8 of the static phase error, and the detector and pump mismatch
-spread tap 8 from 64.5 ps early to 25.3 ps late. The drawn line alone, at its lock point without the
-loop, meets the same limit with 1.5 to 5.1 ps. The attempts are in `doc/failures.rst`, and the row
-stands in `signoff/pending`.
+Tap spacing is not met. The line's input is now driven and loaded like a tap, the eight stages are
+one cell, both detector inputs pass identical buffers, and the detector and pump are sized for
+balance and matching, so tap 8 sits within 4 ps of tap 0 before mismatch at every corner. The
+detector and pump's mismatch still spreads it by 8.8, 12.8 and 6.5 ps sigma at tt, ss and ff
+(balance bench, 20 samples), twice the 4 ps that 15 ps of spacing over 60 samples needs. In the CI
+run, 49 of the 60 `taps` samples settled and all of them met 15 ps. The other 11 did not come within
+2 ps of their fitted lock point in 40 free cycles, because the loop creeps at 0.03 to 0.045 a cycle
+near lock with the slower pump servo, and their fitted lock points (up to 22.5 ps at tt) show that
+some of them would miss the limit. The three attempts are in `doc/failures.rst`, and the row stands
+in `signoff/pending`.
 
 The datasheet (`doc/datasheet.rst`) gives the block figures, the model's parameters by corner, the
 controller's ports and registers, and the plots. The crossing corners are in `doc/crossings.rst`, and
@@ -118,34 +133,36 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 ## CI time
 
 CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else on the machine)
-took 72.6 minutes (4354 s) of wall time and 450 CPU minutes (27,020 s of user and system time of the
-whole `.ci/run`, with its installs and tests). `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN`
-(only `tap_spacing` open, 3 of 3 faults caught), `signoff run signoff/dline.toml` ended `SIGNOFF
-PASS`, and `make band-ends` passed at every corner. The CPU minutes by bench come from the same run.
-The `loop`, `agree`, `model`, `logic` and `flow` commands print their own CPU minutes; the deck
+took 86.6 minutes (5195 s) of wall time and 543 CPU minutes (user and system time of the whole
+`.ci/run`, with its installs and tests). It ran the tree with the pump's 34-unit switches.
+`signoff run signoff/coupe.toml` ended `SIGNOFF FAIL`: the power row read 6.006 mW at tt, and
+`tap_spacing` stayed open with 3 of 3 faults caught. `make check` stopped there, so neither
+`signoff/dline.toml` nor `make band-ends` ran in it; `signoff run signoff/dline.toml` ended `SIGNOFF
+PASS` on the same line outside CI. The final tree has had no full CI run. The CPU minutes by bench
+come from the same run. The `loop`, `agree` and `model` commands print their own CPU minutes; the deck
 benches' figures are the wall times of their single-thread ngspice runs (from each run folder's deck
-to its log), summed. The record before this one (58.9 minutes, 343 CPU minutes) is matched neither
-by this run nor by the review's clean-clone run (72 minutes, 455 CPU minutes), and the cause was not
-looked into. The longest bench, `lanes` at ff, ran 50.3 minutes.
+to its log), summed. `lanes` ran 51, 43 and 50 minutes at tt, ss and ff.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `lanes` | 3 | 139.1 | 24 |
-| `loop` | 3 | 114.4 (each with its own block characterisation) | 24 |
-| `taps` | 60 (20 mismatch samples at 3 corners) | 87.2 | 30 |
-| `agree` | 3 | 31.4 (each with its own block characterisation) | 24 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 24.0 | 30 with the line's configuration |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 13.4 | 15 |
-| `model` | 3 | 13.4 (each with its own block characterisation) | 12 |
-| `pi` | 3 | 10.3 | 9 |
-| `flow` | 1 | 6.6 | 6 with `logic` |
-| `tuning` | 3 | 5.9 | 6 |
-| `logic` | 1 | 0.3 | |
-| `signoff/dline.toml`: `line` at 3 corners, DRC, LVS, extraction and its fault | 3 | about 2 | |
-| Total | | 450 measured (448 by bench) | 180 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 158.1 | 30 |
+| `lanes` | 3 | 144 | 24 |
+| `loop` | 3 | 113.1 (each with its own block characterisation) | 24 |
+| `agree` | 3 | 33.6 (each with its own block characterisation) | 24 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 13.7 minutes of wall time, not split by CPU | 30 with the line's configuration |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 15.2 | 15 |
+| `model` | 3 | 14.4 (each with its own block characterisation) | 12 |
+| `pi` | 3 | 12.7 | 9 |
+| `tuning` | 3 | 7.0 | 6 |
+| `flow` | 1 | 5.9 | 6 with `logic` |
+| Total | | 543 measured | 180 |
 
-The run is over its 180 CPU minutes, and on a 2-core machine it would take about 225 minutes, over
-CI's 120. `loop` runs the controller's RTL and must run until the loop has settled under the RTL's
+`taps` is now the largest item. It releases its loop twice and runs up to 40 free cycles after the
+second release, because the loop creeps toward its lock point at 0.03 to 0.05 a cycle with the
+slower pump servo, and 11 of its 60 samples still gave no figure.
+
+The run is over its 180 CPU minutes and its 60 minutes of wall time, and on a 2-core machine it
+would take about 270 minutes, over CI's 120. `loop` runs the controller's RTL and must run until the loop has settled under the RTL's
 own lock bit, which its close step, settle, false-lock check and lock count put about 76 `clk_logic`
 cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us. `lanes` holds about
 2,200 transistors, runs at 2.6 to 3 CPU seconds a simulated nanosecond, and spends about 10 minutes a
