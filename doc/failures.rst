@@ -1062,8 +1062,10 @@ at every attempt); the ``taps`` figures from ``signoff sim signoff/coupe.toml ta
        units.
      - +3.8, +3.9, +1.2 ps; sigma 8.8, 12.8, 6.5 ps
      - The loop at tt locks with 5.92 mW on the power row (pump 0.71 mW) and 5.3 ps of static
-       phase error (``signoff sim signoff/coupe.toml loop --corner tt``). This design has had no
-       full CI run.
+       phase error (``signoff sim signoff/coupe.toml loop --corner tt``). ``signoff sim
+       signoff/coupe.toml taps --corner tt,ss,ff --samples 20`` on a clean clone: tt 3.7 to 18.0 ps
+       (1 over), ss 3.3 to 20.4 ps (3 over, 1 with no figure), ff 2.6 to 14.7 ps (5 with no
+       figure); tap 8's sigma 7.9, 10.2 and 6.5 ps. This design has had no full CI run.
 
 The systematic part is gone: tap 8 sits within 4 ps of tap 0 at every corner before mismatch. The
 spread is not. Four times the area in the sources and sinks cut the sigma at tt from 8.0 to 6.9 ps

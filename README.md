@@ -63,7 +63,9 @@ In that run the pump drew 0.79 mW in the loop at tt against 0.63 mW before: its 
 doubled drivers toggle every cycle, which the pump bench's long pulses do not show. In the final tree
 (17-unit switches) `signoff sim signoff/coupe.toml loop --corner tt` locks with 5.92 mW of power
 (pump 0.71 mW, detector 0.82 mW) and 5.3 ps of static phase error (tap 8 late), inside the power row
-by 78 uW, and the balance bench gives +3.8, +3.9 and
+by 78 uW. Its `taps` run on a clean clone (`signoff sim`, 20 samples a corner) gives 3.7 to
+18.0 ps at tt (1 over), 3.3 to 20.4 ps at ss (3 over, 1 with no figure) and 2.6 to 14.7 ps at ff
+(5 with no figure). The balance bench gives +3.8, +3.9 and
 +1.2 ps without mismatch and a sigma of 8.8, 12.8 and 6.5 ps over 20 samples at tt, ss and ff
 (`doc/datasheet.rst`). The parameter sets and the logic bench (0 failures) were made again from the
 final tree, and `make test` passes on it.
