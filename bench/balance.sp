@@ -79,7 +79,6 @@ let estimate_last = 0
 let point = 0
 let searching = 1
 let near = 0
-let e_pfd = 0
 let detector_mw = 0
 
 * Every window starts 1.5 ns after a ref source edge, where both sources are flat and the pump is
@@ -123,7 +122,6 @@ while searching = 1
   end
   let q_fc = q*1e15
   let node_ps = (t_fb - t_ref)*1e12
-  let e_pfd = e_cycle
   echo point $&point source delay $&delay_ps ps, inputs $&node_ps ps: net charge $&q_fc fC
   if ok = 0
     let searching = 0
@@ -191,7 +189,7 @@ while searching = 1
   let fb_per = period
   alter @vfb[pulse] = [ 0 $&vsup $&fb_td 80p 80p $&fb_pw $&fb_per ]
 end
-let detector_mw = -e_pfd*vsup/period*1e3
+let detector_mw = -e_cycle*vsup/period*1e3
 
 if ok = 1
   echo balance_ps = $&balance

@@ -1,7 +1,7 @@
 Lane duty after the trim search, 500 MHz
 .include spice/coupe_dll.spice
 
-* The tap duties bracket, with margin, the 48.2 to 54.6% that the taps bench measured on the line
+* The tap duties bracket, with margin, the 49.4 to 54.4% that the taps bench measures on the line
 .param duty_low=0.45 duty_high=0.55
 .param period=2n edge=60p duty={duty_low} trim=16 avg_t=0.9 avg_b=0.9
 .param trim_bit0={trim - 2*floor(trim/2)}

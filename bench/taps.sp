@@ -443,7 +443,6 @@ while releasing = 1
               alter rhold = 1
               alter vhold dc = $&v_hold
               echo hold again at $&v_hold V for a lock point of $&lock_error ps
-              let step_at = pause
               let pause = pause + 2*period
               delete all
               stop when time > $&pause
