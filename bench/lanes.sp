@@ -293,8 +293,8 @@ echo search_runs = $&search_runs
 
 * Close the loop from the fast preset as the loop bench does: the start request rises at 20 ns,
 * en follows on the next clk_logic edge, and pre_hi falls with it. Lock is taken as the loop bench
-* defines it, from the last 20 cycles, checked every 10. Every pause comes half a period after a
-* ck0 rise, where vctrl is sampled, and the lanes step there. Each code holds for 3 cycles, and
+* defines it, from the last 20 cycles, checked every 10, but at half its limits (below). Every pause
+* comes half a period after a ck0 rise, where vctrl is sampled, and the lanes step there. Each code holds for 3 cycles, and
 * coupe.lanes measures its last edge and how far that edge moved over the last cycle. The windows
 * in which every lane crosses an octant hold for 6 cycles, because the mux enables switch
 * there and the edge still moved 3.2 ps (tt) and 5.3 ps (ss) in the third cycle.
@@ -370,8 +370,11 @@ while closing = 1
   let tap8_spread_ps = 1e12*(vecmax(samples_t8) - vecmin(samples_t8))
   let lock_ns = 1e9*(pause - tfirst)
   echo at $&lock_ns ns: vctrl $&vsample V, drift $&vctrl_drift_mv mV, tap8 spread $&tap8_spread_ps ps
-  if vctrl_drift_mv < 2
-    if tap8_spread_ps < 10
+  * The deck waits for half the report's limits (2 mV and 10 ps), since the report samples the
+  * same cycles at ck0 + T/2 from the written record, where ck0's fall kicks vctrl by up to 0.5 mV
+  * at ff: at ff the deck read 1.77 mV where the report read 2.08 mV.
+  if vctrl_drift_mv < 1
+    if tap8_spread_ps < 5
       if missing = 0
         let locked = 1
         let closing = 0

@@ -116,7 +116,11 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 p
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 .ends ctl_buffer
 
-.options method=trap klu
+.options method=trap klu noopiter
+* noopiter: the plain Newton solve of the initial point fails at every corner and ngspice goes on to
+* gmin stepping, which converges. At ff it failed through an overflow in a resistor model, which
+* ngspice prints as an error line, and the bench refuses any run that prints one. Starting with gmin
+* stepping gives the same initial point at tt, ss and ff, node for node, and no such line.
 * Keep only what the report reads, since saving every node of the loop costs memory and time.
 .save v(vdd) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(vc_lo) v(vc_hi) v(en) v(lock) v(state0) v(state1) v(state2) v(state3)

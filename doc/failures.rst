@@ -1078,3 +1078,24 @@ NMOS capacitor adds its kick to ``vctrl`` at the compare edge, and the loop cree
 at 0.03 to 0.05 a cycle. It was given up to 40 free cycles after the second release, and still
 leaves about one sample in six without a figure, so the bench is slower than before (the README's CI
 record) instead of faster.
+
+Two ff runs refused in the CI run of the final tree
+---------------------------------------------------
+
+The first clean-clone CI run of the final tree (17-unit pump switches) ended ``SIGNOFF FAIL``
+with no figure from two runs at ff; every other row was as in the runs above (power 5.92 mW at tt,
+the lanes' INL 6.3 and 20.5 ps at tt and ss, ``taps`` unchanged, 6 of 60 samples with no figure).
+
+- ``loop`` at ff settled with the lock bit high, but its log held an error line: the plain Newton
+  solve of the initial point overflowed in a high-resistance poly resistor of the duty comparator
+  (``8.99638e+178, 2 out of range for ^``) before ngspice went on to gmin stepping, which
+  converged. The bench refuses any run that prints an error line. The plain solve fails at tt and
+  ss as well, silently, and the initial point at every corner comes from gmin stepping, so the
+  loop deck now starts there (``noopiter``). The initial point is the same at tt, ss and ff, node
+  for node, and the error line is gone.
+- ``lanes`` at ff started stepping when its own reading of the last 20 cycles gave 1.77 mV of
+  ``vctrl`` motion, under the 2 mV lock limit, while the report read the same cycles from the
+  record as 2.08 mV and refused the run. The report samples at ck0 + T/2, where ck0's fall moves
+  ``vctrl`` by up to 0.5 mV at ff, and the loop was still creeping at about 0.08 mV a cycle. At tt
+  the deck had started at 1.95 mV. The deck now waits for half the report's limits (1 mV and 5
+  ps) before it steps; the report's limits are unchanged.
