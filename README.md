@@ -134,30 +134,33 @@ the plan review with the test or run that covers each case is in `doc/design_rev
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else on the machine)
-took 86.6 minutes (5195 s) of wall time and 543 CPU minutes (user and system time of the whole
-`.ci/run`, with its installs and tests). It ran the tree with the pump's 34-unit switches.
-`signoff run signoff/coupe.toml` ended `SIGNOFF FAIL`: the power row read 6.006 mW at tt, and
-`tap_spacing` stayed open with 3 of 3 faults caught. `make check` stopped there, so neither
-`signoff/dline.toml` nor `make band-ends` ran in it; `signoff run signoff/dline.toml` ended `SIGNOFF
-PASS` on the same line outside CI. The final tree has had no full CI run. The CPU minutes by bench
-come from the same run. The `loop`, `agree` and `model` commands print their own CPU minutes; the deck
-benches' figures are the wall times of their single-thread ngspice runs (from each run folder's deck
-to its log), summed. `lanes` ran 51, 43 and 50 minutes at tt, ss and ff.
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores) ran the final tree (17-unit
+pump switches, the loop deck started by gmin stepping, the lanes deck stepping at half the lock
+limits). It took 110.2 minutes (6606 s) of wall time and 655 CPU minutes (user and system time of
+the whole `.ci/run`). For its first 21 minutes two single-thread `signoff sim` runs (`loop` and
+`lanes` at ff) shared the machine, and for 15 minutes a third, so the wall time is somewhat long.
+`signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` with only `tap_spacing` open (6 of 60 `taps`
+samples with no figure; tt 3.7 to 18.0 ps, ss 3.3 to 20.4 ps, ff 2.6 to 14.7 ps) and 3 of 3 faults
+caught; every other row was met (power 5.92 mW at tt, static phase error 5.3 / 5.5 / 14.5 ps, lanes
+INL 6.3 / 20.5 / 26.4 ps, `agree` 10.3 / 11.9 / 7.9%). `signoff run signoff/dline.toml` ended
+`SIGNOFF PASS`, and `make band-ends` put every band end within 1% (worst 0.36%). The table at the
+top and the datasheet still quote the earlier run with 34-unit switches for some rows; the figures
+of this paragraph are from this run. The figures by bench below are the wall times of each run
+folder (deck or command log to its run log), summed, from this run, so they include the sharing.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `taps` | 60 (20 mismatch samples at 3 corners) | 158.1 | 30 |
-| `lanes` | 3 | 144 | 24 |
-| `loop` | 3 | 113.1 (each with its own block characterisation) | 24 |
-| `agree` | 3 | 33.6 (each with its own block characterisation) | 24 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 13.7 minutes of wall time, not split by CPU | 30 with the line's configuration |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 15.2 | 15 |
-| `model` | 3 | 14.4 (each with its own block characterisation) | 12 |
-| `pi` | 3 | 12.7 | 9 |
-| `tuning` | 3 | 7.0 | 6 |
-| `flow` | 1 | 5.9 | 6 with `logic` |
-| Total | | 543 measured | 180 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 266.3 | 30 |
+| `lanes` | 3 | 181.2 | 24 |
+| `loop` | 3 | 129.1 (each with its own block characterisation) | 24 |
+| `agree` | 3 | 35.4 (each with its own block characterisation) | 24 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 8.5 minutes of wall time, not split by CPU | 30 with the line's configuration |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 21.9 | 15 |
+| `model` | 3 | 16.0 (each with its own block characterisation) | 12 |
+| `pi` | 3 | 20.6 | 9 |
+| `tuning` | 3 | 13.6 | 6 |
+| `flow` | 1 | 6.3 | 6 with `logic` |
+| Total | | 655 measured for the whole `.ci/run` | 180 |
 
 `taps` is now the largest item. It releases its loop twice and runs up to 40 free cycles after the
 second release, because the loop creeps toward its lock point at 0.03 to 0.05 a cycle with the
