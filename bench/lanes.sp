@@ -295,10 +295,9 @@ echo search_runs = $&search_runs
 * en follows on the next clk_logic edge, and pre_hi falls with it. Lock is taken as the loop bench
 * defines it, from the last 20 cycles, checked every 10, but at half its limits (below). Every pause
 * comes half a period after a ck0 rise, where vctrl is sampled, and the lanes step there. Each code
-* holds for 3 cycles, and
-* coupe.lanes measures its last edge and how far that edge moved over the last cycle. The windows
-* in which every lane crosses an octant hold for 6 cycles, because the mux enables switch
-* there and the edge still moved 3.2 ps (tt) and 5.3 ps (ss) in the third cycle.
+* holds for 3 cycles, and coupe.lanes measures its last edge and how far that edge moved over the
+* last cycle. The windows in which every lane crosses an octant hold for 6 cycles, because the mux
+* enables switch there and the edge still moved 3.2 ps (tt) and 5.3 ps (ss) in the third cycle.
 let window_cycles = 3
 let boundary_cycles = 6
 let windows = 64

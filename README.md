@@ -141,12 +141,15 @@ the whole `.ci/run`). For its first 21 minutes two single-thread `signoff sim` r
 `lanes` at ff) shared the machine, and for 15 minutes a third, so the wall time is somewhat long.
 `signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` with only `tap_spacing` open (6 of 60 `taps`
 samples with no figure; tt 3.7 to 18.0 ps, ss 3.3 to 20.4 ps, ff 2.6 to 14.7 ps) and 3 of 3 faults
-caught; every other row was met (power 5.92 mW at tt, static phase error 5.3 / 5.5 / 14.5 ps, lanes
-INL 6.3 / 20.5 / 26.4 ps, `agree` 10.3 / 11.9 / 7.9%). `signoff run signoff/dline.toml` ended
+caught; every other row was met (on the extracted line: power 5.92 mW at tt, static phase error
+5.3 / 5.5 / 14.5 ps, lanes INL 6.3 / 20.5 / 26.4 ps; model against the extracted line: `agree`
+10.3 / 11.9 / 7.9%). `signoff run signoff/dline.toml` ended
 `SIGNOFF PASS`, and `make band-ends` put every band end within 1% (worst 0.36%). The table at the
 top and the datasheet still quote the earlier run with 34-unit switches for some rows; the figures
-of this paragraph are from this run. The figures by bench below are the wall times of each run
-folder (deck or command log to its run log), summed, from this run, so they include the sharing.
+of this paragraph are from this run. The figures by bench below are from this run too: `loop`,
+`agree` and `model` print their own CPU minutes, and the deck benches' figures are the wall times of
+their single-thread ngspice runs (from each run folder's deck to its log), summed, so they include
+the sharing.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
@@ -164,10 +167,10 @@ folder (deck or command log to its run log), summed, from this run, so they incl
 
 `taps` is now the largest item. It releases its loop twice and runs up to 40 free cycles after the
 second release, because the loop creeps toward its lock point at 0.03 to 0.05 a cycle with the
-slower pump servo, and 11 of its 60 samples still gave no figure.
+slower pump servo, and 6 of its 60 samples still gave no figure.
 
 The run is over its 180 CPU minutes and its 60 minutes of wall time, and on a 2-core machine it
-would take about 270 minutes, over CI's 120. `loop` runs the controller's RTL and must run until the loop has settled under the RTL's
+would take about 330 minutes, over CI's 120. `loop` runs the controller's RTL and must run until the loop has settled under the RTL's
 own lock bit, which its close step, settle, false-lock check and lock count put about 76 `clk_logic`
 cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us. `lanes` holds about
 2,200 transistors, runs at 2.6 to 3 CPU seconds a simulated nanosecond, and spends about 10 minutes a
