@@ -129,7 +129,7 @@ xlanes refin band0 band1 band2 en pre_hi pre_lo rst
 .options method=trap klu
 
 .control
-save v(vdd) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(vctrl)
+save v(vdd) v(band0) v(band1) v(band2) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(vctrl)
 + v(en) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi)
 + v(clk_lane0) v(clk_lane1) v(clk_lane2) v(clk_lane3)
 + i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div)
@@ -419,7 +419,7 @@ if locked = 1
   end
   set wr_singlescale
   set wr_vecnames
-  wrdata lanes.dat v(vdd) v(ck0) v(tap8) v(vctrl) v(en) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi) v(clk_lane0) v(clk_lane1) v(clk_lane2) v(clk_lane3) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_pi0) i(vdd_buf0) i(vdd_cmp0) i(vdd_pi1) i(vdd_buf1) i(vdd_cmp1) i(vdd_pi2) i(vdd_buf2) i(vdd_cmp2) i(vdd_pi3) i(vdd_buf3) i(vdd_cmp3)
+  wrdata lanes.dat v(vdd) v(ck0) v(tap8) v(vctrl) v(en) v(band0) v(band1) v(band2) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi) v(clk_lane0) v(clk_lane1) v(clk_lane2) v(clk_lane3) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_pi0) i(vdd_buf0) i(vdd_cmp0) i(vdd_pi1) i(vdd_buf1) i(vdd_cmp1) i(vdd_pi2) i(vdd_buf2) i(vdd_cmp2) i(vdd_pi3) i(vdd_buf3) i(vdd_cmp3)
 end
 
 echo lock_ns = $&lock_ns

@@ -122,7 +122,8 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps
 * ngspice prints as an error line, and the bench refuses any run that prints one. Starting with gmin
 * stepping gives the same initial point at tt, ss and ff, node for node, and no such line.
 * Keep only what the report reads, since saving every node of the loop costs memory and time.
-.save v(vdd) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
+.save v(vdd) v(band0) v(band1) v(band2) v(ck0) v(tap8) v(vctrl)
++ v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 + v(vc_lo) v(vc_hi) v(en) v(lock) v(state0) v(state1) v(state2) v(state3)
 + i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0)
 + i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
@@ -203,6 +204,6 @@ else
 end
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(vdd) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi) v(en) v(lock) v(state0) v(state1) v(state2) v(state3) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
+wrdata loop.dat v(vdd) v(band0) v(band1) v(band2) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi) v(en) v(lock) v(state0) v(state1) v(state2) v(state3) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
 .endc
 .end

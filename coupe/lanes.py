@@ -17,7 +17,7 @@ LANE_OFFSET = 16
 SETTLE_LIMIT = 2e-12
 LANE_NAMES = tuple(f"v(clk_lane{lane})" for lane in range(LANES))
 REQUIRED = ("time", "v(vdd)", "v(ck0)", "v(tap8)", "v(vctrl)", *loop_report.FLOPS, "v(vc_lo)",
-            "v(vc_hi)", "v(en)", *LANE_NAMES)
+            "v(vc_hi)", "v(en)", *loop_report.BAND_BITS, *LANE_NAMES)
 SCHEDULE = ("steps_from_ns", "window_cycles", "boundary_cycles", "windows")
 # every lane crosses an octant in the windows whose number is a multiple of this
 OCTANT = 8

@@ -1,5 +1,6 @@
 """Lock, phase error and power of the transistor loop."""
 
+import argparse
 import sys
 from dataclasses import dataclass
 
@@ -18,8 +19,9 @@ TAIL_WINDOWS = 3
 TAIL_MOTION_MV = 0.5        # least motion between window means that the tail fit reads
 COUNTED = ("rx", "line", "pump", "pi0", "buf0")
 FLOPS = tuple(f"v(q{k})" for k in range(1, 9))
+BAND_BITS = tuple(f"v(band{k})" for k in range(3))
 REQUIRED = ("time", "v(vdd)", "v(ck0)", "v(tap8)", "v(vctrl)", *FLOPS, "v(vc_lo)", "v(vc_hi)",
-            "v(en)", "v(lock)", *(f"i(vdd_{block})" for block in COUNTED))
+            "v(en)", "v(lock)", *BAND_BITS, *(f"i(vdd_{block})" for block in COUNTED))
 STATE_BITS = tuple(f"v(state{k})" for k in range(4))
 STATES = ("IDLE", "RANGE_SETTLE", "RANGE_READ", "SEARCH_SETTLE", "SEARCH_READ", "CLOSE_SETTLE",
           "CLOSE_READ", "SETTLE", "HARMONIC_READ", "LOCK_WAIT", "LOCKED", "LOST", "STOPPED", "OPEN")
@@ -52,6 +54,12 @@ class Window:
     vctrl: np.ndarray        # vctrl once a cycle at ck0 + T/2
     pattern_ok: bool
     flags_low: bool
+    bands: np.ndarray        # band the line's band nodes hold, once a cycle at ck0 + T/2
+
+    @property
+    def band(self):
+        """The one band held over the window, or None where it changed."""
+        return int(self.bands[0]) if np.all(self.bands == self.bands[0]) else None
 
     @property
     def drift_mv(self):
@@ -140,6 +148,8 @@ def judge(loop, start):
     half = sample_at(t, data["v(vdd)"], times) / 2
     q = {k: sample_at(t, data[f"v(q{k})"], times) > half for k in range(1, 9)}
     pattern_ok = bool(np.all(~q[1] & ~q[2] & q[6] & q[7]))
+    bands = sum((sample_at(t, data[name], times) > half).astype(int) << k
+                for k, name in enumerate(BAND_BITS))
 
     # tap8 error against the nearest ck0 edge
     mine = (loop.tap8_cycle >= start) & (loop.tap8_cycle < start + CYCLES)
@@ -152,7 +162,7 @@ def judge(loop, start):
     end = np.searchsorted(t, edges[-1], side="right")
     flags_low = bool(loop.flags_seen[end] == loop.flags_seen[begin])
 
-    return Window(edges, period, errors, one_edge_each, vctrl, pattern_ok, flags_low)
+    return Window(edges, period, errors, one_edge_each, vctrl, pattern_ok, flags_low, bands)
 
 
 def find_lock_start(loop):
@@ -268,6 +278,8 @@ def figures(result):
         rows += [("phase_error_ps", abs(window.error_ps)),
                  ("phase_error_signed_ps", window.error_ps),
                  ("tap8_spread_ps", window.spread_ps)]
+    if window.band is not None:
+        rows.append(("loop_band", window.band))
     rows += [("vctrl_drift_mv", window.drift_mv),
              ("vctrl_ripple_mv", result.ripple_mv),
              ("pattern_ok", int(window.pattern_ok)),
@@ -298,8 +310,12 @@ def progress(message):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = record_path(argv, "loop.dat")
+    parser = argparse.ArgumentParser(description="lock, phase error and power of a loop record")
+    parser.add_argument("record", nargs="?", help="loop.dat (default: loop.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--band", type=int, choices=range(8),
+                        help="band the run asked for; a record in another band fails")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    path = record_path([args.record] if args.record else [], "loop.dat")
     if path is None:
         progress("error: give a loop.dat path or set SIGNOFF_DIR")
         return 2
@@ -332,6 +348,12 @@ def main(argv=None):
         print(format_figure(name, value))
     if not window.errors.size:
         progress("error: tap8 has no rising edge in the window, phase error not measured")
+        return 1
+    if window.band is None:
+        progress("error: the band changes inside the judged window")
+        return 1
+    if args.band is not None and window.band != args.band:
+        progress(f"error: the loop ran in band {window.band}, not in band {args.band} as asked")
         return 1
     return 0
 

@@ -352,7 +352,8 @@ def bench_loop(env, fref=LOOP_FREF, steps=None):
     figure("loop_cpu_minutes", spice_minutes)
     if not (folder / "loop.dat").is_file():
         raise BenchError(f"the loop run wrote no {folder / 'loop.dat'}")
-    report = subprocess.run([sys.executable, "-m", "coupe.loop_report", str(folder / "loop.dat")],
+    report = subprocess.run([sys.executable, "-m", "coupe.loop_report", str(folder / "loop.dat"),
+                             "--band", str(band)],
                             cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(report.stdout)
     sys.stderr.write(report.stderr)

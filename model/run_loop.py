@@ -235,7 +235,8 @@ def main(argv=None):
     # judge the record
     progress("running the loop report")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    report = subprocess.run([sys.executable, "-m", "coupe.loop_report", str(record)],
+    report = subprocess.run([sys.executable, "-m", "coupe.loop_report", str(record),
+                             "--band", str(args.band)],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     sys.stderr.write(report.stderr)
     sys.stdout.write(report.stdout)

@@ -44,14 +44,15 @@ def en_edge(before, period):
 
 def synth_loop(period=2e-9, before=5, after=50, tap8_offset=37e-12, vdd=1.8,
                vctrl=None, ripple=0.0, patterns=None, vc_lo=(), vc_hi=(),
-               currents=None, enable=None, lock=None, seed=1):
+               currents=None, enable=None, lock=None, band=1, seed=1):
     """A loop record with `after` whole ck0 cycles after en and `before` ck0 edges ahead of it.
 
     tap8_offset and ripple (in-cycle peak-to-peak of vctrl, V) are scalars or one value a ck0
     edge. vctrl(t) is the slow part of vctrl. patterns maps a cycle to its eight flop bits.
     vc_lo and vc_hi are lists of (start, stop) pulses. enable is the time en rises. lock is a
     list of (rise, fall) pulses of the controller's lock bit, by default one that rises 300 ps after
-    ck0 edge before + 10 and stays high.
+    ck0 edge before + 10 and stays high. band is the band the band nodes hold throughout, or a
+    list of (time, band) changes from band 0.
     """
     count = before + after + 1
     edges = ck0_edge(np.arange(count), period)
@@ -87,6 +88,11 @@ def synth_loop(period=2e-9, before=5, after=50, tap8_offset=37e-12, vdd=1.8,
         lock = [(ck0_edge(before + 10, period) + 300e-12, 2 * t[-1])]
     data["v(lock)"] = levels(t, [time for pulse in lock for time in pulse],
                              [vdd, 0.0] * len(lock), 0.0)
+
+    changes = [(0.0, band)] if isinstance(band, int) else [(0.0, 0), *band]
+    for k in range(3):
+        bits = [vdd * (value >> k & 1) for _, value in changes]
+        data[f"v(band{k})"] = levels(t, [time for time, _ in changes[1:]], bits[1:], bits[0])
 
     for block, amps in (CURRENTS if currents is None else currents).items():
         data[f"i(vdd_{block})"] = np.full_like(t, amps)

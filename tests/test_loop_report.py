@@ -306,7 +306,7 @@ def test_output_format(tmp_path):
     lines = done.stdout.splitlines()
     assert all(re.fullmatch(r"[a-z0-9_]+ = -?\d+(\.\d+)?", line) for line in lines), lines
     assert [line.split(" = ")[0] for line in lines] == [
-        "phase_error_ps", "phase_error_signed_ps", "tap8_spread_ps", "vctrl_drift_mv",
+        "phase_error_ps", "phase_error_signed_ps", "tap8_spread_ps", "loop_band", "vctrl_drift_mv",
         "vctrl_ripple_mv", "pattern_ok", "rtl_lock", "locked", "lock_time_ns",
         "rtl_lock_time_ns", "power_rx_mw",
         "power_line_mw", "power_pump_mw", "power_pi0_mw", "power_buf0_mw", "power_pfd_mw",
@@ -332,6 +332,7 @@ def drop(data, name):
     ("no ck0", r"missing column\(s\) v\(ck0\)"),
     ("no pi0 supply", r"missing column\(s\) i\(vdd_pi0\)"),
     ("no lock bit", r"missing column\(s\) v\(lock\)"),
+    ("no band node", r"missing column\(s\) v\(band2\)"),
     ("lock bit high from start", "lock bit is high at the start"),
     ("non-numeric", "line 7 is not numeric"),
     ("nan", "NaN"),
@@ -348,6 +349,8 @@ def test_garbled_input_fails(tmp_path, case, message):
         write_wrdata(path, drop(data, "i(vdd_pi0)"))
     elif case == "no lock bit":
         write_wrdata(path, drop(data, "v(lock)"))
+    elif case == "no band node":
+        write_wrdata(path, drop(data, "v(band2)"))
     elif case == "lock bit high from start":
         write_wrdata(path, {**data, "v(lock)": 0 * data["v(lock)"] + 1.8})
     elif case in ("non-numeric", "nan"):
@@ -515,3 +518,38 @@ def test_no_tail_gain_while_ringing():
 
 def test_no_tail_gain_without_three_windows():
     assert "tail_gain" not in report(after=50, vctrl=approach(0.01, 0.05))
+
+
+# band
+
+@pytest.mark.parametrize("band", [0, 3, 5, 7])
+def test_band_read_from_the_band_nodes(band):
+    assert report(band=band)["loop_band"] == band
+
+
+def test_record_in_the_band_asked_for_passes(tmp_path):
+    done = run(write_wrdata(tmp_path / "loop.dat", synth_loop(band=4)), "--band", 4)
+    assert done.returncode == 0, done.stderr
+    assert "loop_band = 4" in done.stdout.splitlines()
+
+
+def test_record_in_another_band_fails(tmp_path):
+    # The controller was asked for band 4 and the line ran in band 5
+    done = run(write_wrdata(tmp_path / "loop.dat", synth_loop(band=5)), "--band", 4)
+    assert done.returncode == 1
+    assert "ran in band 5, not in band 4" in done.stderr
+
+
+def test_band_changing_in_the_window_fails(tmp_path):
+    change = ck0_edge(LAST + 8, 2e-9) + 0.3e-9
+    record = synth_loop(band=[(1e-12, 2), (change, 3)])
+    assert "loop_band" not in dict(figures(analyse(record)))
+    done = run(write_wrdata(tmp_path / "loop.dat", record))
+    assert done.returncode == 1
+    assert "band changes inside the judged window" in done.stderr
+
+
+def test_band_change_before_the_window_is_the_search():
+    # The search leaves band 2 for band 3 before the loop settles
+    record = synth_loop(band=[(1e-12, 2), (ck0_edge(BEFORE + 2, 2e-9), 3)])
+    assert dict(figures(analyse(record)))["loop_band"] == 3
