@@ -36,6 +36,10 @@ LINE_BAND1_STEP = 0.21
 # A change of 0.0068 read the line's vctrl capacitance 12% high, because the edges in flight
 # no longer matched at the two ends of a cycle.
 LINE_TRACKING = 0.002
+# Runs of a band, each at the periods that the last one measured. At tt with 1.89 V and -40 C the
+# guess left band 0 tracking at 0.0118 and 0.0023 a cycle after the first two runs, and the third
+# held; at tt, ss and ff one or two runs hold.
+LINE_ATTEMPTS = 4
 # Receiver figures come from cycles at the loop's references, 350 to 650 MHz.
 REFERENCE_PERIODS = (1 / 650e6, 1 / 350e6)
 
@@ -261,7 +265,7 @@ def line_plan(launches, predict):
 def measure_line(band, env, launches, levels, predict):
     """Delay and capacitance at each table level, from one run of the band in lock."""
     vdd, half = env["vdd"], env["vdd"] / 2
-    for attempt in range(2):
+    for attempt in range(LINE_ATTEMPTS):
         starts, periods, vctrl_points, stop = line_plan(launches, predict)
         max_step = min(periods[1:]) / LINE_STEPS
         body = line_deck(band, env, reference_edges(starts, periods, vdd), vctrl_points, stop, max_step)
