@@ -148,6 +148,34 @@ async def case_range(dut, name, corner, side):
     return verdict(bench, problems, summary)
 
 
+# Range trial: a reference just above band 0's reach, where the line starts long
+async def case_range_trial(dut, name, corner, ratio):
+    params = load_params(corner)
+    fast_end = facts.fast_end_delay_s(params, 0)
+    fref = ratio / fast_end
+    bench = Bench(dut, params, fref, name=name)
+    bench.say(f"reference {fref * 1e-6:.1f} MHz, {ratio:g} times band 0's reach at the fast-end flag")
+    await bench.start()
+    bench.write_register(ADDRESS_CONTROL, CONTROL_RUN)
+    edges = int(LOCK_LIMIT_US * 1e-6 * fref)
+    await bench.run(edges, until=stopped)
+
+    # The range check must read band 0 as near and close it as a trial, which raises pfd_en once.
+    problems = []
+    if len(bench.enable_rises) != 1:
+        problems.append(f"pfd_en rose {len(bench.enable_rises)} times, once for the trial expected")
+    if not bench.status["range_high"]:
+        problems.append(f"range_high not set within {edges} reference cycles ({flags(bench)})")
+    for other in ("range_low", "lock_fail"):
+        if bench.status[other]:
+            problems.append(f"{other} set")
+    if bench.first("lock") is not None:
+        problems.append("lock was set")
+    time_ps = bench.first("range_high")
+    summary = f"range_high at {bench.since_release_us(time_ps):.3f} us, {fref * 1e-6:.1f} MHz" if time_ps else ""
+    return verdict(bench, problems, summary)
+
+
 # Preset several times slower than designed
 async def case_slow_preset(dut, name, corner, mhz, tau_factor):
     params = load_params(corner)
@@ -354,6 +382,7 @@ BODIES = {
     "lock": case_lock,
     "fixed_band": case_fixed_band,
     "range": case_range,
+    "range_trial": case_range_trial,
     "slow_preset": case_slow_preset,
     "rail": case_rail,
     "drift": case_drift,

@@ -11,6 +11,7 @@ CASES += [
     ("fixed_band0_600_ss", "fixed_band", {"corner": "ss", "mhz": 600, "band": 0}),
     ("range_low", "range", {"corner": "tt", "side": "low"}),
     ("range_high", "range", {"corner": "tt", "side": "high"}),
+    ("range_trial_ss", "range_trial", {"corner": "ss", "ratio": 1.05}),
     ("slow_preset", "slow_preset", {"corner": "ss", "mhz": 500, "tau_factor": 5.0}),
     ("rail_low", "rail", {"corner": "tt", "mhz": 500, "rail": "low"}),
     ("rail_high", "rail", {"corner": "tt", "mhz": 500, "rail": "high"}),

@@ -13,6 +13,11 @@ def preset_delays_s(params, band):
     return params.delay(band, params.pre_hi_v), params.delay(band, params.pre_lo_v)
 
 
+def fast_end_delay_s(params, band):
+    """Line delay of a band where the fast-end flag rises, the band's reach inside the window."""
+    return params.delay(band, params.hi_on_v)
+
+
 def search_delay_s(params, band):
     """Line delay of a band at the search level."""
     return params.delay(band, params.search_v)

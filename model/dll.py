@@ -261,6 +261,7 @@ class Loop:
         self.vc_hi = 0
         self.enabled = False
         self.swallow_next = False
+        self.late_pairing = False
         self.time_s = 0.0
 
     @property
@@ -301,6 +302,16 @@ class Loop:
             self.swallow_next = False
             return 0.0, 0.0
         limit = period - max(params.reset_up_s, params.reset_dn_s)
+        if first and error >= 0:
+            # A line that starts long: the start latch keeps the ref side shut until the first
+            # feedback edge, which comes after the ref edge it belongs to, so each feedback edge
+            # pairs with the next ref edge and leads it by T - error. The down pulses slow the line
+            # further, and the pairing holds for as long as the line stays long.
+            self.late_pairing = True
+        if self.late_pairing:
+            if error >= 0:
+                return params.reset_up_s, params.reset_dn_s + min(max(period - error, 0.0), limit)
+            self.late_pairing = False
         error = max(-limit, min(limit, error))
         if error >= 0:
             return error + params.reset_up_s, params.reset_dn_s
@@ -323,6 +334,7 @@ class Loop:
             up, dn = self.pulses(delay, first=not self.enabled)
         else:
             self.swallow_next = False
+            self.late_pairing = False
         self.enabled = bool(en)
         charge = params.i_up(vctrl) * up - params.i_dn(vctrl) * dn + params.leak(vctrl) * period
         cap = params.cap(band, vctrl)

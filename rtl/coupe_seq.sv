@@ -292,7 +292,12 @@ module coupe_seq #(
 
                 HARMONIC_READ: begin
                     if (vote_done) begin
-                        if (majority) begin
+                        if (majority && range_trial) begin
+                            // A trial's line that starts long runs to the slow end and can pass
+                            // 1.5 T before a flag is held: band 0 cannot reach T.
+                            range_high_n = 1'b1;
+                            state_n = STOPPED;
+                        end else if (majority) begin
                             failed = 1'b1;
                         end else begin
                             timer_n = LOCK_WAIT_LIMIT;
@@ -309,7 +314,10 @@ module coupe_seq #(
                         fail_count_n = '0;
                         count_n = '0;
                         state_n = LOCKED;
-                    end else if (range_trial && (timer == '0 || vc_hi_held)) begin
+                    end else if (range_trial && (timer == '0 || vc_hi_held || vc_lo_held)) begin
+                        // In a trial band 0 starts long of T. The detector's start latch then
+                        // pairs each feedback edge with the next ref edge and drives vctrl to the
+                        // slow end, so either held flag means that band 0 cannot reach T.
                         range_high_n = 1'b1;
                         state_n = STOPPED;
                     end else if (timer == '0 || vc_lo_held) begin

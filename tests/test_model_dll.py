@@ -116,6 +116,42 @@ def test_first_pulse_after_en_is_down():
     assert follow.up_s == 0 and follow.dn_s == 0
 
 
+def test_line_that_starts_long_pairs_each_feedback_edge_with_the_next_ref_edge():
+    # The start latch opens on the first feedback edge, after the ref edge it belongs to, so the
+    # detector leads with the feedback edge by T - error and vctrl runs toward the slow end.
+    params = Params(synthetic())
+    loop = Loop(params, 1 / PERIOD)
+    loop.vctrl = lock_vctrl(params, 2, 1 / PERIOD) - 0.3
+    loop.edge(2, 0, 0, 0)
+    start = loop.vctrl
+    outs = [loop.edge(2, 1, 0, 0) for _ in range(5)]
+    for out in outs:
+        assert out.error_s > 0
+        assert out.up_s == pytest.approx(250e-12)
+        assert out.dn_s == pytest.approx(250e-12 + PERIOD - out.error_s)
+    assert loop.vctrl < start
+    assert np.all(np.diff([out.error_s for out in outs]) > 0)
+
+    # after en falls the pairing is forgotten, and a line that starts short compares as usual
+    loop.edge(2, 0, 0, 0)
+    loop.vctrl = lock_vctrl(params, 2, 1 / PERIOD) + 0.1
+    loop.edge(2, 0, 0, 0)
+    out = loop.edge(2, 1, 0, 0)
+    assert out.error_s < 0 and out.dn_s == pytest.approx(-out.error_s + 250e-12)
+
+
+def test_late_pairing_ends_when_the_line_is_short():
+    params = Params(synthetic())
+    loop = Loop(params, 1 / PERIOD)
+    loop.vctrl = lock_vctrl(params, 2, 1 / PERIOD) - 0.01
+    loop.edge(2, 0, 0, 0)
+    assert loop.edge(2, 1, 0, 0).dn_s > PERIOD / 2
+    loop.force_vctrl = lock_vctrl(params, 2, 1 / PERIOD) + 0.05
+    out = loop.edge(2, 1, 0, 0)
+    assert out.error_s < 0
+    assert out.up_s == pytest.approx(250e-12) and out.dn_s == pytest.approx(250e-12 - out.error_s)
+
+
 def pattern_at(params, delay):
     loop = Loop(params, 1 / PERIOD)
     return loop.pattern(delay)

@@ -99,14 +99,18 @@ time locks a little below the search level, still inside the window.
 
 ### Range trial
 
-A range trial locks like any other attempt when band 0 can reach T. When the reference is above
-every band, the loop drives `vctrl` to the fast end and the fast-end flag is held before the lock
-count can complete, because a correct pattern counts only while both filtered flags are low. The
-trial then sets `range_high` and stops with `pfd_en` low. It does the same when band 0 does not
-lock within `LOCK_TIMEOUT` cycles. Band 1 is not tried, because its fast end is 1.22 times that of
-band 0 and therefore longer than T. A harmonic pattern or a held slow-end flag in a trial is handled
-as in any other attempt. A trial that ends in `range_high` raises `pfd_en` once and never sets
-`lock`.
+A range trial locks like any other attempt when band 0 starts short of T and can reach it. When
+band 0 starts long of T, the detector's start latch keeps its ref side shut until the first feedback
+edge, which comes after the ref edge it belongs to, so every feedback edge pairs with the next ref
+edge and the down pulses drive `vctrl` to the slow end. When the reference is above every band and
+the line starts short, the loop drives `vctrl` to the fast end. Either way a flag is held before the
+lock count can complete, because a correct pattern counts only while both filtered flags are low,
+and the trial then sets `range_high` on either held flag and stops with `pfd_en` low. It does the
+same when band 0 does not lock within `LOCK_TIMEOUT` cycles. Band 1 is not tried, because its fast
+end is 1.22 times that of band 0 and therefore longer than T. A harmonic pattern in a trial
+ends it with `range_high` too, because a line that starts long can pass 1.5 T on its way to the
+slow end before the flag is held. A trial that ends in `range_high` raises `pfd_en` once and never
+sets `lock`.
 
 ### Loss of lock and drift
 
