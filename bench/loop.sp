@@ -4,7 +4,9 @@ COUPE transistor loop under the controller's RTL
 * reference and band
 * The loop bench sets the reference and the band in which the controller locks against the model.
 * The band reaches the RTL as the parameter BAND of the controller image (loop_ctrl.vvp), compiled
-* in the run folder, which fixes it through the BAND register.
+* in the run folder, which fixes it through the BAND register. With the bench's --search the image
+* writes no band, the controller searches from reset, and the report fails a record that ends in
+* another band.
 .param fref=500e6
 .param band=1
 .param steps=100

@@ -2,7 +2,9 @@
 // Controller in the transistor loop
 
 module loop_ctrl #(
-    parameter int BAND = 0
+    parameter int BAND = 0,
+    // 1: leave BAND unwritten, so the controller runs its whole search from reset
+    parameter bit SEARCH = 1'b0
 ) (
     input  logic clk_logic,
     input  logic rst,
@@ -69,12 +71,12 @@ module loop_ctrl #(
         end
     end
 
-    // Fix the band and restart, as bring-up firmware does
+    // Fix the band and restart, as bring-up firmware does, or only start the search
     always_comb begin
         reg_we = 1'b0;
         reg_addr = ADDR_SEQUENCE;
         reg_wdata = '0;
-        if (step == STEP_BAND) begin
+        if (step == STEP_BAND && !SEARCH) begin
             reg_we = 1'b1;
             reg_addr = ADDR_BAND;
             reg_wdata = {4'b0000, 1'b1, 3'(BAND)};

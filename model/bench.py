@@ -231,7 +231,7 @@ def bench_agree(env):
     figure("step_error_pct", result["step_error_pct"])
 
 
-def loop_deck(env, band, fref, source=None, settle_cycles=None, steps=None):
+def loop_deck(env, band, fref, source=None, settle_cycles=None, steps=None, release_cycles=None):
     """The loop bench's body with the band, reference, cap and step limit set by this bench."""
     if source is None:
         source = (ROOT / "bench" / "loop.sp").read_text()
@@ -242,6 +242,8 @@ def loop_deck(env, band, fref, source=None, settle_cycles=None, steps=None):
         overrides["steps"] = steps
     if settle_cycles is not None:
         overrides["settle_cycles"] = settle_cycles
+    if release_cycles is not None:
+        overrides["release_cycles"] = release_cycles
     for name, value in overrides.items():
         pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.M | re.I)
         if not pattern.search(body):
@@ -295,22 +297,28 @@ def settle_cap(params, band, fref, lock_cycles):
 
 
 CONTROLLER_IMAGE = "loop_ctrl.vvp"
+# Reference cycles allowed for the whole search from reset to the rise of en: the range check, up
+# to eight bands read at the search level and the close, at 8 reference cycles a clk_logic cycle.
+# The run stops at the rise of en, so only a search that never closes runs this long.
+SEARCH_RELEASE_CYCLES = 2400
 
 
-def compile_controller(folder, band):
-    """Compile the RTL and its loop wrapper for d_cosim, with the band fixed at BAND."""
+def compile_controller(folder, band, search=False):
+    """Compile the RTL and its loop wrapper for d_cosim, with the band fixed at BAND, or with no
+    band written, so that the controller searches from reset."""
     if not shutil.which("iverilog"):
         raise BenchError("iverilog is not on the PATH, so the controller cannot run in the loop")
     sources = [ROOT / "bench" / "loop_ctrl.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
     command = ["iverilog", "-g2012", "-s", "loop_ctrl", f"-Ploop_ctrl.BAND={band}",
-               "-o", CONTROLLER_IMAGE, *map(str, sources)]
+               f"-Ploop_ctrl.SEARCH={int(search)}", "-o", CONTROLLER_IMAGE, *map(str, sources)]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or not (folder / CONTROLLER_IMAGE).is_file():
         raise BenchError(f"iverilog failed on the controller:\n{result.stderr.strip()}")
-    progress(f"controller compiled into {folder / CONTROLLER_IMAGE}, band {band} fixed")
+    how = f"searching from reset, band {band} expected" if search else f"band {band} fixed"
+    progress(f"controller compiled into {folder / CONTROLLER_IMAGE}, {how}")
 
 
-def bench_loop(env, fref=LOOP_FREF, steps=None):
+def bench_loop(env, fref=LOOP_FREF, steps=None, search=False):
     # Take the band in which the controller locks against the model, not its first choice: a band
     # chosen through the flop offset is left on its lock timeout or slow-end flag (ff at 500 MHz).
     path, params = characterised(env)
@@ -326,11 +334,13 @@ def bench_loop(env, fref=LOOP_FREF, steps=None):
 
     # transistor loop under the RTL in that band
     folder = env["folder"]
-    compile_controller(folder, band)
+    compile_controller(folder, band, search)
     deck = folder / "loop_band.sp"
-    deck.write_text(loop_deck(env, band, fref, settle_cycles=settle_cycles, steps=steps))
+    deck.write_text(loop_deck(env, band, fref, settle_cycles=settle_cycles, steps=steps,
+                              release_cycles=SEARCH_RELEASE_CYCLES if search else None))
     (folder / ".spiceinit").write_text(characterise.SPICEINIT)
-    progress(f"transistor loop at band {band}, {fref / 1e6:.0f} MHz")
+    where = f"searching from reset, band {band} expected" if search else f"at band {band}"
+    progress(f"transistor loop {where}, {fref / 1e6:.0f} MHz")
     started = time.time()
     spice_cpu = cpu_seconds()
     with open(folder / "loop.log", "w") as log:
@@ -371,12 +381,15 @@ def main(argv=None):
                         help="reference of the loop bench, Hz (default 500e6)")
     parser.add_argument("--steps", type=int, default=None,
                         help="time steps a reference period in the loop bench (default: the deck's 100)")
+    parser.add_argument("--search", action="store_true",
+                        help="loop bench: no BAND write, the controller searches from reset, and the "
+                             "record must end in the band that it chooses against the model")
     args = parser.parse_args(argv)
     started = time.time()
     try:
         env = characterise.environment()
         if args.bench == "loop":
-            bench_loop(env, args.fref, args.steps)
+            bench_loop(env, args.fref, args.steps, args.search)
         else:
             BENCHES[args.bench](env)
     except (BenchError, characterise.CharacterisationError, ParamsError) as error:
