@@ -143,8 +143,7 @@ let pre_lo_v = vsup*4/18
 let pre_hi_v = vsup*13/18
 let search_v = vsup*5.5/18
 let ok = 1
-let lo = 0
-let hi = 8
+let next_band = 0
 let try_band = 0
 let try_v = 0
 let delay_ps = 0
@@ -163,16 +162,24 @@ let lock_v_long = 0
 let lock_v_short = 0
 let search_runs = 0
 let level = 0
+let reads_long = 0
+let q_at = 0
+let q_now = 0
+let q_before = 0
+let bit = 0
 
-* Search the bands as the controller does. Bisection at the search level finds the first band
-* that is long there, and that band is taken if it is short at the fast preset, else the band
-* below. Each lock point is interpolated from its two runs. A run reads the delay from ck0 edge 3
-* to tap 8, following the edge tap by tap. A delay that runs past the end of the run reads as
-* unknown (-1) but long.
+* Search the bands as the controller does, through the pattern flops. Band by band from band 0,
+* the first band that reads long at the search level is taken if it reads short at the fast preset,
+* else the band below. The bands are read in the controller's order, not bisected, because a slow
+* band's pattern can alias to short past 1.5 T. A run reads long, as the controller does, when some q_k is 1
+* and q_(k+1) is 0, half a period after ck0 edge 3, so the flops' setup time counts as it does in
+* the controller. Each lock point is interpolated from the delays of its two runs, read from ck0
+* edge 3 to tap 8, following the edge tap by tap. A delay that runs past the end of the run reads
+* as unknown (-1).
 let phase = 0
 while phase < 3
   if phase = 0
-    let try_band = floor((lo + hi)/2)
+    let try_band = next_band
     let try_v = search_v
   end
   if phase = 1
@@ -216,24 +223,34 @@ while phase < 3
     if tap_edge > 0
       let delay_ps = 1e12*(tap_edge - ck_edge)
     end
+    let reads_long = 0
+    let q_at = ck_edge + period/2
+    let bit = 1
+    while bit < 9
+      meas tran q_now find v(q$&bit) at=$&q_at
+      if bit > 1
+        if q_before > half
+          if q_now < half
+            let reads_long = 1
+          end
+        end
+      end
+      let q_before = q_now
+      let bit = bit + 1
+    end
     destroy all
-    echo open loop band $&try_band at $&try_v V: delay $&delay_ps ps
+    echo open loop band $&try_band at $&try_v V: delay $&delay_ps ps, reads long $&reads_long
   end
 
-  * bisect at the search level
+  * read the bands at the search level from band 0 up, as the controller's search does
   if phase = 0
     let mid_delays[try_band] = delay_ps
-    if delay_ps > target_ps
-      let hi = try_band
-    else
-      if delay_ps < 0
-        let hi = try_band
-      else
-        let lo = try_band + 1
-      end
+    let next_band = try_band + 1
+    if reads_long = 1
+      let long_band = try_band
+      let phase = 1
     end
-    if lo = hi
-      let long_band = lo
+    if next_band > 7
       let phase = 1
     end
   else
@@ -243,7 +260,7 @@ while phase < 3
       if skip = 0
         let d_mid = mid_delays[long_band]
         if delay_ps > 0
-          if delay_ps < target_ps
+          if reads_long = 0
             let long_holds = 1
             let lock_v_long = pre_hi_v
             if d_mid > 0

@@ -1,13 +1,22 @@
 """Four-lane interpolator INL on the locked line."""
 
+import argparse
+import os
 import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from coupe import loop_report
 from coupe.waves import WaveError, crossings, read_wrdata, record_path
+from model.dll import Params, ParamsError, search_band
+
+ROOT = Path(__file__).resolve().parents[1]
+# The committed parameter set of each corner, made by the model bench with its generator; the
+# provenance tests fail a set made from other netlists.
+PARAMS = ROOT / "tests" / "cases" / "params_{corner}.json"
 
 LANES = 4
 CODES = 64
@@ -203,6 +212,29 @@ def figures(lanes, before, stepping, power):
     return rows
 
 
+def controller_band(params_path, fref_hz):
+    """The band that the controller's search closes against the model at fref_hz."""
+    try:
+        params = Params.load(params_path)
+    except (OSError, ParamsError) as error:
+        raise WaveError(f"cannot load the parameter set {params_path}: {error}") from None
+    band = search_band(params, fref_hz)
+    if band is None:
+        raise WaveError(f"the controller closes no band at {fref_hz / 1e6:.1f} MHz against {params_path}")
+    return band
+
+
+def check_band(before, params_path):
+    """The band the line ran in before the first step must be the controller's."""
+    if before.band is None:
+        raise WaveError("the band changes in the cycles before the first step")
+    expected = controller_band(params_path, 1 / before.period)
+    if before.band != expected:
+        raise WaveError(f"the lanes ran in band {before.band}, but the controller closes band "
+                        f"{expected} against the model ({params_path.name})")
+    return before.band
+
+
 def format_figure(name, value):
     if isinstance(value, int):
         return f"{name} = {value}"
@@ -215,10 +247,24 @@ def progress(message):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    path = record_path(argv, "lanes.dat")
+    parser = argparse.ArgumentParser(description="four-lane INL on the locked line")
+    parser.add_argument("record", nargs="?", help="lanes.dat (default: lanes.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="corner whose parameter set gives the controller's band "
+                             "(default: $SIGNOFF_CORNER)")
+    parser.add_argument("--params", help="parameter set in place of the corner's committed one")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    path = record_path([args.record] if args.record else [], "lanes.dat")
     if path is None:
         progress("error: give a lanes.dat path or set SIGNOFF_DIR")
+        return 2
+    if args.params:
+        params_path = Path(args.params)
+    elif args.corner:
+        params_path = Path(str(PARAMS).format(corner=args.corner))
+    else:
+        progress("error: give --corner or --params, or set SIGNOFF_CORNER, so that the band can "
+                 "be checked against the controller's")
         return 2
 
     try:
@@ -234,6 +280,8 @@ def main(argv=None):
                  f"{1e9 * schedule.start:.3f} ns, {schedule.cycles} cycles a code, "
                  f"{schedule.boundary_cycles} where the lanes cross an octant")
         lanes, before, stepping, power = analyse(data, schedule)
+        band = check_band(before, params_path)
+        progress(f"band {band}, the controller's against the model ({params_path.name})")
     except WaveError as error:
         progress(f"error: {error}")
         return 1
@@ -252,6 +300,7 @@ def main(argv=None):
                  f"last cycle of its window, more than {1e12 * SETTLE_LIMIT:.1f} ps")
     if unsettled:
         return 1
+    print(format_figure("loop_band", band))
     for name, value in figures(lanes, before, stepping, power):
         print(format_figure(name, value))
     return 0

@@ -29,7 +29,7 @@ def step_time(period=PERIOD):
     return ck0_edge(BEFORE + LOCKED, period) + period / 2
 
 
-def lane_record(bumps=None, settle=None, drop=None, slope=1.0, period=PERIOD):
+def lane_record(bumps=None, settle=None, drop=None, slope=1.0, period=PERIOD, band=2):
     """A locked loop record with four lanes stepped through every code.
 
     Lane j takes code (k + 16 j) mod 64 in window k and rises at 150 ps + code LSB + j 500 ps after
@@ -39,7 +39,7 @@ def lane_record(bumps=None, settle=None, drop=None, slope=1.0, period=PERIOD):
     bumps, settle = bumps or {}, settle or {}
     ends = schedule(period).ends(period)
     after = LOCKED + int(schedule(period).lengths().sum()) + 2
-    data = synth_loop(period=period, before=BEFORE, after=after)
+    data = synth_loop(period=period, before=BEFORE, after=after, band=band)
     t = data["time"]
     start = step_time(period)
     edges = ck0_edge(np.arange(BEFORE + after + 1), period)
@@ -98,9 +98,13 @@ def rows(data, **options):
     return dict(figures(*analyse(data, schedule(**options))))
 
 
-def run(path):
-    return subprocess.run([sys.executable, "-m", "coupe.lanes", str(path)], cwd=ROOT,
-                          capture_output=True, text=True, env=dict(os.environ))
+def run(path, *options, corner="tt"):
+    # The synthetic records hold band 2 at 500 MHz, the band the controller closes at tt.
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_CORNER"}
+    if corner is not None:
+        env["SIGNOFF_CORNER"] = corner
+    return subprocess.run([sys.executable, "-m", "coupe.lanes", str(path), *options], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
 
 
 @pytest.fixture(scope="module")
@@ -287,3 +291,31 @@ def test_missing_record_fails(tmp_path):
 
 def test_lane_offset_is_sixteen_codes():
     assert [lanes_module.lane_code(lane, 60) for lane in range(LANES)] == [60, 12, 28, 44]
+
+
+# band
+
+def test_band_of_the_controller_passes(tmp_path, even):
+    result = run(write_case(tmp_path, even))
+    assert result.returncode == 0, result.stderr
+    assert "loop_band = 2" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("band, corner", [(3, "tt"), (2, "ff"), (4, "ss")])
+def test_record_in_another_band_than_the_controllers_fails(tmp_path, band, corner):
+    # At 500 MHz the controller closes band 2 at tt, 0 at ss and 4 at ff against the model.
+    result = run(write_case(tmp_path, lane_record(band=band)), corner=corner)
+    assert result.returncode == 1
+    assert f"the lanes ran in band {band}, but the controller closes band" in result.stderr
+
+
+def test_band_check_without_a_corner_fails(tmp_path, even):
+    result = run(write_case(tmp_path, even), corner=None)
+    assert result.returncode == 2
+    assert "SIGNOFF_CORNER" in result.stderr
+
+
+def test_band_check_with_a_missing_parameter_set_fails(tmp_path, even):
+    result = run(write_case(tmp_path, even), corner="nocorner")
+    assert result.returncode == 1
+    assert "cannot load the parameter set" in result.stderr
