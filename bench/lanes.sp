@@ -48,8 +48,8 @@ xpreh pre_hi en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.
 xpren pre_hi en 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 vprelo pre_lo 0 0
 
-* The open-loop search runs hold vctrl through 1 ohm. The closed run opens the hold (1 Tohm),
-* so vctrl starts at the fast preset and then moves on the pump alone.
+* The open-loop search runs hold vctrl through 1 ohm. The closed run holds it at the lock estimate
+* until en rises and then opens the hold (1 Tohm), so vctrl moves on the pump alone.
 vhold hold 0 dc 0.8
 rhold hold vctrl 1
 
@@ -129,7 +129,8 @@ xlanes refin band0 band1 band2 en pre_hi pre_lo rst
 .options method=trap klu
 
 .control
-save v(vdd) v(band0) v(band1) v(band2) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(vctrl)
+save v(vdd) v(band0) v(band1) v(band2) v(ck0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6)
++ v(tap7) v(tap8) v(vctrl)
 + v(en) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi)
 + v(clk_lane0) v(clk_lane1) v(clk_lane2) v(clk_lane3)
 + i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div)
@@ -306,15 +307,75 @@ if chosen < 0
 end
 echo band = $&chosen
 echo search_lock_estimate_v = $&lock_v
+
+* Refine the lock estimate in the chosen band by the secant through the two nearest runs, so that
+* the loop closes near its lock point instead of at the fast preset. The straight line between the
+* search level and a preset read 0.94 V at tt where the loop locks at 0.76 V.
+let refine_runs = 3
+let v_a = search_v
+let d_a = mid_delays[chosen]
+let v_b = lock_v
+let d_b = 0
+let refine = 0
+let v_next = 0
+let level = 0
+if chosen >= 0
+  let level = vsup*(chosen - 2*floor(chosen/2))
+  alter vband0 dc = $&level
+  let level = vsup*(floor(chosen/2) - 2*floor(chosen/4))
+  alter vband1 dc = $&level
+  let level = vsup*floor(chosen/4)
+  alter vband2 dc = $&level
+end
+while refine < refine_runs
+  if chosen < 0
+    break
+  end
+  alter vhold dc = $&v_b
+  tran 4p 7.4n 0 40p
+  let search_runs = search_runs + 1
+  meas tran ck_edge when v(ck0)=$&half rise=3
+  let tap_edge = ck_edge
+  let stage = 1
+  while stage < 9
+    let from_edge = tap_edge
+    meas tran tap_edge when v(tap$&stage)=$&half rise=1 from=$&from_edge
+    if tap_edge = from_edge
+      let tap_edge = -1
+      let stage = 9
+    end
+    let stage = stage + 1
+  end
+  destroy all
+  if tap_edge < 0
+    echo error: no tap 8 edge in band $&chosen at $&v_b V
+    let ok = 0
+    break
+  end
+  let d_b = 1e12*(tap_edge - ck_edge)
+  echo open loop band $&chosen at $&v_b V: delay $&d_b ps
+  if abs(d_b - d_a) < 0.01
+    break
+  end
+  let v_next = v_b + (target_ps - d_b)*(v_b - v_a)/(d_b - d_a)
+  let v_a = v_b
+  let d_a = d_b
+  let v_b = v_next
+  let refine = refine + 1
+end
+let lock_v = v_b
+echo lock_estimate_v = $&lock_v
 echo search_runs = $&search_runs
 
-* Close the loop from the fast preset as the loop bench does: the start request rises at 20 ns,
-* en follows on the next clk_logic edge, and pre_hi falls with it. Lock is taken as the loop bench
-* defines it, from the last 20 cycles, checked every 10, but at half its limits (below). Every pause
-* comes half a period after a ck0 rise, where vctrl is sampled, and the lanes step there. Each code
-* holds for 3 cycles, and coupe.lanes measures its last edge and how far that edge moved over the
-* last cycle. The windows in which every lane crosses an octant hold for 6 cycles, because the mux
-* enables switch there and the edge still moved 3.2 ps (tt) and 5.3 ps (ss) in the third cycle.
+* Close the loop from the lock estimate: vctrl is held there until the start request, raised at
+* 20 ns, brings en up on the next clk_logic edge; pre_hi falls with en, and the hold is released
+* on the same step. Locking from the fast preset is the loop bench's row, not this one's. Lock is
+* taken as the loop bench defines it, from the last 20 cycles, checked every 10, but at half its
+* limits (below). Every pause comes half a period after a ck0 rise, where vctrl is sampled, and
+* the lanes step there. Each code holds for 3 cycles, and coupe.lanes measures its last edge and
+* how far that edge moved over the last cycle. The windows
+* in which every lane crosses an octant hold for 6 cycles, because the mux enables switch
+* there and the edge still moved 3.2 ps (tt) and 5.3 ps (ss) in the third cycle.
 let window_cycles = 3
 let boundary_cycles = 6
 let windows = 64
@@ -349,11 +410,15 @@ if closing = 1
   alter vband1 dc = $&level
   let level = vsup*floor(chosen/4)
   alter vband2 dc = $&level
-  alter rhold = 1e12
+  alter vhold dc = $&lock_v
   delete all
   stop when time > 20n
   tran 2p 2u 0 20p
   alter vstart dc = $&vsup
+  delete all
+  stop when v(en) > $&half
+  resume
+  alter rhold = 1e12
   delete all
   stop when time > 60n
   resume
