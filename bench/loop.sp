@@ -71,7 +71,7 @@ actlin [clk_logic rst_ctl q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi dcc_hi]
 * less the output buffer's own delay.
 actl [d_clk d_rst d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_vc_lo d_vc_hi d_dcc_hi]
 + [d_band0 d_band1 d_band2 d_en d_pre_hi d_pre_lo d_code0 d_code1 d_code2 d_code3 d_code4 d_code5
-+ d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_lock d_state0 d_state1 d_state2 d_state3] ctl
++ d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_lock d_range_high d_state0 d_state1 d_state2 d_state3] ctl
 .model ctl d_cosim(simulation="ivlng" sim_args=["loop_ctrl.vvp"] delay=250p)
 
 * controller outputs
@@ -101,7 +101,8 @@ xotrim3 r_trim3 trim3 vdd 0 ctl_buffer
 xotrim4 r_trim4 trim4 vdd 0 ctl_buffer
 
 * recorded controller bits
-arec [d_lock d_state0 d_state1 d_state2 d_state3] [lock state0 state1 state2 state3] ctl_out
+arec [d_lock d_range_high d_state0 d_state1 d_state2 d_state3]
++ [lock range_high state0 state1 state2 state3] ctl_out
 
 xdll refin band0 band1 band2 en pre_hi pre_lo rst
 + code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
@@ -126,7 +127,7 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps
 * Keep only what the report reads, since saving every node of the loop costs memory and time.
 .save v(vdd) v(band0) v(band1) v(band2) v(ck0) v(tap8) v(vctrl)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
-+ v(vc_lo) v(vc_hi) v(en) v(lock) v(state0) v(state1) v(state2) v(state3)
++ v(vc_lo) v(vc_hi) v(en) v(lock) v(range_high) v(state0) v(state1) v(state2) v(state3)
 + i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0)
 + i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
 * A step limit of T/100 reads the phase error 2.6 ps lower than T/200 at tt and takes about half
@@ -147,6 +148,7 @@ stop when v(en) > $&half
 run
 let reached = time[length(time) - 1]
 let settled_at = -1
+let trial_end = -1
 if reached < tcap - tref
   echo "loop: en rose at $&reached s"
   let until = reached + settle_cycles * tref
@@ -195,17 +197,28 @@ if reached < tcap - tref
         break
       end
     end
+
+    * A range trial ends with range_high, and the run with it.
+    meas tran flag find v(range_high) at=$&last_edge > /dev/null
+    if flag > half
+      let trial_end = cycles
+      break
+    end
   end
   if settled_at > 0
     echo "loop: settled $&settled_at cycles after en, lock bit high"
   else
-    echo "loop: not settled within the cap of $&settle_cycles cycles after en"
+    if trial_end > 0
+      echo "loop: range_high within $&trial_end cycles after en"
+    else
+      echo "loop: not settled within the cap of $&settle_cycles cycles after en"
+    end
   end
 else
   echo "loop: en did not rise within the cap"
 end
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(vdd) v(band0) v(band1) v(band2) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi) v(en) v(lock) v(state0) v(state1) v(state2) v(state3) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
+wrdata loop.dat v(vdd) v(band0) v(band1) v(band2) v(ck0) v(tap8) v(vctrl) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(vc_lo) v(vc_hi) v(en) v(lock) v(range_high) v(state0) v(state1) v(state2) v(state3) i(vdd_rx) i(vdd_line) i(vdd_pump) i(vdd_pi0) i(vdd_buf0) i(vdd_pfd) i(vdd_win) i(vdd_flop) i(vdd_div) i(vdd_cmp) i(vdd_pi1) i(vdd_pi2) i(vdd_pi3)
 .endc
 .end

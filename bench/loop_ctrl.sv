@@ -37,6 +37,7 @@ module loop_ctrl #(
     output logic trim3,
     output logic trim4,
     output logic lock,
+    output logic range_high,
     output logic state0,
     output logic state1,
     output logic state2,
@@ -59,7 +60,7 @@ module loop_ctrl #(
     logic [2:0] band;
     logic [5:0] code [4];
     logic [4:0] trim [4];
-    logic lol, range_low, range_high, lock_fail;
+    logic lol, range_low, lock_fail;
 
     assign rst_n = !rst;
 

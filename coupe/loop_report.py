@@ -24,7 +24,10 @@ REQUIRED = ("time", "v(vdd)", "v(ck0)", "v(tap8)", "v(vctrl)", *FLOPS, "v(vc_lo)
             "v(en)", "v(lock)", *BAND_BITS, *(f"i(vdd_{block})" for block in COUNTED))
 STATE_BITS = tuple(f"v(state{k})" for k in range(4))
 STATES = ("IDLE", "RANGE_SETTLE", "RANGE_READ", "SEARCH_SETTLE", "SEARCH_READ", "CLOSE_SETTLE",
-          "CLOSE_READ", "SETTLE", "HARMONIC_READ", "LOCK_WAIT", "LOCKED", "LOST", "STOPPED", "OPEN")
+          "CLOSE_READ", "SETTLE", "HARMONIC_READ", "LOCK_WAIT", "LOCKED", "LOST", "STOPPED", "OPEN",
+          "SLOW_SETTLE", "SLOW_READ")
+TRIAL_REQUIRED = ("time", "v(vdd)", "v(vctrl)", "v(vc_lo)", "v(vc_hi)", "v(en)", "v(lock)",
+                  "v(range_high)", *BAND_BITS, *STATE_BITS)
 
 
 @dataclass
@@ -262,6 +265,33 @@ def final_state(data):
     return STATES[code] if code < len(STATES) else str(code)
 
 
+def trial(data):
+    """Figures of a range trial, which must close band 0 once and end in range_high, unlocked."""
+    t = data["time"]
+    half = data["v(vdd)"] / 2
+    enable = crossings(t, data["v(en)"], half)
+    if not enable.size:
+        raise WaveError("en never rises, so no trial was closed")
+    if enable.size > 1:
+        raise WaveError(f"en rises {enable.size} times, once for the trial expected")
+    raised = crossings(t, data["v(range_high)"], half)
+    if not raised.size:
+        raise WaveError("range_high never rises")
+    if crossings(t, data["v(lock)"], half).size or data["v(lock)"][0] >= half[0]:
+        raise WaveError("the lock bit is high during the trial")
+    at = raised[0]
+    bands = [int(sample_at(t, data[name], [enable[0]])[0] >= half[0]) << k
+             for k, name in enumerate(BAND_BITS)]
+    flags = {name: int(sample_at(t, data[f"v({name})"], [at])[0] >= half[0])
+             for name in ("vc_lo", "vc_hi")}
+    return [("trial_band", sum(bands)),
+            ("range_high", 1),
+            ("range_high_ns", 1e9 * (at - enable[0])),
+            ("vctrl_at_range_high_v", float(sample_at(t, data["v(vctrl)"], [at])[0])),
+            ("vc_lo_at_range_high", flags["vc_lo"]),
+            ("vc_hi_at_range_high", flags["vc_hi"])]
+
+
 def analyse(data):
     loop = prepare(data)
     window = judge(loop, loop.last)
@@ -314,11 +344,15 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", help="loop.dat (default: loop.dat in $SIGNOFF_DIR)")
     parser.add_argument("--band", type=int, choices=range(8),
                         help="band the run asked for; a record in another band fails")
+    parser.add_argument("--trial", action="store_true",
+                        help="a range trial: the record must close band 0 once and end in range_high")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     path = record_path([args.record] if args.record else [], "loop.dat")
     if path is None:
         progress("error: give a loop.dat path or set SIGNOFF_DIR")
         return 2
+    if args.trial:
+        return main_trial(path)
 
     try:
         progress(f"reading {path}")
@@ -354,6 +388,27 @@ def main(argv=None):
         return 1
     if args.band is not None and window.band != args.band:
         progress(f"error: the loop ran in band {window.band}, not in band {args.band} as asked")
+        return 1
+    return 0
+
+
+def main_trial(path):
+    try:
+        progress(f"reading {path}")
+        data = read_wrdata(path, TRIAL_REQUIRED)
+        rows = trial(data)
+    except WaveError as error:
+        progress(f"error: {error}")
+        return 1
+    state = final_state(data)
+    progress(f"the sequencer ends in {state}")
+    for name, value in rows:
+        print(format_figure(name, value))
+    if state != "STOPPED":
+        progress(f"error: a trial that raises range_high must stop, not end in {state}")
+        return 1
+    if rows[0][1] != 0:
+        progress(f"error: the trial closed band {rows[0][1]}, not band 0")
         return 1
     return 0
 

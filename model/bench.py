@@ -262,12 +262,13 @@ LOGIC_DIVIDE = 8
 LOCK_WAITS = ("LOOP_SETTLE", "VOTES", "LOCK_COUNT")
 
 
-def rtl_lock_cycles(source=None):
-    """Reference cycles from the rise of pfd_en to the earliest lock bit, from the RTL's defaults."""
+def rtl_lock_cycles(source=None, names=LOCK_WAITS):
+    """Reference cycles from the rise of pfd_en to the earliest lock bit (or the end of the waits
+    named), from the RTL's defaults."""
     if source is None:
         source = (ROOT / "rtl" / "coupe_ctrl.sv").read_text()
     total = 0
-    for name in LOCK_WAITS:
+    for name in names:
         match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", source)
         if not match:
             raise BenchError(f"rtl/coupe_ctrl.sv has no default for {name}")
@@ -333,13 +334,19 @@ def bench_loop(env, fref=LOOP_FREF, steps=None, search=False):
              f"cap {settle_cycles} cycles after en")
 
     # transistor loop under the RTL in that band
+    where = f"searching from reset, band {band} expected" if search else f"at band {band}"
+    run_loop(env, band, fref, search, settle_cycles, steps, where)
+    report_loop(env["folder"], "--band", str(band))
+
+
+def run_loop(env, band, fref, search, settle_cycles, steps, where):
+    """Compile the controller, run the transistor loop deck and check its verdict line."""
     folder = env["folder"]
     compile_controller(folder, band, search)
     deck = folder / "loop_band.sp"
     deck.write_text(loop_deck(env, band, fref, settle_cycles=settle_cycles, steps=steps,
                               release_cycles=SEARCH_RELEASE_CYCLES if search else None))
     (folder / ".spiceinit").write_text(characterise.SPICEINIT)
-    where = f"searching from reset, band {band} expected" if search else f"at band {band}"
     progress(f"transistor loop {where}, {fref / 1e6:.0f} MHz")
     started = time.time()
     spice_cpu = cpu_seconds()
@@ -352,7 +359,8 @@ def bench_loop(env, fref=LOOP_FREF, steps=None, search=False):
         if line.startswith("loop: "):
             progress(line[len("loop: "):])
     settled = re.search(r"^loop: settled (\d+) cycles after en", log_text, re.M)
-    if not settled and not re.search(r"^loop: (not settled|en did not rise)", log_text, re.M):
+    if not settled and not re.search(r"^loop: (not settled|en did not rise|range_high within)",
+                                     log_text, re.M):
         raise BenchError(f"the loop run printed no verdict on settling; see {folder / 'loop.log'}")
     figure("settled", int(bool(settled)))
     if settled:
@@ -362,13 +370,39 @@ def bench_loop(env, fref=LOOP_FREF, steps=None, search=False):
     figure("loop_cpu_minutes", spice_minutes)
     if not (folder / "loop.dat").is_file():
         raise BenchError(f"the loop run wrote no {folder / 'loop.dat'}")
+
+
+def report_loop(folder, *arguments):
     report = subprocess.run([sys.executable, "-m", "coupe.loop_report", str(folder / "loop.dat"),
-                             "--band", str(band)],
-                            cwd=ROOT, capture_output=True, text=True)
+                             *arguments], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(report.stdout)
     sys.stderr.write(report.stderr)
     if report.returncode != 0:
         raise BenchError(f"coupe.loop_report exited with {report.returncode}")
+
+
+# Reference cycles from the rise of pfd_en to the end of a range trial at the lock timeout
+TRIAL_WAITS = ("LOOP_SETTLE", "VOTES", "LOCK_TIMEOUT")
+
+
+def bench_trial(env, fref, steps=None):
+    """A range trial from reset on transistors. Band 0 reads long at the fast preset by less than a
+    tap, the range check closes it as a trial, and the trial must end in range_high."""
+    path, params = characterised(env)
+    reach = params.delay(0, params.hi_on_v) * fref
+    preset = params.delay(0, params.pre_hi_v) * fref
+    figure("model_reach_ratio", reach)
+    figure("model_preset_ratio", preset)
+    progress(f"band 0 in the model: {reach:.4f} T at the fast-end flag, {preset:.4f} T at the fast preset")
+    if reach <= 1:
+        raise BenchError(f"band 0 reaches {fref / 1e6:.0f} MHz in the model, so there is no range trial")
+    if preset >= 1 + 1 / 8:
+        raise BenchError("band 0 at the fast preset is long by a tap or more in the model, so the "
+                         "range check stops without a trial")
+    settle_cycles = rtl_lock_cycles(names=TRIAL_WAITS) + SETTLE_SPARE_CYCLES
+    figure("cap_cycles", settle_cycles)
+    run_loop(env, 0, fref, True, settle_cycles, steps, "searching from reset, a range trial expected")
+    report_loop(env["folder"], "--trial")
 
 
 BENCHES = {"model": bench_model, "agree": bench_agree, "loop": bench_loop}
@@ -381,6 +415,8 @@ def main(argv=None):
                         help="reference of the loop bench, Hz (default 500e6)")
     parser.add_argument("--steps", type=int, default=None,
                         help="time steps a reference period in the loop bench (default: the deck's 100)")
+    parser.add_argument("--trial", action="store_true",
+                        help="loop bench: a range trial from reset, which must end in range_high")
     parser.add_argument("--search", action="store_true",
                         help="loop bench: no BAND write, the controller searches from reset, and the "
                              "record must end in the band that it chooses against the model")
@@ -388,7 +424,9 @@ def main(argv=None):
     started = time.time()
     try:
         env = characterise.environment()
-        if args.bench == "loop":
+        if args.bench == "loop" and args.trial:
+            bench_trial(env, args.fref, args.steps)
+        elif args.bench == "loop":
             bench_loop(env, args.fref, args.steps, args.search)
         else:
             BENCHES[args.bench](env)

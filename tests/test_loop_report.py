@@ -553,3 +553,40 @@ def test_band_change_before_the_window_is_the_search():
     # The search leaves band 2 for band 3 before the loop settles
     record = synth_loop(band=[(1e-12, 2), (ck0_edge(BEFORE + 2, 2e-9), 3)])
     assert dict(figures(analyse(record)))["loop_band"] == 3
+
+
+# range trial
+
+def trial_record(tmp_path, code=12, band=0, range_high_at=60e-9, lock=(), vc_lo=((50e-9, 80e-9),)):
+    """A trial record: en rises once, vc_lo is held from 50 ns and range_high rises at 60 ns."""
+    data = synth_loop(lock=list(lock), band=band, vc_lo=list(vc_lo))
+    t = data["time"]
+    data["v(range_high)"] = (1.8 * (t >= range_high_at) if range_high_at is not None
+                             else np.zeros_like(t))
+    for bit in range(4):
+        data[f"v(state{bit})"] = np.full_like(t, 1.8 * ((code >> bit) & 1))
+    return write_wrdata(tmp_path / "loop.dat", data)
+
+
+def test_trial_that_ends_in_range_high(tmp_path):
+    done = run(trial_record(tmp_path), "--trial")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "range_high = 1" in lines
+    assert "trial_band = 0" in lines
+    assert "vc_lo_at_range_high = 1" in lines
+    enable = en_edge(BEFORE, 2e-9)
+    shown = float(next(line for line in lines if line.startswith("range_high_ns")).split("=")[1])
+    assert shown == pytest.approx(1e9 * (60e-9 - enable), abs=0.01)
+
+
+@pytest.mark.parametrize("case, message", [
+    ({"range_high_at": None}, "range_high never rises"),
+    ({"code": 10}, "must stop, not end in LOCKED"),
+    ({"band": 1}, "not band 0"),
+    ({"lock": [(70e-9, 1.0)]}, "lock bit is high"),
+])
+def test_trial_that_ends_otherwise_fails(tmp_path, case, message):
+    done = run(trial_record(tmp_path, **case), "--trial")
+    assert done.returncode == 1
+    assert message in done.stderr, done.stderr
