@@ -31,4 +31,28 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 # analog controls and status bits leave flops and get the same budget.
 set_output_delay -max [expr {0.3 * $period}] -clock clk_logic [all_outputs]
 set_output_delay -min 0 -clock clk_logic [all_outputs]
-set_load 0.02 [all_outputs]
+
+# Output loads
+# Gate from bench/loads.sp, wire from the line's extraction (band) or the deck's estimate
+set_load 0.02 [get_ports {lock lol range_low range_high lock_fail reg_rdata[*]}]
+
+# bank switches along the line
+set_load 0.087 [get_ports {band[0]}]
+set_load 0.116 [get_ports {band[1]}]
+set_load 0.167 [get_ports {band[2]}]
+
+# detector and pump
+set_load 0.055 [get_ports pfd_en]
+set_load 0.038 [get_ports pre_hi]
+set_load 0.039 [get_ports pre_lo]
+
+# interpolator codes, one lane each
+set_load 0.056 [get_ports {code0[0] code1[0] code2[0] code3[0]}]
+set_load 0.057 [get_ports {code0[1] code1[1] code2[1] code3[1]}]
+set_load 0.059 [get_ports {code0[2] code1[2] code2[2] code3[2]}]
+set_load 0.062 [get_ports {code0[3] code1[3] code2[3] code3[3]}]
+set_load 0.056 [get_ports {code0[4] code1[4] code2[4] code3[4]}]
+set_load 0.057 [get_ports {code0[5] code1[5] code2[5] code3[5]}]
+
+# duty trims, one buffer each
+set_load 0.052 [get_ports {trim0[*] trim1[*] trim2[*] trim3[*]}]

@@ -24,3 +24,6 @@ foreach corner {slow fast} {
 # Show the worst paths
 report_checks -path_delay max -corner slow -format full_clock -digits 3
 report_checks -path_delay min -corner fast -format full_clock -digits 3
+
+# Show the routed slew and load of the band nets, which drive the line's bank switches
+report_checks -to [get_ports {band[*]}] -corner slow -path_delay max -group_path_count 3 -fields {slew cap} -digits 3
