@@ -461,3 +461,128 @@ and the loop locked in band 1 at 0.668 V. ``vc_lo`` fell 32 ns into the run, as 
 lifted ``vctrl``, and neither flag rose again. This is the case in which the comparator's selected
 references, with no DC path, had converged to a false operating point with both flags high (plan
 review, W9). With a DC path on each selected reference it starts from its one operating point.
+
+Whole search on transistors
+---------------------------
+
+``search600`` and ``search400`` run the ``loop`` bench with ``--search``: the controller's image
+writes no band, so the RTL runs its range check, band search and close from reset on the
+transistor loop. The report fails a record whose band is not the one the controller closes against
+the model at that corner. Each run was made once, on 24 December 2026, while up to ten other
+single-thread runs shared the machine.
+
+.. list-table:: Whole search from reset (schematic blocks, extracted line)
+   :header-rows: 1
+
+   * - Corner
+     - Reference
+     - Band, transistors
+     - Band, model
+     - ``en`` from reset
+     - Lock bit from reset (model)
+     - Static phase error
+     - Verdict
+   * - ss
+     - 400 MHz
+     - 1
+     - 1
+     - 1452 ns
+     - 2472 ns (2350 ns)
+     - +12.2 ps
+     - pass
+   * - tt
+     - 600 MHz
+     - 1
+     - 0
+     - 985 ns
+     - 1665 ns (1473 ns)
+     - +2.9 ps
+     - fails on its band
+
+At tt and 600 MHz the transistor search closed band 1 and locked there with 2.9 ps of static phase
+error, while against the model it closes band 0 at 0.479 V. Both bands hold 600 MHz, so the chip
+locks, but the model's search does not predict the band. The case stays on ``signoff/pending``
+(``search_tt600_band``).
+
+Range trial at ss and 620 MHz
+-----------------------------
+
+``trial620`` runs the loop bench with ``--trial`` at ss and 620 MHz. In the model band 0's delay is
+1.0038 T at the fast-end flag and 1.0071 T at the fast preset, so the range check closes band 0 as
+a trial and the trial ends in ``range_high`` (0.729 us from reset, ``logic.run lock``). The report
+requires one rise of ``en``, ``range_high`` set, no lock bit and the sequencer stopped.
+
+On transistors (one run, 24 December 2026, 36.8 CPU minutes of ngspice) ``en`` rose at 373 ns and
+band 0 locked: the lock bit rose and ``vctrl`` settled 440 cycles after ``en``. The extracted line
+reaches 620 MHz at ss where the model puts it 0.4% long, within the 1% to which the model's band
+ends match ``tuning``, so this reference is not a trial on transistors. A transistor trial needs a
+reference further above band 0's reach, such as the 648.6 MHz of the logic case
+``range_trial_ss``, which was not run. The case stays on ``signoff/pending`` (``trial_ss620``).
+
+Between the corners
+-------------------
+
+``loop535`` at ``ff_hot`` (ff, 1.71 V, 125 C) and ``loop415`` at ``tt_lv_hot`` (tt, 1.71 V, 125 C)
+run the loop bench at the references where the static phase error was largest, and ``taps`` runs
+the taps bench without mismatch at 500 MHz there and at ss and ff. Each run was made once, on 24
+December 2026.
+
+.. list-table:: Static phase error and wrap interval (schematic blocks, extracted line)
+   :header-rows: 1
+
+   * - Corner
+     - Loop reference and band
+     - Static phase error (loop)
+     - Wrap interval error at 500 MHz (taps)
+     - Tap duty at 500 MHz (taps)
+   * - ``ff_hot``
+     - 535 MHz, band 1
+     - +5.0 ps
+     - -7.6 ps
+     - 51.3 to 51.6%
+   * - ``tt_lv_hot``
+     - 415 MHz, band 2
+     - +6.5 ps
+     - -7.5 ps
+     - 50.7 to 51.4%
+   * - ss
+     - (CI ``loop``)
+     - (CI)
+     - -5.6 ps
+     - 50.1 to 51.4%
+
+The static phase error is 5.0 and 6.5 ps at these points, against 31.4 and 24.0 ps before the
+detector and pump were matched, and the wrap interval before mismatch is 7.6 ps short. Both are
+still over 5 ps, and which of the detector's inputs, its reset or the pump's sources moves with
+supply and temperature was not separated (``phase_error_between_corners`` on ``signoff/pending``).
+At ff without mismatch the taps bench failed: its loop did not come within 2 ps of its lock point,
+and the run was not repeated (``taps_ff_nominal``).
+
+Model at the ends of supply and temperature
+-------------------------------------------
+
+``model`` runs at ``tt_hv_cold`` (tt, 1.89 V, -40 C) and ``tt_lv_hot`` (tt, 1.71 V, 125 C). The
+characterisation now runs a band up to four times until the line's delay tracks its period. At
+``tt_hv_cold`` band 0 converged on its third run, and the model gave a lock time of 2.77 us and a
+drift margin of 4.24%. At ``tt_lv_hot`` every band converged within two runs, with 0.278 ps of
+random jitter. Both runs were made once while designing, before the last change of the loop deck.
+
+The lanes' INL
+--------------
+
+The lanes' INL is 6.4, 20.4 and 26.2 ps at tt, ss and ff (``lanes``, one run a corner, 24 December
+2026), against 2.8 to 4.7 ps for one interpolator on ideal taps (``pi``). At ss the deviation jumps
+by about 26 ps between codes 0 to 31 and 32 to 63, in octants 3 and 7. The interpolator's octants 0
+to 3 take taps 1 to 4 against taps 5 to 8, and octants 4 to 7 the reverse.
+
+The taps bench at ss without mismatch puts every rising edge within 4 ps of its place, but the
+falling edges are late by 28.2 ps at tap 1 and by less along the line, down to 6.5 ps at tap 8
+(duty 51.4 to 50.1%). One interpolator fed with one recorded period of these taps, repeated, gave
+20.5 ps and followed lane 0 of ``lanes`` within about 1 ps at every code. With the recorded rises
+and ideal falls it gave 6.0 ps, with the recorded falls and ideal rises 17.1 ps, and with every
+fall 18.1 ps late by the same amount 4.5 ps. The gradient of the taps' fall delay along the line
+therefore sets the lanes' INL at ss. The interval between taps 4 and 5 adds about 1.5 ps and the
+interpolator's input stage about 2 ps. The ``pi`` bench moves every tap's fall together when it
+sweeps duty, so it cannot show this error. These decks were run outside the project's benches and
+ff was not measured. The line's fall delays have not been equalised
+(``lanes_inl_fall_gradient`` on ``signoff/pending``).

@@ -389,3 +389,86 @@ list).
        each selected reference at its outer tap. The ``window`` bench starts from the false point
        and from both states of each flag, the characterisation refuses a false start, and the loop
        at ss with passives low is recorded in ``doc/crossings.rst``.
+
+
+Review of the flow, the four lanes and the RTL in the loop
+----------------------------------------------------------
+
+The flow, the lanes deck, the controller's RTL in the transistor loop and a clean-clone CI run were
+read again, with transistor loops at references and corners that CI does not run. X2, X4 and X6 are
+repaired with the test or run named below. X1 and X5 are repaired in the RTL, the model and the
+benches, but one transistor run of each did not end as the model predicts, and both stay on the
+pending list. X3, X7 and X8 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - In a range trial with band 0 just long at the fast preset, the detector's start latch drives
+       ``vctrl`` to the slow end, where the model drove it to the fast end, and ``LOCK_WAIT`` took
+       ``vc_lo_held`` ahead of ``range_high``, so the trial ended in ``lock_fail``.
+     - medium
+     - The model carries the start latch for a line that starts long. A trial ends in
+       ``range_high`` on either held flag, or on a harmonic read.
+     - Logic case ``range_trial_ss`` at 1.05 times band 0's fast end at ss expects ``range_high``
+       and passes (it fails on the earlier RTL), and ``tests/test_model_dll.py`` covers the start
+       latch. The transistor trial ``trial620`` at ss locked band 0 instead, because the extracted
+       line reaches 620 MHz where the model puts it 0.4% long, so it was no trial
+       (``trial_ss620`` on the pending list, ``doc/crossings.rst``).
+   * - X2
+     - ``lanes`` chose its band from the raw tap-8 delay, with no flops, and matched the controller at
+       ff only by 0.1%.
+     - medium
+     - ``lanes`` reads each band through the pattern flops in the controller's order, from its own
+       open-loop runs, and prints it.
+     - ``lanes`` (``signoff sim``, one run a corner) printed band 2, 0 and 4 at tt, ss and ff, the
+       controller's against the model, and ``tests/test_lanes.py`` fails a record in another band.
+   * - X3
+     - CI took 72 minutes of wall time and 455 CPU minutes, and ``lanes`` spent a third of each
+       corner locking from the fast preset.
+     - high
+     - ``lanes`` closes from its own lock estimate with the hold released, and steps once the lock
+       criterion holds.
+     - Done in ``lanes``: its lock criterion held 21 to 101 ns after ``en`` at tt, ss and ff. The
+       whole CI run of this tree has not been made, and CI stays over 60 minutes and 180 CPU
+       minutes (``ci_cpu_minutes`` on the pending list, README).
+   * - X4
+     - At tt with 1.89 V and -40 C the characterisation of band 0 failed both its runs.
+     - medium
+     - The characterisation runs a band up to four times until its delay tracks its period.
+     - ``model`` at ``tt_hv_cold`` and ``tt_lv_hot`` in the crossings configuration; band 0
+       converged on its third run at ``tt_hv_cold`` (``doc/crossings.rst``).
+   * - X5
+     - The transistor loop never ran the controller's band search, and its record kept no band.
+     - medium
+     - The loop record saves ``band0`` to ``band2`` and the report fails a run in another band.
+       ``--search`` runs the whole search from reset with no BAND write.
+     - ``tests/test_loop_report.py`` (a record in a wrong band). ``search400`` at ss closed the
+       model's band 1. ``search600`` at tt closed band 1 against the model's band 0 and fails
+       (``search_tt600_band`` on the pending list, ``doc/crossings.rst``).
+   * - X6
+     - The flow loaded every output with 20 fF, while ``band2`` drives 16 bank switches.
+     - low
+     - Each analog control output carries its gate load (``bench/loads.sp``) and wire, the band nets
+       the line's extracted wire and gate.
+     - ``flow`` with the loads: setup 1.125 ns, hold 0.100 ns, 0 DRC, and the band nets' routed slew
+       0.67, 0.94 and 0.75 ns at the slow corner (``flow/timing.tcl``).
+   * - X7
+     - The datasheet's per-lane INL at ff came from an older run than its table.
+     - low
+     - Every figure of a table and its text comes from one named run.
+     - Not done: the datasheet and the README's top table have not been refreshed from one CI run.
+   * - X8
+     - The static phase error reached 31.4 ps at ff with 1.71 V and 125 C and 24.0 ps at tt with
+       1.71 V and 125 C.
+     - high
+     - The detector's paths and the pump's sources track each other over supply and temperature.
+     - ``loop535`` at ``ff_hot`` (5.0 ps) and ``loop415`` at ``tt_lv_hot`` (6.5 ps), and ``taps``
+       without mismatch there (wrap interval 7.6 ps short). Still over 5 ps, with the moving path
+       not found (``phase_error_between_corners`` on the pending list).

@@ -1099,3 +1099,14 @@ the lanes' INL 6.3 and 20.5 ps at tt and ss, ``taps`` unchanged, 6 of 60 samples
   ``vctrl`` by up to 0.5 mV at ff, and the loop was still creeping at about 0.08 mV a cycle. At tt
   the deck had started at 1.95 mV. The deck now waits for half the report's limits (1 mV and 5
   ps) before it steps; the report's limits are unchanged.
+
+Transistor search and trial away from the model's band
+------------------------------------------------------
+
+The first transistor runs of the controller's whole search from reset disagreed with the model at
+two references (``doc/crossings.rst``). At tt and 600 MHz the search closed band 1, where against
+the model it closes band 0; both bands hold 600 MHz, and the loop locked with 2.9 ps of static phase
+error. At ss and 620 MHz the range check closed band 0 and it locked, where the model reads band 0
+0.4% long at its fast end and ends the trial in ``range_high``. Both references sit within the 1%
+to which the model's band ends match ``tuning``, so the model decides them by less than its own
+accuracy. No fix has been made; both runs stay on ``signoff/pending``.
