@@ -173,8 +173,13 @@ The run is over its 180 CPU minutes and its 60 minutes of wall time, and on a 2-
 would take about 330 minutes, over CI's 120. `loop` runs the controller's RTL and must run until the loop has settled under the RTL's
 own lock bit, which its close step, settle, false-lock check and lock count put about 76 `clk_logic`
 cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us. `lanes` holds about
-2,200 transistors, runs at 2.6 to 3 CPU seconds a simulated nanosecond, and spends about 10 minutes a
-corner locking from the fast preset and 17 stepping the codes. `taps` is also twice its plan. Each
+2,200 transistors and runs at 2.6 to 3 CPU seconds a simulated nanosecond. In the run above it spent
+about 10 minutes a corner locking from the fast preset and 17 stepping the codes. It now reads its
+band through the pattern flops, refines the lock point with three open-loop runs and closes the loop
+from there, and its lock criterion held 21 to 101 ns after `en` at tt, ss and ff, against 240 to 320
+ns from the preset (`signoff sim`, one run a corner, with up to ten other runs on the machine, so
+their 44 to 51 minutes of wall time are not a CPU figure). The whole CI run has not been made again
+with this change, so the table above still gives the earlier `lanes`. `taps` is also twice its plan. Each
 of `loop`, `model` and `agree` now characterises the blocks from its own simulations, 2.3 to 2.8 CPU
 minutes a corner. The overrun stands in `signoff/pending` as `ci_cpu_minutes`, with three recorded
 attempts in `doc/failures.rst` ("Whole run over its CPU minutes"): looser simulator settings, coarser
