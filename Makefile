@@ -11,7 +11,7 @@ CROSSING_BENCHES := receiver detector pump window flop divider lane tuning
 CROSSING_LOOPS := loop400:tt loop600:tt loop400:ss loop600:ss loop400:ff loop600:ff loop450:ss_rclow loop550:ff_rchigh \
 	charge:ff_rchigh loop550fine:ff_rchigh loop500fine:tt model:tt_hv_cold model:tt_lv_hot \
 	search600:tt search400:ss loop535:ff_hot loop415:tt_lv_hot taps:ff_hot taps:tt_lv_hot \
-	trial620:ss
+	trial620:ss trial650:ss
 
 .PHONY: all deps check band-ends build layout layout-plot test signoff loop tuning jitter plots logic flow flow-plot crossings params clean
 

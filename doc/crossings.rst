@@ -515,9 +515,14 @@ requires one rise of ``en``, ``range_high`` set, no lock bit and the sequencer s
 On transistors (one run, 24 December 2026, 36.8 CPU minutes of ngspice) ``en`` rose at 373 ns and
 band 0 locked: the lock bit rose and ``vctrl`` settled 440 cycles after ``en``. The extracted line
 reaches 620 MHz at ss where the model puts it 0.4% long, within the 1% to which the model's band
-ends match ``tuning``, so this reference is not a trial on transistors. A transistor trial needs a
-reference further above band 0's reach, such as the 648.6 MHz of the logic case
-``range_trial_ss``, which was not run. The case stays on ``signoff/pending`` (``trial_ss620``).
+ends match ``tuning``, so this reference is not a trial on transistors. The case stays on
+``signoff/pending`` (``trial_ss620``).
+
+``trial650`` runs the trial at 648.6 MHz, 1.05 times band 0's reach in the model, as the logic case
+``range_trial_ss`` does. On transistors (one run, 24 December 2026, 25.6 CPU minutes of ngspice)
+``en`` rose once at 358 ns, ``vctrl`` ran to the fast end (1.334 V), ``vc_hi`` was held and
+``range_high`` rose 444 ns after ``en``, with no lock bit and the sequencer stopped. The trial ends
+in ``range_high`` on transistors as it does against the model.
 
 Between the corners
 -------------------

@@ -397,7 +397,8 @@ Review of the flow, the four lanes and the RTL in the loop
 The flow, the lanes deck, the controller's RTL in the transistor loop and a clean-clone CI run were
 read again, with transistor loops at references and corners that CI does not run. X2, X4 and X6 are
 repaired with the test or run named below. X1 and X5 are repaired in the RTL, the model and the
-benches, but one transistor run of each did not end as the model predicts, and both stay on the
+benches, and a transistor trial at 648.6 MHz and a whole search at ss and 400 MHz ended as the model
+predicts, but one transistor run of each (620 MHz at ss, 600 MHz at tt) did not, and both stay on the
 pending list. X3, X7 and X8 are open.
 
 .. list-table::
@@ -418,9 +419,10 @@ pending list. X3, X7 and X8 are open.
        ``range_high`` on either held flag, or on a harmonic read.
      - Logic case ``range_trial_ss`` at 1.05 times band 0's fast end at ss expects ``range_high``
        and passes (it fails on the earlier RTL), and ``tests/test_model_dll.py`` covers the start
-       latch. The transistor trial ``trial620`` at ss locked band 0 instead, because the extracted
-       line reaches 620 MHz where the model puts it 0.4% long, so it was no trial
-       (``trial_ss620`` on the pending list, ``doc/crossings.rst``).
+       latch. On transistors ``trial650`` at ss (648.6 MHz) ended in ``range_high`` with ``vc_hi``
+       held. ``trial620`` at ss locked band 0 instead, because the extracted line reaches 620 MHz
+       where the model puts it 0.4% long, so it was no trial (``trial_ss620`` on the pending list,
+       ``doc/crossings.rst``).
    * - X2
      - ``lanes`` chose its band from the raw tap-8 delay, with no flops, and matched the controller at
        ff only by 0.1%.

@@ -1109,4 +1109,5 @@ the model it closes band 0; both bands hold 600 MHz, and the loop locked with 2.
 error. At ss and 620 MHz the range check closed band 0 and it locked, where the model reads band 0
 0.4% long at its fast end and ends the trial in ``range_high``. Both references sit within the 1%
 to which the model's band ends match ``tuning``, so the model decides them by less than its own
-accuracy. No fix has been made; both runs stay on ``signoff/pending``.
+accuracy. At 648.6 MHz, 5% above band 0's reach, the transistor trial ends in ``range_high`` as
+the model does. No fix has been made; both runs stay on ``signoff/pending``.
