@@ -10,6 +10,7 @@ Gate loads of the controller's analog outputs at tt
 .temp 27
 .param vdd=1.8
 .param slot=10n edge=200p
+.csparam vsup={vdd} slot={slot}
 
 * supplies and held nodes
 vdd vdd 0 {vdd}
@@ -66,13 +67,12 @@ echo "loads: transient over 17 slots"
 tran 5p 180n 0 50p
 
 * integrate each rising edge's charge up to the fall
-let slot = 10n
 let index = 1
 foreach pin band0 band1 band2 en pre_hi pre_lo code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
   let start = index * slot
   let stop = start + slot / 2
   meas tran charge integ i(v$pin) from=$&start to=$&stop
-  let load_ff = -charge / 1.8 * 1e15
+  let load_ff = -charge / vsup * 1e15
   echo "loads: $pin $&load_ff fF"
   let index = index + 1
 end

@@ -139,6 +139,14 @@ def prepare(data):
     return Loop(data, float(enable[0]), ck0, tap8, nearest, first, flags_seen)
 
 
+def bands_at(data, times):
+    """The band that the band nodes hold at each of the given times."""
+    t = data["time"]
+    half = sample_at(t, data["v(vdd)"], times) / 2
+    return sum((sample_at(t, data[name], times) > half).astype(int) << k
+               for k, name in enumerate(BAND_BITS))
+
+
 def judge(loop, start):
     """Measure the window of CYCLES cycles that begins at ck0 edge `start`."""
     data, t = loop.data, loop.data["time"]
@@ -151,8 +159,7 @@ def judge(loop, start):
     half = sample_at(t, data["v(vdd)"], times) / 2
     q = {k: sample_at(t, data[f"v(q{k})"], times) > half for k in range(1, 9)}
     pattern_ok = bool(np.all(~q[1] & ~q[2] & q[6] & q[7]))
-    bands = sum((sample_at(t, data[name], times) > half).astype(int) << k
-                for k, name in enumerate(BAND_BITS))
+    bands = bands_at(data, times)
 
     # tap8 error against the nearest ck0 edge
     mine = (loop.tap8_cycle >= start) & (loop.tap8_cycle < start + CYCLES)
@@ -280,11 +287,9 @@ def trial(data):
     if crossings(t, data["v(lock)"], half).size or data["v(lock)"][0] >= half[0]:
         raise WaveError("the lock bit is high during the trial")
     at = raised[0]
-    bands = [int(sample_at(t, data[name], [enable[0]])[0] >= half[0]) << k
-             for k, name in enumerate(BAND_BITS)]
     flags = {name: int(sample_at(t, data[f"v({name})"], [at])[0] >= half[0])
              for name in ("vc_lo", "vc_hi")}
-    return [("trial_band", sum(bands)),
+    return [("trial_band", int(bands_at(data, [enable[0]])[0])),
             ("range_high", 1),
             ("range_high_ns", 1e9 * (at - enable[0])),
             ("vctrl_at_range_high_v", float(sample_at(t, data["v(vctrl)"], [at])[0])),
@@ -407,8 +412,9 @@ def main_trial(path):
     if state != "STOPPED":
         progress(f"error: a trial that raises range_high must stop, not end in {state}")
         return 1
-    if rows[0][1] != 0:
-        progress(f"error: the trial closed band {rows[0][1]}, not band 0")
+    band = dict(rows)["trial_band"]
+    if band != 0:
+        progress(f"error: the trial closed band {band}, not band 0")
         return 1
     return 0
 
