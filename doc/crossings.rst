@@ -504,6 +504,16 @@ error, while against the model it closes band 0 at 0.479 V. Both bands hold 600 
 locks, but the model's search does not predict the band. The case stays on ``signoff/pending``
 (``search_tt600_band``).
 
+The model's choice there is a boundary case. At the search level (0.550 V) the model puts band 0's
+delay at 1610.5 ps, 56.2 ps short of the 1666.7 ps period, and the flop's rising setup time at
+57.8 ps, so tap 8 misses the flop's setup by 1.6 ps (0.1% of T) and band 0 reads long. Stepped by
+0.5 MHz, ``model.dll.search_band`` with the committed tt parameter set chooses band 1 up to
+599.0 MHz and band 0 from 599.5 MHz. The band ends of the model match the ``tuning`` bench within
+1%, ten times this margin, so the model cannot predict the band at 600 MHz at tt, and the transistor
+line read band 0 short there. These figures are from the model alone (``tests/cases`` tt parameter
+set), computed on 24 December 2026; no transistor run measured the flops' margin at the search
+level.
+
 Range trial at ss and 620 MHz
 -----------------------------
 
@@ -558,8 +568,17 @@ December 2026.
 
 The static phase error is 5.0 and 6.5 ps at these points, against 31.4 and 24.0 ps before the
 detector and pump were matched, and the wrap interval before mismatch is 7.6 ps short. Both are
-still over 5 ps, and which of the detector's inputs, its reset or the pump's sources moves with
-supply and temperature was not separated (``phase_error_between_corners`` on ``signoff/pending``).
+still over 5 ps (``phase_error_between_corners`` on ``signoff/pending``).
+
+The detector and pump alone do not move with supply and temperature. The ``balance`` bench, which
+drives one detector and pump from two receivers with tap loads and holds ``vctrl`` at 0.85 V in
+band 2 at 500 MHz, balances at +2.96 ps at ``tt_lv_hot`` and +3.27 ps at ``ff_hot`` without
+mismatch (``signoff sim bench/crossings.toml balance``, one run each, 24 December 2026, schematic),
+against +3.8, +3.9 and +1.2 ps at tt, ss and ff. The detector's inputs, its reset and the pump's
+sources therefore hold their balance within 1 ps between the corners, and the loop's further 2 to
+3.5 ps comes from what the balance bench leaves out: the ripple and kickback of the line on
+``vctrl``, tap 8's own load, and the loop's reference and lock level (415 and 535 MHz, against the
+bench's 500 MHz at 0.85 V). Those were not separated further, and nothing was mended.
 At ff without mismatch the taps bench failed: its loop did not come within 2 ps of its lock point,
 and the run was not repeated (``taps_ff_nominal``).
 

@@ -41,12 +41,11 @@ Operating conditions
 Results
 -------
 
-Every figure in this table comes from the clean-clone CI run whose time is given in the README
-(``signoff run signoff/coupe.toml``), and the drawn line alone from ``signoff run
-signoff/dline.toml`` on the same line. That run held the pump with 34-unit switches and failed the
-power row. The switches then went back to 17 units, and the README gives the rows of the final tree
-that were run again.
-The source column says whether a figure is from the extracted line, the schematic or the model.
+Every figure in this table comes from one clean-clone CI run (``.ci/run``, 24 December 2026, commit
+6e6db64, whose time is given in the README): ``signoff run signoff/coupe.toml``, and the drawn line
+alone from ``signoff run signoff/dline.toml`` in the same run. The sections below that name "the CI
+run" take their figures from the same run. The source column says whether a figure is from the
+extracted line, the schematic or the model.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +61,7 @@ The source column says whether a figure is from the extracted line, the schemati
      - extracted line
      - 267 MHz
      - 189 MHz
-     - 375 MHz
+     - 374.6 MHz
    * - Highest reference, band 0 at the fast preset (``tuning.fmax_mhz``)
      - at least 600 MHz
      - extracted line
@@ -78,15 +77,15 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Tap spacing of the drawn line alone at its lock point (``line.spacing_error_ps``)
      - at most 15 ps
      - extracted line
-     - 1.0 ps
-     - 1.5 ps
-     - 0.9 ps
+     - 1.9 ps
+     - 2.3 ps
+     - 1.7 ps
    * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
      - at most 15 ps
      - extracted line
-     - 4.1 to 14.6 ps, 5 with no figure
-     - 2.1 to 14.8 ps, 1 with no figure
-     - 2.6 to 10.8 ps, 5 with no figure
+     - 3.7 to 18.0 ps, 1 over
+     - 3.3 to 20.4 ps, 3 over, 1 with no figure
+     - 2.6 to 14.7 ps, 5 with no figure
    * - Interpolator INL, taps at 45% and 55% duty (``pi.inl_ps``)
      - at most 31.25 ps
      - schematic
@@ -97,7 +96,7 @@ The source column says whether a figure is from the extracted line, the schemati
      - 48 to 52%
      - schematic
      - 49.38 to 50.33%
-     - 49.60 to 51.24%
+     - 49.59 to 51.24%
      - 49.55 to 50.80%
    * - Loop reaches and holds lock at 500 MHz (``loop.locked``)
      - 1
@@ -108,15 +107,15 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
      - at most 50 ps
      - extracted line
-     - 6.6 ps
-     - 5.6 ps
-     - 2.6 ps
+     - 5.3 ps
+     - 5.5 ps
+     - 14.5 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
      - extracted line
-     - 6.006 mW, failed
-     - (4.46 mW)
-     - (8.07 mW)
+     - 5.922 mW
+     - (4.40 mW)
+     - (8.02 mW)
    * - Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (``model.lock_us``)
      - at most 4 us
      - model
@@ -126,15 +125,15 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Random jitter at tap 8, 1 kHz to 250 MHz, estimate (``model.rj_ps``)
      - at most 2 ps
      - model
-     - 0.22 ps
-     - 0.31 ps
-     - 0.18 ps
+     - 0.21 ps
+     - 0.30 ps
+     - 0.17 ps
    * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
      - at most 20%
      - model and extracted line
-     - 13.5%
-     - 12.0%
-     - 8.6%
+     - 10.3%
+     - 11.9%
+     - 7.9%
    * - Logic bench failures (``logic.failures``)
      - 0
      - model and RTL
@@ -150,19 +149,19 @@ The source column says whether a figure is from the extracted line, the schemati
    * - Four-lane INL, worst lane (``lanes.inl_ps``)
      - at most 31.25 ps
      - extracted line
-     - 6.7 ps
-     - 22.0 ps
-     - 30.4 ps
+     - 6.4 ps
+     - 20.4 ps
+     - 26.2 ps
    * - Controller setup slack, slow and fast corners with 5% derate (``flow.setup_slack_ns``)
      - at least 0
      - routed controller
-     - 1.23 ns
+     - 1.125 ns
      - 
      - 
    * - Controller hold slack, slow and fast corners with 5% derate (``flow.hold_slack_ns``)
      - at least 0
      - routed controller
-     - 0.122 ns
+     - 0.100 ns
      - 
      - 
    * - Controller routing and DRC violations (``flow.drc_violations``)
@@ -217,31 +216,33 @@ any loss of lock, band change or window flag; all twelve pass.
      - ss: band, slower, faster
      - ff: band, slower, faster
    * - 400 MHz
-     - 3, 18.8%, 4.1%
-     - 1, 24.2%, 6.9%
-     - 7, 8.8%, 6.9%
+     - 3, 18.9%, 4.5%
+     - 1, 24.7%, 7.0%
+     - 7, 9.0%, 7.2%
    * - 500 MHz
-     - 2, 9.8%, 13.8%
-     - 0, 23.0%, 12.1%
-     - 4, 15.7%, 5.4%
+     - 2, 9.9%, 14.2%
+     - 0, 23.5%, 12.3%
+     - 4, 15.8%, 5.8%
    * - 600 MHz
-     - 1, 9.4%, 17.5%
-     - 0, 2.5%, 26.8%
-     - 3, 8.6%, 13.2%
+     - 0, 32.6%, 5.1%
+     - 0, 2.9%, 26.9%
+     - 3, 8.5%, 13.8%
    * - ``model.drift_margin_pct``
-     - 4.11%
-     - 2.49%
-     - 5.39%
+     - 4.49%
+     - 2.95%
+     - 5.84%
 
-At ss and 600 MHz only band 0 holds the reference, and its lock lies 2.5% from ``vc_hi`` toward a
-slower line, which a line at the slow corner cannot become. The loop gain over the lock points that
-the search chooses from 400 to 600 MHz in 10 MHz steps is 0.061 to 0.074 at tt, 0.035 to 0.078 at ss
-and 0.065 to 0.075 at ff, inside the plan's 0.02 to 0.2 (model).
+At ss and 600 MHz only band 0 holds the reference, and its lock lies 2.9% from ``vc_hi`` toward a
+slower line, which a line at the slow corner cannot become. At tt and 600 MHz the controller closes
+band 0 against the model, 0.5 MHz above the model's own boundary between bands 0 and 1
+(``doc/crossings.rst``, whole search on transistors). The loop gain over the lock points that the
+search chooses from 400 to 600 MHz in 10 MHz steps is 0.060 to 0.070 at tt, 0.032 to 0.071 at ss
+and 0.063 to 0.073 at ff, inside the plan's 0.02 to 0.2 (model).
 
 Controller
 ----------
 
-``rtl/coupe_ctrl.sv`` is synthesisable SystemVerilog (947 cells in a generic Yosys synthesis). Every
+``rtl/coupe_ctrl.sv`` is synthesisable SystemVerilog (989 cells in the generic Yosys synthesis of ``make build`` in the CI run). Every
 output except ``reg_rdata`` comes straight from a flip-flop. ``q[8:1]``, ``vc_lo``, ``vc_hi`` and
 ``dcc_hi[3:0]`` pass two-flop synchronisers, and ``rst_n`` asserts asynchronously and is released
 through a reset synchroniser.
@@ -523,21 +524,25 @@ draws the plot.
      - 30% of the period for the register port's inputs and for every output; the pattern flops,
        window flags, duty comparators and ``rst_n`` are false paths into their synchronisers
    * - Die, core
-     - 166.1 x 166.1 um, 24,462 um2
+     - 171.3 x 171.3 um, 26,133 um2
    * - Cells
-     - 1,339 (158 flip-flops, 125 repair buffers, 32 clock buffers, 324 tap cells), 43.7% utilisation
+     - 1,444 (158 flip-flops, 141 repair buffers, 18 clock buffers and 14 clock inverters, 335 tap
+       cells), 42.9% utilisation
    * - Setup slack, slow and fast (``setup_slack_ns`` is the worse)
-     - 1.203 ns, 3.789 ns
+     - 1.125 ns, 3.755 ns
    * - Hold slack, slow and fast (``hold_slack_ns`` is the worse)
-     - 0.264 ns, 0.116 ns
+     - 0.288 ns, 0.100 ns
    * - Detailed routing, antenna and KLayout DRC violations (``drc_violations``)
      - 0
 
 The slow view is ss at 100 C and 1.60 V, and the fast view ff at -40 C and 1.95 V. The kit's Liberty
 stops at 100 C and has no 1.71 V view, so 100 to 125 C is not timed, while the slow view's supply is
 below the 1.71 V lower limit. The worst setup path is the register read multiplexer from
-``reg_addr`` to ``reg_rdata``, and the worst hold check is the removal of the synchronised reset at a
-window flag filter. The flow's own LVS is not run, because it fails as installed.
+``reg_addr`` to ``reg_rdata``, and the worst hold check is the removal of the synchronised reset at
+a flop of the controller (fast view). Each control output to the loop carries its own load in the SDC: the gate load of
+the loop's kit-device buffer from ``bench/loads.sp`` and, for the band nets, the line's extracted
+wire and bank switch gates (87, 116 and 167 fF for ``band[0]`` to ``band[2]``). Their routed slews
+at the slow view are 0.673, 0.936 and 0.747 ns (``flow/timing.tcl``). The flow's own LVS is not run, because it fails as installed.
 
 Loop ports
 ----------
@@ -609,65 +614,65 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - ss
      - ff
    * - Band 0 D at the fast and slow presets
-     - 1259, 1717 ps
-     - 1631, 2243 ps
-     - 977, 1331 ps
+     - 1259, 1730 ps
+     - 1624, 2247 ps
+     - 979, 1344 ps
    * - Band 1 D at the fast and slow presets
-     - 1526, 1994 ps
-     - 2019, 2650 ps
-     - 1156, 1515 ps
+     - 1526, 2006 ps
+     - 2010, 2653 ps
+     - 1157, 1527 ps
    * - Band 2 D at the fast and slow presets
-     - 1823, 2293 ps
-     - 2464, 3100 ps
-     - 1351, 1712 ps
+     - 1821, 2304 ps
+     - 2454, 3100 ps
+     - 1352, 1724 ps
    * - Band 3 D at the fast and slow presets
-     - 2107, 2580 ps
-     - 2893, 3533 ps
-     - 1536, 1900 ps
+     - 2105, 2590 ps
+     - 2881, 3531 ps
+     - 1537, 1912 ps
    * - Band 4 D at the fast and slow presets
-     - 2394, 2867 ps
-     - 3343, 3981 ps
-     - 1729, 2093 ps
+     - 2390, 2876 ps
+     - 3326, 3974 ps
+     - 1728, 2103 ps
    * - Band 5 D at the fast and slow presets
-     - 2684, 3159 ps
-     - 3783, 4421 ps
-     - 1919, 2283 ps
+     - 2679, 3166 ps
+     - 3763, 4412 ps
+     - 1917, 2292 ps
    * - Band 6 D at the fast and slow presets
-     - 2980, 3454 ps
-     - 4234, 4872 ps
-     - 2110, 2475 ps
+     - 2973, 3460 ps
+     - 4210, 4858 ps
+     - 2107, 2483 ps
    * - Band 7 D at the fast and slow presets
-     - 3271, 3746 ps
-     - 4676, 5316 ps
-     - 2299, 2665 ps
+     - 3262, 3750 ps
+     - 4648, 5297 ps
+     - 2295, 2672 ps
    * - 500 MHz lock point in the band that the controller's search closes
-     - band 2, vctrl 0.798 V
-     - band 0, vctrl 0.624 V
-     - band 4, vctrl 0.574 V
+     - band 2, vctrl 0.803 V
+     - band 0, vctrl 0.625 V
+     - band 4, vctrl 0.588 V
    * - Delay gain there
-     - 0.616 ps/mV
-     - 0.936 ps/mV
-     - 0.573 ps/mV
+     - 0.636 ps/mV
+     - 0.958 ps/mV
+     - 0.585 ps/mV
    * - C on ``vctrl`` there
-     - 1.98 pF
-     - 2.25 pF
-     - 1.93 pF
+     - 2.07 pF
+     - 2.39 pF
+     - 2.10 pF
    * - I_up, I_dn there
-     - 205.6, 205.3 uA
-     - 167.6, 167.1 uA
-     - 251.8, 250.8 uA
+     - 204.6, 204.6 uA
+     - 166.8, 166.6 uA
+     - 254.6, 254.3 uA
    * - Loop gain g, bandwidth there
-     - 0.0638, 5.08 MHz
-     - 0.0697, 5.55 MHz
-     - 0.0747, 5.94 MHz
+     - 0.0628, 5.00 MHz
+     - 0.0668, 5.31 MHz
+     - 0.0709, 5.65 MHz
    * - Preset levels
      - 0.400, 1.300 V
      - 0.380, 1.235 V
      - 0.420, 1.365 V
    * - Preset tau (slowest band)
-     - 34.7 ns
-     - 45.8 ns
-     - 26.9 ns
+     - 36.9 ns
+     - 49.8 ns
+     - 28.8 ns
    * - ``vc_lo`` on, off
      - 0.367, 0.376 V
      - 0.348, 0.357 V
@@ -677,17 +682,17 @@ the ``model`` bench of the CI run, ``python3 -m model.summary`` on its ``params.
      - 1.266, 1.257 V
      - 1.398, 1.390 V
    * - Flop setup, rise and fall
-     - 60.9, 53.2 ps
-     - 92.4, 57.9 ps
-     - 39.8, 39.0 ps
+     - 57.8, 51.6 ps
+     - 92.2, 60.9 ps
+     - 37.6, 39.7 ps
    * - Receiver delay, ck0 duty
-     - 91 ps, 50.5%
-     - 112 ps, 50.3%
-     - 75 ps, 50.4%
+     - 122 ps, 50.6%
+     - 131 ps, 50.9%
+     - 111 ps, 50.4%
    * - Detector reset, up and dn
-     - 256, 259 ps
-     - 347, 350 ps
-     - 201, 204 ps
+     - 253, 256 ps
+     - 331, 334 ps
+     - 199, 207 ps
    * - First ``dn`` skips a reference edge below
      - 0 ps lead
      - 0 ps lead
@@ -725,34 +730,34 @@ from switched biasing, the falling edge, and the difference of stage 1 from the 
      - ff
    * - Line, thermal
      - 0.4 ps
-     - 0.119 ps
+     - 0.122 ps
      - 0.155 ps
-     - 0.106 ps
+     - 0.109 ps
    * - Line, flicker at steady bias
      - 0.5 ps
      - 0.060 ps
      - 0.071 ps
-     - 0.051 ps
+     - 0.052 ps
    * - Receiver
      - 0.4 ps
-     - 0.024 ps
      - 0.038 ps
-     - 0.017 ps
+     - 0.044 ps
+     - 0.038 ps
    * - Pump and bias
      - 0.2 ps
-     - 0.316 ps
-     - 0.488 ps
-     - 0.243 ps
+     - 0.162 ps
+     - 0.247 ps
+     - 0.120 ps
    * - Total (``model.rj_ps``)
      - 2 ps (row), 1.2 ps (stretch)
-     - 0.34 ps
-     - 0.52 ps
-     - 0.27 ps
+     - 0.21 ps
+     - 0.30 ps
+     - 0.17 ps
 
 Run: the ``model`` bench of the CI run (model, from kick and ``.noise`` runs on the extracted line and
 the schematic blocks). The pump
-exceeds its budget, mainly through the flicker of the replica's sink units, which the servo copies
-into the up current. The plot is drawn by ``make jitter`` at tt.
+exceeds its budget at ss, mainly through the flicker of the replica's sink units, which the servo
+copies into the up current. The plot is drawn by ``make jitter`` at tt.
 
 Model agreement
 ~~~~~~~~~~~~~~~
@@ -773,17 +778,17 @@ and removed. A model with twice the loop gain reads 25% in ``tests/test_agree.py
      - ss
      - ff
    * - Band (the controller's), starting ``vctrl``
-     - 2, 0.831 V
+     - 2, 0.835 V
      - 0, 0.646 V
-     - 4, 0.609 V
+     - 4, 0.623 V
    * - Time constant after the step, transistors and model
-     - 17.3, 14.6 cycles
-     - 16.9, 13.8 cycles
-     - 17.6, 12.9 cycles
+     - 19.0, 14.9 cycles
+     - 18.8, 14.4 cycles
+     - 17.1, 13.7 cycles
    * - ``agree.step_error_pct`` (limit 20%)
-     - 7.3%
-     - 8.8%
-     - 10.8%
+     - 10.3%
+     - 11.9%
+     - 7.9%
 
 Run: the ``agree`` bench of the CI run (transistor loop on the extracted line against the model). The
 model settles faster than the transistors at every corner.
@@ -838,41 +843,46 @@ decision that is not already asynchronous.
      - 0.625 V
      - 0.588 V
    * - Static phase error (tap 8 against tap 0, mean of the last 20 cycles, late positive)
-     - +6.6 ps
-     - -5.6 ps
-     - -2.6 ps
+     - +5.3 ps
+     - +5.5 ps
+     - +14.5 ps
    * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
-     - 0.31 ps, 0.05 mV
-     - 0.09 ps, 0.04 mV
-     - 0.01 ps, 0.01 mV
+     - 0.32 ps, 0.05 mV
+     - 0.05 ps, 0.05 mV
+     - 0.01 ps, 0.00 mV
    * - ``vctrl`` ripple within a cycle
-     - 42.9 mV
-     - 44.0 mV
-     - 66.3 mV
+     - 42.3 mV
+     - 46.2 mV
+     - 67.6 mV
    * - Lock after ``en`` rises
-     - 263 ns
-     - 219 ns
-     - 145 ns
+     - 215 ns
+     - 237 ns
+     - 227 ns
    * - The RTL's ``lock`` bit after ``en`` rises
      - 816 ns
      - 816 ns
      - 816 ns
    * - Loop gain fitted to the settling
-     - 0.039
-     - 0.052
-     - 0.080
+     - 0.049
+     - 0.044
+     - 0.041
+   * - CPU minutes of the transistor run
+     - 40.7
+     - 36.8
+     - 45.8
 
-The figures are from the CI run with the pump's 34-unit switches (README). The ripple is about twice
-the earlier line's, because tap 0's NMOS capacitor kicks ``vctrl`` at the compare edge together with
-tap 8's. The fitted gain at tt lies under the model's 0.063, because the pump's servo now settles in
-83 ns and its slow pole shows in the approach.
+The figures are from the CI run of the README. The ripple is about twice the earlier line's, because
+tap 0's NMOS capacitor kicks ``vctrl`` at the compare edge together with tap 8's. The fitted gains
+lie under the model's 0.063, 0.067 and 0.071, because the pump's servo settles in 62 to 97 ns
+(``pump`` bench) and its slow pole shows in the approach. The static phase error at ff is 13 ps more
+than the detector and pump's balance point there (+1.2 ps, ``balance`` bench), and the same
+difference is 1.5 ps at tt; what adds it at ff was not separated (``doc/crossings.rst``).
 
 The bench starts in the band in which the controller locks against the model, not the one where the
 search first raised ``pfd_en``, because a band can be left after its close (with the search at the
-slow preset, ff at 500 MHz first raised it in band 3 and locked in band 4). At tt the search now reads the bands at its search level and takes band 2,
-near mid-window, where the search at the slow preset took band 1 and locked 42 mV above the
-``vc_lo`` trip point with a fitted gain of 0.036. With the pump before the balance work the
-fitted gain in band 2 was 0.057 (4.5 MHz) against the model's 0.064 at its lock point, and the plan sets a loop bandwidth of 5 MHz at tt.
+slow preset, ff at 500 MHz first raised it in band 3 and locked in band 4). At tt the search reads
+the bands at its search level and takes band 2, near mid-window. The plan sets a loop bandwidth of
+5 MHz at tt, where the model gives 5.00 MHz at the lock point.
 
 The bench's step limit is T/100, at which the net pump charge a cycle near balance carries up to
 1.4 fC of integration error. At T/200 (``loop500fine`` of the crossings configuration, run once outside
@@ -880,8 +890,8 @@ CI, with the line input, detector and pump before the balance work) the tt loop 
 against 0.057. The crossing loops that judge the approach to lock run at T/200
 (``doc/crossings.rst``).
 
-Power by block in lock, from each block's own supply over the last 20 cycles of the same runs (the
-CI run with the pump's 34-unit switches). The power row is judged at tt only, and it failed there.
+Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
+power row is judged at tt only, and it is met there by 78 uW.
 
 .. list-table::
    :header-rows: 1
@@ -891,7 +901,7 @@ CI run with the pump's 34-unit switches). The power row is judged at tt only, an
      - tt
      - ss
      - ff
-   * - ``refrx``, which now drives tap 0 with a tap's loads
+   * - ``refrx``, which drives tap 0 with a tap's loads
      - 0.6 mW
      - 0.35 mW
      - 0.27 mW
@@ -899,13 +909,13 @@ CI run with the pump's 34-unit switches). The power row is judged at tt only, an
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
      - 4.02 mW
-     - 2.86 mW
-     - 5.52 mW
+     - 2.88 mW
+     - 5.56 mW
    * - ``cpump``
      - 0.4 mW
-     - 0.79 mW
-     - 0.64 mW
-     - 1.00 mW
+     - 0.71 mW
+     - 0.56 mW
+     - 0.91 mW
    * - ``pi`` (lane 0)
      - 1.0 mW
      - 0.49 mW
@@ -918,24 +928,24 @@ CI run with the pump's 34-unit switches). The power row is judged at tt only, an
      - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 6.006 mW
-     - 4.46 mW
-     - 8.07 mW
+     - 5.922 mW
+     - 4.40 mW
+     - 8.02 mW
    * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
      -
-     - 0.85, 0.18, 0.05, 0.02, 0.04 mW
-     - 0.80, 0.17, 0.05, 0.02, 0.04 mW
-     - 0.91, 0.20, 0.05, 0.03, 0.05 mW
+     - 0.82, 0.19, 0.05, 0.02, 0.04 mW
+     - 0.78, 0.17, 0.05, 0.02, 0.04 mW
+     - 0.87, 0.20, 0.05, 0.03, 0.05 mW
    * - Input stages of lanes 1 to 3 (one supply, one multiplied set), each
      -
-     - 0.04 mW
-     - 0.04 mW
-     - 0.04 mW
+     - 0.040 mW
+     - 0.038 mW
+     - 0.044 mW
 
-The pump's 34-unit switches and doubled drivers took it from 0.63 to 0.79 mW at tt, because they
-toggle every cycle, and the row failed by 6 uW. The final tree has 17-unit switches with the first
-drivers; its loop figures at tt are in the README. The detector's input buffers and wider edge path
-raised its power from 0.47 to 0.85 mW, outside the row.
+The pump is over its budget because its current was doubled for the loop bandwidth and its
+steering switches and their drivers toggle every cycle, which the pump bench's long pulses do not
+show. The detector's input buffers and matched edge path hold it at 0.82 mW at tt, outside the
+row.
 
 The line is over its budget at tt. Its stages were made 1.1 times larger to keep band 0 above
 600 MHz at ss with the extracted trunks, and its first inverters 1.2 times larger again for the drawn
@@ -954,23 +964,23 @@ steps on the charge, and then runs free. The tap 8 error jumps as the hold opens
 cycles the level is held again where the error plus that jump lands on the lock point fitted so far,
 and the loop is released once more. It runs until the fitted lock point lies within 2 ps of the six
 judged cycles, for up to 40 free cycles. The taps are moved to that lock point, tap k by k/8 of the
-residual, so a figure carries the fit's error, up to about 2.4 ps on the wrap interval. 49 of the 60
-samples gave a figure, after 8 to 40 free cycles, and all of them lie within the limit: 4.1 to
-14.6 ps at tt, 2.1 to 14.8 ps at ss and 2.6 to 10.8 ps at ff. The other 11 (5 at tt, 1 at ss, 5 at
-ff) ended 2.2 to 4.6 ps from their fitted lock point, because the loop creeps at 0.03 to 0.045 a cycle
-near lock, and those lock points reach 22.5 ps at tt, so the row is not met. Tap 8 lies from 17.5 ps
-early to 19.9 ps late, the wrap interval is the worst one in 24 of the 49, and the worst inner
-interval is 8.3 ps off T/8. Each tap's duty lies from 49.4 to 54.4%, inside the 45 to 55% that
-``pi`` and ``duty`` are fed at, and the line's rise-minus-fall split lies from -70.0 to 43.5 ps. The
-drawn line alone, at its lock point without the loop and without mismatch, meets the spacing row with
-1.0, 1.5 and 0.9 ps (``line`` below).
+residual, so a figure carries the fit's error, up to about 2.4 ps on the wrap interval. 54 of the 60
+samples gave a figure, after 8 to 40 free cycles: 3.7 to 18.0 ps at tt (1 over 15 ps), 3.3 to
+20.4 ps at ss (3 over) and 2.6 to 14.7 ps at ff (none over), so the row is not met. The other 6 (1 at
+ss, 5 at ff) ended 2.1 to 4.5 ps from their fitted lock point after 40 free cycles, because the loop
+creeps toward its lock point at a few hundredths a cycle near lock; their fitted lock points lie
+from -7.2 to +10.2 ps. Tap 8 lies from 13.6 ps early to 26.8 ps late, the wrap interval is the worst
+one in 29 of the 54, and the worst inner interval is 9.0 ps off T/8. Each tap's duty lies from 49.4
+to 54.2%, inside the 45 to 55% that ``pi`` and ``duty`` are fed at, and the line's rise-minus-fall
+split lies from -67.8 to 43.7 ps. The drawn line alone, at its lock point without the loop and
+without mismatch, meets the spacing row with 1.9, 2.3 and 1.7 ps (``line`` below).
 
 ``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 45% and then
 55% duty, and runs the controller's 5-bit trim search at 45%. Each decision presets the comparator's
 filter from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by
-the logic bench instead. After trim the lane duty is 49.38 to 50.33% at tt, 49.60 to 51.24% at ss
+the logic bench instead. After trim the lane duty is 49.38 to 50.33% at tt, 49.59 to 51.24% at ss
 and 49.55 to 50.80% at ff over the 10 samples of each corner (limit 48 to 52%). At ff one sample
-ends at trim code 0 and one at code 31, the two ends of the range.
+ends at trim code 0 and one at code 31, the two ends of the range, and at tt one ends at code 0.
 
 Four lanes (``lanes``)
 ----------------------
@@ -978,15 +988,21 @@ Four lanes (``lanes``)
 Run: the ``lanes`` bench of the CI run (extracted line, the four lanes on the schematic).
 ``spice/coupe_lanes.spice`` is the loop with four full lanes (``pi``, ``dccbuf`` and ``dutycmp`` each)
 on the shared taps, trunks and reference wire, with a supply pin for every block. The bench finds the
-band in open-loop runs with ``vctrl`` held, as the controller's search does (the first band that
-reads long at the search level, or the band below if that one reads long at the fast preset), locks the transistor loop from the fast preset (``en`` raised by a start request
-retimed on ``clk_logic``), and then steps lane j through code k + 16 j in window k, so every lane
+band as the controller's search does, in open-loop runs with ``vctrl`` held, read through the
+pattern flops half a period after ``ck0`` (the first band that reads long at the search level, or
+the band below if that one reads long at the fast preset), and prints it. It refines the lock point
+in that band by the secant through its two nearest runs, holds ``vctrl`` there until ``en`` rises
+(a start request retimed on ``clk_logic``), and then releases the hold, so the loop runs on its pump
+from near its lock point. Locking from the fast preset is the ``loop`` bench's row. Once the lock
+criterion holds (the last 20 cycles with ``vctrl`` moving under 1 mV and a tap 8 spread under 5 ps,
+half the loop bench's limits), it steps lane j through code k + 16 j in window k, so every lane
 passes all 64 codes and no two lanes switch the same tap pair at once. The codes reach the
 interpolators through kit inverters. Each code holds 3 cycles and the windows in which the lanes
 cross an octant hold 6. ``coupe.lanes`` measures each lane's last edge in a window against ``ck0``
 and gives the INL against k T/64 after removing the mean, as ``pi`` does. It fails a run whose edge
-still moved more than 2 ps over a window's last cycle, or whose loop leaves lock while the lanes
-step.
+still moved more than 2 ps over a window's last cycle, whose loop leaves lock while the lanes step,
+or whose band is not the one the controller closes against the model with the committed parameter
+set of that corner (``tests/cases``).
 
 .. list-table::
    :header-rows: 1
@@ -996,29 +1012,49 @@ step.
      - tt
      - ss
      - ff
-   * - Band
+   * - Band, read through the flops
      -
      - 2
      - 0
      - 4
+   * - Lock criterion met after ``en``
+     -
+     - 101 ns
+     - 101 ns
+     - 21 ns
    * - INL, worst lane (``inl_ps``)
      - at most 31.25 ps
-     - 6.7 ps
-     - 22.0 ps
-     - 30.4 ps
+     - 6.4 ps
+     - 20.4 ps
+     - 26.2 ps
+   * - INL, the four lanes
+     -
+     - 6.32 to 6.38 ps
+     - 20.26 to 20.37 ps
+     - 26.06 to 26.18 ps
    * - DNL, worst lane
      -
-     - 3.9 ps
-     - 7.5 ps
-     - 8.9 ps
+     - 3.7 ps
+     - 7.0 ps
+     - 8.0 ps
+   * - Static phase error while the lanes step
+     -
+     - 5.1 to 5.6 ps
+     - 5.0 to 5.5 ps
+     - 13.0 to 14.9 ps
+   * - Wall time of the single-thread run
+     -
+     - 44.1 min
+     - 40.2 min
+     - 48.7 min
 
-The INL at ss and ff is far larger than the ``pi`` bench's 2.8 and 3.2 ps. At tt and ss the four
-lanes agree within 0.1 ps (6.64 to 6.67 ps at tt, 21.87 to 21.96 ps at ss), so it follows the line's
-taps and not the lanes. At ff lanes 0, 1 and 3 give 25.5 to 25.8 ps and lane 2 gives 30.4 ps, 0.9 ps
-inside the limit; with the line input before the balance work all four gave about 20.7 ps at ff.
-``pi`` drives its taps from ideal sources at 45% and 55% duty and cannot see a long tap interval or a
-rise and fall split of the taps; which of the two causes this, and why lane 2 differs at ff, has not
-been measured.
+The INL at ss and ff is far larger than the ``pi`` bench's 2.8 and 3.2 ps, and the four lanes agree
+within 0.12 ps at each corner, so it follows the line's taps and not the lanes. At ss it is set by
+the gradient of the taps' fall delay along the line (``doc/crossings.rst``, the lanes' INL): one
+interpolator fed with the recorded ss taps gave 20.5 ps, and 6.0 ps with ideal falls. ``pi``
+drives its taps from ideal sources and moves every tap's fall together when it sweeps duty, so it
+cannot show this error. The cause at ff was not measured, and the fall delays have not been
+equalised (``lanes_inl_fall_gradient`` on ``signoff/pending``).
 
 Delay line (``tuning``)
 -----------------------
@@ -1051,7 +1087,7 @@ balanced, which moved the band ends by under 0.5%, and were not drawn again.
      - at most 400 MHz
      - 267 MHz
      - 189 MHz
-     - 375 MHz
+     - 374.6 MHz
    * - Highest reference, band 0 at the fast preset (``fmax_mhz``)
      - at least 600 MHz
      - 793 MHz
@@ -1132,18 +1168,25 @@ the band that the controller's search takes and the ``vctrl`` at which the line 
      - ff
    * - Band, ``vctrl`` at the lock point
      -
-     - 1, 0.402 V
-     - 0, 0.619 V
-     - 4, 0.577 V
+     - 1, 0.404 V
+     - 0, 0.621 V
+     - 4, 0.579 V
    * - ``line.spacing_error_ps`` (worst interval)
      - at most 15 ps
-     - 1.0 ps (tap 7 to 8)
-     - 1.5 ps (tap 8 to 1)
-     - 0.9 ps (tap 7 to 8)
+     - 1.9 ps (tap 7 to 8)
+     - 2.3 ps (tap 7 to 8)
+     - 1.7 ps (tap 7 to 8)
+   * - Interval from tap 8 to the next tap 1 against T/8
+     -
+     - -0.38 ps
+     - -0.85 ps
+     - -0.20 ps
 
-Run: ``signoff run signoff/dline.toml`` (extracted line). The interval from tap 8 to the next tap 1 is
-stage 1's delay from ``ck0``. With eight equal stages and tap 0 driven and loaded like a tap, it lies
-within 1.5 ps of T/8, where the narrower stage 1 of the earlier line left it 5.1 ps short at ff. This
+Run: ``signoff run signoff/dline.toml`` in the clean-clone CI run of the README (extracted line).
+The interval from tap 8 to the next tap 1 is stage 1's delay from ``ck0``. With eight equal stages
+and tap 0 driven and loaded like a tap, it lies within 0.85 ps of T/8, where the narrower stage 1 of
+the earlier line left it 5.1 ps short at ff. The interval from tap 7 to tap 8 is the long one at
+every corner; the run does not say which of tap 8's loads lengthens it. This
 bench takes the first band that reads long at the slow preset, so at tt it locks band 1 near the slow
 end, not band 2 as the controller does.
 
@@ -1194,7 +1237,7 @@ the balance bench, whose pulses are a reset pulse long, balances within 4 ps at 
 mismatch would move by about 34 ps. Which of a bias still recovering from the long pulse or a servo
 at the end of its range sets the reading was not separated, and the item stands in
 ``signoff/pending``. The loop capacitor is 0.8 pF of MIM, and the NMOS capacitors' channels add
-about 1 pF more on ``vctrl`` (the model measures 1.4 to 2.3 pF over the bands).
+about 1 pF more on ``vctrl`` (the ``model`` bench of the CI run measures 2.07 to 2.39 pF at the 500 MHz lock points of tt, ss and ff).
 
 Phase detector (``detector``)
 
@@ -1256,8 +1299,9 @@ against, and ``taps`` stays the judge of the row. Run: ``signoff sim bench/cross
      - -20.3 ps, +25.0 ps
      - -10.3 ps, +12.9 ps
 
-At ff with 1.71 V and 125 C (``ff_hot``) the balance point was +2.2 ps
-without mismatch with the 34-unit switches of the design before, and was not run again. The plan asks for 4 ps of sigma; the attempts are in ``doc/failures.rst``.
+Without mismatch the balance point is +3.27 ps at ff with 1.71 V and 125 C (``ff_hot``) and
++2.96 ps at tt with 1.71 V and 125 C (``tt_lv_hot``) (``signoff sim bench/crossings.toml balance``,
+one run each, 24 December 2026). The plan asks for 4 ps of sigma; the attempts are in ``doc/failures.rst``.
 
 Window comparator (``window``)
 

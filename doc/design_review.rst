@@ -399,7 +399,7 @@ read again, with transistor loops at references and corners that CI does not run
 repaired with the test or run named below. X1 and X5 are repaired in the RTL, the model and the
 benches, and a transistor trial at 648.6 MHz and a whole search at ss and 400 MHz ended as the model
 predicts, but one transistor run of each (620 MHz at ss, 600 MHz at tt) did not, and both stay on the
-pending list. X3, X7 and X8 are open.
+pending list. X7 is repaired from one clean-clone CI run. X3 and X8 stay open.
 
 .. list-table::
    :header-rows: 1
@@ -437,9 +437,10 @@ pending list. X3, X7 and X8 are open.
      - high
      - ``lanes`` closes from its own lock estimate with the hold released, and steps once the lock
        criterion holds.
-     - Done in ``lanes``: its lock criterion held 21 to 101 ns after ``en`` at tt, ss and ff. The
-       whole CI run of this tree has not been made, and CI stays over 60 minutes and 180 CPU
-       minutes (``ci_cpu_minutes`` on the pending list, README).
+     - Done in ``lanes``: its lock criterion held 21 to 101 ns after ``en`` at tt, ss and ff, and
+       it took 133 CPU minutes against 181 in the clean-clone CI run of 24 December 2026. That
+       run took 99.9 minutes and 634 CPU minutes, still over 60 minutes and 180 CPU minutes
+       (``ci_cpu_minutes`` on the pending list, README).
    * - X4
      - At tt with 1.89 V and -40 C the characterisation of band 0 failed both its runs.
      - medium
@@ -465,12 +466,16 @@ pending list. X3, X7 and X8 are open.
      - The datasheet's per-lane INL at ff came from an older run than its table.
      - low
      - Every figure of a table and its text comes from one named run.
-     - Not done: the datasheet and the README's top table have not been refreshed from one CI run.
+     - The README's table and the datasheet's CI tables and their text now come from the clean-clone
+       CI run of 24 December 2026 (commit 6e6db64), named in each section. Block bench tables
+       name their own ``signoff sim`` runs. Done by hand from the run's records; no test checks it.
    * - X8
      - The static phase error reached 31.4 ps at ff with 1.71 V and 125 C and 24.0 ps at tt with
        1.71 V and 125 C.
      - high
      - The detector's paths and the pump's sources track each other over supply and temperature.
      - ``loop535`` at ``ff_hot`` (5.0 ps) and ``loop415`` at ``tt_lv_hot`` (6.5 ps), and ``taps``
-       without mismatch there (wrap interval 7.6 ps short). Still over 5 ps, with the moving path
-       not found (``phase_error_between_corners`` on the pending list).
+       without mismatch there (wrap interval 7.6 ps short). ``balance`` at ``tt_lv_hot`` and
+       ``ff_hot`` (+2.96 and +3.27 ps, against +3.8 ps at tt) shows that the detector and pump
+       alone hold their balance between the corners. Still over 5 ps in the loop, with the loop's
+       further 2 to 3.5 ps not separated (``phase_error_between_corners`` on the pending list).

@@ -854,8 +854,15 @@ iterations a point. Three attempts were made on it, each run at tt unless named:
    about 16 CPU minutes and was not done, since the loop bench holds every analog block as
    transistors.
 
-After the third attempt the run stays over its 180 CPU minutes. The figures by bench are in the
-README, and the row stays on ``signoff/pending`` with its best figure.
+4. Less simulated time in ``lanes``, kept. ``lanes`` reads its band through the flops, refines its
+   lock point from three open-loop runs and closes the loop from there with the hold released,
+   instead of locking from the fast preset. Its lock criterion now holds 21 to 101 ns after ``en``
+   against 240 to 320 ns, and in the clean-clone CI run of 24 December 2026 (commit 6e6db64) it took
+   133 CPU minutes against 181, while the whole ``.ci/run`` took 634 CPU minutes and 99.9 minutes of
+   wall time (README, CI time).
+
+After the fourth attempt the run stays over its 180 CPU minutes and its 60 minutes of wall time. The
+figures by bench are in the README, and the row stays on ``signoff/pending`` with its best figure.
 
 Search level between two bands' reach
 -------------------------------------

@@ -27,85 +27,86 @@ tap trunks 1..8 ─► pi x4 (code[5:0]) ─► dccbuf (trim[4:0]) ─► clk_la
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run described below, of `signoff run
-signoff/coupe.toml`, except the drawn line alone (`signoff run signoff/dline.toml`, run on the same
-tree outside CI, because CI stopped after `coupe` failed). That run held the pump with 34-unit
-switches. Its power row failed, so the switches went back to 17 units with the first drivers, and the
-final tree has had no full CI run. The rows of the final tree that were run again are given after
-the table. The delay line is drawn (`layout/dline.py`), and every bench that holds it simulates its
-extracted layout. The source column says *extracted line* for those figures (the line extracted
-with capacitance only, the other blocks hand-written SPICE with junction areas and estimated wire
-loads), *schematic* for benches without the line, and *model* for the edge-by-edge model.
+Every figure in this table comes from one clean-clone CI run (`.ci/run`, 24 December 2026, commit
+6e6db64, described under CI time): `signoff run signoff/coupe.toml`, which ended `SIGNOFF OPEN` with
+only the tap spacing row open and 3 of 3 planted faults caught, and `signoff run
+signoff/dline.toml` for the drawn line alone, which ended `SIGNOFF PASS`. The delay line is drawn
+(`layout/dline.py`), and every bench that holds it simulates its extracted layout. The source column
+says *extracted line* for those figures (the line extracted with capacitance only, the other blocks
+hand-written SPICE with junction areas and estimated wire loads), *schematic* for benches without
+the line, and *model* for the edge-by-edge model.
 
 | Row (figure) | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lowest reference, band 7 at the slow preset (`tuning.fmin_mhz`) | at most 400 MHz | extracted line | 267 MHz | 189 MHz | 375 MHz |
+| Lowest reference, band 7 at the slow preset (`tuning.fmin_mhz`) | at most 400 MHz | extracted line | 267 MHz | 189 MHz | 374.6 MHz |
 | Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | extracted line | 793 MHz | 616 MHz | 1017 MHz |
 | Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 38.5% | 31.0% | 47.6% |
-| Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.0 ps | 1.5 ps | 0.9 ps |
-| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 4.1 to 14.6 ps, 5 with no figure | 2.1 to 14.8 ps, 1 with no figure | 2.6 to 10.8 ps, 5 with no figure |
+| Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.9 ps | 2.3 ps | 1.7 ps |
+| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 3.7 to 18.0 ps, 1 over | 3.3 to 20.4 ps, 3 over, 1 with no figure | 2.6 to 14.7 ps, 5 with no figure |
 | Interpolator INL, taps at 45% and 55% duty (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.7 ps | 2.8 ps | 3.2 ps |
-| Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.55 to 50.80% |
+| Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.59 to 51.24% | 49.55 to 50.80% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
-| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 6.6 ps | 5.6 ps | 2.6 ps |
-| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 6.006 mW, failed | (4.46 mW) | (8.07 mW) |
+| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 5.3 ps | 5.5 ps | 14.5 ps |
+| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.922 mW | (4.40 mW) | (8.02 mW) |
 | Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (`model.lock_us`) | at most 4 us | model | 2.63 us | 2.35 us | 3.19 us |
-| Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.22 ps | 0.31 ps | 0.18 ps |
-| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 13.5% | 12.0% | 8.6% |
+| Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.21 ps | 0.30 ps | 0.17 ps |
+| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 10.3% | 11.9% | 7.9% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
 | Outputs unknown after reset (`logic.unknown_outputs`) | 0 | RTL | 0 | | |
-| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 6.7 ps | 22.0 ps | 30.4 ps |
-| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.23 ns | | |
-| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.122 ns | | |
+| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 6.4 ps | 20.4 ps | 26.2 ps |
+| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.125 ns | | |
+| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.100 ns | | |
 | Controller routing and DRC violations (`flow.drc_violations`) | 0 | routed controller | 0 | | |
 
-In that run the pump drew 0.79 mW in the loop at tt against 0.63 mW before: its 34-unit switches and
-doubled drivers toggle every cycle, which the pump bench's long pulses do not show. In the final tree
-(17-unit switches) `signoff sim signoff/coupe.toml loop --corner tt` locks with 5.92 mW of power
-(pump 0.71 mW, detector 0.82 mW) and 5.3 ps of static phase error (tap 8 late), inside the power row
-by 78 uW. Its `taps` run on a clean clone (`signoff sim`, 20 samples a corner) gives 3.7 to
-18.0 ps at tt (1 over), 3.3 to 20.4 ps at ss (3 over, 1 with no figure) and 2.6 to 14.7 ps at ff
-(5 with no figure). The balance bench gives +3.8, +3.9 and
-+1.2 ps without mismatch and a sigma of 8.8, 12.8 and 6.5 ps over 20 samples at tt, ss and ff
-(`doc/datasheet.rst`). The parameter sets and the logic bench (0 failures) were made again from the
-final tree, and `make test` passes on it.
+Power is judged at tt only, and the ss and ff figures are given in parentheses. At tt the power row
+is met by 78 uW (pump 0.71 mW, detector 0.82 mW outside the row). In the same run `make band-ends`
+put every band end of the model within 1% of the `tuning` bench's (worst 0.36%), and the model gives
+a drift margin (`model.drift_margin_pct`, the least delay change either way before a window flag,
+worst of 400, 500 and 600 MHz) of 4.49% at tt, 2.95% at ss and 5.84% at ff. At ss the worst is toward
+a slower line at 600 MHz, where only band 0 holds the reference and a line at ss cannot become
+slower.
 
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
-on the schematic. The taps' own duty lies from 49.4 to 54.4% over the three corners and 60 samples
-of `taps`, inside the 45 to 55% that `pi` and `duty` are fed at. The transistor loop runs the
-controller's RTL inside ngspice through `d_cosim` (Icarus), so the fast preset, the release of `en`,
-the window flags and the lock detection are the RTL's, and `loop.locked` also requires the RTL's own
-lock bit. A bench wrapper fixes the band through the controller's BAND register to the band in which
-the controller locks against the model at the corner (2 at tt, 0 at ss, 4 at ff), as firmware can
-for bring-up. The run goes on until `vctrl` has settled under the RTL's lock bit, within a cap sized
-from the model's loop gain. The loop locks 263, 219 and 145 ns after `en` rises, and its fitted loop
-gain is 0.039, 0.052 and 0.080 a reference cycle against the model's 0.063, 0.067 and 0.071: the
-pump's servo now settles in 83 ns at tt, and its slow pole shows in the approach. The bench's step
-limit is T/100, at which the net pump charge a cycle near balance carries up to about 1.4 fC of
-integration error, so the crossing loops that judge the approach run at T/200 (`doc/crossings.rst`,
-whose runs predate the balanced line input). The search reads each band at a third preset level,
-5.5/18 of the supply, so at tt the loop locks in band 2 near mid-window. The model gives a drift
-margin (`model.drift_margin_pct`, the least delay change either way before a window flag, worst of
-400, 500 and 600 MHz) of 4.49% at tt, 2.95% at ss and 5.84% at ff. At ss the worst is toward a
-slower line at 600 MHz, where only band 0 holds the reference and a line at ss cannot become slower.
-Power is judged at tt only, and the ss and ff figures are given in parentheses. The band-end comparison of the
-model against `tuning` (`make band-ends`) did not run in this CI run, because `make check` stopped
-after `coupe` failed.
+on the schematic. The taps' own duty lies from 49.4 to 54.2% over the three corners and the 54
+`taps` samples with a figure, inside the 45 to 55% that `pi` and `duty` are fed at. The transistor
+loop runs the controller's RTL inside ngspice through `d_cosim` (Icarus), so the fast preset, the
+release of `en`, the window flags and the lock detection are the RTL's, and `loop.locked` also
+requires the RTL's own lock bit. A bench wrapper fixes the band through the controller's BAND
+register to the band in which the controller locks against the model at the corner (2 at tt, 0 at
+ss, 4 at ff), as firmware can for bring-up; the loop record saves the band nodes, and the report
+fails a run in another band. The run goes on until `vctrl` has settled under the RTL's lock bit,
+within a cap sized from the model's loop gain. The loop locks 215, 237 and 227 ns after `en` rises,
+and its fitted loop gain is 0.049, 0.044 and 0.041 a reference cycle against the model's 0.063,
+0.067 and 0.071: the pump's servo settles in 62 to 97 ns, and its slow pole shows in the approach.
+The bench's step limit is T/100, at which the net pump charge a cycle near balance carries up to
+about 1.4 fC of integration error, so the crossing loops that judge the approach run at T/200
+(`doc/crossings.rst`). The search reads each band at a third preset level, 5.5/18 of the supply, so
+at tt the loop locks in band 2 near mid-window. The controller's whole search from reset has closed
+on transistors at ss and 400 MHz in the model's band, and at tt and 600 MHz in band 1 where the model
+closes band 0, 0.5 MHz above its own boundary between the two bands (`doc/crossings.rst`, and
+`search_tt600_band` on `signoff/pending`).
+
+The static phase error at ff (14.5 ps) is 13 ps more than the detector and pump's own balance point
+there (+1.2 ps, `balance` bench), against 1.5 ps more at tt. Between the corners the loop gives
+5.0 ps at ff with 1.71 V and 125 C and 6.5 ps at tt with 1.71 V and 125 C, where the detector and
+pump alone balance within 1 ps of tt. What in the loop adds the rest has not been separated
+(`phase_error_between_corners` on `signoff/pending`).
 
 The `lanes` bench runs `spice/coupe_lanes.spice`, the loop with four full lanes on the shared line.
-It finds its band in open-loop runs, locks the transistor loop from the fast preset, and then steps
-lane j through code k + 16 j in window k, so every lane passes all 64 codes. Each code holds 3 cycles
-and the octant crossings 6. The INL at ss and ff (22.0 and 30.4 ps) is much larger than the `pi`
-bench's 2.8 and 3.2 ps, so it follows the line's taps, which the `pi` bench drives from ideal
-sources. With the balanced line input it rose at ff from 20.2 ps to 30.4 ps, 0.9 ps inside its limit.
-Which of a long tap interval or a rise and fall split of the taps causes it has not been measured.
+It reads its band through the pattern flops as the controller does (2, 0 and 4 at tt, ss and ff, the
+controller's), closes the loop from its own lock estimate, and steps lane j through code k + 16 j in
+window k once the lock criterion holds (101, 101 and 21 ns after `en`), so every lane passes all 64
+codes. The INL at ss and ff (20.4 and 26.2 ps) is much larger than the `pi` bench's 2.8 and 3.2 ps,
+and the four lanes agree within 0.12 ps, so it follows the line's taps. At ss the gradient of the
+taps' fall delay along the line sets it (`doc/crossings.rst`); it has not been mended
+(`lanes_inl_fall_gradient` on `signoff/pending`).
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd (`flow/run.py`), placed and
-routed at 75 MHz, and is timed at the Liberty's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
-1.95 V) corners with a 5% derate. The kit's Liberty stops at 100 C and has no 1.71 V view, so 100 to
-125 C is not timed, while the 1.60 V slow view is below the supply's lower limit. The block is
-166 by 166 um with 1,339 cells at 43.7% utilisation. Its worst setup path is the register read
-multiplexer (`reg_addr` to `reg_rdata`).
+routed at 75 MHz, with each control output to the loop loaded by its own gate and wire, and is timed
+at the Liberty's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The
+kit's Liberty stops at 100 C and has no 1.71 V view, so 100 to 125 C is not timed, while the 1.60 V
+slow view is below the supply's lower limit. The block is 171 by 171 um with 1,444 cells at 42.9%
+utilisation. Its worst setup path is the register read multiplexer (`reg_addr` to `reg_rdata`).
 
 The drawn line is 174.0 by 36.24 um (6306 um2) and carries 664 fF of extracted wiring. Its extraction
 holds much more wire than the schematic's estimates (about 12 fF against 2.75 fF on a stage's first
@@ -117,81 +118,74 @@ clean, and a planted layout fault (a bank unit's top plate left off its strap) f
 duty moves apart at the corners, so `pi` and `duty` feed the taps at 45% and 55%, which bracket the
 duty that `taps` measures with mismatch.
 
-Tap spacing is not met. The line's input is now driven and loaded like a tap, the eight stages are
-one cell, both detector inputs pass identical buffers, and the detector and pump are sized for
-balance and matching, so tap 8 sits within 4 ps of tap 0 before mismatch at every corner. The
-detector and pump's mismatch still spreads it by 8.8, 12.8 and 6.5 ps sigma at tt, ss and ff
-(balance bench, 20 samples), twice the 4 ps that 15 ps of spacing over 60 samples needs. In the CI
-run, 49 of the 60 `taps` samples settled and all of them met 15 ps. The other 11 did not come within
-2 ps of their fitted lock point in 40 free cycles, because the loop creeps at 0.03 to 0.045 a cycle
-near lock with the slower pump servo, and their fitted lock points (up to 22.5 ps at tt) show that
-some of them would miss the limit. The three attempts are in `doc/failures.rst`, and the row stands
-in `signoff/pending`.
+Tap spacing is not met. The line's input is driven and loaded like a tap, the eight stages are one
+cell, both detector inputs pass identical buffers, and the detector and pump are sized for balance
+and matching, so tap 8 sits within 4 ps of tap 0 before mismatch at every corner in the balance
+bench. The detector and pump's mismatch still spreads it by 8.8, 12.8 and 6.5 ps sigma at tt, ss and
+ff (balance bench, 20 samples), twice the 4 ps that 15 ps of spacing over 60 samples needs. In the
+CI run 54 of the 60 `taps` samples gave a figure and 4 of them are over 15 ps (18.0 ps at tt, 15.7 to
+20.4 ps at ss). The other 6 did not come within 2 ps of their fitted lock point in 40 free cycles,
+because the loop creeps toward its lock point at a few hundredths a cycle near lock with the slower
+pump servo. The three attempts are in `doc/failures.rst`, and the row stands in `signoff/pending`.
 
 The datasheet (`doc/datasheet.rst`) gives the block figures, the model's parameters by corner, the
-controller's ports and registers, and the plots. The crossing corners are in `doc/crossings.rst`, and
-the plan review with the test or run that covers each case is in `doc/design_review.rst`.
+controller's ports and registers, and the plots, with the figures of its CI tables from this run.
+The crossing corners are in `doc/crossings.rst`, and the plan review with the test or run that
+covers each case is in `doc/design_review.rst`.
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores) ran the final tree (17-unit
-pump switches, the loop deck started by gmin stepping, the lanes deck stepping at half the lock
-limits). It took 110.2 minutes (6606 s) of wall time and 655 CPU minutes (user and system time of
-the whole `.ci/run`). For its first 21 minutes two single-thread `signoff sim` runs (`loop` and
-`lanes` at ff) shared the machine, and for 15 minutes a third, so the wall time is somewhat long.
-`signoff run signoff/coupe.toml` ended `SIGNOFF OPEN` with only `tap_spacing` open (6 of 60 `taps`
-samples with no figure; tt 3.7 to 18.0 ps, ss 3.3 to 20.4 ps, ff 2.6 to 14.7 ps) and 3 of 3 faults
-caught; every other row was met (on the extracted line: power 5.92 mW at tt, static phase error
-5.3 / 5.5 / 14.5 ps, lanes INL 6.3 / 20.5 / 26.4 ps; model against the extracted line: `agree`
-10.3 / 11.9 / 7.9%). `signoff run signoff/dline.toml` ended
-`SIGNOFF PASS`, and `make band-ends` put every band end within 1% (worst 0.36%). The table at the
-top and the datasheet still quote the earlier run with 34-unit switches for some rows; the figures
-of this paragraph are from this run. The figures by bench below are from this run too: `loop`,
-`agree` and `model` print their own CPU minutes, and the deck benches' figures are the wall times of
-their single-thread ngspice runs (from each run folder's deck to its log), summed, so they include
-the sharing.
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, 24 December 2026, commit
+6e6db64) took 99.9 minutes (5995 s) of wall time and 634 CPU minutes (user and system time of the
+whole `.ci/run`). For about 8 minutes while `taps` ran, two short single-thread `balance` runs
+(`signoff sim bench/crossings.toml balance`) ran one after the other beside it. `signoff run
+signoff/coupe.toml` took 85.2 minutes for its benches (5113 s) and 12.7 minutes for the planted
+faults (764 s), and ended `SIGNOFF OPEN` with only `tap_spacing` open; `pytest` took 44 s. The figures
+by bench below are from this run: `loop`, `agree` and `model` print their own CPU minutes, the
+deck benches' figures are the wall times of their single-thread ngspice runs (from each run
+folder's deck to its log), summed, and `flow` prints its own.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `taps` | 60 (20 mismatch samples at 3 corners) | 266.3 | 30 |
-| `lanes` | 3 | 181.2 | 24 |
-| `loop` | 3 | 129.1 (each with its own block characterisation) | 24 |
-| `agree` | 3 | 35.4 (each with its own block characterisation) | 24 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 8.5 minutes of wall time, not split by CPU | 30 with the line's configuration |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 21.9 | 15 |
-| `model` | 3 | 16.0 (each with its own block characterisation) | 12 |
-| `pi` | 3 | 20.6 | 9 |
-| `tuning` | 3 | 13.6 | 6 |
-| `flow` | 1 | 6.3 | 6 with `logic` |
-| Total | | 655 measured for the whole `.ci/run` | 180 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 220.5 | 30 |
+| `loop` | 3 | 133.1 (each with its own block characterisation) | 24 |
+| `lanes` | 3 | 133.0 | 24 |
+| `agree` | 3 | 36.5 (each with its own block characterisation) | 24 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 18.5 | 15 |
+| `model` | 3 | 16.3 (each with its own block characterisation) | 12 |
+| `pi` | 3 | 16.3 | 9 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 12.7 minutes of wall time, not split by CPU | 30 with the line's configuration |
+| `tuning` | 3 | 10.4 | 6 |
+| `flow` | 1 | 7.4 | 6 with `logic` |
+| Total | | 634 measured for the whole `.ci/run` | 180 |
 
-`taps` is now the largest item. It releases its loop twice and runs up to 40 free cycles after the
-second release, because the loop creeps toward its lock point at 0.03 to 0.05 a cycle with the
-slower pump servo, and 6 of its 60 samples still gave no figure.
+`signoff run` starts the benches in the order of the specification's rows. `tuning` and the 60
+`taps` runs start first and fill the machine until 31 minutes; `lanes` starts at 29 minutes and ends
+at 78, and `loop` starts at 35 and ends at 85, so the last of `loop`'s three corners sets the end of
+the bench phase. `taps` is the largest item. It releases its loop twice and runs up to 40 free
+cycles after the second release, because the loop creeps toward its lock point at a few hundredths
+a cycle, and 6 of its 60 samples still gave no figure. `loop` runs the controller's RTL and must run
+until the loop has settled under the RTL's own lock bit, which its close step, settle, false-lock
+check and lock count put about 76 `clk_logic` cycles after reset, so each corner simulates about
+1.3 us instead of 0.3 us (36.8 to 45.8 CPU minutes of ngspice a corner). `lanes` holds about 2,200
+transistors and runs at 2.6 to 3 CPU seconds a simulated nanosecond; since it closes its loop from
+its own lock estimate it took 133 CPU minutes against 181 in the run before, whose wall time (110.2
+minutes, 655 CPU minutes) also carried other runs on the machine.
 
 The run is over its 180 CPU minutes and its 60 minutes of wall time, and on a 2-core machine it
-would take about 330 minutes, over CI's 120. `loop` runs the controller's RTL and must run until the loop has settled under the RTL's
-own lock bit, which its close step, settle, false-lock check and lock count put about 76 `clk_logic`
-cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us. `lanes` holds about
-2,200 transistors and runs at 2.6 to 3 CPU seconds a simulated nanosecond. In the run above it spent
-about 10 minutes a corner locking from the fast preset and 17 stepping the codes. It now reads its
-band through the pattern flops, refines the lock point with three open-loop runs and closes the loop
-from there, and its lock criterion held 21 to 101 ns after `en` at tt, ss and ff, against 240 to 320
-ns from the preset (`signoff sim`, one run a corner, with up to ten other runs on the machine, so
-their 44 to 51 minutes of wall time are not a CPU figure). The whole CI run has not been made again
-with this change, so the table above still gives the earlier `lanes`. `taps` is also twice its plan. Each
-of `loop`, `model` and `agree` now characterises the blocks from its own simulations, 2.3 to 2.8 CPU
-minutes a corner. The overrun stands in `signoff/pending` as `ci_cpu_minutes`, with three recorded
-attempts in `doc/failures.rst` ("Whole run over its CPU minutes"): looser simulator settings, coarser
-time steps, and stepping each lane on its own edges with 2 cycles a code. Each either moved a judged
-figure (the `taps` lock point by 30 ps with `bypass=1`, the loop's phase error by 5.8 ps at T/50) or
-failed a check (the lanes' settling at ff), or saved under 10%, and none was kept. The
-characterisation's flop and detector runs were made cheaper, which paid for its finer line runs.
+would take about 320 minutes, over CI's 120. The overrun stands in `signoff/pending` as
+`ci_cpu_minutes`, with four recorded attempts in `doc/failures.rst` ("Whole run over its CPU
+minutes"): looser simulator settings, coarser time steps, stepping each lane on its own edges with 2
+cycles a code, and the lanes closing from their own lock estimate. The first three either moved a
+judged figure (the `taps` lock point by 30 ps with `bypass=1`, the loop's phase error by 5.8 ps at
+T/50) or failed a check (the lanes' settling at ff), or saved under 10%, and none was kept; the
+fourth was kept and saved 48 CPU minutes. The characterisation's flop and detector runs were made
+cheaper, which paid for its finer line runs.
 
 The transient decks use ngspice's KLU solver, which gave the same figures to the printed digit
 (`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for one `taps` run at tt. The
-`.noise` runs of the jitter estimate keep the default solver. `taps` closes its loop once from a held
-start and stops at its fitted lock point, the taps carry the lanes' input stages as one set of devices
+`.noise` runs of the jitter estimate keep the default solver. `taps` starts its loop held at the level of
+zero net pump charge and stops at its fitted lock point, the taps carry the lanes' input stages as one set of devices
 with `m` and `mult` of 4, and `loop`, `model` and `agree` each measure the block parameters from
 their own simulations, since benches share no results. The block benches (`receiver` to `lane`) print figures that no row judges, so
 `signoff run` does not run them; `signoff sim` runs them while designing.
