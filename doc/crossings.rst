@@ -579,6 +579,15 @@ sources therefore hold their balance within 1 ps between the corners, and the lo
 3.5 ps comes from what the balance bench leaves out: the ripple and kickback of the line on
 ``vctrl``, tap 8's own load, and the loop's reference and lock level (415 and 535 MHz, against the
 bench's 500 MHz at 0.85 V). Those were not separated further, and nothing was mended.
+
+The same bench held at the CI loop's own lock level and band at 500 MHz (0.803 V in band 2 at tt,
+0.625 V in band 0 at ss, 0.588 V in band 4 at ff; copies of the ``balance`` deck that ``signoff sim``
+wrote, with ``vc`` and ``band`` changed, run once each with ngspice on 24 December 2026, schematic)
+balances at +3.61, +1.48 and -1.08 ps. Against the CI loop's static phase error of 5.3, 5.5 and
+14.5 ps, the loop adds 1.7, 4.0 and 15.5 ps to the detector and pump's own balance, so most of the
+error at ff comes from the loop and not from the detector and pump. The loop's ``vctrl`` ripple is
+42, 46 and 68 mV at tt, ss and ff, and tap 8 carries the line's own loads where the bench's inputs
+carry modelled ones; which of these adds the 15.5 ps at ff was not run.
 At ff without mismatch the taps bench failed: its loop did not come within 2 ps of its lock point,
 and the run was not repeated (``taps_ff_nominal``).
 
@@ -610,3 +619,54 @@ interpolator's input stage about 2 ps. The ``pi`` bench moves every tap's fall t
 sweeps duty, so it cannot show this error. These decks were run outside the project's benches and
 ff was not measured. The line's fall delays have not been equalised
 (``lanes_inl_fall_gradient`` on ``signoff/pending``).
+
+The records of the clean-clone CI run of 24 December 2026 (README) show the same gradient at each
+corner, and its size follows the lanes' INL. The mean duty of each tap over the ``taps`` samples
+with a figure puts each tap's fall late of its place by (duty - 50%) T:
+
+.. list-table:: Fall of each tap late of its place, mean over the ``taps`` samples (extracted line, with mismatch)
+   :header-rows: 1
+
+   * - Corner (band, samples)
+     - Tap 1
+     - Tap 4
+     - Tap 8
+     - Tap 8 less tap 1
+     - Lanes' INL
+   * - tt (2, 20)
+     - 9.5 ps
+     - 15.0 ps
+     - 11.2 ps
+     - +1.8 ps
+     - 6.4 ps
+   * - ss (0, 19)
+     - 26.5 ps
+     - 23.0 ps
+     - 0.4 ps
+     - -26.1 ps
+     - 20.4 ps
+   * - ff (4, 15)
+     - 18.2 ps
+     - 45.9 ps
+     - 67.3 ps
+     - +49.1 ps
+     - 26.2 ps
+
+The ``tuning`` bench of the same run gives tap 8's rise delay less its fall delay from ``ck0`` in
+every band. It grows with the band at each corner, with opposite signs at ss and ff: from +4.5 ps in
+band 0 to -22.8 ps in band 7 at tt, from +22.1 to +101.0 ps at ss and from -14.1 to -81.7 ps at ff
+(all at the fast preset). Each stage is two inverters, so a stage's rise and fall each pass one
+pull-up and one pull-down, and the two inverters' own splits cancel where each drives the same load
+for its width. The NMOS capacitors are scaled to their inverters (``spice/dline.spice``), but both
+nodes carry equal bank units while the second inverter is about 1.8 times as wide as the first, so
+the first node carries more bank for its width.
+
+That was tried once on the schematic line (``tuning`` at ss and ff through ``signoff sim``, a
+configuration without the drawn line, 24 December 2026, in a scratch copy that was not kept): the
+tap node's bank units and switches, and those of tap 0, were made 1.84 times larger, as the second
+inverter is to the first. At ff tap 8's split at the fast preset went from -8.3 ps in band 0 and
+-73.1 ps in band 7 to +0.1 and -13.3 ps, and the tap 8 duty over the bands and levels from 50.8 to
+53.4% to 50.0 to 50.9%. At ss it did not fall: +11.3 and +84.5 ps before, +13.6 and +105.1 ps after,
+about 2% of the delay in band 7 both times, so at ss the split has another cause that this run does
+not show. The larger bank also cut the band overlap at ss from 29.1% to 7.8%, under the 10% row, so
+the change cannot go in as it was tried. The line is unchanged.

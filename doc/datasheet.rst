@@ -874,9 +874,9 @@ decision that is not already asynchronous.
 The figures are from the CI run of the README. The ripple is about twice the earlier line's, because
 tap 0's NMOS capacitor kicks ``vctrl`` at the compare edge together with tap 8's. The fitted gains
 lie under the model's 0.063, 0.067 and 0.071, because the pump's servo settles in 62 to 97 ns
-(``pump`` bench) and its slow pole shows in the approach. The static phase error at ff is 13 ps more
-than the detector and pump's balance point there (+1.2 ps, ``balance`` bench), and the same
-difference is 1.5 ps at tt; what adds it at ff was not separated (``doc/crossings.rst``).
+(``pump`` bench) and its slow pole shows in the approach. The detector and pump alone, held at
+these lock levels, balance at +3.61, +1.48 and -1.08 ps (``balance`` deck, ``doc/crossings.rst``),
+so the loop adds 1.7, 4.0 and 15.5 ps of its own; what adds it at ff was not separated.
 
 The bench starts in the band in which the controller locks against the model, not the one where the
 search first raised ``pfd_en``, because a band can be left after its close (with the search at the

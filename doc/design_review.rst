@@ -477,5 +477,7 @@ pending list. X7 is repaired from one clean-clone CI run. X3 and X8 stay open.
      - ``loop535`` at ``ff_hot`` (5.0 ps) and ``loop415`` at ``tt_lv_hot`` (6.5 ps), and ``taps``
        without mismatch there (wrap interval 7.6 ps short). ``balance`` at ``tt_lv_hot`` and
        ``ff_hot`` (+2.96 and +3.27 ps, against +3.8 ps at tt) shows that the detector and pump
-       alone hold their balance between the corners. Still over 5 ps in the loop, with the loop's
-       further 2 to 3.5 ps not separated (``phase_error_between_corners`` on the pending list).
+       alone hold their balance between the corners, and held at the CI loop's lock level they
+       balance at +3.61, +1.48 and -1.08 ps at tt, ss and ff, so the loop itself adds 1.7, 4.0 and
+       15.5 ps. Still over 5 ps in the loop, with that path not found and not mended
+       (``phase_error_between_corners`` on the pending list).

@@ -1118,3 +1118,19 @@ error. At ss and 620 MHz the range check closed band 0 and it locked, where the 
 to which the model's band ends match ``tuning``, so the model decides them by less than its own
 accuracy. At 648.6 MHz, 5% above band 0's reach, the transistor trial ends in ``range_high`` as
 the model does. No fix has been made; both runs stay on ``signoff/pending``.
+
+At tt and 600 MHz the model's margin is 1.6 ps of flop setup (0.1% of T): its search chooses band 1
+up to 599.0 MHz and band 0 from 599.5 MHz with the committed tt parameter set.
+
+Lanes' INL from the taps' falling edges
+---------------------------------------
+
+The lanes' INL at ss and ff (20.4 and 26.2 ps) is four to eight times one interpolator's on ideal
+taps, because the taps' falls drift along the line: from 26.5 ps late at tap 1 to 0.4 ps at tap 8 at
+ss, and from 18.2 to 67.3 ps at ff (mean tap duty of the CI run's ``taps`` samples). Tap 8's
+rise-less-fall split grows with the band, with opposite signs at ss and ff. The bank units are equal
+on both nodes of a stage while the second inverter is 1.84 times as wide, so one trial on the
+schematic line made the tap node's bank 1.84 times larger. At ff it cut tap 8's split in band 7 from
+-73 to -13 ps, but at ss it stayed near 2% of the delay (+84 to +105 ps), and the ss band overlap
+fell to 7.8%, under its 10% row. It was not kept; the cause at ss is not known, and the line is
+unchanged (``lanes_inl_fall_gradient`` on ``signoff/pending``, ``doc/crossings.rst``).

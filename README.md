@@ -86,8 +86,9 @@ on transistors at ss and 400 MHz in the model's band, and at tt and 600 MHz in b
 closes band 0, 0.5 MHz above its own boundary between the two bands (`doc/crossings.rst`, and
 `search_tt600_band` on `signoff/pending`).
 
-The static phase error at ff (14.5 ps) is 13 ps more than the detector and pump's own balance point
-there (+1.2 ps, `balance` bench), against 1.5 ps more at tt. Between the corners the loop gives
+The static phase error at ff (14.5 ps) is 15.5 ps more than the detector and pump's own balance
+point at the loop's lock level there (-1.08 ps, `balance` deck), against 1.7 ps more at tt and
+4.0 ps at ss. Between the corners the loop gives
 5.0 ps at ff with 1.71 V and 125 C and 6.5 ps at tt with 1.71 V and 125 C, where the detector and
 pump alone balance within 1 ps of tt. What in the loop adds the rest has not been separated
 (`phase_error_between_corners` on `signoff/pending`).
