@@ -670,3 +670,60 @@ inverter is to the first. At ff tap 8's split at the fast preset went from -8.3 
 about 2% of the delay in band 7 both times, so at ss the split has another cause that this run does
 not show. The larger bank also cut the band overlap at ss from 29.1% to 7.8%, under the 10% row, so
 the change cannot go in as it was tried. The line is unchanged.
+
+Four more single changes to the stage were run the same way (one ``tuning`` run at ss and at ff
+each, schematic line, scratch copies not kept). The table gives tap 8's split at the fast preset in
+bands 0 and 7, as a share of the delay.
+
+.. list-table:: Tap 8 rise-less-fall split, schematic line, fast preset
+   :header-rows: 1
+
+   * - Stage
+     - ss, band 0
+     - ss, band 7
+     - ff, band 0
+     - ff, band 7
+     - ss overlap
+   * - As committed
+     - +0.87%
+     - +1.94%
+     - -1.05%
+     - -3.42%
+     - 29.1%
+   * - Tap node's bank 1.84 times larger
+     - +1.02%
+     - +1.99%
+     - +0.01%
+     - -0.51%
+     - 7.8%
+   * - Tap node's NMOS capacitor 15.4 um, its driver's share as on the first node
+     - +0.86%
+     - +1.95%
+     - -1.40%
+     - -3.62%
+     - 25.4%
+   * - First inverter's PMOS 7.8 um (from 7.0)
+     - +6.15%
+     - +8.08%
+     - +5.31%
+     - +4.06%
+     - 29.1%
+   * - Second inverter's PMOS 14 um (from 12.65)
+     - -4.50%
+     - -2.75%
+     - -6.21%
+     - -8.38%
+     - 29.6%
+   * - Second inverter's NMOS 5.0 um (from 5.5)
+     - -4.07%
+     - -2.57%
+     - -5.12%
+     - -7.56%
+     - 29.1%
+
+A 10% change of one inverter's pull-up to pull-down ratio moves the split by 4 to 7.5% of the delay,
+at ss and ff in the same direction, so the ratios set the split's level. What a line needs is a
+small difference between ss and ff: as committed it is 1.9% of the delay in band 0 and 5.4% in band
+7. The larger tap bank brings it to 1.0% and 2.5%, and the other four changes leave it at 0.8 to
+2.3% and 4.0 to 5.6%. A tap bank scaled to its inverter with the ratios then set to centre the
+split would be the next trial; it would also need the band steps set again for the overlap row.
