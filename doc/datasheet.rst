@@ -1053,8 +1053,10 @@ within 0.12 ps at each corner, so it follows the line's taps and not the lanes. 
 the gradient of the taps' fall delay along the line (``doc/crossings.rst``, the lanes' INL): one
 interpolator fed with the recorded ss taps gave 20.5 ps, and 6.0 ps with ideal falls. ``pi``
 drives its taps from ideal sources and moves every tap's fall together when it sweeps duty, so it
-cannot show this error. The cause at ff was not measured, and the fall delays have not been
-equalised (``lanes_inl_fall_gradient`` on ``signoff/pending``).
+cannot show this error. At ff the same run's ``taps`` records show a larger gradient (the falls
+18.2 ps late at tap 1 and 67.3 ps at tap 8, mean over the samples), but no interpolator was fed
+with ff taps. The fall delays have not been equalised (``lanes_inl_fall_gradient`` on
+``signoff/pending``).
 
 Delay line (``tuning``)
 -----------------------

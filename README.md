@@ -77,7 +77,8 @@ ss, 4 at ff), as firmware can for bring-up; the loop record saves the band nodes
 fails a run in another band. The run goes on until `vctrl` has settled under the RTL's lock bit,
 within a cap sized from the model's loop gain. The loop locks 215, 237 and 227 ns after `en` rises,
 and its fitted loop gain is 0.049, 0.044 and 0.041 a reference cycle against the model's 0.063,
-0.067 and 0.071: the pump's servo settles in 62 to 97 ns, and its slow pole shows in the approach.
+0.067 and 0.071: the pump's servo settles in 62 to 97 ns (`pump` bench, schematic), and its slow
+pole shows in the approach.
 The bench's step limit is T/100, at which the net pump charge a cycle near balance carries up to
 about 1.4 fC of integration error, so the crossing loops that judge the approach run at T/200
 (`doc/crossings.rst`). The search reads each band at a third preset level, 5.5/18 of the supply, so
@@ -99,7 +100,8 @@ controller's), closes the loop from its own lock estimate, and steps lane j thro
 window k once the lock criterion holds (101, 101 and 21 ns after `en`), so every lane passes all 64
 codes. The INL at ss and ff (20.4 and 26.2 ps) is much larger than the `pi` bench's 2.8 and 3.2 ps,
 and the four lanes agree within 0.12 ps, so it follows the line's taps. At ss the gradient of the
-taps' fall delay along the line sets it (`doc/crossings.rst`); it has not been mended
+taps' fall delay along the line sets it, and at ff the `taps` records show a larger gradient
+(`doc/crossings.rst`); it has not been mended
 (`lanes_inl_fall_gradient` on `signoff/pending`).
 
 The controller goes through the kit's stock OpenROAD flow on sky130hd (`flow/run.py`), placed and
