@@ -1,6 +1,5 @@
 Detector and pump balance point at 500 MHz
 .include spice/coupe_dll.spice
-.include spice/dline.spice
 
 * The hold level is the tt lock point at 500 MHz in the band that the search closes (band 2,
 * 0.80 V in the datasheet), raised to 0.85 V, the middle of the vctrl range where the pump bench
@@ -13,6 +12,7 @@ Detector and pump balance point at 500 MHz
 vsupply vdd 0 {vdd}
 vsupply_pfd vdd_pfd 0 {vdd}
 vsupply_pump vdd_pump 0 {vdd}
+vsupply_line vdd_line 0 {vdd}
 
 * ref and fb, each from its own 50 ohm source, pad and receiver
 vref ref_source 0 pulse(0 {vdd} 0.1n 80p 80p {period/2-80p} {period})
@@ -24,21 +24,28 @@ rfb fb_source fb_in 50
 xpad_fb fb_in 0 ref_pad
 xrx_fb fb_in fb vdd 0 refrx
 
-* tap loads on both
-* The line loads take their own copy of the hold level, so the pump's source carries the pump's
-* charge alone and not the much larger kick of the tuning capacitors.
-xload_ref ref vtune band0 band1 band2 0 dline_input
-xstage_ref ref ref_mid ref_out vtune band0 band1 band2 vdd 0 dline_stage
+* the loop's own line on ref, tuned by vctrl
+* Ref drives the line as ck0 does in the loop, so vctrl carries the kicks of its tuning capacitors
+* at every edge. Fb carries a second line, whose input has a tap's loads, on a quiet copy of the
+* hold level.
+xline ref tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl band0 band1 band2 vdd_line 0 dline
 cwire_ref ref 0 37f
-xload_fb fb vtune band0 band1 band2 0 dline_input
-xstage_fb fb fb_mid fb_out vtune band0 band1 band2 vdd 0 dline_stage
+xline_fb fb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 vtune band0 band1 band2 vdd_line 0 dline
 cwire_fb fb 0 37f
 vtune vtune 0 {vc}
 
-* detector and pump, vctrl held at the lock level
+* detector and pump
 xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd
-xpump up upb dn dnb 0 0 vctrl vdd_pump 0 cpump
-vhold vctrl 0 {vc}
+xpump up upb dn dnb 0 0 pump_out vdd_pump 0 cpump
+* The meter sees only the charge that leaves the pump's own loop capacitor, about half of it, so
+* the slope halves while its zero stays where it was.
+vpump pump_out vctrl 0
+
+* vctrl held at the lock level through a resistor
+* 10k against about 2.5 pF leaves the kicks and the pump's pulses on vctrl as in the loop, and
+* moves the mean level by under 3 mV a cycle at the search's first points.
+vhold hold 0 {vc}
+rhold hold vctrl 10k
 
 * band
 vband0 band0 0 {bit0*vdd}
@@ -53,7 +60,7 @@ xenable_n en enable_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145
 .options method=trap
 .control
 set num_threads=1
-save v(ref) v(fb) v(up) v(dn) i(vhold) i(vsupply_pfd)
+save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vpump) i(vsupply_pfd)
 
 let half = vsup/2
 let ok = 1
@@ -100,7 +107,7 @@ while searching = 1
   let t_ref = -1
   let t_fb = -1
   let e_cycle = -1
-  meas tran q integ i(vhold) from=$&window to=$&window_end
+  meas tran q integ i(vpump) from=$&window to=$&window_end
   meas tran t_ref when v(ref)=$&half rise=1 from=$&window
   meas tran t_fb when v(fb)=$&half rise=1 from=$&window
   meas tran e_cycle integ i(vsupply_pfd) from=$&window to=$&window_end
@@ -191,11 +198,23 @@ while searching = 1
 end
 let detector_mw = -e_cycle*vsup/period*1e3
 
+* vctrl over the last point's cycle
+let last_start = window - period
+let vc_max = -1
+let vc_min = -1
+let vc_mean = -1
+meas tran vc_max max v(vctrl) from=$&last_start to=$&window
+meas tran vc_min min v(vctrl) from=$&last_start to=$&window
+meas tran vc_mean avg v(vctrl) from=$&last_start to=$&window
+let ripple_mv = (vc_max - vc_min)*1e3
+
 if ok = 1
   echo balance_ps = $&balance
   echo slope_fc_per_ps = $&slope
   echo detector_mw = $&detector_mw
   echo points = $&point
+  echo vctrl_ripple_mv = $&ripple_mv
+  echo vctrl_mean_v = $&vc_mean
 else
   echo error: no balance point
 end

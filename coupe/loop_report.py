@@ -110,6 +110,7 @@ class Result:
     lock_bit: LockBit
     lock_start: int | None   # ck0 edge from which every later window is locked
     ripple_mv: float
+    step_mv: float           # vctrl while ck0 is high less vctrl while it is low
     power_mw: dict
     gain: float | None       # loop gain per reference cycle, from the settling tail
     tail: float | None       # decay per cycle of vctrl over the last windows
@@ -189,6 +190,26 @@ def ripple_mv(loop, window):
     spans = [np.ptp(segment(t, vctrl, t0, t1)[1])
              for t0, t1 in zip(window.edges[:-1], window.edges[1:])]
     return 1e3 * float(max(spans))
+
+
+def step_mv(loop, window):
+    """Mean vctrl while ck0 is high less its mean while ck0 is low, over the window, mV.
+
+    The line's tuning capacitors kick vctrl at both edges of the reference, so an unpaired
+    capacitor shows as a square wave in phase with ck0.
+    """
+    t, data = loop.data["time"], loop.data
+    begin = np.searchsorted(t, window.edges[0], side="left")
+    end = np.searchsorted(t, window.edges[-1], side="right")
+    times, vctrl = t[begin:end], data["v(vctrl)"][begin:end]
+    high = data["v(ck0)"][begin:end] >= data["v(vdd)"][begin:end] / 2
+
+    # weigh each sample by its time step
+    weight = np.gradient(times)
+    if not (np.any(high) and np.any(~high)):
+        raise WaveError("ck0 does not change inside the judged window")
+    return 1e3 * float(np.average(vctrl[high], weights=weight[high])
+                       - np.average(vctrl[~high], weights=weight[~high]))
 
 
 def loop_gain(loop, window):
@@ -301,7 +322,8 @@ def analyse(data):
     loop = prepare(data)
     window = judge(loop, loop.last)
     return Result(loop, window, lock_bit(data, window), find_lock_start(loop),
-                  ripple_mv(loop, window), power_mw(data, window.edges[0], window.edges[-1]),
+                  ripple_mv(loop, window), step_mv(loop, window),
+                  power_mw(data, window.edges[0], window.edges[-1]),
                   loop_gain(loop, window), tail_gain(loop))
 
 
@@ -317,6 +339,7 @@ def figures(result):
         rows.append(("loop_band", window.band))
     rows += [("vctrl_drift_mv", window.drift_mv),
              ("vctrl_ripple_mv", result.ripple_mv),
+             ("vctrl_step_mv", result.step_mv),
              ("pattern_ok", int(window.pattern_ok)),
              ("rtl_lock", int(result.lock_bit.held)),
              ("locked", int(window.locked and result.lock_bit.held))]

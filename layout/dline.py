@@ -13,7 +13,7 @@ LAYERS = {
 # Stage pitch and rows, in nm
 STAGE_WIDTH = 20000
 INPUT_WIDTH = STAGE_WIDTH // 2
-DUMMY_WIDTH = 4000
+DUMMY_WIDTH = 6400
 NMOS_Y = 850
 GATE_Y = 3970
 PMOS_Y = 4300
@@ -322,12 +322,12 @@ def line_input():
 
 
 def dummy():
-    """Tap 8 load: a stage's first inverter and its NMOS capacitor."""
+    """Tap 8 load: a stage's first inverter, and an NMOS capacitor of tap 0's size on its output."""
     cell = layout.create_cell("dline_dummy")
     rails(cell, DUMMY_WIDTH)
     drain = inverter(cell, 400, 2990, 7000, 2)
     box(cell, "m1", 0, GATE_Y - 115, 690, GATE_Y + 115)
-    bar = nmos_cap(cell, 400, 4180, 2)
+    bar = nmos_cap(cell, 400, 4400, 4)
     via(cell, "via", drain, GATE_Y)
     via(cell, "via", drain, bar)
     box(cell, "m2", drain - 70, GATE_Y, drain + 70, bar)

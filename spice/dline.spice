@@ -94,9 +94,15 @@ x7 tap6 n7a tap7 vctrl band0 band1 band2 vdd vss dline_stage
 x8 tap7 n8a tap8 vctrl band0 band1 band2 vdd vss dline_stage
 
 * dummy stage
-* Tap 8 sees the first inverter and NMOS capacitor of a stage, as tap 0 sees stage 1. The bank and
-* the second inverter are left out: they only shape the dummy's own inner edge.
+* Tap 8 sees the first inverter of a stage, as tap 0 sees stage 1. The bank and the second
+* inverter are left out: they only shape the dummy's own inner edge.
 xdn n9a tap8 vss vss sky130_fd_pr__nfet_01v8 w=2.99 l=0.15 nf=2 as={0.29*2.99} ad={0.145*2.99} ps={2*2.99+1.16} pd={2.99+0.58}
 xdp n9a tap8 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 as={0.29*7} ad={0.145*7} ps={2*7+1.16} pd={7+0.58}
-xdc vctrl n9a vctrl vss sky130_fd_pr__nfet_01v8 w=8.36 l=1 nf=2 as={0.29*8.36} ad={0.145*8.36} ps={2*8.36+1.16} pd={8.36+0.58}
+
+* dummy capacitor, sized to pair the kicks on vctrl
+* In lock, at each rising reference edge the gates of xci (tap 0), tap 8 and n5a rise, 17.6 + 17.6 +
+* 8.36 um, while tap 4, n1a and n9a fall, 17.6 + 8.36 um + xdc. At tap 0's size xdc makes the two
+* sums equal, 43.56 um each, and the falling edge mirrors it. With a stage's 8.36 um here, 9.24 um
+* of gate was left over and kicked vctrl by 15 to 25 mV inside the detector's pulses.
+xdc vctrl n9a vctrl vss sky130_fd_pr__nfet_01v8 w=17.6 l=1 nf=4 as={0.2175*17.6} ad={0.145*17.6} ps={1.5*17.6+1.74} pd={17.6+1.16} $ as xci
 .ends dline

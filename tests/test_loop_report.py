@@ -120,6 +120,13 @@ def test_ripple_is_the_largest_cycle_either_order(big):
     assert result["locked"] == 1
 
 
+@pytest.mark.parametrize("ripple", [10 * MV, -10 * MV, 0.0])
+def test_step_is_vctrl_high_less_low_with_ck0(ripple):
+    # The synthetic ripple averages 3/8 of its peak-to-peak over each half of the cycle.
+    result = report(ripple=ripple, vctrl=linear_drift(1.0 * MV, 2e-9))
+    assert result["vctrl_step_mv"] == pytest.approx(0.75 * ripple / MV, abs=0.1)
+
+
 # flags and flop pattern
 
 @pytest.mark.parametrize("flag", ["vc_lo", "vc_hi"])
@@ -307,7 +314,7 @@ def test_output_format(tmp_path):
     assert all(re.fullmatch(r"[a-z0-9_]+ = -?\d+(\.\d+)?", line) for line in lines), lines
     assert [line.split(" = ")[0] for line in lines] == [
         "phase_error_ps", "phase_error_signed_ps", "tap8_spread_ps", "loop_band", "vctrl_drift_mv",
-        "vctrl_ripple_mv", "pattern_ok", "rtl_lock", "locked", "lock_time_ns",
+        "vctrl_ripple_mv", "vctrl_step_mv", "pattern_ok", "rtl_lock", "locked", "lock_time_ns",
         "rtl_lock_time_ns", "power_rx_mw",
         "power_line_mw", "power_pump_mw", "power_pi0_mw", "power_buf0_mw", "power_pfd_mw",
         "power_mw"]
