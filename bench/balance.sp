@@ -6,7 +6,7 @@ Detector and pump balance point at 500 MHz
 * also holds it. Pass vc and band for another lock point.
 .param period=2n vc=0.85 band=2 enable=5.1n lag=0
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2) - 2*floor(band/4)} bit2={floor(band/4)}
-.csparam vsup={vdd} period={period} lag={lag}
+.csparam vsup={vdd} period={period} lag={lag} cloop=0.8p
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -37,15 +37,16 @@ vtune vtune 0 {vc}
 * detector and pump
 xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd
 xpump up upb dn dnb 0 0 pump_out vdd_pump 0 cpump
-* The meter sees only the charge that leaves the pump's own loop capacitor, about half of it, so
-* the slope halves while its zero stays where it was.
+* The meter misses the charge that stays on the pump's own loop capacitor (0.8 pF), so the search
+* adds that capacitor's share of each cycle's change of vctrl back.
 vpump pump_out vctrl 0
 
 * vctrl held at the lock level through a resistor
-* 10k against about 2.5 pF leaves the kicks and the pump's pulses on vctrl as in the loop, and
-* moves the mean level by under 3 mV a cycle at the search's first points.
+* 5k against about 2.5 pF (12 ns) leaves the kicks and the pump's pulses on vctrl as in the loop.
+* The mean level still follows each point's charge for a few cycles, so the pump settles for 40
+* cycles first; after 10 the start's transient still moved the charge by 0.9 fC at ss.
 vhold hold 0 {vc}
-rhold hold vctrl 10k
+rhold hold vctrl 5k
 
 * band
 vband0 band0 0 {bit0*vdd}
@@ -57,14 +58,15 @@ venable enable_b 0 pwl(0 {vdd} {enable} {vdd} {enable+50p} 0)
 xenable_p en enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xenable_n en enable_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-.options method=trap
+* Start from gmin stepping, because the plain solve of the initial point overflows at ss.
+.options method=trap noopiter
 .control
 set num_threads=1
 save v(ref) v(fb) v(up) v(dn) v(vctrl) i(vpump) i(vsupply_pfd)
 
 let half = vsup/2
 let ok = 1
-let settle = 10
+let settle = 40
 let points_max = 20
 let step_first = 10e-12
 let step_max = 40e-12
@@ -93,7 +95,7 @@ let detector_mw = 0
 let window = 0.1n + settle*period + 1.5n
 echo settling the pump for $&settle cycles at an fb delay of $&lag s
 stop when time > $&window
-tran 5p 70n 0 5p
+tran 5p 150n 0 5p
 
 while searching = 1
   let delay_ps = delay*1e12
@@ -104,10 +106,14 @@ while searching = 1
 
   * net pump charge and the delay at the detector's inputs in this cycle
   let q = -1
+  let v_start = -1
+  let v_end = -1
   let t_ref = -1
   let t_fb = -1
   let e_cycle = -1
   meas tran q integ i(vpump) from=$&window to=$&window_end
+  meas tran v_start find v(vctrl) at=$&window
+  meas tran v_end find v(vctrl) at=$&window_end
   meas tran t_ref when v(ref)=$&half rise=1 from=$&window
   meas tran t_fb when v(fb)=$&half rise=1 from=$&window
   meas tran e_cycle integ i(vsupply_pfd) from=$&window to=$&window_end
@@ -123,11 +129,19 @@ while searching = 1
     echo error: no pump charge in the window from $&window s
     let ok = 0
   end
+  if v_start = -1
+    echo error: no vctrl level at the start of the window from $&window s
+    let ok = 0
+  end
+  if v_end = -1
+    echo error: no vctrl level at the end of the window from $&window s
+    let ok = 0
+  end
   if e_cycle = -1
     echo error: no detector supply charge in the window from $&window s
     let ok = 0
   end
-  let q_fc = q*1e15
+  let q_fc = (q + cloop*(v_end - v_start))*1e15
   let node_ps = (t_fb - t_ref)*1e12
   echo point $&point source delay $&delay_ps ps, inputs $&node_ps ps: net charge $&q_fc fC
   if ok = 0
