@@ -591,6 +591,80 @@ carry modelled ones; which of these adds the 15.5 ps at ff was not run.
 At ff without mismatch the taps bench failed: its loop did not come within 2 ps of its lock point,
 and the run was not repeated (``taps_ff_nominal``).
 
+Kicks of the line paired
+------------------------
+
+The line's NMOS capacitors kick ``vctrl`` at every edge of the reference. Tap k rises while tap
+k + 4 falls, so the stage capacitors cancel in pairs, but tap 0's capacitor and the dummy's on
+``n9a`` were left over, 9.24 um of gate rising at each rising reference edge. The dummy's capacitor
+is now of tap 0's size (17.6 um), so by the netlist's count 43.56 um of gate rises and 43.56 um falls
+at each reference edge (``spice/dline.spice``). The line was drawn again (``dline`` SIGNOFF PASS,
+``line_spacing`` 2.3 ps at worst), and its power rose by 48 uW at tt.
+
+The loop bench now prints ``vctrl_step_mv``, the mean of ``vctrl`` while ``ck0`` is high less its
+mean while ``ck0`` is low over the judged window, which was about 14 mV at tt before. The
+``balance`` bench drives its ``vctrl`` from the loop's own extracted line on ``ref`` through a 5k
+hold, with a second line on ``fb`` on a quiet copy of the level, so the kicks and the pump's pulses
+ride on ``vctrl`` as in the loop.
+
+.. list-table:: Loop and balance with the kicks paired (schematic blocks, extracted line, one run each, 25 December 2026)
+   :header-rows: 1
+
+   * - Corner
+     - Loop reference and band
+     - Static phase error (loop), before
+     - ``vctrl`` step, ripple (loop)
+     - Balance at the loop's level, ideal hold before
+   * - tt
+     - 500 MHz, band 2
+     - +3.2 ps, +5.3 ps
+     - 2.6 mV, 42 mV
+     - +3.65 ps, +3.61 ps
+   * - ss
+     - 500 MHz, band 0
+     - +1.9 ps, +5.5 ps
+     - 3.6 mV, 52 mV
+     - +9.14 ps, +1.48 ps
+   * - ff
+     - 500 MHz, band 4
+     - +10.4 ps, +14.5 ps
+     - 11.6 mV, 67 mV
+     - +2.00 ps, -1.08 ps
+   * - ``ff_hot``
+     - 535 MHz, band 1
+     - -3.1 ps, +5.0 ps
+     - 6.3 mV, 63 mV
+     -
+   * - ``tt_lv_hot``
+     - 415 MHz, band 2
+     - +3.5 ps, +6.5 ps
+     - 3.0 mV, 58 mV
+     -
+
+The loops are ``signoff sim signoff/coupe.toml loop --corner C`` and ``loop535`` and ``loop415`` of
+the crossings configuration; the balance runs are ``signoff sim bench/crossings.toml balance
+--corner C --at vc=V --at band=B`` at the model's lock levels (0.803, 0.625 and 0.588 V in bands 2,
+0 and 4), as before. The loops' mean ``vctrl`` over their judged windows lay 17, 14 and 25 mV lower
+(0.785, 0.611 and 0.563 V).
+
+The static phase error fell at every point and is 5 ps or less everywhere but at ff, where it is
+10.4 ps. The step across the reference edge fell from about 14 mV to 2.6 mV at tt, but the ripple
+did not fall: it is now set by a dip at the falling edge of ``ck0``, 30 mV deep at tt and 60 mV at
+ff, that lasts about half a stage. At that edge taps 0 and 8 fall while tap 4 rises, and a falling
+node's capacitor gives up its channel early in its swing while a rising node's forms late, so the
+pair's charge is apart in time by an edge, and the dummy's and stage 1's capacitors answer half a
+stage later. The same happens at the rising edge with the opposite sign, where it falls inside the
+detector's pulses. At ff the step across the reference edge is still 11.6 mV.
+
+With the line's kicks on ``vctrl`` the balance bench gives +3.65, +9.14 and +2.00 ps, so the loop
+lies within 0.5 ps of it at tt but 7.2 ps below it at ss and 8.4 ps above it at ff. The ss run
+settled for 40 cycles; the same deck settled for 100 cycles (run with ngspice outside signoff)
+gave +8.74 ps. The detector's inputs in the loop carry their own loads (``ck0`` the flop clocks,
+the divider and the reference wire, tap 8 the flop input, four lanes' interpolator inputs and its
+trunk), where the bench gives both the line input's loads and 37 fF; that difference was not run.
+The loop at ff and the loop against the bench at ss and ff stay on ``signoff/pending``
+(``phase_error_between_corners``).
+
 Model at the ends of supply and temperature
 -------------------------------------------
 

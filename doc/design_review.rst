@@ -481,3 +481,61 @@ pending list. X7 is repaired from one clean-clone CI run. X3 and X8 stay open.
        balance at +3.61, +1.48 and -1.08 ps at tt, ss and ff, so the loop itself adds 1.7, 4.0 and
        15.5 ps. Still over 5 ps in the loop, with that path not found and not mended
        (``phase_error_between_corners`` on the pending list).
+
+Review of the balanced taps, the search on transistors and the room in CI
+--------------------------------------------------------------------------
+
+The balanced detector and pump, the line with its tap-0 capacitor and dummy, the taps bench's two
+releases, the sequencer's waits and the records of a clean-clone CI run were read again. Y2 is
+repaired in the line and measured in the loop. Y1 is measured by group, and its repair is open. Y3,
+Y4 and Y5 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - Tap spacing misses through the spread of the lock point (balance sigma 8.8, 12.8 and 6.5 ps
+       at tt, ss and ff), and the group of devices that sets it was not known.
+     - high
+     - Measure the spread with mismatch on one group at a time, then size the group that sets it.
+     - Measured at tt: ``bench/mismatch_groups.py`` and ``bench/groups.toml`` (datasheet, "Lock-point
+       spread by group"). The steering switches with their drivers (4.9 ps) and the replica with
+       its servo (4.6 ps) carry 63% of the variance. No group was resized yet, and ``tap_spacing``
+       stays on the pending list.
+   * - Y2
+     - Tap 0's NMOS capacitor and the dummy's were left unpaired, 9.24 um of gate kicking
+       ``vctrl`` at each reference edge inside the detector's pulses.
+     - high
+     - The dummy's capacitor is of tap 0's size, so 43.56 um of gate rises and 43.56 um falls at
+       each reference edge by the netlist's count. The balance bench takes its ``vctrl`` from the
+       loop's own line.
+     - ``loop`` prints ``vctrl_step_mv`` (``tests/test_loop_report.py``). At tt, ss and ff the step
+       is 2.6, 3.6 and 11.6 mV (about 14 mV at tt before) and the static phase error 3.2, 1.9 and
+       10.4 ps (5.3, 5.5 and 14.5 before); between the corners -3.1 ps at ``ff_hot`` and 3.5 ps at
+       ``tt_lv_hot`` (``doc/crossings.rst``). The ripple did not fall (42, 52 and 67 mV), the loop
+       lies within 3 ps of the balance bench only at tt, and ff stays over 5 ps
+       (``phase_error_between_corners`` on the pending list).
+   * - Y3
+     - The taps' falling edges set the lanes' INL (26.2 ps at ff against 31.25 ps).
+     - medium
+     - Split each stage's capacitance between its nodes in the ratio of the inverters' drive.
+     - Not repaired. ``lanes_inl_fall_gradient`` on the pending list.
+   * - Y4
+     - The taps loop jumps on release and creeps for up to 40 free cycles, and the lock bit waits
+       51 ``clk_logic`` cycles after ``en`` for any loop gain.
+     - medium
+     - With Y2 mended the taps loop starts at its lock point; a fine lock window lets the
+       sequencer leave its settle wait once the loop has settled.
+     - The taps half is judged by ``taps`` in the CI run of the README (samples with a figure, free
+       cycles). The lock window is not built.
+   * - Y5
+     - CI took 99.9 minutes of wall time and 634 CPU minutes against 60 and 180.
+     - high
+     - Each bench runs only the cycles its figures need.
+     - CI time by bench in the README. Still over (``ci_cpu_minutes`` on the pending list).

@@ -1134,3 +1134,18 @@ schematic line made the tap node's bank 1.84 times larger. At ff it cut tap 8's 
 -73 to -13 ps, but at ss it stayed near 2% of the delay (+84 to +105 ps), and the ss band overlap
 fell to 7.8%, under its 10% row. It was not kept; the cause at ss is not known, and the line is
 unchanged (``lanes_inl_fall_gradient`` on ``signoff/pending``, ``doc/crossings.rst``).
+
+Balance bench with the loop's line on ``vctrl``
+-----------------------------------------------
+
+The first form of the balance bench with the loop's own line on ``vctrl`` held it through 10k and
+read the pump's charge at the pump's own pin after 10 cycles of settling. At ss its search failed
+("slope of -0.147 fC/ps from the first point"): the start's transient was still decaying through
+the hold's 25 ns, so the charge at the same ``fb`` delay moved from +0.62 to -0.25 fC over the
+points, and the meter at the pin missed what stayed on the pump's own 0.8 pF loop capacitor as
+``vctrl`` drifted. At tt and ff the same deck gave -0.17 and -6.98 ps, 3.8 and 9.0 ps from the
+settled figures. The hold is now 5k, the pump settles for 40 cycles, and the search adds the loop
+capacitor's share of each cycle's change of ``vctrl`` back to the charge, after which every corner
+closed in three to five points, and ss settled for 100 cycles moved by 0.4 ps. The plain solve of
+the initial point also overflowed at ss, as in the loop deck, so the bench starts from gmin
+stepping.
