@@ -589,7 +589,7 @@ error at ff comes from the loop and not from the detector and pump. The loop's `
 42, 46 and 68 mV at tt, ss and ff, and tap 8 carries the line's own loads where the bench's inputs
 carry modelled ones; which of these adds the 15.5 ps at ff was not run.
 At ff without mismatch the taps bench failed: its loop did not come within 2 ps of its lock point,
-and the run was not repeated (``taps_ff_nominal``).
+and the run was not repeated then. With the kicks paired it settles (below).
 
 Kicks of the line paired
 ------------------------
@@ -664,6 +664,44 @@ the divider and the reference wire, tap 8 the flop input, four lanes' interpolat
 trunk), where the bench gives both the line input's loads and 37 fF; that difference was not run.
 The loop at ff and the loop against the bench at ss and ff stay on ``signoff/pending``
 (``phase_error_between_corners``).
+
+The taps bench without mismatch (``signoff sim bench/crossings.toml taps --corner C``, one run each,
+25 December 2026) now settles at ff, where it did not before, and the wrap interval before mismatch
+is shorter.
+
+.. list-table:: Taps without mismatch at 500 MHz with the kicks paired (extracted line)
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Spacing error, worst interval
+     - Wrap interval error, before
+     - Free cycles
+     - Tap duty
+   * - ff
+     - 4
+     - 1.3 ps, tap 7 to 8
+     - -1.1 ps, no figure
+     - 17
+     - 51.1 to 53.6%
+   * - ``ff_hot``
+     - 2
+     - 2.9 ps, wrap
+     - -2.9 ps, -7.6 ps
+     - 31
+     - 51.3 to 51.5%
+   * - ``tt_lv_hot``
+     - 1
+     - 3.3 ps, wrap
+     - -3.3 ps, -7.5 ps
+     - 34
+     - 50.7 to 51.4%
+
+The release of the taps bench's hold still moves the tap 8 error, by -24.8, -20.2 and -23.6 ps at
+the first release in these three runs, so pairing the kicks did not make the held level the free
+lock point, and each run held again and was released a second time. The hold is 1 ohm, so while
+held ``vctrl`` carries neither the pump's pulses nor the dip at ``ck0``'s falling edge; which of
+them moves the free lock point was not run.
 
 Model at the ends of supply and temperature
 -------------------------------------------
