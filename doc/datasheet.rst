@@ -1275,11 +1275,19 @@ reference edge. Run: ``signoff sim signoff/coupe.toml pump detector --corner C``
 
 Balance of detector and pump (``balance``)
 
-``bench/balance.sp`` drives one detector and pump from two receivers, each loaded like tap 0 (a
-tap's tuning loads, a stage and 37 fF), holds ``vctrl`` at 0.85 V in band 2, and steps the fb lag
-until the pump's net charge a cycle is zero. It is the bench that the detector and pump were sized
-against, and ``taps`` stays the judge of the row. Run: ``signoff sim bench/crossings.toml balance
---corner C --samples 20`` (schematic).
+``bench/balance.sp`` drives one detector and pump from two receivers, each loaded like tap 0, and
+steps the fb lag until the pump's net charge a cycle is zero. Ref drives the loop's own line, whose
+tuning capacitors sit on ``vctrl``, and fb a second line on a quiet copy of the level, each with
+37 fF of wire. ``vctrl`` is held through 5k, so the line's kicks and the pump's pulses ride on it as
+in the loop, at 0.85 V in band 2 unless ``vc`` and ``band`` are given. It is the bench that the
+detector and pump were sized against, and ``taps`` stays the judge of the row. Run: ``signoff sim
+bench/crossings.toml balance --corner C --samples 20`` (schematic blocks).
+
+The table below was made before the bench carried the line (24 December 2026), with ``vctrl`` held
+by an ideal source and the tap loads on the quiet copy. Held at the model's lock levels in the loop's
+bands (0.803, 0.625 and 0.588 V in bands 2, 0 and 4), that form balanced at +3.61, +1.48 and
+-1.08 ps, and the bench with the line at +3.65, +9.14 and +2.00 ps (one run each, 25 December 2026,
+``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1
