@@ -1305,6 +1305,103 @@ Without mismatch the balance point is +3.27 ps at ff with 1.71 V and 125 C (``ff
 +2.96 ps at tt with 1.71 V and 125 C (``tt_lv_hot``) (``signoff sim bench/crossings.toml balance``,
 one run each, 24 December 2026). The plan asks for 4 ps of sigma; the attempts are in ``doc/failures.rst``.
 
+Lock-point spread by group
+
+The kit's mismatch is a random part of each FET's threshold and of each resistor's and MIM
+capacitor's value. Every such term is divided by the square root of the device's ``mult``, which the
+1.8 V FET models (``nfet_01v8``, ``pfet_01v8`` and their ``_lvt`` forms), ``res_xhigh_po``,
+``res_high_po`` and ``cap_mim_m3_1`` use nowhere else. ``python3 bench/mismatch_groups.py`` writes
+copies of the receiver, detector, pump and tap-load cells to ``build/groups/GROUP/``, in which every
+device outside one group has its ``mult`` multiplied by 1e12, so its mismatch falls by 1e6 while
+``m`` and its sizes stay. A small cell that serves several groups (``pfd_inv``, ``pfd_nand2``) is
+written once for the instances in the group and once for the others. ``bench/groups.toml`` runs the
+unchanged ``balance`` deck on the copies at tt, and makes the tap loads (``dline_input``,
+``dline_stage``) cells too, so that the deck's own copies from ``spice/dline.spice`` are replaced.
+Every sample draws the same numbers as with ``bench/crossings.toml``, so the group ``all`` gives the
+crossings configuration's 20 balance points exactly. The group ``none`` gives +3.61 ps at every
+sample, which also shows that the deck's own enable inverter, whose mismatch stays on, moves nothing.
+
+The runs hold ``vctrl`` at the loop's lock level (0.803 V in band 2), not at the 0.85 V of the table
+above, so every device on gives 8.58 ps here against 8.8 ps there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (``-D group=``)
+     - Devices with mismatch
+     - Mean
+     - Sigma
+   * - ``detector_inbuf``
+     - input buffers (``xinr``, ``xinf``)
+     - +3.38 ps
+     - 2.63 ps
+   * - ``detector_logic``
+     - arming delays, fb and ref latches, gates, seen latch and its dummy
+     - +3.51 ps
+     - 1.70 ps
+   * - ``detector_flops``
+     - flops, ``xboth``, reset delay, ``xrst``
+     - +3.05 ps
+     - 2.76 ps
+   * - ``detector_outpair``
+     - output pairs
+     - +3.60 ps
+     - 2.30 ps
+   * - ``pump_switches``
+     - steering switches and their drivers
+     - +2.91 ps
+     - 4.86 ps
+   * - ``pump_sources``
+     - ``xpmain``, ``xnmain``
+     - +3.76 ps
+     - 1.49 ps
+   * - ``pump_servo``
+     - replica branch, ``xrzero``, ``xcrep``, servo pair, diodes, mirror and tail, ``vbp`` bias, tail
+       bias
+     - +4.37 ps
+     - 4.61 ps
+   * - ``pump_dump``
+     - dump buffer with its tail bias, ``xcdump``
+     - +3.12 ps
+     - 0.99 ps
+   * - ``pump_reference``
+     - reference, loop capacitor, preset ladder, decode and switches
+     - +3.62 ps
+     - 0.05 ps
+   * - ``receivers``
+     - both receivers
+     - +3.55 ps
+     - 0.18 ps
+   * - ``tap_loads``
+     - ``dline_input`` and ``dline_stage`` on ref and fb
+     - +3.62 ps
+     - 0.02 ps
+   * - Root sum of squares of the groups
+     -
+     -
+     - 8.42 ps
+   * - ``all``
+     - every device
+     - +3.22 ps
+     - 8.58 ps
+   * - ``none``
+     - no device
+     - +3.61 ps
+     - 0.00 ps
+
+The steering switches with their drivers and the replica with its servo carry 63% of the variance,
+and the detector's four groups 32%. The receivers, the tap loads and the pump's reference add under
+0.2 ps each. Added sample by sample, the groups' shifts from +3.61 ps lie within 2.1 ps of the point
+with every device on, and 0.84 ps below it on average, so the groups interact only a little.
+
+To repeat the runs, write the copies with ``python3 bench/mismatch_groups.py``, then run ``signoff
+sim bench/groups.toml balance -D group=GROUP --corner tt --samples 20 --at vc=0.803 --at band=2 -j 3
+--out build/groups-run/GROUP`` for each group, and ``signoff sim bench/crossings.toml balance
+--corner tt --samples 20 --at vc=0.803 --at band=2 -j 3 --out build/groups-run/crossings``
+(schematic, 25 December 2026, outside CI). A group takes about 5 CPU minutes, 2 minutes at ``-j 3``.
+``python3 bench/mismatch_groups.py table build/groups-run/crossings`` prints this table from the
+runs' logs and compares the group ``all`` with the crossings run sample by sample.
+
 Window comparator (``window``)
 
 The reference ladder is linear ``res_high_po``, and a long-channel keeper holds each selected

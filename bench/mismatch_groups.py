@@ -1,0 +1,258 @@
+# Mismatch by group of devices
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "groups"
+RUNS = ROOT / "build" / "groups-run"
+
+# Each cell of bench/balance.sp, from the file that defines it
+CELLS = {
+    "refrx": "spice/refrx.spice",
+    "pfd": "spice/pfd.spice",
+    "cpump": "spice/cpump.spice",
+    "dline_input": "spice/dline.spice",
+    "dline_stage": "spice/dline.spice",
+}
+
+# A group holds the instances under these paths, cell first
+GROUPS = {
+    "detector_inbuf": ["pfd/xinr", "pfd/xinf"],
+    "detector_logic": [
+        *(f"pfd/x{side}d{stage}" for side in "rf" for stage in range(1, 6)),
+        "pfd/xarmf", "pfd/xlatchf", "pfd/xlatchfb", "pfd/xgater", "pfd/xgatef", "pfd/xrefg",
+        "pfd/xfbg", "pfd/xseen", "pfd/xseenb", "pfd/xarmr", "pfd/xlatchr", "pfd/xlatchrb",
+        "pfd/xdseen", "pfd/xdseenb",
+    ],
+    "detector_flops": [
+        "pfd/xflopup", "pfd/xflopdn", "pfd/xboth", "pfd/xdn1", "pfd/xdp1", "pfd/xdn2", "pfd/xdp2",
+        "pfd/xrst",
+    ],
+    "detector_outpair": ["pfd/xoutup", "pfd/xoutdn"],
+    "pump_switches": [
+        "cpump/xgupn", "cpump/xgupp", "cpump/xgupdn", "cpump/xgupdp", "cpump/xbdnn", "cpump/xbdnp",
+        "cpump/xbdnbn", "cpump/xbdnbp", "cpump/xgdnn", "cpump/xgdnp", "cpump/xgdndn",
+        "cpump/xgdndp", "cpump/xsup", "cpump/xsupd", "cpump/xsdn", "cpump/xsdnd",
+    ],
+    "pump_sources": ["cpump/xpmain", "cpump/xnmain"],
+    "pump_servo": [
+        "cpump/xprep", "cpump/xsprep", "cpump/xsnrep", "cpump/xnrep", "cpump/xrzero",
+        "cpump/xcrep", "cpump/xpin1", "cpump/xpin2", "cpump/xnd1", "cpump/xnd2", "cpump/xnmir",
+        "cpump/xnfix", "cpump/xpbias", "cpump/xptail", "cpump/xntb", "cpump/xptb",
+    ],
+    "pump_dump": [
+        "cpump/xbtail", "cpump/xbin1", "cpump/xbin2", "cpump/xbd1", "cpump/xbd2", "cpump/xcdump",
+        "cpump/xntbd", "cpump/xptbd",
+    ],
+    # the reference, the loop capacitor and the preset ladder, decode and switches
+    "pump_reference": ["cpump/"],
+    "receivers": ["refrx/"],
+    "tap_loads": ["dline_input/", "dline_stage/"],
+}
+
+# Checks of the method: every device on, and none
+CHECKS = {"all": ["refrx/", "pfd/", "cpump/", "dline_input/", "dline_stage/"], "none": []}
+
+# Every mismatch term of the kit's FETs, resistors and MIM capacitors divides by sqrt(mult), which
+# their models use nowhere else, so this scale leaves a device's mean behaviour as it was.
+QUIET = 1e12
+
+
+class Subcircuit:
+    def __init__(self, name, header):
+        self.name = name
+        self.header = header
+        self.lines = []
+
+
+def read_subcircuits(path):
+    found = {}
+    current = None
+    for line in (ROOT / path).read_text().splitlines():
+        line = re.sub(r"\s+\$.*", "", line).rstrip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = Subcircuit(words[1], line)
+            found[current.name] = current
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current.lines.append(line)
+    return found
+
+
+def split_element(line):
+    """The instance name, its model or subcircuit, and the index of that word."""
+    words = line.split()
+    first_key = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    return words[0], words[first_key - 1], first_key - 1
+
+
+def quiet(line):
+    if re.search(r"(?i)\bmult=", line):
+        return re.sub(r"(?i)\bmult=(\{[^}]*\}|\S+)", lambda match: f"mult={{{match[1].strip('{}')}*{QUIET:g}}}", line)
+    return f"{line} mult={QUIET:g}"
+
+
+class Writer:
+    """Writes one copy of a cell, splitting each subcircuit whose devices are not all in or out."""
+
+    def __init__(self, subcircuits, prefixes):
+        self.subcircuits = subcircuits
+        self.prefixes = prefixes
+        self.variants = {}
+        self.text = []
+
+    def inside(self, path):
+        return any(path == prefix or path.startswith(prefix if prefix.endswith("/") else prefix + "/")
+                   for prefix in self.prefixes)
+
+    def leaves(self, name, path):
+        for line in self.subcircuits[name].lines:
+            instance, model, _ = split_element(line)
+            if model in self.subcircuits:
+                yield from self.leaves(model, f"{path}/{instance}")
+            elif instance[0].lower() == "x":
+                yield f"{path}/{instance}"
+
+    def emit(self, name, path, top=False):
+        state = tuple(self.inside(leaf) for leaf in self.leaves(name, path))
+        if top:
+            variant = name
+        elif all(state):
+            variant = f"{name}_on"
+        elif not any(state):
+            variant = f"{name}_off"
+        else:
+            variant = f"{name}_part{len(self.variants)}"
+        if (name, state) in self.variants:
+            return self.variants[(name, state)]
+        self.variants[(name, state)] = variant
+
+        body = []
+        for line in self.subcircuits[name].lines:
+            instance, model, at = split_element(line)
+            if model in self.subcircuits:
+                words = line.split()
+                words[at] = self.emit(model, f"{path}/{instance}")
+                body.append(" ".join(words))
+            elif instance[0].lower() == "x":
+                body.append(line if self.inside(f"{path}/{instance}") else quiet(line))
+            else:
+                body.append(line)
+        header = self.subcircuits[name].header.split()
+        header[1] = variant
+        self.text += [" ".join(header), *body, f".ends {variant}", ""]
+        return variant
+
+
+def write(groups):
+    layout = {}
+    for group, prefixes in groups.items():
+        folder = OUT / group
+        folder.mkdir(parents=True, exist_ok=True)
+        on = 0
+        for cell, path in CELLS.items():
+            writer = Writer(read_subcircuits(path), prefixes)
+            writer.emit(cell, cell, top=True)
+            (folder / f"{cell}.spice").write_text(f"* {cell}, mismatch on {group} only\n" + "\n".join(writer.text))
+            for device in writer.leaves(cell, cell):
+                if writer.inside(device):
+                    layout.setdefault(device, []).append(group)
+                    on += 1
+        print(f"wrote {folder.relative_to(ROOT)}: {on} devices with mismatch")
+    return layout
+
+
+def check_partition(layout, devices):
+    # Check that every device lies in exactly one group
+    bad = {device: layout.get(device, []) for device in devices if len(layout.get(device, [])) != 1}
+    for device, groups in bad.items():
+        print(f"error: {device} lies in {len(groups)} groups: {', '.join(groups) or 'none'}")
+    return not bad
+
+
+def resolve_groups():
+    # Resolve the catch-all groups, which take what the named instances leave over
+    every = []
+    for cell, path in CELLS.items():
+        writer = Writer(read_subcircuits(path), [])
+        every += list(writer.leaves(cell, cell))
+    resolved = {}
+    for group, prefixes in GROUPS.items():
+        if any(prefix.endswith("/") for prefix in prefixes):
+            claimed = [prefix for other, names in GROUPS.items() if other != group for prefix in names if not prefix.endswith("/")]
+            resolved[group] = [device for device in every
+                               if any(device.startswith(prefix) for prefix in prefixes)
+                               and not any(device == name or device.startswith(name + "/") for name in claimed)]
+        else:
+            resolved[group] = prefixes
+    return resolved, every
+
+
+def balance(folder):
+    values = {}
+    for log in sorted(folder.glob("spec/balance/*/run.log")):
+        match = re.search(r"(?m)^balance_ps = (\S+)", log.read_text(errors="replace"))
+        sample = re.search(r"sample_(\d+)", log.parent.name)
+        if match and sample:
+            values[int(sample[1])] = float(match[1])
+    return values
+
+
+def table(reference):
+    rows = []
+    names = [*GROUPS, *CHECKS]
+    for group in names:
+        values = balance(RUNS / group)
+        if len(values) < 2:
+            print(f"{group}: {len(values)} samples parsed, left out")
+            continue
+        rows.append((group, len(values), statistics.mean(values.values()), statistics.stdev(values.values())))
+    print(f"{'group':18} {'samples':>7} {'mean ps':>8} {'sigma ps':>9}")
+    for group, count, mean, sigma in rows:
+        print(f"{group:18} {count:7d} {mean:+8.2f} {sigma:9.2f}")
+    sigmas = [sigma for group, _, _, sigma in rows if group in GROUPS]
+    print(f"root sum of squares of {len(sigmas)} groups: {math.sqrt(sum(s * s for s in sigmas)):.2f} ps")
+
+    # Add the groups' shifts from the run without mismatch, sample by sample
+    nominal, every = balance(RUNS / "none"), balance(RUNS / "all")
+    shifts = [balance(RUNS / group) for group in GROUPS]
+    if nominal and every and all(shifts):
+        center = statistics.mean(nominal.values())
+        print(f"without mismatch: {center:+.3f} ps")
+        for sample in sorted(every):
+            total = center + sum(values[sample] - center for values in shifts if sample in values)
+            print(f"sample {sample:2d}: all {every[sample]:+8.2f} ps, sum of group shifts {total:+8.2f} ps")
+
+    # Compare the all-on group with the reference run sample by sample
+    if reference:
+        ours, theirs = balance(RUNS / "all"), balance(Path(reference))
+        shared = sorted(set(ours) & set(theirs))
+        for sample in shared:
+            print(f"sample {sample:2d}: all {ours[sample]:+9.4f} ps, reference {theirs[sample]:+9.4f} ps")
+        if shared:
+            worst = max(abs(ours[sample] - theirs[sample]) for sample in shared)
+            print(f"{len(shared)} samples compared, largest difference {worst:.4f} ps")
+
+
+def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "table":
+        table(sys.argv[2] if len(sys.argv) > 2 else None)
+        return 0
+    groups, every = resolve_groups()
+    layout = write({**groups, **CHECKS})
+    named = {device: [group for group in found if group in GROUPS] for device, found in layout.items()}
+    if not check_partition(named, every):
+        return 1
+    print(f"{len(every)} devices in {len(GROUPS)} groups")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
