@@ -53,6 +53,28 @@ GROUPS = {
     "tap_loads": ["dline_input/", "dline_stage/"],
 }
 
+# Parts of the two largest groups, each run on its own and left out of the partition
+PARTS = {
+    "pump_switches": {
+        "switch_main": ["cpump/xsup", "cpump/xsupd", "cpump/xsdn", "cpump/xsdnd"],
+        "switch_drivers": [
+            "cpump/xgupn", "cpump/xgupp", "cpump/xgupdn", "cpump/xgupdp", "cpump/xbdnn", "cpump/xbdnp",
+            "cpump/xbdnbn", "cpump/xbdnbp", "cpump/xgdnn", "cpump/xgdnp", "cpump/xgdndn",
+            "cpump/xgdndp",
+        ],
+    },
+    "pump_servo": {
+        "servo_replica_switches": ["cpump/xsprep", "cpump/xsnrep"],
+        "servo_replica_sources": ["cpump/xprep", "cpump/xnrep"],
+        "servo_pair": ["cpump/xpin1", "cpump/xpin2", "cpump/xnd1", "cpump/xnd2", "cpump/xnmir"],
+        "servo_bias": [
+            "cpump/xnfix", "cpump/xpbias", "cpump/xptail", "cpump/xntb", "cpump/xptb", "cpump/xrzero",
+            "cpump/xcrep",
+        ],
+    },
+}
+SUBGROUPS = {name: devices for parts in PARTS.values() for name, devices in parts.items()}
+
 # Checks of the method: every device on, and none
 CHECKS = {"all": ["refrx/", "pfd/", "cpump/", "dline_input/", "dline_stage/"], "none": []}
 
@@ -177,6 +199,17 @@ def check_partition(layout, devices):
     return not bad
 
 
+def check_parts():
+    # Check that the parts of a group hold exactly its devices
+    good = True
+    for group, parts in PARTS.items():
+        devices = [device for names in parts.values() for device in names]
+        if sorted(devices) != sorted(GROUPS[group]):
+            print(f"error: the parts of {group} do not hold exactly its devices")
+            good = False
+    return good
+
+
 def resolve_groups():
     # Resolve the catch-all groups, which take what the named instances leave over
     every = []
@@ -205,20 +238,30 @@ def balance(folder):
     return values
 
 
-def table(reference):
+def summarize(names):
     rows = []
-    names = [*GROUPS, *CHECKS]
     for group in names:
         values = balance(RUNS / group)
         if len(values) < 2:
             print(f"{group}: {len(values)} samples parsed, left out")
             continue
         rows.append((group, len(values), statistics.mean(values.values()), statistics.stdev(values.values())))
-    print(f"{'group':18} {'samples':>7} {'mean ps':>8} {'sigma ps':>9}")
+    print(f"{'group':22} {'samples':>7} {'mean ps':>8} {'sigma ps':>9}")
     for group, count, mean, sigma in rows:
-        print(f"{group:18} {count:7d} {mean:+8.2f} {sigma:9.2f}")
-    sigmas = [sigma for group, _, _, sigma in rows if group in GROUPS]
+        print(f"{group:22} {count:7d} {mean:+8.2f} {sigma:9.2f}")
+    return {group: sigma for group, _, _, sigma in rows}
+
+
+def table(reference):
+    sigmas = [sigma for group, sigma in summarize([*GROUPS, *CHECKS]).items() if group in GROUPS]
     print(f"root sum of squares of {len(sigmas)} groups: {math.sqrt(sum(s * s for s in sigmas)):.2f} ps")
+
+    # Compare each split group with the root sum of squares of its parts
+    parts = summarize(SUBGROUPS)
+    for group, names in PARTS.items():
+        found = [parts[name] for name in names if name in parts]
+        if len(found) == len(names):
+            print(f"{group}: root sum of squares of {len(found)} parts {math.sqrt(sum(s * s for s in found)):.2f} ps")
 
     # Add the groups' shifts from the run without mismatch, sample by sample
     nominal, every = balance(RUNS / "none"), balance(RUNS / "all")
@@ -246,9 +289,9 @@ def main():
         table(sys.argv[2] if len(sys.argv) > 2 else None)
         return 0
     groups, every = resolve_groups()
-    layout = write({**groups, **CHECKS})
+    layout = write({**groups, **SUBGROUPS, **CHECKS})
     named = {device: [group for group in found if group in GROUPS] for device, found in layout.items()}
-    if not check_partition(named, every):
+    if not check_partition(named, every) or not check_parts():
         return 1
     print(f"{len(every)} devices in {len(GROUPS)} groups")
     return 0

@@ -1402,6 +1402,49 @@ sim bench/groups.toml balance -D group=GROUP --corner tt --samples 20 --at vc=0.
 ``python3 bench/mismatch_groups.py table build/groups-run/crossings`` prints this table from the
 runs' logs and compares the group ``all`` with the crossings run sample by sample.
 
+The two largest groups were also split into parts (``PARTS`` in the script), which are run the same
+way but lie outside the partition check. The parts' sigmas add in root sum of squares to 4.58 ps
+for the switches and 4.49 ps for the servo, close to the whole groups' 4.86 ps and 4.61 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (``-D group=``)
+     - Devices with mismatch
+     - Mean
+     - Sigma
+   * - ``switch_main``
+     - ``xsup``, ``xsupd``, ``xsdn``, ``xsdnd``
+     - +2.94 ps
+     - 4.47 ps
+   * - ``switch_drivers``
+     - the twelve driver FETs
+     - +3.56 ps
+     - 1.03 ps
+   * - ``servo_replica_switches``
+     - ``xsprep``, ``xsnrep``
+     - +3.51 ps
+     - 0.51 ps
+   * - ``servo_replica_sources``
+     - ``xprep``, ``xnrep``
+     - +4.44 ps
+     - 4.46 ps
+   * - ``servo_pair``
+     - ``xpin1``, ``xpin2``, ``xnd1``, ``xnd2``, ``xnmir``
+     - +3.63 ps
+     - 0.09 ps
+   * - ``servo_bias``
+     - ``xnfix``, ``xpbias``, ``xptail``, ``xntb``, ``xptb``, ``xrzero``, ``xcrep``
+     - +3.58 ps
+     - 0.11 ps
+
+The main steering switches and the replica's sources set almost all of the two groups' spread. The
+drivers and the replica's always-on switches add 1.0 ps and 0.5 ps, and the servo pair and the
+biases about 0.1 ps each. Taking both large parts out of the 8.58 ps in root sum of squares still
+leaves about 5.8 ps, so the 4 ps aim also needs the detector's spread reduced. ``python3
+bench/mismatch_groups.py table`` prints this table below the first, with the root sum of squares of
+each split group (schematic, 25 December 2026, outside CI).
+
 Window comparator (``window``)
 
 The reference ladder is linear ``res_high_po``, and a long-channel keeper holds each selected
