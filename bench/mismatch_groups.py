@@ -14,8 +14,7 @@ CELLS = {
     "refrx": "spice/refrx.spice",
     "pfd": "spice/pfd.spice",
     "cpump": "spice/cpump.spice",
-    "dline_input": "spice/dline.spice",
-    "dline_stage": "spice/dline.spice",
+    "dline": "spice/dline.spice",
 }
 
 # A group holds the instances under these paths, cell first
@@ -50,7 +49,7 @@ GROUPS = {
     # the reference, the loop capacitor and the preset ladder, decode and switches
     "pump_reference": ["cpump/"],
     "receivers": ["refrx/"],
-    "tap_loads": ["dline_input/", "dline_stage/"],
+    "lines": ["dline/"],
 }
 
 # Parts of the two largest groups, each run on its own and left out of the partition
@@ -76,7 +75,7 @@ PARTS = {
 SUBGROUPS = {name: devices for parts in PARTS.values() for name, devices in parts.items()}
 
 # Checks of the method: every device on, and none
-CHECKS = {"all": ["refrx/", "pfd/", "cpump/", "dline_input/", "dline_stage/"], "none": []}
+CHECKS = {"all": ["refrx/", "pfd/", "cpump/", "dline/"], "none": []}
 
 # Every mismatch term of the kit's FETs, resistors and MIM capacitors divides by sqrt(mult), which
 # their models use nowhere else, so this scale leaves a device's mean behaviour as it was.

@@ -1319,18 +1319,22 @@ The kit's mismatch is a random part of each FET's threshold and of each resistor
 capacitor's value. Every such term is divided by the square root of the device's ``mult``, which the
 1.8 V FET models (``nfet_01v8``, ``pfet_01v8`` and their ``_lvt`` forms), ``res_xhigh_po``,
 ``res_high_po`` and ``cap_mim_m3_1`` use nowhere else. ``python3 bench/mismatch_groups.py`` writes
-copies of the receiver, detector, pump and tap-load cells to ``build/groups/GROUP/``, in which every
+copies of the receiver, detector, pump and line cells to ``build/groups/GROUP/``, in which every
 device outside one group has its ``mult`` multiplied by 1e12, so its mismatch falls by 1e6 while
 ``m`` and its sizes stay. A small cell that serves several groups (``pfd_inv``, ``pfd_nand2``) is
 written once for the instances in the group and once for the others. ``bench/groups.toml`` runs the
-unchanged ``balance`` deck on the copies at tt, and makes the tap loads (``dline_input``,
-``dline_stage``) cells too, so that the deck's own copies from ``spice/dline.spice`` are replaced.
-Every sample draws the same numbers as with ``bench/crossings.toml``, so the group ``all`` gives the
-crossings configuration's 20 balance points exactly. The group ``none`` gives +3.61 ps at every
-sample, which also shows that the deck's own enable inverter, whose mismatch stays on, moves nothing.
+unchanged ``balance`` deck on the copies at tt.
 
-The runs hold ``vctrl`` at the loop's lock level (0.803 V in band 2), not at the 0.85 V of the table
-above, so every device on gives 8.58 ps here against 8.8 ps there.
+The tables below were made with the ``balance`` deck before it carried the loop's line, whose tap
+loads (``dline_input`` and ``dline_stage`` on a quiet copy of the level) formed the group
+``tap_loads``. There every sample drew the same numbers as with ``bench/crossings.toml``, so the
+group ``all`` gave the crossings configuration's 20 balance points exactly, and the group ``none``
+gave +3.61 ps at every sample, which also showed that the deck's own enable inverter, whose mismatch
+stays on, moves nothing. The script and configuration now write and use the schematic line
+(``dline``) as the group ``lines`` for the present deck, which runs about five times longer a
+sample; the tables have not been made again with it. The runs hold ``vctrl`` at the model's lock
+level (0.803 V in band 2), not at the 0.85 V of the table above, so every device on gives 8.58 ps
+here against 8.8 ps there.
 
 .. list-table::
    :header-rows: 1
@@ -1406,7 +1410,8 @@ To repeat the runs, write the copies with ``python3 bench/mismatch_groups.py``, 
 sim bench/groups.toml balance -D group=GROUP --corner tt --samples 20 --at vc=0.803 --at band=2 -j 3
 --out build/groups-run/GROUP`` for each group, and ``signoff sim bench/crossings.toml balance
 --corner tt --samples 20 --at vc=0.803 --at band=2 -j 3 --out build/groups-run/crossings``
-(schematic, 25 December 2026, outside CI). A group takes about 5 CPU minutes, 2 minutes at ``-j 3``.
+(schematic, 25 December 2026, outside CI). A group took about 5 CPU minutes, 2 minutes at ``-j 3``,
+with the deck of that form; with the present deck add ``--schematic`` to the crossings run.
 ``python3 bench/mismatch_groups.py table build/groups-run/crossings`` prints this table from the
 runs' logs and compares the group ``all`` with the crossings run sample by sample.
 

@@ -1149,3 +1149,35 @@ capacitor's share of each cycle's change of ``vctrl`` back to the charge, after 
 closed in three to five points, and ss settled for 100 cycles moved by 0.4 ps. The plain solve of
 the initial point also overflowed at ss, as in the loop deck, so the bench starts from gmin
 stepping.
+
+Pump trials against the lock-point spread
+-----------------------------------------
+
+With mismatch on one group at a time (datasheet, "Lock-point spread by group") the main steering
+switches (4.47 ps) and the replica's sources (4.46 ps) set most of the balance sigma at tt. Three
+schematic trials of the pump were run with the ``balance`` deck of that table (20 samples, tt at
+0.803 V in band 2, ``bench/crossings.toml``), and none was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Balance sigma at tt, nominal point
+     - Why it was not kept
+   * - 1. Replica source units at twice the length (w=8 l=4 and w=4 l=8, 12 each)
+     - no figure
+     - The replica's ratio to the main path moved far out: the pump gave +49 fC a cycle at zero
+       lag, and no sample found a balance point in 20 points.
+   * - 2. Each replica source unit as two parallel strings of two units of the main sources' size
+       (four times the area at the same W/L and current)
+     - 8.07 ps (from 8.58 ps), +4.27 ps (from +3.61 ps); at ss 10.1 ps and +15.5 ps (from +1.5
+       ps), at ff 6.26 ps and -13.5 ps (from -1.1 ps)
+     - The replica's sources alone fell from 4.46 to 2.04 ps, but the series strings differ in output
+       resistance from the main path's single units, so the nominal point moved by +14 and
+       -12.4 ps at ss and ff and the pump bench's up and down currents differed by 10.1% (4.9%
+       before).
+   * - 3. Trial 2 with the main switches at w=0.84 l=0.3 and wider drivers
+     - 6.51 ps, +10.35 ps
+     - The pump and detector drew 90 and 23 uW more over a cycle of the balance deck, against
+       about 30 uW left in the power row; the drivers' final pfets were left at their old size in
+       this trial, so its sigma is not that of a finished design.
