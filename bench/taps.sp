@@ -247,8 +247,8 @@ echo open-loop line gain $&line_gain ps/V
 *    too far out to settle in 24 free cycles (7 of 20 samples at tt).
 * 2. Free: the hold opens after the last step's cycle, the line's kickback rides on vctrl, and
 *    the loop runs on the pump alone. The tap 8 error jumps as the hold opens, because the ripple
-*    changes the delay at the same mean level. With tap 0 carrying a tap's NMOS capacitor the jump
-*    is about -12 ps at tt, and the free lock point lies about 5 ps later than the held one. The
+*    changes the delay at the same mean level. Without mismatch the jump is about -22 ps, with the
+*    line's kicks paired as well. The
 *    change of the tap 8 error per cycle is fitted against the error over the free cycles from
 *    the fourth, after the release has passed, and the zero of that line is the lock point, where
 *    the creep ends. The run ends when the lock point lies within 2 ps of the mean error of the

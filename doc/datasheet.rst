@@ -41,10 +41,13 @@ Operating conditions
 Results
 -------
 
-Every figure in this table comes from one clean-clone CI run (``.ci/run``, 24 December 2026, commit
-6e6db64, whose time is given in the README): ``signoff run signoff/coupe.toml``, and the drawn line
-alone from ``signoff run signoff/dline.toml`` in the same run. The sections below that name "the CI
-run" take their figures from the same run. The source column says whether a figure is from the
+Every figure in this table comes from one clean-clone CI run (``.ci/run``, 25 December 2026, commit
+282dc66, whose time is given in the README): ``signoff run signoff/coupe.toml``, and the drawn line
+alone from ``signoff run signoff/dline.toml`` in the same run. Of the sections below that name "the
+CI run", the loop, power, tap spacing and four-lane sections take their figures from the same run;
+the model, jitter, agreement, delay line and flow sections still give the figures of the
+clean-clone CI run of 24 December 2026 (commit 6e6db64), before the dummy's capacitor was enlarged,
+and say so where they differ from this table. The source column says whether a figure is from the
 extracted line, the schematic or the model.
 
 .. list-table::
@@ -83,9 +86,9 @@ extracted line, the schematic or the model.
    * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
      - at most 15 ps
      - extracted line
-     - 3.7 to 18.0 ps, 1 over
-     - 3.3 to 20.4 ps, 3 over, 1 with no figure
-     - 2.6 to 14.7 ps, 5 with no figure
+     - 1.9 to 11.3 ps
+     - 2.9 to 17.0 ps, 1 over, 1 with no figure
+     - 2.1 to 5.8 ps, 6 with no figure
    * - Interpolator INL, taps at 45% and 55% duty (``pi.inl_ps``)
      - at most 31.25 ps
      - schematic
@@ -96,8 +99,8 @@ extracted line, the schematic or the model.
      - 48 to 52%
      - schematic
      - 49.38 to 50.33%
-     - 49.59 to 51.24%
-     - 49.55 to 50.80%
+     - 49.60 to 51.24%
+     - 49.63 to 50.52%
    * - Loop reaches and holds lock at 500 MHz (``loop.locked``)
      - 1
      - extracted line
@@ -107,15 +110,15 @@ extracted line, the schematic or the model.
    * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
      - at most 50 ps
      - extracted line
-     - 5.3 ps
-     - 5.5 ps
-     - 14.5 ps
+     - 3.2 ps
+     - 1.9 ps
+     - 10.4 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
      - extracted line
-     - 5.922 mW
-     - (4.40 mW)
-     - (8.02 mW)
+     - 5.970 mW
+     - (4.45 mW)
+     - (8.09 mW)
    * - Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (``model.lock_us``)
      - at most 4 us
      - model
@@ -131,9 +134,9 @@ extracted line, the schematic or the model.
    * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
      - at most 20%
      - model and extracted line
-     - 10.3%
-     - 11.9%
-     - 7.9%
+     - 10.0%
+     - 12.4%
+     - 7.4%
    * - Logic bench failures (``logic.failures``)
      - 0
      - model and RTL
@@ -149,9 +152,9 @@ extracted line, the schematic or the model.
    * - Four-lane INL, worst lane (``lanes.inl_ps``)
      - at most 31.25 ps
      - extracted line
-     - 6.4 ps
-     - 20.4 ps
-     - 26.2 ps
+     - 4.5 ps
+     - 19.5 ps
+     - 24.8 ps
    * - Controller setup slack, slow and fast corners with 5% derate (``flow.setup_slack_ns``)
      - at least 0
      - routed controller
@@ -843,40 +846,49 @@ decision that is not already asynchronous.
      - 0.625 V
      - 0.588 V
    * - Static phase error (tap 8 against tap 0, mean of the last 20 cycles, late positive)
-     - +5.3 ps
-     - +5.5 ps
-     - +14.5 ps
+     - +3.2 ps
+     - +1.9 ps
+     - +10.4 ps
    * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
-     - 0.32 ps, 0.05 mV
-     - 0.05 ps, 0.05 mV
-     - 0.01 ps, 0.00 mV
+     - 0.31 ps, 0.05 mV
+     - 0.04 ps, 0.05 mV
+     - 0.13 ps, 0.18 mV
    * - ``vctrl`` ripple within a cycle
-     - 42.3 mV
-     - 46.2 mV
-     - 67.6 mV
+     - 42.0 mV
+     - 52.0 mV
+     - 67.2 mV
+   * - ``vctrl`` step across the reference edge (mean while ``ck0`` is high less mean while low)
+     - 2.6 mV
+     - 3.6 mV
+     - 11.6 mV
    * - Lock after ``en`` rises
-     - 215 ns
-     - 237 ns
-     - 227 ns
+     - 225 ns
+     - 267 ns
+     - 169 ns
    * - The RTL's ``lock`` bit after ``en`` rises
      - 816 ns
      - 816 ns
      - 816 ns
    * - Loop gain fitted to the settling
-     - 0.049
-     - 0.044
-     - 0.041
+     - 0.047
+     - 0.036
+     - 0.009
    * - CPU minutes of the transistor run
-     - 40.7
-     - 36.8
-     - 45.8
+     - 35.4
+     - 33.4
+     - 38.5
 
-The figures are from the CI run of the README. The ripple is about twice the earlier line's, because
-tap 0's NMOS capacitor kicks ``vctrl`` at the compare edge together with tap 8's. The fitted gains
-lie under the model's 0.063, 0.067 and 0.071, because the pump's servo settles in 62 to 97 ns
-(``pump`` bench) and its slow pole shows in the approach. The detector and pump alone, held at
-these lock levels, balance at +3.61, +1.48 and -1.08 ps (``balance`` deck, ``doc/crossings.rst``),
-so the loop adds 1.7, 4.0 and 15.5 ps of its own; what adds it at ff was not separated.
+The figures are from the CI run of the README. The dummy's capacitor is of tap 0's size, so by the
+netlist's count as much NMOS gate rises as falls on ``vctrl`` at each reference edge, and the step
+across the reference edge fell from about 14 mV at tt in the run before. The ripple did not fall:
+it is set by a dip at ``ck0``'s falling edge, 30 mV deep at tt and 60 mV at ff, that lasts about
+half a stage, because a falling node's capacitor gives up its channel early in its swing while its
+rising partner's forms late. The fitted gains lie under the model's 0.060, 0.064 and 0.068, because
+the pump's servo settles in 62 to 97 ns (``pump`` bench) and its slow pole shows in the approach;
+at ff the fit reads 0.009 over an approach that is not one exponential. The ``balance`` bench,
+driven from the loop's own line and held at the model's lock levels, balances at +3.65, +9.14 and
++2.00 ps (``doc/crossings.rst``), so the loop lies within 0.5 ps of it at tt, 7.2 ps below at ss and
+8.4 ps above at ff; the cause at ss and ff was not separated.
 
 The bench starts in the band in which the controller locks against the model, not the one where the
 search first raised ``pfd_en``, because a band can be left after its close (with the search at the
@@ -891,7 +903,7 @@ against 0.057. The crossing loops that judge the approach to lock run at T/200
 (``doc/crossings.rst``).
 
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
-power row is judged at tt only, and it is met there by 78 uW.
+power row is judged at tt only, and it is met there by 30 uW.
 
 .. list-table::
    :header-rows: 1
@@ -908,9 +920,9 @@ power row is judged at tt only, and it is met there by 78 uW.
      - 0.46 mW
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
-     - 4.02 mW
-     - 2.88 mW
-     - 5.56 mW
+     - 4.06 mW
+     - 2.93 mW
+     - 5.63 mW
    * - ``cpump``
      - 0.4 mW
      - 0.71 mW
@@ -928,13 +940,13 @@ power row is judged at tt only, and it is met there by 78 uW.
      - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 5.922 mW
-     - 4.40 mW
-     - 8.02 mW
+     - 5.970 mW
+     - 4.45 mW
+     - 8.09 mW
    * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
      -
      - 0.82, 0.19, 0.05, 0.02, 0.04 mW
-     - 0.78, 0.17, 0.05, 0.02, 0.04 mW
+     - 0.77, 0.17, 0.05, 0.02, 0.04 mW
      - 0.87, 0.20, 0.05, 0.03, 0.05 mW
    * - Input stages of lanes 1 to 3 (one supply, one multiplied set), each
      -
@@ -949,7 +961,8 @@ row.
 
 The line is over its budget at tt. Its stages were made 1.1 times larger to keep band 0 above
 600 MHz at ss with the extracted trunks, and its first inverters 1.2 times larger again for the drawn
-line's wiring. The pump is over because its current was doubled for the loop bandwidth.
+line's wiring. The dummy's capacitor of tap 0's size, which pairs the kicks on ``vctrl``, added
+48 uW at tt. The pump is over because its current was doubled for the loop bandwidth.
 
 Tap spacing and lane duty
 -------------------------
@@ -964,23 +977,28 @@ steps on the charge, and then runs free. The tap 8 error jumps as the hold opens
 cycles the level is held again where the error plus that jump lands on the lock point fitted so far,
 and the loop is released once more. It runs until the fitted lock point lies within 2 ps of the six
 judged cycles, for up to 40 free cycles. The taps are moved to that lock point, tap k by k/8 of the
-residual, so a figure carries the fit's error, up to about 2.4 ps on the wrap interval. 54 of the 60
-samples gave a figure, after 8 to 40 free cycles: 3.7 to 18.0 ps at tt (1 over 15 ps), 3.3 to
-20.4 ps at ss (3 over) and 2.6 to 14.7 ps at ff (none over), so the row is not met. The other 6 (1 at
-ss, 5 at ff) ended 2.1 to 4.5 ps from their fitted lock point after 40 free cycles, because the loop
-creeps toward its lock point at a few hundredths a cycle near lock; their fitted lock points lie
-from -7.2 to +10.2 ps. Tap 8 lies from 13.6 ps early to 26.8 ps late, the wrap interval is the worst
-one in 29 of the 54, and the worst inner interval is 9.0 ps off T/8. Each tap's duty lies from 49.4
-to 54.2%, inside the 45 to 55% that ``pi`` and ``duty`` are fed at, and the line's rise-minus-fall
-split lies from -67.8 to 43.7 ps. The drawn line alone, at its lock point without the loop and
+residual, so a figure carries the fit's error, up to about 2.4 ps on the wrap interval. 53 of the 60
+samples gave a figure, after 8 to 40 free cycles: 1.9 to 11.3 ps at tt (none over 15 ps), 2.9 to
+17.0 ps at ss (1 over) and 2.1 to 5.8 ps at ff (none over), so the row is not met. In the run
+before, with the dummy's smaller capacitor, they gave 3.7 to 18.0, 3.3 to 20.4 and 2.6 to 14.7 ps
+with 4 over. Of the other 7 (1 at ss, 6 at ff), 6 ended 2.0 to 4.7 ps from their fitted lock point
+after 40 free cycles, because the loop creeps toward its lock point at a few hundredths a cycle near
+lock, and one at ff had settled but its judged cycles lay 3.6 ps from the fitted point, over the
+3 ps that the bench corrects; their fitted lock points lie from -9.8 to +10.4 ps. The release of the
+hold still moves tap 8 by about -22 ps, so pairing the line's kicks did not make the held level the
+free lock point (``doc/crossings.rst``). Tap 8 lies from 20.8 ps early to 18.7 ps late, the wrap
+interval is the worst one in 25 of the 53, and the worst inner interval is 7.0 ps off T/8. Each
+tap's duty lies from 49.1 to 54.2%, inside the 45 to 55% that ``pi`` and ``duty`` are fed at, and
+the line's rise-minus-fall split lies from -66.3 to 48.3 ps. The drawn line alone, at its lock point without the loop and
 without mismatch, meets the spacing row with 1.9, 2.3 and 1.7 ps (``line`` below).
 
 ``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 45% and then
 55% duty, and runs the controller's 5-bit trim search at 45%. Each decision presets the comparator's
 filter from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by
-the logic bench instead. After trim the lane duty is 49.38 to 50.33% at tt, 49.59 to 51.24% at ss
-and 49.55 to 50.80% at ff over the 10 samples of each corner (limit 48 to 52%). At ff one sample
-ends at trim code 0 and one at code 31, the two ends of the range, and at tt one ends at code 0.
+the logic bench instead. After trim the lane duty is 49.38 to 50.33% at tt, 49.60 to 51.24% at ss
+and 49.63 to 50.52% at ff over the 10 samples of each corner (limit 48 to 52%). In the run before,
+at ff one sample ended at trim code 0 and one at code 31, the two ends of the range, and at tt one
+ended at code 0; the trim codes of this run were not read.
 
 Four lanes (``lanes``)
 ----------------------
@@ -1019,41 +1037,42 @@ set of that corner (``tests/cases``).
      - 4
    * - Lock criterion met after ``en``
      -
+     - 41 ns
      - 101 ns
-     - 101 ns
-     - 21 ns
+     - 61 ns
    * - INL, worst lane (``inl_ps``)
      - at most 31.25 ps
-     - 6.4 ps
-     - 20.4 ps
-     - 26.2 ps
+     - 4.5 ps
+     - 19.5 ps
+     - 24.8 ps
    * - INL, the four lanes
      -
-     - 6.32 to 6.38 ps
-     - 20.26 to 20.37 ps
-     - 26.06 to 26.18 ps
+     - 4.49 to 4.55 ps
+     - 19.17 to 19.55 ps
+     - 24.66 to 24.82 ps
    * - DNL, worst lane
      -
-     - 3.7 ps
-     - 7.0 ps
-     - 8.0 ps
+     - 3.4 ps
+     - 7.5 ps
+     - 8.5 ps
    * - Static phase error while the lanes step
      -
-     - 5.1 to 5.6 ps
-     - 5.0 to 5.5 ps
-     - 13.0 to 14.9 ps
+     - 2.9 to 3.4 ps
+     - 1.6 to 2.0 ps
+     - 9.6 to 10.6 ps
    * - Wall time of the single-thread run
      -
-     - 44.1 min
-     - 40.2 min
-     - 48.7 min
+     - 37.2 min
+     - 37.3 min
+     - 48.4 min
 
 The INL at ss and ff is far larger than the ``pi`` bench's 2.8 and 3.2 ps, and the four lanes agree
-within 0.12 ps at each corner, so it follows the line's taps and not the lanes. At ss it is set by
+within 0.4 ps at each corner, so it follows the line's taps and not the lanes. With the line's kicks
+paired it fell from 6.4, 20.4 and 26.2 ps in the run before. At ss it is set by
 the gradient of the taps' fall delay along the line (``doc/crossings.rst``, the lanes' INL): one
 interpolator fed with the recorded ss taps gave 20.5 ps, and 6.0 ps with ideal falls. ``pi``
 drives its taps from ideal sources and moves every tap's fall together when it sweeps duty, so it
-cannot show this error. At ff the same run's ``taps`` records show a larger gradient (the falls
+cannot show this error. At ff the ``taps`` records of the run before show a larger gradient (the falls
 18.2 ps late at tap 1 and 67.3 ps at tap 8, mean over the samples), but no interpolator was fed
 with ff taps. The fall delays have not been equalised (``lanes_inl_fall_gradient`` on
 ``signoff/pending``).

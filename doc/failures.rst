@@ -1073,18 +1073,32 @@ at every attempt); the ``taps`` figures from ``signoff sim signoff/coupe.toml ta
        signoff/coupe.toml taps --corner tt,ss,ff --samples 20`` on a clean clone: tt 3.7 to 18.0 ps
        (1 over), ss 3.3 to 20.4 ps (3 over, 1 with no figure), ff 2.6 to 14.7 ps (5 with no
        figure); tap 8's sigma 7.9, 10.2 and 6.5 ps. This design has had no full CI run.
+   * - 4. The line's kicks paired: the dummy's NMOS capacitor at tap 0's size, so as much gate rises
+       as falls on ``vctrl`` at each reference edge.
+     - Not run with mismatch; without it, with the line's kicks on ``vctrl``, +3.65, +9.14 and
+       +2.00 ps at the model's lock levels
+     - Clean-clone CI run of 25 December 2026: tt 1.9 to 11.3 ps (none over), ss 2.9 to 17.0 ps (1
+       over, 1 with no figure), ff 2.1 to 5.8 ps (6 with no figure); tap 8's sigma 6.7, 9.4 and
+       5.0 ps over the samples with a figure. The static phase error fell to 3.2, 1.9 and 10.4 ps,
+       and the power row kept 30 uW of margin. The release of the hold still moves tap 8 by about
+       -22 ps. Kept.
 
 The systematic part is gone: tap 8 sits within 4 ps of tap 0 at every corner before mismatch. The
 spread is not. Four times the area in the sources and sinks cut the sigma at tt from 8.0 to 6.9 ps
 only while the replica and the dump buffer kept their doubled currents, and with them back at the old
 power it returned to about 8.5 ps. A sixfold change of the replica's area left it within 1 ps, so the
-replica ratio no longer sets it, and the group that does was not found. Attempt 3 with 17-unit
-switches is the design.
+replica ratio no longer sets it. Attempt 3 with 17-unit switches is the pump of the design, and
+attempt 4 its line. The groups that set the spread were found later with mismatch on one group at
+a time (datasheet, "Lock-point spread by group"): the main steering switches and the replica's
+sources.
 The ``taps`` bench now releases the loop twice: the hold opens with a jump of about -12 ps at tt, because tap 0's
 NMOS capacitor adds its kick to ``vctrl`` at the compare edge, and the loop creeps to its lock point
 at 0.03 to 0.05 a cycle. It was given up to 40 free cycles after the second release, and still
 leaves about one sample in six without a figure, so the bench is slower than before (the README's CI
-record) instead of faster.
+record) instead of faster. Pairing the kicks (attempt 4) did not remove the jump: without mismatch
+it is -20 to -25 ps at ff, ``ff_hot`` and ``tt_lv_hot``, so the 1 ohm hold itself, which keeps the
+pump's pulses and the dip at ``ck0``'s falling edge off ``vctrl``, is the next suspect; that was not
+run.
 
 Two ff runs refused in the CI run of the final tree
 ---------------------------------------------------

@@ -27,8 +27,8 @@ tap trunks 1..8 ─► pi x4 (code[5:0]) ─► dccbuf (trim[4:0]) ─► clk_la
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run (`.ci/run`, 24 December 2026, commit
-6e6db64, described under CI time): `signoff run signoff/coupe.toml`, which ended `SIGNOFF OPEN` with
+Every figure in this table comes from one clean-clone CI run (`.ci/run`, 25 December 2026, commit
+282dc66, described under CI time): `signoff run signoff/coupe.toml`, which ended `SIGNOFF OPEN` with
 only the tap spacing row open and 3 of 3 planted faults caught, and `signoff run
 signoff/dline.toml` for the drawn line alone, which ended `SIGNOFF PASS`. The delay line is drawn
 (`layout/dline.py`), and every bench that holds it simulates its extracted layout. The source column
@@ -42,24 +42,25 @@ the line, and *model* for the edge-by-edge model.
 | Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | extracted line | 793 MHz | 616 MHz | 1017 MHz |
 | Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 38.5% | 31.0% | 47.6% |
 | Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.9 ps | 2.3 ps | 1.7 ps |
-| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 3.7 to 18.0 ps, 1 over | 3.3 to 20.4 ps, 3 over, 1 with no figure | 2.6 to 14.7 ps, 5 with no figure |
+| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 1.9 to 11.3 ps | 2.9 to 17.0 ps, 1 over, 1 with no figure | 2.1 to 5.8 ps, 6 with no figure |
 | Interpolator INL, taps at 45% and 55% duty (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.7 ps | 2.8 ps | 3.2 ps |
-| Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.59 to 51.24% | 49.55 to 50.80% |
+| Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.63 to 50.52% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
-| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 5.3 ps | 5.5 ps | 14.5 ps |
-| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.922 mW | (4.40 mW) | (8.02 mW) |
+| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 3.2 ps | 1.9 ps | 10.4 ps |
+| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.970 mW | (4.45 mW) | (8.09 mW) |
 | Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (`model.lock_us`) | at most 4 us | model | 2.63 us | 2.35 us | 3.19 us |
 | Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.21 ps | 0.30 ps | 0.17 ps |
-| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 10.3% | 11.9% | 7.9% |
+| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 10.0% | 12.4% | 7.4% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
 | Outputs unknown after reset (`logic.unknown_outputs`) | 0 | RTL | 0 | | |
-| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 6.4 ps | 20.4 ps | 26.2 ps |
+| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 4.5 ps | 19.5 ps | 24.8 ps |
 | Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.125 ns | | |
 | Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.100 ns | | |
 | Controller routing and DRC violations (`flow.drc_violations`) | 0 | routed controller | 0 | | |
 
 Power is judged at tt only, and the ss and ff figures are given in parentheses. At tt the power row
-is met by 78 uW (pump 0.71 mW, detector 0.82 mW outside the row). In the same run `make band-ends`
+is met by 30 uW (line 4.06 mW, pump 0.71 mW, detector 0.82 mW outside the row); the dummy's larger
+capacitor, which pairs the line's kicks on `vctrl`, cost 48 uW of it. In the same run `make band-ends`
 put every band end of the model within 1% of the `tuning` bench's (worst 0.36%), and the model gives
 a drift margin (`model.drift_margin_pct`, the least delay change either way before a window flag,
 worst of 400, 500 and 600 MHz) of 4.49% at tt, 2.95% at ss and 5.84% at ff. At ss the worst is toward
@@ -67,7 +68,7 @@ a slower line at 600 MHz, where only band 0 holds the reference and a line at ss
 slower.
 
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
-on the schematic. The taps' own duty lies from 49.4 to 54.2% over the three corners and the 54
+on the schematic. The taps' own duty lies from 49.1 to 54.2% over the three corners and the 53
 `taps` samples with a figure, inside the 45 to 55% that `pi` and `duty` are fed at. The transistor
 loop runs the controller's RTL inside ngspice through `d_cosim` (Icarus), so the fast preset, the
 release of `en`, the window flags and the lock detection are the RTL's, and `loop.locked` also
@@ -75,9 +76,9 @@ requires the RTL's own lock bit. A bench wrapper fixes the band through the cont
 register to the band in which the controller locks against the model at the corner (2 at tt, 0 at
 ss, 4 at ff), as firmware can for bring-up; the loop record saves the band nodes, and the report
 fails a run in another band. The run goes on until `vctrl` has settled under the RTL's lock bit,
-within a cap sized from the model's loop gain. The loop locks 215, 237 and 227 ns after `en` rises,
-and its fitted loop gain is 0.049, 0.044 and 0.041 a reference cycle against the model's 0.063,
-0.067 and 0.071: the pump's servo settles in 62 to 97 ns (`pump` bench, schematic), and its slow
+within a cap sized from the model's loop gain. The loop locks 225, 267 and 169 ns after `en` rises,
+and its fitted loop gain is 0.047 and 0.036 a reference cycle at tt and ss against the model's 0.060
+and 0.064 (at ff the fit over the approach reads 0.009 against 0.068): the pump's servo settles in 62 to 97 ns (`pump` bench, schematic), and its slow
 pole shows in the approach.
 The bench's step limit is T/100, at which the net pump charge a cycle near balance carries up to
 about 1.4 fC of integration error, so the crossing loops that judge the approach run at T/200
@@ -87,19 +88,24 @@ on transistors at ss and 400 MHz in the model's band, and at tt and 600 MHz in b
 closes band 0, 0.5 MHz above its own boundary between the two bands (`doc/crossings.rst`, and
 `search_tt600_band` on `signoff/pending`).
 
-The static phase error at ff (14.5 ps) is 15.5 ps more than the detector and pump's own balance
-point at the loop's lock level there (-1.08 ps, `balance` deck), against 1.7 ps more at tt and
-4.0 ps at ss. Between the corners the loop gives
-5.0 ps at ff with 1.71 V and 125 C and 6.5 ps at tt with 1.71 V and 125 C, where the detector and
-pump alone balance within 1 ps of tt. What in the loop adds the rest has not been separated
+The line's NMOS capacitors kick `vctrl` at every reference edge. The stage capacitors cancel in
+pairs, and the dummy's capacitor on tap 8's inverter is of tap 0's size, so by the netlist's count
+as much gate rises as falls at each edge. With it the step of `vctrl` across the reference edge
+(`loop.vctrl_step_mv`) is 2.6, 3.6 and 11.6 mV at tt, ss and ff (about 14 mV at tt before), and
+the static phase error fell from 5.3, 5.5 and 14.5 ps to 3.2, 1.9 and 10.4 ps. Between the corners
+the loop gives -3.1 ps at ff with 1.71 V and 125 C and 3.5 ps at tt with 1.71 V and 125 C
+(`doc/crossings.rst`). The ripple within a cycle (42, 52 and 67 mV) did not fall: it is set by a dip
+at `ck0`'s falling edge, where a falling node's capacitor gives up its channel before its rising
+partner's forms. The `balance` bench, now driven from the loop's own line, gives +3.65, +9.14 and
++2.00 ps, so the loop lies within 3 ps of it at tt only, and ff stays over 5 ps
 (`phase_error_between_corners` on `signoff/pending`).
 
 The `lanes` bench runs `spice/coupe_lanes.spice`, the loop with four full lanes on the shared line.
 It reads its band through the pattern flops as the controller does (2, 0 and 4 at tt, ss and ff, the
 controller's), closes the loop from its own lock estimate, and steps lane j through code k + 16 j in
-window k once the lock criterion holds (101, 101 and 21 ns after `en`), so every lane passes all 64
-codes. The INL at ss and ff (20.4 and 26.2 ps) is much larger than the `pi` bench's 2.8 and 3.2 ps,
-and the four lanes agree within 0.12 ps, so it follows the line's taps. At ss the gradient of the
+window k once the lock criterion holds (41, 101 and 61 ns after `en`), so every lane passes all 64
+codes. The INL at ss and ff (19.5 and 24.8 ps) is much larger than the `pi` bench's 2.8 and 3.2 ps,
+and the four lanes agree within 0.4 ps, so it follows the line's taps. At ss the gradient of the
 taps' fall delay along the line sets it, and at ff the `taps` records show a larger gradient
 (`doc/crossings.rst`); it has not been mended
 (`lanes_inl_fall_gradient` on `signoff/pending`).
@@ -111,7 +117,7 @@ kit's Liberty stops at 100 C and has no 1.71 V view, so 100 to 125 C is not time
 slow view is below the supply's lower limit. The block is 171 by 171 um with 1,444 cells at 42.9%
 utilisation. Its worst setup path is the register read multiplexer (`reg_addr` to `reg_rdata`).
 
-The drawn line is 174.0 by 36.24 um (6306 um2) and carries 664 fF of extracted wiring. Its extraction
+The drawn line is 176.4 by 36.24 um (6393 um2) and carries 669 fF of extracted wiring. Its extraction
 holds much more wire than the schematic's estimates (about 12 fF against 2.75 fF on a stage's first
 node), which cost band 0 at ss 55 MHz, so the first inverter was made 1.2 times wider. The eight
 stages are one cell. The receiver's output inverter is a copy of a stage's second inverter and the
@@ -125,58 +131,63 @@ Tap spacing is not met. The line's input is driven and loaded like a tap, the ei
 cell, both detector inputs pass identical buffers, and the detector and pump are sized for balance
 and matching, so tap 8 sits within 4 ps of tap 0 before mismatch at every corner in the balance
 bench. The detector and pump's mismatch still spreads it by 8.8, 12.8 and 6.5 ps sigma at tt, ss and
-ff (balance bench, 20 samples), twice the 4 ps that 15 ps of spacing over 60 samples needs. In the
-CI run 54 of the 60 `taps` samples gave a figure and 4 of them are over 15 ps (18.0 ps at tt, 15.7 to
-20.4 ps at ss). The other 6 did not come within 2 ps of their fitted lock point in 40 free cycles,
-because the loop creeps toward its lock point at a few hundredths a cycle near lock with the slower
-pump servo. The three attempts are in `doc/failures.rst`, and the row stands in `signoff/pending`.
+ff (balance bench, 20 samples), twice the 4 ps that 15 ps of spacing over 60 samples needs. With
+mismatch on one group of devices at a time, the pump's steering switches and its replica's sources
+set most of that spread at tt (datasheet, "Lock-point spread by group"); three pump trials against
+it were not kept (`doc/failures.rst`). With the line's kicks paired, 53 of the 60 `taps` samples in
+the CI run gave a figure and 1 of them is over 15 ps (17.0 ps at ss); every tt sample is within
+11.3 ps and every ff sample with a figure within 5.8 ps. The other 7 (1 at ss, 6 at ff) did not
+come within 2 ps of their fitted lock point in 40 free cycles or needed a correction over 3 ps,
+because the release of the 1 ohm hold still moves tap 8 by about -22 ps and the loop creeps back at a
+few hundredths a cycle. The attempts are in `doc/failures.rst`, and the row stands in
+`signoff/pending`.
 
 The datasheet (`doc/datasheet.rst`) gives the block figures, the model's parameters by corner, the
-controller's ports and registers, and the plots, with the figures of its CI tables from this run.
+controller's ports and registers, and the plots. Its results, loop, power, tap spacing and four-lane
+tables come from this run, and its other CI tables from the clean-clone run of 24 December 2026.
 The crossing corners are in `doc/crossings.rst`, and the plan review with the test or run that
 covers each case is in `doc/design_review.rst`.
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, 24 December 2026, commit
-6e6db64) took 99.9 minutes (5995 s) of wall time and 634 CPU minutes (user and system time of the
-whole `.ci/run`). For about 8 minutes while `taps` ran, two short single-thread `balance` runs
-(`signoff sim bench/crossings.toml balance`) ran one after the other beside it. `signoff run
-signoff/coupe.toml` took 85.2 minutes for its benches (5113 s) and 12.7 minutes for the planted
-faults (764 s), and ended `SIGNOFF OPEN` with only `tap_spacing` open; `pytest` took 44 s. The figures
-by bench below are from this run: `loop`, `agree` and `model` print their own CPU minutes, the
-deck benches' figures are the wall times of their single-thread ngspice runs (from each run
-folder's deck to its log), summed, and `flow` prints its own.
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, 25 December 2026, commit
+282dc66) took 78.1 minutes (4683 s) of wall time and 494 CPU minutes (user and system time of the
+whole `.ci/run`, 29,667 s). One single-thread `lanes` run at ff (`signoff sim`) shared the machine
+for its first 12 minutes. `signoff run signoff/coupe.toml` took 65.8 minutes for its benches
+(3949 s) and 10.6 minutes for the planted faults (636 s), and ended `SIGNOFF OPEN` with only
+`tap_spacing` open; `pytest` took 38 s. The figures by bench below are from this run: `loop`,
+`agree` and `model` print their own CPU minutes, the deck benches' figures are the wall times of
+their single-thread ngspice runs (from each run folder's deck to its log), summed, and `flow`
+prints its own.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `taps` | 60 (20 mismatch samples at 3 corners) | 220.5 | 30 |
-| `loop` | 3 | 133.1 (each with its own block characterisation) | 24 |
-| `lanes` | 3 | 133.0 | 24 |
-| `agree` | 3 | 36.5 (each with its own block characterisation) | 24 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 18.5 | 15 |
-| `model` | 3 | 16.3 (each with its own block characterisation) | 12 |
-| `pi` | 3 | 16.3 | 9 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 12.7 minutes of wall time, not split by CPU | 30 with the line's configuration |
-| `tuning` | 3 | 10.4 | 6 |
-| `flow` | 1 | 7.4 | 6 with `logic` |
-| Total | | 634 measured for the whole `.ci/run` | 180 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 131.4 | 30 |
+| `lanes` | 3 | 122.9 | 24 |
+| `loop` | 3 | 117.9 (each with its own block characterisation) | 24 |
+| `agree` | 3 | 32.1 (each with its own block characterisation) | 24 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 14.8 | 15 |
+| `model` | 3 | 14.4 (each with its own block characterisation) | 12 |
+| `pi` | 3 | 12.6 | 9 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 10.6 minutes of wall time, not split by CPU | 30 with the line's configuration |
+| `flow` | 1 | 6.6 | 6 with `logic` |
+| `tuning` | 3 | 5.9 | 6 |
+| Total | | 494 measured for the whole `.ci/run` | 180 |
 
 `signoff run` starts the benches in the order of the specification's rows. `tuning` and the 60
-`taps` runs start first and fill the machine until 31 minutes; `lanes` starts at 29 minutes and ends
-at 78, and `loop` starts at 35 and ends at 85, so the last of `loop`'s three corners sets the end of
-the bench phase. `taps` is the largest item. It releases its loop twice and runs up to 40 free
-cycles after the second release, because the loop creeps toward its lock point at a few hundredths
-a cycle, and 6 of its 60 samples still gave no figure. `loop` runs the controller's RTL and must run
-until the loop has settled under the RTL's own lock bit, which its close step, settle, false-lock
-check and lock count put about 76 `clk_logic` cycles after reset, so each corner simulates about
-1.3 us instead of 0.3 us (36.8 to 45.8 CPU minutes of ngspice a corner). `lanes` holds about 2,200
-transistors and runs at 2.6 to 3 CPU seconds a simulated nanosecond; since it closes its loop from
-its own lock estimate it took 133 CPU minutes against 181 in the run before, whose wall time (110.2
-minutes, 655 CPU minutes) also carried other runs on the machine.
+`taps` runs start first and fill the machine until 18 minutes; `lanes` runs from 17 to 66 minutes
+and `loop` from 23 to 65, so the longest `lanes` corner sets the end of the bench phase. `taps` fell
+from 221 to 131 CPU minutes with the line's kicks paired, because most samples now settle within
+fewer free cycles (8 to 40, about 30 at the median). It still releases its loop
+twice, since the release of the 1 ohm hold moves tap 8 by about -22 ps, and 7 of its 60 samples
+gave no figure. `loop` runs the controller's RTL and must run until the loop has settled under the
+RTL's own lock bit, which its close step, settle, false-lock check and lock count put about 76
+`clk_logic` cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us (36.8 to
+42.1 CPU minutes a corner). `lanes` holds about 2,200 transistors and runs at 2.6 to 3 CPU seconds
+a simulated nanosecond.
 
 The run is over its 180 CPU minutes and its 60 minutes of wall time, and on a 2-core machine it
-would take about 320 minutes, over CI's 120. The overrun stands in `signoff/pending` as
+would take about 250 minutes, over CI's 120. The overrun stands in `signoff/pending` as
 `ci_cpu_minutes`, with four recorded attempts in `doc/failures.rst` ("Whole run over its CPU
 minutes"): looser simulator settings, coarser time steps, stepping each lane on its own edges with 2
 cycles a code, and the lanes closing from their own lock estimate. The first three either moved a
