@@ -203,11 +203,11 @@ def step_mv(loop, window):
     end = np.searchsorted(t, window.edges[-1], side="right")
     times, vctrl = t[begin:end], data["v(vctrl)"][begin:end]
     high = data["v(ck0)"][begin:end] >= data["v(vdd)"][begin:end] / 2
+    if not (np.any(high) and np.any(~high)):
+        raise WaveError("ck0 does not change inside the judged window")
 
     # weigh each sample by its time step
     weight = np.gradient(times)
-    if not (np.any(high) and np.any(~high)):
-        raise WaveError("ck0 does not change inside the judged window")
     return 1e3 * float(np.average(vctrl[high], weights=weight[high])
                        - np.average(vctrl[~high], weights=weight[~high]))
 
