@@ -221,8 +221,12 @@ meas tran vc_max max v(vctrl) from=$&last_start to=$&window
 meas tran vc_min min v(vctrl) from=$&last_start to=$&window
 meas tran vc_mean avg v(vctrl) from=$&last_start to=$&window
 let ripple_mv = (vc_max - vc_min)*1e3
+if vc_max = -1
+  echo error: no vctrl maximum in the last point's cycle
+  let ok = 0
+end
 if vc_min = -1
-  echo error: no vctrl range in the last point's cycle
+  echo error: no vctrl minimum in the last point's cycle
   let ok = 0
 end
 if vc_mean = -1
