@@ -245,23 +245,32 @@ echo open-loop line gain $&line_gain ps/V
 *    most 9. Without mismatch four steps bring the charge within about 0.1 fC; with it, lock
 *    points lie up to 45 ps from the open-loop aim, and four steps of at most 25 mV left the loop
 *    too far out to settle in 24 free cycles (7 of 20 samples at tt).
-* 2. Free: the hold opens after the last step's cycle, the line's kickback rides on vctrl, and
-*    the loop runs on the pump alone. The tap 8 error jumps as the hold opens, because the ripple
-*    changes the delay at the same mean level. Without mismatch the jump is about -22 ps, with the
-*    line's kicks paired as well. The
-*    change of the tap 8 error per cycle is fitted against the error over the free cycles from
-*    the fourth, after the release has passed, and the zero of that line is the lock point, where
-*    the creep ends. The run ends when the lock point lies within 2 ps of the mean error of the
-*    last 6 cycles, the ones coupe.taps judges (or, where the fit finds no creep of at least 0.02
-*    a cycle, when the last 6 cycles moved by less than 0.5 ps), from 8 to 40 free cycles. If it
-*    has not ended after 10 free cycles, the level is held again for two cycles where its error
-*    plus the first jump lands on the fitted lock point, and the loop is released once more.
+* 2. Free: the hold opens after the last step's cycle, the line's kickback and the pump's pulses
+*    ride on vctrl, and the loop runs on the pump alone. Opening the hold keeps the charge on
+*    vctrl, so the free mean level is the held level plus the free ripple's mean less its value
+*    at the moment of opening. The free ripple dips by about 27 mV for some 100 ps at the fall
+*    of ck0 and otherwise saws by -6 to +13 mV with the line's kicks every eighth of a period.
+*    Where it crosses its mean, midway between two kicks 1.55 ns after a ck0 rise, it lay within
+*    2.5 mV of its mean in eleven records of the CI run of 25 December at tt, ss and ff, and the
+*    tap 8 error moved by -2.2 to +1.2 ps on release over 60 samples. An opening inside the dip,
+*    1.0625 ns after the rise, lay 23 to 25 mV below the mean, moved the error by about -22 ps
+*    and left samples creeping back for up to 40 cycles. The change of the tap 8 error per cycle
+*    is fitted against the error over the free cycles from the fourth, after the release has
+*    passed, and the zero of that line is the lock point, where the creep ends. The run ends
+*    when the lock point lies within 2 ps of the mean error of the last 6 cycles, the ones
+*    coupe.taps judges (or, where the fit finds no creep of at least 0.02 a cycle, when the last
+*    6 cycles moved by less than 0.5 ps), from 8 to 40 free cycles. If it has not ended after 10
+*    free cycles, the level is held again for two cycles where its error plus the first jump
+*    lands on the fitted lock point, and the loop is released once more. At tt the free lock
+*    point lies some 3 to 5 ps above the held level's error, so most samples take the second
+*    release there.
 *    coupe.taps moves the measured taps to the lock point: a residual d of the tap 8 error
 *    stretches every stage alike, so each inner interval gains d/8 and the wrap interval loses
 *    7d/8.
-* Every pause comes 1.0625 ns after a ck0 rise, between two line edges, away from the detector's
-* pulses. The closed loop needs a maximum step of 10 ps: at 20 ps the lock point moved by 2.4 ps
-* and at 40 ps by 6 ps, against 0.5 ps between 10 ps and 5 ps.
+* Every pause comes 1.55 ns after a ck0 rise, midway between two of the line's kicks, away from
+* the detector's pulses and the dip at the fall of ck0. The closed loop needs a maximum step of
+* 10 ps: at 20 ps the lock point moved by 2.4 ps and at 40 ps by 6 ps, against 0.5 ps between
+* 10 ps and 5 ps.
 let held_min = 6
 let held_max = 9
 let q_done_fc = 0.15
@@ -272,7 +281,7 @@ let release_max = 2
 let fit_from = 3
 let judged = 6
 let judged_ps = 0
-let offset_pause = 1.0625n
+let offset_pause = 1.55n
 let pump_fc_per_ps = 0.21
 let slope_fc = pump_fc_per_ps*line_gain
 let slope_min = slope_fc/2
