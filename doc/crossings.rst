@@ -667,7 +667,9 @@ The loop at ff and the loop against the bench at ss and ff stay on ``signoff/pen
 
 The taps bench without mismatch (``signoff sim bench/crossings.toml taps --corner C``, one run each,
 25 December 2026) now settles at ff, where it did not before, and the wrap interval before mismatch
-is shorter.
+is shorter. The table gives the runs after the bench's hold was moved to open 1.55 ns after a
+``ck0`` rise (``doc/failures.rst``, the jump of the taps bench's release), with the runs that
+opened it at 1.0625 ns in the column "before".
 
 .. list-table:: Taps without mismatch at 500 MHz with the kicks paired (extracted line)
    :header-rows: 1
@@ -676,32 +678,36 @@ is shorter.
      - Band
      - Spacing error, worst interval
      - Wrap interval error, before
-     - Free cycles
+     - Free cycles after the last release, releases (before)
+     - Release's move of the tap 8 error (before)
      - Tap duty
    * - ff
      - 4
-     - 1.3 ps, tap 7 to 8
-     - -1.1 ps, no figure
-     - 17
+     - 1.1 ps, tap 7 to 8
+     - -0.02 ps, -1.1 ps without a figure
+     - 8, one release (17, two)
+     - -0.6 ps (-24.8 ps)
      - 51.1 to 53.6%
    * - ``ff_hot``
      - 2
-     - 2.9 ps, wrap
-     - -2.9 ps, -7.6 ps
-     - 31
+     - 2.6 ps, wrap
+     - -2.6 ps, -2.9 ps
+     - 8, two releases (31, two)
+     - +0.5 ps (-20.2 ps)
      - 51.3 to 51.5%
    * - ``tt_lv_hot``
      - 1
-     - 3.3 ps, wrap
-     - -3.3 ps, -7.5 ps
-     - 34
+     - 3.9 ps, wrap
+     - -3.9 ps, -3.3 ps
+     - 8, two releases (34, two)
+     - +0.6 ps (-23.6 ps)
      - 50.7 to 51.4%
 
-The release of the taps bench's hold still moves the tap 8 error, by -24.8, -20.2 and -23.6 ps at
-the first release in these three runs, so pairing the kicks did not make the held level the free
-lock point, and each run held again and was released a second time. The hold is 1 ohm, so while
-held ``vctrl`` carries neither the pump's pulses nor the dip at ``ck0``'s falling edge; which of
-them moves the free lock point was not run.
+Opened at 1.0625 ns the hold let go inside the dip at ``ck0``'s falling edge, 23 to 25 mV below
+the free ripple's mean, so the free level came out that much higher. Opened at 1.55 ns the release
+moves the tap 8 error by under 1 ps in these runs. ``ff_hot`` and ``tt_lv_hot`` still take a
+second release, because their free lock point lies 3 to 4 ps above the held level's error, which
+the first 10 free cycles do not reach.
 
 Model at the ends of supply and temperature
 -------------------------------------------

@@ -1195,3 +1195,33 @@ schematic trials of the pump were run with the ``balance`` deck of that table (2
      - The pump and detector drew 90 and 23 uW more over a cycle of the balance deck, against
        about 30 uW left in the power row; the drivers' final pfets were left at their old size in
        this trial, so its sigma is not that of a finished design.
+
+Jump of the taps bench's release
+--------------------------------
+
+The ``taps`` bench opened its 1 ohm hold 1.0625 ns after a ``ck0`` rise. Its records from the CI
+run of 25 December show why the tap 8 error jumped by about -22 ps there: the free ``vctrl`` dips by
+about 27 mV for some 100 ps at the fall of ``ck0``, and that moment lay inside the dip, 23 to 25 mV
+below the cycle's mean. Opening the hold keeps the charge on ``vctrl``, so the free mean came out
+that much above the held level. The hold now opens 1.55 ns after the rise, midway between two of the
+line's kicks, where the free ripple lay within 2.5 mV of its mean in eleven of those records at tt,
+ss and ff. With that alone, in ``signoff sim`` runs of 20 samples at tt, ss and ff, the release moved
+the error by -2.2 to +1.2 ps and every one of the 60 samples settled: 49 ended on the least 8 free
+cycles after their last release and the slowest took 38, 19 were released twice (15 of them at tt,
+where the free lock point lies 3 to 5 ps above the held level's error), and the bench simulated 86
+to 99 ns a sample on average at the three corners against 137 to 159 ns.
+
+Shorter reset overlap against the spread
+----------------------------------------
+
+A current mismatch gives an offset of that mismatch times the overlap of ``up`` and ``dn``, so the
+detector's reset was made to start from ``both`` directly through a three-input nand, held by its
+copy through the two inverters, with a nand of three logic nfets for ``both`` (schematic). Taking
+the copy out alone made the reset too short to disarm the flops' master latches, and each flop set
+twice a cycle (the detector drew 1.07 mW against 0.82 mW at tt). With the hold, the ``detector``
+bench read a reset pulse of 174, 228 and 135 ps at tt, ss and ff (261, 343 and 205 ps before), one
+pulse a cycle, and the start latch's checks passed. The ``taps`` bench at ss (20 samples) then gave a
+lock-point sigma of 9.86 ps against 9.10 ps and a mean of +8.2 ps against +1.4 ps, with tap spacing
+from 2.8 to 24.7 ps and 5 samples over 15 ps, so the change was not kept: at ss the spread is
+not mainly set by current mismatch over the overlap. The two sets of samples are compared as sets,
+not one by one.
