@@ -86,9 +86,9 @@ extracted line, the schematic or the model.
    * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
      - at most 15 ps
      - extracted line
-     - 1.9 to 11.3 ps
-     - 2.9 to 17.0 ps, 1 over, 1 with no figure
-     - 2.1 to 5.8 ps, 6 with no figure
+     - 1.95 to 11.38 ps
+     - 2.56 to 16.26 ps, 1 over
+     - 2.07 to 9.67 ps
    * - Interpolator INL, taps at 45% and 55% duty (``pi.inl_ps``)
      - at most 31.25 ps
      - schematic
@@ -973,24 +973,26 @@ CI run, with the kit's mismatch at fixed seeds.
 ``taps`` runs the line as placed, with the detector and pump closing the loop on the real ``vctrl``,
 and judges the spacing of taps 1 to 8 around the circle (t9 = t1 + T) at the loop's own lock point.
 The loop starts with ``vctrl`` held at the level of zero net pump charge a cycle, found by Newton
-steps on the charge, and then runs free. The tap 8 error jumps as the hold opens, so after 10 free
-cycles the level is held again where the error plus that jump lands on the lock point fitted so far,
-and the loop is released once more. It runs until the fitted lock point lies within 2 ps of the six
-judged cycles, for up to 40 free cycles. The taps are moved to that lock point, tap k by k/8 of the
-residual, so a figure carries the fit's error, up to about 2.4 ps on the wrap interval. 53 of the 60
-samples gave a figure, after 8 to 40 free cycles: 1.9 to 11.3 ps at tt (none over 15 ps), 2.9 to
-17.0 ps at ss (1 over) and 2.1 to 5.8 ps at ff (none over), so the row is not met. In the run
-before, with the dummy's smaller capacitor, they gave 3.7 to 18.0, 3.3 to 20.4 and 2.6 to 14.7 ps
-with 4 over. Of the other 7 (1 at ss, 6 at ff), 6 ended 2.0 to 4.7 ps from their fitted lock point
-after 40 free cycles, because the loop creeps toward its lock point at a few hundredths a cycle near
-lock, and one at ff had settled but its judged cycles lay 3.6 ps from the fitted point, over the
-3 ps that the bench corrects; their fitted lock points lie from -9.8 to +10.4 ps. The release of the
-hold still moves tap 8 by about -22 ps, so pairing the line's kicks did not make the held level the
-free lock point (``doc/crossings.rst``). Tap 8 lies from 20.8 ps early to 18.7 ps late, the wrap
-interval is the worst one in 25 of the 53, and the worst inner interval is 7.0 ps off T/8. Each
-tap's duty lies from 49.1 to 54.2%, inside the 45 to 55% that ``pi`` and ``duty`` are fed at, and
-the line's rise-minus-fall split lies from -66.3 to 48.3 ps. The drawn line alone, at its lock point without the loop and
-without mismatch, meets the spacing row with 1.9, 2.3 and 1.7 ps (``line`` below).
+steps on the charge, and then runs free. The hold opens 1.55 ns after a ``ck0`` rise, where the
+free ripple crosses its mean between two of the line's kicks, so the release moves the tap 8 error
+by -2.2 to +1.2 ps (about -22 ps when it opened inside the dip at the fall of ``ck0``,
+``doc/failures.rst``). Where the loop has not settled after 10 free cycles, the level is held again
+where the error lands on the lock point fitted so far, and the loop is released once more. It runs
+until the fitted lock point lies within 2 ps of the six judged cycles, for up to 40 free cycles.
+The taps are moved to that lock point, tap k by k/8 of the residual, so a figure carries the fit's
+error, up to about 2.4 ps on the wrap interval. Every one of the 60 samples gave a figure: 49 ended
+on the least 8 free cycles after their last release, the slowest took 38, and 19 were released
+twice (15 at tt, where the free lock point lies 3 to 5 ps above the held level's error). The
+spacing error is 1.95 to 11.38 ps at tt (none over 15 ps), 2.56 to 16.26 ps at ss (1 over) and
+2.07 to 9.67 ps at ff (none over), so the row is not met by one sample at ss. In the run before,
+with the hold opened inside the dip, 53 of the 60 samples gave a figure: 1.9 to 11.3, 2.9 to 17.0
+and 2.1 to 5.8 ps. The lock point, which the wrap interval carries 7/8 of, has a mean and sigma of
++4.3 and 6.5 ps at tt, +1.4 and 9.1 ps at ss and +0.9 and 5.2 ps at ff. Tap 8 lies from 19.9 ps
+early to 19.6 ps late, the wrap interval is the worst one in 29 of the 60, and the worst inner
+interval is 6.9 ps off T/8. Each tap's duty lies from 49.1 to 54.2%, inside the 45 to 55% that
+``pi`` and ``duty`` are fed at, and the line's rise-minus-fall split lies from -66.3 to 48.1 ps.
+The drawn line alone, at its lock point without the loop and without mismatch, meets the spacing
+row with 1.9, 2.3 and 1.7 ps (``line`` below).
 
 ``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 45% and then
 55% duty, and runs the controller's 5-bit trim search at 45%. Each decision presets the comparator's
@@ -1344,16 +1346,16 @@ device outside one group has its ``mult`` multiplied by 1e12, so its mismatch fa
 written once for the instances in the group and once for the others. ``bench/groups.toml`` runs the
 unchanged ``balance`` deck on the copies at tt.
 
-The tables below were made with the ``balance`` deck before it carried the loop's line, whose tap
-loads (``dline_input`` and ``dline_stage`` on a quiet copy of the level) formed the group
+The first two tables below were made with the ``balance`` deck before it carried the loop's line,
+whose tap loads (``dline_input`` and ``dline_stage`` on a quiet copy of the level) formed the group
 ``tap_loads``. There every sample drew the same numbers as with ``bench/crossings.toml``, so the
 group ``all`` gave the crossings configuration's 20 balance points exactly, and the group ``none``
 gave +3.61 ps at every sample, which also showed that the deck's own enable inverter, whose mismatch
 stays on, moves nothing. The script and configuration now write and use the schematic line
 (``dline``) as the group ``lines`` for the present deck, which runs about five times longer a
-sample; the tables have not been made again with it. The runs hold ``vctrl`` at the model's lock
-level (0.803 V in band 2), not at the 0.85 V of the table above, so every device on gives 8.58 ps
-here against 8.8 ps there.
+sample, and the third table was made with it. The runs hold ``vctrl`` at the model's lock level
+(0.803 V in band 2), not at the 0.85 V of the table above, so every device on gives 8.58 ps in the
+first table against 8.8 ps there.
 
 .. list-table::
    :header-rows: 1
@@ -1476,6 +1478,78 @@ biases about 0.1 ps each. Taking both large parts out of the 8.58 ps in root sum
 leaves about 5.8 ps, so the 4 ps aim also needs the detector's spread reduced. ``python3
 bench/mismatch_groups.py table`` prints this table below the first, with the root sum of squares of
 each split group (schematic, 25 December 2026, outside CI).
+
+The groups were run again with the present deck, in which ref drives the loop's line on ``vctrl``
+behind the 5k hold and fb a second line on a quiet copy, so the line's kicks and the pump's pulses
+ride on ``vctrl`` (the commands above with ``-j 4``, two groups at a time, about 26 CPU minutes a
+group; schematic, including the line, 25 December 2026, outside CI). Of the parts only the two
+largest were run again.
+
+.. list-table:: Lock-point spread by group with the loop's line on ``vctrl`` (tt, 0.803 V, band 2)
+   :header-rows: 1
+
+   * - Group or part (``-D group=``)
+     - Mean
+     - Sigma
+   * - ``detector_inbuf``
+     - +6.46 ps
+     - 2.13 ps
+   * - ``detector_logic``
+     - +6.82 ps
+     - 1.75 ps
+   * - ``detector_flops``
+     - +7.03 ps
+     - 3.50 ps
+   * - ``detector_outpair``
+     - +6.39 ps
+     - 1.89 ps
+   * - ``pump_switches``
+     - +8.54 ps
+     - 6.37 ps
+   * - ``pump_sources``
+     - +7.06 ps
+     - 1.29 ps
+   * - ``pump_servo``
+     - +8.09 ps
+     - 4.12 ps
+   * - ``pump_dump``
+     - +6.68 ps
+     - 0.75 ps
+   * - ``pump_reference``
+     - +6.66 ps
+     - 0.06 ps
+   * - ``receivers``
+     - +6.71 ps
+     - 0.19 ps
+   * - ``lines``
+     - +6.73 ps
+     - 0.30 ps
+   * - Root sum of squares of the groups
+     -
+     - 9.14 ps
+   * - ``all``
+     - +10.88 ps
+     - 11.42 ps
+   * - ``none`` (2 samples)
+     - +6.67 ps
+     - 0.00 ps
+   * - ``switch_main`` (part)
+     - +8.45 ps
+     - 6.14 ps
+   * - ``servo_replica_sources`` (part)
+     - +8.25 ps
+     - 4.11 ps
+
+The order is the same: the main steering switches and the replica's sources lead, then the
+detector's flops. Added sample by sample, the groups' shifts from +6.67 ps lie within 1.1 ps of the
+point with every device on, so the groups add almost linearly, and the gap between 9.14 and
+11.42 ps is the chance correlation of the groups' shifts over 20 samples (one sample lies at
++34.6 ps). With the schematic line the deck balances at +6.67 ps before mismatch. The same deck
+with the extracted line (``signoff sim bench/crossings.toml balance --corner tt --samples 20 --at
+vc=0.803 --at band=2 -j 8``, same day) balances at +3.62 ps with a sigma of 6.65 ps, close to the
+6.5 ps of the ``taps`` bench's lock point at tt. Its netlist differs, so its samples draw other
+numbers, and a variance ratio of 2.95 between two sets of 20 samples arises by chance about once
+in fifty (two-sided F-test); whether the drawn line's wiring lowers the spread was not separated.
 
 Window comparator (``window``)
 

@@ -487,8 +487,8 @@ Review of the balanced taps, the search on transistors and the room in CI
 
 The balanced detector and pump, the line with its tap-0 capacitor and dummy, the taps bench's two
 releases, the sequencer's waits and the records of a clean-clone CI run were read again. Y2 is
-repaired in the line and measured in the loop. Y1 is measured by group, and its repair is open. Y3,
-Y4 and Y5 are open.
+repaired in the line and measured in the loop. Y1 is measured by group, and its repair is open. The
+taps half of Y4 is repaired in the bench; Y3, the lock window of Y4 and Y5 are open.
 
 .. list-table::
    :header-rows: 1
@@ -506,8 +506,12 @@ Y4 and Y5 are open.
      - Measure the spread with mismatch on one group at a time, then size the group that sets it.
      - Measured at tt: ``bench/mismatch_groups.py`` and ``bench/groups.toml`` (datasheet, "Lock-point
        spread by group"). The steering switches with their drivers (4.9 ps) and the replica with
-       its servo (4.6 ps) carry 63% of the variance. No group was resized yet, and ``tap_spacing``
-       stays on the pending list.
+       its servo (4.6 ps) carry 63% of the variance; run again with the loop's schematic line on
+       ``vctrl``, the main switches (6.1 ps), the replica's sources (4.1 ps) and the detector's
+       flops (3.5 ps) lead. Three pump trials and a shorter reset overlap
+       (174, 228 and 135 ps) were run and not kept (``doc/failures.rst``); the shorter overlap
+       left the taps sigma at ss at 9.9 ps against 9.1 ps. ``tap_spacing`` stays on the pending
+       list, with 1 of 60 samples over 15 ps (16.26 ps at ss).
    * - Y2
      - Tap 0's NMOS capacitor and the dummy's were left unpaired, 9.24 um of gate kicking
        ``vctrl`` at each reference edge inside the detector's pulses.
@@ -530,10 +534,15 @@ Y4 and Y5 are open.
      - The taps loop jumps on release and creeps for up to 40 free cycles, and the lock bit waits
        51 ``clk_logic`` cycles after ``en`` for any loop gain.
      - medium
-     - With Y2 mended the taps loop starts at its lock point; a fine lock window lets the
-       sequencer leave its settle wait once the loop has settled.
-     - The taps half is judged by ``taps`` in the CI run of the README (samples with a figure, free
-       cycles). The lock window is not built.
+     - The taps bench opens its hold 1.55 ns after a ``ck0`` rise, where the free ``vctrl`` crosses
+       its mean between two of the line's kicks, instead of inside the dip at the fall of ``ck0``,
+       so the release moves tap 8 by -2.2 to +1.2 ps instead of about -22 ps. A fine lock window
+       lets the sequencer leave its settle wait once the loop has settled.
+     - Taps half repaired: in the CI run of the README every one of the 60 ``taps`` samples gives a
+       figure, 49 on the least 8 free cycles after their last release and the slowest after 38.
+       The slowest sample's creep was traced to the loop's own motion near lock, with the servo
+       still (``doc/failures.rst``, the jump of the taps bench's release). The lock window is not
+       built.
    * - Y5
      - CI took 99.9 minutes of wall time and 634 CPU minutes against 60 and 180.
      - high

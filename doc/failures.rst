@@ -1211,6 +1211,16 @@ cycles after their last release and the slowest took 38, 19 were released twice 
 where the free lock point lies 3 to 5 ps above the held level's error), and the bench simulated 86
 to 99 ns a sample on average at the three corners against 137 to 159 ns.
 
+The slowest sample, ss sample 19 (38 free cycles), was run again with ngspice and signoff's
+start-up file, with the pump's inner nodes saved, and gave the same figures. Over its free cycles
+the servo held still (``vbp`` within 0.2 mV, the replica node 13.5 to 14.1 mV above ``vctrl``),
+while the dump node moved from 3.9 to 6.3 mV below ``vctrl`` as ``vctrl`` fell by 5.5 mV, at about
+0.03 a cycle, the rate at which the tap 8 error crept toward its lock point (0.028 a cycle, against
+the model's loop gain of 0.067 at ss). The creep is therefore the loop's own motion near lock, at a
+gain well under the model's, and the dump node's offset follows ``vctrl`` on the way; whether that
+offset lowers the gain was not separated. At cycle 10 its fit gave a creep of 0.0185 a cycle, under
+the 0.02 from which the bench holds again, so it ran free to the end.
+
 Shorter reset overlap against the spread
 ----------------------------------------
 

@@ -42,7 +42,7 @@ the line, and *model* for the edge-by-edge model.
 | Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | extracted line | 793 MHz | 616 MHz | 1017 MHz |
 | Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 38.5% | 31.0% | 47.6% |
 | Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.9 ps | 2.3 ps | 1.7 ps |
-| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 1.9 to 11.3 ps | 2.9 to 17.0 ps, 1 over, 1 with no figure | 2.1 to 5.8 ps, 6 with no figure |
+| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 1.95 to 11.38 ps | 2.56 to 16.26 ps, 1 over | 2.07 to 9.67 ps |
 | Interpolator INL, taps at 45% and 55% duty (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.7 ps | 2.8 ps | 3.2 ps |
 | Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.63 to 50.52% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
@@ -68,8 +68,8 @@ a slower line at 600 MHz, where only band 0 holds the reference and a line at ss
 slower.
 
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
-on the schematic. The taps' own duty lies from 49.1 to 54.2% over the three corners and the 53
-`taps` samples with a figure, inside the 45 to 55% that `pi` and `duty` are fed at. The transistor
+on the schematic. The taps' own duty lies from 49.1 to 54.2% over the three corners and the 60
+`taps` samples, inside the 45 to 55% that `pi` and `duty` are fed at. The transistor
 loop runs the controller's RTL inside ngspice through `d_cosim` (Icarus), so the fast preset, the
 release of `en`, the window flags and the lock detection are the RTL's, and `loop.locked` also
 requires the RTL's own lock bit. A bench wrapper fixes the band through the controller's BAND
@@ -134,13 +134,11 @@ bench. The detector and pump's mismatch still spreads it by 8.8, 12.8 and 6.5 ps
 ff (balance bench, 20 samples), twice the 4 ps that 15 ps of spacing over 60 samples needs. With
 mismatch on one group of devices at a time, the pump's steering switches and its replica's sources
 set most of that spread at tt (datasheet, "Lock-point spread by group"); three pump trials against
-it were not kept (`doc/failures.rst`). With the line's kicks paired, 53 of the 60 `taps` samples in
-the CI run gave a figure and 1 of them is over 15 ps (17.0 ps at ss); every tt sample is within
-11.3 ps and every ff sample with a figure within 5.8 ps. The other 7 (1 at ss, 6 at ff) did not
-come within 2 ps of their fitted lock point in 40 free cycles or needed a correction over 3 ps,
-because the release of the 1 ohm hold still moves tap 8 by about -22 ps and the loop creeps back at a
-few hundredths a cycle. The attempts are in `doc/failures.rst`, and the row stands in
-`signoff/pending`.
+it were not kept (`doc/failures.rst`), nor was a shorter reset overlap. Every one of the 60 `taps`
+samples in the CI run now settles and gives a figure, since the bench's hold opens where the free
+`vctrl` crosses its mean instead of inside the dip at the fall of `ck0`: every tt sample is within
+11.38 ps and every ff sample within 9.67 ps, and 1 ss sample is over 15 ps (16.26 ps, its lock point
+19.9 ps early). The attempts are in `doc/failures.rst`, and the row stands in `signoff/pending`.
 
 The datasheet (`doc/datasheet.rst`) gives the block figures, the model's parameters by corner, the
 controller's ports and registers, and the plots. Its results, loop, power, tap spacing and four-lane
