@@ -42,9 +42,12 @@ Results
 -------
 
 Every figure in this table comes from one clean-clone CI run (``.ci/run``, 25 December 2026, commit
-282dc66, whose time is given in the README): ``signoff run signoff/coupe.toml``, and the drawn line
+d26deef, whose time is given in the README): ``signoff run signoff/coupe.toml``, and the drawn line
 alone from ``signoff run signoff/dline.toml`` in the same run. Of the sections below that name "the
-CI run", the loop, power, tap spacing and four-lane sections take their figures from the same run;
+CI run", the tap spacing section takes its figures from the same run, and the loop, power and
+four-lane sections from the run before it of the same day (commit 282dc66), which differed only in
+the ``taps`` bench; the figures of both runs that were compared (phase error, power, ripple, step
+and INL at each corner) are equal to the printed digit;
 the model, jitter, agreement, delay line and flow sections still give the figures of the
 clean-clone CI run of 24 December 2026 (commit 6e6db64), before the dummy's capacitor was enlarged,
 and say so where they differ from this table. The source column says whether a figure is from the

@@ -547,4 +547,6 @@ taps half of Y4 is repaired in the bench; Y3, the lock window of Y4 and Y5 are o
      - CI took 99.9 minutes of wall time and 634 CPU minutes against 60 and 180.
      - high
      - Each bench runs only the cycles its figures need.
-     - CI time by bench in the README. Still over (``ci_cpu_minutes`` on the pending list).
+     - CI time by bench in the README. The clean-clone run of commit d26deef took 58.9 minutes of
+       wall time on 8 cores, within 60, with ``taps`` at 59.5 CPU minutes (131 before); its benches
+       take 327 CPU minutes, still over 180 (``ci_cpu_minutes`` on the pending list).

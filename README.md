@@ -28,7 +28,7 @@ tap trunks 1..8 ─► pi x4 (code[5:0]) ─► dccbuf (trim[4:0]) ─► clk_la
 ## Results
 
 Every figure in this table comes from one clean-clone CI run (`.ci/run`, 25 December 2026, commit
-282dc66, described under CI time): `signoff run signoff/coupe.toml`, which ended `SIGNOFF OPEN` with
+d26deef, described under CI time): `signoff run signoff/coupe.toml`, which ended `SIGNOFF OPEN` with
 only the tap spacing row open and 3 of 3 planted faults caught, and `signoff run
 signoff/dline.toml` for the drawn line alone, which ended `SIGNOFF PASS`. The delay line is drawn
 (`layout/dline.py`), and every bench that holds it simulates its extracted layout. The source column
@@ -141,58 +141,60 @@ samples in the CI run now settles and gives a figure, since the bench's hold ope
 19.9 ps early). The attempts are in `doc/failures.rst`, and the row stands in `signoff/pending`.
 
 The datasheet (`doc/datasheet.rst`) gives the block figures, the model's parameters by corner, the
-controller's ports and registers, and the plots. Its results, loop, power, tap spacing and four-lane
-tables come from this run, and its other CI tables from the clean-clone run of 24 December 2026.
+controller's ports and registers, and the plots. Its results and tap spacing tables come from this
+run, its loop, power and four-lane tables from the run before it of the same day (commit 282dc66,
+equal to the printed digit in every figure of both runs that was compared), and its other CI tables
+from the clean-clone run of 24 December 2026.
 The crossing corners are in `doc/crossings.rst`, and the plan review with the test or run that
 covers each case is in `doc/design_review.rst`.
 
 ## CI time
 
-CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, 25 December 2026, commit
-282dc66) took 78.1 minutes (4683 s) of wall time and 494 CPU minutes (user and system time of the
-whole `.ci/run`, 29,667 s). One single-thread `lanes` run at ff (`signoff sim`) shared the machine
-for its first 12 minutes. `signoff run signoff/coupe.toml` took 65.8 minutes for its benches
-(3949 s) and 10.6 minutes for the planted faults (636 s), and ended `SIGNOFF OPEN` with only
-`tap_spacing` open; `pytest` took 38 s. The figures by bench below are from this run: `loop`,
+CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else on the
+machine, 25 December 2026, commit d26deef) took 58.9 minutes (3535 s) of wall time. The user and
+system time of the whole `.ci/run` was not recorded in this run. `signoff run signoff/coupe.toml` took 49.0 minutes for its benches
+(2942 s) and 8.3 minutes for the planted faults (497 s), and ended `SIGNOFF OPEN` with only
+`tap_spacing` open; `pytest` took 34 s. The figures by bench below are from the first run: `loop`,
 `agree` and `model` print their own CPU minutes, the deck benches' figures are the wall times of
 their single-thread ngspice runs (from each run folder's deck to its log), summed, and `flow`
 prints its own.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `taps` | 60 (20 mismatch samples at 3 corners) | 131.4 | 30 |
-| `lanes` | 3 | 122.9 | 24 |
-| `loop` | 3 | 117.9 (each with its own block characterisation) | 24 |
-| `agree` | 3 | 32.1 (each with its own block characterisation) | 24 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 14.8 | 15 |
-| `model` | 3 | 14.4 (each with its own block characterisation) | 12 |
-| `pi` | 3 | 12.6 | 9 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 10.6 minutes of wall time, not split by CPU | 30 with the line's configuration |
-| `flow` | 1 | 6.6 | 6 with `logic` |
-| `tuning` | 3 | 5.9 | 6 |
-| Total | | 494 measured for the whole `.ci/run` | 180 |
+| `lanes` | 3 | 103.9 | 35 |
+| `loop` | 3 | 93.7 (each with its own block characterisation) | 35 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 59.5 | 50 |
+| `agree` | 3 | 25.7 (each with its own block characterisation) | 12 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 13.1 | 10 |
+| `model` | 3 | 10.4 (each with its own block characterisation) | 10 |
+| `pi` | 3 | 10.3 | 8 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 8.3 minutes of wall time, not split by CPU | 8 with the line's configuration |
+| `flow` | 1 | 6.0 | 6 with `logic` |
+| `tuning` | 3 | 4.7 | 6 |
+| Total of the benches above | | 327.3 and the faults | 180 |
 
 `signoff run` starts the benches in the order of the specification's rows. `tuning` and the 60
-`taps` runs start first and fill the machine until 18 minutes; `lanes` runs from 17 to 66 minutes
-and `loop` from 23 to 65, so the longest `lanes` corner sets the end of the bench phase. `taps` fell
-from 221 to 131 CPU minutes with the line's kicks paired, because most samples now settle within
-fewer free cycles (8 to 40, about 30 at the median). It still releases its loop
-twice, since the release of the 1 ohm hold moves tap 8 by about -22 ps, and 7 of its 60 samples
-gave no figure. `loop` runs the controller's RTL and must run until the loop has settled under the
-RTL's own lock bit, which its close step, settle, false-lock check and lock count put about 76
-`clk_logic` cycles after reset, so each corner simulates about 1.3 us instead of 0.3 us (36.8 to
-42.1 CPU minutes a corner). `lanes` holds about 2,200 transistors and runs at 2.6 to 3 CPU seconds
-a simulated nanosecond.
+`taps` runs start first and fill the machine until 8.5 minutes; `lanes` runs from 8 to 49 minutes
+and `loop` from 12.5 to 46, so the longest `lanes` corner sets the end of the bench phase. `taps` fell
+from 131 to 59.5 CPU minutes because its hold now opens where the free `vctrl` crosses its mean, so
+the release no longer moves tap 8 by about -22 ps: every sample settles, 49 of the 60 on the least
+8 free cycles after their last release, and 19 take a second release (15 at tt, where the free
+lock point lies 3 to 5 ps above the held level's error). `loop` runs the controller's RTL and must
+run until the loop has settled under the RTL's own lock bit, which its close step, settle,
+false-lock check and lock count put about 76 `clk_logic` cycles after reset, so each corner
+simulates about 1.3 us instead of 0.3 us (27.8 to 30.6 CPU minutes a corner for the transistor run
+in this run, against 36.8 to 42.1 with more runs beside it before). `lanes` holds about 2,200
+transistors and runs at 2.6 to 3 CPU seconds a simulated nanosecond.
 
-The run is over its 180 CPU minutes and its 60 minutes of wall time, and on a 2-core machine it
-would take about 250 minutes, over CI's 120. The overrun stands in `signoff/pending` as
-`ci_cpu_minutes`, with four recorded attempts in `doc/failures.rst` ("Whole run over its CPU
-minutes"): looser simulator settings, coarser time steps, stepping each lane on its own edges with 2
-cycles a code, and the lanes closing from their own lock estimate. The first three either moved a
-judged figure (the `taps` lock point by 30 ps with `bypass=1`, the loop's phase error by 5.8 ps at
-T/50) or failed a check (the lanes' settling at ff), or saved under 10%, and none was kept; the
-fourth was kept and saved 48 CPU minutes. The characterisation's flop and detector runs were made
-cheaper, which paid for its finer line runs.
+The whole run is now within 60 minutes of wall time on 8 cores, but its benches alone take 327 CPU
+minutes against 180, so on a 2-core machine they would need over 160 minutes, over CI's 120. The overrun
+stands in `signoff/pending` as `ci_cpu_minutes`, with four recorded attempts in `doc/failures.rst`
+("Whole run over its CPU minutes"): looser simulator settings, coarser time steps, stepping each
+lane on its own edges with 2 cycles a code, and the lanes closing from their own lock estimate. The
+first three either moved a judged figure (the `taps` lock point by 30 ps with `bypass=1`, the loop's
+phase error by 5.8 ps at T/50) or failed a check (the lanes' settling at ff), or saved under 10%,
+and none was kept; the fourth was kept and saved 48 CPU minutes. The characterisation's flop and
+detector runs were made cheaper, which paid for its finer line runs.
 
 The transient decks use ngspice's KLU solver, which gave the same figures to the printed digit
 (`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for one `taps` run at tt. The
