@@ -35,7 +35,7 @@ cwire_fb fb 0 37f
 vtune vtune 0 {vc}
 
 * detector and pump
-xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd
+xpfd ref fb en up upb dn dnb early late vdd_pfd 0 pfd
 xpump up upb dn dnb 0 0 pump_out vdd_pump 0 cpump
 * The meter misses the charge that stays on the pump's own loop capacitor (0.8 pF), so the search
 * adds that capacitor's share of each cycle's change of vctrl back.

@@ -32,7 +32,7 @@ xdiv ck0 rst clk_logic vdd 0 div8
 vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 
 * detector and pump as in the loop
-xpfd ck0 tap8 en up upb dn dnb vdd 0 pfd
+xpfd ck0 tap8 en up upb dn dnb early late vdd 0 pfd
 xpump up upb dn dnb pre_hi pre_lo vctrl vdd_pump 0 cpump
 xwin vctrl vc_lo vc_hi vdd 0 vcwin
 vpre_hi pre_hi 0 0

@@ -42,13 +42,13 @@ xden ena en vddd 0 drvinv
 
 * detectors, each loaded by a pump
 * The one at zero lead has its own supply, for the detector's power at equal phase.
-xd0 ref0 fb0 en up0 upb0 dn0 dnb0 vddq 0 pfd
-xd100 ref100 fb100 en up100 upb100 dn100 dnb100 vddr 0 pfd
-xd200 ref200 fb200 en up200 upb200 dn200 dnb200 vddr 0 pfd
-xd300 ref300 fb300 en up300 upb300 dn300 dnb300 vddr 0 pfd
-xd400 ref400 fb400 en up400 upb400 dn400 dnb400 vddr 0 pfd
-xd500 ref500 fb500 en up500 upb500 dn500 dnb500 vddr 0 pfd
-xdlag reflag fblag en uplag upblag dnlag dnblag vddr 0 pfd
+xd0 ref0 fb0 en up0 upb0 dn0 dnb0 early0 late0 vddq 0 pfd
+xd100 ref100 fb100 en up100 upb100 dn100 dnb100 early100 late100 vddr 0 pfd
+xd200 ref200 fb200 en up200 upb200 dn200 dnb200 early200 late200 vddr 0 pfd
+xd300 ref300 fb300 en up300 upb300 dn300 dnb300 early300 late300 vddr 0 pfd
+xd400 ref400 fb400 en up400 upb400 dn400 dnb400 early400 late400 vddr 0 pfd
+xd500 ref500 fb500 en up500 upb500 dn500 dnb500 early500 late500 vddr 0 pfd
+xdlag reflag fblag en uplag upblag dnlag dnblag earlylag latelag vddr 0 pfd
 xp0 up0 upb0 dn0 dnb0 0 0 vc0 vddr 0 cpump
 xp100 up100 upb100 dn100 dnb100 0 0 vc100 vddr 0 cpump
 xp200 up200 upb200 dn200 dnb200 0 0 vc200 vddr 0 cpump

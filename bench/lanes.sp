@@ -120,7 +120,7 @@ xlanes refin band0 band1 band2 en pre_hi pre_lo rst
 + c20 c21 c22 c23 c24 c25 trimlo trimlo trimlo trimlo trimhi
 + c30 c31 c32 c33 c34 c35 trimlo trimlo trimlo trimlo trimhi
 + ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl up dn
-+ q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi clk_logic
++ q1 q2 q3 q4 q5 q6 q7 q8 q8e q8l vc_lo vc_hi clk_logic
 + clk_lane0 clk_lane1 clk_lane2 clk_lane3 dcc_hi0 dcc_hi1 dcc_hi2 dcc_hi3
 + vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div
 + vdd_pi0 vdd_buf0 vdd_cmp0 vdd_pi1 vdd_buf1 vdd_cmp1

@@ -34,7 +34,7 @@ xdiv ck0 rst clk_logic vdd 0 div8
 vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 
 * detector held off, its inputs on ck0 and tap 8
-xpfd ck0 tap8 0 up upb dn dnb vdd 0 pfd
+xpfd ck0 tap8 0 up upb dn dnb early late vdd 0 pfd
 
 * band and vctrl from the search below
 vband0 band0 0 {bit0*vdd}

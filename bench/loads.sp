@@ -3,6 +3,7 @@ Gate loads of the controller's analog outputs at tt
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/dline.spice
 .include spice/pfd.spice
+.include spice/fl_dff.spice
 .include spice/cpump.spice
 .include spice/pi.spice
 .include spice/dccbuf.spice
@@ -23,7 +24,7 @@ vtap_high tap_high 0 {vdd}
 xline 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl band0 band1 band2 vdd 0 dline
 
 * detector and pump with both detector inputs low
-xpfd 0 0 en up upb dn dnb vdd 0 pfd
+xpfd 0 0 en up upb dn dnb early late vdd 0 pfd
 xpump up upb dn dnb pre_hi pre_lo vctrl vdd 0 cpump
 
 * one lane with taps 1 to 4 high and 5 to 8 low

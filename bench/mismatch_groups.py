@@ -12,7 +12,7 @@ RUNS = ROOT / "build" / "groups-run"
 # Each cell of bench/balance.sp, from the file that defines it
 CELLS = {
     "refrx": "spice/refrx.spice",
-    "pfd": "spice/pfd.spice",
+    "pfd": ("spice/pfd.spice", "spice/fl_dff.spice"),
     "cpump": "spice/cpump.spice",
     "dline": "spice/dline.spice",
 }
@@ -31,6 +31,10 @@ GROUPS = {
         "pfd/xrst",
     ],
     "detector_outpair": ["pfd/xoutup", "pfd/xoutdn"],
+    "detector_window": [
+        "pfd/xwdelay1", "pfd/xwdelay2", "pfd/xwearly", "pfd/xwlate", "pfd/xwdummyf", "pfd/xwdummyn",
+        "pfd/xwdummyp",
+    ],
     "pump_switches": [
         "cpump/xgupn", "cpump/xgupp", "cpump/xgupdn", "cpump/xgupdp", "cpump/xbdnn", "cpump/xbdnp",
         "cpump/xbdnbn", "cpump/xbdnbp", "cpump/xgdnn", "cpump/xgdnp", "cpump/xgdndn",
@@ -89,10 +93,12 @@ class Subcircuit:
         self.lines = []
 
 
-def read_subcircuits(path):
+def read_subcircuits(paths):
     found = {}
     current = None
-    for line in (ROOT / path).read_text().splitlines():
+    paths = (paths,) if isinstance(paths, str) else paths
+    text = "\n".join((ROOT / path).read_text() for path in paths)
+    for line in text.splitlines():
         line = re.sub(r"\s+\$.*", "", line).rstrip()
         if not line or line.startswith("*"):
             continue

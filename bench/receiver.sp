@@ -29,7 +29,7 @@ xflop7 tap7 ck0 q7 vdd_load 0 fl_dff
 xflop8 tap8 ck0 q8 vdd_load 0 fl_dff
 xdiv ck0 rst clk_logic vdd_load 0 div8
 vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
-xpfd ck0 tap8 0 up upb dn dnb vdd_load 0 pfd
+xpfd ck0 tap8 0 up upb dn dnb early late vdd_load 0 pfd
 
 .options method=trap
 

@@ -2,7 +2,7 @@
 .subckt coupe_dll refin band0 band1 band2 en pre_hi pre_lo rst
 + code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
 + ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl up dn
-+ q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi clk_logic clk_lane dcc_hi
++ q1 q2 q3 q4 q5 q6 q7 q8 q8e q8l vc_lo vc_hi clk_logic clk_lane dcc_hi
 + vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div
 + vdd_pi0 vdd_buf0 vdd_cmp vdd_pi1 vdd_pi2 vdd_pi3 vss
 
@@ -11,7 +11,7 @@ xrx refin ck0 vdd_rx vss refrx
 xline ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl band0 band1 band2 vdd_line vss dline
 
 * phase detector, pump, window
-xpfd ck0 tap8 en up upb dn dnb vdd_pfd vss pfd
+xpfd ck0 tap8 en up upb dn dnb q8e q8l vdd_pfd vss pfd
 xpump up upb dn dnb pre_hi pre_lo vctrl vdd_pump vss cpump
 xwin vctrl vc_lo vc_hi vdd_win vss vcwin
 

@@ -7,7 +7,7 @@
 + code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
 + code3_0 code3_1 code3_2 code3_3 code3_4 code3_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl up dn
-+ q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi clk_logic
++ q1 q2 q3 q4 q5 q6 q7 q8 q8e q8l vc_lo vc_hi clk_logic
 + clk_lane0 clk_lane1 clk_lane2 clk_lane3 dcc_hi0 dcc_hi1 dcc_hi2 dcc_hi3
 + vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div
 + vdd_pi0 vdd_buf0 vdd_cmp0 vdd_pi1 vdd_buf1 vdd_cmp1
@@ -18,7 +18,7 @@ xrx refin ck0 vdd_rx vss refrx
 xline ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl band0 band1 band2 vdd_line vss dline
 
 * phase detector, pump, window
-xpfd ck0 tap8 en up upb dn dnb vdd_pfd vss pfd
+xpfd ck0 tap8 en up upb dn dnb q8e q8l vdd_pfd vss pfd
 xpump up upb dn dnb pre_hi pre_lo vctrl vdd_pump vss cpump
 xwin vctrl vc_lo vc_hi vdd_win vss vcwin
 

@@ -1,4 +1,5 @@
-* Phase-frequency detector with start latch
+* Phase-frequency detector with start latch and fine lock window
+* The window's two flops are fl_dff cells (spice/fl_dff.spice).
 
 * inverter
 .subckt pfd_inv a y vdd vss
@@ -84,7 +85,7 @@ xtn outb vdd qn vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.
 xtp outb vss qn vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ pfet half of the pass gate
 .ends
 
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb early late vdd vss
 
 * identical input buffers
 xinr ref refi vdd vss pfd_inbuf
@@ -146,4 +147,23 @@ xrst bothd en rst vdd vss pfd_nand2x2
 * outputs
 xoutup qup up upb vdd vss pfd_outpair
 xoutdn qdn dn dnb vdd vss pfd_outpair
+
+* fine lock window
+* early samples fbi on refi, so it reads high when fb rose more than the flop's setup time before
+* ref. late samples fbi on refi delayed by about twice that setup time, so it reads low when fb
+* rose more than the delay less the setup after ref. fb sits inside the window while early is low
+* and late is high, about -46 to +48 ps at tt, -71 to +49 ps at ss and -32 to +39 ps at ff (finewin
+* bench on this schematic).
+* Both are taken behind the input buffers, so the line's taps keep their loads.
+xwdelay1 refi refw1 vdd vss pfd_smallinv
+xwdelay2 refw1 refw vdd vss pfd_slowinv
+xwearly fbi refi early vdd vss fl_dff
+xwlate fbi refw late vdd vss fl_dff
+
+* window loads matched on refi and fbi
+* fbi feeds two flop inputs and refi one, so refi carries a dummy flop input, and fbi a dummy of
+* the delay's first inverter.
+xwdummyf fbi wdummyf vdd vss pfd_smallinv
+xwdummyn wdummyr refi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as the flop's input nfet
+xwdummyp wdummyr refi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ as the flop's input pfet
 .ends

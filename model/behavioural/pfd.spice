@@ -1,7 +1,7 @@
 * Phase-frequency detector, behavioural
 
-.subckt pfd ref fb en up upb dn dnb vdd vss
-.param treset=200p tclk=20p tedge=30p rout=50
+.subckt pfd ref fb en up upb dn dnb early late vdd vss
+.param treset=200p tclk=20p tedge=30p rout=50 twin=50p
 
 * load the inputs
 Cref ref vss 3f
@@ -44,4 +44,15 @@ Rup up_drive up {rout}
 Rupb upb_drive upb {rout}
 Rdn dn_drive dn {rout}
 Rdnb dnb_drive dnb {rout}
+
+* fine lock window: fb sampled twin before and twin after each ref edge
+Awdelay [dref dfb] [dref_w dfb_w] window_delay
+.model window_delay d_buffer(rise_delay={twin} fall_delay={twin})
+Awearly dfb_w dref null null dearly dearly_n flop
+Awlate dfb dref_w null null dlate dlate_n flop
+Awdrive [dearly dlate] [aearly alate] drive
+Bearly early_drive vss V = v(vdd,vss) * v(aearly,vss)
+Blate late_drive vss V = v(vdd,vss) * v(alate,vss)
+Rearly early_drive early {rout}
+Rlate late_drive late {rout}
 .ends pfd
