@@ -13,7 +13,7 @@ CROSSING_LOOPS := loop400:tt loop600:tt loop400:ss loop600:ss loop400:ff loop600
 	search600:tt search400:ss loop535:ff_hot loop415:tt_lv_hot taps:ff_hot taps:tt_lv_hot \
 	trial620:ss trial650:ss
 
-.PHONY: all deps check band-ends build layout layout-plot test signoff loop tuning jitter plots logic flow flow-plot crossings params clean
+.PHONY: all deps check band-ends build layout layout-plot test signoff loop tuning split-plot jitter plots logic flow flow-plot crossings params clean
 
 all: check
 
@@ -66,6 +66,10 @@ loop: deps layout
 tuning: deps layout
 	$(SIGNOFF) sim signoff/coupe.toml tuning --corner $(CORNER) --out build/tuning-$(CORNER)
 	$(PYTHON) -m coupe.plots tuning build/tuning-$(CORNER)/spec/tuning/$(CORNER)/run.log doc/plots/tuning_$(CORNER).png --corner $(CORNER)
+
+# Tap 8's rise less fall by band, from the whole run's tuning at each corner
+split-plot: deps
+	$(PYTHON) -m coupe.plots split $(foreach corner,tt ss ff,$(corner)=build/signoff/coupe/spec/tuning/$(corner)/run.log) doc/plots/tap8_split.png
 
 # Phase noise by source at tap 8, from the model bench's jitter estimate
 jitter: deps layout

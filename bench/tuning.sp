@@ -34,7 +34,7 @@ xflop7 tap7 ck0 q7 vdd_loads 0 fl_dff
 xflop8 tap8 ck0 q8 vdd_loads 0 fl_dff
 
 * PFD held off and divider held in reset, both still clocked by ck0
-xpfd ck0 tap8 0 up upb dn dnb vdd_loads 0 pfd
+xpfd ck0 tap8 0 up upb dn dnb early late vdd_loads 0 pfd
 xdiv ck0 vdd_loads clk_logic vdd_loads 0 div8
 
 .options method=trap noinit klu
@@ -60,6 +60,7 @@ let level3 = 0
 let d_hi = vector(8)
 let d_lo = vector(8)
 let curve = vector(32)
+let split_curve = vector(32)
 let lock_curve = vector(4)
 let split_max_ps = -1e6
 let split_min_ps = 1e6
@@ -208,6 +209,7 @@ foreach b 0 1 2 3 4 5 6 7 8
           echo run $b band $&band level $&point rise $&rise_ps fall $&fall_ps split $&split_ps
           if $b < 8
             let curve[4*band + point] = rise_ps
+            let split_curve[4*band + point] = split_ps
             if split_ps > split_max_ps
               let split_max_ps = split_ps
             end
@@ -331,6 +333,15 @@ foreach b 0 1 2 3 4 5 6 7
     let value = curve[4*band + $k]
     echo "curve_b{$b}_v{$k}_ps = $&value"
   end
+
+  * tap 8's rise less fall in this band, at each level and as their mean
+  let value = 0
+  foreach k 0 1 2 3
+    let split_ps = split_curve[4*band + $k]
+    echo "split_b{$b}_v{$k}_ps = $&split_ps"
+    let value = value + split_ps/4
+  end
+  echo "split_b{$b}_ps = $&value"
 end
 .endc
 

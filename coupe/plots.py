@@ -19,6 +19,7 @@ BANDS = 8
 REFERENCE_MHZ = (400, 500, 600)
 CURVE = re.compile(r"^\s*curve_b(\d+)_v(\d+)_ps\s*=\s*(\S+)", re.MULTILINE)
 LEVEL = re.compile(r"^\s*curve_v(\d+)_v\s*=\s*(\S+)", re.MULTILINE)
+SPLIT = re.compile(r"^\s*split_b(\d+)_v(\d+)_ps\s*=\s*(\S+)", re.MULTILINE)
 SIZE = (8, 5)
 DPI = 100
 
@@ -122,6 +123,49 @@ def read_curves(log):
     return levels, delay
 
 
+def read_splits(log, levels):
+    """Tap 8's rise less fall in ps as an array [band, level]."""
+    text = Path(log).read_text(errors="replace")
+    split = np.full((BANDS, levels), np.nan)
+    for band, point, value in SPLIT.findall(text):
+        band, point = int(band), int(point)
+        try:
+            value = float(value)
+        except ValueError:
+            raise WaveError(f"{log}: split_b{band}_v{point}_ps is not a number ({value!r})")
+        if band >= BANDS or point >= levels or not np.isfinite(value):
+            raise WaveError(f"{log}: split_b{band}_v{point}_ps = {value} is outside {BANDS} bands "
+                            f"x {levels} levels or not finite")
+        split[band, point] = value
+    missing = int(np.isnan(split).sum())
+    if missing:
+        raise WaveError(f"{log}: {missing} of {split.size} split lines missing")
+    return split
+
+
+def split_plot(logs, out):
+    """Tap 8's rise less fall against band, one trace a corner, from sign-off tuning logs."""
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    bands = np.arange(BANDS)
+    for corner, log in logs:
+        progress(f"reading {log}")
+        levels, _ = read_curves(log)
+        split = read_splits(log, len(levels))
+        mean = split.mean(axis=1)
+        line, = axes.plot(bands, mean, "o-", ms=4, label=f"{corner}, mean of the {len(levels)} levels")
+        axes.fill_between(bands, split.min(axis=1), split.max(axis=1), color=line.get_color(), alpha=0.15)
+    axes.axhline(0, color="0.4", lw=0.8)
+    axes.set_xlabel("band")
+    axes.set_ylabel("tap 8 rise less fall delay (ps)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.suptitle("Tap 8 rise less fall by band between the presets, line as placed", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+    progress(f"wrote {out}")
+
+
 def tuning_plot(log, out, corner=None):
     """Rising-edge line delay and 1/D against vctrl for the eight bands."""
     progress(f"reading {log}")
@@ -154,6 +198,9 @@ def main(argv=None):
     lock.add_argument("folder")
     tuning = kinds.add_parser("tuning", help="tuning curves from a sign-off run.log")
     tuning.add_argument("log")
+    split = kinds.add_parser("split", help="tap 8 rise less fall by band from sign-off run.logs")
+    split.add_argument("logs", nargs="+", metavar="CORNER=LOG")
+    split.add_argument("out", help="PNG file to write")
     for sub in (lock, tuning):
         sub.add_argument("out", help="PNG file to write")
         sub.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
@@ -163,6 +210,12 @@ def main(argv=None):
     try:
         if args.kind == "lock":
             lock_plot(args.folder, args.out, args.corner)
+        elif args.kind == "split":
+            pairs = [entry.partition("=") for entry in args.logs]
+            if any(not corner or not log for corner, _, log in pairs):
+                progress("error: give each log as CORNER=LOG")
+                return 1
+            split_plot([(corner, log) for corner, _, log in pairs], args.out)
         else:
             tuning_plot(args.log, args.out, args.corner)
     except (WaveError, OSError) as error:

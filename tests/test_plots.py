@@ -8,7 +8,7 @@ import matplotlib.image
 import numpy as np
 import pytest
 
-from coupe.plots import read_curves
+from coupe.plots import read_curves, read_splits
 from coupe.waves import WaveError
 from loopwave import synth_loop, write_wrdata
 
@@ -103,3 +103,49 @@ def test_read_curves_needs_every_level(tmp_path, text):
     log.write_text(text)
     with pytest.raises(WaveError):
         read_curves(log)
+
+
+def split_log(skip=None):
+    lines = [tuning_log()]
+    for band in range(8):
+        for point in range(len(LEVELS)):
+            if (band, point) != skip:
+                lines.append(f"split_b{band}_v{point}_ps = {10 * band - 5 * point}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_splits(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(split_log())
+    split = read_splits(log, len(LEVELS))
+    assert split.shape == (8, 4)
+    assert split[6, 2] == 50
+
+
+def test_split_plot(tmp_path):
+    out = tmp_path / "split.png"
+    logs = []
+    for corner in ("tt", "ss", "ff"):
+        log = tmp_path / f"{corner}.log"
+        log.write_text(split_log())
+        logs.append(f"{corner}={log}")
+    done = plot("split", *logs, out)
+    assert done.returncode == 0, done.stderr
+    assert matplotlib.image.imread(out).shape[:2] == (500, 800)
+
+
+def test_split_plot_missing_line_fails(tmp_path):
+    log, out = tmp_path / "run.log", tmp_path / "split.png"
+    log.write_text(split_log(skip=(4, 1)))
+    done = plot("split", f"tt={log}", out)
+    assert done.returncode != 0
+    assert "split lines missing" in done.stderr
+    assert not out.exists()
+
+
+def test_split_plot_needs_corner_names(tmp_path):
+    log, out = tmp_path / "run.log", tmp_path / "split.png"
+    log.write_text(split_log())
+    done = plot("split", log, out)
+    assert done.returncode != 0
+    assert not out.exists()
