@@ -282,7 +282,7 @@ def write_deck(path, header, netlist, band, vctrl, vdd, cycles, max_step_ps=MAX_
         "xdll refin band0 band1 band2 en pre_hi pre_lo rst",
         "+ code0 code0 code0 code0 code0 code0 trimlo trimlo trimlo trimlo trim4",
         "+ ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl up dn",
-        "+ q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi clk_logic clk_lane dcc_hi",
+        "+ q1 q2 q3 q4 q5 q6 q7 q8 q8e q8l vc_lo vc_hi clk_logic clk_lane dcc_hi",
         "+ vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div",
         "+ vdd_pi0 vdd_buf0 vdd_cmp vdd_pi1 vdd_pi2 vdd_pi3 0 coupe_dll",
         "",

@@ -263,8 +263,11 @@ LOCK_WAITS = ("LOOP_SETTLE", "VOTES", "LOCK_COUNT")
 
 
 def rtl_lock_cycles(source=None, names=LOCK_WAITS):
-    """Reference cycles from the rise of pfd_en to the earliest lock bit (or the end of the waits
-    named), from the RTL's defaults."""
+    """Reference cycles from the rise of pfd_en to the end of the waits named, from the RTL's defaults.
+
+    The settle wait ends early once tap 8 reads inside the fine window, so LOOP_SETTLE bounds it
+    from above. The default names therefore give the latest lock bit of a loop that is inside the
+    window when the settle wait times out, not the earliest lock bit."""
     if source is None:
         source = (ROOT / "rtl" / "coupe_ctrl.sv").read_text()
     total = 0
@@ -281,9 +284,17 @@ def settle_cap(params, band, fref, lock_cycles):
 
     The model's gain brings the offset from the fast preset within SETTLE_RESIDUE_V after
     ln(offset / residue) / g cycles. The cap allows SETTLE_MARGIN times that, because the gain on
-    the way from the fast preset is lower than at the lock point, and never less than the RTL
-    needs to raise its lock bit. SETTLE_SPARE_CYCLES leave room for the lock bit's synchronisers
-    and for a whole judged window after it, checked once every window.
+    the way from the fast preset is lower than at the lock point, and never less than lock_cycles,
+    the latest lock bit of a loop that is inside the fine window when the settle wait times out
+    (rtl_lock_cycles). SETTLE_SPARE_CYCLES leave room for the lock bit's synchronisers and for a
+    whole judged window after it, checked once every window.
+
+    A loop too slow for that enters the window only after the settle wait and the votes, and the
+    RTL raises its lock bit LOCK_COUNT samples after the entry. The window's half width is tens of
+    mV on vctrl against the 1 mV residue, so the entry comes within the first third of the settling
+    estimate. The remaining two thirds are then more than twice the settle wait and the votes (560
+    reference cycles at the defaults), far more than the 128 of LOCK_COUNT, so the cap covers that
+    lock too.
     """
     vctrl = lock_vctrl(params, band, fref)
     if vctrl is None:

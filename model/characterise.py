@@ -187,7 +187,7 @@ xloads ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd 0 line_loads
 
 * detector held off
 * The divider is left out, because it loads only ck0, from which the delay is taken.
-xpfd ck0 tap8 0 up upb dn dnb vdd 0 pfd
+xpfd ck0 tap8 0 up upb dn dnb early late vdd 0 pfd
 
 vvctrl vctrl 0 pwl({pwl(vctrl_points)})
 
@@ -597,7 +597,7 @@ def detector_deck(env):
             f"vfb{index} fba{index} 0 pulse({vdd} 0 {first - lead:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
             f"xdref{index} refa{index} ref{index} vddd 0 drvinv",
             f"xdfb{index} fba{index} fb{index} vddd 0 drvinv",
-            f"xpfd{index} ref{index} fb{index} en up{index} upb{index} dn{index} dnb{index} vdd 0 pfd",
+            f"xpfd{index} ref{index} fb{index} en up{index} upb{index} dn{index} dnb{index} early{index} late{index} vdd 0 pfd",
             f"xload{index} up{index} upb{index} dn{index} dnb{index} vdd 0 pump_inputs"]
     signals = " ".join(f"v(ref{k}) v(fb{k}) v(up{k}) v(dn{k})" for k in range(len(DETECTOR_LEADS)))
     lines += [".options method=trap", ".control", f"tran 5p {stop:.6g} 0 20p",
@@ -664,6 +664,91 @@ def measure_detector(env):
             "first_dn_lead_s": [float(lead) for lead, _ in first_table],
             "first_dn_width_s": [float(width) for _, width in first_table],
             "period_s": DETECTOR_PERIOD}
+
+
+# fine lock window
+
+def fine_deck(env, offsets):
+    """Each cycle moves the fb edge by its offset from the ref edge, with en held high."""
+    vdd, period = env["vdd"], DETECTOR_PERIOD
+    first = 1e-9
+    edge = 60e-12
+    points = [(0, vdd)]
+    for n, offset in enumerate(offsets):
+        start = first + n * period + offset
+        points += [(start, vdd), (start + edge, 0), (start + period / 2, 0), (start + period / 2 + edge, vdd)]
+    stop = first + len(offsets) * period
+    return f"""
+vsupply vdd 0 {vdd}
+vdrive vddd 0 {vdd}
+.subckt drvinv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+.ends
+vrefa refa 0 pulse({vdd} 0 {first:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
+vfba fba 0 pwl({pwl(points)})
+xdref refa ref vddd 0 drvinv
+xdfb fba fb vddd 0 drvinv
+xden 0 en vddd 0 drvinv
+xpfd ref fb en up upb dn dnb early late vdd 0 pfd
+cw_early early 0 10f
+cw_late late 0 10f
+
+.options method=trap
+.control
+tran 2p {stop:.6g} 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata fine.dat v(ref) v(fb) v(early) v(late)
+.endc
+"""
+
+
+def fine_results(folder, env, count):
+    """Tap-8 error at the detector's pins and the two window reads, one of each a cycle."""
+    data = read_table(folder / "fine.dat")
+    t = data["time"]
+    half = env["vdd"] / 2
+    refs = crossings(t, data["v(ref)"], half)
+    fbs = crossings(t, data["v(fb)"], half)
+    if len(refs) < count or len(fbs) < count:
+        raise CharacterisationError(f"fine window: {len(refs)} ref and {len(fbs)} fb edges for {count} cycles")
+    early, late = [], []
+    for ref in refs[:count]:
+        fb = fbs[np.argmin(np.abs(fbs - ref))]
+        read_at = ref + 0.9e-9
+        early.append((fb - ref, bool(np.interp(read_at, t, data["v(early)"]) > half)))
+        late.append((fb - ref, bool(np.interp(read_at, t, data["v(late)"]) > half)))
+    return early, late
+
+
+def window_edge(samples, name):
+    """Error below which a window flop reads high, between its last high and first low sample."""
+    samples = sorted(samples)
+    high = [error for error, read in samples if read]
+    low = [error for error, read in samples if not read]
+    if not high or not low:
+        raise CharacterisationError(f"fine window {name}: the read never changes over the errors tried")
+    if max(high) > min(low):
+        raise CharacterisationError(f"fine window {name}: reads are not monotonic in the error")
+    return float(max(high) + min(low)) / 2
+
+
+def measure_fine(env):
+    # coarse pass over both edges
+    coarse = list(np.arange(-250e-12, 251e-12, 25e-12))
+    folder = run_deck("fine_coarse", "Fine window against tap-8 error, coarse", fine_deck(env, coarse), env)
+    early, late = fine_results(folder, env, len(coarse))
+    edges = {"early": window_edge(early, "early"), "late": window_edge(late, "late")}
+
+    # fine pass around each edge
+    steps = np.arange(-24e-12, 25e-12, 3e-12)
+    fine = [edges["early"] + step for step in steps] + [edges["late"] + step for step in steps]
+    folder = run_deck("fine_fine", "Fine window against tap-8 error, fine", fine_deck(env, fine), env)
+    early, late = fine_results(folder, env, len(fine))
+    fine_window = {"early_s": window_edge(early, "early"), "late_s": window_edge(late, "late")}
+    progress(f"fine window: {fine_window['early_s'] * 1e12:.1f} to {fine_window['late_s'] * 1e12:.1f} ps")
+    return fine_window
 
 
 # lane duty trim and filter
@@ -802,6 +887,7 @@ def characterise(env, only_search=False):
     }
     # The search ends on the edge that raises en, so it needs the detector but not the lane.
     params["detector"] = measure_detector(env)
+    params["fine"] = measure_fine(env)
     if not only_search:
         params["duty"] = measure_duty(env)
     params["cpu_s"] = round(time.process_time() + child_cpu() - started, 1)

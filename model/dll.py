@@ -159,6 +159,17 @@ class Params:
         else:
             self.reset_up_s = self.reset_dn_s = 0.0
 
+        # fine window on tap 8, optional for a search-only set
+        fine = data.get("fine")
+        self.has_fine = fine is not None
+        if self.has_fine:
+            if not isinstance(fine, dict):
+                raise ParamsError("section 'fine' is not an object")
+            self.early_s = _number(fine, "early_s", -1e-9, 1e-9)
+            self.late_s = _number(fine, "late_s", -1e-9, 1e-9)
+            if not self.early_s < self.late_s:
+                raise ParamsError("the fine window's early level must lie below its late level")
+
         # lane duty
         duty = data.get("duty")
         self.has_duty = isinstance(duty, dict)
@@ -240,12 +251,14 @@ class Edge:
     time_s: float
     up_s: float = 0.0
     dn_s: float = 0.0
+    early: int = None
+    late: int = None
 
 
 class Loop:
     """One call of edge() is one reference period, ending on a ck0 rising edge.
 
-    The returned q, flags and error belong to that edge. The pump charge of the
+    The returned q, fine window flops, flags and error belong to that edge. The pump charge of the
     same edge then moves vctrl, which the next edge sees."""
 
     def __init__(self, params, fref_hz, duty=0.5):
@@ -254,6 +267,7 @@ class Loop:
         # The receiver's own duty error adds to that of the source.
         self.duty = float(duty) + params.ref_duty - 0.5
         self.delay_scale = 1.0
+        self.charge_scale = 1.0
         self.force_vctrl = None
         self.preset_tau_s = None
         self.vctrl = params.pre_hi_v
@@ -272,16 +286,28 @@ class Loop:
         vctrl = self.vctrl if vctrl is None else vctrl
         return self.delay_scale * self.params.delay(band, vctrl)
 
+    def sample(self, rise, instant):
+        """Read of a flop that samples, at instant from the ck0 edge, a tap rising rise after ck0.
+
+        The time since the tap's last rise is taken modulo T, so a line near T/2 or 2T reads as
+        the flops would."""
+        high_time = self.duty * self.period_s + self.params.flop_skew_s
+        return int((instant - rise) % self.period_s < high_time)
+
     def pattern(self, delay):
         """Flop k takes tap k, which is ck0 delayed by k D/8, at the flop's offset before the edge."""
-        params, period = self.params, self.period_s
+        params = self.params
         setup_rise = params.flop_offset_s - 0.5 * params.flop_skew_s
-        high_time = self.duty * period + params.flop_skew_s
-        q = []
-        for k in range(1, 9):
-            phase = (-k * delay / 8 - setup_rise) % period
-            q.append(int(phase < high_time))
-        return tuple(q)
+        return tuple(self.sample(k * delay / 8, -setup_rise) for k in range(1, 9))
+
+    def fine(self, delay):
+        """Early and late window flops on tap 8, which flip where the tap-8 error is early_s and
+        late_s. Tap 8 is inside the window while early reads 0 and late reads 1. The pair is
+        taken to have the pattern flops' setup skew on the falling tap."""
+        params = self.params
+        if not params.has_fine:
+            raise ParamsError("the parameter set has no fine section, so it serves only the search")
+        return self.sample(delay, params.early_s), self.sample(delay, params.late_s)
 
     def window(self, vctrl):
         params = self.params
@@ -324,6 +350,9 @@ class Loop:
         vctrl = self.vctrl
         delay = self.delay(band, vctrl)
         q = self.pattern(delay)
+        early = late = None
+        if self.params.has_fine or en:
+            early, late = self.fine(delay)
         vc_lo, vc_hi = self.window(vctrl)
 
         # detector and pump
@@ -336,7 +365,8 @@ class Loop:
             self.swallow_next = False
             self.late_pairing = False
         self.enabled = bool(en)
-        charge = params.i_up(vctrl) * up - params.i_dn(vctrl) * dn + params.leak(vctrl) * period
+        charge = self.charge_scale * (params.i_up(vctrl) * up - params.i_dn(vctrl) * dn)
+        charge += params.leak(vctrl) * period
         cap = params.cap(band, vctrl)
         moved = vctrl + charge / cap
 
@@ -347,7 +377,7 @@ class Loop:
             moved = level + (moved - level) * math.exp(-period / tau)
 
         self.vctrl = min(max(moved, 0.0), params.vdd)
-        out = Edge(q, vc_lo, vc_hi, vctrl, delay - period, self.time_s, up, dn)
+        out = Edge(q, vc_lo, vc_hi, vctrl, delay - period, self.time_s, up, dn, early, late)
         self.time_s += period
         return out
 

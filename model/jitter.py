@@ -222,7 +222,7 @@ xloads ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd_loads 0 line_loads
 """)
     for k in range(1, 9):
         lines.append(f"xflop{k} tap{k} ck0 q{k} vdd_loads 0 fl_dff\n")
-    lines.append("xpfd ck0 tap8 0 up upb dn dnb vdd_loads 0 pfd\n"
+    lines.append("xpfd ck0 tap8 0 up upb dn dnb early late vdd_loads 0 pfd\n"
                  "xdiv ck0 vdd_loads clk_logic vdd_loads 0 div8\n")
 
     # kick sources, one a node
@@ -680,7 +680,7 @@ rsource source in 50
 xpad in 0 ref_pad
 xrxr in ref vdd 0 refrx
 xrxf in fb vdd 0 refrx
-xpfd ref fb vdd up upb dn dnb vdd 0 pfd
+xpfd ref fb vdd up upb dn dnb early late vdd 0 pfd
 xpump up upb dn dnb 0 0 vctrl vdd 0 cpump
 vvctrl vctrl 0 {vctrl:.6f}
 .options method=trap

@@ -36,6 +36,25 @@ def test_flip_point_needs_both_outcomes():
         characterise.flip_point([(0.0, False), (1e-12, True)], "rise")
 
 
+def test_window_edge_in_both_orders():
+    samples = [(-60e-12, True), (-50e-12, True), (-40e-12, False), (30e-12, False)]
+    assert characterise.window_edge(samples, "early") == pytest.approx(-45e-12)
+    assert characterise.window_edge(samples[::-1], "early") == pytest.approx(-45e-12)
+
+
+def test_window_edge_needs_both_reads_in_order():
+    with pytest.raises(CharacterisationError, match="never changes"):
+        characterise.window_edge([(0.0, False), (1e-12, False)], "late")
+    with pytest.raises(CharacterisationError, match="not monotonic"):
+        characterise.window_edge([(0.0, False), (1e-12, True)], "late")
+
+
+def test_fine_deck_moves_fb_by_each_offset():
+    deck = characterise.fine_deck({"vdd": 1.8}, [-20e-12, 30e-12])
+    assert "xpfd ref fb en up upb dn dnb early late vdd 0 pfd" in deck
+    assert "9.8e-10 1.8" in deck and "3.03e-09 1.8" in deck
+
+
 def test_read_table(tmp_path):
     path = tmp_path / "good.dat"
     path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")

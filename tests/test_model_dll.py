@@ -37,6 +37,7 @@ def synthetic(current=CURRENT):
         "detector": {"reset_up_s": 250e-12, "reset_dn_s": 250e-12, "first_skip_below_s": 0.0,
                      "first_dn_lead_s": [0.0, 500e-12], "first_dn_width_s": [250e-12, 750e-12],
                      "period_s": PERIOD},
+        "fine": {"early_s": -45e-12, "late_s": 45e-12},
         "duty": {"trim_codes": [16, 0, 31], "duty_pct": [50.0, 46.0, 53.875], "step_pct": 0.25,
                  "tau_s": 400e-9},
     }
@@ -176,6 +177,64 @@ def test_flop_offset_moves_the_sample_earlier():
     data["flop"] = {"setup_rise_s": -50e-12, "setup_fall_s": -50e-12}
     q = pattern_at(Params(data), PERIOD)
     assert q[7] == 1 and q[3] == 0
+
+
+# Tap 8 is inside the window for errors from -45 to +45 ps. Near 2T the early flop sees tap 8's
+# rise a period late and reads inside again, and near T/2 both flops see the tap at its middle.
+@pytest.mark.parametrize("delay, expected", [
+    (PERIOD - 60e-12, (1, 1)),
+    (PERIOD - 40e-12, (0, 1)),
+    (PERIOD, (0, 1)),
+    (PERIOD + 40e-12, (0, 1)),
+    (PERIOD + 60e-12, (0, 0)),
+    (2 * PERIOD - 20e-12, (0, 1)),
+    (0.5 * PERIOD, (1, 0)),
+])
+def test_fine_window_flops(delay, expected):
+    loop = Loop(Params(synthetic()), 1 / PERIOD)
+    assert loop.fine(delay) == expected
+
+
+def test_fine_window_flops_follow_the_high_time():
+    # A line of 0.6 T rises 800 ps before the edge, past the 600 ps high time of a 30% duty
+    params = Params(synthetic())
+    assert Loop(params, 1 / PERIOD).fine(0.6 * PERIOD) == (1, 1)
+    assert Loop(params, 1 / PERIOD, duty=0.3).fine(0.6 * PERIOD) == (0, 0)
+
+
+def test_edge_carries_the_fine_window():
+    params = Params(synthetic())
+    loop = Loop(params, 1 / PERIOD)
+    lock = lock_vctrl(params, 2, 1 / PERIOD)
+    for offset, expected in ((0.0, (0, 1)), (-0.1, (0, 0)), (0.1, (1, 1))):
+        # 100 mV is 100 ps on the synthetic line, a lower vctrl is a longer line
+        loop.force_vctrl = lock + offset
+        out = loop.edge(2, 1, 0, 0)
+        print(f"error {out.error_s * 1e12:+.1f} ps: early {out.early}, late {out.late}")
+        assert (out.early, out.late) == expected
+        assert (out.early, out.late) == loop.fine(loop.delay(2, out.vctrl))
+
+
+def test_closed_loop_needs_the_fine_window():
+    data = synthetic()
+    del data["fine"]
+    params = Params(data)
+    assert not params.has_fine
+    loop = Loop(params, 1 / PERIOD)
+    out = loop.edge(2, 0, 1, 0)
+    assert out.early is None and out.late is None
+    with pytest.raises(ParamsError, match="fine"):
+        loop.edge(2, 1, 0, 0)
+
+
+def test_charge_scale_scales_the_gain():
+    params = Params(synthetic())
+    gain = loop_gain(params, 2, 1 / PERIOD)
+    loop = locked_loop(params)
+    loop.charge_scale = 0.25
+    loop.fref_hz = 1 / (PERIOD + 40e-12)
+    errors = np.array([loop.edge(2, 1, 0, 0).error_s for _ in range(10)])
+    assert np.allclose(errors[1:] / errors[:-1], 1 - 0.25 * gain, rtol=1e-6)
 
 
 def test_window_hysteresis():
@@ -336,6 +395,12 @@ def test_garbled_file_fails(tmp_path):
     lambda d: d["detector"].pop("first_dn_width_s"),
     lambda d: d["preset"].pop("search_v"),
     lambda d: d["preset"].__setitem__("search_v", 1.35),
+    lambda d: d["fine"].pop("early_s"),
+    lambda d: d["fine"].__setitem__("late_s", "late"),
+    lambda d: d["fine"].__setitem__("late_s", 2e-9),
+    lambda d: d["fine"].__setitem__("early_s", 45e-12),
+    lambda d: d["fine"].__setitem__("early_s", 60e-12),
+    lambda d: d.__setitem__("fine", [-45e-12, 45e-12]),
 ])
 def test_damaged_parameters_fail(tmp_path, damage):
     data = copy.deepcopy(synthetic())

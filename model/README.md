@@ -4,12 +4,13 @@ The model advances the loop one reference period at a time. Each call of `Loop.e
 
 1. The line delay D is read from the table d(band, vctrl) and multiplied by `delay_scale`.
 2. Flop k takes tap k, which is `ck0` delayed by k·D/8, at the flop's setup offset before the edge, with the reference duty seen at `ck0`.
-3. The window flags compare `vctrl` with their thresholds, each with its own hysteresis.
-4. The detector compares the tap 8 edge launched one period earlier with this edge. The error is e = D - T, and the pulses are t_up = e + t_reset,up for a late tap 8 and t_dn = t_reset,dn - e for an early one.
-5. The pump charge I_up(vctrl)·t_up - I_dn(vctrl)·t_dn plus leakage over the period moves `vctrl` by the charge over C(vctrl, band).
-6. While a preset is asserted, `vctrl` also relaxes toward its level with the time constant R·C. `pre_hi` and `pre_lo` together select the search level.
+3. The fine lock window reads tap 8 at `early_s` and `late_s` from the edge with the same duty, so `early` is 1 for an error e = D - T below `early_s` and `late` is 1 below `late_s`. Tap 8 is inside while `early` is 0 and `late` is 1.
+4. The window flags compare `vctrl` with their thresholds, each with its own hysteresis.
+5. The detector compares the tap 8 edge launched one period earlier with this edge. The error is e = D - T, and the pulses are t_up = e + t_reset,up for a late tap 8 and t_dn = t_reset,dn - e for an early one.
+6. The pump charge I_up(vctrl)·t_up - I_dn(vctrl)·t_dn plus leakage over the period moves `vctrl` by the charge over C(vctrl, band).
+7. While a preset is asserted, `vctrl` also relaxes toward its level with the time constant R·C. `pre_hi` and `pre_lo` together select the search level.
 
-The q bits, flags and error returned by an edge belong to that edge. The charge of the same edge moves `vctrl` for the next one. The first comparison after `en` rises is a feedback edge (start latch), and its down pulse is taken from the detector run. When that pulse runs past a reference edge, it lasts a period more and the next comparison is swallowed.
+The q bits, fine window reads, flags and error returned by an edge belong to that edge. The charge of the same edge moves `vctrl` for the next one. The first comparison after `en` rises is a feedback edge (start latch), and its down pulse is taken from the detector run. When that pulse runs past a reference edge, it lasts a period more and the next comparison is swallowed.
 
 Near lock the loop is first order with gain g = -K_D·I/C a reference cycle, where K_D = dD/dvctrl at the lock point and I is the mean of the two pump currents. `loop_gain(params, band, fref)` returns g, and `bandwidth_hz` returns g·f_ref/2π.
 
@@ -32,6 +33,7 @@ A deck that fails stops the run with a non-zero exit. Each deck, its log and its
 | `window` | `vc_lo` and `vc_hi` thresholds, asserting and releasing | slow triangle on `vctrl`, refused unless it starts with both flags low and each selected reference on its outer tap |
 | `flop` | setup offset for rising and falling data | data from a line stage stepped past `ck0` from the receiver, coarse then fine |
 | `detector` | reset pulse widths, first down pulse after `en` against the lead | four detectors at leads of 0 to 500 ps, loaded by the pump's switch drivers |
+| `fine` | tap-8 error `early_s` below which `q8_early` reads high and `late_s` below which `q8_late` reads high | one detector with `en` high, tap 8 moved against tap 0 a cycle at a time, 25 ps steps then 3 ps steps around each edge |
 | `receiver` | `refin` to `ck0` delay and `ck0` duty | cycles at 350 to 650 MHz of the line runs |
 | `duty` | lane duty at trims 16, 0 and 31, step a code, filter time constant | interpolator, buffer and comparator at 500 MHz, then a step into the comparator |
 
