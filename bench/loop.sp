@@ -62,14 +62,14 @@ vrstctl rst_ctl 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 * controller inputs
 * The bridges switch at half the supply. An input edge reaches the RTL 1 ps after the time step in
 * which it crosses, which adds at most the 20 ps step limit, against 2 ns periods.
-actlin [clk_logic rst_ctl q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi dcc_hi]
-+ [d_clk d_rst d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_vc_lo d_vc_hi d_dcc_hi] ctl_in
+actlin [clk_logic rst_ctl q1 q2 q3 q4 q5 q6 q7 q8 q8e q8l vc_lo vc_hi dcc_hi]
++ [d_clk d_rst d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q8e d_q8l d_vc_lo d_vc_hi d_dcc_hi] ctl_in
 .model ctl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * controller RTL in Icarus
 * The outputs change 250 ps after clk_logic rises, the clock to output of a library flop at tt
 * less the output buffer's own delay.
-actl [d_clk d_rst d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_vc_lo d_vc_hi d_dcc_hi]
+actl [d_clk d_rst d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q8e d_q8l d_vc_lo d_vc_hi d_dcc_hi]
 + [d_band0 d_band1 d_band2 d_en d_pre_hi d_pre_lo d_code0 d_code1 d_code2 d_code3 d_code4 d_code5
 + d_trim0 d_trim1 d_trim2 d_trim3 d_trim4 d_lock d_range_high d_state0 d_state1 d_state2 d_state3] ctl
 .model ctl d_cosim(simulation="ivlng" sim_args=["loop_ctrl.vvp"] delay=250p)
@@ -107,7 +107,7 @@ arec [d_lock d_range_high d_state0 d_state1 d_state2 d_state3]
 xdll refin band0 band1 band2 en pre_hi pre_lo rst
 + code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
 + ck0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl up dn
-+ q1 q2 q3 q4 q5 q6 q7 q8 vc_lo vc_hi clk_logic clk_lane dcc_hi
++ q1 q2 q3 q4 q5 q6 q7 q8 q8e q8l vc_lo vc_hi clk_logic clk_lane dcc_hi
 + vdd_rx vdd_line vdd_pump vdd_pfd vdd_win vdd_flop vdd_div
 + vdd_pi0 vdd_buf0 vdd_cmp vdd_pi1 vdd_pi2 vdd_pi3 0 coupe_dll
 

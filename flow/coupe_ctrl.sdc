@@ -10,10 +10,11 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Asynchronous inputs
-# q, vc_lo, vc_hi and dcc_hi come from the analog blocks with no relation to clk_logic and land
-# only on the first stage of a two-flop synchroniser. rst_n asserts asynchronously and is released
-# through the reset synchroniser, whose output is timed by the recovery and removal checks.
-set async_inputs [get_ports {q[*] vc_lo vc_hi dcc_hi[*] rst_n}]
+# q, q8_early, q8_late, vc_lo, vc_hi and dcc_hi come from the analog blocks with no relation to
+# clk_logic and land only on the first stage of a two-flop synchroniser. rst_n asserts
+# asynchronously and is released through the reset synchroniser, whose output is timed by the
+# recovery and removal checks.
+set async_inputs [get_ports {q[*] q8_early q8_late vc_lo vc_hi dcc_hi[*] rst_n}]
 set_input_delay 0 -clock clk_logic $async_inputs
 set_false_path -from $async_inputs
 

@@ -19,7 +19,7 @@ from logic.harness import (
     HarnessError,
     record_verdict,
 )
-from logic.pattern import is_correct, is_harmonic, is_long
+from logic.pattern import is_correct, is_harmonic, is_inside, is_long
 from model.dll import Params
 
 LOCK_ROW_US = 4.0
@@ -33,6 +33,8 @@ CHATTER_EDGES = 2400
 TRIM_LIMIT_EDGES = 48000
 DUTY_LOW_PCT = 48.0
 DUTY_HIGH_PCT = 52.0
+SETTLED_EDGES = 20
+SETTLED_VCTRL_V = 2e-3
 
 
 def load_params(corner):
@@ -47,12 +49,20 @@ def stopped(bench):
     return bench.status["range_low"] or bench.status["range_high"] or bench.status["lock_fail"]
 
 
-async def lock_from_reset(bench, limit_us=LOCK_LIMIT_US):
-    """Run from reset until lock or a stop flag; return the lock time after release in us."""
+async def lock_from_reset(bench, limit_us=LOCK_LIMIT_US, trace=None):
+    """Run from reset until lock or a stop flag; return the lock time after release in us.
+
+    Each model edge after the release is appended to trace when one is given."""
     await bench.start()
     bench.write_register(ADDRESS_CONTROL, CONTROL_RUN)
     edges = int(limit_us * 1e-6 * bench.fref_hz)
-    await bench.run(edges, until=lambda b: b.status["lock"] or stopped(b))
+
+    def done(b):
+        if trace is not None:
+            trace.append(b.out)
+        return b.status["lock"] or stopped(b)
+
+    await bench.run(edges, until=done)
     lock_ps = bench.first("lock")
     if not bench.status["lock"] or lock_ps is None:
         return None
@@ -378,6 +388,125 @@ async def case_chatter(dut, name, corner, mhz, high, low):
     return verdict(bench, problems, summary)
 
 
+# Loop gain brought down at the lock point, where lock must wait until the loop has settled
+async def case_slow_gain(dut, name, corner, mhz, gain):
+    params = load_params(corner)
+    bench = Bench(dut, params, mhz * 1e6, name=name)
+    early_s, late_s = facts.fine_window_s(params)
+    scales = {}
+
+    # Scale the pump in each closed band to the wanted gain at that band's lock point
+    def weaken(b):
+        band = b.controls[0]
+        if not b.controls[1]:
+            return
+        if band not in scales:
+            natural = facts.lock_gain(params, band, b.fref_hz)
+            scales[band] = None if natural is None else gain / natural
+            if natural is not None:
+                b.say(f"band {band}: gain {natural:.4f} a cycle, pump scaled by {scales[band]:.3f}")
+        if scales[band] is not None:
+            b.loop.charge_scale = scales[band]
+
+    bench.edge_hooks.append(weaken)
+    trace = []
+    lock_us = await lock_from_reset(bench, trace=trace)
+    problems = lock_problems(bench, lock_us, limit_us=LOCK_ROW_US)
+    if lock_us is None:
+        return verdict(bench, problems, "")
+    if scales.get(bench.controls[0]) is None:
+        problems.append(f"band {bench.controls[0]} has no lock point in the model, so its gain was not set")
+
+    # Judge the loop on the edges up to the clk_logic edge that raised lock
+    lock_ps = bench.first("lock")
+    before = [out for out in trace if out is not None and out.time_s * 1e12 <= lock_ps][-SETTLED_EDGES:]
+    if len(before) < SETTLED_EDGES:
+        problems.append(f"only {len(before)} model edges before the lock")
+        return verdict(bench, problems, "")
+    error = before[-1].error_s
+    moved = max(out.vctrl for out in before) - min(out.vctrl for out in before)
+    if not early_s <= error < late_s:
+        problems.append(f"tap-8 error {error * 1e12:+.1f} ps at the lock, outside the window "
+                        f"{early_s * 1e12:+.0f} to {late_s * 1e12:+.0f} ps")
+    if moved >= SETTLED_VCTRL_V:
+        problems.append(f"vctrl moved {moved * 1e3:.2f} mV over the {SETTLED_EDGES} reference cycles before the lock")
+    summary = (f"lock at {lock_us:.3f} us in band {bench.controls[0]} at gain {gain:g}, error "
+               f"{error * 1e12:+.1f} ps, vctrl moved {moved * 1e3:.2f} mV over the last {SETTLED_EDGES} cycles")
+    return verdict(bench, problems, summary)
+
+
+def triangle(share):
+    """A triangle wave of unit amplitude that starts at zero and rises."""
+    share %= 1.0
+    if share < 0.25:
+        return 4 * share
+    if share < 0.75:
+        return 2 - 4 * share
+    return 4 * share - 4
+
+
+def longest_run(flags):
+    longest = run = 0
+    for flag in flags:
+        run = run + 1 if flag else 0
+        longest = max(longest, run)
+    return longest
+
+
+# Line delay swept faster than the loop follows from the rise of pfd_en
+async def case_moving(dut, name, corner, mhz, swing, sweep_edges, sweeps):
+    params = load_params(corner)
+    bench = Bench(dut, params, mhz * 1e6, name=name)
+    span = sweep_edges * sweeps
+    sweep = {"start": None}
+
+    def move(b):
+        if sweep["start"] is None and b.controls[1]:
+            sweep["start"] = b.edges
+            b.say(f"delay swept by {100 * swing:g}% every {sweep_edges} reference cycles, {sweeps} times")
+        if sweep["start"] is not None:
+            elapsed = b.edges - sweep["start"]
+            b.loop.delay_scale = 1.0 + swing * triangle(elapsed / sweep_edges) if elapsed < span else 1.0
+
+    bench.edge_hooks.append(move)
+    trace = []
+    lock_us = await lock_from_reset(bench, trace=trace)
+    problems = lock_problems(bench, lock_us)
+    if sweep["start"] is None:
+        problems.append("pfd_en never rose, so the line was not swept")
+        return verdict(bench, problems, "")
+    end_ps = (sweep["start"] + span) * bench.period_ps
+    lock_ps = bench.first("lock")
+    if lock_ps is not None and lock_ps < end_ps:
+        problems.append(f"lock rose at {bench.since_release_us(lock_ps):.3f} us while the line moved, "
+                        f"{(end_ps - lock_ps) * 1e-6:.3f} us before the sweep ended")
+
+    # Read tap 8 and the pattern as clk_logic samples them during the sweep
+    samples = []
+    for out in trace:
+        edge = int(round(out.time_s * bench.fref_hz))
+        if edge % 8 == 0 and sweep["start"] <= edge < sweep["start"] + span:
+            samples.append((is_correct(out.q) and not is_harmonic(out.q) and not (out.vc_lo or out.vc_hi),
+                            is_inside(out.early, out.late)))
+    inside = sum(1 for _, flag in samples if flag)
+    inside_run = longest_run(flag for _, flag in samples)
+    correct_run = longest_run(flag for flag, _ in samples)
+
+    # A lock on the pattern alone comes after the settle, the votes and LOCK_COUNT samples
+    pattern_lock = int(dut.LOOP_SETTLE.value) + int(dut.VOTES.value) + int(dut.LOCK_COUNT.value)
+    if not inside:
+        problems.append("tap 8 never read inside the window during the sweep")
+    if correct_run < pattern_lock:
+        problems.append(f"the pattern read correct for only {correct_run} samples in a row during the sweep, "
+                        f"fewer than the {pattern_lock} after which the pattern alone locks")
+    summary = (f"no lock while moving: pattern correct {correct_run} samples in a row of the sweep's "
+               f"{len(samples)} (the pattern alone locks after {pattern_lock}), tap 8 inside {inside} times, "
+               f"at most {inside_run} in a row")
+    if lock_us is not None:
+        summary += f"; lock at {lock_us:.3f} us in band {bench.controls[0]} after {len(bench.enable_rises)} closure(s)"
+    return verdict(bench, problems, summary)
+
+
 BODIES = {
     "lock": case_lock,
     "fixed_band": case_fixed_band,
@@ -390,6 +519,8 @@ BODIES = {
     "flop_offset": case_flop_offset,
     "duty_trim": case_duty_trim,
     "chatter": case_chatter,
+    "slow_gain": case_slow_gain,
+    "moving": case_moving,
 }
 
 

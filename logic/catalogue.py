@@ -20,6 +20,8 @@ CASES += [
     ("flop_offset_ss", "flop_offset", {"corner": "ss", "offset_ps": 90}),
     ("duty_trim_ss", "duty_trim", {"corner": "ss", "mhz": 500, "offsets": (-1.8, -0.6, 0.7, 1.9)}),
     ("flag_chatter", "chatter", {"corner": "tt", "mhz": 500, "high": 3, "low": 2}),
+    ("slow_gain_500_tt", "slow_gain", {"corner": "tt", "mhz": 500, "gain": 0.015}),
+    ("moving_500_tt", "moving", {"corner": "tt", "mhz": 500, "swing": 0.05, "sweep_edges": 64, "sweeps": 8}),
 ]
 
 # Delay drift of 2.5% after lock: both ways at tt, and at ss and ff only toward the other corners

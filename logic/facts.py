@@ -1,5 +1,8 @@
 # Figures the cases take from the model parameters
 
+from model.dll import lock_vctrl, loop_gain
+
+
 def supply_v(params):
     return params.vdd
 
@@ -33,6 +36,18 @@ def band_holds(params, band, fref_hz, scale=1.0):
 def table_span_s(params):
     """Shortest and longest line over the whole vctrl table."""
     return float(params.delay_s[0].min()), float(params.delay_s[7].max())
+
+
+def fine_window_s(params):
+    """Tap-8 errors at which the early and late window flops flip."""
+    return params.early_s, params.late_s
+
+
+def lock_gain(params, band, fref_hz):
+    """Loop gain a reference cycle at the band's lock point, or None where the band cannot reach T."""
+    if lock_vctrl(params, band, fref_hz) is None:
+        return None
+    return loop_gain(params, band, fref_hz)
 
 
 def line_delay_s(loop, band, vctrl):

@@ -30,6 +30,12 @@ TRIM_DONE = 0x20
 CONTROL_RUN = ENABLE | RELOCK
 
 
+def fine_level(bit):
+    # A set made for the search alone has no fine window, so its flops are driven unknown and any
+    # use of them before pfd_en shows up as an unknown output.
+    return "X" if bit is None else int(bit)
+
+
 class HarnessError(Exception):
     """An output of the controller was unknown or broke the interface."""
 
@@ -106,6 +112,8 @@ class Bench:
         dut.clk_logic.value = 0
         dut.rst_n.value = 0
         dut.q.value = 0
+        dut.q8_early.value = 0
+        dut.q8_late.value = 0
         dut.vc_lo.value = 0
         dut.vc_hi.value = 0
         dut.dcc_hi.value = 0
@@ -147,6 +155,8 @@ class Bench:
         if self.flag_override is not None:
             vc_lo, vc_hi = self.flag_override(self, vc_lo, vc_hi)
         dut.q.value = pack(out.q)
+        dut.q8_early.value = fine_level(out.early)
+        dut.q8_late.value = fine_level(out.late)
         dut.vc_lo.value = vc_lo
         dut.vc_hi.value = vc_hi
 

@@ -12,5 +12,9 @@ def is_harmonic(q):
     return q[2] == 1 or q[4] == 0
 
 
+def is_inside(early, late):
+    return early == 0 and late == 1
+
+
 def pack(bits):
     return sum((int(bit) & 1) << index for index, bit in enumerate(bits))

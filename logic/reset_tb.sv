@@ -8,6 +8,8 @@ module reset_tb;
     logic clk_logic = 1'b0;
     logic rst_n = 1'b0;
     logic [8:1] q = 8'b1111_0000;
+    logic q8_early = 1'b0;
+    logic q8_late = 1'b1;
     logic vc_lo = 1'b0;
     logic vc_hi = 1'b0;
     logic [3:0] dcc_hi = 4'b0101;
@@ -26,6 +28,8 @@ module reset_tb;
         .clk_logic(clk_logic),
         .rst_n(rst_n),
         .q(q),
+        .q8_early(q8_early),
+        .q8_late(q8_late),
         .vc_lo(vc_lo),
         .vc_hi(vc_hi),
         .dcc_hi(dcc_hi),

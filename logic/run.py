@@ -44,13 +44,13 @@ def check_model():
         raise BenchError(f"model/dll.py does not import: {error}") from None
 
 
-def check_params(path, root=ROOT):
+def check_params(path, root=ROOT, closed=True):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"parameter file {path} is missing")
     from model.dll import Params
     try:
-        Params.load(str(path))
+        params = Params.load(str(path))
     except Exception as error:
         raise BenchError(f"parameter file {path} does not load: {error}") from None
 
@@ -63,6 +63,9 @@ def check_params(path, root=ROOT):
     if changed:
         raise BenchError(f"parameter file {path} was made from other sources than the project's "
                          f"({', '.join(changed)}); make it again with 'make params'")
+    if closed and not (params.has_detector and params.has_fine):
+        raise BenchError(f"parameter file {path} has no detector or fine section, which the closed loop "
+                         f"needs; make it again with 'make params'")
     return path.resolve()
 
 
@@ -183,7 +186,7 @@ def bench(args):
 
 def probe(kind, args):
     check_model()
-    params = check_params(args.params)
+    params = check_params(args.params, closed=kind == "lock")
     work = work_dir()
     test_dir = work / f"{kind}-{os.getpid()}"
     result_path = test_dir / "result.json"

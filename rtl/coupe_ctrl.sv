@@ -7,6 +7,7 @@ module coupe_ctrl #(
     parameter int VOTES = 3,
     parameter int CLOSE_TRIES = 4,
     parameter int LOOP_SETTLE = 32,
+    parameter int WINDOW_COUNT = 4,
     parameter int LOCK_COUNT = 16,
     parameter int LOCK_TIMEOUT = 64,
     parameter int LOSS_COUNT = 4,
@@ -17,6 +18,8 @@ module coupe_ctrl #(
     input  logic       clk_logic,
     input  logic       rst_n,
     input  logic [8:1] q,
+    input  logic       q8_early,
+    input  logic       q8_late,
     input  logic       vc_lo,
     input  logic       vc_hi,
     input  logic [3:0] dcc_hi,
@@ -45,6 +48,7 @@ module coupe_ctrl #(
 
     logic rst_sync_n;
     logic [8:1] q_sync;
+    logic q8_early_sync, q8_late_sync;
     logic vc_lo_sync, vc_hi_sync, vc_lo_held, vc_hi_held;
     logic [3:0] dcc_hi_sync;
     logic enable, relock, restart, trim_start, lol_clear;
@@ -63,11 +67,11 @@ module coupe_ctrl #(
     );
 
     // Bring the analog flags into clk_logic
-    coupe_sync #(.WIDTH(14)) input_sync (
+    coupe_sync #(.WIDTH(16)) input_sync (
         .clk(clk_logic),
         .rst_n(rst_sync_n),
-        .d({q, vc_lo, vc_hi, dcc_hi}),
-        .q({q_sync, vc_lo_sync, vc_hi_sync, dcc_hi_sync})
+        .d({q, q8_early, q8_late, vc_lo, vc_hi, dcc_hi}),
+        .q({q_sync, q8_early_sync, q8_late_sync, vc_lo_sync, vc_hi_sync, dcc_hi_sync})
     );
 
     // Ignore window flags that chatter on the vctrl ripple
@@ -91,6 +95,7 @@ module coupe_ctrl #(
         .VOTES(VOTES),
         .CLOSE_TRIES(CLOSE_TRIES),
         .LOOP_SETTLE(LOOP_SETTLE),
+        .WINDOW_COUNT(WINDOW_COUNT),
         .LOCK_COUNT(LOCK_COUNT),
         .LOCK_TIMEOUT(LOCK_TIMEOUT),
         .LOSS_COUNT(LOSS_COUNT),
@@ -105,6 +110,8 @@ module coupe_ctrl #(
         .band_fixed(band_fixed),
         .band_set(band_set),
         .q(q_sync),
+        .q8_early(q8_early_sync),
+        .q8_late(q8_late_sync),
         .vc_lo_held(vc_lo_held),
         .vc_hi_held(vc_hi_held),
         .band(band),

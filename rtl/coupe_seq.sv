@@ -7,6 +7,7 @@ module coupe_seq #(
     parameter int VOTES = 3,
     parameter int CLOSE_TRIES = 4,
     parameter int LOOP_SETTLE = 32,
+    parameter int WINDOW_COUNT = 4,
     parameter int LOCK_COUNT = 16,
     parameter int LOCK_TIMEOUT = 64,
     parameter int LOSS_COUNT = 4,
@@ -21,6 +22,8 @@ module coupe_seq #(
     input  logic       band_fixed,
     input  logic [2:0] band_set,
     input  logic [8:1] q,
+    input  logic       q8_early,
+    input  logic       q8_late,
     input  logic       vc_lo_held,
     input  logic       vc_hi_held,
     output logic [2:0] band,
@@ -59,13 +62,16 @@ module coupe_seq #(
         ? ((LOCK_TIMEOUT > PRESET_SETTLE) ? LOCK_TIMEOUT : PRESET_SETTLE)
         : ((LOOP_SETTLE > PRESET_SETTLE) ? LOOP_SETTLE : PRESET_SETTLE);
     localparam int TIMER_WIDTH = $clog2(LONGEST_WAIT + 1);
-    localparam int COUNT_WIDTH = $clog2(LOCK_COUNT + LOSS_COUNT + 1);
+    localparam int LONGEST_COUNT = (WINDOW_COUNT > LOCK_COUNT + LOSS_COUNT)
+        ? WINDOW_COUNT : LOCK_COUNT + LOSS_COUNT;
+    localparam int COUNT_WIDTH = $clog2(LONGEST_COUNT + 1);
     localparam int VOTE_WIDTH = $clog2(VOTES + 1);
 
     localparam logic [TIMER_WIDTH-1:0] PRESET_WAIT = TIMER_WIDTH'(PRESET_SETTLE - 1);
     localparam logic [TIMER_WIDTH-1:0] BAND_WAIT = TIMER_WIDTH'(BAND_SETTLE - 1);
     localparam logic [TIMER_WIDTH-1:0] LOOP_WAIT = TIMER_WIDTH'(LOOP_SETTLE - 1);
     localparam logic [TIMER_WIDTH-1:0] LOCK_WAIT_LIMIT = TIMER_WIDTH'(LOCK_TIMEOUT - 1);
+    localparam logic [COUNT_WIDTH-1:0] WINDOW_LAST = COUNT_WIDTH'(WINDOW_COUNT - 1);
     localparam logic [COUNT_WIDTH-1:0] LOCK_LAST = COUNT_WIDTH'(LOCK_COUNT - 1);
     localparam logic [COUNT_WIDTH-1:0] LOSS_LAST = COUNT_WIDTH'(LOSS_COUNT - 1);
     localparam logic [VOTE_WIDTH-1:0] VOTE_LAST = VOTE_WIDTH'(VOTES - 1);
@@ -86,6 +92,7 @@ module coupe_seq #(
     logic lock_n, lol_n, range_low_n, range_high_n, lock_fail_n;
     logic pfd_en_n, pre_hi_n, pre_lo_n, hi_wanted, lo_wanted;
     logic failed, moving;
+    logic in_window, lock_sample;
 
     // Classify one pattern sample
     logic pattern_long, pattern_near, pattern_correct, pattern_harmonic, pattern_good;
@@ -99,6 +106,10 @@ module coupe_seq #(
     assign pattern_harmonic = q[3] || !q[5];
     assign far_in = (state == RANGE_READ || state == CLOSE_READ) && pattern_long && !pattern_near;
     assign pattern_good = pattern_correct && !vc_lo_held && !vc_hi_held;
+
+    // Classify the fine window on tap 8
+    assign in_window = !q8_early && q8_late;
+    assign lock_sample = pattern_good && in_window;
 
     // Collect a majority vote in the read states
     always_comb begin
@@ -210,6 +221,7 @@ module coupe_seq #(
                             state_n = STOPPED;
                         end else if (majority) begin
                             timer_n = LOOP_WAIT;
+                            count_n = '0;
                             state_n = SETTLE;
                         end else begin
                             timer_n = PRESET_WAIT;
@@ -263,6 +275,7 @@ module coupe_seq #(
                         if (majority && band_fixed && band == 3'd0 && !far_majority) begin
                             range_trial_n = 1'b1;
                             timer_n = LOOP_WAIT;
+                            count_n = '0;
                             state_n = SETTLE;
                         end else if (majority && close_tries != CLOSE_LAST) begin
                             close_tries_n = close_tries + 1'b1;
@@ -277,13 +290,17 @@ module coupe_seq #(
                         end else begin
                             range_trial_n = 1'b0;
                             timer_n = LOOP_WAIT;
+                            count_n = '0;
                             state_n = SETTLE;
                         end
                     end
                 end
 
+                // Leave once tap 8 has read inside the fine window for WINDOW_COUNT samples in a row.
+                // A harmonic lock (a line of 2 T) sits in the window too, so the read still follows.
                 SETTLE: begin
-                    if (timer == '0) begin
+                    count_n = in_window ? count + 1'b1 : '0;
+                    if ((in_window && count == WINDOW_LAST) || timer == '0) begin
                         state_n = HARMONIC_READ;
                     end else begin
                         timer_n = timer - 1'b1;
@@ -307,9 +324,11 @@ module coupe_seq #(
                     end
                 end
 
+                // A loop still moving through the window reads correct but not inside, so only
+                // samples that read both count toward lock.
                 LOCK_WAIT: begin
-                    count_n = pattern_good ? count + 1'b1 : '0;
-                    if (pattern_good && count == LOCK_LAST) begin
+                    count_n = lock_sample ? count + 1'b1 : '0;
+                    if (lock_sample && count == LOCK_LAST) begin
                         lock_n = 1'b1;
                         fail_count_n = '0;
                         count_n = '0;

@@ -79,6 +79,16 @@ def test_garbled_params_fail(tmp_path):
     assert "does not load" in result.stderr
 
 
+def test_lock_without_the_fine_window_fails(tmp_path):
+    data = json.loads(PARAMS.read_text())
+    data.pop("fine", None)
+    unwindowed = tmp_path / "params_tt.json"
+    unwindowed.write_text(json.dumps(data))
+    result = bench("lock", "--params", str(unwindowed), "--fref", "500e6", work=tmp_path)
+    assert result.returncode == 2
+    assert "fine section" in result.stderr
+
+
 def test_missing_params_dir_fails(tmp_path):
     result = bench("bench", "--params-dir", str(tmp_path), "--case", "lock_500_tt", work=tmp_path)
     assert result.returncode == 2
@@ -100,6 +110,26 @@ def test_drift_cases_cover_both_ways_and_the_corner_sides():
     drifts = {(s["corner"], s["mhz"], s["change"]) for _, kind, s in CASES if kind == "drift"}
     for mhz in (400, 500, 600):
         assert {("tt", mhz, 0.025), ("tt", mhz, -0.025), ("ff", mhz, 0.025), ("ss", mhz, -0.025)} <= drifts
+
+
+def test_moving_case_sweeps_past_a_lock_on_the_pattern_alone():
+    # The sweep must outlast a lock on the pattern alone and still leave the lock wait room to lock
+    from logic.catalogue import CASES
+    from model.bench import rtl_lock_cycles
+    sweeps = [settings for _, kind, settings in CASES if kind == "moving"]
+    assert sweeps
+    timeout = rtl_lock_cycles(names=("LOOP_SETTLE", "VOTES", "LOCK_TIMEOUT"))
+    for settings in sweeps:
+        span = settings["sweep_edges"] * settings["sweeps"]
+        print(f"sweep {span} cycles, pattern lock {rtl_lock_cycles()}, lock wait timeout {timeout}")
+        assert rtl_lock_cycles() < span
+        assert span + rtl_lock_cycles(names=("LOCK_COUNT",)) < timeout
+
+
+def test_slow_gain_case_is_catalogued():
+    from logic.catalogue import CASES
+    gains = [settings["gain"] for _, kind, settings in CASES if kind == "slow_gain"]
+    assert gains and all(gain < 0.02 for gain in gains)
 
 
 class FakeBench:

@@ -473,8 +473,8 @@ def test_no_lock_point_fails():
 
 def test_rtl_lock_count_from_the_defaults():
     from model import bench
-    source = ("module coupe_ctrl #(parameter int LOOP_SETTLE = 32, parameter int VOTES = 3,\n"
-              "    parameter int LOCK_COUNT = 16) ();\nendmodule\n")
+    source = ("module coupe_ctrl #(parameter int LOOP_SETTLE = 32, parameter int WINDOW_COUNT = 4,\n"
+              "    parameter int VOTES = 3, parameter int LOCK_COUNT = 16) ();\nendmodule\n")
     assert bench.rtl_lock_cycles(source) == 8 * (32 + 3 + 16)
     with pytest.raises(bench.BenchError, match="LOCK_COUNT"):
         bench.rtl_lock_cycles(source.replace("LOCK_COUNT", "LOCKS"))

@@ -12,6 +12,9 @@ BUILD = ROOT / "build" / "test_rtl_line"
 AFTER = re.compile(r"after (\d+) cycles \(([\d.]+) us\): lock (\d) band (\d)")
 LEVEL = re.compile(r"after \d+ cycles .* level ([\d.]+)")
 RISES = re.compile(r"pfd_en rose (\d+) times, lock rose (\d+) times")
+SETTLE = re.compile(r"last settle took (\d+) cycles")
+CLOSURE = re.compile(r"window_tb: ([\w ]+): settle (\d+), harmonic read (\d+), lock wait (\d+) cycles, "
+                     r"lock (\d)")
 
 
 @pytest.fixture(scope="module")
@@ -42,6 +45,14 @@ def simulate(image, **plusargs):
     return int(cycles), float(microseconds), int(locked), int(band)
 
 
+def simulate_settle(image, **plusargs):
+    """Return the lock figures and the cycles of the last loop settle."""
+    text = run_line(image, **plusargs)
+    cycles, microseconds, locked, band = AFTER.search(text).groups()
+    settle = int(SETTLE.search(text).group(1))
+    return int(cycles), float(microseconds), int(locked), int(band), settle
+
+
 def closures(image, **plusargs):
     enable_rises, lock_rises = RISES.findall(run_line(image, **plusargs))[-1]
     return int(enable_rises), int(lock_rises)
@@ -55,9 +66,11 @@ def test_lock_from_reset_within_budget(image, fref_mhz, scale, band):
 
 
 def test_worst_band_takes_the_counted_cycles(image):
-    # Reset 2, range 19, first band 19, seven more bands 49, close 19, settle and check 35, count 16
-    cycles, _, _, _ = simulate(image, fref_mhz=400, scale=0.5)
-    assert 159 <= cycles <= 162
+    # Reset 2, range 19, first band 19, seven more bands 49, close 19, settle, check 3, count 16.
+    # The fine window ends the settle before the 32-cycle timer.
+    cycles, _, _, _, settle = simulate_settle(image, fref_mhz=400, scale=0.5)
+    assert 4 <= settle < 32
+    assert 127 + settle <= cycles <= 130 + settle
 
 
 def test_flop_setup_choice_moves_to_the_next_band(image):
@@ -96,10 +109,12 @@ def test_slow_preset_still_locks(image, fref_mhz, tau_ns, band):
 def test_range_check_within_setup_time_closes_band_0(image):
     # Band 0 at the fast preset is 1619 ps against 1667 ps, so tap 8 misses ck0 by the 90 ps
     # setup time and the range check reads long between taps 7 and 8
-    cycles, microseconds, locked, band = simulate(image, fref_mhz=600, scale=1.6157)
+    cycles, microseconds, locked, band, settle = simulate_settle(image, fref_mhz=600, scale=1.6157)
     assert locked == 1 and band == 0
-    # Reset 2, range 19, settle and check 35, count 16
-    assert 71 <= cycles <= 75 and microseconds < 4.0
+    # Tap 8 leads ck0 by 48 ps, inside the 50 ps window from the start, so the settle lasts only
+    # its four window samples. Reset 2, range 19, settle 4, check 3, count 16.
+    assert settle == 4
+    assert 39 + settle <= cycles <= 43 + settle and microseconds < 4.0
 
 
 @pytest.mark.parametrize("scenario, fref_mhz", [("range_low", 150), ("range_high", 1200)])
@@ -112,17 +127,17 @@ def test_reference_outside_every_band(image, scenario, fref_mhz):
 def test_range_high_after_band_0_pins_at_the_fast_end(image):
     # At 1025 MHz the fast preset line (1002 ps) reads long only between taps 7 and 8, and the
     # fastest line (980 ps) is still longer than T
-    cycles, _, locked, _ = simulate(image, scenario="range_high", fref_mhz=1025)
-    assert locked == 0 and 50 <= cycles <= 70
+    cycles, _, locked, _, settle = simulate_settle(image, scenario="range_high", fref_mhz=1025)
+    assert locked == 0 and 18 + settle <= cycles <= 38 + settle
     assert closures(image, scenario="range_high", fref_mhz=1025) == (1, 0)
 
 
 def test_range_high_after_band_0_times_out(image):
     # The closed loop reads a pattern that is neither correct nor harmonic until the timeout
     settings = {"scenario": "stuck_pattern", "fref_mhz": 600, "scale": 1.6157}
-    cycles, _, locked, _ = simulate(image, **settings)
-    # Reset 2, range 19, settle and check 35, timeout 64
-    assert locked == 0 and 118 <= cycles <= 124
+    cycles, _, locked, _, settle = simulate_settle(image, **settings)
+    # Reset 2, range 19, settle, check 3, timeout 64
+    assert locked == 0 and 86 + settle <= cycles <= 92 + settle
     assert closures(image, **settings) == (1, 0)
 
 
@@ -146,10 +161,10 @@ def test_wrong_patterns_set_lol_and_relock(image):
 
 def test_fixed_band_locks_without_search(image):
     # Band 3 holds 500 MHz but is not the search's choice (band 2). From reset: synchroniser 2,
-    # writes and restart 5, close 19, settle and check 35, count 16, 77 cycles of 16 ns.
-    _, microseconds, locked, band = simulate(image, scenario="fixed", fixed_band=3)
-    assert locked == 1 and band == 3
-    assert 75 * 0.016 <= microseconds <= 80 * 0.016
+    # writes and restart 5, close 19, settle, check 3, count 16, in cycles of 16 ns.
+    _, microseconds, locked, band, settle = simulate_settle(image, scenario="fixed", fixed_band=3)
+    assert locked == 1 and band == 3 and settle < 32
+    assert (43 + settle) * 0.016 <= microseconds <= (48 + settle) * 0.016
 
 
 def test_fixed_band_move_restarts_in_the_same_band(image):
@@ -162,6 +177,30 @@ def test_fixed_band_that_cannot_lock_sets_lock_fail(image):
     _, _, locked, band = simulate(image, scenario="fixed_fail", fixed_band=7)
     assert locked == 0 and band == 7
     assert closures(image, scenario="fixed_fail", fixed_band=7) == (0, 0)
+
+
+@pytest.mark.parametrize("window_count", [4, 24])
+def test_lock_waits_for_the_fine_window(window_count):
+    # A correct pattern with tap 8 outside the window, then in runs one sample too short, then inside
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
+    BUILD.mkdir(parents=True, exist_ok=True)
+    target = BUILD / f"window_tb_{window_count}.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-o", str(target), "-s", "window_tb",
+               f"-Pwindow_tb.WINDOW_COUNT={window_count}",
+               str(ROOT / "rtl" / "sim" / "window_tb.sv")] + sources
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    result = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=120)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "window_tb: failures = 0" in result.stdout
+
+    found = {name: tuple(map(int, rest)) for name, *rest in CLOSURE.findall(result.stdout)}
+    assert found["outside"] == (32, 3, 64, 0)
+    assert found["short runs"] == (32, 3, 64, 0)
+    assert found["inside"] == (window_count, 3, 16, 1)
 
 
 def test_loop_wrapper_compiles_with_its_band(tmp_path):

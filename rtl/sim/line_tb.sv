@@ -8,6 +8,7 @@ module line_tb;
     localparam real BAND_STEP = 1.22;
     localparam real BAND_SPAN = 1.45;
     localparam real SETUP_NS = 0.09;
+    localparam real WINDOW_NS = 0.05;
     // Presets as shares of the span from the slow end, the search level 1/6 of the way up
     localparam real FAST_LEVEL = 0.95;
     localparam real SLOW_LEVEL = 0.05;
@@ -28,6 +29,8 @@ module line_tb;
     int failures = 0;
     int enable_rises = 0;
     int lock_rises = 0;
+    int settle_cycles = 0;
+    int last_settle = 0;
     logic force_short = 1'b0;
     logic last_hi = 1'b1;
     logic last_lo = 1'b0;
@@ -36,6 +39,8 @@ module line_tb;
     logic clk_logic = 1'b0;
     logic rst_n = 1'b0;
     logic [8:1] q = '0;
+    logic q8_early = 1'b0;
+    logic q8_late = 1'b0;
     logic vc_lo = 1'b0;
     logic vc_hi = 1'b0;
     logic [3:0] dcc_hi = '0;
@@ -51,8 +56,9 @@ module line_tb;
     wire [7:0] reg_rdata;
 
     coupe_ctrl dut (
-        .clk_logic(clk_logic), .rst_n(rst_n), .q(q), .vc_lo(vc_lo), .vc_hi(vc_hi),
-        .dcc_hi(dcc_hi), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+        .clk_logic(clk_logic), .rst_n(rst_n), .q(q), .q8_early(q8_early), .q8_late(q8_late),
+        .vc_lo(vc_lo), .vc_hi(vc_hi), .dcc_hi(dcc_hi),
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
         .band(band), .pfd_en(pfd_en), .pre_hi(pre_hi), .pre_lo(pre_lo),
         .code0(code0), .code1(code1), .code2(code2), .code3(code3),
         .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3),
@@ -101,6 +107,10 @@ module line_tb;
         for (int k = 1; k <= 8; k++) begin
             q[k] = fraction((k * delay_ns / 8.0 + SETUP_NS) / period_ns) > 0.5;
         end
+
+        // Sample tap 8 WINDOW_NS either side of the ck0 edge
+        q8_early = fraction((delay_ns + WINDOW_NS) / period_ns) > 0.5;
+        q8_late = fraction((delay_ns - WINDOW_NS) / period_ns) > 0.5;
         if (scenario == "false_lock" && pfd_en) begin
             q = 8'b0001_0100;
         end
@@ -139,6 +149,16 @@ module line_tb;
     // Count loop closures and locks
     always @(posedge pfd_en) enable_rises++;
     always @(posedge lock) lock_rises++;
+
+    // Measure the last loop settle, which the fine window can cut short
+    always @(posedge clk_logic) begin
+        if (dut.state_code == 4'd7) begin
+            settle_cycles++;
+        end else if (settle_cycles != 0) begin
+            last_settle = settle_cycles;
+            settle_cycles = 0;
+        end
+    end
 
     // Lane duty filters, one step a clk_logic period
     always @(negedge clk_logic) begin
@@ -200,6 +220,7 @@ module line_tb;
             cycles, ($realtime - release_ns) / 1000.0, lock, band, range_low, range_high,
             lock_fail, level);
         $display("line_tb: pfd_en rose %0d times, lock rose %0d times", enable_rises, lock_rises);
+        $display("line_tb: last settle took %0d cycles", last_settle);
 
         if (scenario == "lock") begin
             expect_bit("lock", lock, 1'b1);

@@ -9,11 +9,12 @@ change with frequency. Only the preset settle follows an RC time constant in sec
 at 600 MHz, where its cycles are shortest.
 
 `rst_n` asserts asynchronously and is released through a two-flop reset synchroniser. The pattern
-flops `q[8:1]`, the window flags `vc_lo` and `vc_hi` and the lane comparators `dcc_hi[3:0]` are
-asynchronous to `clk_logic` and each passes a two-flop synchroniser. The bits are synchronised one by
-one, so a pattern that changes near a clock edge can mix two reference periods. Every decision on
-the pattern is therefore a majority of three consecutive samples, and the window flags are filtered
-as described below.
+flops `q[8:1]`, the fine window flops `q8_early` and `q8_late`, the window flags `vc_lo` and `vc_hi`
+and the lane comparators `dcc_hi[3:0]` are asynchronous to `clk_logic` and each passes a two-flop
+synchroniser. The bits are synchronised one by one, so a pattern that changes near a clock edge can
+mix two reference periods. Every decision on the pattern is therefore a majority of three
+consecutive samples, the fine window must read inside for several samples in a row, and the window
+flags are filtered as described below.
 
 | File | Contents |
 |---|---|
@@ -25,10 +26,19 @@ as described below.
 | `coupe_trim.sv` | duty trim search |
 | `coupe_regs.sv` | register block |
 | `sim/line_tb.sv` | directed check against a stand-in line (not part of the design) |
+| `sim/window_tb.sv` | directed check of the sequencer's fine window rules (not part of the design) |
 
 ## Ports and registers
 
-The ports and the register map are given in the datasheet, section Controller.
+The ports and the register map are given in the datasheet, section Controller. The fine window
+inputs come from the phase detector:
+
+| Port | Direction | Function |
+|---|---|---|
+| `q8_early` | input | tap 8 sampled about 40 to 60 ps before each ck0 edge |
+| `q8_late` | input | tap 8 sampled about 40 to 60 ps after each ck0 edge |
+
+Both arrive like `q[8:1]`, asynchronous to `clk_logic`, and pass the same synchroniser.
 
 ## Pattern classes
 
@@ -41,6 +51,7 @@ Flop `q_k` reads the reference as it was k·D/8 before the reference edge, where
 | short | not long (this includes `q8` = 1 and all zeros) | range check, search, close |
 | correct | `q1` = `q2` = 0 and `q6` = `q7` = 1 | lock and loss of lock |
 | harmonic | `q3` = 1 or `q5` = 0 | false-lock check |
+| inside | `q8_early` = 0 and `q8_late` = 1 | settle and lock |
 
 The long rule covers a band 0 line shorter than half a period, which reads all zeros, and a slow line
 that aliases at 53% receiver duty (the plan review, cases R1 and S4).
@@ -51,6 +62,11 @@ exactly like one slightly longer than T. At ss and 600 MHz band 0 at the fast pr
 against a 1667 ps period, so tap 8 rises 48 ps before ck0, well inside the 88 ps setup time for
 rising data (the plan review, case S2). The pattern alone cannot tell whether such a line holds T,
 so the range check closes the loop to find out.
+
+The pattern also cannot tell a settled loop from one that is still moving, because it stays correct
+over a large part of the approach. The fine window can, since tap 8 reads inside only while its edge
+lies within about 50 ps of ck0. A line of 2 T reads inside too, so the window never replaces the
+harmonic check.
 
 ## Sequence
 
@@ -71,10 +87,13 @@ resets to 1, the sequence starts two cycles after `rst_n` rises.
    short. On the same clock edge `pfd_en` rises and `pre_hi` falls. A line that still reads long
    gets another settle wait, up to `CLOSE_TRIES` reads in all, because a slow preset may not have
    arrived yet.
-4. Settle and false-lock check. After `LOOP_SETTLE` cycles the pattern is read by majority. A
-   harmonic pattern counts a failed attempt.
-5. Lock. `lock` rises after `LOCK_COUNT` consecutive correct patterns with both filtered window
-   flags low.
+4. Settle and false-lock check. The settle ends once tap 8 has read inside for `WINDOW_COUNT`
+   consecutive samples, or after `LOOP_SETTLE` cycles at the latest. The count starts again at
+   every entry to the settle. The pattern is then read by majority, and a harmonic pattern counts a
+   failed attempt.
+5. Lock. `lock` rises after `LOCK_COUNT` consecutive samples that read a correct pattern, tap 8
+   inside and both filtered window flags low. A loop still moving through the window breaks the
+   run and cannot lock.
 
 The two enables change one at a time. A move between `pre_hi` alone and `pre_lo` alone passes
 through one cycle with both low, so it never passes through the search level, and that cycle falls
@@ -119,7 +138,8 @@ consecutive high samples and drops it on the first low one. The in-cycle ripple 
 tt and 37 mV at ss) is larger than the window comparator's 5 mV of hysteresis, so a flag near its
 threshold chatters and must not count.
 
-While locked, the controller applies these rules:
+While locked, the fine window is not read, so a loop whose tap 8 leaves the window through noise
+keeps `lock`. The controller applies these rules:
 
 | Event | Action with `relock` = 1 | Action with `relock` = 0 |
 |---|---|---|
@@ -161,8 +181,10 @@ band 0 at the fast preset leads one period by less than the flops' setup time.
 Because the register resets to 0, the start after reset always runs the range check and search.
 To close in a fixed band from reset, write BAND with `band_fixed` set and then CONTROL with
 `enable` and `restart` set. A write of BAND alone changes nothing until the next start or band
-move. From the release of `rst_n`, a fixed start that locks takes about 77 cycles: synchroniser 2,
-the two writes and the restart 5, close 19, settle and false-lock check 35, lock count 16.
+move. From the release of `rst_n`, a fixed start that locks takes at most 77 cycles: synchroniser 2,
+the two writes and the restart 5, close 19, settle up to 32, false-lock check 3, lock count 16. In
+the stand-in check at 500 MHz in band 3 the fine window ends the settle after 14 cycles, and lock
+comes 59 cycles after the release.
 
 With `band_fixed` at 0 the sequence is exactly as described above.
 
@@ -184,8 +206,9 @@ runs, so you should start it only after lock. A full trim of four lanes takes ab
 | `BAND_SETTLE` | 4 | The preset holds `vctrl` during a band change. Two synchroniser cycles, one for the flops and one for the bank transient. |
 | `VOTES` | 3 | majority of three consecutive samples |
 | `CLOSE_TRIES` | 4 | reads of step 3 before the band is given up, enough for a preset about five times slower than designed |
-| `LOOP_SETTLE` | 32 | five loop time constants at g = 0.02, 250 reference periods or 31.25 cycles |
-| `LOCK_COUNT` | 16 | correct patterns in a row for lock |
+| `LOOP_SETTLE` | 32 | longest settle, five loop time constants at g = 0.02, 250 reference periods or 31.25 cycles |
+| `WINDOW_COUNT` | 4 | samples in a row with tap 8 inside that end the settle (32 reference periods). More than one is needed because the two window bits are synchronised one by one and a single sample can mix two periods. |
+| `LOCK_COUNT` | 16 | samples in a row, correct and inside, for lock |
 | `LOCK_TIMEOUT` | 64 | about ten more time constants at g = 0.02 before the next band is tried |
 | `LOSS_COUNT` | 4 | wrong patterns in a row for loss of lock |
 | `WINDOW_HOLD` | 8 | window flag samples in a row (64 reference periods) |
@@ -195,7 +218,8 @@ runs, so you should start it only after lock. A full trim of four lanes takes ab
 ## Lock time
 
 The specification allows 4 µs from reset at 400, 500 and 600 MHz. At 400 MHz one cycle is 20 ns, so
-the budget is 200 cycles. The longest ordinary path ends in band 7:
+the budget is 200 cycles. The budget is counted with the loop settle at its `LOOP_SETTLE` limit,
+because the fine window only shortens it. The longest ordinary path ends in band 7:
 
 | Step | Cycles |
 |---|---|
@@ -205,12 +229,12 @@ the budget is 200 cycles. The longest ordinary path ends in band 7:
 | Bands 1 to 7 (7 × (settle 4, majority 3)) | 49 |
 | Band 7 at `pre_lo` (settle 16, majority 3) | 19 |
 | Close (settle 16, majority 3) | 19 |
-| Loop settle and false-lock check (32 + 3) | 35 |
+| Loop settle and false-lock check (up to 32 + 3) | 35 |
 | Lock count | 16 |
 | Total | 178 (3.56 µs at 400 MHz) |
 
-The stand-in check (`rtl/sim/line_tb.sv` at 400 MHz) measures 180 cycles (3.59 µs) for this path, two
-more for the input and output registers. A band given up for the flop setup time added 49 cycles in the stand-in check at
+The stand-in check (`rtl/sim/line_tb.sv` at 400 MHz) measures 170 cycles (3.39 µs) for this path.
+The fine window ends its settle after 22 cycles, and the input and output registers add two. A band given up for the flop setup time added 49 cycles in the stand-in check at
 500 MHz. A band given up by timeout adds up to 119 (timeout 64, band change 1, close 19, settle and
 check 35), so that path is outside the 4 µs budget.
 
@@ -221,13 +245,20 @@ is 13.3 ns:
 |---|---|
 | Reset synchroniser | 2 |
 | Range check (settle 16, majority 3) | 19 |
-| Loop settle and false-lock check (32 + 3) | 35 |
+| Loop settle and false-lock check (4 to 32 + 3) | 7 to 35 |
 | Lock count | 16 |
-| Total | 72 (0.96 µs at 600 MHz) |
+| Total | 44 to 72 (0.59 to 0.96 µs at 600 MHz) |
 
-The stand-in check measures 74 cycles (0.99 µs). A trial that ends in `range_high` takes 57 cycles
-when the fast-end flag is already held as the lock wait starts, and 120 when it times out (the
-stand-in check measures 59 and 122).
+The stand-in check measures 46 cycles (0.61 µs). Its band 0 line leads T by 48 ps, inside the fine
+window from the start, so the settle lasts only its four window samples. A trial that ends in
+`range_high` on a timeout takes up to 120 cycles (the stand-in check measures 94, with a settle of
+4).
+
+Note that a short settle leaves less room between the fast-end flag and the lock count in a trial
+that cannot reach T. At 1025 MHz the stand-in's band 0 line stays 4 to 26 ps long of T, so it reads
+correct and inside while `vctrl` runs to the fast end. Its settle ends after 4 cycles, and the flag
+is held when the lock count has reached 7 of 16, 38 cycles after the release of `rst_n`. With the
+settle at its limit, the flag was already held as the lock wait started.
 
 ## Checks
 
@@ -245,9 +276,18 @@ error when Icarus is missing or the RTL does not compile.
 
 The stand-in check runs the controller against a crude line in Icarus: eight bands of 1.45:1 between
 the presets, a preset RC of 30 ns, a first-order loop of gain g, window flags at 2% of the range,
-flops with 90 ps of setup time and four lanes with a 524 ns duty filter. It covers lock at 400, 500
-and 600 MHz, both range ends, the setup-time band, the range trial (lock, fast-end flag and
-timeout), a preset ten and twenty times slower than designed, drift in both directions, false lock,
-loss of lock and the duty trim. With the band fixed it covers lock in a band that the search would
-not choose, a slow-end flag answered by a restart in the same band, and a band that cannot hold the
-reference ending in `lock_fail`. The closed-loop bench against the corner model is the logic bench.
+flops with 90 ps of setup time, a fine window of ±50 ps around the ck0 edge and four lanes with a
+524 ns duty filter. It covers lock at 400, 500 and 600 MHz, both range ends, the setup-time band,
+the range trial (lock, fast-end flag and timeout), a preset ten and twenty times slower than
+designed, drift in both directions, false lock, loss of lock and the duty trim. With the band fixed
+it covers lock in a band that the search would not choose, a slow-end flag answered by a restart in
+the same band, and a band that cannot hold the reference ending in `lock_fail`. The closed-loop
+bench against the corner model is the logic bench.
+
+The fine window check (`rtl/sim/window_tb.sv`, in the same test file) drives `coupe_seq` directly
+in a fixed band with a pattern that always reads correct. Tap 8 first reads outside the window,
+then inside in runs one sample shorter than `WINDOW_COUNT` during the settle and than `LOCK_COUNT`
+during the lock wait, and then inside throughout. The first two closures must run the full
+`LOOP_SETTLE` and `LOCK_TIMEOUT` without `lock`. The third must settle in `WINDOW_COUNT` cycles and
+lock after `LOCK_COUNT` more, and `lock` must stay high once tap 8 leaves the window. It runs with
+`WINDOW_COUNT` at 4 and at 24.
