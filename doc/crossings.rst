@@ -845,3 +845,59 @@ small difference between ss and ff: as committed it is 1.9% of the delay in band
 7. The larger tap bank brings it to 1.0% and 2.5%, and the other four changes leave it at 0.8 to
 2.3% and 4.0 to 5.6%. A tap bank scaled to its inverter with the ratios then set to centre the
 split would be the next trial; it would also need the band steps set again for the overlap row.
+
+That trial was run next (one ``tuning`` run at ss and at ff for each variant, schematic line, a
+configuration with only ``tuning`` and the stage's netlist taken from the scratch copy, 25 December
+2026, not kept). The tap node's and tap 0's bank units were made 1.84 times the area of the first
+node's, and their switches 1.84 times as wide, and the band step was cut until the ss overlap came
+back above 10%: square MIM units of 2.955 um on the first node and 4.01 um on the tap node, against
+3.15 um on both. One inverter's ratio was then moved to centre the split. The two baseline runs gave
+the committed row of the table above to the printed digit.
+
+.. list-table:: Tap 8 rise-less-fall split, scaled tap bank with a smaller band step
+   :header-rows: 1
+
+   * - Stage
+     - ss, band 0
+     - ss, band 7
+     - ff, band 0
+     - ff, band 7
+     - ss overlap
+     - fmin at ff, fmax at ss
+   * - As committed
+     - +0.88%
+     - +1.94%
+     - -1.05%
+     - -3.42%
+     - 29.1%
+     - 397.1 MHz, 774.0 MHz
+   * - Tap bank 1.84 times the first node's, step cut to 0.88 of the unit's area
+     - +1.03%
+     - +1.96%
+     - -0.00%
+     - -0.48%
+     - 18.4%
+     - 362.3 MHz, 755.3 MHz
+   * - As above, first inverter's PMOS 6.92 um (from 7.0)
+     - +0.45%
+     - +1.36%
+     - -0.81%
+     - -1.22%
+     - 18.4%
+     - 362.4 MHz, 756.0 MHz
+   * - As above, first inverter's NMOS 3.03 um (from 2.99)
+     - +0.33%
+     - +1.22%
+     - -0.83%
+     - -1.12%
+     - 18.2%
+     - 364.7 MHz, 760.2 MHz
+
+Every variant meets the band rows at ss and ff, and the last one brings the difference between ss
+and ff from 1.9% to 1.2% of the delay in band 0 and from 5.4% to 2.3% in band 7. At ss the split
+still grows with the band, so the falls that set the lanes' INL at ss are not removed. The larger
+tap bank also raises the line's power at the 500 MHz lock point, from 2.98 to 3.04 mW at ss and
+from 5.55 to 5.76 mW at ff, while the power row at tt has about 30 uW of margin. No tt run was made,
+and the line was not drawn, extracted or run in ``loop``, ``taps``, ``lanes`` or ``duty``, so the
+variant was not taken into the line. Two straight-line points suggest that a tap bank near 2.4 times
+the first node's would make the split grow equally with the band at ss and ff; that was not run.

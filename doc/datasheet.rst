@@ -125,9 +125,9 @@ extracted line, the schematic or the model.
    * - Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (``model.lock_us``)
      - at most 4 us
      - model
-     - 2.63 us
-     - 2.35 us
-     - 3.19 us
+     - 2.19 us
+     - 1.91 us
+     - 2.75 us
    * - Random jitter at tap 8, 1 kHz to 250 MHz, estimate (``model.rj_ps``)
      - at most 2 ps
      - model
@@ -195,17 +195,27 @@ and presets ``vctrl`` to the fast end. It then runs these steps, all counted in 
    read again at the slow preset, where a long read chooses it and a short one sets ``range_low``.
 3. Close. The chosen band is preset to the fast end, and ``pfd_en`` rises on the same edge as the
    preset is released.
-4. False-lock check. A harmonic pattern after the loop settle time counts a failed attempt, and three
-   failed attempts set ``lock_fail``.
-5. Lock. ``lock`` rises after 16 consecutive correct patterns with both filtered window flags low.
+4. Settle and false-lock check. The settle ends once tap 8 has read inside the fine lock window for
+   4 samples in a row, or after 32 cycles at the latest. A harmonic pattern then counts a failed
+   attempt, and three failed attempts set ``lock_fail``.
+5. Lock. ``lock`` rises after 16 consecutive samples that read a correct pattern, tap 8 inside the
+   fine window and both filtered window flags low, so a loop still moving through the window cannot
+   lock.
+
+The fine lock window is a pair of flops in the detector that sample tap 8 against ``ck0`` behind the
+detector's input buffers. ``q8_early`` reads high when tap 8 rises before the window opens and
+``q8_late`` reads low when it rises after the window closes, so tap 8 is inside while ``q8_early`` is
+low and ``q8_late`` is high. A line of 2 T reads inside too, so the window never replaces the
+harmonic check.
 
 For bring-up and test, the BAND register can fix the band, and every start then goes straight to
 step 3 in that band (see Registers). A line is read long when some ``q_k`` = 1 is followed by
 ``q_(k+1)`` = 0, and short otherwise. The
 rules for loss of lock, drift and duty trim and the lock-time arithmetic are in the controller's
 guide, ``rtl/README.md``. The worst lock from reset over 400, 500 and 600 MHz, counted once the lock
-has held 256 cycles in one band, is 2.63 us at tt, 2.35 us at ss and 3.19 us at ff (model with the
-RTL in cocotb, ``model`` bench of the CI run).
+has held 256 cycles in one band, is 2.19 us at tt, 1.91 us at ss and 2.75 us at ff (model with the
+RTL in cocotb, ``model`` bench of the CI run), against 2.63, 2.35 and 3.19 us before the settle wait
+ended on the fine window.
 
 The drift margin is the least change of the line delay, as a share, that the locked loop absorbs
 before a window flag trips, in the band where the controller locks. The table gives it toward a
@@ -249,8 +259,8 @@ Controller
 ----------
 
 ``rtl/coupe_ctrl.sv`` is synthesisable SystemVerilog (989 cells in the generic Yosys synthesis of ``make build`` in the CI run). Every
-output except ``reg_rdata`` comes straight from a flip-flop. ``q[8:1]``, ``vc_lo``, ``vc_hi`` and
-``dcc_hi[3:0]`` pass two-flop synchronisers, and ``rst_n`` asserts asynchronously and is released
+output except ``reg_rdata`` comes straight from a flip-flop. ``q[8:1]``, ``q8_early``, ``q8_late``,
+``vc_lo``, ``vc_hi`` and ``dcc_hi[3:0]`` pass two-flop synchronisers, and ``rst_n`` asserts asynchronously and is released
 through a reset synchroniser.
 
 Ports
@@ -275,6 +285,10 @@ Ports
      - in
      - 8 (``[8:1]``)
      - pattern flops, ``q[k]`` samples tap k on the tap 0 rising edge
+   * - ``q8_early``, ``q8_late``
+     - in
+     - 1 each
+     - fine lock window on tap 8, inside while ``q8_early`` is low and ``q8_late`` is high
    * - ``vc_lo``, ``vc_hi``
      - in
      - 1 each
@@ -1279,23 +1293,64 @@ Phase detector (``detector``)
      - 343 ps
      - 205 ps
    * - First ``dn`` after ``en`` for a tap 8 lead of 0, 200 and 500 ps
-     - 457, 464, 751 ps
-     - 600, 601, 832 ps
-     - 363, 399, 698 ps
+     - 457, 465, 751 ps
+     - 600, 602, 832 ps
+     - 362, 399, 698 ps
    * - No pulse while ``en`` is low, first pulse a ``dn``
      - yes
      - yes
      - yes
-   * - Power, with the pump's switch drivers as load
-     - 0.82 mW
-     - 0.78 mW
-     - 0.87 mW
+   * - Power, with the pump's switch drivers and the fine window as load
+     - 0.90 mW
+     - 0.85 mW
+     - 0.95 mW
 
 Both inputs pass identical two-inverter buffers, so tap 0 and tap 8 see the same load. The gates,
 flops and output pairs on the edge path are two to four times the logic size for matching, and the
 output pair's pass gate lets ``outb`` fall as steeply as ``out``. From a 200 ps lead up, the first
 ``dn`` lasts the lead plus the reset pulse within 10 ps, so the start latch does not skip a
-reference edge. Run: ``signoff sim signoff/coupe.toml pump detector --corner C`` (schematic).
+reference edge. The detector figures are from ``signoff sim signoff/coupe.toml detector --corner C``
+(schematic, 25 December 2026, with the fine lock window), and the pump's from the ``pump`` bench
+of the same command before the window was added, which does not touch the pump. The window's flops
+and delay add about 0.08 mW to the detector.
+
+Fine lock window (``finewin``)
+
+``bench/finewin.sp`` moves tap 8 against tap 0 at the detector's pins from one cycle to the next
+and bisects, in 11 steps of 20 cycles, the tap-8 error at which each window flop changes its read.
+Each search is run once after a cycle read inside and once after a cycle read outside, and the table
+gives their mean. A positive error is a late tap 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``q8_early`` reads high below (``early_ps``)
+     - -46.1 ps
+     - -70.9 ps
+     - -31.9 ps
+   * - ``q8_late`` reads low above (``late_ps``)
+     - +48.1 ps
+     - +49.4 ps
+     - +38.7 ps
+   * - Centre of the window (``centre_ps``)
+     - +1.0 ps
+     - -10.8 ps
+     - +3.4 ps
+   * - Spread between the two histories, early and late
+     - 5.9, 4.2 ps
+     - 9.5, 6.6 ps
+     - 3.9, 2.9 ps
+
+``q8_early`` samples ``fbi`` on ``refi``, so its edge lies a flop setup time before ck0. ``q8_late``
+samples ``fbi`` on ``refi`` delayed by a small and a slow inverter, about twice the setup time, so
+the window is nearly centred at tt and ff. At ss the setup time grows faster than the delay. The
+static phase error of the loop lies from 1.9 to 10.4 ps over the corners and the lock point spreads
+with a sigma of 5 to 9 ps, so a settled loop reads inside with more than 20 ps to spare at every
+corner. Run: ``signoff sim signoff/coupe.toml finewin --corner C`` (schematic, 25 December 2026).
 
 Balance of detector and pump (``balance``)
 

@@ -1235,3 +1235,16 @@ lock-point sigma of 9.86 ps against 9.10 ps and a mean of +8.2 ps against +1.4 p
 from 2.8 to 24.7 ps and 5 samples over 15 ps, so the change was not kept: at ss the spread is
 not mainly set by current mismatch over the overlap. The two sets of samples are compared as sets,
 not one by one.
+
+Fine lock window off centre
+---------------------------
+
+The first fine lock window delayed ``fbi`` and ``refi`` through equal pairs of slow inverters and
+sampled each against the other's undelayed edge. The ``finewin`` bench at tt read ``q8_early`` high
+below -167 ps and ``q8_late`` low above +76 ps, a window 243 ps wide centred at -45 ps. Both flops
+see the same setup time, which shifts both edges early by that time instead of cancelling, and the
+pairs' 121 ps each was more than twice the half-width wanted. ``q8_early`` now samples
+``fbi`` directly on ``refi``, so its edge sits one setup time before ck0, and ``q8_late`` samples
+``fbi`` on ``refi`` delayed by a small and a slow inverter, about twice the setup time. The bench
+then reads -46 to +48 ps at tt, -71 to +49 ps at ss and -32 to +39 ps at ff. A dummy flop input on
+``refi`` and a dummy inverter on ``fbi`` keep the two inputs equally loaded.

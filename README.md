@@ -48,7 +48,7 @@ the line, and *model* for the edge-by-edge model.
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
 | Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 3.2 ps | 1.9 ps | 10.4 ps |
 | Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.970 mW | (4.45 mW) | (8.09 mW) |
-| Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (`model.lock_us`) | at most 4 us | model | 2.63 us | 2.35 us | 3.19 us |
+| Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (`model.lock_us`) | at most 4 us | model | 2.19 us | 1.91 us | 2.75 us |
 | Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.21 ps | 0.30 ps | 0.17 ps |
 | Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 10.0% | 12.4% | 7.4% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
