@@ -665,6 +665,47 @@ trunk), where the bench gives both the line input's loads and 37 fF; that differ
 The loop at ff and the loop against the bench at ss and ff stay on ``signoff/pending``
 (``phase_error_between_corners``).
 
+The fine lock window then added two flops, a two-inverter delay and two dummy loads to the detector,
+behind its input buffers. The same loops and balance runs were made again (the loops at tt, ss and
+ff in the clean-clone CI run of commit e97bb0e, the rest one run each with the same commands, 25
+December 2026).
+
+.. list-table:: Loop and balance with the fine lock window (schematic blocks, extracted line)
+   :header-rows: 1
+
+   * - Corner
+     - Static phase error (loop), before the window
+     - ``vctrl`` step, ripple (loop)
+     - Balance at the loop's level, before the window
+   * - tt
+     - +4.2 ps, +3.2 ps
+     - 2.7 mV, 42 mV
+     - +3.31 ps, +3.65 ps
+   * - ss
+     - -3.2 ps, +1.9 ps
+     - 2.8 mV, 50 mV
+     - +9.22 ps, +9.14 ps
+   * - ff
+     - -1.3 ps, +10.4 ps
+     - 9.5 mV, 67 mV
+     - +1.29 ps, +2.00 ps
+   * - ``ff_hot``
+     - -7.3 ps, -3.1 ps
+     - 5.4 mV, 61 mV
+     -
+   * - ``tt_lv_hot``
+     - +2.9 ps, +3.5 ps
+     - 3.0 mV, 57 mV
+     -
+
+The balance bench moved by under 1 ps, while the loop moved by -5.1 ps at ss, -11.7 ps at ff and
+-4.2 ps at ``ff_hot``. The static phase error is now 5 ps or less at tt, ss, ff and ``tt_lv_hot``
+and 7.3 ps at ``ff_hot``, and the loop lies within 3 ps of the balance bench at tt and ff but 12.4
+ps below it at ss. The window's loads on the detector's buffered inputs are matched by count (one
+flop clock, one flop input and one small inverter on ``refi``, two flop inputs and one small
+inverter on ``fbi``), and the balance bench carries them too, so what moves the loop and not the
+bench was not found. The row stays on ``signoff/pending``.
+
 The taps bench without mismatch (``signoff sim bench/crossings.toml taps --corner C``, one run each,
 25 December 2026) now settles at ff, where it did not before, and the wrap interval before mismatch
 is shorter. The table gives the runs after the bench's hold was moved to open 1.55 ns after a

@@ -42,15 +42,13 @@ Results
 -------
 
 Every figure in this table comes from one clean-clone CI run (``.ci/run``, 25 December 2026, commit
-d26deef, whose time is given in the README): ``signoff run signoff/coupe.toml``, and the drawn line
-alone from ``signoff run signoff/dline.toml`` in the same run. Of the sections below that name "the
-CI run", the tap spacing section takes its figures from the same run, and the loop, power and
-four-lane sections from the run before it of the same day (commit 282dc66), which differed only in
-the ``taps`` bench; the figures of both runs that were compared (phase error, power, ripple, step
-and INL at each corner) are equal to the printed digit;
-the model, jitter, agreement, delay line and flow sections still give the figures of the
-clean-clone CI run of 24 December 2026 (commit 6e6db64), before the dummy's capacitor was enlarged,
-and say so where they differ from this table. The source column says whether a figure is from the
+e97bb0e, with the fine lock window, whose time is given in the README): ``signoff run
+signoff/coupe.toml``, and the drawn line alone from ``signoff run signoff/dline.toml`` in the same
+run. Of the sections below that name "the CI run", the start-up, controller, loop, power, tap
+spacing, four-lane and delay line sections take their figures from the same run; the model, jitter
+and agreement sections still give the figures of the clean-clone CI run of 24 December 2026 (commit
+6e6db64), before the dummy's capacitor was enlarged and the window added, and say so where they
+differ from this table. The source column says whether a figure is from the
 extracted line, the schematic or the model.
 
 .. list-table::
@@ -89,9 +87,9 @@ extracted line, the schematic or the model.
    * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
      - at most 15 ps
      - extracted line
-     - 1.95 to 11.38 ps
-     - 2.56 to 16.26 ps, 1 over
-     - 2.07 to 9.67 ps
+     - 3.21 to 17.84 ps, 4 over
+     - 2.48 to 19.36 ps, 5 over
+     - 2.27 to 12.80 ps
    * - Interpolator INL, taps at 45% and 55% duty (``pi.inl_ps``)
      - at most 31.25 ps
      - schematic
@@ -103,7 +101,7 @@ extracted line, the schematic or the model.
      - schematic
      - 49.38 to 50.33%
      - 49.60 to 51.24%
-     - 49.63 to 50.52%
+     - 49.55 to 50.80%
    * - Loop reaches and holds lock at 500 MHz (``loop.locked``)
      - 1
      - extracted line
@@ -113,15 +111,15 @@ extracted line, the schematic or the model.
    * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
      - at most 50 ps
      - extracted line
+     - 4.2 ps
      - 3.2 ps
-     - 1.9 ps
-     - 10.4 ps
+     - 1.3 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
      - extracted line
-     - 5.970 mW
-     - (4.45 mW)
-     - (8.09 mW)
+     - 5.972 mW
+     - (4.44 mW)
+     - (8.05 mW)
    * - Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (``model.lock_us``)
      - at most 4 us
      - model
@@ -137,9 +135,9 @@ extracted line, the schematic or the model.
    * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
      - at most 20%
      - model and extracted line
-     - 10.0%
-     - 12.4%
-     - 7.4%
+     - 9.7%
+     - 10.8%
+     - 6.1%
    * - Logic bench failures (``logic.failures``)
      - 0
      - model and RTL
@@ -155,19 +153,19 @@ extracted line, the schematic or the model.
    * - Four-lane INL, worst lane (``lanes.inl_ps``)
      - at most 31.25 ps
      - extracted line
-     - 4.5 ps
-     - 19.5 ps
-     - 24.8 ps
+     - 4.7 ps
+     - 20.6 ps
+     - 21.7 ps
    * - Controller setup slack, slow and fast corners with 5% derate (``flow.setup_slack_ns``)
      - at least 0
      - routed controller
-     - 1.125 ns
+     - 1.457 ns
      - 
      - 
    * - Controller hold slack, slow and fast corners with 5% derate (``flow.hold_slack_ns``)
      - at least 0
      - routed controller
-     - 0.100 ns
+     - 0.118 ns
      - 
      - 
    * - Controller routing and DRC violations (``flow.drc_violations``)
@@ -258,7 +256,7 @@ and 0.063 to 0.073 at ff, inside the plan's 0.02 to 0.2 (model).
 Controller
 ----------
 
-``rtl/coupe_ctrl.sv`` is synthesisable SystemVerilog (989 cells in the generic Yosys synthesis of ``make build`` in the CI run). Every
+``rtl/coupe_ctrl.sv`` is synthesisable SystemVerilog (1,020 cells in the generic Yosys synthesis of ``make build`` in the CI run). Every
 output except ``reg_rdata`` comes straight from a flip-flop. ``q[8:1]``, ``q8_early``, ``q8_late``,
 ``vc_lo``, ``vc_hi`` and ``dcc_hi[3:0]`` pass two-flop synchronisers, and ``rst_n`` asserts asynchronously and is released
 through a reset synchroniser.
@@ -542,16 +540,17 @@ draws the plot.
      - ``clk_logic`` at 75 MHz (13.33 ns), 0.25 ns setup and 0.05 ns hold uncertainty
    * - Input and output budgets
      - 30% of the period for the register port's inputs and for every output; the pattern flops,
-       window flags, duty comparators and ``rst_n`` are false paths into their synchronisers
+       fine window flops, window flags, duty comparators and ``rst_n`` are false paths into their
+       synchronisers
    * - Die, core
-     - 171.3 x 171.3 um, 26,133 um2
+     - 168.8 x 168.8 um, 25,327 um2
    * - Cells
-     - 1,444 (158 flip-flops, 141 repair buffers, 18 clock buffers and 14 clock inverters, 335 tap
-       cells), 42.9% utilisation
+     - 1,409 (162 flip-flops, 132 repair buffers, 18 clock buffers and 14 clock inverters, 330 tap
+       cells), 43.4% utilisation
    * - Setup slack, slow and fast (``setup_slack_ns`` is the worse)
-     - 1.125 ns, 3.755 ns
+     - 1.457 ns, 3.857 ns
    * - Hold slack, slow and fast (``hold_slack_ns`` is the worse)
-     - 0.288 ns, 0.100 ns
+     - 0.306 ns, 0.118 ns
    * - Detailed routing, antenna and KLayout DRC violations (``drc_violations``)
      - 0
 
@@ -562,7 +561,7 @@ below the 1.71 V lower limit. The worst setup path is the register read multiple
 a flop of the controller (fast view). Each control output to the loop carries its own load in the SDC: the gate load of
 the loop's kit-device buffer from ``bench/loads.sp`` and, for the band nets, the line's extracted
 wire and bank switch gates (87, 116 and 167 fF for ``band[0]`` to ``band[2]``). Their routed slews
-at the slow view are 0.673, 0.936 and 0.747 ns (``flow/timing.tcl``). The flow's own LVS is not run, because it fails as installed.
+at the slow view are 0.674, 0.886 and 0.729 ns (``flow/timing.tcl``). The flow's own LVS is not run, because it fails as installed.
 
 Loop ports
 ----------
@@ -855,57 +854,63 @@ decision that is not already asynchronous.
      - 0
      - 4
    * - ``locked``, settled at the first check after the lock bit
-     - 1, 440 cycles
-     - 1, 440 cycles
-     - 1, 440 cycles
+     - 1, 280 cycles
+     - 1, 280 cycles
+     - 1, 280 cycles
    * - The model's lock point
      - 0.803 V
      - 0.625 V
      - 0.588 V
    * - Static phase error (tap 8 against tap 0, mean of the last 20 cycles, late positive)
-     - +3.2 ps
-     - +1.9 ps
-     - +10.4 ps
+     - +4.2 ps
+     - -3.2 ps
+     - -1.3 ps
    * - Tap 8 error spread, ``vctrl`` drift over the last 20 cycles
-     - 0.31 ps, 0.05 mV
-     - 0.04 ps, 0.05 mV
-     - 0.13 ps, 0.18 mV
+     - 0.22 ps, 0.05 mV
+     - 0.04 ps, 0.08 mV
+     - 0.03 ps, 0.25 mV
    * - ``vctrl`` ripple within a cycle
-     - 42.0 mV
-     - 52.0 mV
-     - 67.2 mV
+     - 42.4 mV
+     - 50.3 mV
+     - 66.7 mV
    * - ``vctrl`` step across the reference edge (mean while ``ck0`` is high less mean while low)
-     - 2.6 mV
-     - 3.6 mV
-     - 11.6 mV
+     - 2.7 mV
+     - 2.8 mV
+     - 9.5 mV
    * - Lock after ``en`` rises
-     - 225 ns
-     - 267 ns
-     - 169 ns
-   * - The RTL's ``lock`` bit after ``en`` rises
-     - 816 ns
-     - 816 ns
-     - 816 ns
+     - 235 ns
+     - 273 ns
+     - 217 ns
+   * - The RTL's ``lock`` bit after ``en`` rises (816 ns before the fine window)
+     - 480 ns
+     - 496 ns
+     - 496 ns
    * - Loop gain fitted to the settling
-     - 0.047
-     - 0.036
-     - 0.009
+     - 0.044
+     - 0.028
+     - 0.041
    * - CPU minutes of the transistor run
-     - 35.4
-     - 33.4
-     - 38.5
+     - 21.6
+     - 21.0
+     - 23.8
 
-The figures are from the CI run of the README. The dummy's capacitor is of tap 0's size, so by the
+The figures are from the CI run of the README. The RTL's ``lock`` bit now rises once tap 8 has read
+inside the fine lock window for 4 samples and the 3 votes and 16 lock samples have followed, 223 to
+279 ns after the loop itself meets the lock criterion. Before the window it waited 51 ``clk_logic``
+cycles from ``en``. The run therefore stops 280 cycles after ``en`` at every corner instead of 440. The window's
+loads on the detector's buffered inputs moved the static phase error from +3.2, +1.9 and +10.4 ps
+in the run before to +4.2, -3.2 and -1.3 ps; which of the window's devices moves it at ss and ff
+was not run. The dummy's capacitor is of tap 0's size, so by the
 netlist's count as much NMOS gate rises as falls on ``vctrl`` at each reference edge, and the step
-across the reference edge fell from about 14 mV at tt in the run before. The ripple did not fall:
+across the reference edge fell from about 14 mV at tt in the run before the dummy was enlarged. The ripple did not fall:
 it is set by a dip at ``ck0``'s falling edge, 30 mV deep at tt and 60 mV at ff, that lasts about
 half a stage, because a falling node's capacitor gives up its channel early in its swing while its
 rising partner's forms late. The fitted gains lie under the model's 0.060, 0.064 and 0.068, because
-the pump's servo settles in 62 to 97 ns (``pump`` bench) and its slow pole shows in the approach;
-at ff the fit reads 0.009 over an approach that is not one exponential. The ``balance`` bench,
-driven from the loop's own line and held at the model's lock levels, balances at +3.65, +9.14 and
-+2.00 ps (``doc/crossings.rst``), so the loop lies within 0.5 ps of it at tt, 7.2 ps below at ss and
-8.4 ps above at ff; the cause at ss and ff was not separated.
+the pump's servo settles in 62 to 97 ns (``pump`` bench) and its slow pole shows in the approach. The ``balance`` bench,
+driven from the loop's own line and held at the model's lock levels, balances at +3.31, +9.22 and
++1.29 ps with the fine window (``doc/crossings.rst``), so the loop lies 0.9 ps above it at tt, 2.6
+ps below at ff and 12.4 ps below at ss. The window moved the balance by under 1 ps and the loop by
+-5.1 ps at ss and -11.7 ps at ff, and the cause of the difference at ss was not separated.
 
 The bench starts in the band in which the controller locks against the model, not the one where the
 search first raised ``pfd_en``, because a band can be left after its close (with the search at the
@@ -920,7 +925,7 @@ against 0.057. The crossing loops that judge the approach to lock run at T/200
 (``doc/crossings.rst``).
 
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
-power row is judged at tt only, and it is met there by 30 uW.
+power row is judged at tt only, and it is met there by 28 uW.
 
 .. list-table::
    :header-rows: 1
@@ -938,8 +943,8 @@ power row is judged at tt only, and it is met there by 30 uW.
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
      - 4.06 mW
-     - 2.93 mW
-     - 5.63 mW
+     - 2.92 mW
+     - 5.60 mW
    * - ``cpump``
      - 0.4 mW
      - 0.71 mW
@@ -957,14 +962,14 @@ power row is judged at tt only, and it is met there by 30 uW.
      - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 5.970 mW
-     - 4.45 mW
-     - 8.09 mW
-   * - ``pfd``, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
+     - 5.972 mW
+     - 4.44 mW
+     - 8.05 mW
+   * - ``pfd`` with the fine window, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
      -
-     - 0.82, 0.19, 0.05, 0.02, 0.04 mW
-     - 0.77, 0.17, 0.05, 0.02, 0.04 mW
-     - 0.87, 0.20, 0.05, 0.03, 0.05 mW
+     - 0.89, 0.19, 0.05, 0.02, 0.04 mW
+     - 0.85, 0.17, 0.05, 0.02, 0.04 mW
+     - 0.95, 0.20, 0.05, 0.03, 0.05 mW
    * - Input stages of lanes 1 to 3 (one supply, one multiplied set), each
      -
      - 0.040 mW
@@ -973,8 +978,8 @@ power row is judged at tt only, and it is met there by 30 uW.
 
 The pump is over its budget because its current was doubled for the loop bandwidth and its
 steering switches and their drivers toggle every cycle, which the pump bench's long pulses do not
-show. The detector's input buffers and matched edge path hold it at 0.82 mW at tt, outside the
-row.
+show. The detector's input buffers, matched edge path and fine window hold it at 0.89 mW at tt,
+outside the row.
 
 The line is over its budget at tt. Its stages were made 1.1 times larger to keep band 0 above
 600 MHz at ss with the extracted trunks, and its first inverters 1.2 times larger again for the drawn
@@ -997,17 +1002,29 @@ by -2.2 to +1.2 ps (about -22 ps when it opened inside the dip at the fall of ``
 where the error lands on the lock point fitted so far, and the loop is released once more. It runs
 until the fitted lock point lies within 2 ps of the six judged cycles, for up to 40 free cycles.
 The taps are moved to that lock point, tap k by k/8 of the residual, so a figure carries the fit's
-error, up to about 2.4 ps on the wrap interval. Every one of the 60 samples gave a figure: 49 ended
-on the least 8 free cycles after their last release, the slowest took 38, and 19 were released
-twice (15 at tt, where the free lock point lies 3 to 5 ps above the held level's error). The
-spacing error is 1.95 to 11.38 ps at tt (none over 15 ps), 2.56 to 16.26 ps at ss (1 over) and
-2.07 to 9.67 ps at ff (none over), so the row is not met by one sample at ss. In the run before,
-with the hold opened inside the dip, 53 of the 60 samples gave a figure: 1.9 to 11.3, 2.9 to 17.0
-and 2.1 to 5.8 ps. The lock point, which the wrap interval carries 7/8 of, has a mean and sigma of
-+4.3 and 6.5 ps at tt, +1.4 and 9.1 ps at ss and +0.9 and 5.2 ps at ff. Tap 8 lies from 19.9 ps
-early to 19.6 ps late, the wrap interval is the worst one in 29 of the 60, and the worst inner
-interval is 6.9 ps off T/8. Each tap's duty lies from 49.1 to 54.2%, inside the 45 to 55% that
-``pi`` and ``duty`` are fed at, and the line's rise-minus-fall split lies from -66.3 to 48.1 ps.
+error, up to about 2.4 ps on the wrap interval. Every one of the 60 samples gave a figure: 55 ended
+on the least 8 free cycles after their last release, the slowest took 18, and 27 were released
+twice (16 at tt). The spacing error is 3.21 to 17.84 ps at tt (4 over 15 ps), 2.48 to 19.36 ps at
+ss (5 over) and 2.27 to 12.80 ps at ff (none over), so the row is not met. The lock point, which the
+wrap interval carries 7/8 of, has a mean and sigma of +4.7 and 10.0 ps at tt, -1.0 and 11.9 ps at
+ss and +1.9 and 7.3 ps at ff. Tap 8 lies from 19.4 ps early to 20.3 ps late, the wrap interval is
+the worst one in 36 of the 60, and the worst inner interval is 8.6 ps off T/8. Each tap's duty lies
+from 49.1 to 54.2%, inside the 45 to 55% that ``pi`` and ``duty`` are fed at, and the line's
+rise-minus-fall split lies from -66.3 to 47.8 ps.
+
+The run before the fine window (commit d26deef) gave 1.95 to 11.38, 2.56 to 16.26 (1 over) and
+2.07 to 9.67 ps, with a lock-point sigma of 6.5, 9.1 and 5.2 ps. Each device's mismatch is drawn
+in netlist order from the sample's fixed seed, and the window's devices in the detector come
+before the pump's, so every pump device now has another draw: the 60 samples are a new set from the
+same spread. Two runs of ``taps`` at tt outside CI separate the two causes (``signoff sim
+signoff/coupe.toml taps --corner tt``, 25 December 2026, copies not kept). With the detector as it
+was before the window, the 20 samples repeat the run before to the printed digit (1.95 to 11.38 ps).
+With the window moved into its own instance after every other device, so that the other devices keep
+their earlier draws, the lock points move by -1.4 to +2.0 ps (sigma 0.8 ps), the lock-point sigma is
+6.7 ps against 6.5 ps and the spacing error 2.05 to 11.00 ps. The window and its own mismatch
+therefore change the figure by about 1 ps, and the rest of the change is the draw. The lock-point
+sigma of the new draw lies close to the ``balance`` bench's 8.8, 12.8 and 6.5 ps.
+
 The drawn line alone, at its lock point without the loop and without mismatch, meets the spacing
 row with 1.9, 2.3 and 1.7 ps (``line`` below).
 
@@ -1015,7 +1032,7 @@ row with 1.9, 2.3 and 1.7 ps (``line`` below).
 55% duty, and runs the controller's 5-bit trim search at 45%. Each decision presets the comparator's
 filter from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by
 the logic bench instead. After trim the lane duty is 49.38 to 50.33% at tt, 49.60 to 51.24% at ss
-and 49.63 to 50.52% at ff over the 10 samples of each corner (limit 48 to 52%). In the run before,
+and 49.55 to 50.80% at ff over the 10 samples of each corner (limit 48 to 52%). In an earlier run,
 at ff one sample ended at trim code 0 and one at code 31, the two ends of the range, and at tt one
 ended at code 0; the trim codes of this run were not read.
 
@@ -1058,36 +1075,37 @@ set of that corner (``tests/cases``).
      -
      - 41 ns
      - 101 ns
-     - 61 ns
+     - 121 ns
    * - INL, worst lane (``inl_ps``)
      - at most 31.25 ps
-     - 4.5 ps
-     - 19.5 ps
-     - 24.8 ps
+     - 4.7 ps
+     - 20.6 ps
+     - 21.7 ps
    * - INL, the four lanes
      -
-     - 4.49 to 4.55 ps
-     - 19.17 to 19.55 ps
-     - 24.66 to 24.82 ps
+     - 4.61 to 4.65 ps
+     - 19.84 to 20.58 ps
+     - 21.73 to 21.75 ps
    * - DNL, worst lane
      -
      - 3.4 ps
-     - 7.5 ps
-     - 8.5 ps
+     - 7.7 ps
+     - 7.7 ps
    * - Static phase error while the lanes step
      -
-     - 2.9 to 3.4 ps
-     - 1.6 to 2.0 ps
-     - 9.6 to 10.6 ps
+     - 4.0 to 4.4 ps
+     - -3.8 to -3.5 ps
+     - -1.6 to -0.1 ps
    * - Wall time of the single-thread run
      -
-     - 37.2 min
-     - 37.3 min
-     - 48.4 min
+     - 30.8 min
+     - 31.5 min
+     - 40.8 min
 
 The INL at ss and ff is far larger than the ``pi`` bench's 2.8 and 3.2 ps, and the four lanes agree
-within 0.4 ps at each corner, so it follows the line's taps and not the lanes. With the line's kicks
-paired it fell from 6.4, 20.4 and 26.2 ps in the run before. At ss it is set by
+within 0.8 ps at each corner, so it follows the line's taps and not the lanes. With the line's kicks
+paired it fell from 6.4, 20.4 and 26.2 ps to 4.5, 19.5 and 24.8 ps, and with the fine window's loads
+on the detector it is 4.7, 20.6 and 21.7 ps. At ss it is set by
 the gradient of the taps' fall delay along the line (``doc/crossings.rst``, the lanes' INL): one
 interpolator fed with the recorded ss taps gave 20.5 ps, and 6.0 ps with ideal falls. ``pi``
 drives its taps from ideal sources and moves every tap's fall together when it sweeps duty, so it
@@ -1150,9 +1168,64 @@ balanced, which moved the band ends by under 0.5%, and were not drawn again.
      - -0.6 ps
    * - Line power at the 500 MHz lock point
      -
-     - 4.00 mW
-     - 2.87 mW
-     - 5.53 mW
+     - 4.08 mW
+     - 2.93 mW
+     - 5.60 mW
+
+Tap 8's rise-less-fall split, its rise delay from ``ck0`` less its fall delay, sets how far the
+taps' falling edges stray from their rising ones, and the lanes' INL at ss and ff follows it
+(``lanes`` above). ``tuning`` prints it for each band as the mean over its four ``vctrl`` levels
+(``split_b0_ps`` to ``split_b7_ps``). The table and plot are from the same CI run, which also gave
+the lanes' INL of 4.7, 20.6 and 21.7 ps (``make split-plot`` draws the plot from that run's
+``tuning`` logs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+   * - 0
+     - +6.1 ps
+     - +27.2 ps
+     - -16.5 ps
+   * - 1
+     - +3.8 ps
+     - +40.9 ps
+     - -26.3 ps
+   * - 2
+     - +0.2 ps
+     - +52.7 ps
+     - -35.8 ps
+   * - 3
+     - -3.3 ps
+     - +64.6 ps
+     - -44.0 ps
+   * - 4
+     - -6.1 ps
+     - +76.1 ps
+     - -53.3 ps
+   * - 5
+     - -9.3 ps
+     - +88.2 ps
+     - -62.2 ps
+   * - 6
+     - -12.4 ps
+     - +99.9 ps
+     - -71.0 ps
+   * - 7
+     - -15.7 ps
+     - +111.6 ps
+     - -79.7 ps
+
+.. image:: plots/tap8_split.png
+
+The split grows with the band at every corner, with opposite signs at ss and ff, because each
+stage carries equal bank units on its two nodes while its second inverter is 1.84 times as wide as
+the first. Trials on the schematic line with the tap node's bank scaled to its inverter are in
+``doc/crossings.rst``. None was taken into the line, and ``lanes_inl_fall_gradient`` stands in
+``signoff/pending``.
 
 Each stage is two minimum-length inverters and an NMOS capacitor (gate on the node, source and drain
 on ``vctrl``) and a bank of 3.15 by 3.15 um MIM units (1, 2 and 4 units) on each node, switched to
@@ -1183,11 +1256,11 @@ edge. Every port is labelled on metal in the top cell.
    * - Figure
      - Value
    * - Stage, line with its input cell and dummy
-     - 20.0 x 36.24 um, 174.0 x 36.24 um
+     - 20.0 x 36.24 um, 176.4 x 36.24 um
    * - Area (``dline.area_um2``)
-     - 6306 um2
+     - 6393 um2
    * - Wiring capacitance, whole line with its rails (``dline.wiring_fF``)
-     - 664 fF
+     - 669 fF
    * - Extracted wiring on a stage's first node, tap and bank nets (stage 2)
      - 11.9 fF, 16.8 fF, 2.7 to 7.2 fF
    * - DRC (KLayout deck and Magic full rules), LVS
@@ -1348,9 +1421,10 @@ gives their mean. A positive error is a late tap 8.
 ``q8_early`` samples ``fbi`` on ``refi``, so its edge lies a flop setup time before ck0. ``q8_late``
 samples ``fbi`` on ``refi`` delayed by a small and a slow inverter, about twice the setup time, so
 the window is nearly centred at tt and ff. At ss the setup time grows faster than the delay. The
-static phase error of the loop lies from 1.9 to 10.4 ps over the corners and the lock point spreads
-with a sigma of 5 to 9 ps, so a settled loop reads inside with more than 20 ps to spare at every
-corner. Run: ``signoff sim signoff/coupe.toml finewin --corner C`` (schematic, 25 December 2026).
+loop's static phase error lies from -3.2 to +4.2 ps over the corners, and the ``taps`` bench's lock
+points over its 60 mismatch samples from -19.4 to +20.3 ps (CI run of the README), so a settled
+loop reads inside with at least 22 ps to spare at every corner. The window's own offset under
+mismatch was not run. Run: ``signoff sim signoff/coupe.toml finewin --corner C`` (schematic, 25 December 2026).
 
 Balance of detector and pump (``balance``)
 
@@ -1365,8 +1439,8 @@ bench/crossings.toml balance --corner C --samples 20`` (schematic blocks).
 The table below was made before the bench carried the line (24 December 2026), with ``vctrl`` held
 by an ideal source and the tap loads on the quiet copy. Held at the model's lock levels in the loop's
 bands (0.803, 0.625 and 0.588 V in bands 2, 0 and 4), that form balanced at +3.61, +1.48 and
--1.08 ps, and the bench with the line at +3.65, +9.14 and +2.00 ps (one run each, 25 December 2026,
-``doc/crossings.rst``).
+-1.08 ps, and the bench with the line at +3.65, +9.14 and +2.00 ps, and at +3.31, +9.22 and
++1.29 ps with the fine window (one run each, 25 December 2026, ``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1

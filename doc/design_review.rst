@@ -487,8 +487,10 @@ Review of the balanced taps, the search on transistors and the room in CI
 
 The balanced detector and pump, the line with its tap-0 capacitor and dummy, the taps bench's two
 releases, the sequencer's waits and the records of a clean-clone CI run were read again. Y2 is
-repaired in the line and measured in the loop. Y1 is measured by group, and its repair is open. The
-taps half of Y4 is repaired in the bench; Y3, the lock window of Y4 and Y5 are open.
+repaired in the line and measured in the loop. Y1 is measured by group, and its repair is open. Y4
+is repaired, in the taps bench and with a fine lock window in the detector and the sequencer. Y3 is
+measured and tried on the schematic line, and not repaired. Y5 is within its hour of wall time and
+over its CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -511,7 +513,9 @@ taps half of Y4 is repaired in the bench; Y3, the lock window of Y4 and Y5 are o
        flops (3.5 ps) lead. Three pump trials and a shorter reset overlap
        (174, 228 and 135 ps) were run and not kept (``doc/failures.rst``); the shorter overlap
        left the taps sigma at ss at 9.9 ps against 9.1 ps. ``tap_spacing`` stays on the pending
-       list, with 1 of 60 samples over 15 ps (16.26 ps at ss).
+       list, with 1 of 60 samples over 15 ps (16.26 ps at ss) before the fine lock window and 9 of
+       60 in the CI run of the README, where the window's devices gave the pump's devices a new
+       mismatch draw, which accounts for most of the change (``doc/failures.rst``).
    * - Y2
      - Tap 0's NMOS capacitor and the dummy's were left unpaired, 9.24 um of gate kicking
        ``vctrl`` at each reference edge inside the detector's pulses.
@@ -522,14 +526,24 @@ taps half of Y4 is repaired in the bench; Y3, the lock window of Y4 and Y5 are o
      - ``loop`` prints ``vctrl_step_mv`` (``tests/test_loop_report.py``). At tt, ss and ff the step
        is 2.6, 3.6 and 11.6 mV (about 14 mV at tt before) and the static phase error 3.2, 1.9 and
        10.4 ps (5.3, 5.5 and 14.5 before); between the corners -3.1 ps at ``ff_hot`` and 3.5 ps at
-       ``tt_lv_hot`` (``doc/crossings.rst``). The ripple did not fall (42, 52 and 67 mV), the loop
-       lies within 3 ps of the balance bench only at tt, and ff stays over 5 ps
+       ``tt_lv_hot`` (``doc/crossings.rst``). With the fine lock window's loads on the detector the
+       step is 2.7, 2.8 and 9.5 mV and the static phase error +4.2, -3.2 and -1.3 ps, -7.3 ps at
+       ``ff_hot`` and +2.9 ps at ``tt_lv_hot``. The ripple did not fall (42, 50 and 67 mV), the loop
+       lies within 3 ps of the balance bench at tt and ff but not at ss, and ``ff_hot`` is over 5 ps
        (``phase_error_between_corners`` on the pending list).
    * - Y3
      - The taps' falling edges set the lanes' INL (26.2 ps at ff against 31.25 ps).
      - medium
      - Split each stage's capacitance between its nodes in the ratio of the inverters' drive.
-     - Not repaired. ``lanes_inl_fall_gradient`` on the pending list.
+     - Measured: ``tuning`` prints tap 8's rise-less-fall split by band (``split_b0_ps`` to
+       ``split_b7_ps``), and the datasheet plots it with the lanes' INL from the CI run of the README
+       (commit e97bb0e): the INL is 4.7, 20.6 and 21.7 ps at tt, ss and ff, and the split runs from
+       +6.1 to -15.7 ps at tt, +27.2 to +111.6 ps at ss and -16.5 to -79.7 ps at ff from band 0 to 7. Tried on the schematic line (``doc/crossings.rst``): the tap bank 1.84
+       times the first node's with a smaller band step meets the band rows at ss and ff and halves
+       the difference between their splits in band 7, but the split at ss still grows with the band
+       and the line's power rises by 0.06 to 0.21 mW against the power row's 30 uW of margin at tt,
+       so it was not taken into the line. Not repaired: ``lanes_inl_fall_gradient`` on the pending
+       list.
    * - Y4
      - The taps loop jumps on release and creeps for up to 40 free cycles, and the lock bit waits
        51 ``clk_logic`` cycles after ``en`` for any loop gain.
@@ -538,15 +552,23 @@ taps half of Y4 is repaired in the bench; Y3, the lock window of Y4 and Y5 are o
        its mean between two of the line's kicks, instead of inside the dip at the fall of ``ck0``,
        so the release moves tap 8 by -2.2 to +1.2 ps instead of about -22 ps. A fine lock window
        lets the sequencer leave its settle wait once the loop has settled.
-     - Taps half repaired: in the CI run of the README every one of the 60 ``taps`` samples gives a
-       figure, 49 on the least 8 free cycles after their last release and the slowest after 38.
+     - Taps half: in the CI run of the README every one of the 60 ``taps`` samples gives a figure,
+       55 on the least 8 free cycles after their last release and the slowest after 18.
        The slowest sample's creep was traced to the loop's own motion near lock, with the servo
-       still (``doc/failures.rst``, the jump of the taps bench's release). The lock window is not
-       built.
+       still (``doc/failures.rst``, the jump of the taps bench's release). Lock window: ``finewin``
+       gives the window's edges at each corner (-46 to +48 ps at tt, -71 to +49 ps at ss, -32 to +39
+       ps at ff, schematic), ``rtl/sim/window_tb.sv`` (``tests/test_rtl_line.py``) checks that the
+       settle ends after 4 samples inside and not on short runs, and the logic bench's
+       ``slow_gain_500_tt`` (gain 0.015) locks only once settled, and ``moving_500_tt``, with tap 8
+       passing through the window, does not lock while it moves. ``model.lock_us`` fell from 2.63, 2.35 and 3.19 us
+       to 2.19, 1.91 and 2.75 us, and the transistor loop's lock bit rises 480, 496 and 496 ns after ``en``
+       at tt, ss and ff against 816 ns (``loop``, CI run of the README).
    * - Y5
      - CI took 99.9 minutes of wall time and 634 CPU minutes against 60 and 180.
      - high
      - Each bench runs only the cycles its figures need.
-     - CI time by bench in the README. The clean-clone run of commit d26deef took 58.9 minutes of
-       wall time on 8 cores, within 60, with ``taps`` at 59.5 CPU minutes (131 before); its benches
-       take 327 CPU minutes, still over 180 (``ci_cpu_minutes`` on the pending list).
+     - CI time by bench in the README. The clean-clone run of commit e97bb0e took 58.5 minutes of
+       wall time and 338.8 CPU minutes on 8 cores, within 60 minutes, with ``loop`` at 75.1 CPU
+       minutes (93.7 before) now that it stops at a lock bit that means settled, and ``taps`` at 71.2;
+       its benches take 318 CPU minutes, still over 180 (``ci_cpu_minutes`` on the pending list, five
+       attempts in ``doc/failures.rst``).

@@ -861,8 +861,16 @@ iterations a point. Three attempts were made on it, each run at tt unless named:
    133 CPU minutes against 181, while the whole ``.ci/run`` took 634 CPU minutes and 99.9 minutes of
    wall time (README, CI time).
 
-After the fourth attempt the run stays over its 180 CPU minutes and its 60 minutes of wall time. The
-figures by bench are in the README, and the row stays on ``signoff/pending`` with its best figure.
+5. A lock bit that means settled, kept. The sequencer now leaves its settle wait once tap 8 has
+   read inside the detector's fine lock window for 4 samples, so the RTL's lock bit, at which
+   ``loop`` may stop, rises 480 to 496 ns after ``en`` against 816 ns, and each corner stops 280
+   cycles after ``en`` against 440. In the clean-clone CI run of 25 December 2026 (commit e97bb0e)
+   ``loop`` took 75.1 CPU minutes against 93.7, and the benches 318 CPU minutes against 327, because
+   ``taps`` rose by 11.7 CPU minutes with its new mismatch draw.
+
+After the fifth attempt the run is within its 60 minutes of wall time (58.5 minutes) and stays over
+its 180 CPU minutes. The figures by bench are in the README, and the row stays on
+``signoff/pending`` with its best figure.
 
 Search level between two bands' reach
 -------------------------------------
@@ -1248,3 +1256,19 @@ pairs' 121 ps each was more than twice the half-width wanted. ``q8_early`` now s
 ``fbi`` on ``refi`` delayed by a small and a slow inverter, about twice the setup time. The bench
 then reads -46 to +48 ps at tt, -71 to +49 ps at ss and -32 to +39 ps at ff. A dummy flop input on
 ``refi`` and a dummy inverter on ``fbi`` keep the two inputs equally loaded.
+
+Tap spacing moved by a new mismatch draw
+----------------------------------------
+
+The clean-clone CI run with the fine lock window (commit e97bb0e) gave a tap spacing of 3.21 to
+17.84, 2.48 to 19.36 and 2.27 to 12.80 ps at tt, ss and ff, 9 samples over 15 ps against 1 in the
+run before, and a lock-point sigma of 10.0, 11.9 and 7.3 ps against 6.5, 9.1 and 5.2 ps. The
+window adds its devices to the detector, which comes before the pump in the netlist, and the
+mismatch is drawn in netlist order from each sample's seed, so every later device got another draw.
+Two ``taps`` runs at tt separated the causes. The detector as it was before the window repeated the
+run before to the printed digit. The window moved into its own instance after every other device
+moved the 20 lock points by -1.4 to +2.0 ps (sigma 0.8 ps), with the spacing error 2.05 to 11.00
+ps. The window therefore costs about 1 ps, and the rest is the draw. The earlier set of 20 samples
+lay at the low end of the spread that the ``balance`` bench measures (8.8, 12.8 and 6.5 ps), so
+the row's best figure was partly the draw's. Nothing was changed to recover it: the netlist order
+was not chosen for its draws, and the window stays in the detector.

@@ -18,7 +18,7 @@ control voltage `vctrl`, and a 3-bit `cap_mim_m3_1` bank on every node sets eigh
 refin ─► refrx ─► ck0 ─┬─► [stage 1]─tap1─► ... ─►[stage 8]─tap8 ─► dummy stage
  50 ohm source         │        ▲ vctrl, band[2:0] on all 16 nodes   │
                        ├──── ref ─► pfd (en, start latch) ◄─ fb ─────┘
-                       │              │ up, dn
+                       │              │ up, dn; q8_early, q8_late (fine lock window)
                        │            cpump ─► vctrl (0.8 pF MIM) ─► vcwin ─► vc_lo, vc_hi
                        ├─► div8 ─► clk_logic ─► coupe_ctrl (RTL)
                        └─► clk of fl_dff x8 (d = tap1..tap8) ─► q[8:1]
@@ -28,7 +28,7 @@ tap trunks 1..8 ─► pi x4 (code[5:0]) ─► dccbuf (trim[4:0]) ─► clk_la
 ## Results
 
 Every figure in this table comes from one clean-clone CI run (`.ci/run`, 25 December 2026, commit
-d26deef, described under CI time): `signoff run signoff/coupe.toml`, which ended `SIGNOFF OPEN` with
+e97bb0e, described under CI time): `signoff run signoff/coupe.toml`, which ended `SIGNOFF OPEN` with
 only the tap spacing row open and 3 of 3 planted faults caught, and `signoff run
 signoff/dline.toml` for the drawn line alone, which ended `SIGNOFF PASS`. The delay line is drawn
 (`layout/dline.py`), and every bench that holds it simulates its extracted layout. The source column
@@ -42,24 +42,24 @@ the line, and *model* for the edge-by-edge model.
 | Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | extracted line | 793 MHz | 616 MHz | 1017 MHz |
 | Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 38.5% | 31.0% | 47.6% |
 | Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.9 ps | 2.3 ps | 1.7 ps |
-| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 1.95 to 11.38 ps | 2.56 to 16.26 ps, 1 over | 2.07 to 9.67 ps |
+| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 3.21 to 17.84 ps, 4 over | 2.48 to 19.36 ps, 5 over | 2.27 to 12.80 ps |
 | Interpolator INL, taps at 45% and 55% duty (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.7 ps | 2.8 ps | 3.2 ps |
-| Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.63 to 50.52% |
+| Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.55 to 50.80% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
-| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 3.2 ps | 1.9 ps | 10.4 ps |
-| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.970 mW | (4.45 mW) | (8.09 mW) |
+| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 4.2 ps | 3.2 ps | 1.3 ps |
+| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.972 mW | (4.44 mW) | (8.05 mW) |
 | Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (`model.lock_us`) | at most 4 us | model | 2.19 us | 1.91 us | 2.75 us |
 | Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.21 ps | 0.30 ps | 0.17 ps |
-| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 10.0% | 12.4% | 7.4% |
+| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 9.7% | 10.8% | 6.1% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
 | Outputs unknown after reset (`logic.unknown_outputs`) | 0 | RTL | 0 | | |
-| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 4.5 ps | 19.5 ps | 24.8 ps |
-| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.125 ns | | |
-| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.100 ns | | |
+| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 4.7 ps | 20.6 ps | 21.7 ps |
+| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.457 ns | | |
+| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.118 ns | | |
 | Controller routing and DRC violations (`flow.drc_violations`) | 0 | routed controller | 0 | | |
 
 Power is judged at tt only, and the ss and ff figures are given in parentheses. At tt the power row
-is met by 30 uW (line 4.06 mW, pump 0.71 mW, detector 0.82 mW outside the row); the dummy's larger
+is met by 28 uW (line 4.06 mW, pump 0.71 mW, detector with its fine window 0.89 mW outside the row); the dummy's larger
 capacitor, which pairs the line's kicks on `vctrl`, cost 48 uW of it. In the same run `make band-ends`
 put every band end of the model within 1% of the `tuning` bench's (worst 0.36%), and the model gives
 a drift margin (`model.drift_margin_pct`, the least delay change either way before a window flag,
@@ -76,10 +76,12 @@ requires the RTL's own lock bit. A bench wrapper fixes the band through the cont
 register to the band in which the controller locks against the model at the corner (2 at tt, 0 at
 ss, 4 at ff), as firmware can for bring-up; the loop record saves the band nodes, and the report
 fails a run in another band. The run goes on until `vctrl` has settled under the RTL's lock bit,
-within a cap sized from the model's loop gain. The loop locks 225, 267 and 169 ns after `en` rises,
-and its fitted loop gain is 0.047 and 0.036 a reference cycle at tt and ss against the model's 0.060
-and 0.064 (at ff the fit over the approach reads 0.009 against 0.068): the pump's servo settles in 62 to 97 ns (`pump` bench, schematic), and its slow
-pole shows in the approach.
+within a cap sized from the model's loop gain. The loop locks 235, 273 and 217 ns after `en` rises,
+and its fitted loop gain is 0.044, 0.028 and 0.041 a reference cycle at tt, ss and ff against the
+model's 0.060, 0.064 and 0.068: the pump's servo settles in 62 to 97 ns (`pump` bench, schematic),
+and its slow pole shows in the approach. The RTL's lock bit rises 480, 496 and 496 ns after `en`
+(816 ns at every corner before), because the sequencer leaves its settle wait once tap 8 has read
+inside the detector's fine lock window for 4 samples and counts only samples inside it toward lock.
 The bench's step limit is T/100, at which the net pump charge a cycle near balance carries up to
 about 1.4 fC of integration error, so the crossing loops that judge the approach run at T/200
 (`doc/crossings.rst`). The search reads each band at a third preset level, 5.5/18 of the supply, so
@@ -91,21 +93,22 @@ closes band 0, 0.5 MHz above its own boundary between the two bands (`doc/crossi
 The line's NMOS capacitors kick `vctrl` at every reference edge. The stage capacitors cancel in
 pairs, and the dummy's capacitor on tap 8's inverter is of tap 0's size, so by the netlist's count
 as much gate rises as falls at each edge. With it the step of `vctrl` across the reference edge
-(`loop.vctrl_step_mv`) is 2.6, 3.6 and 11.6 mV at tt, ss and ff (about 14 mV at tt before), and
-the static phase error fell from 5.3, 5.5 and 14.5 ps to 3.2, 1.9 and 10.4 ps. Between the corners
-the loop gives -3.1 ps at ff with 1.71 V and 125 C and 3.5 ps at tt with 1.71 V and 125 C
-(`doc/crossings.rst`). The ripple within a cycle (42, 52 and 67 mV) did not fall: it is set by a dip
+(`loop.vctrl_step_mv`) fell from about 14 mV at tt, and the static phase error from 5.3, 5.5 and
+14.5 ps to 3.2, 1.9 and 10.4 ps. With the fine lock window's loads on the detector the step is 2.7,
+2.8 and 9.5 mV and the static phase error +4.2, -3.2 and -1.3 ps at tt, ss and ff, and between the
+corners the loop gives -7.3 ps at ff with 1.71 V and 125 C and +2.9 ps at tt with 1.71 V and 125 C
+(`doc/crossings.rst`). The ripple within a cycle (42, 50 and 67 mV) did not fall: it is set by a dip
 at `ck0`'s falling edge, where a falling node's capacitor gives up its channel before its rising
-partner's forms. The `balance` bench, now driven from the loop's own line, gives +3.65, +9.14 and
-+2.00 ps, so the loop lies within 3 ps of it at tt only, and ff stays over 5 ps
-(`phase_error_between_corners` on `signoff/pending`).
+partner's forms. The `balance` bench, driven from the loop's own line, gives +3.31, +9.22 and
++1.29 ps, so the loop lies within 3 ps of it at tt and ff but 12.4 ps below it at ss, and the hot
+ff corner is over 5 ps (`phase_error_between_corners` on `signoff/pending`).
 
 The `lanes` bench runs `spice/coupe_lanes.spice`, the loop with four full lanes on the shared line.
 It reads its band through the pattern flops as the controller does (2, 0 and 4 at tt, ss and ff, the
 controller's), closes the loop from its own lock estimate, and steps lane j through code k + 16 j in
-window k once the lock criterion holds (41, 101 and 61 ns after `en`), so every lane passes all 64
-codes. The INL at ss and ff (19.5 and 24.8 ps) is much larger than the `pi` bench's 2.8 and 3.2 ps,
-and the four lanes agree within 0.4 ps, so it follows the line's taps. At ss the gradient of the
+window k once the lock criterion holds (41, 101 and 121 ns after `en`), so every lane passes all 64
+codes. The INL at ss and ff (20.6 and 21.7 ps) is much larger than the `pi` bench's 2.8 and 3.2 ps,
+and the four lanes agree within 0.8 ps, so it follows the line's taps. At ss the gradient of the
 taps' fall delay along the line sets it, and at ff the `taps` records show a larger gradient
 (`doc/crossings.rst`); it has not been mended
 (`lanes_inl_fall_gradient` on `signoff/pending`).
@@ -114,7 +117,7 @@ The controller goes through the kit's stock OpenROAD flow on sky130hd (`flow/run
 routed at 75 MHz, with each control output to the loop loaded by its own gate and wire, and is timed
 at the Liberty's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate. The
 kit's Liberty stops at 100 C and has no 1.71 V view, so 100 to 125 C is not timed, while the 1.60 V
-slow view is below the supply's lower limit. The block is 171 by 171 um with 1,444 cells at 42.9%
+slow view is below the supply's lower limit. The block is 169 by 169 um with 1,409 cells at 43.4%
 utilisation. Its worst setup path is the register read multiplexer (`reg_addr` to `reg_rdata`).
 
 The drawn line is 176.4 by 36.24 um (6393 um2) and carries 669 fF of extracted wiring. Its extraction
@@ -135,65 +138,67 @@ ff (balance bench, 20 samples), twice the 4 ps that 15 ps of spacing over 60 sam
 mismatch on one group of devices at a time, the pump's steering switches and its replica's sources
 set most of that spread at tt (datasheet, "Lock-point spread by group"); three pump trials against
 it were not kept (`doc/failures.rst`), nor was a shorter reset overlap. Every one of the 60 `taps`
-samples in the CI run now settles and gives a figure, since the bench's hold opens where the free
-`vctrl` crosses its mean instead of inside the dip at the fall of `ck0`: every tt sample is within
-11.38 ps and every ff sample within 9.67 ps, and 1 ss sample is over 15 ps (16.26 ps, its lock point
-19.9 ps early). The attempts are in `doc/failures.rst`, and the row stands in `signoff/pending`.
+samples in the CI run settles and gives a figure: 4 tt samples are over 15 ps (worst 17.84 ps), 5
+ss samples (worst 19.36 ps) and no ff sample (worst 12.80 ps). The run before the fine lock window
+had 1 sample over. The window's devices in the detector give every pump device another mismatch
+draw, and a `taps` run at tt that kept the earlier draws put the window's own cost at about 1 ps
+(`doc/failures.rst`, tap spacing moved by a new mismatch draw), so the new set of samples, with a
+lock-point sigma of 10.0, 11.9 and 7.3 ps, is the larger change. The attempts are in
+`doc/failures.rst`, and the row stands in `signoff/pending`.
 
 The datasheet (`doc/datasheet.rst`) gives the block figures, the model's parameters by corner, the
 controller's ports and registers, and the plots. Its results and tap spacing tables come from this
-run, its loop, power and four-lane tables from the run before it of the same day (commit 282dc66,
-equal to the printed digit in every figure of both runs that was compared), and its other CI tables
-from the clean-clone run of 24 December 2026.
+run, as do its start-up, controller, loop, power, four-lane and delay line sections, and its model,
+jitter and agreement sections come from the clean-clone run of 24 December 2026.
 The crossing corners are in `doc/crossings.rst`, and the plan review with the test or run that
 covers each case is in `doc/design_review.rst`.
 
 ## CI time
 
 CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else on the
-machine, 25 December 2026, commit d26deef) took 58.9 minutes (3535 s) of wall time. The user and
-system time of the whole `.ci/run` was not recorded in this run. `signoff run signoff/coupe.toml` took 49.0 minutes for its benches
-(2942 s) and 8.3 minutes for the planted faults (497 s), and ended `SIGNOFF OPEN` with only
-`tap_spacing` open; `pytest` took 34 s. The figures by bench below are from the first run: `loop`,
-`agree` and `model` print their own CPU minutes, the deck benches' figures are the wall times of
-their single-thread ngspice runs (from each run folder's deck to its log), summed, and `flow`
-prints its own.
+machine, 25 December 2026, commit e97bb0e) took 58.5 minutes (3510 s) of wall time, and its user
+and system time was 338.8 CPU minutes (`/usr/bin/time` around `.ci/run`). `signoff run
+signoff/coupe.toml` took 50.9 minutes for its benches (3053 s) and 6.3 minutes for the planted
+faults (380 s), and ended `SIGNOFF OPEN` with only `tap_spacing` open; `pytest` took 34 s. `loop`,
+`agree`, `model`, `logic` and `flow` print their own CPU minutes, and the deck benches' figures are
+the wall times of their single-thread ngspice runs (from each run folder's deck to its log), summed.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `lanes` | 3 | 103.9 | 35 |
-| `loop` | 3 | 93.7 (each with its own block characterisation) | 35 |
-| `taps` | 60 (20 mismatch samples at 3 corners) | 59.5 | 50 |
-| `agree` | 3 | 25.7 (each with its own block characterisation) | 12 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 13.1 | 10 |
-| `model` | 3 | 10.4 (each with its own block characterisation) | 10 |
-| `pi` | 3 | 10.3 | 8 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 8.3 minutes of wall time, not split by CPU | 8 with the line's configuration |
-| `flow` | 1 | 6.0 | 6 with `logic` |
-| `tuning` | 3 | 4.7 | 6 |
-| Total of the benches above | | 327.3 and the faults | 180 |
+| `lanes` | 3 | 103.2 | 35 |
+| `loop` | 3 | 75.1 (each with its own block characterisation) | 35 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 71.2 | 50 |
+| `agree` | 3 | 27.9 (each with its own block characterisation) | 12 |
+| `model` | 3 | 11.6 (each with its own block characterisation) | 10 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 10.7 | 10 |
+| `pi` | 3 | 7.4 | 8 |
+| `tuning` | 3 | 6.6 | 6 |
+| `flow` and `logic` | 1 each | 4.3 and 0.2 | 6 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 6.3 minutes of wall time, not split by CPU | 8 with the line's configuration |
+| Total of the benches above | | 318.2 and the faults | 180 |
 
 `signoff run` starts the benches in the order of the specification's rows. `tuning` and the 60
-`taps` runs start first and fill the machine until 8.5 minutes; `lanes` runs from 8 to 49 minutes
-and `loop` from 12.5 to 46, so the longest `lanes` corner sets the end of the bench phase. `taps` fell
-from 131 to 59.5 CPU minutes because its hold now opens where the free `vctrl` crosses its mean, so
-the release no longer moves tap 8 by about -22 ps: every sample settles, 49 of the 60 on the least
-8 free cycles after their last release, and 19 take a second release (15 at tt, where the free
-lock point lies 3 to 5 ps above the held level's error). `loop` runs the controller's RTL and must
-run until the loop has settled under the RTL's own lock bit, which its close step, settle,
-false-lock check and lock count put about 76 `clk_logic` cycles after reset, so each corner
-simulates about 1.3 us instead of 0.3 us (27.8 to 30.6 CPU minutes a corner for the transistor run
-in this run, against 36.8 to 42.1 with more runs beside it before). `lanes` holds about 2,200
-transistors and runs at 2.6 to 3 CPU seconds a simulated nanosecond.
+`taps` runs start first and fill the machine until 10.5 minutes; `lanes` runs from 9.5 to 50.8
+minutes and `loop` from 13.3 to 40.6, so the longest `lanes` corner (ff, 40.8 minutes) sets the end
+of the bench phase. `loop` fell from 93.7 CPU minutes in the run before because the RTL's lock bit
+now rises once tap 8 has settled inside the detector's fine lock window, 480 to 496 ns after `en`
+instead of 816 ns, so each corner stops 280 cycles after `en` instead of 440 (21.0 to 23.8 CPU
+minutes a corner for the transistor run). `taps` rose from 59.5 CPU minutes because the window's
+devices give every pump device another mismatch draw (datasheet, "Tap spacing and lane duty"), and
+27 of the new samples take a second release against 19 before; every sample still settles, 55 of
+the 60 on the least 8 free cycles after their last release. `lanes` holds about 2,200 transistors
+and runs at 2.6 to 3 CPU seconds a simulated nanosecond.
 
-The whole run is now within 60 minutes of wall time on 8 cores, but its benches alone take 327 CPU
-minutes against 180, so on a 2-core machine they would need over 160 minutes, over CI's 120. The overrun
-stands in `signoff/pending` as `ci_cpu_minutes`, with four recorded attempts in `doc/failures.rst`
+The whole run is within 60 minutes of wall time on 8 cores, but its benches alone take 318 CPU
+minutes against 180, so on a 2-core machine they would need about 160 minutes, over CI's 120. The overrun
+stands in `signoff/pending` as `ci_cpu_minutes`, with five recorded attempts in `doc/failures.rst`
 ("Whole run over its CPU minutes"): looser simulator settings, coarser time steps, stepping each
-lane on its own edges with 2 cycles a code, and the lanes closing from their own lock estimate. The
+lane on its own edges with 2 cycles a code, the lanes closing from their own lock estimate, and the
+loop stopping at a lock bit that means settled. The
 first three either moved a judged figure (the `taps` lock point by 30 ps with `bypass=1`, the loop's
 phase error by 5.8 ps at T/50) or failed a check (the lanes' settling at ff), or saved under 10%,
-and none was kept; the fourth was kept and saved 48 CPU minutes. The characterisation's flop and
+and none was kept; the fourth was kept and saved 48 CPU minutes, and the fifth saved 19 CPU minutes
+of `loop`. The characterisation's flop and
 detector runs were made cheaper, which paid for its finer line runs.
 
 The transient decks use ngspice's KLU solver, which gave the same figures to the printed digit
