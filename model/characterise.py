@@ -47,6 +47,14 @@ REFERENCE_PERIODS = (1 / 650e6, 1 / 350e6)
 DETECTOR_PERIOD = 2e-9
 DETECTOR_LEADS = (0.0, 150e-12, 300e-12, 500e-12)
 
+# kit-device inverter that drives the detector's inputs, in the detector and fine window decks
+DRIVER_INVERTER = [
+    ".subckt drvinv a y vdd vss",
+    "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58",
+    "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+    ".ends",
+]
+
 # flop run
 FLOP_PERIOD = 3e-9
 
@@ -573,11 +581,7 @@ def detector_deck(env):
     first = 1e-9
     en_at = first + 2 * period + 0.3e-9
     stop = first + 7.5 * period
-    lines = [f"vsupply vdd 0 {vdd}", f"vdrive vddd 0 {vdd}",
-             ".subckt drvinv a y vdd vss",
-             "xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58",
-             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-             ".ends",
+    lines = [f"vsupply vdd 0 {vdd}", f"vdrive vddd 0 {vdd}", *DRIVER_INVERTER,
              "* pump switch drivers as the detector's load, sized as in cpump",
              ".subckt pump_inputs up upb dn dnb vdd vss",
              "xupn gup up vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88",
@@ -678,13 +682,11 @@ def fine_deck(env, offsets):
         start = first + n * period + offset
         points += [(start, vdd), (start + edge, 0), (start + period / 2, 0), (start + period / 2 + edge, vdd)]
     stop = first + len(offsets) * period
+    driver = "\n".join(DRIVER_INVERTER)
     return f"""
 vsupply vdd 0 {vdd}
 vdrive vddd 0 {vdd}
-.subckt drvinv a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-.ends
+{driver}
 vrefa refa 0 pulse({vdd} 0 {first:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
 vfba fba 0 pwl({pwl(points)})
 xdref refa ref vddd 0 drvinv
