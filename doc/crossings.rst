@@ -942,3 +942,58 @@ from 5.55 to 5.76 mW at ff, while the power row at tt has about 30 uW of margin.
 and the line was not drawn, extracted or run in ``loop``, ``taps``, ``lanes`` or ``duty``, so the
 variant was not taken into the line. Two straight-line points suggest that a tap bank near 2.4 times
 the first node's would make the split grow equally with the band at ss and ff; that was not run.
+
+Lock outside the fine window at ``ss_cold``
+-------------------------------------------
+
+The sequencer locks early once tap 8 has read inside the detector's fine lock window for 16 samples.
+A loop that settles outside the window, which mismatch can cause, now locks in its own band at the
+lock-wait timeout, provided the pattern has read correct with both flags low for its last 16
+samples (``rtl/README.md``, Sequence). At ``ss_cold`` and 600 MHz only band 0 holds the reference,
+near the fast end of ``vctrl``, where the pump's currents part most, so the window and the loop were
+run there with this sequencer, once each on 25 December 2026::
+
+    signoff sim bench/crossings.toml finewin --corner ss_cold
+    signoff sim bench/crossings.toml loop600 --corner ss_cold
+
+.. list-table:: Fine lock window at ``ss_cold`` (``finewin``, schematic detector)
+   :header-rows: 1
+
+   * - Edge
+     - Tap-8 error at the edge
+     - After a sample inside, after one outside
+   * - Early
+     - -65.9 ps
+     - -70.4 ps, -61.5 ps
+   * - Late
+     - +60.4 ps
+     - +63.7 ps, +57.1 ps
+
+The window is 63.1 ps wide on either side of its centre at -2.8 ps, against -71 to +49 ps at the
+locked ss corner, so at ``ss_cold`` its late edge lies 11 ps further out.
+
+.. list-table:: Loop at 600 MHz at ``ss_cold`` (``loop600``, schematic blocks, extracted line, no mismatch)
+   :header-rows: 1
+
+   * - Band
+     - Lock time after ``en``
+     - Settled
+     - Static phase error
+     - Fitted loop gain, and of ``vctrl``'s last approach (``tail_gain``)
+     - Model gain
+     - CPU minutes
+   * - 0
+     - 462 ns (lock bit 306 ns)
+     - yes, 360 cycles
+     - -0.8 ps
+     - 0.0073, 0.0105
+     - 0.033
+     - 27.2 (23.6)
+
+Tap 8 read inside the window from the release of ``en`` (-51.4 ps), so the lock bit rose on 16
+samples inside, at the earliest time the sequencer allows. Tap 8 was then at -31.5 ps, 30.7 ps from
+where it settled, and it came within 5 ps of that point 427 ns after ``en``. The lock-wait timeout
+comes at least 568 reference cycles after ``en``, so it was not reached. A part with mismatch that
+settles outside the window has not been run on transistors. The bench's cap (594 cycles here) is
+sized for a lock bit inside the window, and a lock on the timeout can come as late as 792 cycles
+after ``en``.

@@ -507,6 +507,65 @@ async def case_moving(dut, name, corner, mhz, swing, sweep_edges, sweeps):
     return verdict(bench, problems, summary)
 
 
+# Loop that settles with tap 8 past the fine window's late edge and a correct pattern, as a part
+# with mismatch can
+async def case_outside_window(dut, name, corner, mhz, beyond_ps):
+    params = load_params(corner)
+    bench = Bench(dut, params, mhz * 1e6, name=name)
+    early_s, late_s = facts.fine_window_s(params)
+    target_s = late_s + beyond_ps * 1e-12
+    bench.say(f"tap 8 held at {target_s * 1e12:+.1f} ps, {beyond_ps:g} ps past the window's late edge "
+              f"({early_s * 1e12:+.1f} to {late_s * 1e12:+.1f} ps)")
+
+    # Take away each cycle the charge that the pump gives at the target, so that the loop balances there
+    def hold(b):
+        if b.controls[1]:
+            vctrl = b.loop.vctrl
+            charge = facts.holding_charge(params, b.fref_hz, vctrl, target_s)
+            b.loop.vctrl = vctrl - charge / facts.node_cap(params, b.controls[0], vctrl)
+
+    bench.edge_hooks.append(hold)
+    trace = []
+    lock_us = await lock_from_reset(bench, trace=trace)
+    problems = lock_problems(bench, lock_us, limit_us=LOCK_ROW_US)
+    if lock_us is None:
+        return verdict(bench, problems, "")
+
+    # Lock must come in the band that was closed, with no move and no second closure
+    band = bench.controls[0]
+    closed = [rise_band for _, rise_band, _, _ in bench.enable_rises]
+    if closed != [band]:
+        problems.append(f"closed in band(s) {closed}, locked in band {band}")
+
+    # Judge the loop on the edges up to the clk_logic edge that raised lock
+    lock_ps = bench.first("lock")
+    before = [out for out in trace if out is not None and out.time_s * 1e12 <= lock_ps][-SETTLED_EDGES:]
+    if len(before) < SETTLED_EDGES:
+        problems.append(f"only {len(before)} model edges before the lock")
+        return verdict(bench, problems, "")
+    error = before[-1].error_s
+    moved = max(out.vctrl for out in before) - min(out.vctrl for out in before)
+    inside = sum(1 for out in before if is_inside(out.early, out.late))
+    if error - late_s < 0.9 * beyond_ps * 1e-12:
+        problems.append(f"tap-8 error {error * 1e12:+.1f} ps at the lock, less than {0.9 * beyond_ps:g} ps "
+                        f"past the late edge")
+    if inside:
+        problems.append(f"tap 8 read inside the window on {inside} of the {SETTLED_EDGES} edges before the lock")
+    if moved >= SETTLED_VCTRL_V:
+        problems.append(f"vctrl moved {moved * 1e3:.2f} mV over the {SETTLED_EDGES} reference cycles before the lock")
+
+    # Hold the lock with tap 8 still outside
+    await bench.run(HOLD_EDGES)
+    if not bench.status["lock"]:
+        problems.append(f"lock lost within {HOLD_EDGES} reference cycles ({flags(bench)})")
+    if bench.controls[0] != band:
+        problems.append(f"band moved from {band} to {bench.controls[0]} within {HOLD_EDGES} reference cycles")
+    summary = (f"lock at {lock_us:.3f} us in band {band}, closed once, tap-8 error {error * 1e12:+.1f} ps "
+               f"({(error - late_s) * 1e12:.1f} ps past the late edge), vctrl moved {moved * 1e3:.2f} mV "
+               f"over the last {SETTLED_EDGES} cycles")
+    return verdict(bench, problems, summary)
+
+
 BODIES = {
     "lock": case_lock,
     "fixed_band": case_fixed_band,
@@ -521,6 +580,7 @@ BODIES = {
     "chatter": case_chatter,
     "slow_gain": case_slow_gain,
     "moving": case_moving,
+    "outside_window": case_outside_window,
 }
 
 

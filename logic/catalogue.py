@@ -22,6 +22,7 @@ CASES += [
     ("flag_chatter", "chatter", {"corner": "tt", "mhz": 500, "high": 3, "low": 2}),
     ("slow_gain_500_tt", "slow_gain", {"corner": "tt", "mhz": 500, "gain": 0.015}),
     ("moving_500_tt", "moving", {"corner": "tt", "mhz": 500, "swing": 0.05, "sweep_edges": 64, "sweeps": 8}),
+    ("outside_window_600_ss", "outside_window", {"corner": "ss", "mhz": 600, "beyond_ps": 60}),
 ]
 
 # Delay drift of 2.5% after lock: both ways at tt, and at ss and ff only toward the other corners

@@ -1,6 +1,6 @@
 # Figures the cases take from the model parameters
 
-from model.dll import lock_vctrl, loop_gain
+from model.dll import Loop, lock_vctrl, loop_gain
 
 
 def supply_v(params):
@@ -48,6 +48,17 @@ def lock_gain(params, band, fref_hz):
     if lock_vctrl(params, band, fref_hz) is None:
         return None
     return loop_gain(params, band, fref_hz)
+
+
+def holding_charge(params, fref_hz, vctrl, error_s):
+    """Net charge a reference cycle of the pump and its leak with tap 8 held error_s late."""
+    scratch = Loop(params, fref_hz)
+    up, dn = scratch.pulses(scratch.period_s + error_s, first=False)
+    return params.i_up(vctrl) * up - params.i_dn(vctrl) * dn + params.leak(vctrl) / fref_hz
+
+
+def node_cap(params, band, vctrl):
+    return params.cap(band, vctrl)
 
 
 def line_delay_s(loop, band, vctrl):

@@ -83,7 +83,7 @@ module coupe_seq #(
     logic resume_range, resume_range_n;
     logic range_trial, range_trial_n;
     logic [TIMER_WIDTH-1:0] timer, timer_n;
-    logic [COUNT_WIDTH-1:0] count, count_n;
+    logic [COUNT_WIDTH-1:0] count, count_n, good_count, good_count_n;
     logic [VOTE_WIDTH-1:0] votes, votes_n, vote_total;
     logic [VOTE_WIDTH-1:0] far_votes, far_votes_n, far_total;
     logic [VOTE_WIDTH-1:0] samples, samples_n;
@@ -135,6 +135,7 @@ module coupe_seq #(
         range_trial_n = range_trial;
         timer_n = timer;
         count_n = count;
+        good_count_n = '0;
         votes_n = '0;
         far_votes_n = '0;
         samples_n = '0;
@@ -325,10 +326,15 @@ module coupe_seq #(
                 end
 
                 // A loop still moving through the window reads correct but not inside, so only
-                // samples that read both count toward lock.
+                // samples that read both count toward an early lock. A loop that settles outside
+                // the window (mismatch can put tap 8 there) locks at the timeout instead, once the
+                // pattern alone has read good for LOCK_COUNT samples, and keeps its band.
                 LOCK_WAIT: begin
                     count_n = lock_sample ? count + 1'b1 : '0;
-                    if (lock_sample && count == LOCK_LAST) begin
+                    good_count_n = !pattern_good ? '0 : (good_count == LOCK_LAST) ? good_count
+                        : good_count + 1'b1;
+                    if ((lock_sample && count == LOCK_LAST)
+                            || (timer == '0 && pattern_good && good_count == LOCK_LAST)) begin
                         lock_n = 1'b1;
                         fail_count_n = '0;
                         count_n = '0;
@@ -450,6 +456,7 @@ module coupe_seq #(
             range_trial <= 1'b0;
             timer <= '0;
             count <= '0;
+            good_count <= '0;
             votes <= '0;
             far_votes <= '0;
             samples <= '0;
@@ -470,6 +477,7 @@ module coupe_seq #(
             range_trial <= range_trial_n;
             timer <= timer_n;
             count <= count_n;
+            good_count <= good_count_n;
             votes <= votes_n;
             far_votes <= far_votes_n;
             samples <= samples_n;

@@ -181,7 +181,8 @@ def test_fixed_band_that_cannot_lock_sets_lock_fail(image):
 
 @pytest.mark.parametrize("window_count", [4, 24])
 def test_lock_waits_for_the_fine_window(window_count):
-    # A correct pattern with tap 8 outside the window, then in runs one sample too short, then inside
+    # A correct pattern with tap 8 outside the window, then in runs one sample too short, then one
+    # correct sample too few at the timeout, then inside
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on the PATH"
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -198,8 +199,9 @@ def test_lock_waits_for_the_fine_window(window_count):
     assert "window_tb: failures = 0" in result.stdout
 
     found = {name: tuple(map(int, rest)) for name, *rest in CLOSURE.findall(result.stdout)}
-    assert found["outside"] == (32, 3, 64, 0)
-    assert found["short runs"] == (32, 3, 64, 0)
+    assert found["outside"] == (32, 3, 64, 1)
+    assert found["short runs"] == (32, 3, 64, 1)
+    assert found["one short"] == (32, 3, 64, 0)
     assert found["inside"] == (window_count, 3, 16, 1)
 
 

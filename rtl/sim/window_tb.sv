@@ -15,13 +15,19 @@ module window_tb;
     localparam logic [3:0] STATE_LOCK_WAIT = 4'd9;
     localparam logic [3:0] STATE_LOCKED = 4'd10;
 
+    localparam logic [8:1] CORRECT = 8'b1111_0000;
+    localparam logic [8:1] WRONG = 8'b1111_0001;
+
     // Window readings of tap 8
     localparam int OUTSIDE = 0;
     localparam int SHORT_RUNS = 1;
     localparam int INSIDE = 2;
+    localparam int ONE_SHORT = 3;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic restart = 1'b0;
+    logic [8:1] q = CORRECT;
     logic q8_early = 1'b0;
     logic q8_late = 1'b0;
     int failures = 0;
@@ -32,7 +38,8 @@ module window_tb;
     wire [3:0] state_code;
     wire [1:0] fail_count;
 
-    // A correct pattern that reads short, so the close passes and no harmonic is seen
+    // A correct pattern that reads short, so the close passes and no harmonic is seen. A wrong one
+    // that is not harmonic is read only in the lock wait.
     coupe_seq #(
         .LOOP_SETTLE(LOOP_SETTLE),
         .WINDOW_COUNT(WINDOW_COUNT),
@@ -40,8 +47,8 @@ module window_tb;
         .LOCK_COUNT(LOCK_COUNT),
         .LOCK_TIMEOUT(LOCK_TIMEOUT)
     ) dut (
-        .clk(clk), .rst_n(rst_n), .enable(1'b1), .restart(1'b0), .relock(1'b1),
-        .lol_clear(1'b0), .band_fixed(1'b1), .band_set(3'd3), .q(8'b1111_0000),
+        .clk(clk), .rst_n(rst_n), .enable(1'b1), .restart(restart), .relock(1'b1),
+        .lol_clear(1'b0), .band_fixed(1'b1), .band_set(3'd3), .q(q),
         .q8_early(q8_early), .q8_late(q8_late), .vc_lo_held(1'b0), .vc_hi_held(1'b0),
         .band(band), .pfd_en(pfd_en), .pre_hi(pre_hi), .pre_lo(pre_lo), .lock(lock), .lol(lol),
         .range_low(range_low), .range_high(range_high), .lock_fail(lock_fail),
@@ -61,6 +68,13 @@ module window_tb;
             $display("FAIL %s is %0d, expected %0d", name, value, wanted);
             failures++;
         end
+    endtask
+
+    // Start the close again after a lock
+    task automatic restart_close();
+        restart = 1'b1;
+        @(negedge clk);
+        restart = 1'b0;
     endtask
 
     // Run one closure with the window read as MODE and count its cycles in each state
@@ -93,6 +107,7 @@ module window_tb;
                 || state_code == STATE_LOCK_WAIT) begin
             if (state_code != last) run = 0;
             last = state_code;
+            q = CORRECT;
             case (mode)
                 INSIDE: set_window(1'b1);
                 SHORT_RUNS: begin
@@ -104,6 +119,13 @@ module window_tb;
                         set_window(1'b0);
                     end
                 end
+                ONE_SHORT: begin
+                    // One wrong pattern leaves one sample too few correct at the timeout
+                    set_window(1'b0);
+                    if (state_code == STATE_LOCK_WAIT && run == LOCK_TIMEOUT - LOCK_COUNT) begin
+                        q = WRONG;
+                    end
+                end
                 default: set_window(1'b0);
             endcase
             if (state_code == STATE_SETTLE) settle++;
@@ -112,6 +134,7 @@ module window_tb;
             run++;
             @(negedge clk);
         end
+        q = CORRECT;
         $display("window_tb: %s: settle %0d, harmonic read %0d, lock wait %0d cycles, lock %b",
             name, settle, harmonic, waiting, lock);
     endtask
@@ -124,26 +147,35 @@ module window_tb;
         $display("window_tb: WINDOW_COUNT %0d, LOOP_SETTLE %0d, LOCK_COUNT %0d", WINDOW_COUNT,
             LOOP_SETTLE, LOCK_COUNT);
 
-        // Correct pattern with tap 8 outside the window
+        // Correct pattern with tap 8 outside the window, which locks on the timeout
         closure(OUTSIDE, "outside", settle, harmonic, waiting);
         expect_count("outside settle", settle, LOOP_SETTLE);
         expect_count("outside lock wait", waiting, LOCK_TIMEOUT);
-        expect_count("lock rises after outside", lock_rises, 0);
+        expect_count("lock rises after outside", lock_rises, 1);
+        expect_count("band after outside", band, 3);
+        restart_close();
 
-        // Runs inside one sample too short to end the settle or to count a lock
+        // Runs inside one sample too short to end the settle or to count an early lock
         closure(SHORT_RUNS, "short runs", settle, harmonic, waiting);
         expect_count("short runs settle", settle, LOOP_SETTLE);
         expect_count("short runs lock wait", waiting, LOCK_TIMEOUT);
-        expect_count("lock rises after short runs", lock_rises, 0);
-        expect_count("failed attempts", fail_count, 2);
+        expect_count("lock rises after short runs", lock_rises, 2);
+        restart_close();
+
+        // Correct patterns one sample too few at the timeout
+        closure(ONE_SHORT, "one short", settle, harmonic, waiting);
+        expect_count("one short lock wait", waiting, LOCK_TIMEOUT);
+        expect_count("lock rises after one short", lock_rises, 2);
+        expect_count("failed attempts", fail_count, 1);
 
         // Tap 8 inside from the start of the settle
         closure(INSIDE, "inside", settle, harmonic, waiting);
         expect_count("inside settle", settle, WINDOW_COUNT < LOOP_SETTLE ? WINDOW_COUNT : LOOP_SETTLE);
         expect_count("inside harmonic read", harmonic, VOTES);
         expect_count("inside lock wait", waiting, LOCK_COUNT);
-        expect_count("lock rises after inside", lock_rises, 1);
+        expect_count("lock rises after inside", lock_rises, 3);
         expect_count("state after inside", state_code, STATE_LOCKED);
+        expect_count("failed attempts after inside", fail_count, 0);
 
         // Leave the window while locked, which keeps the lock bit
         set_window(1'b0);

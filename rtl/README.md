@@ -93,7 +93,13 @@ resets to 1, the sequence starts two cycles after `rst_n` rises.
    failed attempt.
 5. Lock. `lock` rises after `LOCK_COUNT` consecutive samples that read a correct pattern, tap 8
    inside and both filtered window flags low. A loop still moving through the window breaks the
-   run and cannot lock.
+   run and cannot lock this way. A loop can also settle outside the window, because mismatch in
+   the detector and pump moves its lock point by more than the window's half width. Such a loop
+   locks in its own band when `LOCK_TIMEOUT` cycles have passed, provided the pattern has read
+   correct with both flags low for its last `LOCK_COUNT` samples. The window therefore only
+   shortens the wait and never decides the band. Note that the pattern cannot tell a settled loop
+   from a moving one, so a line that still moves at the end of the lock wait with a correct pattern
+   locks there too.
 
 The two enables change one at a time. A move between `pre_hi` alone and `pre_lo` alone passes
 through one cycle with both low, so it never passes through the search level, and that cycle falls
@@ -102,34 +108,36 @@ because switching a bank unit disturbs its node by up to a volt.
 
 ### Failed attempts
 
-An attempt fails when the line reads long at every read of step 3, when the check in step 4 finds
-a harmonic pattern, or when band 7 times out in step 5. A failed attempt increments the fail count
-and restarts at step 1, except that a band above 0 which fails step 3 is left for the next faster
-band through step 3. That happens when the preset is slower than designed and the search passes
-over the band that holds one period. The third failure sets `lock_fail` and stops with
-`pfd_en` low. The count clears when lock is reached.
+An attempt fails when the line reads long at every read of step 3, when the check in step 4 finds a
+harmonic pattern, or when band 7 times out in step 5 without a correct pattern for its last
+`LOCK_COUNT` samples. A failed attempt increments the fail count and restarts at step 1, except that
+a band above 0 which fails step 3 is left for the next faster band through step 3. That happens when
+the preset is slower than designed and the search passes over the band that holds one period. The
+third failure sets `lock_fail` and stops with `pfd_en` low. The count clears when lock is reached.
 
 Outside a range trial, a band below 7 that does not lock within `LOCK_TIMEOUT` cycles, or whose
-slow-end flag is held while lock is awaited, is left for the next slower band through step 3. This
-is the case of band 7 when it read long at `pre_lo` only through the flops' setup time (58 ps at tt,
-90 ps at ss and 42 ps at ff in the flop bench). Its line stays short of one period at the slow end,
-and `vctrl` pins there. A band below 7 that reads long at the search level only through the setup
-time locks a little below the search level, still inside the window.
+slow-end flag is held while lock is awaited, is left for the next slower band through step 3. A held
+flag is not a correct sample, so a band whose `vctrl` has pinned at an end never locks on the
+timeout. This is the case of band 7 when it read long at `pre_lo` only through the flops' setup time
+(58 ps at tt, 90 ps at ss and 42 ps at ff in the flop bench). Its line stays short of one period at
+the slow end, and `vctrl` pins there. A band below 7 that reads long at the search level only
+through the setup time locks a little below the search level, still inside the window.
 
 ### Range trial
 
-A range trial locks like any other attempt when band 0 starts short of T and can reach it. When
-band 0 starts long of T, the detector's start latch keeps its ref side shut until the first feedback
+A range trial locks like any other attempt when band 0 starts short of T and can reach it. When band
+0 starts long of T, the detector's start latch keeps its ref side shut until the first feedback
 edge, which comes after the ref edge it belongs to, so every feedback edge pairs with the next ref
 edge and the down pulses drive `vctrl` to the slow end. When the reference is above every band and
 the line starts short, the loop drives `vctrl` to the fast end. Either way a flag is held before the
 lock count can complete, because a correct pattern counts only while both filtered flags are low,
 and the trial then sets `range_high` on either held flag and stops with `pfd_en` low. It does the
-same when band 0 does not lock within `LOCK_TIMEOUT` cycles. Band 1 is not tried, because its fast
-end is 1.22 times that of band 0 and therefore longer than T. A harmonic pattern in a trial
-ends it with `range_high` too, because a line that starts long can pass 1.5 T on its way to the
-slow end before the flag is held. A trial that ends in `range_high` raises `pfd_en` once and never
-sets `lock`.
+same when band 0 does not lock within `LOCK_TIMEOUT` cycles. A trial whose band 0 reaches T and
+settles outside the fine window locks on the timeout like any other band. Band 1 is not tried,
+because its fast end is 1.22 times that of band 0 and therefore longer than T. A harmonic pattern in
+a trial ends it with `range_high` too, because a line that starts long can pass 1.5 T on its way to
+the slow end before the flag is held. A trial that ends in `range_high` raises `pfd_en` once and
+never sets `lock`.
 
 ### Loss of lock and drift
 
@@ -168,15 +176,16 @@ lives in the BAND register.
 | 3 | 7:4 | | 0 | read as 0 |
 
 Both fields read back as written. While `band_fixed` is 1, a start (`enable` rising, `restart`, or
-the start after reset) goes straight to step 3 in `band_set`: `pre_hi` for `PRESET_SETTLE` cycles,
-a majority read that must find the line short, then `pfd_en`. Steps 4 and 5 follow as usual. Every
-event that would move the band or search again (a lock timeout, a held window flag while lock is
-awaited or while locked with `relock` set, loss of lock with `relock` set, or a close that reads
-long) instead restarts step 3 in the same band. Each such restart counts a failed attempt, so a band
-that cannot hold the reference ends in `lock_fail` after `FAIL_LIMIT` attempts instead of retrying
-forever. Lock clears the count as usual. A fixed band 0 that reads long at the close only between
-taps 7 and 8 is closed as a range trial, as the range check closes it, because at ss and 600 MHz
-band 0 at the fast preset leads one period by less than the flops' setup time.
+the start after reset) goes straight to step 3 in `band_set`: `pre_hi` for `PRESET_SETTLE` cycles, a
+majority read that must find the line short, then `pfd_en`. Steps 4 and 5 follow as usual. Every
+event that would move the band or search again (a lock timeout without a correct pattern, a held
+window flag while lock is awaited or while locked with `relock` set, loss of lock with `relock` set,
+or a close that reads long) instead restarts step 3 in the same band. Each such restart counts a
+failed attempt, so a band that cannot hold the reference ends in `lock_fail` after `FAIL_LIMIT`
+attempts instead of retrying forever. Lock clears the count as usual. A fixed band 0 that reads long
+at the close only between taps 7 and 8 is closed as a range trial, as the range check closes it,
+because at ss and 600 MHz band 0 at the fast preset leads one period by less than the flops' setup
+time.
 
 Because the register resets to 0, the start after reset always runs the range check and search.
 To close in a fixed band from reset, write BAND with `band_fixed` set and then CONTROL with
@@ -208,8 +217,8 @@ runs, so you should start it only after lock. A full trim of four lanes takes ab
 | `CLOSE_TRIES` | 4 | reads of step 3 before the band is given up, enough for a preset about five times slower than designed |
 | `LOOP_SETTLE` | 32 | longest settle, five loop time constants at g = 0.02, 250 reference periods or 31.25 cycles |
 | `WINDOW_COUNT` | 4 | samples in a row with tap 8 inside that end the settle (32 reference periods). More than one is needed because the two window bits are synchronised one by one and a single sample can mix two periods. |
-| `LOCK_COUNT` | 16 | samples in a row, correct and inside, for lock |
-| `LOCK_TIMEOUT` | 64 | about ten more time constants at g = 0.02 before the next band is tried |
+| `LOCK_COUNT` | 16 | samples in a row, correct and inside, for lock, and correct samples in a row that a lock on the timeout needs |
+| `LOCK_TIMEOUT` | 64 | about ten more time constants at g = 0.02 before a loop outside the window locks or the next band is tried |
 | `LOSS_COUNT` | 4 | wrong patterns in a row for loss of lock |
 | `WINDOW_HOLD` | 8 | window flag samples in a row (64 reference periods) |
 | `FAIL_LIMIT` | 3 | failed attempts before `lock_fail` |
@@ -254,6 +263,13 @@ window from the start, so the settle lasts only its four window samples. A trial
 `range_high` on a timeout takes up to 120 cycles (the stand-in check measures 94, with a settle of
 4).
 
+A loop that settles outside the fine window locks only at the end of the lock wait, 48 cycles after
+a lock count of 16 would have ended. On the longest ordinary path that gives up to 226 cycles (4.52
+µs at 400 MHz), outside the 4 µs budget, and a range trial that locks this way takes up to 120
+cycles (1.60 µs at 600 MHz). The logic bench's case `outside_window_600_ss`, a range trial at ss
+with tap 8 held 60 ps past the window's late edge, locks 1.233 µs after the release of `rst_n`
+against the model (`signoff sim signoff/coupe.toml logic`, 25 December 2026).
+
 Note that a short settle leaves less room between the fast-end flag and the lock count in a trial
 that cannot reach T. At 1025 MHz the stand-in's band 0 line stays 4 to 26 ps long of T, so it reads
 correct and inside while `vctrl` runs to the fast end. Its settle ends after 4 cycles, and the flag
@@ -285,9 +301,12 @@ the same band, and a band that cannot hold the reference ending in `lock_fail`. 
 bench against the corner model is the logic bench.
 
 The fine window check (`rtl/sim/window_tb.sv`, in the same test file) drives `coupe_seq` directly
-in a fixed band with a pattern that always reads correct. Tap 8 first reads outside the window,
-then inside in runs one sample shorter than `WINDOW_COUNT` during the settle and than `LOCK_COUNT`
-during the lock wait, and then inside throughout. The first two closures must run the full
-`LOOP_SETTLE` and `LOCK_TIMEOUT` without `lock`. The third must settle in `WINDOW_COUNT` cycles and
-lock after `LOCK_COUNT` more, and `lock` must stay high once tap 8 leaves the window. It runs with
-`WINDOW_COUNT` at 4 and at 24.
+in a fixed band with a pattern that reads correct. Tap 8 first reads outside the window, then inside
+in runs one sample shorter than `WINDOW_COUNT` during the settle and than `LOCK_COUNT` during the
+lock wait. Both closures must run the full `LOOP_SETTLE` and `LOCK_TIMEOUT` and then lock on the
+timeout in the fixed band, and a restart follows each. In the third closure tap 8 reads outside and
+one wrong pattern opens the last `LOCK_COUNT` samples of the lock wait, so the timeout finds one
+correct sample too few and must count a failed attempt without `lock`. In the fourth tap 8 reads
+inside throughout. It must settle in `WINDOW_COUNT` cycles and lock after `LOCK_COUNT` more, and
+`lock` must stay high once tap 8 leaves the window. The check runs with `WINDOW_COUNT` at 4 and at
+24.
