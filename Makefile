@@ -13,7 +13,7 @@ CROSSING_LOOPS := loop400:tt loop600:tt loop400:ss loop600:ss loop400:ff loop600
 	search600:tt search400:ss loop535:ff_hot loop415:tt_lv_hot taps:ff_hot taps:tt_lv_hot \
 	trial620:ss trial650:ss
 
-.PHONY: all deps check band-ends build layout layout-plot test signoff loop tuning split-plot jitter plots logic flow flow-plot crossings params clean
+.PHONY: all deps check band-ends taps-spread build layout layout-plot test signoff loop tuning split-plot jitter plots logic flow flow-plot crossings params clean
 
 all: check
 
@@ -49,13 +49,19 @@ signoff: build layout
 	    $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
-check: deps build test signoff band-ends
+check: deps build test signoff band-ends taps-spread
 
 # Model's band ends against tuning's, from the whole run at each corner
 band-ends:
 	@set -e; for corner in tt ss ff; do \
 	    $(PYTHON) -m model.band_ends build/signoff/coupe/spec/model/$$corner/params.json \
 	        build/signoff/coupe/spec/tuning/$$corner/run.log; \
+	done
+
+# Peak tap spacing and the lock point's mean and sigma over the whole run's taps samples at each corner
+taps-spread:
+	@set -e; for corner in tt ss ff; do \
+	    $(PYTHON) -m coupe.taps_spread build/signoff/coupe/spec/taps --corner $$corner; \
 	done
 
 # Transistor loop in the band the controller's search chose, with its lock transient

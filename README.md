@@ -234,7 +234,8 @@ that simulates the line draws it first, so on a fresh clone these two commands a
 `make check` synthesises the controller (`make build`), runs the tests (`pytest`), draws the line
 (`make layout`, into `build/gds/dline.gds`), runs `signoff run` on each configuration in `signoff/`,
 and then compares the model's band ends with the `tuning` bench's at tt, ss and ff from that run
-(`make band-ends`, at most 1% apart). CI (`.ci/run`) installs the system packages it needs and calls
+(`make band-ends`, at most 1% apart) and prints the `taps` samples' peak spacing error and lock-point
+spread at each corner (`make taps-spread`). CI (`.ci/run`) installs the system packages it needs and calls
 `make check`.
 
 | Target | What it does |
@@ -249,6 +250,7 @@ and then compares the model's band ends with the `tuning` bench's at tt, ss and 
 | `make flow-plot` | the flow, then the routed controller's plot |
 | `make params` | the model bench at tt, ss and ff, and the logic bench's parameter sets from them, each with the digests of the netlists and scripts that made it |
 | `make band-ends` | the model's band ends against the `tuning` bench's, from the runs of `make check` |
+| `make taps-spread` | the peak tap spacing error, the samples over the specification's 15 ps, and the lock point's mean and sigma over the `taps` samples at tt, ss and ff, from the runs of `make check` |
 | `make crossings` | each block's shortest bench at the crossing corners, and the loop at 400 and 600 MHz |
 
 `CORNER=ss make loop` runs another corner. `python3 model/run_loop.py --transistor LIST` runs the loop
