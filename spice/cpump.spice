@@ -42,7 +42,7 @@ xpbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 as=1.16 ad
 * of four times the area it holds 48 of the former units against 16, for 37.5 uA instead of 50 uA.
 xprep srep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=12 mult=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12 source units, 37.5 uA, as many as the power allows
 xsprep vrep vss srep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=3 mult=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ three switch units, always on, 1/5.67 of xsup
-xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=3 mult=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ three switch units, always on, 1/5.67 of xsup
+xsnrep vrep vdd snrep vss sky130_fd_pr__nfet_01v8 w=1.27 l=0.15 as=0.3683 ad=0.3683 ps=3.12 pd=3.12 $ always on, 1/5.67 of xsdn's width
 xnrep snrep vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=12 mult=12 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 12 sink units, matches xprep
 xrzero vrep vzero vss sky130_fd_pr__res_xhigh_po w=0.69 l=5.2 $ about 16k, zero near the vbp pole
 xcrep vzero vctrl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, dominant pole
@@ -61,8 +61,8 @@ xbd2 vdump bd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=2 mult=2 as=1.16 ad
 xcdump vdump vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF holds the dump node through the first long down pulses
 
 * main sources
-xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=68 mult=68 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 68 source units, 206 uA
-xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=68 mult=68 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 68 sink units, 206 uA
+xpmain sp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=68 mult=68 as=1.16 ad=0.58 ps=8.58 pd=4.29 $ 68 source units, 206 uA, drawn in pairs that share each drain, to halve the junction on sp
+xnmain sn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=68 mult=68 as=0.58 ad=0.29 ps=4.58 pd=2.29 $ 68 sink units, 206 uA, drawn in pairs that share each drain, as xpmain
 
 * switch drivers
 * Each switch pair breaks before it makes, so each pump delivers its current from the moment its
@@ -87,8 +87,8 @@ xgdndp gdnd dnbx vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 
 * steering switches
 xsup vctrl gup sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units; 34 units and drivers twice as wide cost 0.16 mW in the loop at tt
 xsupd vdump gupd sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsup
-xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 17 switch units, as xsup
-xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=17 mult=17 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches xsdn
+xsdn vctrl gdn sn vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 m=4 mult=4 as=0.522 ad=0.522 ps=4.18 pd=4.18 $ four wide fingers, as wide as xsup; the kit's nfet threshold spread grows for narrow fingers, so 17 fingers of 0.42 um spread 2.2 times more
+xsdnd vdump gdnd sn vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 m=4 mult=4 as=0.522 ad=0.522 ps=4.18 pd=4.18 $ matches xsdn
 
 * loop capacitor
 xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 0.8 pF

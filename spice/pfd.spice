@@ -13,6 +13,18 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 .ends
 
+* inverter of the gated edge
+.subckt pfd_invg a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice pfd_inv, less threshold spread on the edge path
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet, drives the flop's clock inverter
+.ends
+
+* clock inverter of the detector flop
+.subckt pfd_invc a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ four times pfd_inv, drives the enlarged master and load nors
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 as=3.016 ad=3.016 ps=21.38 pd=21.38 $ twice the nfet
+.ends
+
 * slow inverter for the arming delays
 .subckt pfd_slowinv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long channel sets the delay
@@ -27,27 +39,35 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 p
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ as the inverter pfet
 .ends
 
+* gate of a detector input
+.subckt pfd_nand2g a b y vdd vss
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38 $ three times the logic nand, the gated edge's threshold spread
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38 $ as xna, in series on the edge path
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the logic nand, refgb rises off the edge path
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xpa
+.ends
+
 * two-input nor
 .subckt pfd_nor2 a b y vdd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ four logic nfets, the flop's delay mismatch
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ as xna
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ doubled for the series stack
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ doubled for the series stack
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 as=2.262 ad=2.262 ps=16.18 pd=16.18 $ twelve logic nfets, the flop's share of the lock-point spread
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 as=2.262 ad=2.262 ps=16.18 pd=16.18 $ as xna
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=15.6 l=0.15 as=4.524 ad=4.524 ps=31.78 pd=31.78 $ doubled for the series stack
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=15.6 l=0.15 as=4.524 ad=4.524 ps=31.78 pd=31.78 $ doubled for the series stack
 .ends
 
 * small nor for the master latch, which only arms between edges
 .subckt pfd_nor2s a b y vdd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 as=0.5655 ad=0.5655 ps=4.48 pd=4.48 $ three times, as the load nor it disarms
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 as=0.5655 ad=0.5655 ps=4.48 pd=4.48 $ as xna
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 as=2.262 ad=2.262 ps=16.18 pd=16.18 $ three times, so mb still blocks the load nor within the reset pulse
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 as=2.262 ad=2.262 ps=16.18 pd=16.18 $ as xpa
 .ends
 
 * rising-edge flop with d tied high and asynchronous reset
 * Two nor latches: the master arms while clk is low, the slave sets on the rising edge.
 * A reset while clk is high also disarms the master, so q stays low until the next edge.
 .subckt pfd_dff1 clk rst q vdd vss
-xclkb clk clkb vdd vss pfd_inv
+xclkb clk clkb vdd vss pfd_invc
 xmaster rst mb m vdd vss pfd_nor2s
 xmasterb clkb m mb vdd vss pfd_nor2s
 xload clkb mb load vdd vss pfd_nor2
@@ -55,21 +75,22 @@ xslave rst qb q vdd vss pfd_nor2
 xslaveb load q qb vdd vss pfd_nor2
 .ends
 
-* reset driver for four nor inputs
+* reset driver for four nor inputs of the enlarged flops
 .subckt pfd_nand2x2 a b y vdd vss
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the logic nand
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the logic nand
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the logic nand
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the logic nand
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 as=2.262 ad=2.262 ps=16.18 pd=16.18 $ six times the logic nand, for three times the nor inputs
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 as=2.262 ad=2.262 ps=16.18 pd=16.18 $ as xna
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 as=2.262 ad=2.262 ps=16.18 pd=16.18 $ keeps the rst edge steep on the larger flops
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 as=2.262 ad=2.262 ps=16.18 pd=16.18 $ as xpa
 .ends
 
 * input buffer
 * Tap 0 and tap 8 each see one inverter of 1.3 and 2.6 um, and the detector's own inputs are
-* driven alike. A minimum first inverter raised the balance sigma at tt from 8 to 10 ps.
+* driven alike. A minimum first inverter raised the balance sigma at tt from 8 to 10 ps. The first
+* inverter keeps that size, because it loads the tuned nodes.
 .subckt pfd_inbuf a y vdd vss
 xfirst a mid vdd vss pfd_inv
-xn y mid vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ drives the delay chain, the gate and the seen latch
-xp y mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ twice the nfet
+xn y mid vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 as=0.5655 ad=0.5655 ps=4.48 pd=4.48 $ 1.5 times the first inverter, a gentle taper from the fixed first stage
+xp y mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38 $ twice the nfet
 .ends
 
 * output pair with matched edges
@@ -77,12 +98,12 @@ xp y mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 
 * inverter are sized for an outb fall as steep as the fall of out. With the first 0.42 um pass gate
 * outb fell in 61 ps against 30 ps, and the pump's drivers took 4 to 7 ps off the source's pulse.
 .subckt pfd_outpair q out outb vdd vss
-xsn qn q vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ drives out and the pass gate
-xsp qn q vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ twice the nfet
-xon out qn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ twice the first size, for matching
-xop out qn vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 as=0.928 ad=0.928 ps=7.18 pd=7.18 $ twice the nfet
-xtn outb vdd qn vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ always-on pass gate
-xtp outb vss qn vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ pfet half of the pass gate
+xsn qn q vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ whole pair doubled for matching, edge ratios kept
+xsp qn q vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 as=3.016 ad=3.016 ps=21.38 pd=21.38 $ twice the nfet
+xon out qn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 as=0.928 ad=0.928 ps=6.98 pd=6.98 $ four times the first size, for matching
+xop out qn vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 as=1.856 ad=1.856 ps=13.38 pd=13.38 $ twice the nfet
+xtn outb vdd qn vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ always-on pass gate, doubled with the pair
+xtp outb vss qn vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 as=1.508 ad=1.508 ps=10.98 pd=10.98 $ pfet half of the pass gate, doubled with the pair
 .ends
 
 .subckt pfd ref fb en up upb dn dnb early late vdd vss
@@ -111,10 +132,10 @@ xlatchf armfb openfb openf vdd vss pfd_nand2
 xlatchfb en openf openfb vdd vss pfd_nand2
 
 * gated inputs
-xgater refi openr refgb vdd vss pfd_nand2
-xgatef fbi openf fbgb vdd vss pfd_nand2
-xrefg refgb refg vdd vss pfd_inv
-xfbg fbgb fbg vdd vss pfd_inv
+xgater refi openr refgb vdd vss pfd_nand2g
+xgatef fbi openf fbgb vdd vss pfd_nand2g
+xrefg refgb refg vdd vss pfd_invg
+xfbg fbgb fbg vdd vss pfd_invg
 
 * first gated fb edge
 xseen fbgb seenb seen vdd vss pfd_nand2
@@ -140,8 +161,8 @@ xflopdn fbg rst qdn vdd vss pfd_dff1
 xboth qup qdn both vdd vss pfd_nand2
 xdn1 delay1 both vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic size, sets the reset delay
 xdp1 delay1 both vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
-xdn2 bothd delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88 $ logic size, sets the reset delay
-xdp2 bothd delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ twice the nfet
+xdn2 bothd delay1 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 as=0.5655 ad=0.5655 ps=4.48 pd=4.48 $ three times, drives the enlarged reset nand
+xdp2 bothd delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 as=1.131 ad=1.131 ps=8.38 pd=8.38 $ twice the nfet
 xrst bothd en rst vdd vss pfd_nand2x2
 
 * outputs
