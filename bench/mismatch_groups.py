@@ -1,4 +1,5 @@
 # Mismatch by group of devices
+import argparse
 import math
 import re
 import statistics
@@ -59,7 +60,8 @@ GROUPS = {
 # Parts of the two largest groups, each run on its own and left out of the partition
 PARTS = {
     "pump_switches": {
-        "switch_main": ["cpump/xsup", "cpump/xsupd", "cpump/xsdn", "cpump/xsdnd"],
+        "switch_up_pair": ["cpump/xsup", "cpump/xsupd"],
+        "switch_down_pair": ["cpump/xsdn", "cpump/xsdnd"],
         "switch_drivers": [
             "cpump/xgupn", "cpump/xgupp", "cpump/xgupdn", "cpump/xgupdp", "cpump/xbdnn", "cpump/xbdnp",
             "cpump/xbdnbn", "cpump/xbdnbp", "cpump/xgdnn", "cpump/xgdnp", "cpump/xgdndn",
@@ -86,6 +88,13 @@ CHECKS = {"all": ["refrx/", "pfd/", "cpump/", "dline/"], "none": []}
 QUIET = 1e12
 
 
+def source(path, cells):
+    # Take a cell's file from the trial folder where it holds one
+    if cells is not None and (Path(cells) / Path(path).name).exists():
+        return Path(cells) / Path(path).name
+    return ROOT / path
+
+
 class Subcircuit:
     def __init__(self, name, header):
         self.name = name
@@ -93,11 +102,11 @@ class Subcircuit:
         self.lines = []
 
 
-def read_subcircuits(paths):
+def read_subcircuits(paths, cells=None):
     found = {}
     current = None
     paths = (paths,) if isinstance(paths, str) else paths
-    text = "\n".join((ROOT / path).read_text() for path in paths)
+    text = "\n".join(source(path, cells).read_text() for path in paths)
     for line in text.splitlines():
         line = re.sub(r"\s+\$.*", "", line).rstrip()
         if not line or line.startswith("*"):
@@ -178,21 +187,21 @@ class Writer:
         return variant
 
 
-def write(groups):
+def write(groups, out=OUT, cells=None):
     layout = {}
     for group, prefixes in groups.items():
-        folder = OUT / group
+        folder = out / group
         folder.mkdir(parents=True, exist_ok=True)
         on = 0
         for cell, path in CELLS.items():
-            writer = Writer(read_subcircuits(path), prefixes)
+            writer = Writer(read_subcircuits(path, cells), prefixes)
             writer.emit(cell, cell, top=True)
             (folder / f"{cell}.spice").write_text(f"* {cell}, mismatch on {group} only\n" + "\n".join(writer.text))
             for device in writer.leaves(cell, cell):
                 if writer.inside(device):
                     layout.setdefault(device, []).append(group)
                     on += 1
-        print(f"wrote {folder.relative_to(ROOT)}: {on} devices with mismatch")
+        print(f"wrote {folder}: {on} devices with mismatch")
     return layout
 
 
@@ -215,11 +224,11 @@ def check_parts():
     return good
 
 
-def resolve_groups():
+def resolve_groups(cells=None):
     # Resolve the catch-all groups, which take what the named instances leave over
     every = []
     for cell, path in CELLS.items():
-        writer = Writer(read_subcircuits(path), [])
+        writer = Writer(read_subcircuits(path, cells), [])
         every += list(writer.leaves(cell, cell))
     resolved = {}
     for group, prefixes in GROUPS.items():
@@ -243,10 +252,10 @@ def balance(folder):
     return values
 
 
-def summarize(names):
+def summarize(names, runs=RUNS):
     rows = []
     for group in names:
-        values = balance(RUNS / group)
+        values = balance(runs / group)
         if len(values) < 2:
             print(f"{group}: {len(values)} samples parsed, left out")
             continue
@@ -257,20 +266,20 @@ def summarize(names):
     return {group: sigma for group, _, _, sigma in rows}
 
 
-def table(reference):
-    sigmas = [sigma for group, sigma in summarize([*GROUPS, *CHECKS]).items() if group in GROUPS]
+def table(reference, runs=RUNS):
+    sigmas = [sigma for group, sigma in summarize([*GROUPS, *CHECKS], runs).items() if group in GROUPS]
     print(f"root sum of squares of {len(sigmas)} groups: {math.sqrt(sum(s * s for s in sigmas)):.2f} ps")
 
     # Compare each split group with the root sum of squares of its parts
-    parts = summarize(SUBGROUPS)
+    parts = summarize(SUBGROUPS, runs)
     for group, names in PARTS.items():
         found = [parts[name] for name in names if name in parts]
         if len(found) == len(names):
             print(f"{group}: root sum of squares of {len(found)} parts {math.sqrt(sum(s * s for s in found)):.2f} ps")
 
     # Add the groups' shifts from the run without mismatch, sample by sample
-    nominal, every = balance(RUNS / "none"), balance(RUNS / "all")
-    shifts = [balance(RUNS / group) for group in GROUPS]
+    nominal, every = balance(runs / "none"), balance(runs / "all")
+    shifts = [balance(runs / group) for group in GROUPS]
     if nominal and every and all(shifts):
         center = statistics.mean(nominal.values())
         print(f"without mismatch: {center:+.3f} ps")
@@ -280,7 +289,7 @@ def table(reference):
 
     # Compare the all-on group with the reference run sample by sample
     if reference:
-        ours, theirs = balance(RUNS / "all"), balance(Path(reference))
+        ours, theirs = balance(runs / "all"), balance(Path(reference))
         shared = sorted(set(ours) & set(theirs))
         for sample in shared:
             print(f"sample {sample:2d}: all {ours[sample]:+9.4f} ps, reference {theirs[sample]:+9.4f} ps")
@@ -290,11 +299,18 @@ def table(reference):
 
 
 def main():
-    if len(sys.argv) > 1 and sys.argv[1] == "table":
-        table(sys.argv[2] if len(sys.argv) > 2 else None)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("action", nargs="?", choices=["write", "table"], default="write")
+    parser.add_argument("reference", nargs="?", help="a crossings run to compare the group all with")
+    parser.add_argument("--cells", type=Path, help="a folder whose cell files replace those of spice/")
+    parser.add_argument("--out", type=Path, default=OUT, help="where the copies go")
+    parser.add_argument("--runs", type=Path, default=RUNS, help="where the groups' runs are")
+    args = parser.parse_args()
+    if args.action == "table":
+        table(args.reference, args.runs.resolve())
         return 0
-    groups, every = resolve_groups()
-    layout = write({**groups, **SUBGROUPS, **CHECKS})
+    groups, every = resolve_groups(args.cells)
+    layout = write({**groups, **SUBGROUPS, **CHECKS}, args.out.resolve(), args.cells)
     named = {device: [group for group in found if group in GROUPS] for device, found in layout.items()}
     if not check_partition(named, every) or not check_parts():
         return 1
