@@ -997,3 +997,71 @@ comes at least 568 reference cycles after ``en``, so it was not reached. A part 
 settles outside the window has not been run on transistors. The bench's cap (594 cycles here) is
 sized for a lock bit inside the window, and a lock on the timeout can come as late as 792 cycles
 after ``en``.
+
+Loop at the ends of the range with the cut spread
+--------------------------------------------------
+
+``loop400`` and ``loop600`` were run again at tt, ss and ff with the detector and pump of the
+Results table (the sink switches of four wide fingers, the source and sink arrays with shared drains
+and the detector grown behind its first inverters) and the sequencer that locks a settled loop
+outside the fine window. Each was run once, without mismatch, on 25 December 2026::
+
+    signoff sim bench/crossings.toml loop400 --corner C
+    signoff sim bench/crossings.toml loop600 --corner C
+
+The 500 MHz figures are those of the ``loop`` bench in the CI run of the README.
+
+.. list-table:: Loop at 400 and 600 MHz (schematic blocks, extracted line, no mismatch)
+   :header-rows: 1
+
+   * - Corner, reference
+     - Band, ``vctrl``
+     - Lock time after ``en`` (lock bit)
+     - Static phase error
+     - Fitted loop gain, model gain
+     - CPU minutes
+   * - tt, 400 MHz
+     - 3, 0.509 V
+     - 269 ns (620 ns)
+     - -1.8 ps
+     - 0.045, 0.068
+     - 21.7
+   * - tt, 600 MHz
+     - 1, 0.862 V
+     - 172 ns (413 ns)
+     - -2.1 ps
+     - 0.046, 0.057
+     - 20.0
+   * - ss, 400 MHz
+     - 1, 0.524 V
+     - 304 ns (620 ns)
+     - -6.9 ps
+     - 0.032, 0.068
+     - 20.1
+   * - ss, 600 MHz
+     - 0, 1.086 V
+     - 232 ns (306 ns)
+     - -1.7 ps
+     - 0.021, 0.031
+     - 16.0
+   * - ff, 400 MHz
+     - 7, 0.710 V
+     - 199 ns (620 ns)
+     - -2.1 ps
+     - 0.068, 0.068
+     - 28.6
+   * - ff, 600 MHz
+     - 3, 0.852 V
+     - 172 ns (413 ns)
+     - +0.8 ps
+     - 0.046, 0.060
+     - 25.1
+
+Every run settled in the band that the controller's search picks against the model, 280 cycles
+after ``en`` (220 at ss and 600 MHz). The static phase error lies within 3 ps of zero everywhere but
+at ss and 400 MHz, against 9.1 to 17.0 ps in the first table of this section. At ss and 400 MHz the
+loop locks at 0.524 V, the lowest level of the six, and its error of -6.9 ps was not traced to a
+part of the budget. The ``steering`` bench shows what changes there: the up switch is deeper in
+saturation at low levels, but without mismatch ``sp`` sits at the same level with either switch on
+(within 1 mV at 0.5 V at ss before the change), so the level alone does not move the balance through
+the switches. The detector's pulses and the line's kick at that level were not run.

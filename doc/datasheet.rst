@@ -1320,12 +1320,12 @@ Charge pump (``pump``)
      - ss
      - ff
    * - Up and down current over the ``vctrl`` range
-     - 196 to 201 uA, 201 to 206 uA
-     - 148 to 154 uA, 164 to 170 uA
-     - 251 to 257 uA, 251 to 258 uA
+     - 196 to 202 uA, 201 to 206 uA
+     - 148 to 154 uA, 165 to 170 uA
+     - 251 to 258 uA, 251 to 258 uA
    * - Worst up and down mismatch over 0.35 V to vdd - 0.45 V
      - 4.9%
-     - 13.7%
+     - 13.8%
      - 1.8%
    * - Preset settling from the far level to 5 mV
      - 140 ns
@@ -1333,7 +1333,7 @@ Charge pump (``pump``)
      - 109 ns
    * - Servo settling after a 0.7 V ``vctrl`` step, to 1%
      - 83 ns
-     - 97 ns
+     - 96 ns
      - 62 ns
    * - Power, in the bench's long pulses
      - 0.50 mW
@@ -1341,15 +1341,27 @@ Charge pump (``pump``)
      - 0.66 mW
 
 The pump has 68 source and sink units (about 206 uA at tt) of four times the area of the first
-design at the same W/L, a replica at 1/5.7 of the main path, and 17-unit steering switches. Each
+design at the same W/L, a replica at 1/5.7 of the main path, 17-unit source switches and sink
+switches of four 1.8 um fingers. The source and sink arrays are drawn as fingers in pairs that share
+each drain, which the netlist carries as half a drain junction a unit, so ``sp`` carries 89 fF at
+the tt lock level against 136 fF with a whole junction a unit (``steering`` below). Each
 half breaks before it makes, so its charge runs from the fall of its dump switch's drive to the fall
 of its main switch's drive. The sink's switches therefore take two inverters from ``dn`` and ``dnb``,
 and both halves time their charge from falling edges of the detector's outputs. The bench reads each
-current at the end of a 150 ns one-sided pulse. At ss it reads 11% less up than down current, while
-the balance bench, whose pulses are a reset pulse long, balances within 4 ps at ss, which an 11%
-mismatch would move by about 34 ps. Which of a bias still recovering from the long pulse or a servo
-at the end of its range sets the reading was not separated, and the item stands in
-``signoff/pending``. The loop capacitor is 0.8 pF of MIM, and the NMOS capacitors' channels add
+current at the end of a 150 ns one-sided pulse. At ss it reads about 11% less up than down current,
+while the balance bench, whose pulses are a reset pulse long, balances within 5 ps at ss. The bias
+has not recovered from the long pulse at the reading, and the servo stays in range. In a one-sided
+up pulse the sink dumps its whole current into ``vdump``, which the buffer's 37.5 uA tail cannot
+hold, so ``vdump`` falls to ground, the sink array drops into triode and pulls ``vbn`` from 0.743 to
+about 0.69 V, the replica node rises up to 187 mV above ``vctrl``, the servo's mirror reaches the
+end of its range and ``vbp`` rises by about 55 mV. At 0.81 V and ss the up current reads 142, 107,
+123 and 156 uA at 30, 60, 100 and 150 ns into the pulse, while at tt it has recovered to 198 to
+202 uA by 150 ns. With 20 ns pulses the currents between pulses agree within 2 uA at ss, and with
+both halves steering together (``steering``) the main switches carry 166.8 and 166.6 uA at the ss
+lock level, and the servo's mirror 4.6 to 5.5 uA of its 10 uA tail at every level (a copy of the
+pump deck that reads through each pulse, ss and tt, and ``steering``, before the sink switches and
+the shared drains, 25 December 2026). The bench's reading is therefore kept as a figure of the long
+pulse, and ``pump_current_ss`` on the pending list says so. The loop capacitor is 0.8 pF of MIM, and the NMOS capacitors' channels add
 about 1 pF more on ``vctrl`` (the ``model`` bench of the CI run measures 2.07 to 2.39 pF at the 500 MHz lock points of tt, ss and ff).
 
 Phase detector (``detector``)
@@ -1362,30 +1374,34 @@ Phase detector (``detector``)
      - ss
      - ff
    * - Reset pulse (up and down width at equal phase)
-     - 261 ps
-     - 343 ps
-     - 205 ps
+     - 278 ps
+     - 354 ps
+     - 220 ps
    * - First ``dn`` after ``en`` for a tap 8 lead of 0, 200 and 500 ps
-     - 457, 465, 751 ps
-     - 600, 602, 832 ps
-     - 362, 399, 698 ps
+     - 480, 486, 768 ps
+     - 610, 611, 842 ps
+     - 384, 415, 713 ps
    * - No pulse while ``en`` is low, first pulse a ``dn``
      - yes
      - yes
      - yes
    * - Power, with the pump's switch drivers and the fine window as load
-     - 0.90 mW
-     - 0.85 mW
-     - 0.95 mW
+     - 1.99 mW
+     - 1.88 mW
+     - 2.12 mW
 
-Both inputs pass identical two-inverter buffers, so tap 0 and tap 8 see the same load. The gates,
-flops and output pairs on the edge path are two to four times the logic size for matching, and the
-output pair's pass gate lets ``outb`` fall as steeply as ``out``. From a 200 ps lead up, the first
+Both inputs pass identical two-inverter buffers, so tap 0 and tap 8 see the same load. The buffers'
+first inverters, which load tap 0 and tap 8, are twice the logic size. Everything behind them is
+sized for matching, since the detector's supply lies outside the power row: the buffers' second
+inverters at three times the logic size, the gated edges, the flops' clock inverters, nors and reset
+driver at four to twelve times, and the output pairs at twice their earlier size. This halved the detector's share
+of the lock-point spread (``Lock-point spread by group``) for 1.09 mW more at tt. The output pair's
+pass gate keeps the fall of ``outb`` within 15 ps of the fall of ``out`` (80 to 20%, 13.0 and
+27.9 ps at tt with a 100 ps lead, from a deck outside the project, schematic, 25 December 2026). From a 200 ps lead up, the first
 ``dn`` lasts the lead plus the reset pulse within 10 ps, so the start latch does not skip a
-reference edge. The detector figures are from ``signoff sim signoff/coupe.toml detector --corner C``
-(schematic, 25 December 2026, with the fine lock window), and the pump's from the ``pump`` bench
-of the same command before the window was added, which does not touch the pump. The window's flops
-and delay add about 0.08 mW to the detector.
+reference edge. The detector figures are from ``signoff sim signoff/coupe.toml detector --corner C`` and the
+pump's from the ``pump`` bench of the same command (schematic, 25 December 2026, the detector and
+pump of the Results table). The window's flops and delay add about 0.08 mW to the detector.
 
 Fine lock window (``finewin``)
 
@@ -1471,7 +1487,11 @@ Lock-point spread by group
 The kit's mismatch is a random part of each FET's threshold and of each resistor's and MIM
 capacitor's value. Every such term is divided by the square root of the device's ``mult``, which the
 1.8 V FET models (``nfet_01v8``, ``pfet_01v8`` and their ``_lvt`` forms), ``res_xhigh_po``,
-``res_high_po`` and ``cap_mim_m3_1`` use nowhere else. ``python3 bench/mismatch_groups.py`` writes
+``res_high_po`` and ``cap_mim_m3_1`` use nowhere else. For the MIM capacitor, which the kit's
+combined models define with ``mult`` and no ``mf``, ``bench/mimquiet.sp`` shows it: over three
+samples a 0.8 pF capacitor spreads by 0.07 fF sigma plain and with ``mf=1e12``, and not at all with
+``mult=1e12`` (``signoff sim bench/groups.toml mimquiet --corner tt --samples 3``, 25 December
+2026). ``python3 bench/mismatch_groups.py`` writes
 copies of the receiver, detector, pump and line cells to ``build/groups/GROUP/``, in which every
 device outside one group has its ``mult`` multiplied by 1e12, so its mismatch falls by 1e6 while
 ``m`` and its sizes stay. A small cell that serves several groups (``pfd_inv``, ``pfd_nand2``) is
@@ -1682,6 +1702,196 @@ vc=0.803 --at band=2 -j 8``, same day) balances at +3.62 ps with a sigma of 6.65
 6.5 ps of the ``taps`` bench's lock point at tt. Its netlist differs, so its samples draw other
 numbers, and a variance ratio of 2.95 between two sets of 20 samples arises by chance about once
 in fifty (two-sided F-test); whether the drawn line's wiring lowers the spread was not separated.
+
+The groups were run once more on the decks of the Results table, before and after the sink
+switches, the shared drains and the detector's sizes changed, with the main steering switches split
+into the source pair (``switch_up_pair``: ``xsup``, ``xsupd``) and the sink pair
+(``switch_down_pair``: ``xsdn``, ``xsdnd``). Nothing was added or moved in the netlists, so every
+device keeps its sample and the two columns compare the same 20 draws. The detector's groups after
+the change were run with the earlier pump, and the pump's groups with the earlier detector, since
+each group's devices alone carry mismatch. Run: ``python3 bench/mismatch_groups.py --cells DIR --out
+build/groups_NAME`` for each set of cells, then the commands above with ``-D
+group=../groups_NAME/GROUP`` (schematic, including the line, tt, 0.803 V, band 2, 25 December 2026,
+outside CI). ``none`` is one run without mismatch.
+
+.. list-table:: Lock-point spread by group on the present decks (tt, 0.803 V, band 2)
+   :header-rows: 1
+
+   * - Group or part
+     - Before: mean, sigma
+     - After: mean, sigma
+   * - ``switch_up_pair`` (part)
+     - +7.17, 3.09 ps
+     - +4.13, 2.18 ps
+   * - ``switch_down_pair`` (part)
+     - +8.73, 5.02 ps
+     - +4.99, 1.23 ps
+   * - ``servo_replica_sources`` (part)
+     - +7.24, 3.96 ps
+     - +3.99, 3.67 ps
+   * - ``pump_sources``
+     - +8.92, 1.88 ps
+     - not run
+   * - ``detector_inbuf``
+     - +7.97, 2.44 ps
+     - +5.00, 2.24 ps
+   * - ``detector_logic``
+     - +8.52, 2.22 ps
+     - +5.23, 0.84 ps
+   * - ``detector_flops``
+     - +8.64, 3.57 ps
+     - +5.44, 1.43 ps
+   * - ``detector_outpair``
+     - +7.95, 2.03 ps
+     - +5.13, 1.04 ps
+   * - ``detector_window``
+     - +8.21, 0.25 ps
+     - not run (its devices did not change)
+   * - ``none``
+     - +8.23 ps
+     - +3.05 ps
+   * - ``all``
+     - +6.87, 10.16 ps
+     - +1.26, 7.28 ps
+
+The sink pair led before, not the source pair. The kit's ``nfet_01v8`` multiplies its threshold
+mismatch by factors of the finger's width and length, 4.15 for a 0.42 by 0.15 um finger, while the
+``pfet_01v8`` model does not, so the 17-finger sink pair differed by 19 mV sigma against 8 mV in the
+source pair. The sink switches are now four 1.8 um fingers of the same total width, whose pair
+differs by 8.6 mV. The source and sink arrays are drawn as fingers in pairs that share each drain,
+which halves the junction on ``sp`` and ``sn``. The detector's groups halved with its larger logic,
+flops and output pairs. The replica's sources now set the largest share, then the input buffers,
+whose first inverters sit on tap 0 and tap 8 and were left as they were. The pump's dump buffer and
+drivers were not run again (0.75 and 1.03 ps in the tables above).
+
+Every device on gives a sigma of 7.28 ps and a mean of +1.26 ps at tt on this deck with the
+schematic line, against 10.16 and +6.87 ps before. The crossings configuration runs the same deck
+with the extracted line (``signoff sim bench/crossings.toml balance --corner C --samples 20 --at
+vc=V --at band=B -j 4`` at the model's lock levels, 0.803, 0.625 and 0.588 V in bands 2, 0 and 4,
+25 December 2026), where the line's wiring sets the kicks' timing as in the loop. The schematic line
+at ss is faster than the drawn one, so there its kicks fall elsewhere in the detector's pulses and
+the deck balances at about +26 ps without mismatch, which is why the corners are compared on the
+extracted line.
+
+.. list-table:: Lock-point spread with every device on, extracted line (``balance``, 20 samples)
+   :header-rows: 1
+
+   * - Corner
+     - Before: mean, sigma
+     - After: mean, sigma
+     - After: least, greatest
+     - After, without mismatch
+   * - tt
+     - not run
+     - +0.72, 4.30 ps
+     - -6.84, +8.43 ps
+     - -0.30 ps
+   * - ss
+     - +9.11, 8.23 ps
+     - +6.41, 5.90 ps
+     - -4.64, +17.42 ps
+     - +4.84 ps
+   * - ff
+     - XBEFORE_FF
+     - -0.94, 3.40 ps
+     - -6.89, +5.47 ps
+     - -2.27 ps
+
+The before column runs the cells of the CI run of commit e97bb0e through a copy of the configuration
+that names them. The aim of 4.5 ps of sigma and a mean within 3 ps, which 15 ps of spacing over 20
+samples a corner needs, is met at tt and ff and missed at ss by both figures. The ``taps`` bench in
+the CI run of the README judges the row.
+
+
+
+Steering nodes of the pump (``steering``)
+
+Each half of the pump steers a fixed current between ``vctrl`` and the dump node. The source array
+(``xpmain``) drives ``sp``, which ``xsup`` connects to ``vctrl`` and ``xsupd`` to ``vdump``, and the
+sink array (``xnmain``) drives ``sn`` through ``xsdn`` and ``xsdnd``. While a switch conducts, its
+node sits one switch drop from the node it feeds. Where the main and dump switches of a pair differ
+in threshold, the node moves at every steering change, and the charge of the move, the node's
+capacitance times the move, reaches ``vctrl`` and shifts the lock point by that charge over the pump
+current.
+
+``bench/steering.sp`` holds ``vctrl`` at ``vc`` from a source through an ammeter and drives ``up``,
+``upb``, ``dn`` and ``dnb`` through the ``pump`` bench's inverters. Both halves steer together, as
+in lock, 6 ns to ``vctrl`` and 6 ns to ``vdump`` in every 12 ns, so the dump buffer carries only
+their difference. The bench reads the nodes at the end of each half of the eighth cycle and the
+switches' operating points from the model. It takes the capacitance of ``sp`` and ``sn`` from each
+node's admittance at 100 MHz with both main switches on. It then raises the up and then the down
+dump switch's threshold by one sigma of the pair's difference (from the kit's coefficients and the
+switch sizes in the deck) and reads the charge delivered to ``vctrl`` in a cycle. That charge over
+the current is the lock-point offset per sigma. Run: ``signoff sim signoff/coupe.toml steering
+--corner C --at vc=V`` at the lock levels (schematic, 25 December 2026). The before column is the
+pump of the CI run of commit e97bb0e.
+
+.. list-table:: Steering nodes at the lock levels, before and after
+   :header-rows: 1
+
+   * - Figure
+     - tt, 0.803 V
+     - ss, 0.625 V
+     - ff, 0.588 V
+   * - ``sp`` with the main and with the dump switch on
+     - 1.220, 1.219 V
+     - 1.132, 1.132 V
+     - 1.223, 1.223 V
+   * - Up switch, abs(Vds) against Vdsat
+     - 398, 387 mV (knee)
+     - 492, 401 mV (saturated)
+     - 611, 361 mV (saturated)
+   * - Down switch, Vds against Vdsat, before
+     - 108, 186 mV (triode)
+     - 97, 266 mV (triode)
+     - 34, 230 mV (triode)
+   * - Capacitance of ``sp``, before and after
+     - 136, 89 fF
+     - 147, 95 fF
+     - 121, 79 fF
+   * - Capacitance of ``sn``, before and after
+     - 103, 77 fF
+     - 137, 100 fF
+     - 104, 81 fF
+   * - Threshold sigma of a pair, up and down, before
+     - 8.0, 19.0 mV
+     - 8.0, 19.0 mV
+     - 8.0, 19.0 mV
+   * - Threshold sigma of a pair, up and down, after
+     - 8.0, 8.6 mV
+     - 8.0, 8.6 mV
+     - 8.0, 8.6 mV
+   * - Up pair offset per sigma: estimate C dVt/I, and times the share of the step that ``sp``
+       follows (0.76, 0.78, 0.86), before
+     - 5.34, 4.06 ps
+     - 7.07, 5.48 ps
+     - 3.81, 3.26 ps
+   * - Up pair offset per sigma, run, before and after
+     - 3.60, 2.38 ps
+     - 4.56, 2.98 ps
+     - 2.82, 1.89 ps
+   * - Down pair offset per sigma: estimate C dRon, before
+     - 5.04 ps
+     - 5.00 ps
+     - 0.68 ps
+   * - Down pair offset per sigma, run, before and after
+     - 6.31, 1.67 ps
+     - 6.91, 1.60 ps
+     - 0.93, 0.24 ps
+
+The up switch's gate is at ground and its body at ``vdd``, so ``sp`` stays near 1.1 to 1.2 V at
+the lock levels and the switch is at its knee at tt and saturated at ss and ff. ``sp`` then follows
+most of a threshold step (gm over gm + gds + gmbs, 0.76 to 0.86), and the estimate C dVt/I times
+that share lies within 0.7 ps of the run at ff and about 1 ps above it at tt and ss, where the node
+settles to about 87% of its step within a reset pulse (time constant about 0.13 ns, an estimate).
+The down switch is in triode, where the estimate is C times the pair's difference of on-resistance.
+The run exceeds it by about 0.4 fC at tt, because the dump switch's threshold also moves the
+instant it turns off, and the two parts were not separated. Without mismatch the two levels of a
+node differ by at most 3 mV, mostly through the dump node's offset, and the up and down currents
+through the main switches agree within 0.2% at the lock levels. Above about 1.2 V the sink switch
+saturates and the down pair's offset rises to 9.5 to 15.8 ps per sigma before the change (runs at
+tt, ss and ff from 0.36 to 1.39 V, before the change), so a lock point near the top of ``vctrl``
+is the place where the sink pair matters most.
 
 Window comparator (``window``)
 

@@ -572,3 +572,96 @@ over its CPU minutes.
        minutes (93.7 before) now that it stops at a lock bit that means settled, and ``taps`` at 71.2;
        its benches take 318 CPU minutes, still over 180 (``ci_cpu_minutes`` on the pending list, five
        attempts in ``doc/failures.rst``).
+
+Review of the paired kicks, the fine lock window and the spread by group
+------------------------------------------------------------------------
+
+The dummy capacitor that pairs the line's kicks, the lock-point spread by group, the fine lock window
+in the detector and the sequencer, and the taps bench's new release were read again, with the records
+of a clean-clone CI run and held-out transistor loops at ss with 1.71 V and -40 C. Z1 is repaired in
+the sequencer. Z2 and Z3 are measured and cut, and tap spacing stays open. Z4 is kept by adding
+no device ahead of the existing ones. Z5's reasons are given again from the present decks, and its
+MIM capacitor finding does not hold for the kit's models as this project loads them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Z1
+     - A loop that settled outside the fine lock window never locked. In the lock wait only samples
+       that read correct and inside counted, and the timeout moved to the next slower band, or ended a
+       range trial in ``range_high``. The window (-46 to +48 ps at tt, -71 to +49 ps at ss, -32 to +39
+       ps at ff) is narrower than the static phase error row and than the lock point's spread with
+       mismatch. At ss with 1.71 V and -40 C and 600 MHz only band 0 holds the reference, near the
+       fast end of ``vctrl``, so a part whose lock point lies past the late edge walked the bands and
+       ended in ``lock_fail``, or set ``range_high`` where band 0 was closed as a range trial.
+     - high
+     - A lock-wait timeout at which the pattern has read correct with both flags low for the last
+       ``LOCK_COUNT`` samples locks in the band it holds, so the window only shortens the wait. A held
+       flag, a harmonic pattern, band 7 and a range trial that cannot reach T end as before.
+     - Logic bench case ``outside_window_600_ss`` (ss parameters, 600 MHz, tap 8 held 60 ps past the
+       late edge by a charge taken from ``vctrl`` each cycle): a range trial that locks 1.233 us after
+       release in band 0 with tap 8 at +112.5 ps, where the previous sequencer set ``range_high`` at
+       the same time (``signoff sim signoff/coupe.toml logic``, model and RTL, 25 December 2026). The
+       slow-gain and moving cases and every other case still pass, and so do the stand-in check's
+       three false locks (``tests/test_rtl_line.py``). At ``ss_cold`` the window runs from -65.9 to
+       +60.4 ps (``finewin``, schematic), and ``loop600`` with this sequencer locks in band 0, its
+       lock bit 306 ns after ``en``, and settles 360 cycles after ``en`` at -0.8 ps (schematic blocks,
+       extracted line, no mismatch, 25 December 2026, ``doc/crossings.rst``). That loop stayed inside
+       the window, so no transistor run has yet locked on the timeout.
+       A loop that still moves with a correct pattern at the timeout locks there, and a part that
+       locks this way on the longest path at 400 MHz can take up to 4.52 us by the controller's count
+       (``rtl/README.md``, Lock time), over the specification's 4 us.
+   * - Z2
+     - The pump's steering switches set the largest share of the lock-point spread (6.14 ps at tt),
+       by the hand account through charge on ``sp`` at each steering change, with the sink pair
+       near 0.3 ps.
+     - high
+     - Confirmed for the source pair and found larger for the sink pair. The up switch sits at its
+       knee at the tt lock level and saturates at the ss and ff levels, so ``sp`` follows 0.76 to 0.86
+       of a threshold step. The kit's ``nfet_01v8`` multiplies its mismatch by size factors (4.15 for a
+       0.42 by 0.15 um finger), so the 17-finger sink pair differed by 19 mV sigma and gave 5.02 ps.
+       The sink switches are now four 1.8 um fingers of the same width (8.6 mV), and the source and
+       sink arrays are drawn in pairs that share each drain, which takes ``sp`` from 136 to 89 fF. Tied
+       bodies on the up switches and switch drivers that make before they break were tried and not kept
+       (``doc/failures.rst``).
+     - ``bench/steering.sp`` prints ``sp`` and ``sn`` in each state, the switches' operating points and
+       the offset per pair sigma (datasheet, "Steering nodes of the pump"). The groups' table split by
+       pair at tt: up pair 3.09 to 2.18 ps, down pair 5.02 to 1.75 ps (20 and 8 samples after).
+       The all-on sigma at tt, ss and ff is in the datasheet and ``doc/failures.rst``.
+   * - Z3
+     - The detector alone spread the lock point by about 4.8 ps, more than its share.
+     - high
+     - Its second buffer inverters, gated edges, flops, reset driver and output pairs were grown two to
+       twelve times, leaving the first inverters on tap 8 and ``ck0`` as they were. The detector draws
+       1.99 mW at tt (0.90 mW before), outside the power row.
+     - The groups' table at tt on the same draws: input buffers 2.44 to 2.24 ps, logic 2.22 to
+       0.84 ps, flops 3.57 to 1.43 ps, output pairs 2.03 to 1.04 ps, 5.27 to 2.97 ps together. The
+       input buffers now lead, set by the first inverters, which stay. ``detector`` and ``finewin``
+       at tt, ss and ff (the window's edges moved by under 0.5 ps).
+   * - Z4
+     - The tap-spacing verdict followed the mismatch draw, because devices added ahead of the pump
+       gave it a new draw.
+     - medium
+     - No device was added or moved. Every change resized devices in place, so each keeps its draw,
+       and a change of model (a trial that moved the source arrays to ``pfet_01v8``) was not kept
+       because it drew the pump's later devices again. ``make taps-spread`` prints the lock point's mean
+       and sigma beside the peak spacing error at each corner (``coupe/taps_spread.py``).
+     - The groups' runs before and after on the same seeds correlate sample by sample. ``taps`` in the
+       CI run, with ``make taps-spread``.
+   * - Z5
+     - Reasons in ``signoff/pending`` and the datasheet did not hold for the present decks, and the
+       groups' copies were said to leave every MIM capacitor's mismatch on.
+     - medium
+     - Every reason was given again from the present decks with its corners. The kit's
+       ``cap_mim_m3_1``, as the kit's combined models that this project loads define it, divides its
+       mismatch by the square root of ``w*l*mult`` and has no ``mf``, so the groups' ``mult`` quiets it.
+     - ``bench/mimquiet.sp`` (``signoff sim bench/groups.toml mimquiet --corner tt --samples 3``, 25
+       December 2026): three 0.8 pF capacitors spread by 0.07 fF sigma plain and with ``mf=1e12``,
+       and not at all with ``mult=1e12``. ``signoff/pending`` and the datasheet from the CI run of
+       the README.

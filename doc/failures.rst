@@ -1272,3 +1272,74 @@ ps. The window therefore costs about 1 ps, and the rest is the draw. The earlier
 lay at the low end of the spread that the ``balance`` bench measures (8.8, 12.8 and 6.5 ps), so
 the row's best figure was partly the draw's. Nothing was changed to recover it: the netlist order
 was not chosen for its draws, and the window stays in the detector.
+
+Tap spacing by the sigma, fifth attempt
+---------------------------------------
+
+The row needs a lock-point sigma of about 4.5 ps and a mean within 3 ps at every corner, so that 20
+samples a corner stay within 15 ps by the spread and not by the draw. The spread was measured by
+group at tt on the present decks (the ``balance`` deck with the schematic line, 0.803 V in band 2,
+20 samples, ``bench/groups.toml``, 25 December 2026), with the main steering switches split into the
+source pair and the sink pair. Every lever below was judged on the same draws: devices were resized
+in place and none was added, so each keeps its mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Spread of its group at tt, before and after
+     - Cost on the power row
+     - Kept
+   * - Bodies of the up switches and the replica's switch on their own sources, in n-wells with an
+       estimated 10 fF on ``sp``
+     - ``switch_up_pair``: the first 9 samples moved by +2.5 to +2.8 ps each and kept their spread
+       (1.52 against 1.60 ps over the same samples)
+     - none
+     - no, the hand-over at each steering change, not the steady drop, sets the charge
+   * - Switch drivers that make before they break (strong turn-on, weak turn-off), with the sink
+       switches below
+     - a 19 mV threshold step of the main sink switch moved the balance by -3.18 ps against -4.52 ps,
+       and an 8 mV step of the main source switch by +4.37 ps against +3.87 ps (single runs without
+       mismatch)
+     - about none (equal driver input)
+     - no, the source pair got worse and the slow turn-off adds the drivers' own spread
+   * - Source arrays and their mirror at ``pfet_01v8`` instead of ``pfet_01v8_lvt``, whose kit
+       mismatch coefficient is 1.86 times smaller
+     - ``servo_replica_sources``: 4.30 ps over 12 samples against 3.96 ps, on a new draw (the model
+       change moved every later device's sample); pump bench mismatch 3.3, 12.9 and 0.7% against
+       4.9, 13.7 and 1.8%
+     - none (0.497 mW in the pump bench at tt either way)
+     - no, no gain shown, and the samples can no longer be compared one by one
+   * - Sink switches as four 1.8 um fingers instead of 17 of 0.42 um (same width), and the
+       replica's sink switch to match
+     - ``switch_down_pair``: 5.02 to 1.23 ps
+     - none
+     - yes
+   * - Source and sink arrays drawn in pairs that share each drain (half a drain junction a unit),
+       ``sp`` from 136 to 89 fF
+     - ``switch_up_pair``: 3.09 to 2.18 ps
+     - none, and less charge a cycle
+     - yes
+   * - Detector grown behind its first inverters (second buffer inverters, gated edges, flops, reset
+       driver, output pairs)
+     - detector groups together: 5.27 to 2.97 ps
+     - none (the detector's 0.90 to 1.99 mW at tt lies outside the row)
+     - yes
+
+With the three kept levers together, every device on gives a sigma of 7.28 ps at tt and a mean of
++1.26 ps, against 10.16 and +6.87 ps before (same deck and seeds). With the extracted line, which
+times the line's kicks as in the loop (``bench/crossings.toml``, 20 samples at the model's lock
+levels), the sigma and mean are 4.30 and +0.72 ps at tt, 5.90 and +6.41 ps at ss (8.23 and +9.11 ps
+before) and 3.40 and -0.94 ps at ff (XBEFORE_FF before). The power row moved from 5.972 to
+5.966 mW at tt (``loop``, 25 December 2026), and the detector, outside the row, from 0.89 to
+1.99 mW.
+
+The aim is met at tt and ff and missed at ss, where the mean is +6.4 ps and the sigma 5.9 ps. What
+is left at tt is, by group, the replica's sources (3.67 ps), the input buffers (2.24 ps), the source
+pair (2.18 ps), the main sources (1.88 ps before) and the flops (1.43 ps). The replica's share falls
+with the square root of its units, and 24 units instead of 12 would cost 37.5 uA more, about 68 uW
+against the power row's 34 uW of margin. The input buffers' first inverters sit on tap 0 and tap 8,
+and growing them would need the same load on every tap, which the line's power cannot carry either.
+A larger source switch pair costs its drivers' power in the same way (the 34-unit trial of the third
+attempt took 0.16 mW). The ss mean was not traced to a part; without mismatch the balance point at ss
+is +4.84 ps against -0.30 and -2.27 ps at tt and ff.
