@@ -1792,7 +1792,7 @@ extracted line.
      - -4.64, +17.42 ps
      - +4.84 ps
    * - ff
-     - XBEFORE_FF
+     - +2.15, 4.24 ps
      - -0.94, 3.40 ps
      - -6.89, +5.47 ps
      - -2.27 ps

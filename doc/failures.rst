@@ -1330,7 +1330,7 @@ With the three kept levers together, every device on gives a sigma of 7.28 ps at
 +1.26 ps, against 10.16 and +6.87 ps before (same deck and seeds). With the extracted line, which
 times the line's kicks as in the loop (``bench/crossings.toml``, 20 samples at the model's lock
 levels), the sigma and mean are 4.30 and +0.72 ps at tt, 5.90 and +6.41 ps at ss (8.23 and +9.11 ps
-before) and 3.40 and -0.94 ps at ff (XBEFORE_FF before). The power row moved from 5.972 to
+before) and 3.40 and -0.94 ps at ff (4.24 and +2.15 ps before). The power row moved from 5.972 to
 5.966 mW at tt (``loop``, 25 December 2026), and the detector, outside the row, from 0.89 to
 1.99 mW.
 
