@@ -92,6 +92,16 @@ def verdict(bench, problems, summary):
 
 
 # Lock from reset at one corner and frequency
+def edges_before_lock(bench, trace, problems):
+    """The last SETTLED_EDGES model edges up to the clk_logic edge that raised lock, or None."""
+    lock_ps = bench.first("lock")
+    before = [out for out in trace if out is not None and out.time_s * 1e12 <= lock_ps][-SETTLED_EDGES:]
+    if len(before) < SETTLED_EDGES:
+        problems.append(f"only {len(before)} model edges before the lock")
+        return None
+    return before
+
+
 async def case_lock(dut, name, corner, mhz):
     bench = Bench(dut, load_params(corner), mhz * 1e6, name=name)
     lock_us = await lock_from_reset(bench)
@@ -418,10 +428,8 @@ async def case_slow_gain(dut, name, corner, mhz, gain):
         problems.append(f"band {bench.controls[0]} has no lock point in the model, so its gain was not set")
 
     # Judge the loop on the edges up to the clk_logic edge that raised lock
-    lock_ps = bench.first("lock")
-    before = [out for out in trace if out is not None and out.time_s * 1e12 <= lock_ps][-SETTLED_EDGES:]
-    if len(before) < SETTLED_EDGES:
-        problems.append(f"only {len(before)} model edges before the lock")
+    before = edges_before_lock(bench, trace, problems)
+    if before is None:
         return verdict(bench, problems, "")
     error = before[-1].error_s
     moved = max(out.vctrl for out in before) - min(out.vctrl for out in before)
@@ -538,10 +546,8 @@ async def case_outside_window(dut, name, corner, mhz, beyond_ps):
         problems.append(f"closed in band(s) {closed}, locked in band {band}")
 
     # Judge the loop on the edges up to the clk_logic edge that raised lock
-    lock_ps = bench.first("lock")
-    before = [out for out in trace if out is not None and out.time_s * 1e12 <= lock_ps][-SETTLED_EDGES:]
-    if len(before) < SETTLED_EDGES:
-        problems.append(f"only {len(before)} model edges before the lock")
+    before = edges_before_lock(bench, trace, problems)
+    if before is None:
         return verdict(bench, problems, "")
     error = before[-1].error_s
     moved = max(out.vctrl for out in before) - min(out.vctrl for out in before)
