@@ -41,11 +41,14 @@ Operating conditions
 Results
 -------
 
-Every figure in this table comes from one clean-clone CI run (``.ci/run``, 25 December 2026, commit
-e97bb0e, with the fine lock window, whose time is given in the README): ``signoff run
-signoff/coupe.toml``, and the drawn line alone from ``signoff run signoff/dline.toml`` in the same
-run. Of the sections below that name "the CI run", the start-up, controller, loop, power, tap
-spacing, four-lane and delay line sections take their figures from the same run; the model, jitter
+Every figure in this table comes from one clean-clone CI run (``.ci/run``, 25 and 26 December
+2026, commit 70d8bea, with the detector and pump of the tap spacing work, whose time is given in the
+README): ``signoff run signoff/coupe.toml``. That run's planted-fault step failed on a patch that no
+longer applied, so it stopped before ``signoff run signoff/dline.toml``, and the drawn line alone
+comes from that configuration in the clean-clone run of commit e97bb0e (the line is unchanged). Of
+the sections below that name "the CI run", the loop's power table and the tap spacing section take
+their figures from the run of commit 70d8bea, and the start-up, controller, loop, four-lane and delay
+line sections from the run of commit e97bb0e, which differs in the detector and pump; the model, jitter
 and agreement sections still give the figures of the clean-clone CI run of 24 December 2026 (commit
 6e6db64), before the dummy's capacitor was enlarged and the window added, and say so where they
 differ from this table. The source column says whether a figure is from the
@@ -77,7 +80,7 @@ extracted line, the schematic or the model.
      - extracted line
      - 38.5%
      - 31.0%
-     - 47.6%
+     - 47.4%
    * - Tap spacing of the drawn line alone at its lock point (``line.spacing_error_ps``)
      - at most 15 ps
      - extracted line
@@ -87,9 +90,9 @@ extracted line, the schematic or the model.
    * - Tap spacing, 20 mismatch samples (``taps.spacing_error_ps``)
      - at most 15 ps
      - extracted line
-     - 3.21 to 17.84 ps, 4 over
-     - 2.48 to 19.36 ps, 5 over
-     - 2.27 to 12.80 ps
+     - 2.87 to 12.57 ps
+     - 4.14 to 16.65 ps, 2 over, 1 with no figure
+     - 4.31 to 14.56 ps
    * - Interpolator INL, taps at 45% and 55% duty (``pi.inl_ps``)
      - at most 31.25 ps
      - schematic
@@ -111,13 +114,13 @@ extracted line, the schematic or the model.
    * - Static phase error, line input to tap 8 (``loop.phase_error_ps``)
      - at most 50 ps
      - extracted line
-     - 4.2 ps
-     - 3.2 ps
-     - 1.3 ps
+     - 1.0 ps
+     - 5.7 ps
+     - 4.8 ps
    * - Power of receiver, line, pump, one interpolator and its buffer (``loop.power_mw``)
      - at most 6 mW at tt
      - extracted line
-     - 5.972 mW
+     - 5.966 mW
      - (4.44 mW)
      - (8.05 mW)
    * - Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (``model.lock_us``)
@@ -135,9 +138,9 @@ extracted line, the schematic or the model.
    * - Model against transistors on a 100 ps period step (``agree.step_error_pct``)
      - at most 20%
      - model and extracted line
-     - 9.7%
-     - 10.8%
-     - 6.1%
+     - 8.9%
+     - 11.9%
+     - 7.0%
    * - Logic bench failures (``logic.failures``)
      - 0
      - model and RTL
@@ -153,19 +156,19 @@ extracted line, the schematic or the model.
    * - Four-lane INL, worst lane (``lanes.inl_ps``)
      - at most 31.25 ps
      - extracted line
-     - 4.7 ps
-     - 20.6 ps
-     - 21.7 ps
+     - 4.4 ps
+     - 20.8 ps
+     - 22.1 ps
    * - Controller setup slack, slow and fast corners with 5% derate (``flow.setup_slack_ns``)
      - at least 0
      - routed controller
-     - 1.457 ns
+     - 1.007 ns
      - 
      - 
    * - Controller hold slack, slow and fast corners with 5% derate (``flow.hold_slack_ns``)
      - at least 0
      - routed controller
-     - 0.118 ns
+     - 0.119 ns
      - 
      - 
    * - Controller routing and DRC violations (``flow.drc_violations``)
@@ -925,7 +928,8 @@ against 0.057. The crossing loops that judge the approach to lock run at T/200
 (``doc/crossings.rst``).
 
 Power by block in lock, from each block's own supply over the last 20 cycles of the same runs. The
-power row is judged at tt only, and it is met there by 28 uW.
+power row is judged at tt only, and it is met there by 34 uW. The figures come from the ``loop``
+bench of the CI run of commit 70d8bea.
 
 .. list-table::
    :header-rows: 1
@@ -943,8 +947,8 @@ power row is judged at tt only, and it is met there by 28 uW.
    * - ``dline`` with its trunks, interpolator inputs and flop inputs
      - 2.6 mW
      - 4.06 mW
-     - 2.92 mW
-     - 5.60 mW
+     - 2.91 mW
+     - 5.59 mW
    * - ``cpump``
      - 0.4 mW
      - 0.71 mW
@@ -962,14 +966,14 @@ power row is judged at tt only, and it is met there by 28 uW.
      - 0.48 mW
    * - Total of the power row
      - 6 mW (limit at tt)
-     - 5.972 mW
+     - 5.966 mW
      - 4.44 mW
      - 8.05 mW
    * - ``pfd`` with the fine window, eight ``fl_dff``, ``div8``, ``vcwin``, ``dutycmp``
      -
-     - 0.89, 0.19, 0.05, 0.02, 0.04 mW
-     - 0.85, 0.17, 0.05, 0.02, 0.04 mW
-     - 0.95, 0.20, 0.05, 0.03, 0.05 mW
+     - 1.99, 0.19, 0.05, 0.02, 0.04 mW
+     - 1.88, 0.17, 0.05, 0.02, 0.04 mW
+     - 2.13, 0.20, 0.05, 0.03, 0.05 mW
    * - Input stages of lanes 1 to 3 (one supply, one multiplied set), each
      -
      - 0.040 mW
@@ -978,8 +982,11 @@ power row is judged at tt only, and it is met there by 28 uW.
 
 The pump is over its budget because its current was doubled for the loop bandwidth and its
 steering switches and their drivers toggle every cycle, which the pump bench's long pulses do not
-show. The detector's input buffers, matched edge path and fine window hold it at 0.89 mW at tt,
-outside the row.
+show. The detector's input buffers, matched edge path and fine window hold it at 1.99 mW at tt,
+outside the row, since its logic, flops and output pairs were grown for matching (0.89 mW before).
+With every block of the loop and the interpolator, buffer and duty comparator of lane 0 counted
+four times, the whole IP with four lanes draws about 10.9 mW at tt (7.36 mW without the lanes'
+interpolators, buffers and comparators).
 
 The line is over its budget at tt. Its stages were made 1.1 times larger to keep band 0 above
 600 MHz at ss with the extracted trunks, and its first inverters 1.2 times larger again for the drawn
@@ -1002,28 +1009,32 @@ by -2.2 to +1.2 ps (about -22 ps when it opened inside the dip at the fall of ``
 where the error lands on the lock point fitted so far, and the loop is released once more. It runs
 until the fitted lock point lies within 2 ps of the six judged cycles, for up to 40 free cycles.
 The taps are moved to that lock point, tap k by k/8 of the residual, so a figure carries the fit's
-error, up to about 2.4 ps on the wrap interval. Every one of the 60 samples gave a figure: 55 ended
-on the least 8 free cycles after their last release, the slowest took 18, and 27 were released
-twice (16 at tt). The spacing error is 3.21 to 17.84 ps at tt (4 over 15 ps), 2.48 to 19.36 ps at
-ss (5 over) and 2.27 to 12.80 ps at ff (none over), so the row is not met. The lock point, which the
-wrap interval carries 7/8 of, has a mean and sigma of +4.7 and 10.0 ps at tt, -1.0 and 11.9 ps at
-ss and +1.9 and 7.3 ps at ff. Tap 8 lies from 19.4 ps early to 20.3 ps late, the wrap interval is
-the worst one in 36 of the 60, and the worst inner interval is 8.6 ps off T/8. Each tap's duty lies
-from 49.1 to 54.2%, inside the 45 to 55% that ``pi`` and ``duty`` are fed at, and the line's
-rise-minus-fall split lies from -66.3 to 47.8 ps.
+error, up to about 2.4 ps on the wrap interval. In the CI run of commit 70d8bea, 59 of the 60 samples
+gave a figure: 51 ended on the least 8 free cycles after their last release and 25 were released
+twice. The spacing error is 2.87 to 12.57 ps at tt (none over 15 ps), 4.14 to 16.65 ps at ss (2
+over) and 4.31 to 14.56 ps at ff (none over), so the row is not met. The ss sample 19 gave no figure:
+it crept toward a fitted lock point of +17.0 ps at 0.027 a cycle and was still 2.8 ps from it after
+40 free cycles. ``make taps-spread`` prints the lock point's mean and sigma beside the peak, and the
+lock point, which the wrap interval carries 7/8 of, has a mean and sigma of -1.20 and 6.78 ps at tt,
+-3.30 and 8.11 ps at ss and -2.95 and 6.03 ps at ff, against +4.7 and 10.0, -1.0 and 11.9, and +1.9
+and 7.3 ps in the run of commit e97bb0e. Tap 8 lies from 15.9 ps early to 11.2 ps late, and the wrap
+interval is the worst one in 40 of the 59. Each tap's duty lies from 49.1 to 54.2%, inside the 45 to
+55% that ``pi`` and ``duty`` are fed at.
+
+The detector and pump changed between the two runs by resizing devices in place, so each device kept
+its mismatch draw, and the two sets of samples compare the same draws. The sink switches of four wide
+fingers, the source and sink arrays with shared drains and the detector grown behind its first
+inverters cut the lock point's sigma by a third at tt and ss (``Lock-point spread by group``). The
+``balance`` bench with the extracted line gives a sigma of 4.30, 5.90 and 3.40 ps and a mean of
++0.72, +6.41 and -0.94 ps on its own draws, which meets the aim of 4.5 ps and 3 ps at tt and ff and
+misses it at ss. The ``taps`` bench's netlist holds the whole loop with the lanes' loads, so its
+samples draw other numbers, and its sigma lies 2.2 to 2.6 ps above the ``balance`` bench's at each
+corner.
 
 The run before the fine window (commit d26deef) gave 1.95 to 11.38, 2.56 to 16.26 (1 over) and
-2.07 to 9.67 ps, with a lock-point sigma of 6.5, 9.1 and 5.2 ps. Each device's mismatch is drawn
-in netlist order from the sample's fixed seed, and the window's devices in the detector come
-before the pump's, so every pump device now has another draw: the 60 samples are a new set from the
-same spread. Two runs of ``taps`` at tt outside CI separate the two causes (``signoff sim
-signoff/coupe.toml taps --corner tt``, 25 December 2026, copies not kept). With the detector as it
-was before the window, the 20 samples repeat the run before to the printed digit (1.95 to 11.38 ps).
-With the window moved into its own instance after every other device, so that the other devices keep
-their earlier draws, the lock points move by -1.4 to +2.0 ps (sigma 0.8 ps), the lock-point sigma is
-6.7 ps against 6.5 ps and the spacing error 2.05 to 11.00 ps. The window and its own mismatch
-therefore change the figure by about 1 ps, and the rest of the change is the draw. The lock-point
-sigma of the new draw lies close to the ``balance`` bench's 8.8, 12.8 and 6.5 ps.
+2.07 to 9.67 ps, with a lock-point sigma of 6.5, 9.1 and 5.2 ps, on another draw: the window's
+devices were added ahead of the pump and gave every pump device another sample (``doc/failures.rst``,
+tap spacing moved by a new mismatch draw).
 
 The drawn line alone, at its lock point without the loop and without mismatch, meets the spacing
 row with 1.9, 2.3 and 1.7 ps (``line`` below).

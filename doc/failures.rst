@@ -1343,3 +1343,10 @@ and growing them would need the same load on every tap, which the line's power c
 A larger source switch pair costs its drivers' power in the same way (the 34-unit trial of the third
 attempt took 0.16 mW). The ss mean was not traced to a part; without mismatch the balance point at ss
 is +4.84 ps against -0.30 and -2.27 ps at tt and ff.
+
+In the clean-clone CI run of commit 70d8bea the ``taps`` bench, on its own draws, gave a lock-point
+sigma of 6.78, 8.11 and 6.03 ps at tt, ss and ff (10.0, 11.9 and 7.3 ps before) and a spacing error
+of 2.87 to 12.57, 4.14 to 16.65 and 4.31 to 14.56 ps. Two ss samples are over 15 ps, and ss sample 19
+did not settle within its 40 free cycles, creeping at 0.027 a cycle toward a fitted lock point of
++17.0 ps. The row stays on the pending list with the best figure of commit d26deef, and the kept
+levers stay in the design, because they cut the spread at every corner without cost on the power row.

@@ -27,10 +27,13 @@ tap trunks 1..8 ─► pi x4 (code[5:0]) ─► dccbuf (trim[4:0]) ─► clk_la
 
 ## Results
 
-Every figure in this table comes from one clean-clone CI run (`.ci/run`, 25 December 2026, commit
-e97bb0e, described under CI time): `signoff run signoff/coupe.toml`, which ended `SIGNOFF OPEN` with
-only the tap spacing row open and 3 of 3 planted faults caught, and `signoff run
-signoff/dline.toml` for the drawn line alone, which ended `SIGNOFF PASS`. The delay line is drawn
+Every figure in this table but one comes from one clean-clone CI run (`.ci/run`, 25 and 26 December
+2026, commit 70d8bea, described under CI time) of `signoff run signoff/coupe.toml`. Its rows ended
+with only the tap spacing row open, but its planted-fault step failed, because the pump fault's patch
+no longer applied to the pump's changed sink line (mended in commit adf9a2e, see CI time), so that
+run stopped before `signoff run signoff/dline.toml`. The row of the drawn line alone comes from that
+configuration in the clean-clone run of commit e97bb0e, which ended `SIGNOFF PASS`, and the line has
+not changed since. The delay line is drawn
 (`layout/dline.py`), and every bench that holds it simulates its extracted layout. The source column
 says *extracted line* for those figures (the line extracted with capacitance only, the other blocks
 hand-written SPICE with junction areas and estimated wire loads), *schematic* for benches without
@@ -40,28 +43,32 @@ the line, and *model* for the edge-by-edge model.
 |---|---|---|---|---|---|
 | Lowest reference, band 7 at the slow preset (`tuning.fmin_mhz`) | at most 400 MHz | extracted line | 267 MHz | 189 MHz | 374.6 MHz |
 | Highest reference, band 0 at the fast preset (`tuning.fmax_mhz`) | at least 600 MHz | extracted line | 793 MHz | 616 MHz | 1017 MHz |
-| Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 38.5% | 31.0% | 47.6% |
+| Least band overlap (`tuning.overlap_pct`) | at least 10% | extracted line | 38.5% | 31.0% | 47.4% |
 | Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.9 ps | 2.3 ps | 1.7 ps |
-| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 3.21 to 17.84 ps, 4 over | 2.48 to 19.36 ps, 5 over | 2.27 to 12.80 ps |
+| Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 2.87 to 12.57 ps | 4.14 to 16.65 ps, 2 over, 1 with no figure | 4.31 to 14.56 ps |
 | Interpolator INL, taps at 45% and 55% duty (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.7 ps | 2.8 ps | 3.2 ps |
 | Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.55 to 50.80% |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
-| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 4.2 ps | 3.2 ps | 1.3 ps |
-| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.972 mW | (4.44 mW) | (8.05 mW) |
+| Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 1.0 ps | 5.7 ps | 4.8 ps |
+| Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.966 mW | (4.44 mW) | (8.05 mW) |
 | Lock from reset at 400, 500 and 600 MHz, worst, held 256 cycles (`model.lock_us`) | at most 4 us | model | 2.19 us | 1.91 us | 2.75 us |
 | Random jitter at tap 8, 1 kHz to 250 MHz, estimate (`model.rj_ps`) | at most 2 ps | model | 0.21 ps | 0.30 ps | 0.17 ps |
-| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 9.7% | 10.8% | 6.1% |
+| Model against transistors on a 100 ps period step (`agree.step_error_pct`) | at most 20% | model and extracted line | 8.9% | 11.9% | 7.0% |
 | Logic bench failures (`logic.failures`) | 0 | model and RTL | 0 | | |
 | Outputs unknown after reset (`logic.unknown_outputs`) | 0 | RTL | 0 | | |
-| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 4.7 ps | 20.6 ps | 21.7 ps |
-| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.457 ns | | |
-| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.118 ns | | |
+| Four-lane INL, worst lane (`lanes.inl_ps`) | at most 31.25 ps | extracted line | 4.4 ps | 20.8 ps | 22.1 ps |
+| Controller setup slack, slow and fast corners with 5% derate (`flow.setup_slack_ns`) | at least 0 | routed controller | 1.007 ns | | |
+| Controller hold slack, slow and fast corners with 5% derate (`flow.hold_slack_ns`) | at least 0 | routed controller | 0.119 ns | | |
 | Controller routing and DRC violations (`flow.drc_violations`) | 0 | routed controller | 0 | | |
 
 Power is judged at tt only, and the ss and ff figures are given in parentheses. At tt the power row
-is met by 28 uW (line 4.06 mW, pump 0.71 mW, detector with its fine window 0.89 mW outside the row); the dummy's larger
-capacitor, which pairs the line's kicks on `vctrl`, cost 48 uW of it. In the same run `make band-ends`
-put every band end of the model within 1% of the `tuning` bench's (worst 0.36%), and the model gives
+is met by 34 uW (line 4.06 mW, pump 0.71 mW). The detector with its fine window draws 1.99 mW outside
+the row (0.89 mW before its logic, flops and output pairs were grown for matching), and the whole IP
+with four full lanes about 10.9 mW at tt (every block of the loop, with the interpolator, buffer and
+duty comparator of lane 0 counted four times). The dummy's larger capacitor, which pairs the line's
+kicks on `vctrl`, cost 48 uW of the row. The run stopped before `make band-ends`, which was run by
+hand on its folder afterwards and put every band end of the model within 1% of the `tuning` bench's
+(worst 0.37%), and the model gives
 a drift margin (`model.drift_margin_pct`, the least delay change either way before a window flag,
 worst of 400, 500 and 600 MHz) of 4.49% at tt, 2.95% at ss and 5.84% at ff. At ss the worst is toward
 a slower line at 600 MHz, where only band 0 holds the reference and a line at ss cannot become
@@ -76,11 +83,11 @@ requires the RTL's own lock bit. A bench wrapper fixes the band through the cont
 register to the band in which the controller locks against the model at the corner (2 at tt, 0 at
 ss, 4 at ff), as firmware can for bring-up; the loop record saves the band nodes, and the report
 fails a run in another band. The run goes on until `vctrl` has settled under the RTL's lock bit,
-within a cap sized from the model's loop gain. The loop locks 235, 273 and 217 ns after `en` rises,
-and its fitted loop gain is 0.044, 0.028 and 0.041 a reference cycle at tt, ss and ff against the
+within a cap sized from the model's loop gain. The loop locks 267, 237 and 155 ns after `en` rises,
+and its fitted loop gain is 0.035, 0.042 and 0.079 a reference cycle at tt, ss and ff against the
 model's 0.060, 0.064 and 0.068: the pump's servo settles in 62 to 97 ns (`pump` bench, schematic),
-and its slow pole shows in the approach. The RTL's lock bit rises 480, 496 and 496 ns after `en`
-(816 ns at every corner before), because the sequencer leaves its settle wait once tap 8 has read
+and its slow pole shows in the approach. The RTL's lock bit rises 496 ns after `en` at every corner
+(816 ns before the fine window), because the sequencer leaves its settle wait once tap 8 has read
 inside the detector's fine lock window for 4 samples and counts only samples inside it toward lock.
 The bench's step limit is T/100, at which the net pump charge a cycle near balance carries up to
 about 1.4 fC of integration error, so the crossing loops that judge the approach run at T/200
@@ -94,20 +101,23 @@ The line's NMOS capacitors kick `vctrl` at every reference edge. The stage capac
 pairs, and the dummy's capacitor on tap 8's inverter is of tap 0's size, so by the netlist's count
 as much gate rises as falls at each edge. With it the step of `vctrl` across the reference edge
 (`loop.vctrl_step_mv`) fell from about 14 mV at tt, and the static phase error from 5.3, 5.5 and
-14.5 ps to 3.2, 1.9 and 10.4 ps. With the fine lock window's loads on the detector the step is 2.7,
-2.8 and 9.5 mV and the static phase error +4.2, -3.2 and -1.3 ps at tt, ss and ff, and between the
-corners the loop gives -7.3 ps at ff with 1.71 V and 125 C and +2.9 ps at tt with 1.71 V and 125 C
-(`doc/crossings.rst`). The ripple within a cycle (42, 50 and 67 mV) did not fall: it is set by a dip
+14.5 ps to 3.2, 1.9 and 10.4 ps. With the fine lock window's loads on the detector the step was 2.7,
+2.8 and 9.5 mV and the static phase error +4.2, -3.2 and -1.3 ps at tt, ss and ff, and with the
+detector grown and the pump's sink switches and shared drains of the tap spacing work it is 2.3, 2.5
+and 9.1 mV and +1.0, -5.7 and -4.8 ps. Between the corners the loop gave -7.3 ps at ff with 1.71 V
+and 125 C and +2.9 ps at tt with 1.71 V and 125 C before that work, which was not run again
+(`doc/crossings.rst`). The ripple within a cycle (42, 50 and 66 mV) did not fall: it is set by a dip
 at `ck0`'s falling edge, where a falling node's capacitor gives up its channel before its rising
-partner's forms. The `balance` bench, driven from the loop's own line, gives +3.31, +9.22 and
-+1.29 ps, so the loop lies within 3 ps of it at tt and ff but 12.4 ps below it at ss, and the hot
-ff corner is over 5 ps (`phase_error_between_corners` on `signoff/pending`).
+partner's forms. The `balance` bench, driven from the loop's own line, gives -0.30, +4.84 and
+-2.27 ps at the model's lock levels (one run each, 25 December 2026), so the loop lies within 3 ps
+of it at tt and ff but 10.5 ps below it at ss (`phase_error_between_corners` on
+`signoff/pending`).
 
 The `lanes` bench runs `spice/coupe_lanes.spice`, the loop with four full lanes on the shared line.
 It reads its band through the pattern flops as the controller does (2, 0 and 4 at tt, ss and ff, the
 controller's), closes the loop from its own lock estimate, and steps lane j through code k + 16 j in
-window k once the lock criterion holds (41, 101 and 121 ns after `en`), so every lane passes all 64
-codes. The INL at ss and ff (20.6 and 21.7 ps) is much larger than the `pi` bench's 2.8 and 3.2 ps,
+window k once the lock criterion holds (41, 101 and 121 ns after `en` in the run of commit e97bb0e), so every lane passes all 64
+codes. The INL at ss and ff (20.8 and 22.1 ps) is much larger than the `pi` bench's 2.8 and 3.2 ps,
 and the four lanes agree within 0.8 ps, so it follows the line's taps. At ss the gradient of the
 taps' fall delay along the line sets it, and at ff the `taps` records show a larger gradient
 (`doc/crossings.rst`); it has not been mended
@@ -130,20 +140,23 @@ clean, and a planted layout fault (a bank unit's top plate left off its strap) f
 duty moves apart at the corners, so `pi` and `duty` feed the taps at 45% and 55%, which bracket the
 duty that `taps` measures with mismatch.
 
-Tap spacing is not met. The line's input is driven and loaded like a tap, the eight stages are one
-cell, both detector inputs pass identical buffers, and the detector and pump are sized for balance
-and matching, so tap 8 sits within 4 ps of tap 0 before mismatch at every corner in the balance
-bench. The detector and pump's mismatch still spreads it by 8.8, 12.8 and 6.5 ps sigma at tt, ss and
-ff (balance bench, 20 samples), twice the 4 ps that 15 ps of spacing over 60 samples needs. With
-mismatch on one group of devices at a time, the pump's steering switches and its replica's sources
-set most of that spread at tt (datasheet, "Lock-point spread by group"); three pump trials against
-it were not kept (`doc/failures.rst`), nor was a shorter reset overlap. Every one of the 60 `taps`
-samples in the CI run settles and gives a figure: 4 tt samples are over 15 ps (worst 17.84 ps), 5
-ss samples (worst 19.36 ps) and no ff sample (worst 12.80 ps). The run before the fine lock window
-had 1 sample over. The window's devices in the detector give every pump device another mismatch
-draw, and a `taps` run at tt that kept the earlier draws put the window's own cost at about 1 ps
-(`doc/failures.rst`, tap spacing moved by a new mismatch draw), so the new set of samples, with a
-lock-point sigma of 10.0, 11.9 and 7.3 ps, is the larger change. The attempts are in
+Tap spacing is not met at ss. The line's input is driven and loaded like a tap, the eight stages are
+one cell, both detector inputs pass identical buffers, and the detector and pump are sized for
+balance and matching. With mismatch on one group of devices at a time (datasheet, "Lock-point spread
+by group"), the pump's sink switch pair, its source switch pair, the replica's sources and the
+detector's flops set most of the spread at tt. The sink pair set more than the source pair, because
+the kit's nfet model spreads a narrow finger's threshold 2.2 times more than a wide one's, so the sink
+switches are now four wide fingers. The source and sink arrays are drawn with shared drains, which
+cuts the charge that a switch pair's threshold difference moves at each steering change, and the
+detector's logic, flops and output pairs were grown behind its first inverters. The balance bench
+with the extracted line now spreads the lock point by 4.30, 5.90 and 3.40 ps sigma at tt, ss and ff
+with means of +0.72, +6.41 and -0.94 ps (20 samples, 8.23 and 4.24 ps at ss and ff before). In the
+CI run, which draws its own samples, the `taps` lock point has a mean and sigma of -1.2 and 6.8 ps
+at tt, -3.3 and 8.1 ps at ss and -2.9 and 6.0 ps at ff (`make taps-spread`), against 10.0, 11.9 and
+7.3 ps of sigma before. No tt or ff sample is over 15 ps (worst 12.57 and 14.56 ps), 2 ss samples are
+over (worst 16.65 ps), and one ss sample did not settle within its 40 free cycles, creeping at 0.027
+a cycle toward a fitted lock point of +17.0 ps. The replica's sources and the input buffers' first
+inverters now lead, and both would cost power that the row does not have. The attempts are in
 `doc/failures.rst`, and the row stands in `signoff/pending`.
 
 The datasheet (`doc/datasheet.rst`) gives the block figures, the model's parameters by corner, the
@@ -156,41 +169,42 @@ covers each case is in `doc/design_review.rst`.
 ## CI time
 
 CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else on the
-machine, 25 December 2026, commit e97bb0e) took 58.5 minutes (3510 s) of wall time, and its user
-and system time was 338.8 CPU minutes (`/usr/bin/time` around `.ci/run`). `signoff run
-signoff/coupe.toml` took 50.9 minutes for its benches (3053 s) and 6.3 minutes for the planted
-faults (380 s), and ended `SIGNOFF OPEN` with only `tap_spacing` open; `pytest` took 34 s. `loop`,
-`agree`, `model`, `logic` and `flow` print their own CPU minutes, and the deck benches' figures are
-the wall times of their single-thread ngspice runs (from each run folder's deck to its log), summed.
+machine, 25 and 26 December 2026, commit 70d8bea) took 59.2 minutes (3550 s) of wall time, and its
+user and system time was 302.9 CPU minutes (`/usr/bin/time` around `.ci/run`). `signoff run
+signoff/coupe.toml` took 51.9 minutes for its benches (3112 s), and its rows ended with only
+`tap_spacing` open, but its planted-fault step (398 s) failed: the pump fault's patch no longer
+applied to the pump's sink line, whose drain junction had changed, so that fault did not run, while
+the interpolator and logic faults were caught. The run therefore stopped with `SIGNOFF FAIL` before
+the line's configuration and `make band-ends`. The patch was taken onto the new line in commit
+adf9a2e, and a second clean-clone run of that commit was started; the closing record of this work
+says whether it ended. `pytest` took 34 s. `loop`, `agree`, `model`, `logic` and `flow` print their
+own CPU minutes, and the deck benches' figures are the wall times of their single-thread ngspice
+runs (from each run folder's deck to its log), summed.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `lanes` | 3 | 103.2 | 35 |
-| `loop` | 3 | 75.1 (each with its own block characterisation) | 35 |
-| `taps` | 60 (20 mismatch samples at 3 corners) | 71.2 | 50 |
-| `agree` | 3 | 27.9 (each with its own block characterisation) | 12 |
-| `model` | 3 | 11.6 (each with its own block characterisation) | 10 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 10.7 | 10 |
-| `pi` | 3 | 7.4 | 8 |
-| `tuning` | 3 | 6.6 | 6 |
-| `flow` and `logic` | 1 each | 4.3 and 0.2 | 6 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 6.3 minutes of wall time, not split by CPU | 8 with the line's configuration |
-| Total of the benches above | | 318.2 and the faults | 180 |
+| `lanes` | 3 | 99.6 | 35 |
+| `loop` | 3 | 63.1 (each with its own block characterisation) | 35 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 61.0 | 50 |
+| `agree` | 3 | 23.2 (each with its own block characterisation) | 12 |
+| `model` | 3 | 12.1 (each with its own block characterisation) | 10 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 11.9 | 10 |
+| `pi` | 3 | 9.7 | 8 |
+| `tuning` | 3 | 4.8 | 6 |
+| `flow` and `logic` | 1 each | 5.1 and 0.2 | 6 |
+| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 6.6 minutes of wall time, not split by CPU, the `model` fault not run | 8 with the line's configuration |
+| Total of the benches above | | 290.7 and the faults | 180 |
 
 `signoff run` starts the benches in the order of the specification's rows. `tuning` and the 60
-`taps` runs start first and fill the machine until 10.5 minutes; `lanes` runs from 9.5 to 50.8
-minutes and `loop` from 13.3 to 40.6, so the longest `lanes` corner (ff, 40.8 minutes) sets the end
-of the bench phase. `loop` fell from 93.7 CPU minutes in the run before because the RTL's lock bit
-now rises once tap 8 has settled inside the detector's fine lock window, 480 to 496 ns after `en`
-instead of 816 ns, so each corner stops 280 cycles after `en` instead of 440 (21.0 to 23.8 CPU
-minutes a corner for the transistor run). `taps` rose from 59.5 CPU minutes because the window's
-devices give every pump device another mismatch draw (datasheet, "Tap spacing and lane duty"), and
-27 of the new samples take a second release against 19 before; every sample still settles, 55 of
-the 60 on the least 8 free cycles after their last release. `lanes` holds about 2,200 transistors
+`taps` runs start first and fill the machine until 8.7 minutes; `lanes` runs from 8.2 to 51.8
+minutes and `loop` from 12.5 to 37.1, so the longest `lanes` corner (ff, 43.3 minutes) sets the end
+of the bench phase. `taps` fell from 71.2 CPU minutes: 51 of its 60 samples end on the least 8 free
+cycles after their last release and 25 take a second release, but one ss sample ran its whole 40
+free cycles without settling. `lanes` holds about 2,200 transistors
 and runs at 2.6 to 3 CPU seconds a simulated nanosecond.
 
-The whole run is within 60 minutes of wall time on 8 cores, but its benches alone take 318 CPU
-minutes against 180, so on a 2-core machine they would need about 160 minutes, over CI's 120. The overrun
+The whole run is within 60 minutes of wall time on 8 cores, but its benches alone take 291 CPU
+minutes against 180, so on a 2-core machine they would need about 150 minutes, over CI's 120. The overrun
 stands in `signoff/pending` as `ci_cpu_minutes`, with five recorded attempts in `doc/failures.rst`
 ("Whole run over its CPU minutes"): looser simulator settings, coarser time steps, stepping each
 lane on its own edges with 2 cycles a code, the lanes closing from their own lock estimate, and the
