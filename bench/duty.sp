@@ -146,6 +146,8 @@ let cmp_error = 0
 let trim_step = 0
 let untrimmed = 0
 let simulated_ns = 0
+let code_index = 0
+let steps = 0
 
 * find the comparator's threshold
 * Bisection on avg_t - avg_b about mid-supply, to 2 mV (0.06% of duty). The range is about ten
@@ -183,14 +185,14 @@ end
 * The lane needs about five cycles from the operating point before its duty is within 0.05% of
 * its final value. Later code changes settle within one cycle, so each decision then takes two
 * cycles: the code changes just after a rising edge, and the whole cycle that follows the next
-* rising edge is measured.
+* rising edge is measured. The run's end leaves room for the 64 codes after the search.
 alterparam duty = $&duty_low
 alterparam trim = 16
 alterparam avg_t = $&half
 alterparam avg_b = $&half
 reset
 stop when time = 10n
-tran 5p 60n 0 20p
+tran 5p 320n 0 20p
 meas tran last_rise when v(clk_lane)=$&half rise=last
 let pause = last_rise + 2*period + guard
 stop when time = $&pause
@@ -254,6 +256,38 @@ set wr_vecnames
 if ok = 1
   wrdata duty_d{$&pct_low}.dat v(vdd) v(clk_lane)
 end
+
+* step the code through all 64 values with the trim held, from 21 up, past 63 to 0 and on to 20
+* Each step moves the lane clock by one LSB, 63 to 0 included, so the edges stay clear of the guard
+* and the shaping network has only one LSB to follow. The code changes just after a rising edge,
+* and the whole cycle after the next rising edge is measured. The search's last window left rise2
+* at the last rising edge before the pause.
+let steps = 0
+while steps < 64
+  let code_index = 21 + steps - 64*floor((21 + steps)/64)
+  let index = 0
+  while index < 6
+    let level = vsup*(floor(code_index/2^index) - 2*floor(code_index/2^(index + 1)))
+    alter vcode$&index dc = $&level
+    let index = index + 1
+  end
+  let pause = rise2 + 2*period + guard
+  stop when time = $&pause
+  resume
+  meas tran rise2 when v(clk_lane)=$&half rise=last
+  if rise2 < pause - period/2
+    echo error: lane clock edge missing before $&pause s
+    let ok = 0
+  end
+  let from_time = rise2 - 1.5*period
+  meas tran rise1 when v(clk_lane)=$&half rise=1 from=$&from_time
+  meas tran fall1 when v(clk_lane)=$&half fall=1 from=$&rise1
+  let lane_duty = 100*(fall1 - rise1)/(rise2 - rise1)
+  echo code $&code_index at trim $&code: lane duty $&lane_duty%
+  echo duty_code_pct = $&lane_duty
+  let steps = steps + 1
+end
+let simulated_ns = 1e9*pause
 
 * run the lane again from the operating point at the high tap duty
 * The interpolator takes about five cycles to follow a change of the tap duty, as it does from

@@ -665,3 +665,8 @@ MIM capacitor finding does not hold for the kit's models as this project loads t
        December 2026): three 0.8 pF capacitors spread by 0.07 fF sigma plain and with ``mf=1e12``,
        and not at all with ``mult=1e12``. ``signoff/pending`` and the datasheet from the CI run of
        the README.
+   * - D1
+     - One trim held the lane duty only at code 20, its search's code.
+     - high
+     - Not mended, three attempts in ``doc/failures.rst``.
+     - ``duty`` steps all 64 codes with the trim held (``duty_codes``, on ``signoff/pending``).

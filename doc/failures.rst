@@ -1350,3 +1350,96 @@ of 2.87 to 12.57, 4.14 to 16.65 and 4.31 to 14.56 ps. Two ss samples are over 15
 did not settle within its 40 free cycles, creeping at 0.027 a cycle toward a fitted lock point of
 +17.0 ps. The row stays on the pending list with the best figure of commit d26deef, and the kept
 levers stay in the design, because they cut the spread at every corner without cost on the power row.
+
+Lane duty at other codes than the trim's
+----------------------------------------
+
+The ``duty`` bench trimmed the lane at code 20 and judged it there alone. With the trim held and the
+code stepped through all 64 values (``duty`` at the low tap duty, 10 samples a corner, schematic,
+26 December 2026), the lane's duty lay from 44.54 to 55.34% at tt, 40.36 to 60.39% at ss and 45.89
+to 53.38% at ff, and every sample at every corner left 48 to 52% somewhere. In that ss run code 0
+followed a jump from code 20 and had not settled, so it is left out. The bench now steps one LSB at
+a time from code 21, past 63 to 0 and on to 20.
+
+Each pair of the mixer compares its + wave (tap k) with its - wave (tap k + 4), so the lane's duty
+at a code is set by the offset between the two waves of each pair that carries weight. At ss the
+waves swing 0.22 V (1.15 to 1.37 V) and the difference of a pair's two waves crosses at 0.51 mV/ps,
+so an offset of 1 mV moves each crossing by 2 ps, the rising and falling ones in opposite
+directions. The odd and even pairs have their own shaping arms and their own stages, so at the codes
+where one pair carries the whole weight (multiples of 8) the duty sits at one pair's error or the
+other's, and the trim corrects only the mix that was present at code 20.
+
+With mismatch on one group of the interpolator at a time (samples 3 and 7 at ss, trim 16, codes 4 to
+60 in steps of 4, the kit's ``mult`` raised on every other device, as ``bench/mismatch_groups.py``
+does), the duty spread over the codes by these points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sample 3
+     - Sample 7
+   * - All devices
+     - 15.97
+     - 6.02
+   * - Shaping arms (``res_xhigh_po``, 0.35 by 7 um)
+     - 9.29
+     - 3.52
+   * - Tri-state stages
+     - 4.80
+     - 3.73
+   * - Tap buffers
+     - 2.11
+     - 3.47
+   * - Pair devices
+     - 1.96
+     - 2.39
+   * - Shaping capacitors
+     - 0.55
+     -
+   * - Buffer, bias, unit sources, steering switches or decode, each
+     - 0.53 to 0.60
+     - 0.53 to 0.60
+   * - None
+     - 0.55
+     - 0.54
+
+The arms set each wave's centre through their ratio, and the kit spreads an ``res_xhigh_po`` body by
+4.64% over the square root of W times L, 2.96% at 0.35 by 7 um. The tri-state stages and tap buffers
+are minimum devices, and the kit's ``nfet_01v8`` multiplies a 0.42 by 0.15 um finger's threshold
+mismatch by 4.15. The capacitors' mismatch only moves both crossings of a wave together.
+
+Three attempts were run on the same draws, and none was kept. The spread is over codes 4 to 60 for
+samples 3 and 7 at ss; INL is from ``pi`` and power from ``lane`` at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Spread, samples 3 and 7
+     - Why it was not kept
+   * - 1. Arms 1 by 24.25 um (0.95%), each capacitor 3.85 um square to keep the time constant
+     - 10.30 and 5.01 (24.1 um arms); with arms 1.41 by 34.66 um the arms alone fell from 9.29 to
+       2.82
+     - The row's worst figures hardly moved: over the 10 samples the duty lay from 45.33 to 54.93%
+       at tt, 42.51 to 60.72% at ss and 47.17 to 52.98% at ff. The INL rose to 3.76, 4.23 and
+       6.63 ps (4.7, 2.8 and 3.2 ps before) and the interpolator and buffer drew 5.9 uW more.
+   * - 2. Arms 1.41 by 34.66 um, capacitors 1.75 um square, so the time constant is about half
+     - 5.21 and 2.77
+     - ``pi`` INL 16.4 ps at ff, beside the four lanes' 22.1 ps from the taps
+   * - 3. As 2, capacitors 1 um square
+     - 4.24 and 2.30
+     - ``pi`` INL 28.2 ps at ff, and 9 uW more at tt
+
+Other trials gave no better trade. Arms of twice the resistance (1 by 48.5 um) with 1.6 um
+capacitors gave 8.07 and 4.32 and saved 25.5 uW, but the pairs' gates then carry most of each node's
+capacitance and the lane's code steps at tt ran from 27.8 to 41.1 ps (about 12 ps of INL over its
+first octant); at 1.5 times the resistance with 2.6 um capacitors, 8.86 and 4.58 (about 6.5 ps).
+Moving each tri-state stage's enable devices to the rail and widening them, with 1.41 um arms, gave
+10.68 and 4.27 against 11.04 and 5.71 with the same arms alone.
+
+With the arms matched the tri-state stages, tap buffers and pairs still spread sample 3 by 8.8
+points at ss. A faster shaping network cuts every one of them but costs INL, as attempts 2 and 3
+show. Wider tap buffers load every tap of the line (the power row's margin and band 0 at ss), and
+wider tri-state stages load the buffered taps inside the interpolator, so the row stands in
+``signoff/pending``.
