@@ -41,17 +41,16 @@ Operating conditions
 Results
 -------
 
-Every figure in this table comes from one clean-clone CI run (``.ci/run``, 25 and 26 December
-2026, commit 70d8bea, with the detector and pump of the tap spacing work, whose time is given in the
-README): ``signoff run signoff/coupe.toml``. That run's planted-fault step failed on a patch that no
-longer applied, so it stopped before ``signoff run signoff/dline.toml``, and the drawn line alone
-comes from that configuration in the clean-clone run of commit e97bb0e (the line is unchanged). Of
-the sections below that name "the CI run", the loop's power table and the tap spacing section take
-their figures from the run of commit 70d8bea, and the start-up, controller, loop, four-lane and delay
-line sections from the run of commit e97bb0e, which differs in the detector and pump; the model, jitter
-and agreement sections still give the figures of the clean-clone CI run of 24 December 2026 (commit
-6e6db64), before the dummy's capacitor was enlarged and the window added, and say so where they
-differ from this table. The source column says whether a figure is from the
+Every figure in this table comes from one clean-clone CI run (``.ci/run``, 26 December 2026, commit
+aa0afb7, whose time is given in the README): ``signoff run signoff/coupe.toml`` and, for the drawn
+line alone, ``signoff run signoff/dline.toml``. Each row's worst, least and greatest figure and the
+``make taps-spread`` figures are the same to the printed digit as in the clean-clone run of commit
+70d8bea. Of the sections below that name "the CI run", the loop's power table and the tap spacing
+section take their figures from the run of commit 70d8bea, and the start-up, controller, loop, four-
+lane and delay line sections from the run of commit e97bb0e, which differs in the detector and pump;
+the model, jitter and agreement sections still give the figures of the clean-clone CI run of 24
+December 2026 (commit 6e6db64), before the dummy's capacitor was enlarged and the window added, and
+say so where they differ from this table. The source column says whether a figure is from the
 extracted line, the schematic or the model.
 
 .. list-table::
@@ -99,12 +98,19 @@ extracted line, the schematic or the model.
      - 4.7 ps
      - 2.8 ps
      - 3.2 ps
-   * - Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (``duty.duty_pct``)
+   * - Lane duty after trim at code 20, taps at 45% and 55%, 10 mismatch samples (``duty.duty_pct``)
      - 48 to 52%
      - schematic
      - 49.38 to 50.33%
      - 49.60 to 51.24%
      - 49.55 to 50.80%
+   * - Lane duty at every code with that trim held, taps at 45% (``duty.duty_code_pct``, the project's
+       own row)
+     - 48 to 52%
+     - schematic
+     - 44.54 to 55.34%, 10 samples outside
+     - 41.57 to 60.39%, 10 samples outside
+     - 45.89 to 53.38%, 8 samples outside
    * - Loop reaches and holds lock at 500 MHz (``loop.locked``)
      - 1
      - extracted line
@@ -178,7 +184,8 @@ extracted line, the schematic or the model.
      - 
      - 
 
-Tap spacing is not met: see Tap spacing and lane duty below. That row stands in ``signoff/pending``.
+Tap spacing and the lane duty at every code are not met: see Tap spacing and lane duty below. Both
+rows stand in ``signoff/pending``.
 The flow rows have no transistor corner, so they stand in the tt column.
 
 Start-up
@@ -371,7 +378,8 @@ combinational from ``reg_addr``. Addresses 0xC to 0xF read 0 and ignore writes.
      - 3 ``trim_start``
      - W, reads 0
      - 0
-     - starts the duty trim of lanes 0 to 3
+     - starts the duty trim of lanes 0 to 3, after lock with each lane at its code, and again after
+       the junction temperature has moved, because a trim holds at its own code and temperature
    * - 
      - 
      - 4 ``trim_busy``
@@ -1042,10 +1050,24 @@ row with 1.9, 2.3 and 1.7 ps (``line`` below).
 ``duty`` runs ``pi`` at code 20, ``dccbuf`` and ``dutycmp`` at 500 MHz, with the taps at 45% and then
 55% duty, and runs the controller's 5-bit trim search at 45%. Each decision presets the comparator's
 filter from a direct duty measurement, so the 2.6 us wait of the plan review's case S3 is covered by
-the logic bench instead. After trim the lane duty is 49.38 to 50.33% at tt, 49.60 to 51.24% at ss
-and 49.55 to 50.80% at ff over the 10 samples of each corner (limit 48 to 52%). In an earlier run,
-at ff one sample ended at trim code 0 and one at code 31, the two ends of the range, and at tt one
-ended at code 0; the trim codes of this run were not read.
+the logic bench instead. After trim the lane duty at code 20 is 49.38 to 50.33% at tt, 49.60 to
+51.24% at ss and 49.55 to 50.80% at ff over the 10 samples of each corner (limit 48 to 52%). The
+search ended at trim code 0 in one sample at tt and at ff, and at code 31 in another at ff, the
+two ends of the range.
+
+The bench then holds that trim and steps the code one LSB at a time through all 64 values, two
+cycles a code, with the taps at 45%. There the lane's duty lies from 44.54 to 55.34% at tt, 41.57
+to 60.39% at ss and 45.89 to 53.38% at ff (``duty.duty_code_pct``), and it leaves 48 to 52% at
+some code in every sample at tt and ss and in 8 of the 10 at ff. The duty row therefore holds at
+the code of the trim search only. Each pair of the mixer carries its own offset from the mismatch
+of its shaping arms, tri-state stages, tap buffers and pair devices, and one trim corrects only the
+mix of the odd and even pairs that was present during the search (``doc/failures.rst``). The
+project's own row ``duty_codes`` is unmet and stands in ``signoff/pending``.
+
+A trim also holds only at the temperature at which it ran. The search leaves each lane up to one
+trim step below 50% (``lane`` below), so little of the row's 2% is left for drift, and the trim
+should run again, with each lane at the code it will use, after the junction temperature has
+moved.
 
 Four lanes (``lanes``)
 ----------------------

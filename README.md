@@ -27,17 +27,15 @@ tap trunks 1..8 ─► pi x4 (code[5:0]) ─► dccbuf (trim[4:0]) ─► clk_la
 
 ## Results
 
-Every figure in this table but one comes from one clean-clone CI run (`.ci/run`, 25 and 26 December
-2026, commit 70d8bea, described under CI time) of `signoff run signoff/coupe.toml`. Its rows ended
-with only the tap spacing row open, but its planted-fault step failed, because the pump fault's patch
-no longer applied to the pump's changed sink line (mended in commit adf9a2e, see CI time), so that
-run stopped before `signoff run signoff/dline.toml`. The row of the drawn line alone comes from that
-configuration in the clean-clone run of commit e97bb0e, which ended `SIGNOFF PASS`, and the line has
-not changed since. The delay line is drawn
-(`layout/dline.py`), and every bench that holds it simulates its extracted layout. The source column
-says *extracted line* for those figures (the line extracted with capacitance only, the other blocks
-hand-written SPICE with junction areas and estimated wire loads), *schematic* for benches without
-the line, and *model* for the edge-by-edge model.
+Every figure in this table comes from one clean-clone CI run (`.ci/run`, 26 December 2026, commit
+aa0afb7, described under CI time) of `signoff run` on `signoff/coupe.toml`, which ended with the tap
+spacing row and the project's own row for the lane duty at every code open, and on
+`signoff/dline.toml`, which ended `SIGNOFF PASS`. Each row's worst, least and greatest figure and
+the `make taps-spread` figures are the same to the printed digit as in the run of commit 70d8bea.
+The delay line is drawn (`layout/dline.py`), and every bench that holds it simulates its extracted
+layout. The source column says *extracted line* for those figures (the line extracted with
+capacitance only, the other blocks hand-written SPICE with junction areas and estimated wire loads),
+*schematic* for benches without the line, and *model* for the edge-by-edge model.
 
 | Row (figure) | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -47,7 +45,8 @@ the line, and *model* for the edge-by-edge model.
 | Tap spacing of the drawn line alone at its lock point (`line.spacing_error_ps`) | at most 15 ps | extracted line | 1.9 ps | 2.3 ps | 1.7 ps |
 | Tap spacing, 20 mismatch samples (`taps.spacing_error_ps`) | at most 15 ps | extracted line | 2.87 to 12.57 ps | 4.14 to 16.65 ps, 2 over, 1 with no figure | 4.31 to 14.56 ps |
 | Interpolator INL, taps at 45% and 55% duty (`pi.inl_ps`) | at most 31.25 ps | schematic | 4.7 ps | 2.8 ps | 3.2 ps |
-| Lane duty after trim, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.55 to 50.80% |
+| Lane duty after trim at code 20, taps at 45% and 55%, 10 mismatch samples (`duty.duty_pct`) | 48 to 52% | schematic | 49.38 to 50.33% | 49.60 to 51.24% | 49.55 to 50.80% |
+| Lane duty at every code with that trim held, taps at 45% (`duty.duty_code_pct`, the project's own row) | 48 to 52% | schematic | 44.54 to 55.34%, 10 samples outside | 41.57 to 60.39%, 10 samples outside | 45.89 to 53.38%, 8 samples outside |
 | Loop reaches and holds lock at 500 MHz (`loop.locked`) | 1 | extracted line | 1 | 1 | 1 |
 | Static phase error, line input to tap 8 (`loop.phase_error_ps`) | at most 50 ps | extracted line | 1.0 ps | 5.7 ps | 4.8 ps |
 | Power of receiver, line, pump, one interpolator and its buffer (`loop.power_mw`) | at most 6 mW at tt | extracted line | 5.966 mW | (4.44 mW) | (8.05 mW) |
@@ -66,16 +65,22 @@ is met by 34 uW (line 4.06 mW, pump 0.71 mW). The detector with its fine window 
 the row (0.89 mW before its logic, flops and output pairs were grown for matching), and the whole IP
 with four full lanes about 10.9 mW at tt (every block of the loop, with the interpolator, buffer and
 duty comparator of lane 0 counted four times). The dummy's larger capacitor, which pairs the line's
-kicks on `vctrl`, cost 48 uW of the row. The run stopped before `make band-ends`, which was run by
-hand on its folder afterwards and put every band end of the model within 1% of the `tuning` bench's
-(worst 0.37%), and the model gives
+kicks on `vctrl`, cost 48 uW of the row. `make band-ends` put every band end of the model within 1%
+of the `tuning` bench's (worst 0.37%), and the model gives
 a drift margin (`model.drift_margin_pct`, the least delay change either way before a window flag,
 worst of 400, 500 and 600 MHz) of 4.49% at tt, 2.95% at ss and 5.84% at ff. At ss the worst is toward
 a slower line at 600 MHz, where only band 0 holds the reference and a line at ss cannot become
 slower.
 
 The interpolator and lane duty rows come from benches that drive the taps from sources, so they stay
-on the schematic. The taps' own duty lies from 49.1 to 54.2% over the three corners and the 60
+on the schematic. The duty row holds at code 20, where the trim search runs, but with that trim
+held the lane's duty leaves 48 to 52% at other codes in 28 of the 30 samples. Each pair of the
+mixer carries its own offset from the mismatch of its shaping arms, tri-state stages, tap buffers
+and pair devices, and one trim corrects one mix of the odd and even pairs only. Three attempts on
+the shaping network either left the worst duty where it was or cost the interpolator's INL, so
+none was kept (`doc/failures.rst`, `duty_codes` on `signoff/pending`). A trim holds at the code and
+temperature at which it ran, so the controller's guide asks for a trim after lock, with each lane
+at its code, and again after the junction temperature has moved. The taps' own duty lies from 49.1 to 54.2% over the three corners and the 60
 `taps` samples, inside the 45 to 55% that `pi` and `duty` are fed at. The transistor
 loop runs the controller's RTL inside ngspice through `d_cosim` (Icarus), so the fast preset, the
 release of `en`, the window flags and the lock detection are the RTL's, and `loop.locked` also
@@ -169,51 +174,50 @@ covers each case is in `doc/design_review.rst`.
 ## CI time
 
 CI's last run on a clean clone (`.ci/run` with an empty HOME, 8 cores, nothing else on the
-machine, 25 and 26 December 2026, commit 70d8bea) took 59.2 minutes (3550 s) of wall time, and its
-user and system time was 302.9 CPU minutes (`/usr/bin/time` around `.ci/run`). `signoff run
-signoff/coupe.toml` took 51.9 minutes for its benches (3112 s), and its rows ended with only
-`tap_spacing` open, but its planted-fault step (398 s) failed: the pump fault's patch no longer
-applied to the pump's sink line, whose drain junction had changed, so that fault did not run, while
-the interpolator and logic faults were caught. The run therefore stopped with `SIGNOFF FAIL` before
-the line's configuration and `make band-ends`. The patch was taken onto the new line in commit
-adf9a2e, and a second clean-clone run of that commit was started; the closing record of this work
-says whether it ended. `pytest` took 34 s. `loop`, `agree`, `model`, `logic` and `flow` print their
-own CPU minutes, and the deck benches' figures are the wall times of their single-thread ngspice
-runs (from each run folder's deck to its log), summed.
+machine, 26 December 2026, commit aa0afb7) took 85.1 minutes (5108 s) of wall time, and its user
+and system time was 505.5 CPU minutes (`/usr/bin/time` around `.ci/run`). `signoff run
+signoff/coupe.toml` took 72.9 minutes for its benches (4372 s) and ended `SIGNOFF OPEN` with
+`tap_spacing` and `duty_codes` open, its planted-fault step caught all three faults (622 s), and
+`signoff run signoff/dline.toml` ended `SIGNOFF PASS`. `pytest` took 50 s. `loop`, `agree`, `model`,
+`logic` and `flow` print their own CPU minutes, and the deck benches' figures are the wall times of
+their single-thread ngspice runs (from each run folder's deck to its log), summed. Each row's
+worst, least and greatest figure equals, to the printed digit, that of the run of commit 70d8bea,
+whose benches took 290.7 CPU minutes and whose whole run took 59.2 minutes.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `lanes` | 3 | 99.6 | 35 |
-| `loop` | 3 | 63.1 (each with its own block characterisation) | 35 |
-| `taps` | 60 (20 mismatch samples at 3 corners) | 61.0 | 50 |
-| `agree` | 3 | 23.2 (each with its own block characterisation) | 12 |
-| `model` | 3 | 12.1 (each with its own block characterisation) | 10 |
-| `duty` | 30 (10 mismatch samples at 3 corners) | 11.9 | 10 |
-| `pi` | 3 | 9.7 | 8 |
-| `tuning` | 3 | 4.8 | 6 |
-| `flow` and `logic` | 1 each | 5.1 and 0.2 | 6 |
-| faults (`pi` and `model` at 3 corners, `logic`) | 7 | 6.6 minutes of wall time, not split by CPU, the `model` fault not run | 8 with the line's configuration |
-| Total of the benches above | | 290.7 and the faults | 180 |
+| `lanes` | 3 | 134.6 | 35 |
+| `loop` | 3 | 98.4 (each with its own block characterisation) | 35 |
+| `taps` | 60 (20 mismatch samples at 3 corners) | 88.9 | 50 |
+| `duty` | 30 (10 mismatch samples at 3 corners) | 74.4 | 10 |
+| `agree` | 3 | 35.5 (each with its own block characterisation) | 12 |
+| `model` | 3 | 15.1 (each with its own block characterisation) | 10 |
+| `pi` | 3 | 12.3 | 8 |
+| `tuning` | 3 | 6.7 | 6 |
+| `flow` and `logic` | 1 each | 5.6 and 0.3 | 6 |
+| faults (`pi`, `model` and `logic`) | 7 | 10.4 minutes of wall time, not split by CPU | 8 with the line's configuration |
+| Total of the benches above | | 471.8 and the faults | 180 |
 
-`signoff run` starts the benches in the order of the specification's rows. `tuning` and the 60
-`taps` runs start first and fill the machine until 8.7 minutes; `lanes` runs from 8.2 to 51.8
-minutes and `loop` from 12.5 to 37.1, so the longest `lanes` corner (ff, 43.3 minutes) sets the end
-of the bench phase. `taps` fell from 71.2 CPU minutes: 51 of its 60 samples end on the least 8 free
-cycles after their last release and 25 take a second release, but one ss sample ran its whole 40
-free cycles without settling. `lanes` holds about 2,200 transistors
-and runs at 2.6 to 3 CPU seconds a simulated nanosecond.
+`duty` now steps every lane code after its trim search, which takes about 250 of its 320
+simulated nanoseconds and 62.5 more CPU minutes than before. `signoff run` starts the benches in
+the order of the specification's rows: the 60 `taps` runs first, then `lanes` from 12.0 minutes,
+the 30 `duty` runs from 12.5 to 29.9 minutes, and `loop` from 28.2 to 67.9 minutes. With the
+machine full for longer every run was slower than in the run of commit 70d8bea (`lanes` at ff took
+60.4 minutes against 43.3, `loop` 98.4 CPU minutes against 63.1), so the longest `lanes` corner set
+the end of the bench phase at 72.9 minutes. One ss sample of `taps` did not come within 2 ps of its
+lock point within its free cycles, as in that run. `lanes` holds about 2,200 transistors.
 
-The whole run is within 60 minutes of wall time on 8 cores, but its benches alone take 291 CPU
-minutes against 180, so on a 2-core machine they would need about 150 minutes, over CI's 120. The overrun
+The whole run is over its 60 minutes of wall time on 8 cores, and its benches take 472 CPU minutes
+against 180, so on a 2-core machine they would need far more than CI's 120 minutes. The overrun
 stands in `signoff/pending` as `ci_cpu_minutes`, with five recorded attempts in `doc/failures.rst`
 ("Whole run over its CPU minutes"): looser simulator settings, coarser time steps, stepping each
 lane on its own edges with 2 cycles a code, the lanes closing from their own lock estimate, and the
-loop stopping at a lock bit that means settled. The
-first three either moved a judged figure (the `taps` lock point by 30 ps with `bypass=1`, the loop's
-phase error by 5.8 ps at T/50) or failed a check (the lanes' settling at ff), or saved under 10%,
-and none was kept; the fourth was kept and saved 48 CPU minutes, and the fifth saved 19 CPU minutes
-of `loop`. The characterisation's flop and
-detector runs were made cheaper, which paid for its finer line runs.
+loop stopping at a lock bit that means settled. The first three either moved a judged figure (the
+`taps` lock point by 30 ps with `bypass=1`, the loop's phase error by 5.8 ps at T/50) or failed a
+check (the lanes' settling at ff), or saved under 10%, and none was kept; the fourth was kept and
+saved 48 CPU minutes, and the fifth saved 19 CPU minutes of `loop`. For the code steps of `duty`,
+one cycle a code read up to 1.5 points of duty off and a 40 ps step limit up to 0.65 points, at tt
+against two cycles a code at 20 ps, so neither was kept.
 
 The transient decks use ngspice's KLU solver, which gave the same figures to the printed digit
 (`taps`, `tuning`, `pi` and `line` at tt) and took 53 s against 66 s for one `taps` run at tt. The

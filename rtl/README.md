@@ -207,6 +207,13 @@ which the lane reads below 50%, which is within one step of 50%. Trim codes chan
 runs, so you should start it only after lock. A full trim of four lanes takes about 4100 cycles
 (55 µs at 75 MHz).
 
+A trim holds the lane's duty at the temperature and the interpolator code at which it ran. The
+search leaves each lane up to one step below 50% (0.44, 0.78 and 0.26% of duty at tt, ss and ff in
+the datasheet's `lane` bench), so little of the 2% that the duty row allows is left for drift, and
+you should run the trim again after the junction temperature has moved. At other codes than the
+trim's the lane's duty has been seen outside 48 to 52% (datasheet, "Tap spacing and lane duty"), so
+run the trim with each lane at the code it will use.
+
 ## Parameters
 
 | Parameter | Value | Reason |
