@@ -248,7 +248,6 @@ while windows < 6
   end
 end
 echo trim = $&code
-let simulated_ns = 1e9*pause
 
 * keep the last two cycles at the low tap duty
 set wr_singlescale
@@ -262,7 +261,6 @@ end
 * and the shaping network has only one LSB to follow. The code changes just after a rising edge,
 * and the whole cycle after the next rising edge is measured. The search's last window left rise2
 * at the last rising edge before the pause.
-let steps = 0
 while steps < 64
   let code_index = 21 + steps - 64*floor((21 + steps)/64)
   let index = 0

@@ -46,11 +46,11 @@ aa0afb7, whose time is given in the README): ``signoff run signoff/coupe.toml`` 
 line alone, ``signoff run signoff/dline.toml``. Each row's worst, least and greatest figure and the
 ``make taps-spread`` figures are the same to the printed digit as in the clean-clone run of commit
 70d8bea. Of the sections below that name "the CI run", the loop's power table and the tap spacing
-section take their figures from the run of commit 70d8bea, and the start-up, controller, loop, four-
-lane and delay line sections from the run of commit e97bb0e, which differs in the detector and pump;
-the model, jitter and agreement sections still give the figures of the clean-clone CI run of 24
-December 2026 (commit 6e6db64), before the dummy's capacitor was enlarged and the window added, and
-say so where they differ from this table. The source column says whether a figure is from the
+section take their figures from the run of commit 70d8bea, and the start-up, controller, loop,
+four-lane and delay line sections from the run of commit e97bb0e, which differs in the detector and
+pump; the model, jitter and agreement sections still give the figures of the clean-clone CI run of
+24 December 2026 (commit 6e6db64), before the dummy's capacitor was enlarged and the window added,
+and say so where they differ from this table. The source column says whether a figure is from the
 extracted line, the schematic or the model.
 
 .. list-table::
